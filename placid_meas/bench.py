@@ -1,0 +1,50 @@
+"""Helpers shared by the bench post scripts."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from placid_meas.errors import MeasureError
+from placid_meas.raw import read_plot
+
+__all__ = ["run_dir", "figure", "at_frequency", "op_value", "CONTROL_STEPS"]
+
+# VCTL = k/8 of the supply, k = 8 (maximum gain) down to 0 (minimum gain)
+CONTROL_STEPS = tuple(range(8, -1, -1))
+
+
+def run_dir() -> Path:
+    """The bench's run folder, where the deck wrote its raw files."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set: run this from a signoff bench")
+    path = Path(folder)
+    if not path.is_dir():
+        raise MeasureError(f"run folder {path} does not exist")
+    return path
+
+
+def figure(name: str, value: float, digits: int = 4) -> None:
+    """Print one figure as 'name = number'; a non-finite value is an error."""
+    number = float(value)
+    if not np.isfinite(number):
+        raise MeasureError(f"figure {name} is not finite ({number})")
+    print(f"{name} = {number:.{digits}f}", flush=True)
+
+
+def at_frequency(freq, values, f_hz: float, tolerance: float = 1e-6):
+    """Value at an exact grid frequency; the sweep must contain that point."""
+    freq = np.asarray(freq, dtype=float)
+    index = int(np.argmin(np.abs(freq - f_hz)))
+    if abs(freq[index] - f_hz) > tolerance * f_hz:
+        raise MeasureError(f"no sweep point at {f_hz:g} Hz (nearest {freq[index]:g} Hz)")
+    return np.asarray(values)[index]
+
+
+def op_value(path: Path, name: str) -> float:
+    """One node voltage from an operating-point raw file."""
+    values = read_plot(path, "Operating Point").get(name)
+    if values.size != 1:
+        raise MeasureError(f"{path}: {name} has {values.size} points, not one")
+    return float(np.real(values[0]))

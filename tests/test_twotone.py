@@ -1,0 +1,143 @@
+"""Two-tone IIP3 of a known cubic.
+
+Convention: pin_dbm is the available power P of each tone from a 50-ohm
+source; the DUT input is matched, so its port voltage is half the emf,
+amplitude A = sqrt(2 * 50 * P) per tone.  For y = a1 x + a3 x^3 the
+fundamental grows as a1 A and IM3 as (3/4) |a3| A^3; they meet at
+A_iip3^2 = (4/3) |a1 / a3|, so IIP3 = 10 log10((4/3) |a1/a3| / (2 * 50) / 1 mW).
+"""
+
+import math
+
+import numpy as np
+import pytest
+
+from placid_meas.errors import MeasureError
+from placid_meas.twotone import iip3_two_levels, tone_powers_dbm, two_tone
+
+F1, F2 = 1.00e9, 1.01e9
+SETTLE, WINDOW = 5e-9, 100e-9  # one period of the 10 MHz spacing
+A1, A3 = 10.0, -1000.0
+
+
+def expected_iip3(a1, a3):
+    return 10 * math.log10((4 / 3) * abs(a1 / a3) / (2 * 50) / 1e-3)
+
+
+def amplitude(pin_dbm):
+    return math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def time_grid(uniform=False):
+    # ngspice-like: steps between 1 and 9 ps
+    if uniform:
+        return np.arange(0, SETTLE + WINDOW + 1e-12, 5e-12)
+    steps = np.random.default_rng(7).uniform(1e-12, 9e-12, 25000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    # ngspice lands on tstop exactly
+    return np.append(time[time < SETTLE + WINDOW - 0.5e-12], SETTLE + WINDOW)
+
+
+def cubic(time, pin_dbm, a1=A1, a3=A3):
+    x = amplitude(pin_dbm) * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time))
+    return a1 * x + a3 * x**3
+
+
+def test_expected_value():
+    assert expected_iip3(A1, A3) == pytest.approx(-8.751, abs=1e-3)
+
+
+def test_single_tone_power():
+    time = time_grid()
+    volts = 0.3 * np.cos(2 * np.pi * F1 * time + 0.4)
+    power = tone_powers_dbm(time, volts, [F1], t_start=SETTLE)[0]
+    assert power == pytest.approx(10 * math.log10(0.3**2 / 100 / 1e-3), abs=1e-3)
+
+
+@pytest.mark.parametrize("uniform", [True, False], ids=["uniform", "non-uniform"])
+@pytest.mark.parametrize("order", [(F1, F2), (F2, F1)], ids=["f1-first", "f2-first"])
+def test_cubic_iip3(uniform, order):
+    time = time_grid(uniform)
+    result = two_tone(time, cubic(time, -40), *order, -40, t_start=SETTLE)
+    assert result.iip3_dbm == pytest.approx(expected_iip3(A1, A3), abs=0.1)
+    assert result.iip3_low_dbm == pytest.approx(result.iip3_high_dbm, abs=0.01)
+    # fundamental: 20 dB gain on -40 dBm
+    assert result.fund_low_dbm == pytest.approx(-20, abs=0.05)
+
+
+def test_order_does_not_matter():
+    time = time_grid()
+    volts = cubic(time, -40)
+    assert two_tone(time, volts, F1, F2, -40, t_start=SETTLE) == two_tone(time, volts, F2, F1, -40, t_start=SETTLE)
+
+
+def test_factor_two_in_a3_moves_3db():
+    time = time_grid()
+    base = two_tone(time, cubic(time, -40), F1, F2, -40, t_start=SETTLE).iip3_dbm
+    doubled = two_tone(time, cubic(time, -40, a3=2 * A3), F1, F2, -40, t_start=SETTLE).iip3_dbm
+    assert base - doubled == pytest.approx(10 * math.log10(2), abs=0.05)
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_unequal_sidebands_pick_worst(side):
+    # extra term at one IM3 frequency, in phase with the cubic's: that IM3 triples
+    time = time_grid()
+    im3 = 2 * F1 - F2 if side == "low" else 2 * F2 - F1
+    extra = 2 * 0.75 * A3 * amplitude(-40) ** 3 * np.cos(2 * np.pi * im3 * time)
+    volts = cubic(time, -40) + extra
+    for order in ((F1, F2), (F2, F1)):
+        result = two_tone(time, volts, *order, -40, t_start=SETTLE)
+        assert result.worst_side == side
+        # IM3 up 20 log10(3) dB, IIP3 down half of it
+        assert result.iip3_dbm == pytest.approx(expected_iip3(A1, A3) - 10 * math.log10(3), abs=0.1)
+        other = result.iip3_high_dbm if side == "low" else result.iip3_low_dbm
+        assert other == pytest.approx(expected_iip3(A1, A3), abs=0.1)
+
+
+def test_two_levels_pass_on_cubic():
+    time = time_grid()
+    low = two_tone(time, cubic(time, -40), F1, F2, -40, t_start=SETTLE)
+    high = two_tone(time, cubic(time, -30), F2, F1, -30, t_start=SETTLE)
+    assert iip3_two_levels(high, low) == low.iip3_dbm
+    assert iip3_two_levels(low, high) == pytest.approx(expected_iip3(A1, A3), abs=0.1)
+
+
+def test_two_levels_reject_slope_one_spur():
+    # a spur that grows 1 dB/dB is not IM3
+    time = time_grid()
+
+    def spurious(pin_dbm):
+        x = amplitude(pin_dbm)
+        tones = np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time)
+        spurs = np.cos(2 * np.pi * (2 * F1 - F2) * time) + np.cos(2 * np.pi * (2 * F2 - F1) * time)
+        return two_tone(time, A1 * x * tones + 1e-3 * x * spurs, F1, F2, pin_dbm, t_start=SETTLE)
+
+    with pytest.raises(MeasureError, match="IM3 low slope 1.00"):
+        iip3_two_levels(spurious(-40), spurious(-30))
+
+
+def test_two_levels_reject_same_level():
+    time = time_grid()
+    result = two_tone(time, cubic(time, -40), F1, F2, -40, t_start=SETTLE)
+    with pytest.raises(MeasureError, match="apart"):
+        iip3_two_levels(result, result)
+
+
+def test_tone_off_bin_raises():
+    time = time_grid()
+    with pytest.raises(MeasureError, match="not on an FFT bin"):
+        tone_powers_dbm(time, cubic(time, -40), [1.0005e9], t_start=SETTLE)
+    with pytest.raises(MeasureError, match="periods of the tone spacing"):
+        two_tone(time, cubic(time, -40), F1, 1.015e9, -40, t_start=SETTLE)
+
+
+def test_bad_trace_raises():
+    time = time_grid()
+    volts = cubic(time, -40)
+    volts[100] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        two_tone(time, volts, F1, F2, -40, t_start=SETTLE)
+    with pytest.raises(MeasureError, match="not inside the trace"):
+        two_tone(time, cubic(time, -40), F1, F2, -40, t_start=SETTLE, t_stop=SETTLE + 2 * WINDOW)
+    with pytest.raises(MeasureError, match="no signal"):
+        tone_powers_dbm(time, np.zeros_like(time), [F1], t_start=SETTLE)
