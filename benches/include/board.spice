@@ -1,0 +1,21 @@
+* board around the macro: supply and ground wires, input wire and pad, mixer load
+
+* supply (vsup, from bvdd, in each bench) and ground, 1 nH wires with Q = 20 at 1 GHz
+lvdd bvdd vddw 1n
+rvdd vddw vdd 0.314
+lgnd vss gndw 1n
+rgnd gndw 0 0.314
+
+* input wire from port 1 (p1) and the pad's 200 fF
+lin p1 inw 1n
+rin inw rfin 0.314
+cpad rfin vss 200f
+
+* control and enable from their drivers' output resistance
+rctl vctlsrc vctl 1k
+ren ensrc en 100
+
+xdut rfin rfout vctl en vdd vss placid_gain
+
+* mixer: 50 ohm and 300 fF returned to on-chip VSS (port 2 is rfout to vss)
+cload rfout vss 300f

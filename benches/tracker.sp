@@ -1,0 +1,31 @@
+placid_gain tracker: the gate-drive tracker at both ends of control, DC
+.include ../spice/placid_gain.spice
+.include include/board.spice
+
+vsup bvdd 0 {vdd}
+
+rsrc p1 0 50
+rload rfout vss 50
+ven ensrc 0 {vdd}
+vctl vctlsrc 0 {vdd}
+
+* Rf2 replica: copies of RS2 and MF2 at the macro's VG, VREP and d1, driven with 1 mV
+ed1 dref 0 xdut.d1 0 1
+vrf rtop dref 1m
+xrs2 rtop rmid sky130_fd_pr__res_generic_po W=10 L=4.56 m=1
+xmf2 rmid xdut.vg dref xdut.vrep sky130_fd_pr__nfet_01v8_lvt L=0.15 W=250 nf=50 ad=36.25 as=37.7 pd=132.25 ps=134.86
+
+.control
+set num_threads=1
+op
+let supply = v(bvdd)
+set supply = $&supply
+* maximum gain (k = 8) and minimum gain (k = 0)
+foreach k 8 0
+  let vc = $supply*$k/8
+  alter vctl dc = $&vc
+  op
+  write tracker_{$k}.raw v(bvdd) v(xdut.vg) v(xdut.vrep) v(xdut.d1) v(xdut.xs2.d2) i(vrf) i(vsup)
+end
+.endc
+.end
