@@ -2,19 +2,19 @@ placid_gain func: the whole macro from a zero supply, a -40 dBm tone, VCTL stepp
 .include ../spice/placid_gain.spice
 .include include/board.spice
 
-* supply and EN ramp from 0 V in 100 ns; VCTL at the supply, stepped to 0 V at 500 ns
+* supply and EN ramp from 0 V in 100 ns; VCTL at the supply, stepped to 0 V at 1.1 us
 .param pin=-40
 .param amp={2*sqrt(2*50*1e-3*pow(10, pin/10))}
 vsup bvdd 0 pwl(0 0 100n {vdd})
 ven ensrc 0 pwl(0 0 100n {vdd})
-vctl vctlsrc 0 pwl(0 0 100n {vdd} 500n {vdd} 505n 0)
+vctl vctlsrc 0 pwl(0 0 100n {vdd} 1100n {vdd} 1105n 0)
 vin src 0 dc 0 sin(0 {amp} 1g)
 rsrc src p1 50
 rload rfout vss 50
 
 .control
 set num_threads=1
-tran 20p 800n 0 20p uic
+tran 20p 1400n 0 20p uic
 write func.raw v(rfout) v(vss) v(xdut.vg) v(vdd)
 .endc
 .end

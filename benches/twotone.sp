@@ -24,7 +24,7 @@ set supply = $&supply
 * maximum gain (k = 8) and minimum gain (k = 0), two levels each; 20 ns to settle, 100 ns record
 foreach k 8 0
   if $k > 4
-    set levels = ( -55 -45 )
+    set levels = ( -70 -60 )
   else
     set levels = ( -40 -30 )
   end

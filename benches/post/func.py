@@ -9,8 +9,8 @@ from placid_meas.twotone import tone_powers_dbm
 
 F0 = 1e9
 PIN_DBM = -40.0
-MAX_WINDOW = (400e-9, 500e-9)
-MIN_WINDOW = (700e-9, 800e-9)
+MAX_WINDOW = (1000e-9, 1100e-9)
+MIN_WINDOW = (1300e-9, 1400e-9)
 
 
 @main
