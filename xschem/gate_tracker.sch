@@ -45,7 +45,7 @@ C {lab_pin.sym} 220 -290 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 180 -260 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 220 -230 0 1 {name=l15 lab=MDD}
 C {lab_pin.sym} 220 -260 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/res_generic_po.sym} 340 -120 0 0 {name=RD W=0.35 L=145.3 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 340 -120 0 0 {name=RD W=0.35 L=290.6 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 340 -150 0 1 {name=l17 lab=VG}
 C {lab_pin.sym} 340 -90 0 1 {name=l18 lab=MDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MA L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 820 -330 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=l38 lab=PD}
 C {lab_pin.sym} 820 -270 0 1 {name=l39 lab=PD}
 C {lab_pin.sym} 820 -300 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPO L=0.5 W=100 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPO L=0.5 W=50 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 580 -300 0 0 {name=l42 lab=PD}
 C {lab_pin.sym} 620 -270 0 1 {name=l43 lab=VG}

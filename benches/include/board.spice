@@ -19,3 +19,6 @@ xdut rfin rfout vctl en vdd vss placid_gain
 
 * mixer: 50 ohm and 300 fF returned to on-chip VSS (port 2 is rfout to vss)
 cload rfout vss 300f
+
+* the bias has a zero-current DC solution too; steer the operating point to the running one
+.nodeset v(xdut.xbias.n1)=0.55
