@@ -20,9 +20,11 @@ def report():
             raise MeasureError(f"{path}: d1 is below {BIAS_RUNNING} V, the bias is off in this operating point")
         offset = 1e3 * (op_value(path, "xdut.vrep") - op_value(path, "xdut.d1"))
         rf2 = -TEST_VOLTAGE / op_value(path, "i(vrf)")
+        rf1 = -TEST_VOLTAGE / op_value(path, "i(vrf1)")
         figure(f"vg_{end}_v", vg)
         figure(f"vrep_offset_{end}_mv", offset, digits=3)
         figure(f"rf2_{end}_ohm", rf2, digits=2)
+        figure(f"rf1_{end}_ohm", rf1, digits=2)
         figure(f"idd_{end}_ma", -1e3 * op_value(path, "i(vsup)"), digits=3)
         offsets.append(abs(offset))
         if end == "min":
