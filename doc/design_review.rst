@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading it against the requirement and
+working concrete cases through it by hand and with short calculations. A second reading of the
+plan and the specification added S1. Each case that held for the plan is below, with the fix now
+in the design and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - tt, maximum gain, mixer load returned to the board through the ground wire: K below 1 from 3 to 6.3 GHz
+     - high
+     - the mixer's 50 ohm and 300 fF return to on-chip VSS; port 2 is across RFOUT and on-chip VSS
+     - stab bench: k_min, delta_max, ring_db
+   * - R2
+     - stage 2 at another current density than stage 1 pushes DC current through MF2 and moves d2
+     - high
+     - M1 and M2 at exactly 15 uA/um from one VBP, unit fingers, no degeneration in M1
+     - sp bench: vds_mf2_mv, nominal and mismatch
+   * - R3
+     - VG cannot reach the 0.1 V ceiling with a current-set end; with VG at the rail the gain turns over at ff_hot
+     - high
+     - PMOS output device pulls VG to the rail; RS2 = 22 ohm bounds Rf2 so gm2 Rf2 stays near 3
+     - tracker bench: headroom_v; sp bench: gain_turnover_db
+   * - R4
+     - feedback devices in the substrate have no overdrive at ss_cold, 1.62 V
+     - high
+     - MF1, MF2 and MD with their bodies at VREP; MF sized at ss_cold
+     - tracker bench: rf2_min_ohm; sp bench: gain_range_db at ss_cold
+   * - R5
+     - a 0.55 to 0.65 V node window needs a 2.4 mm M1 for the gm budget
+     - medium
+     - nodes at Vgs(M1), 0.63 to 0.73 V over corners, M1 at 15 uA/um
+     - sp bench at tt with the operating point read
+   * - R6
+     - S21 budget without output conductance falls under 10 dB at 105 C
+     - high
+     - match law re-derived with gds; gain budget with gds
+     - sp bench: s21_max_db at ss_hot and ss_cold
+   * - R7
+     - a small replica has a Vgs offset that costs several dB of maximum gain
+     - medium
+     - replica of 10 M1 fingers with its own load; MD at 3.75 um2; offset printed
+     - tracker bench: vrep_offset_mv; s21_max_mismatch row
+   * - R8
+     - input matched at both ends, so M1's IM3 does not fall with gain and the rise is small
+     - high
+     - IIP3 budgeted by contributor; M1 carries only the minimum-gain end
+     - twotone bench: iip3_rise_db (unmeasured, listed as pending)
+   * - R9
+     - NF of 3.5 dB does not follow from these currents
+     - medium
+     - NF budget 4.5 dB at tt, 5.3 dB at ss_hot; PMOS loads at 0.45 V overdrive; contributors listed
+     - noise bench: nf_max_db and contributors
+   * - R10
+     - the tracker's feed device drops into triode at the ceiling and moves VREP
+     - medium
+     - MD fed by its own floor source; its current at the ceiling limited by RD
+     - tracker bench: vrep_offset at both ends
+   * - R11
+     - start-up on with EN low fights the EN switches
+     - low
+     - start-up disabled by EN
+     - startup bench: idd_off_ua
+   * - R12
+     - abs(Delta) reaches 0.99 at 10 MHz through the DC blocks
+     - low
+     - old 0.9 target dropped; abs(Delta) below 1 holds
+     - stab bench: delta_max
+   * - S1
+     - the extracted-core rows (S21, gain range, S11, noise figure) are judged in a configuration of kind models that simulates schematics, so a release could pass with layout capacitance missing a binding row
+     - high
+     - the drawn core gets its own configuration of kind analog that runs sp, noise, stab and model with the extracted core in the macro and the same locked limits; until it exists these rows stand as schematic results under the vga_core row of the pending list
+     - signoff/pending: vga_core (not built yet)

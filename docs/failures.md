@@ -1,0 +1,55 @@
+# Design failures
+
+Each failure met while designing, with its cause and the fix. Runs are ngspice on the schematic.
+
+1. **d2 sat 53 mV away from d1 with 1 ohm of RE1** (prototype, ss_cold).
+   Cause: RE1's IR drop gives M1 a smaller Vgs than M2 at equal density, and at maximum gain that
+   error appears across MF2 multiplied by gm2 times the d2 node resistance. In weak inversion MF2's
+   conductance then depends on the offset. Fix: no RE1. The IIP3 budget does not need it, and
+   the densities of M1 and M2 now match exactly (0.06 mV nominal).
+
+2. **Tracker ceiling stuck 0.15 V below the supply and the pair's tail collapsed** (prototype,
+   ss_cold). Cause: 5 kohm of degeneration in each pair source, with VREF at 0.81 V and lvt Vgs near
+   0.7 V, left the tail sink below 0 V. Fix: one degeneration resistor between the two sources
+   and a separate 25 uA tail on each side, so no DC current crosses it at balance.
+
+3. **Gain fell by 30 dB in one control step.** Cause: with a 1:10 output mirror and a 5 kohm drain
+   resistor, only the first 8% of the pair's output range moved VG before it reached the rail.
+   Fix: a wide 1:2 mirror (weak inversion, so MPO still pulls within tens of mV of the rail), and
+   later 1:1 with RD = 40 kohm. At tt the gain now falls from VCTL = 7/8 to 4/8 of the supply.
+
+4. **IIP3 at maximum gain cannot be measured: IM3 grows 2 dB/dB** (twotone bench, every corner).
+   Cause: the kit's nfet_01v8_lvt model is not smooth at Vds = 0. A lone 250 um triode device
+   driven through 50 ohm gives a second harmonic that grows 1 dB/dB and IM3 that grows 2 dB/dB,
+   at weak and at strong inversion (Vgs 0.45 and 1.2 V; run of 2026-12-22 in a scratch folder).
+   MF1 and MF2 sit at Vds = 0 by design, and at maximum gain they carry most of the swing.
+   Three level pairs were recorded at maximum gain, tt:
+   - -45 / -35 dBm: IM3 slope 2.09, with 1.8 dB of compression at -35 dBm.
+   - -55 / -45 dBm: slope 2.22.
+   - -70 / -60 dBm: slope 2.02 at tt, with 2.12, 2.11 and 1.91 at ss_cold, ss_hot and ff_hot.
+
+   The slope check refuses these, as it must. Minimum gain measures cleanly: slope 2.69 to 3.07,
+   IIP3 -4.7 dBm at tt. Fix: none yet. The iip3_rise row stands pending as unmeasured.
+
+5. **The bias sat at zero current in a DC operating point** (tracker bench, ff_hot). Cause: the
+   beta multiplier has a zero-current DC solution, and the start-up injector acts only in
+   transient. The operating point landed in the dead state once RD changed. Fix: the benches'
+   board file gives a `.nodeset` on the bias core's diode node, and the sp and tracker post
+   scripts refuse an operating point with d1 below 0.3 V.
+
+6. **Two voltage sources in a loop** (startup and func benches). Cause: the board file carried the
+   DC supply source while the start-up benches added a ramp on the same node, so the operating
+   point was singular. Fix: each bench defines its own supply source.
+
+7. **ngspice control-language traps in the benches.** `$k.raw` reads as a variable named
+   `k.raw`, and `if $end eq max` evaluates `max` as a vector. Fix: `{$k}` in file names, and
+   numeric loop indices (k = 8 is maximum gain, k = 0 minimum).
+
+8. **S11 read +25 dB.** Cause: the sp post script took dB of S11 and then passed it to a function
+   that takes dB again. Fix: pass the complex S11.
+
+The bias generator met three more on its way, each fixed before it landed. The core mirror first
+fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
+drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
+and tracks to 3%. The VREF divider sat 0.8% high from its switch's resistance, so RV2 was
+shortened.
