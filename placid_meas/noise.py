@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from placid_meas.checks import real_finite
 from placid_meas.errors import MeasureError
 
 __all__ = ["BOLTZMANN", "T0", "nf_db", "nf_from_onoise", "nf_from_plot"]
@@ -11,16 +12,9 @@ T0 = 290.0
 
 
 def _positive(label: str, values) -> np.ndarray:
-    array = np.asarray(values)
-    if np.iscomplexobj(array):
-        if np.any(array.imag != 0):
-            raise MeasureError(f"{label} must be real")
-        array = array.real
-    array = array.astype(float)
-    if array.size == 0:
+    if np.asarray(values).size == 0:
         raise MeasureError(f"{label} is empty")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{label} has non-finite values")
+    array = real_finite(label, values)
     if np.any(array <= 0):
         raise MeasureError(f"{label} must be positive, got min {array.min():g}")
     return array

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from placid_meas.checks import real_finite
 from placid_meas.errors import MeasureError
 
 __all__ = [
@@ -112,15 +113,7 @@ class _Spectrum:
 
 
 def _real(label, values) -> np.ndarray:
-    array = np.asarray(values)
-    if np.iscomplexobj(array):
-        if np.any(array.imag != 0):
-            raise MeasureError(f"{label} must be real (a transient trace)")
-        array = array.real
-    array = array.astype(float)
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{label} has non-finite values")
-    return array
+    return real_finite(label, values, " (a transient trace)")
 
 
 def _check_load(r_load) -> float:

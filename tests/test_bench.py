@@ -1,0 +1,41 @@
+"""Post-script helpers: grid look-up, figure printing, run folder"""
+
+import numpy as np
+import pytest
+
+from placid_meas.bench import at_frequency, figure, run_dir
+from placid_meas.errors import MeasureError
+
+
+def test_at_frequency_takes_the_exact_grid_point():
+    freq = np.linspace(936e6, 1064e6, 65)
+    values = np.arange(65.0)
+    assert at_frequency(freq, values, 1e9) == 32.0
+
+
+def test_at_frequency_refuses_a_missing_point():
+    freq = np.array([0.99e9, 1.01e9])
+    with pytest.raises(MeasureError, match="no sweep point"):
+        at_frequency(freq, [1.0, 2.0], 1e9)
+
+
+def test_figure_prints_name_equals_number(capsys):
+    figure("s21_max_db", 18.81666)
+    assert capsys.readouterr().out == "s21_max_db = 18.8167\n"
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_figure_refuses_a_non_finite_value(value):
+    with pytest.raises(MeasureError, match="not finite"):
+        figure("nf_max_db", value)
+
+
+def test_run_dir_needs_the_signoff_folder(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_DIR"):
+        run_dir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "missing"))
+    with pytest.raises(MeasureError, match="does not exist"):
+        run_dir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert run_dir() == tmp_path
