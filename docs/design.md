@@ -26,6 +26,14 @@ A capacitor-held start-up injector switches itself off once the core runs and is
 EN is low. EN low pulls VBP to VDD and VBN to VSS and opens the VREF divider: the macro then
 draws 0.03 uA or less.
 
+## Power-up
+
+After the supply and EN rise, the bias settles in about 0.3 us, and VG reaches its maximum-gain
+value in about 0.7 us at tt, charged by the floor current through RD (func bench). While VG is
+still low, the feedback resistances are high and the gain passes up to 9 dB above its maximum
+setting. A step of VCTL from VDD to 0 V moves VG to its ceiling in about 0.25 us, with no ringing
+on the output.
+
 ## The match law, derived with gds
 
 Low-frequency nodal analysis with R0 = 50 ohm, stage-2 load conductance G2 = 1/R0 + gds2 and stage
