@@ -9,7 +9,7 @@ CONFIG   := signoff/placid_gain.toml
 CORNER   ?= tt
 BENCH    ?= sp
 
-.PHONY: all netlist venv test sp sim signoff clean
+.PHONY: all netlist venv test sp sim signoff clean triode-check
 
 all: netlist venv
 
@@ -44,3 +44,7 @@ signoff: netlist venv
 
 clean:
 	rm -rf build
+
+# kit check: distortion slopes of a lone triode device at Vds = 0 (analytic devices give 1, 2 and 3)
+triode-check: venv
+	$(PYTHON) tools/triode_check.py

@@ -21,7 +21,8 @@ Each failure met while designing, with its cause and the fix. Runs are ngspice o
 4. **IIP3 at maximum gain cannot be measured: IM3 grows 2 dB/dB** (twotone bench, every corner).
    Cause: the kit's nfet_01v8_lvt model is not smooth at Vds = 0. A lone 250 um triode device
    driven through 50 ohm gives a second harmonic that grows 1 dB/dB and IM3 that grows 2 dB/dB,
-   at weak and at strong inversion (Vgs 0.45 and 1.2 V; run of 2026-12-22 in a scratch folder).
+   at weak and at strong inversion (Vgs 0.45 and 1.2 V; `make triode-check`, run on 2026-12-22:
+   second harmonic 0.89 and 1.14 dB/dB, IM3 2.13 and 2.00 dB/dB, where an analytic device gives 2 and 3).
    MF1 and MF2 sit at Vds = 0 by design, and at maximum gain they carry most of the swing.
    Three level pairs were recorded at maximum gain, tt:
    - -45 / -35 dBm: IM3 slope 2.09, with 1.8 dB of compression at -35 dBm.
