@@ -24,7 +24,8 @@ Each failure met while designing, with its cause and the fix. Runs are ngspice o
    at weak and at strong inversion (Vgs 0.45 and 1.2 V; `make triode-check`, run on 2026-12-22:
    second harmonic 0.89 and 1.14 dB/dB, IM3 2.13 and 2.00 dB/dB, where an analytic device gives 2 and 3).
    MF1 and MF2 sit at Vds = 0 by design, and at maximum gain they carry most of the swing.
-   Three level pairs were recorded at maximum gain, tt:
+   Three level pairs were recorded at maximum gain, tt (the first two while a provisional bias stood
+   in for bias_cgm):
    - -45 / -35 dBm: IM3 slope 2.09, with 1.8 dB of compression at -35 dBm.
    - -55 / -45 dBm: slope 2.22.
    - -70 / -60 dBm: slope 2.02 at tt, with 2.12, 2.11 and 1.91 at ss_cold, ss_hot and ff_hot.
