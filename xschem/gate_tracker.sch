@@ -10,12 +10,12 @@ T {MPR: 9.5 load units; with MFL's half unit the replica carries 10 units at max
 so its density equals M1's} -300 -320 0 0 0.2 0.2 {}
 T {MD: MF's finger, length and well; W L = 3.75 um2; MF2/MD = 10, MF1/MD = 20.8} 100 80 0 0 0.2 0.2 {}
 T {MFL: half a load unit, about 37 uA: the floor current that sets maximum gain} 100 -320 0 0 0.2 0.2 {}
-T {RD: 20 kohm keeps MD saturated at the floor current and limits it near the rail,
-so VREP moves only a few mV when VG is at the ceiling} 100 -200 0 0 0.2 0.2 {}
+T {RD: 40 kohm carries only MPO's current, so MD is diode-connected at the floor current;
+with VG at the rail it keeps MD's current, and VREP's shift, small} 100 -200 0 0 0.2 0.2 {}
 T {MA, MB: pair with two 25 uA tails and RDEG between the sources,
 so the steering spreads over about 0.8 V of VCTL} 500 80 0 0 0.2 0.2 {}
-T {MPD, MPO: 1:2 mirror, wide for weak inversion, so MPO pulls VG
-within a few tens of mV of VDD against MD's limited current} 500 -420 0 0 0.2 0.2 {}
+T {MPD, MPO: 1:1 mirror, wide for weak inversion, so MPO pulls VG
+within tens of mV of VDD against MD's limited current} 500 -420 0 0 0.2 0.2 {}
 T {CVG, CVREP: 3 x 30x30 um MIM each, 5.4 pF: AC ground for the feedback gates and wells} -300 180 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -460 0 0 {name=p1 lab=VCTL}
 C {iopin.sym} -380 -440 0 0 {name=p2 lab=VREF}
