@@ -3,8 +3,10 @@
 import numpy as np
 import pytest
 
-from placid_meas.bench import at_frequency, figure, run_dir
+from placid_meas.bench import at_frequency, check_bias_running, figure, run_dir
 from placid_meas.errors import MeasureError
+
+from conftest import write_raw
 
 
 def test_at_frequency_takes_the_exact_grid_point():
@@ -39,3 +41,21 @@ def test_run_dir_needs_the_signoff_folder(monkeypatch, tmp_path):
         run_dir()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert run_dir() == tmp_path
+
+
+def operating_point(tmp_path, d1_volts):
+    plot = {
+        "name": "Operating Point",
+        "variables": [("v(v-sweep)", "voltage"), ("v(xdut.d1)", "voltage")],
+        "rows": [[0.0, d1_volts]],
+    }
+    return write_raw(tmp_path / "op.raw", [plot])
+
+
+def test_check_bias_running_passes_a_live_operating_point(tmp_path):
+    check_bias_running(operating_point(tmp_path, 0.685))
+
+
+def test_check_bias_running_refuses_the_zero_current_state(tmp_path):
+    with pytest.raises(MeasureError, match="bias is off"):
+        check_bias_running(operating_point(tmp_path, 0.002))

@@ -6,6 +6,7 @@ import numpy as np
 
 from placid_meas.bench import CONTROL_STEPS, figure, run_dir
 from placid_meas.cli import main
+from placid_meas.errors import MeasureError
 from placid_meas.noise import nf_db
 from placid_meas.raw import read_plot
 from placid_meas.sparams import db, s21
@@ -52,7 +53,7 @@ def report():
         if drop > 0.5:
             slopes.append((nf[low] - nf[high]) / drop)
     if not slopes:
-        raise SystemExit("noise: no control step lowers the gain by 0.5 dB or more")
+        raise MeasureError("noise: no control step lowers the gain by 0.5 dB or more")
     figure("nf_slope", max(slopes))
 
     # contributors at maximum gain, as shares of the output noise power
@@ -60,7 +61,7 @@ def report():
     total = float(density.get("onoise_spectrum")[0]) ** 2
     shares = device_totals(density.vectors)
     if not shares or total <= 0:
-        raise SystemExit("noise: no per-device contributions in noise_8.raw")
+        raise MeasureError("noise: no per-device contributions in noise_8.raw")
     ranked = sorted(shares.items(), key=lambda item: -item[1])
     for device, power in ranked[:CONTRIBUTORS]:
         label = re.sub(r"\W", "_", device)

@@ -2,15 +2,13 @@
 
 import numpy as np
 
-from placid_meas.bench import CONTROL_STEPS, at_frequency, figure, op_value, run_dir
+from placid_meas.bench import CONTROL_STEPS, at_frequency, check_bias_running, figure, op_value, run_dir
 from placid_meas.cli import main
-from placid_meas.errors import MeasureError
 from placid_meas.raw import read_plot
 from placid_meas.sparams import db, s11, s21, worst_in_band
 
 F0 = 1e9
 BAND = (936e6, 1064e6)
-BIAS_RUNNING = 0.3
 
 
 @main
@@ -29,8 +27,7 @@ def report():
         s21_db[k] = float(db(at_frequency(freq, s21(port2), F0)))
         s11_db[k] = worst_in_band(freq, s11(port1), *BAND)
         op = folder / f"sp_op_{k}.raw"
-        if op_value(op, "xdut.d1") < BIAS_RUNNING:
-            raise MeasureError(f"{op}: d1 is below {BIAS_RUNNING} V, the bias is off in this operating point")
+        check_bias_running(op)
         offset_mv.append(1e3 * abs(op_value(op, "xdut.xs2.d2") - op_value(op, "xdut.d1")))
 
     # figures at the ends of control

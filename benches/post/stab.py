@@ -4,6 +4,7 @@ import numpy as np
 
 from placid_meas.bench import figure, run_dir
 from placid_meas.cli import main
+from placid_meas.errors import MeasureError
 from placid_meas.raw import read_plot
 from placid_meas.sparams import network
 from placid_meas.stability import rollett
@@ -29,11 +30,11 @@ def report():
         freq, forward = ports(folder / f"stab_fwd_{k}.raw")
         freq_rev, reverse = ports(folder / f"stab_rev_{k}.raw")
         if not np.allclose(freq, freq_rev):
-            raise SystemExit("stab: forward and reverse sweeps differ")
-        k, delta = rollett(network(freq, forward=forward, reverse=reverse))
-        figure(f"k_min_{end}", k.min())
+            raise MeasureError("stab: forward and reverse sweeps differ")
+        rollett_k, delta = rollett(network(freq, forward=forward, reverse=reverse))
+        figure(f"k_min_{end}", rollett_k.min())
         figure(f"delta_max_{end}", delta.max())
-        k_min.append(k.min())
+        k_min.append(rollett_k.min())
         delta_max.append(delta.max())
     figure("k_min", min(k_min))
     figure("delta_max", max(delta_max))

@@ -1,11 +1,9 @@
 """tracker bench: VG's ceiling, the replica's offset and the Rf2 bounds"""
 
-from placid_meas.bench import figure, op_value, run_dir
+from placid_meas.bench import check_bias_running, figure, op_value, run_dir
 from placid_meas.cli import main
-from placid_meas.errors import MeasureError
 
 TEST_VOLTAGE = 1e-3
-BIAS_RUNNING = 0.3
 
 
 @main
@@ -16,8 +14,7 @@ def report():
         path = folder / f"tracker_{k}.raw"
         supply = op_value(path, "bvdd")
         vg = op_value(path, "xdut.vg")
-        if op_value(path, "xdut.d1") < BIAS_RUNNING:
-            raise MeasureError(f"{path}: d1 is below {BIAS_RUNNING} V, the bias is off in this operating point")
+        check_bias_running(path)
         offset = 1e3 * (op_value(path, "xdut.vrep") - op_value(path, "xdut.d1"))
         rf2 = -TEST_VOLTAGE / op_value(path, "i(vrf)")
         rf1 = -TEST_VOLTAGE / op_value(path, "i(vrf1)")
