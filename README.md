@@ -41,7 +41,7 @@ written yet (see [What is open](#what-is-open)).
 ## Results
 
 Every locked row at each corner, from `signoff run signoff/placid_gain.toml` (signoff 1.6c) of
-2026-12-22 on the sources of commit 76d57e0, verdict SIGNOFF OPEN. Every figure is from the schematic with
+2026-12-22 on the sources of commit a286fd8, verdict SIGNOFF OPEN. Every figure is from the schematic with
 estimated wire loads: no layout is extracted yet, so the rows that the specification states on the
 extracted core (s21_max, gain_range, s11, nf_max) are met on the schematic only. The table was made
 by `tools/results_table.py` from that run's `build/signoff/placid_gain/spec/values.csv`.
