@@ -9,15 +9,17 @@ rload rfout vss 50
 ven ensrc 0 {vdd}
 vctl vctlsrc 0 {vdd}
 
-* Rf2 and Rf1 replicas: copies of RS2 with MF2 and of RS1 with MF1 at the macro's VG, VREP
-* and d1, each driven with 1 mV
+* Rf2 and Rf1 replicas: copies of RS2 with MF2 and RP2, and of RS1 with MF1 and RP1, at the
+* macro's VG, VREP and d1, each driven with 1 mV
 ed1 dref 0 xdut.d1 0 1
 vrf rtop dref 1m
-xrs2 rtop rmid sky130_fd_pr__res_generic_po W=10 L=4.56 m=1
-xmf2 rmid xdut.vg dref xdut.vrep sky130_fd_pr__nfet_01v8_lvt L=0.15 W=250 nf=50 ad=36.25 as=37.7 pd=132.25 ps=134.86
+xrs2 rtop rmid sky130_fd_pr__res_generic_po W=2 L=39.05 m=44
+xrp2 rmid dref sky130_fd_pr__res_generic_po W=2 L=38.72 m=4
+xmf2 rmid xdut.vg dref xdut.vrep sky130_fd_pr__nfet_01v8_lvt L=0.15 W=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=269.72
 vrf1 rtop1 dref 1m
-xrs1 rtop1 rmid1 sky130_fd_pr__res_generic_po W=10 L=17.55 m=1
-xmf1 rmid1 xdut.vg dref xdut.vrep sky130_fd_pr__nfet_01v8_lvt L=0.15 W=520 nf=104 ad=75.4 as=76.85 pd=275.08 ps=277.74
+xrs1 rtop1 rmid1 sky130_fd_pr__res_generic_po W=2 L=39.74 m=11
+xrp1 rmid1 dref sky130_fd_pr__res_generic_po W=2 L=37.24 m=7
+xmf1 rmid1 xdut.vg dref xdut.vrep sky130_fd_pr__nfet_01v8_lvt L=0.15 W=455 nf=91 ad=66.7 as=66.7 pd=486.68 ps=486.68
 
 .control
 set num_threads=1

@@ -5,12 +5,15 @@ V {}
 S {}
 E {}
 T {gain_stage2: common-source output stage with triode shunt feedback} -400 -420 0 0 0.4 0.4 {}
-T {M2: 100 fingers of 5 um at 7.5 mA, exactly M1's 15 uA/um, so d2 sits at d1's DC level
-and MF2 carries no DC current (d1 drives g2 directly); gm2 about 100 mS} 60 60 0 0 0.2 0.2 {}
+T {M2: 200 fingers of 2.5 um at 7.5 mA, M1's device and density, so d2 sits at d1's DC level
+and MF2 carries no DC current (d1 drives g2 directly); gm2 about 105 mS} 60 60 0 0 0.2 0.2 {}
 T {MP2: 100 load units of 5/0.5 um from the same VBP, M1/MP1's unit ratio} 60 -300 0 0 0.2 0.2 {}
-T {MF2: 50 fingers of 5 um, sized at ss_cold: Rf2 about 250 ohm at the floor current,
+T {MF2: 50 fingers of 5 um, sized at ss_cold: off at maximum gain,
 tens of ohms with VG at the rail; isolated p-well at VREP} 400 -160 0 0 0.2 0.2 {}
-T {RS2: 22 ohm poly bounds Rf2 so that gm2 Rf2 stays above 2 at tt and ff_hot (no gain turnover)} 400 -40 0 0 0.2 0.2 {}
+T {RS2: 22 ohm poly bounds Rf2 so that gm2 Rf2 stays above 2 at tt and ff_hot (no gain turnover);
+44 strips of 2 x 39.05 um, long so the contact heads stay near 6 % of the value} 400 -40 0 0 0.2 0.2 {}
+T {RP2: 240 ohm linear poly across MF2 sets the maximum gain (Rf2 = RS2 + RP2 with MF2 off);
+4 strips of 2 x 38.72 um} 400 240 0 0 0.2 0.2 {}
 T {COUT: 8 x 30x30 um MIM, 14.4 pF, DC block to the mixer} 400 120 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -360 0 0 {name=p1 lab=D1}
 C {iopin.sym} -380 -340 0 0 {name=p2 lab=RFOUT}
@@ -19,7 +22,7 @@ C {iopin.sym} -380 -300 0 0 {name=p4 lab=VREP}
 C {iopin.sym} -380 -280 0 0 {name=p5 lab=VBP}
 C {iopin.sym} -380 -260 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -380 -240 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M2 L=0.15 W=500 nf=100 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M2 L=0.15 W=500 nf=200 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=D2}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=D1}
 C {lab_pin.sym} 20 30 0 1 {name=l5 lab=VSS}
@@ -34,9 +37,12 @@ C {lab_pin.sym} 320 -150 0 1 {name=l11 lab=D2}
 C {lab_pin.sym} 280 -120 0 0 {name=l12 lab=VG}
 C {lab_pin.sym} 320 -90 0 1 {name=l13 lab=F2}
 C {lab_pin.sym} 320 -120 0 1 {name=l14 lab=VREP}
-C {sky130_fd_pr/res_generic_po.sym} 300 0 0 0 {name=RS2 W=10 L=4.56 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 300 0 0 0 {name=RS2 W=2 L=39.05 model=res_generic_po spiceprefix=X mult=44}
 C {lab_pin.sym} 300 -30 0 1 {name=l15 lab=F2}
 C {lab_pin.sym} 300 30 0 1 {name=l16 lab=D1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 160 0 0 {name=COUT model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {lab_pin.sym} 300 130 0 1 {name=l17 lab=D2}
 C {lab_pin.sym} 300 190 0 1 {name=l18 lab=RFOUT}
+C {sky130_fd_pr/res_generic_po.sym} 500 280 0 0 {name=RP2 W=2 L=38.72 model=res_generic_po spiceprefix=X mult=4}
+C {lab_pin.sym} 500 250 0 1 {name=l21 lab=D2}
+C {lab_pin.sym} 500 310 0 1 {name=l22 lab=F2}

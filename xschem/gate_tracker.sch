@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {gate_tracker: VG = VREP + Vgs(MD), MD steered by VCTL, ceiling near VDD} -400 -520 0 0 0.4 0.4 {}
-T {MR: replica of M1, 10 of its 5 um fingers (W L = 7.5 um2 for a small Vgs offset)} -300 80 0 0 0.2 0.2 {}
+T {MR: replica of M1, 20 of its 2.5 um fingers (W L = 7.5 um2 for a small Vgs offset)} -300 80 0 0 0.2 0.2 {}
 T {MPR: 9.5 load units; with MFL's half unit the replica carries 10 units at maximum gain,
 so its density equals M1's} -300 -320 0 0 0.2 0.2 {}
 T {MD: MF's finger, length and well; W L = 3.75 um2; MF2/MD = 10, MF1/MD = 20.8} 100 80 0 0 0.2 0.2 {}
@@ -25,7 +25,7 @@ C {iopin.sym} -380 -380 0 0 {name=p5 lab=VBP}
 C {iopin.sym} -380 -360 0 0 {name=p6 lab=VBN}
 C {iopin.sym} -380 -340 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -380 -320 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 0 0 0 {name=MR L=0.15 W=50 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 0 0 0 {name=MR L=0.15 W=50 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=l1 lab=VREP}
 C {lab_pin.sym} -220 0 0 0 {name=l2 lab=VREP}
 C {lab_pin.sym} -180 30 0 1 {name=l3 lab=VSS}
