@@ -14,6 +14,8 @@ xbyp VDD VSS supply_bypass
 cw_rfin RFIN VSS 220f
 cw_rfout RFOUT VSS 220f
 cw_d1 D1 VSS 30f
+* stage 2's output to stage 1's input across the core, until the core is drawn
+cw_g1d2 xs1.G1 xs2.D2 25f
 cw_vg VG VSS 40f
 cw_vrep VREP VSS 40f
 cw_vbp VBP VSS 50f
