@@ -1,14 +1,23 @@
-placid_gain twotone: IIP3 at both ends of control, two levels each
+placid_gain twotone: IIP3 at both ends of control, and the input 1 dB compression at maximum gain
 .include ../spice/placid_gain.spice
 .include include/board.spice
 
+* input levels in dBm, available from 50 ohm; benches/post/twotone.py holds the same lists
+.control
+* two tones, per tone, at maximum gain (VCTL = vdd) and at minimum gain (VCTL = 0)
+set levels_max = ( -70 -60 )
+set levels_min = ( -40 -30 )
+* one 1 GHz tone at maximum gain; the lowest level gives the small-signal gain
+set levels_p1db = ( -70 -60 -50 -45 -40 -36 -33 -30 -27 -24 -20 )
+.endc
+
 vsup bvdd 0 {vdd}
 
-* two tones at 1000 and 1010 MHz, each of available power pin from 50 ohm
-.param pin=-40
+* tones at 1000 and 1010 MHz, each of available power pin from 50 ohm; tones=1 drops the second
+.param pin=-40 tones=2
 .param amp={2*sqrt(2*50*1e-3*pow(10, pin/10))}
 vt1 src mid dc 0 sin(0 {amp} 1000meg)
-vt2 mid 0 dc 0 sin(0 {amp} 1010meg)
+vt2 mid 0 dc 0 sin(0 {(tones-1)*amp} 1010meg)
 rsrc src p1 50
 rload rfout vss 50
 ven ensrc 0 {vdd}
@@ -24,9 +33,9 @@ set supply = $&supply
 * maximum gain (k = 8) and minimum gain (k = 0), two levels each; 20 ns to settle, 100 ns record
 foreach k 8 0
   if $k > 4
-    set levels = ( -70 -60 )
+    set levels = ( $levels_max )
   else
-    set levels = ( -40 -30 )
+    set levels = ( $levels_min )
   end
   foreach level $levels
     alterparam pin = $level
@@ -37,6 +46,17 @@ foreach k 8 0
     write twotone_{$k}_{$level}.raw v(rfout) v(vss)
     destroy all
   end
+end
+
+* one tone at maximum gain over the compression levels; 20 ns to settle, 20 ns record
+alterparam tones = 1
+foreach level $levels_p1db
+  alterparam pin = $level
+  reset
+  alter vctl dc = $supply
+  tran 5p 40n 0 5p
+  write p1db_{$level}.raw v(rfout) v(vss)
+  destroy all
 end
 .endc
 .end
