@@ -45,6 +45,7 @@ signoff: netlist venv
 clean:
 	rm -rf build
 
-# kit check: distortion slopes of a lone triode device at Vds = 0 (analytic devices give 1, 2 and 3)
+# kit check: distortion slopes of a lone triode device at Vds = 0 (analytic devices give 1, 2 and 3),
+# and d2I/dVds2 either side of Vds = 0 from a DC sweep
 triode-check: venv
 	$(PYTHON) tools/triode_check.py

@@ -21,8 +21,13 @@ Each failure met while designing, with its cause and the fix. Runs are ngspice o
 4. **IIP3 at maximum gain cannot be measured: IM3 grows 2 dB/dB** (twotone bench, every corner).
    Cause: the kit's nfet_01v8_lvt model is not smooth at Vds = 0. A lone 250 um triode device
    driven through 50 ohm gives a second harmonic that grows 1 dB/dB and IM3 that grows 2 dB/dB,
-   at weak and at strong inversion (Vgs 0.45 and 1.2 V; `make triode-check`, run on 2026-12-22:
-   second harmonic 0.89 and 1.14 dB/dB, IM3 2.13 and 2.00 dB/dB, where an analytic device gives 2 and 3).
+   at weak and at strong inversion (Vgs 0.45 and 1.2 V; `make triode-check`, run on 2026-12-22 in
+   the kit's compatibility mode: second harmonic 0.86 and 1.14 dB/dB, IM3 2.16 and 2.00 dB/dB, where
+   an analytic device gives 2 and 3). A DC sweep of the same device through Vds = 0 in 0.25 mV steps
+   shows the term behind it: d2I/dVds2 jumps at Vds = 0, from -0.20 S/V just below to -0.51 S/V just
+   above at Vgs 1.2 V (223.5 mS at Vds = 0), and from -0.010 to -0.0055 S/V at Vgs 0.45 V (0.3 mS),
+   the same at 1 mV steps. I and dI/dVds are continuous there; the second derivative is not, which is
+   a term in Vds abs(Vds).
    MF1 and MF2 sit at Vds = 0 by design, and at maximum gain they carry most of the swing.
    Three level pairs were recorded at maximum gain, tt (the first two while a provisional bias stood
    in for bias_cgm):
@@ -49,6 +54,12 @@ Each failure met while designing, with its cause and the fix. Runs are ngspice o
 
 8. **S11 read +25 dB.** Cause: the sp post script took dB of S11 and then passed it to a function
    that takes dB again. Fix: pass the complex S11.
+
+9. **The kit check ran the device model in a different mode from the benches.** Cause:
+   `make triode-check` ran ngspice in a bare folder, without the kit's `ngbehavior=hsa`, which the
+   sign-off runs set; the lone 250 um device then carried 2.4% less current at Vgs 1.2 V,
+   Vds 10 mV (2.157 against 2.210 mA). Fix: the check writes the kit's settings into its run folder
+   and stops unless ngspice reports the mode. The slopes moved by 0.03 dB/dB at most.
 
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
