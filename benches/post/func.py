@@ -1,25 +1,63 @@
-"""func bench: tone gain at maximum gain, and its drop after VCTL steps to 0 V"""
-
-import numpy as np
+"""func bench: tone gain at maximum gain and its drop after VCTL steps to 0 V, read once VG has settled"""
 
 from placid_meas.bench import figure, run_dir
 from placid_meas.cli import main
+from placid_meas.errors import MeasureError
 from placid_meas.raw import read_plot
+from placid_meas.settle import crossing_time, settling_time, window_settle
 from placid_meas.twotone import tone_powers_dbm
 
 F0 = 1e9
 PIN_DBM = -40.0
-MAX_WINDOW = (1000e-9, 1100e-9)
-MIN_WINDOW = (1300e-9, 1400e-9)
+MAX_WINDOW = (2390e-9, 2490e-9)
+MIN_WINDOW = (3300e-9, 3400e-9)
+# VG is read through means over one period of the tone, which carries onto VG
+PERIOD = 1 / F0
+# VG must move less than this over a reading window
+VG_SETTLED_V = 0.3e-3
+# band around VG's value in a window for its settling time
+VG_BAND_V = 1e-3
 
 
 @main
 def report():
+    """VG settling time: from EN rising through half the supply until the one-period mean
+    of VG stays within 1 mV of its value in the maximum-gain window, up to that window's
+    end. After the VCTL step, the same from VCTL falling through half the supply to the
+    minimum-gain window's value."""
     plot = read_plot(run_dir() / "func.raw", "Transient")
     time = plot.scale_values
+    vg = plot.get("xdut.vg")
+    half_supply = 0.5 * float(plot.get("bvdd")[-1])
+
+    # VG in each reading window
+    windows = {"max": MAX_WINDOW, "min": MIN_WINDOW}
+    settle = {name: window_settle(time, vg, *window, PERIOD) for name, window in windows.items()}
+    for name, window in settle.items():
+        figure(f"vg_{name}_v", window.mean, digits=5)
+        figure(f"vg_spread_{name}_mv", 1e3 * window.spread, digits=4)
+        figure(f"vg_drift_{name}_mv", 1e3 * window.deviation, digits=4)
+    refused = []
+    for name, window in settle.items():
+        try:
+            window.require(f"VG in the {name}-gain window", VG_SETTLED_V)
+        except MeasureError as error:
+            refused.append(str(error))
+    if refused:
+        raise MeasureError("; ".join(refused))
+
+    # settling times from enable and from the VCTL step
+    t_enable = crossing_time(time, plot.get("en"), half_supply, rising=True)
+    t_step = crossing_time(time, plot.get("vctl"), half_supply, rising=False, after=t_enable)
+    on = settling_time(time, vg, t_enable, MAX_WINDOW[1], settle["max"].end, VG_BAND_V, PERIOD)
+    step = settling_time(time, vg, t_step, MIN_WINDOW[1], settle["min"].end, VG_BAND_V, PERIOD)
+    figure("vg_settle_us", 1e6 * on, digits=4)
+    figure("vg_step_settle_us", 1e6 * step, digits=4)
+
+    # tone gain in each window
     out = plot.get("rfout") - plot.get("vss")
     gains = []
-    for name, (start, stop) in (("max", MAX_WINDOW), ("min", MIN_WINDOW)):
+    for name, (start, stop) in windows.items():
         power = tone_powers_dbm(time, out, [F0], t_start=start, t_stop=stop)[0]
         gains.append(power - PIN_DBM)
         figure(f"gain_{name}_tone_db", gains[-1], digits=3)

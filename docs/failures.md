@@ -61,6 +61,13 @@ Each failure met while designing, with its cause and the fix. Runs are ngspice o
    Vds 10 mV (2.157 against 2.210 mA). Fix: the check writes the kit's settings into its run folder
    and stops unless ngspice reports the mode. The slopes moved by 0.03 dB/dB at most.
 
+10. **The func bench read maximum gain while VG was still rising** (ss_cold). Cause: the windows
+    (1.0 to 1.1 us and 1.3 to 1.4 us) were placed from the settling seen at tt; at ss_cold VG moved
+    33.5 mV within the maximum-gain window and 20.7 mV within the minimum-gain one, so the bench
+    printed 23.6 dB of gain where the settled macro gives 20.1 dB. Fix: VCTL steps at 2.5 us, the
+    windows are 2.39 to 2.49 us and 3.3 to 3.4 us, and the post script refuses a window in which
+    the one-period mean of VG moves more than 0.3 mV; it prints VG's settling times.
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
