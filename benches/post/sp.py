@@ -4,6 +4,7 @@ import numpy as np
 
 from placid_meas.bench import CONTROL_STEPS, at_frequency, check_bias_running, figure, op_value, run_dir
 from placid_meas.cli import main
+from placid_meas.control import control_slope, control_span
 from placid_meas.raw import read_plot
 from placid_meas.sparams import db, s11, s21, worst_in_band
 
@@ -16,6 +17,7 @@ def report():
     folder = run_dir()
     s21_db = {}
     s11_db = {}
+    vctl = {}
     offset_mv = []
 
     # read each control point
@@ -28,6 +30,7 @@ def report():
         s11_db[k] = worst_in_band(freq, s11(port1), *BAND)
         op = folder / f"sp_op_{k}.raw"
         check_bias_running(op)
+        vctl[k] = op_value(op, "vctl")
         offset_mv.append(1e3 * abs(op_value(op, "xdut.xs2.d2") - op_value(op, "xdut.d1")))
 
     # figures at the ends of control
@@ -45,6 +48,15 @@ def report():
     rises = [s21_db[k - 1] - s21_db[k] for k in CONTROL_STEPS[:-1]]
     figure("gain_turnover_db", max(0.0, max(rises)))
     figure("vds_mf2_mv", max(offset_mv), digits=3)
+
+    # control law: steepest slope between neighbouring points, and VCTL from 10 % to 90 % of the range
+    points = [vctl[k] for k in CONTROL_STEPS]
+    gains = [s21_db[k] for k in CONTROL_STEPS]
+    figure("control_slope_db_per_v", control_slope(points, gains), digits=2)
+    span = control_span(points, gains)
+    figure("control_v10_v", span.v_low, digits=3)
+    figure("control_v90_v", span.v_high, digits=3)
+    figure("control_span_v", span.span, digits=3)
 
 
 if __name__ == "__main__":
