@@ -1,4 +1,4 @@
-placid_gain stab: two-port stability from 10 MHz to 10 GHz, and a no-input VCTL step
+placid_gain stab: two-port stability from 10 MHz to 10 GHz, a no-input VCTL step, and the supply impedance
 .include ../spice/placid_gain.spice
 .include include/board.spice
 
@@ -10,6 +10,9 @@ rsrc src p1 50
 vout p2src vss dc 0 ac 0
 rload rfout p2src 50
 ven ensrc 0 {vdd}
+
+* AC test current into on-chip vdd, returned from on-chip vss, for the supply impedance
+isup vss vdd dc 0 ac 0
 vctl vctlsrc 0 pwl(0 {vdd} 20n {vdd} 22n 0)
 
 .control
@@ -30,6 +33,12 @@ foreach k 8 0
   alter vout acmag = 1
   ac dec 25 10meg 10g
   write stab_rev_{$k}.raw v(p1) v(rfout) v(vss)
+  * supply impedance on chip, 1 A injected, 100 MHz to 5 GHz
+  alter vout acmag = 0
+  alter isup acmag = 1
+  ac dec 100 100meg 5g
+  write stab_zsup_{$k}.raw v(vdd) v(vss)
+  alter isup acmag = 0
   destroy all
 end
 

@@ -1,10 +1,11 @@
-"""stab bench: Rollett K and abs(Delta) at both ends, and the output after a VCTL step"""
+"""stab bench: Rollett K and abs(Delta) at both ends, the output after a VCTL step, and the supply impedance"""
 
 import numpy as np
 
 from placid_meas.bench import figure, run_dir
 from placid_meas.cli import main
 from placid_meas.errors import MeasureError
+from placid_meas.impedance import impedance, impedance_peak
 from placid_meas.raw import read_plot
 from placid_meas.sparams import network
 from placid_meas.stability import rollett
@@ -38,6 +39,18 @@ def report():
         delta_max.append(delta.max())
     figure("k_min", min(k_min))
     figure("delta_max", max(delta_max))
+
+    # on-chip supply impedance, vdd to vss, from the 1 A injection at both ends of control
+    peaks = []
+    for end, k in (("max", 8), ("min", 0)):
+        plot = read_plot(folder / f"stab_zsup_{k}.raw", "AC Analysis")
+        peak = impedance_peak(plot.scale_values, impedance(plot.get("vdd") - plot.get("vss"), 1.0))
+        figure(f"zsupply_peak_{end}_ohm", peak.ohm, digits=3)
+        figure(f"zsupply_peak_{end}_mhz", peak.hz / 1e6, digits=1)
+        peaks.append(peak)
+    worst = max(peaks, key=lambda peak: peak.ohm)
+    figure("zsupply_peak_ohm", worst.ohm, digits=3)
+    figure("zsupply_peak_mhz", worst.hz / 1e6, digits=1)
 
     # largest output line, 100 MHz to 10 GHz, 100 to 200 ns after the VCTL step (dBm in 50 ohm)
     step = read_plot(folder / "stab_step.raw", "Transient")
