@@ -24,7 +24,7 @@ written yet (see [What is open](#what-is-open)).
  board gnd -~~~~- vss   gate_tracker: VG = VREP + Vgs(MD, I_FL + steered current); near VDD at VCTL = 0
    1nH                   replica MR (10 fingers of M1) at VREP; VCTL against VREF steers MD's current
  board vdd -~~~~- vdd   bias_cgm: constant-gm beta multiplier, start-up, EN switches -> VBP VBN VREF
-   1nH                  supply_bypass: CBP 25.5 pF (MIM) + RBP 7.2 ohm, VDD to VSS
+   1nH                  supply_bypass: CBP 36.4 pF (MIM) + RBP 8.6 ohm, VDD to VSS
 ```
 
 ## Ports

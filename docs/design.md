@@ -109,6 +109,60 @@ feedback devices (see *Design failures*, entry 4), so the budget by contributor 
 RE1. RE1 would also add an IR drop that stage 2 does not have, which breaks the equal-density DC
 coupling: a 1 ohm RE1 in a prototype moved d2 53 mV away from d1.
 
+## Supply bypass
+
+The supply current returns through two bond wires, VDD's and ground's, so the on-chip supply sees
+a loop of L = 2 nH with 0.63 ohm of wire loss (each wire Q = 20 at 1 GHz). The bypass is RBP in
+series with CBP from VDD to VSS, and on chip
+
+    Z = (0.63 + jwL) || (RBP + 1 / (jw CBP)) || Z_macro
+
+Undamped, 25.5 pF would resonate with the loop at 705 MHz. A series resistor across the
+capacitor gives the lowest, flattest peak at RBP = 1.15 sqrt(L / CBP), and the peak is then about
+1.35 sqrt(L / CBP) (a sweep of RBP for each CBP). The macro's own load is small beside it: with
+no bypass the supply shows a 97 ohm resonance at 3.8 GHz, about 0.9 pF, and it lowers each peak
+below by 2 to 3 %. The first cut's 7.2 ohm was 1.15 sqrt(1 nH / 25.5 pF), sized for one wire;
+on the 2 nH loop it leaves 13.2 ohm (hand) and 12.9 ohm at 762 MHz (stab bench, tt).
+
+| CBP | 30x30 um units | sqrt(L / CBP) | best RBP | peak, hand | peak, stab bench at tt |
+|---|---|---|---|---|---|
+| 25.5 pF | 14 | 8.9 ohm | 10.3 ohm | 12.0 ohm | 11.8 ohm at 983 MHz |
+| 36.4 pF | 20 | 7.4 ohm | 8.5 ohm | 10.0 ohm | 9.8 ohm at 823 MHz |
+| 50.9 pF | 28 | 6.3 ohm | 7.1 ohm | 8.4 ohm | 8.2 ohm at 698 MHz |
+
+CBP is 20 units (36.4 pF) and RBP 8.6 ohm: two thirds of the fall that doubling the MIM would
+give, for 6 units (5400 um2 of plates) more rather than 14. The stab bench prints the peak,
+worst of the two ends of control (`zsupply_peak_ohm`):
+
+| corner | RBP (model) | CBP | peak, 25.5 pF and 7.2 ohm | peak now |
+|---|---|---|---|---|
+| tt | 8.61 ohm | 36.4 pF | 12.9 ohm at 762 MHz | 9.8 ohm at 823 MHz |
+| ss_cold | 9.38 ohm | 40.8 pF | 11.6 ohm at 767 MHz | 9.6 ohm at 1.17 GHz |
+| ss_hot | 10.68 ohm | 40.8 pF | 11.2 ohm at 838 MHz | 10.4 ohm at 1.84 GHz |
+| ff_hot | 8.08 ohm | 32.2 pF | 14.4 ohm at 782 MHz | 10.5 ohm at 759 MHz |
+
+ff_hot (RBP low, CBP low) and ss_hot (RBP high, CBP high) now bound the peak from either side of
+the optimum. At ss_hot the bypass is overdamped and the curve is flat from about 0.8 to 2 GHz, so
+its highest point wanders in frequency. K, abs(Delta) and the ringing after a VCTL step did not
+move at any corner; S21 at maximum gain moved by 0.003 dB and the range by -0.05 dB at tt, and
+NF at maximum gain at ss_hot fell from 5.89 to 5.83 dB.
+
+RBP is four strips of 84 x 60 um in parallel. res_generic_po's model has no contact heads; a head
+is about 50 ohm um at tt and 74 ohm um at res high, and about 21 ohm um at res low (scaled from
+the per-contact figures of the design review, part two, V3). In a strip of length Ls the heads'
+share is 2 rho / (Rsh Ls + 2 rho) whatever its width, so 60 um strips keep it small:
+
+| resistor corner | body (model) | heads | share of RBP |
+|---|---|---|---|
+| nominal, 27 C (tt) | 8.61 ohm | 0.30 ohm | 3.3 % |
+| high, -40 C (ss_cold) | 9.38 ohm | 0.44 ohm | 4.5 % |
+| high, 105 C (ss_hot) | 10.68 ohm | 0.44 ohm | 4.0 % |
+| low, 105 C (ff_hot) | 8.08 ohm | 0.13 ohm | 1.5 % |
+
+The first cut's single 30 x 4.5 um strip carried 3.3 ohm of heads on 7.2 ohm of body (32 %), so
+as drawn it would have been about 10.5 ohm. The four strips take about 20,000 um2 of poly, about
+the footprint of CBP's plates.
+
 ## Budgets against results
 
 | quantity | target | result (schematic, 2026-12-22 runs) |

@@ -68,6 +68,14 @@ Each failure met while designing, with its cause and the fix. Runs are ngspice o
     windows are 2.39 to 2.49 us and 3.3 to 3.4 us, and the post script refuses a window in which
     the one-period mean of VG moves more than 0.3 mV; it prints VG's settling times.
 
+11. **The supply bypass was damped for one wire** (hand, then the stab bench). Cause: RBP = 7.2 ohm
+    was 1.15 sqrt(L / CBP) for the 1 nH VDD wire alone, but the supply current returns through the
+    ground wire too, so the loop is 2 nH: the on-chip supply impedance peaked at 12.9 ohm (tt) and
+    14.4 ohm (ff_hot) near 770 MHz. The drawn 30 x 4.5 um strip would also have carried 32 % of its
+    resistance in contact heads that the model leaves out. Fix: CBP 20 units (36.4 pF) and RBP
+    8.6 ohm in four 84 x 60 um strips (heads 1.5 to 4.5 % of RBP); the peak is 9.6 to 10.5 ohm over
+    the corners, printed by the stab bench.
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
