@@ -1,0 +1,68 @@
+"""The twotone post script's compression part on hand-made single-tone traces"""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import write_raw
+from placid_meas.errors import MeasureError
+
+POST = Path(__file__).resolve().parent.parent / "benches" / "post" / "twotone.py"
+
+
+def load_post():
+    spec = importlib.util.spec_from_file_location("twotone_post", POST)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_sweep(folder, levels, a1, a3):
+    time = np.arange(0, 40e-9 + 1e-13, 5e-12)
+    for level in levels:
+        x = math.sqrt(2 * 50 * 1e-3 * 10 ** (level / 10)) * np.cos(2 * np.pi * 1e9 * time)
+        rows = np.column_stack([time, a1 * x + a3 * x**3, np.zeros_like(time)])
+        plot = {
+            "name": "Transient Analysis",
+            "variables": [("time", "time"), ("v(rfout)", "voltage"), ("v(vss)", "voltage")],
+            "rows": rows,
+        }
+        write_raw(folder / f"p1db_{level}.raw", [plot])
+
+
+def printed(capsys):
+    lines = capsys.readouterr().out.splitlines()
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}, lines
+
+
+def test_compressing_sweep_prints_p1db(tmp_path, capsys):
+    post = load_post()
+    write_sweep(tmp_path, post.P1DB_LEVELS, 10.0, -1.15e5)
+    post.report_p1db(tmp_path)
+    values, lines = printed(capsys)
+    # 1 dB below the gain at the lowest level: (3/4) |a3 / a1| A^2 = 1 - 10^(-1/20)
+    amp_sq = (1 - 10 ** (-1 / 20)) / (0.75 * 1.15e4)
+    assert values["p1db_max_dbm"] == pytest.approx(10 * math.log10(amp_sq / 100 / 1e-3), abs=0.02)
+    assert values["p1db_small_signal_db"] == pytest.approx(20.0, abs=0.01)
+    assert "p1db_max_above_dbm" not in values
+    assert any("one 1 GHz tone" in line for line in lines)
+
+
+def test_linear_sweep_prints_only_a_bound(tmp_path, capsys):
+    post = load_post()
+    write_sweep(tmp_path, post.P1DB_LEVELS, 10.0, 0.0)
+    post.report_p1db(tmp_path)
+    values, lines = printed(capsys)
+    assert values["p1db_max_above_dbm"] == max(post.P1DB_LEVELS)
+    assert "p1db_max_dbm" not in values
+    assert any("not reached" in line for line in lines)
+
+
+def test_missing_level_fails(tmp_path):
+    post = load_post()
+    write_sweep(tmp_path, post.P1DB_LEVELS[:-1], 10.0, -1.15e5)
+    with pytest.raises(MeasureError, match="no such raw file"):
+        post.report_p1db(tmp_path)
