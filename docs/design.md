@@ -28,11 +28,26 @@ draws 0.03 uA or less.
 
 ## Power-up
 
-After the supply and EN rise, the bias settles in about 0.3 us, and VG reaches its maximum-gain
-value in about 0.7 us at tt, charged by the floor current through RD (func bench). While VG is
-still low, the feedback resistances are high and the gain passes up to 9 dB above its maximum
-setting. A step of VCTL from VDD to 0 V moves VG to its ceiling in about 0.25 us, with no ringing
-on the output.
+After the supply and EN rise, the bias settles in about 0.3 us, and VG then climbs to its
+maximum-gain value, charged by the floor current through RD. While VG is still low, the feedback
+resistances are high and the gain passes up to 9 dB above its maximum setting. A step of VCTL
+from VDD to 0 V moves VG to its ceiling with no ringing on the output.
+
+The func bench prints both times (`vg_settle_us` from EN rising through half the supply,
+`vg_step_settle_us` from VCTL falling through half the supply, each until the one-period mean of
+VG stays within 1 mV of its value in the next reading window), and refuses a reading window in
+which VG moves more than 0.3 mV:
+
+| corner | VG at maximum gain | settling from EN | VG at VCTL = 0 | settling after the step |
+|---|---|---|---|---|
+| tt | 1.2736 V | 0.62 us | 1.7362 V | 0.31 us |
+| ss_cold | 1.3810 V | 1.21 us | 1.5608 V | 0.38 us |
+| ss_hot | 1.2713 V | 0.96 us | 1.5719 V | 0.26 us |
+| ff_hot | 1.1696 V | 0.41 us | 1.9073 V | 0.24 us |
+
+So the windows sit at 2.39 to 2.49 us (VCTL steps at 2.5 us) and 3.3 to 3.4 us. The macro's
+start-up time is set by ss_cold: 1.2 us from EN until VG is within 1 mV, which is about 0.3 dB
+of gain at maximum gain (0.28 to 0.36 dB per mV, design review of the architecture, R7).
 
 ## The match law, derived with gds
 

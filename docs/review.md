@@ -1,8 +1,10 @@
 # Review table
 
-Each finding of the design review of the plan (R1 to R12) and of its second reading (S1), with the
-bench, figure or test that shows it and its last result. The results are from
-`signoff run signoff/placid_gain.toml` of 2026-12-22 (verdict SIGNOFF OPEN), on the schematic with
+Each finding of the design review of the plan (R1 to R12), of its second reading (S1) and of the
+review of the built first cut (V1, V5, V6 and V7 so far), with the bench, figure or test that
+shows it and its last result. The R and S results are from `signoff run signoff/placid_gain.toml`
+of 2026-12-22 (verdict SIGNOFF OPEN); the V results are from `signoff sim` of each bench at the
+four corners on the same day, after the supply bypass was resized. All are on the schematic with
 estimated wire loads, worst over tt, ss_cold, ss_hot and ff_hot unless a corner is named.
 
 | id | finding | shown by | last result |
@@ -20,3 +22,7 @@ estimated wire loads, worst over tt, ss_cold, ss_hot and ff_hot unless a corner 
 | R11 | start-up left on with EN low | startup: idd_off_ua at every corner | 0.029 uA (ff_hot): met |
 | R12 | abs(Delta) near 0.99 at 10 MHz | stab: delta_max | 0.9958 (ff_hot), under 1: met |
 | S1 | the extracted-core rows are judged in a configuration that simulates schematics | `vga_core` row of signoff/pending | not built yet: listed |
+| V1 | maximum gain rests on feedback devices in weak inversion | twotone: p1db_max_dbm and the IM3 slopes at every corner; make triode-check with its DC sweep | single-tone input P1dB -34.1 dBm (tt), -39.8 (ss_cold), -32.4 (ss_hot), -29.3 (ff_hot) against -33 dBm asked at tt: open; IM3 1.91 to 2.12 dB/dB at maximum gain, no IIP3; lone device d2I/dVds2 -0.20 S/V below and -0.51 S/V above Vds = 0 at Vgs 1.2 V |
+| V5 | the func bench read maximum gain before VG had settled | func: vg_spread_max_mv and vg_spread_min_mv (refused above 0.3 mV), vg_settle_us, vg_step_settle_us | windows after settling, spread 0.0002 mV at most; VG settles 1.21 us after EN at ss_cold, 0.41 to 0.96 us elsewhere: reading met, shorter settling at enable open |
+| V6 | the supply bypass was damped for one wire, not the 2 nH loop | stab: zsupply_peak_ohm at every corner | CBP 36.4 pF, RBP 8.6 ohm: 9.6 to 10.5 ohm (12.9 ohm at tt before), K unchanged: met |
+| V7 | the gain-control law is steep and uses only the upper half of VCTL | sp: control_slope_db_per_v and control_span_v at every corner | 46.7 dB/V and 0.54 V at tt (asked: 30 dB/V or less, 0.6 V or more), 37.6 to 46.3 dB/V and 0.44 to 0.60 V elsewhere: open |
