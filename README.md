@@ -96,7 +96,7 @@ Other targets: `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner
 | `xschem/` | the five leaf blocks, one schematic each, with the reasons for their sizes beside the devices |
 | `spice/placid_gain.spice` | the top level with estimated wire loads |
 | `benches/` | plain ngspice decks, one for each bench, and their post scripts |
-| `placid_meas/` | measurement code: raw files, S-parameters, noise figure, IIP3, K and Delta |
+| `placid_meas/` | measurement code: raw files, S-parameters, noise figure, IIP3, compression, K and Delta, settling, the control law, supply impedance |
 | `tests/` | pytest cases; `tests/cases/` holds the decks they simulate |
 | `signoff/` | the sign-off configuration, the locked limits (an equal copy) and the pending list |
 | `docs/` | design notes, the review table, the failures met |
