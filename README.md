@@ -24,7 +24,7 @@ written yet (see [What is open](#what-is-open)).
  board gnd -~~~~- vss   gate_tracker: VG = VREP + Vgs(MD, I_FL + steered current); near VDD at VCTL = 0
    1nH                   replica MR (10 fingers of M1) at VREP; VCTL against VREF steers MD's current
  board vdd -~~~~- vdd   bias_cgm: constant-gm beta multiplier, start-up, EN switches -> VBP VBN VREF
-   1nH                  supply_bypass: CBP 25.5 pF (MIM) + RBP 7.2 ohm, VDD to VSS
+   1nH                  supply_bypass: CBP 36.4 pF (MIM) + RBP 8.6 ohm, VDD to VSS
 ```
 
 ## Ports
@@ -96,7 +96,7 @@ Other targets: `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner
 | `xschem/` | the five leaf blocks, one schematic each, with the reasons for their sizes beside the devices |
 | `spice/placid_gain.spice` | the top level with estimated wire loads |
 | `benches/` | plain ngspice decks, one for each bench, and their post scripts |
-| `placid_meas/` | measurement code: raw files, S-parameters, noise figure, IIP3, K and Delta |
+| `placid_meas/` | measurement code: raw files, S-parameters, noise figure, IIP3, compression, K and Delta, settling, the control law, supply impedance |
 | `tests/` | pytest cases; `tests/cases/` holds the decks they simulate |
 | `signoff/` | the sign-off configuration, the locked limits (an equal copy) and the pending list |
 | `docs/` | design notes, the review table, the failures met |
