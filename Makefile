@@ -1,15 +1,16 @@
 # placid-gain build, tests and sign-off
 
 CELLS    := gain_stage1 gain_stage2 bias_cgm gate_tracker supply_bypass
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/vga_core.spice
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 CONFIG   := signoff/placid_gain.toml
 CORNER   ?= tt
 BENCH    ?= sp
 
-.PHONY: all netlist venv test sp sim signoff clean triode-check
+.PHONY: all netlist venv test sp sim signoff clean triode-check layout layout-png coupling
 
 all: netlist venv
 
@@ -20,6 +21,28 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# the drawn core's schematic: its subcircuit after the two leaves that it instantiates
+build/netlist/vga_core.spice: spice/vga_core.spice build/netlist/gain_stage1.spice build/netlist/gain_stage2.spice
+	cat build/netlist/gain_stage1.spice build/netlist/gain_stage2.spice $< > $@
+
+# the drawn core: Magic runs the layout script, which writes build/layout/vga_core.mag and .gds
+layout: build/layout/vga_core.gds
+
+build/layout/vga_core.gds: layout/vga_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	@grep -q '^vga_core written' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "layout script failed"; exit 1; }
+	@grep 'vga_core bbox' build/layout/magic.log
+
+# picture of the drawn core for the design notes (a generated file, committed with its generator)
+layout-png: build/layout/vga_core.gds
+	$(PYTHON_EXE) tools/layout_png.py build/layout/vga_core.gds docs/vga_core_layout.png
+
+# drawn g1-d2 coupling, summed from the extracted core
+coupling: build/layout/vga_core.gds build/netlist/vga_core.spice
+	signoff extract signoff/vga_core.toml vga_core
+	python3 tools/coupling.py build/extracted/vga_core.spice xs1_g1 xs2_d2
 
 venv: $(VENV)/.done
 
@@ -33,13 +56,14 @@ test: netlist venv
 	$(PYTHON) -m pytest tests -v
 
 # main job: the sp bench at one corner, S21 and S11 at both ends of control
-sp: netlist venv
+sp: netlist venv layout
 	signoff sim $(CONFIG) sp --corner $(CORNER)
 
-sim: netlist venv
+sim: netlist venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlist venv
+signoff: netlist venv layout
+	signoff run signoff/vga_core.toml
 	signoff run $(CONFIG)
 
 clean:
