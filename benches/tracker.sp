@@ -11,7 +11,7 @@ vctl vctlsrc 0 {vdd}
 
 * Rf2 and Rf1 replicas: copies of RS2 with MF2 and of RS1 with MF1 at the macro's VG, VREP
 * and d1, each driven with 1 mV
-ed1 dref 0 xdut.d1 0 1
+ed1 dref 0 xdut.xcore.d1 0 1
 vrf rtop dref 1m
 xrs2 rtop rmid sky130_fd_pr__res_generic_po W=10 L=4.56 m=1
 xmf2 rmid xdut.vg dref xdut.vrep sky130_fd_pr__nfet_01v8_lvt L=0.15 W=250 nf=50 ad=36.25 as=37.7 pd=132.25 ps=134.86
@@ -29,7 +29,7 @@ foreach k 8 0
   let vc = $supply*$k/8
   alter vctl dc = $&vc
   op
-  write tracker_{$k}.raw v(bvdd) v(xdut.vg) v(xdut.vrep) v(xdut.d1) v(xdut.xs2.d2) i(vrf) i(vrf1) i(vsup)
+  write tracker_{$k}.raw v(bvdd) v(xdut.vg) v(xdut.vrep) v(xdut.xcore.d1) v(xdut.xcore.xs2_d2) i(vrf) i(vrf1) i(vsup)
 end
 .endc
 .end

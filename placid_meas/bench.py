@@ -8,10 +8,15 @@ import numpy as np
 from placid_meas.errors import MeasureError
 from placid_meas.raw import read_plot
 
-__all__ = ["run_dir", "figure", "at_frequency", "op_value", "check_bias_running", "CONTROL_STEPS"]
+__all__ = ["D1", "D2", "run_dir", "figure", "at_frequency", "op_value", "check_bias_running", "CONTROL_STEPS"]
 
 # VCTL = k/8 of the supply, k = 8 (maximum gain) down to 0 (minimum gain)
 CONTROL_STEPS = tuple(range(8, -1, -1))
+
+# the interstage node d1 and stage 2's drain d2 inside the drawn core, by the extracted netlist's
+# names (labelled in its layout; a leaf's inner net xs2/d2 becomes xs2_d2)
+D1 = "xdut.xcore.d1"
+D2 = "xdut.xcore.xs2_d2"
 
 # d1 sits at Vgs(M1), 0.63 to 0.73 V, whenever the bias runs
 BIAS_RUNNING_V = 0.3
@@ -55,6 +60,6 @@ def op_value(path: Path, name: str) -> float:
 
 def check_bias_running(path: Path) -> None:
     """Refuse an operating point in the bias's zero-current state."""
-    d1 = op_value(path, "xdut.d1")
+    d1 = op_value(path, D1)
     if d1 < BIAS_RUNNING_V:
         raise MeasureError(f"{path}: d1 is {d1:.3f} V, the bias is off in this operating point")

@@ -3,17 +3,13 @@
 .subckt placid_gain RFIN RFOUT VCTL EN VDD VSS
 
 * blocks
-xs1 RFIN D1 VG VREP VBP VDD VSS gain_stage1
-xs2 D1 RFOUT VG VREP VBP VDD VSS gain_stage2
+xcore RFIN RFOUT VG VREP VBP VDD VSS vga_core
 xtrk VCTL VREF VG VREP VBP VBN VDD VSS gate_tracker
 xbias EN VBP VBN VREF VDD VSS bias_cgm
 xbyp VDD VSS supply_bypass
 
 * estimated wire loads between blocks
-* RFIN and RFOUT carry the DC blocks' bottom plates too (7200 um2 of met3 each, about 0.2 pF)
-cw_rfin RFIN VSS 220f
-cw_rfout RFOUT VSS 220f
-cw_d1 D1 VSS 30f
+* (RFIN, RFOUT and d1 are drawn in vga_core, whose extraction carries their loads)
 cw_vg VG VSS 40f
 cw_vrep VREP VSS 40f
 cw_vbp VBP VSS 50f

@@ -46,7 +46,7 @@ def test_run_dir_needs_the_signoff_folder(monkeypatch, tmp_path):
 def operating_point(tmp_path, d1_volts):
     plot = {
         "name": "Operating Point",
-        "variables": [("v(v-sweep)", "voltage"), ("v(xdut.d1)", "voltage")],
+        "variables": [("v(v-sweep)", "voltage"), ("v(xdut.xcore.d1)", "voltage")],
         "rows": [[0.0, d1_volts]],
     }
     return write_raw(tmp_path / "op.raw", [plot])

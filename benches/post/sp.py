@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from placid_meas.bench import CONTROL_STEPS, at_frequency, check_bias_running, figure, op_value, run_dir
+from placid_meas.bench import CONTROL_STEPS, D1, D2, at_frequency, check_bias_running, figure, op_value, run_dir
 from placid_meas.cli import main
 from placid_meas.raw import read_plot
 from placid_meas.sparams import db, s11, s21, worst_in_band
@@ -28,7 +28,7 @@ def report():
         s11_db[k] = worst_in_band(freq, s11(port1), *BAND)
         op = folder / f"sp_op_{k}.raw"
         check_bias_running(op)
-        offset_mv.append(1e3 * abs(op_value(op, "xdut.xs2.d2") - op_value(op, "xdut.d1")))
+        offset_mv.append(1e3 * abs(op_value(op, D2) - op_value(op, D1)))
 
     # figures at the ends of control
     figure("s21_max_db", s21_db[8])

@@ -1,6 +1,6 @@
 """tracker bench: VG's ceiling, the replica's offset and the Rf2 bounds"""
 
-from placid_meas.bench import check_bias_running, figure, op_value, run_dir
+from placid_meas.bench import D1, check_bias_running, figure, op_value, run_dir
 from placid_meas.cli import main
 
 TEST_VOLTAGE = 1e-3
@@ -15,7 +15,7 @@ def report():
         supply = op_value(path, "bvdd")
         vg = op_value(path, "xdut.vg")
         check_bias_running(path)
-        offset = 1e3 * (op_value(path, "xdut.vrep") - op_value(path, "xdut.d1"))
+        offset = 1e3 * (op_value(path, "xdut.vrep") - op_value(path, D1))
         rf2 = -TEST_VOLTAGE / op_value(path, "i(vrf)")
         rf1 = -TEST_VOLTAGE / op_value(path, "i(vrf1)")
         figure(f"vg_{end}_v", vg)
