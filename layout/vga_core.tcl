@@ -337,12 +337,12 @@ lab VG m1 [expr {$xa + 1.0}] [expr {$YFT + 0.25}] 3
 set sx1 [expr {$xu0 + $UP - 0.68}]
 set sx2 [expr {$xu0 + ($nu - 2) * $UP + 0.68}]
 set ytop [expr {$YF + $F_W / 2.0 - 0.1}]
+set xto [list $XD1 $XF1 $XF2 $XD2]
 for {set s 0} {$s < 4} {incr s} {
     set y2 [expr {$ytop - $s * ($sh + 0.3)}]
     set y1 [expr {$y2 - $sh}]
-    set x2 $sx2
-    if {$s == 3} {set x2 [expr {$XD2 + 0.8}]}
-    strap $sx1 $x2 $y1 $y2 [lindex $cols $s]
+    set xt [lindex $xto $s]
+    strap [expr {min($sx1, $xt - 0.8)}] [expr {max($sx2, $xt + 0.8)}] $y1 $y2 [lindex $cols $s]
     set ys($s) [expr {($y1 + $y2) / 2.0}]
 }
 # Take the straps to their routes: D1 at the stage gap, F1 and F2 down to the resistors, D2 right
