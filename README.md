@@ -94,16 +94,20 @@ Other targets: `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner
 | path | content |
 |---|---|
 | `xschem/` | the five leaf blocks, one schematic each, with the reasons for their sizes beside the devices |
-| `spice/placid_gain.spice` | the top level with estimated wire loads |
+| `spice/placid_gain.spice` | the top level with estimated wire loads on the nets between blocks |
+| `spice/vga_core.spice` | the drawn core's schematic: the two gain stages in one subcircuit |
+| `layout/vga_core.tcl` | the drawn core, one Magic script on the kit's device generators (`make layout`) |
 | `benches/` | plain ngspice decks, one for each bench, and their post scripts |
 | `placid_meas/` | measurement code: raw files, S-parameters, noise figure, IIP3, K and Delta |
 | `tests/` | pytest cases; `tests/cases/` holds the decks they simulate |
-| `signoff/` | the sign-off configuration, the locked limits (an equal copy) and the pending list |
+| `signoff/` | the sign-off configurations (the macro, and the drawn core alone), the locked limits (equal copies) and the pending list |
+| `tools/` | the results table, the triode kit check, the layout picture and the drawn g1-d2 coupling (`make coupling`) |
 | `docs/` | design notes, the review table, the failures met |
 
 ## What is open
 
 `signoff/pending` lists every row not met and every part not built: the IIP3 rise (unmeasured),
-the model and its agreement row, the drawn core `vga_core` with its own configuration (until then
-the extracted-core rows are schematic results), and the three planted faults. There is no logic in
+the model and its agreement row, and the two planted circuit faults. The drawn core `vga_core`
+passes its own configuration (`signoff/vga_core.toml`), and the macro's rows are simulated on its
+extracted netlist; the results table above predates it. There is no logic in
 this macro: EN drives transistor switches in bias_cgm, so there is no RTL, flow or logic fault.
