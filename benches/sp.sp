@@ -22,7 +22,8 @@ foreach k 8 7 6 5 4 3 2 1 0
   let vc = $supply*$k/8
   alter vctl dc = $&vc
   op
-  write sp_op_{$k}.raw v(xdut.xcore.d1) v(xdut.xcore.xs2_d2) v(xdut.vg) v(xdut.vrep) v(vdd) v(vss) v(vctl)
+  * every node of the operating point: d2's name differs between the extracted core and its schematic
+  write sp_op_{$k}.raw
   ac lin 65 936meg 1064meg
   write sp_ac_{$k}.raw v(p1) v(rfout) v(vss)
 end

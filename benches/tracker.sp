@@ -29,7 +29,7 @@ foreach k 8 0
   let vc = $supply*$k/8
   alter vctl dc = $&vc
   op
-  write tracker_{$k}.raw v(bvdd) v(xdut.vg) v(xdut.vrep) v(xdut.xcore.d1) v(xdut.xcore.xs2_d2) i(vrf) i(vrf1) i(vsup)
+  write tracker_{$k}.raw v(bvdd) v(xdut.vg) v(xdut.vrep) v(xdut.xcore.d1) i(vrf) i(vrf1) i(vsup)
 end
 .endc
 .end

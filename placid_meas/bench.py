@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from placid_meas.errors import MeasureError
+from placid_meas.errors import MeasureError, RawError
 from placid_meas.raw import read_plot
 
 __all__ = ["D1", "D2", "run_dir", "figure", "at_frequency", "op_value", "check_bias_running", "CONTROL_STEPS"]
@@ -13,10 +13,10 @@ __all__ = ["D1", "D2", "run_dir", "figure", "at_frequency", "op_value", "check_b
 # VCTL = k/8 of the supply, k = 8 (maximum gain) down to 0 (minimum gain)
 CONTROL_STEPS = tuple(range(8, -1, -1))
 
-# the interstage node d1 and stage 2's drain d2 inside the drawn core, by the extracted netlist's
-# names (labelled in its layout; a leaf's inner net xs2/d2 becomes xs2_d2)
+# the interstage node d1 and stage 2's drain d2 inside the drawn core (both labelled in its layout);
+# d2 is a leaf's inner net, xs2_d2 in the extracted core and xs2.d2 in its schematic
 D1 = "xdut.xcore.d1"
-D2 = "xdut.xcore.xs2_d2"
+D2 = ("xdut.xcore.xs2_d2", "xdut.xcore.xs2.d2")
 
 # d1 sits at Vgs(M1), 0.63 to 0.73 V, whenever the bias runs
 BIAS_RUNNING_V = 0.3
@@ -50,9 +50,20 @@ def at_frequency(freq, values, f_hz: float, tolerance: float = 1e-6):
     return np.asarray(values)[index]
 
 
-def op_value(path: Path, name: str) -> float:
-    """One node voltage from an operating-point raw file."""
-    values = read_plot(path, "Operating Point").get(name)
+def op_value(path: Path, name: str | tuple[str, ...]) -> float:
+    """One node voltage from an operating-point raw file; a tuple names one node that exactly one
+    of its names finds."""
+    plot = read_plot(path, "Operating Point")
+    names = (name,) if isinstance(name, str) else tuple(name)
+    found = []
+    for each in names:
+        try:
+            found.append(plot.get(each))
+        except RawError:
+            continue
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} of the names {', '.join(names)} found, not one")
+    values = found[0]
     if values.size != 1:
         raise MeasureError(f"{path}: {name} has {values.size} points, not one")
     return float(np.real(values[0]))

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from placid_meas.bench import at_frequency, check_bias_running, figure, run_dir
+from placid_meas.bench import at_frequency, check_bias_running, figure, op_value, run_dir
 from placid_meas.errors import MeasureError
 
 from conftest import write_raw
@@ -59,3 +59,14 @@ def test_check_bias_running_passes_a_live_operating_point(tmp_path):
 def test_check_bias_running_refuses_the_zero_current_state(tmp_path):
     with pytest.raises(MeasureError, match="bias is off"):
         check_bias_running(operating_point(tmp_path, 0.002))
+
+
+def test_op_value_takes_the_one_name_of_a_pair_that_exists(tmp_path):
+    path = operating_point(tmp_path, 0.685)
+    assert op_value(path, ("xdut.xcore.xs2_d1", "xdut.xcore.d1")) == pytest.approx(0.685)
+
+
+def test_op_value_refuses_a_pair_with_no_name_found(tmp_path):
+    path = operating_point(tmp_path, 0.685)
+    with pytest.raises(MeasureError, match="0 of the names"):
+        op_value(path, ("xdut.xcore.xs2_d2", "xdut.xcore.xs2.d2"))
