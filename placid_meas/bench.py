@@ -5,13 +5,18 @@ from pathlib import Path
 
 import numpy as np
 
-from placid_meas.errors import MeasureError
+from placid_meas.errors import MeasureError, RawError
 from placid_meas.raw import read_plot
 
-__all__ = ["run_dir", "figure", "at_frequency", "op_value", "check_bias_running", "CONTROL_STEPS"]
+__all__ = ["D1", "D2", "run_dir", "figure", "at_frequency", "op_value", "check_bias_running", "CONTROL_STEPS"]
 
 # VCTL = k/8 of the supply, k = 8 (maximum gain) down to 0 (minimum gain)
 CONTROL_STEPS = tuple(range(8, -1, -1))
+
+# the interstage node d1 and stage 2's drain d2 inside the drawn core (both labelled in its layout);
+# d2 is a leaf's inner net, xs2_d2 in the extracted core and xs2.d2 in its schematic
+D1 = "xdut.xcore.d1"
+D2 = ("xdut.xcore.xs2_d2", "xdut.xcore.xs2.d2")
 
 # d1 sits at Vgs(M1), 0.63 to 0.73 V, whenever the bias runs
 BIAS_RUNNING_V = 0.3
@@ -45,9 +50,20 @@ def at_frequency(freq, values, f_hz: float, tolerance: float = 1e-6):
     return np.asarray(values)[index]
 
 
-def op_value(path: Path, name: str) -> float:
-    """One node voltage from an operating-point raw file."""
-    values = read_plot(path, "Operating Point").get(name)
+def op_value(path: Path, name: str | tuple[str, ...]) -> float:
+    """One node voltage from an operating-point raw file; a tuple names one node that exactly one
+    of its names finds."""
+    plot = read_plot(path, "Operating Point")
+    names = (name,) if isinstance(name, str) else tuple(name)
+    found = []
+    for each in names:
+        try:
+            found.append(plot.get(each))
+        except RawError:
+            continue
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} of the names {', '.join(names)} found, not one")
+    values = found[0]
     if values.size != 1:
         raise MeasureError(f"{path}: {name} has {values.size} points, not one")
     return float(np.real(values[0]))
@@ -55,6 +71,6 @@ def op_value(path: Path, name: str) -> float:
 
 def check_bias_running(path: Path) -> None:
     """Refuse an operating point in the bias's zero-current state."""
-    d1 = op_value(path, "xdut.d1")
+    d1 = op_value(path, D1)
     if d1 < BIAS_RUNNING_V:
         raise MeasureError(f"{path}: d1 is {d1:.3f} V, the bias is off in this operating point")
