@@ -1,22 +1,23 @@
 # vga_core: both gain stages of placid-gain, their feedback devices and DC blocks, in one cell
 
 # Sizes in um, the only place to change them (they follow xschem/gain_stage1.sch and gain_stage2.sch)
-set M_W     5.0    ;# M1, M2 unit finger: one finger size for both keeps their densities equal
-set M1_NF   80     ;# M1 400 um: 6 mA at 15 uA/um
-set M2_NF   100    ;# M2 500 um: 7.5 mA at M1's density
-set M_ROWS  1      ;# rows that M1 and M2 are split into; bars between rows are shared
+set M_W     2.5    ;# M1, M2 unit finger: short, gate contacted at both ends (under 1 ohm)
+set M1_NF   200    ;# M1 500 um: 7.5 mA at 15 uA/um
+set M2_NF   200    ;# M2 500 um: M1's device at M1's current
+set M_ROWS  2      ;# rows that M1 and M2 are split into; bars between rows are shared
 set P_W     5.0    ;# MP1, MP2 unit finger
 set P_L     0.5    ;# long loads for low noise
-set MP1_NF  80     ;# one load finger per M1 finger
+set MP1_NF  100    ;# 100 load units of 75 uA
 set MP2_NF  100
 set P_ROWS  1
 set F_W     5.0    ;# MF1, MF2 unit finger, drawn as pairs of fingers sharing a source
-set MF1_NF  104    ;# MF2 / a, a = 0.48
-set MF2_NF  50     ;# Rf2 about 250 ohm at the floor current
-set RS1     {10 17.55 4}  ;# res_generic_po total width, length, strips in parallel: 84.6 ohm
-set RS2     {10 4.56 4}   ;# 22 ohm: bounds Rf2 at minimum gain
-set RP1     {0 0 0}       ;# linear resistor across MF1 (D1 to F1); 0 strips draws none
-set RP2     {0 0 0}       ;# linear resistor across MF2 (D2 to F2)
+set MF1_NF  90     ;# MF2 / a, a = 5/9
+set MF2_NF  50     ;# tens of ohms with VG at the rail at ss_cold
+set RS1     {22 39.94 11} ;# res_generic_po total width, length, strips in parallel: 90.0 ohm
+set RS2     {88 39.05 44} ;# 22 ohm: bounds Rf2 at minimum gain
+set RP1     {14 37.64 7}  ;# 133.3 ohm = a RP2, across MF1 (D1 to F1)
+set RP2     {8 38.72 4}   ;# 240 ohm across MF2 (D2 to F2): sets the maximum gain
+set RES_END 0.3    ;# poly from a strip's body to its contact row, kept short (not in the extraction)
 set C_W     30     ;# MIM unit side; CIN and COUT are C_NX columns of C_NY units, 14.4 pF each
 set C_NX    2
 set C_NY    4
@@ -147,11 +148,13 @@ proc sourceup {d} {
 proc res {spec xl yt} {
     lassign $spec wt l n
     set ws [expr {double($wt) / $n}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po w $ws l $l nx $n guard 0]
+    global RES_END
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po w $ws l $l nx $n guard 0 \
+        res_to_endcont $RES_END]
     set cw [expr {$n * $ws + ($n - 1) * 0.21}]
-    set yc [expr {$yt - $l / 2.0 - 1.985}]
+    set yc [expr {$yt - $l / 2.0 - $RES_END}]
     place $cell [expr {$xl + $cw / 2.0}] $yc
-    set yb [expr {$yc - $l / 2.0 - 1.985}]
+    set yb [expr {$yc - $l / 2.0 - $RES_END}]
     R m1 $xl [expr {$yt - 0.25}] [expr {$xl + $cw}] [expr {$yt + 0.25}]
     R m1 $xl [expr {$yb - 0.25}] [expr {$xl + $cw}] [expr {$yb + 0.25}]
     return [list $xl [expr {$xl + $cw}] $yb]
@@ -175,7 +178,14 @@ set LM2  [expr {$M2_NF / $M_ROWS * 0.48 + 0.29}]
 set LMP2 [expr {$MP2_NF / $P_ROWS * ($P_L + 0.29) + 0.29}]
 set XD1  [expr {$X0 + 1.0 + max($LM1, $LMP1) + $GAP}]
 set XS2  [expr {$XD1 + $GAP}]
-set XD2  [expr {$XS2 + max($LM2, $LMP2) + 2.2}]
+# keep the d2 route right of RS2 and RP2 too, so RP2's bar never crosses RS2's
+proc reswidth {spec} {
+    lassign $spec wt l n
+    if {$n == 0} {return 0.0}
+    return [expr {double($wt) + ($n - 1) * 0.21}]
+}
+set LR2  [expr {2.5 + [reswidth $RS2] + ([lindex $RP2 2] > 0 ? 2.0 + [reswidth $RP2] : 0.0)}]
+set XD2  [expr {max($XS2 + max($LM2, $LMP2) + 2.2, $XD1 + $LR2 + 2.0)}]
 set XDD  [expr {$XD2 + 3.5}]
 set XEND [expr {$XDD + 1.5}]
 
@@ -224,7 +234,7 @@ set XV1 [expr {$XC1 + 3.5}]
 
 # Place the feedback resistors: same poly, all strips vertical, contact rows aligned on top
 set lmax [expr {max([lindex $RS1 1], [lindex $RS2 1], [lindex $RP1 1], [lindex $RP2 1])}]
-set YRT [expr {$ybar + 3.0 + $lmax + 2 * 1.985}]
+set YRT [expr {$ybar + 3.0 + $lmax + 2 * $RES_END}]
 lassign [res $RS1 $X0 $YRT] rs1l rs1r rs1b
 R m1 $XG1 [expr {$rs1b - 0.25}] $rs1l [expr {$rs1b + 0.25}]
 stack $XG1 $rs1b 1 3

@@ -10,12 +10,12 @@ T {M1: 200 fingers of 2.5 um at 7.5 mA, 15 uA/um: gm1 about 105 mS for noise, fT
 equal to M2 and the replica's finger so d1, d2 and VREP sit at one Vgs;
 2.5 um fingers contacted at both ends keep the gate resistance under 1 ohm} 60 60 0 0 0.2 0.2 {}
 T {MP1: 100 load units of 5/0.5 um at 75 uA each (7.5 mA); abs(Vov) about 0.45 V for low noise} 60 -300 0 0 0.2 0.2 {}
-T {MF1: 91 fingers of 5 um = W_MF2 / a with a = 0.55, so its channel is a times MF2's;
+T {MF1: 90 fingers of 5 um = W_MF2 / a with a = 5/9, so its channel is a times MF2's;
 isolated p-well at VREP, gate on the shared VG; off at maximum gain} 400 -160 0 0 0.2 0.2 {}
-T {RS1: 89.6 ohm = R0 (1 + a) + a RS2 (the match law offset); 11 strips of 2 x 39.74 um,
+T {RS1: 90.0 ohm = R0 (1 + a) + a RS2 (the match law offset); 11 strips of 2 x 39.94 um,
 long so the contact heads stay near 6 % of the value, as in every feedback resistor} 400 -40 0 0 0.2 0.2 {}
-T {RP1: 131.9 ohm = a RP2, linear poly across MF1 that carries the maximum-gain feedback;
-7 strips of 2 x 37.24 um} 400 200 0 0 0.2 0.2 {}
+T {RP1: 133.3 ohm = a RP2, linear poly across MF1 that carries the maximum-gain feedback;
+7 strips of 2 x 37.64 um} 400 200 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -360 0 0 {name=p1 lab=RFIN}
 C {iopin.sym} -380 -340 0 0 {name=p2 lab=D1}
 C {iopin.sym} -380 -320 0 0 {name=p3 lab=VG}
@@ -36,14 +36,14 @@ C {lab_pin.sym} 20 -270 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} -20 -240 0 0 {name=l8 lab=VBP}
 C {lab_pin.sym} 20 -210 0 1 {name=l9 lab=D1}
 C {lab_pin.sym} 20 -240 0 1 {name=l10 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -120 0 0 {name=MF1 L=0.15 W=455 nf=91 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -120 0 0 {name=MF1 L=0.15 W=450 nf=90 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -150 0 1 {name=l11 lab=D1}
 C {lab_pin.sym} 280 -120 0 0 {name=l12 lab=VG}
 C {lab_pin.sym} 320 -90 0 1 {name=l13 lab=F1}
 C {lab_pin.sym} 320 -120 0 1 {name=l14 lab=VREP}
-C {sky130_fd_pr/res_generic_po.sym} 300 0 0 0 {name=RS1 W=2 L=39.74 model=res_generic_po spiceprefix=X mult=11}
+C {sky130_fd_pr/res_generic_po.sym} 300 0 0 0 {name=RS1 W=2 L=39.94 model=res_generic_po spiceprefix=X mult=11}
 C {lab_pin.sym} 300 -30 0 1 {name=l15 lab=F1}
 C {lab_pin.sym} 300 30 0 1 {name=l16 lab=G1}
-C {sky130_fd_pr/res_generic_po.sym} 300 240 0 0 {name=RP1 W=2 L=37.24 model=res_generic_po spiceprefix=X mult=7}
+C {sky130_fd_pr/res_generic_po.sym} 300 240 0 0 {name=RP1 W=2 L=37.64 model=res_generic_po spiceprefix=X mult=7}
 C {lab_pin.sym} 300 210 0 1 {name=l17 lab=D1}
 C {lab_pin.sym} 300 270 0 1 {name=l18 lab=F1}
