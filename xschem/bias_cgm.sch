@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias_cgm: constant-gm beta multiplier (lvt 1:4, RB), VBP for 75 uA pfet units, VBN for 25 uA nfet units, VREF = VDD/2, EN high = on} -220 -160 0 0 0.3 0.3 {}
+T {bias_cgm: constant-gm beta multiplier (lvt 1:4, RB), VBP for 75 uA pfet units, VBN for 25 uA nfet units, VREF = 0.7 VDD, EN high = on} -220 -160 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=EN}
 C {iopin.sym} -200 -80 0 0 {name=p2 lab=VBP}
 C {iopin.sym} -200 -60 0 0 {name=p3 lab=VBN}
@@ -127,12 +127,12 @@ T {holds X low while VDD ramps from 0 (0.2 pF)} 1860 805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 850 0 0 {name=CU model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 820 0 0 {name=l75 lab=X}
 C {lab_pin.sym} 1800 880 0 0 {name=l76 lab=VSS}
-T {VREF upper: 29 kOhm, 270/0.5 um; 31 uA at tt} 260 1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 200 1100 0 0 {name=RV1 W=0.5 L=270 model=res_generic_po spiceprefix=X mult=1}
+T {VREF upper: 17.4 kOhm, 162/0.5 um; VREF = 0.7 VDD sets the tracker pair near the top of VCTL; 31 uA at tt} 260 1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 200 1100 0 0 {name=RV1 W=0.5 L=162 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1070 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 200 1130 0 0 {name=l78 lab=VREF}
-T {VREF lower: 267 um, 1 % short for the MNV Ron} 660 1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 600 1100 0 0 {name=RV2 W=0.5 L=267 model=res_generic_po spiceprefix=X mult=1}
+T {VREF lower: 375 um, 3 um short for the MNV Ron} 660 1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 600 1100 0 0 {name=RV2 W=0.5 L=375 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1070 0 0 {name=l79 lab=VREF}
 C {lab_pin.sym} 600 1130 0 0 {name=l80 lab=rv}
 T {EN low: divider off; Ron 0.33 kOhm, trimmed out in RV2} 1060 1055 0 0 0.2 0.2 {}
