@@ -39,7 +39,7 @@ C {sky130_fd_pr/res_generic_po.sym} 340 -120 0 0 {name=RD W=0.35 L=290.6 model=r
 C {lab_pin.sym} 340 -150 0 1 {name=l13 lab=VG}
 C {lab_pin.sym} 340 -90 0 1 {name=l14 lab=MDD}
 T {MS: holds VG at VREP at maximum gain (MF1, MF2 off, RP1 and RP2 alone set the gain);
-0.5 kohm against CVG settles VG within 0.3 mV in 0.2 to 0.3 us after EN; isolated p-well at VREP} 100 300 0 0 0.2 0.2 {}
+under 1 kohm (10/0.5) against CVG settles VG within 0.3 mV 0.15 to 0.3 us after EN; isolated p-well at VREP} 100 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 380 0 0 {name=MS L=0.5 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 350 0 1 {name=l15 lab=VG}
 C {lab_pin.sym} 180 380 0 0 {name=l16 lab=GS}
