@@ -5,7 +5,7 @@ placid_gain twotone: IIP3 at both ends of control, and the input 1 dB compressio
 * input levels in dBm, available from 50 ohm; benches/post/twotone.py holds the same lists
 .control
 * two tones, per tone, at maximum gain (VCTL = vdd) and at minimum gain (VCTL = 0)
-set levels_max = ( -70 -60 )
+set levels_max = ( -40 -30 )
 set levels_min = ( -40 -30 )
 * one 1 GHz tone at maximum gain; the lowest level gives the small-signal gain
 set levels_p1db = ( -70 -60 -50 -45 -40 -36 -33 -30 -27 -24 -20 )

@@ -11,7 +11,7 @@ F1 = 1000e6
 F2 = 1010e6
 SETTLE = 20e-9
 # the deck's levels_max and levels_min (per tone) and levels_p1db (one tone), in dBm
-LEVELS = {"max": (8, (-70, -60)), "min": (0, (-40, -30))}
+LEVELS = {"max": (8, (-40, -30)), "min": (0, (-40, -30))}
 P1DB_LEVELS = (-70, -60, -50, -45, -40, -36, -33, -30, -27, -24, -20)
 P1DB_WINDOW = (20e-9, 40e-9)
 
