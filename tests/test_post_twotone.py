@@ -40,11 +40,11 @@ def printed(capsys):
 
 def test_compressing_sweep_prints_p1db(tmp_path, capsys):
     post = load_post()
-    write_sweep(tmp_path, post.P1DB_LEVELS, 10.0, -1.15e5)
+    write_sweep(tmp_path, post.P1DB_LEVELS, 10.0, -7.2e3)
     post.report_p1db(tmp_path)
     values, lines = printed(capsys)
     # 1 dB below the gain at the lowest level: (3/4) |a3 / a1| A^2 = 1 - 10^(-1/20)
-    amp_sq = (1 - 10 ** (-1 / 20)) / (0.75 * 1.15e4)
+    amp_sq = (1 - 10 ** (-1 / 20)) / (0.75 * 7.2e2)
     assert values["p1db_max_dbm"] == pytest.approx(10 * math.log10(amp_sq / 100 / 1e-3), abs=0.02)
     assert values["p1db_small_signal_db"] == pytest.approx(20.0, abs=0.01)
     assert "p1db_max_above_dbm" not in values
@@ -63,6 +63,6 @@ def test_linear_sweep_prints_only_a_bound(tmp_path, capsys):
 
 def test_missing_level_fails(tmp_path):
     post = load_post()
-    write_sweep(tmp_path, post.P1DB_LEVELS[:-1], 10.0, -1.15e5)
+    write_sweep(tmp_path, post.P1DB_LEVELS[:-1], 10.0, -7.2e3)
     with pytest.raises(MeasureError, match="no such raw file"):
         post.report_p1db(tmp_path)

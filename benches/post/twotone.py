@@ -12,7 +12,7 @@ F2 = 1010e6
 SETTLE = 20e-9
 # the deck's levels_max and levels_min (per tone) and levels_p1db (one tone), in dBm
 LEVELS = {"max": (8, (-40, -30)), "min": (0, (-40, -30))}
-P1DB_LEVELS = (-70, -60, -50, -45, -40, -36, -33, -30, -27, -24, -20)
+P1DB_LEVELS = (-60, -40, -33, -30, -27, -24, -21, -18)
 P1DB_WINDOW = (20e-9, 40e-9)
 
 
