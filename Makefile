@@ -10,7 +10,7 @@ CONFIG   := signoff/placid_gain.toml
 CORNER   ?= tt
 BENCH    ?= sp
 
-.PHONY: all netlist venv test sp sim signoff clean triode-check layout layout-png coupling
+.PHONY: all netlist venv test sp sim signoff clean triode-check layout layout-png coupling extracted
 
 all: netlist venv
 
@@ -39,9 +39,16 @@ build/layout/vga_core.gds: layout/vga_core.tcl
 layout-png: build/layout/vga_core.gds
 	$(PYTHON_EXE) tools/layout_png.py build/layout/vga_core.gds docs/vga_core_layout.png
 
+# the extracted core (capacitance only) with each device's fingers or strips merged into one, as the
+# schematic draws it: 27 devices in place of 826, so transient benches run in minutes
+extracted: build/extracted/vga_core.merged.spice
+
+build/extracted/vga_core.merged.spice: build/layout/vga_core.gds build/netlist/vga_core.spice tools/merge_fingers.py
+	signoff extract layout/extract.toml vga_core
+	python3 tools/merge_fingers.py build/extracted/vga_core.spice $@
+
 # drawn g1-d2 coupling, summed from the extracted core
-coupling: build/layout/vga_core.gds build/netlist/vga_core.spice
-	signoff extract signoff/vga_core.toml vga_core
+coupling: build/extracted/vga_core.merged.spice
 	python3 tools/coupling.py build/extracted/vga_core.spice xs1_g1 xs2_d2
 
 venv: $(VENV)/.done
@@ -56,13 +63,13 @@ test: netlist venv
 	$(PYTHON) -m pytest tests -v
 
 # main job: the sp bench at one corner, S21 and S11 at both ends of control
-sp: netlist venv layout
+sp: netlist venv extracted
 	signoff sim $(CONFIG) sp --corner $(CORNER)
 
-sim: netlist venv layout
+sim: netlist venv extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlist venv layout
+signoff: netlist venv extracted
 	signoff run signoff/vga_core.toml
 	signoff run $(CONFIG)
 
