@@ -14,11 +14,11 @@ vctl vctlsrc 0 {vdd}
 ed1 dref 0 xdut.xcore.d1 0 1
 vrf rtop dref 1m
 xrs2 rtop rmid sky130_fd_pr__res_generic_po W=2 L=39.05 m=44
-xrp2 rmid dref sky130_fd_pr__res_generic_po W=2 L=38.72 m=4
+xrp2 rmid dref sky130_fd_pr__res_generic_po W=2 L=50.83 m=3
 xmf2 rmid xdut.vg dref xdut.vrep sky130_fd_pr__nfet_01v8_lvt L=0.15 W=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=269.72
 vrf1 rtop1 dref 1m
 xrs1 rtop1 rmid1 sky130_fd_pr__res_generic_po W=2 L=39.94 m=11
-xrp1 rmid1 dref sky130_fd_pr__res_generic_po W=2 L=37.64 m=7
+xrp1 rmid1 dref sky130_fd_pr__res_generic_po W=2 L=47.06 m=5
 xmf1 rmid1 xdut.vg dref xdut.vrep sky130_fd_pr__nfet_01v8_lvt L=0.15 W=450 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.68
 
 .control

@@ -15,8 +15,8 @@ set MF1_NF  90     ;# MF2 / a, a = 5/9
 set MF2_NF  50     ;# tens of ohms with VG at the rail at ss_cold
 set RS1     {22 39.94 11} ;# res_generic_po total width, length, strips in parallel: 90.0 ohm
 set RS2     {88 39.05 44} ;# 22 ohm: bounds Rf2 at minimum gain
-set RP1     {14 37.64 7}  ;# 133.3 ohm = a RP2, across MF1 (D1 to F1)
-set RP2     {8 38.72 4}   ;# 240 ohm across MF2 (D2 to F2): sets the maximum gain
+set RP1     {10 47.06 5}  ;# 233.3 ohm = a RP2, across MF1 (D1 to F1)
+set RP2     {6 50.83 3}   ;# 420 ohm across MF2 (D2 to F2): sets the maximum gain
 set RES_END 0.3    ;# poly from a strip's body to its contact row, kept short (not in the extraction)
 set C_W     30     ;# MIM unit side; CIN and COUT are C_NX columns of C_NY units, 14.4 pF each
 set C_NX    2

@@ -14,8 +14,8 @@ T {MF1: 90 fingers of 5 um = W_MF2 / a with a = 5/9, so its channel is a times M
 isolated p-well at VREP, gate on the shared VG; off at maximum gain} 400 -160 0 0 0.2 0.2 {}
 T {RS1: 90.0 ohm = R0 (1 + a) + a RS2 (the match law offset); 11 strips of 2 x 39.94 um,
 long so the contact heads stay near 6 % of the value, as in every feedback resistor} 400 -40 0 0 0.2 0.2 {}
-T {RP1: 133.3 ohm = a RP2, linear poly across MF1 that carries the maximum-gain feedback;
-7 strips of 2 x 37.64 um} 400 200 0 0 0.2 0.2 {}
+T {RP1: 233.3 ohm = a RP2, linear poly across MF1 that carries the maximum-gain feedback;
+5 strips of 2 x 47.06 um} 400 200 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -360 0 0 {name=p1 lab=RFIN}
 C {iopin.sym} -380 -340 0 0 {name=p2 lab=D1}
 C {iopin.sym} -380 -320 0 0 {name=p3 lab=VG}
@@ -44,6 +44,6 @@ C {lab_pin.sym} 320 -120 0 1 {name=l14 lab=VREP}
 C {sky130_fd_pr/res_generic_po.sym} 300 0 0 0 {name=RS1 W=2 L=39.94 model=res_generic_po spiceprefix=X mult=11}
 C {lab_pin.sym} 300 -30 0 1 {name=l15 lab=F1}
 C {lab_pin.sym} 300 30 0 1 {name=l16 lab=G1}
-C {sky130_fd_pr/res_generic_po.sym} 300 240 0 0 {name=RP1 W=2 L=37.64 model=res_generic_po spiceprefix=X mult=7}
+C {sky130_fd_pr/res_generic_po.sym} 300 240 0 0 {name=RP1 W=2 L=47.06 model=res_generic_po spiceprefix=X mult=5}
 C {lab_pin.sym} 300 210 0 1 {name=l17 lab=D1}
 C {lab_pin.sym} 300 270 0 1 {name=l18 lab=F1}

@@ -12,8 +12,8 @@ T {MF2: 50 fingers of 5 um, sized at ss_cold: off at maximum gain,
 tens of ohms with VG at the rail; isolated p-well at VREP} 400 -160 0 0 0.2 0.2 {}
 T {RS2: 22 ohm poly bounds Rf2 so that gm2 Rf2 stays above 2 at tt and ff_hot (no gain turnover);
 44 strips of 2 x 39.05 um, long so the contact heads stay near 6 % of the value} 400 -40 0 0 0.2 0.2 {}
-T {RP2: 240 ohm linear poly across MF2 sets the maximum gain (Rf2 = RS2 + RP2 with MF2 off);
-4 strips of 2 x 38.72 um} 400 240 0 0 0.2 0.2 {}
+T {RP2: 420 ohm linear poly across MF2 sets the maximum gain (Rf2 = RS2 + RP2 with MF2 off),
+high enough that the output stage, not M1, sets the maximum-gain IIP3; 3 strips of 2 x 50.83 um} 400 240 0 0 0.2 0.2 {}
 T {COUT: 8 x 30x30 um MIM, 14.4 pF, DC block to the mixer} 400 120 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -360 0 0 {name=p1 lab=D1}
 C {iopin.sym} -380 -340 0 0 {name=p2 lab=RFOUT}
@@ -43,6 +43,6 @@ C {lab_pin.sym} 300 30 0 1 {name=l16 lab=D1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 160 0 0 {name=COUT model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {lab_pin.sym} 300 130 0 1 {name=l17 lab=D2}
 C {lab_pin.sym} 300 190 0 1 {name=l18 lab=RFOUT}
-C {sky130_fd_pr/res_generic_po.sym} 500 280 0 0 {name=RP2 W=2 L=38.72 model=res_generic_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_generic_po.sym} 500 280 0 0 {name=RP2 W=2 L=50.83 model=res_generic_po spiceprefix=X mult=3}
 C {lab_pin.sym} 500 250 0 1 {name=l21 lab=D2}
 C {lab_pin.sym} 500 310 0 1 {name=l22 lab=F2}
