@@ -1,11 +1,23 @@
 """Results table for the README from a sign-off run's spec/values.csv"""
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+
+def netlist_of(spec_dir, bench):
+    """What the bench simulated: the drawn core extracted, or every block from its schematic."""
+    runs = sorted((spec_dir / bench).glob("*/cells.spice"))
+    if not runs:
+        return "not run"
+    text = runs[0].read_text()
+    if re.search(r"^\* vga_core, extracted", text, re.MULTILINE):
+        return "core extracted"
+    return "schematic"
 
 
 def main(values_path="build/signoff/placid_gain/spec/values.csv",
@@ -22,8 +34,8 @@ def main(values_path="build/signoff/placid_gain/spec/values.csv",
             corner = record["where"].split(" sample")[0]
             figures.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
 
-    print("| row | limit | " + " | ".join(CORNERS) + " | result |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    print("| row | limit | " + " | ".join(CORNERS) + " | netlist | result |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
     for row in rows:
         name = row["name"]
         unit = row.get("unit", "")
@@ -48,7 +60,8 @@ def main(values_path="build/signoff/placid_gain/spec/values.csv",
         else:
             result = "met" if met else "missed"
         label = name + (f" ({row['samples']} samples)" if "samples" in row else "")
-        print(f"| {label} | {bound} {unit} | " + " | ".join(cells) + f" | {result} |")
+        netlist = netlist_of(values_file.parent, row["figure"].split(".")[0])
+        print(f"| {label} | {bound} {unit} | " + " | ".join(cells) + f" | {netlist} | {result} |")
 
 
 if __name__ == "__main__":

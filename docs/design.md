@@ -1,55 +1,80 @@
 # placid-gain design notes
 
+Every figure below names the run that made it. "The sign-off run" is `signoff run
+signoff/placid_gain.toml` (signoff 1.6c) of 2026-12-23 on commit 81a7c11, with the drawn core
+extracted (Magic, capacitance only, fingers merged as described under *The drawn core*) and the
+tracker, bias and bypass from their schematics. Hand figures say so.
+
 ## How the amplifier works
 
-Stage 1 (M1, 80 fingers of 5 um at 6 mA) and stage 2 (M2, 100 fingers at 7.5 mA) are
-nfet_01v8_lvt common-source stages at L = 0.15 um, each loaded by pfet_01v8 units of 5/0.5 um
-biased from one VBP. Both run at exactly 15 uA/um, so with d1 driving the gate of M2 directly, d2
-sits at the same DC level as d1 and the feedback device MF2 carries no DC current. MF1 and MF2
-(nfet_01v8_lvt, 104 and 50 fingers of 5 um) are triode resistors in series with poly resistors
-RS1 and RS2. Their gates share VG, and their bodies sit at VREP, the DC level of the signal nodes,
-in an isolated p-well. Raising VG lowers both feedback resistances together, which lowers the
-gain while the input match holds.
+Stage 1 (M1) and stage 2 (M2) are the same device: nfet_01v8_lvt, 200 fingers of 2.5 um at
+L = 0.15 um, 7.5 mA each (15 uA/um), each loaded by 100 pfet_01v8 units of 5/0.5 um biased from one
+VBP. With d1 driving the gate of M2 directly, d2 sits at the DC level of d1, so the feedback path
+of stage 2 carries no DC current. Each stage has a shunt feedback resistance
 
-The gate-drive tracker sets VG. A replica MR (10 fingers of M1, its own 9.5 load units) gives VREP
-equal to d1. MD, a diode-connected device with MF's finger, length and well, takes a floor
-current I_FL (half a load unit, about 37 uA) into its drain, so VG = VREP + Vgs(MD, I_FL) at
-maximum gain: the feedback conductance is then set by the current and the width ratio
-W_MF2 / W_MD = 10, not by a threshold. As VCTL falls below VREF (VDD / 2), a degenerated NMOS pair
-steers up to 50 uA into a 1:1 PMOS mirror whose output MPO drives VG through RD (40 kohm) into
-MD's drain. At VCTL = 0 MPO pulls VG to within 48 to 73 mV of the board supply at every corner.
-RD keeps MD's current small there, so VREP moves by 2.4 mV at most.
+    Rf = RS + (RP || R_MF(VG))
+
+where RS and RP are res_generic_po strips and MF is a triode nfet_01v8_lvt at Vds = 0 in an
+isolated p-well whose body sits at VREP, the DC level of the signal nodes. MF1 and MF2 share VG.
+At maximum gain the tracker holds VG at VREP, MF is off, and RS + RP, linear poly, set the gain.
+As VCTL falls, VG rises, MF turns on and takes Rf down toward RS plus MF's channel. Both feedback
+resistances move together, so the input match holds over the range.
+
+| device | size | reason |
+|---|---|---|
+| M1, M2 | 200 x 2.5/0.15 um, 7.5 mA | equal devices and currents hold d2 at d1; short fingers contacted at both ends keep the gate resistance near 1 ohm |
+| MP1, MP2 | 100 x 5/0.5 um | abs(Vov) about 0.43 V for low noise |
+| MF2, MF1 | 50 and 90 x 5/0.15 um | a = W_MF2 / W_MF1 = 5/9; Rf2 of 24.8 to 41.0 ohm at VCTL = 0 (tracker bench) |
+| RS2 | 22.0 ohm, 44 strips of 2 x 39.05 um | bounds Rf2 at minimum gain, gm2 Rf2 >= 2 at every corner |
+| RS1 | 90.0 ohm = R0 (1 + a) + a RS2, 11 strips of 2 x 39.94 um | the offset of the exact match law |
+| RP2 | 420 ohm, 3 strips of 2 x 50.83 um | maximum gain; see *Linearity* |
+| RP1 | 233.3 ohm = a RP2, 5 strips of 2 x 47.06 um | keeps the law with MF off |
+| CIN, COUT | 8 x 30 x 30 um MIM, 14.4 pF each | DC blocks, bottom plates on RFIN and RFOUT |
+
+## The gate-drive tracker
+
+At maximum gain MS (10/0.5 um, well at VREP) holds VG at VREP, so MF1 and MF2 are off. Leakage
+and MPO's 20 to 45 nA flow through MS (under 1 kohm), so VG is defined and cannot drift up. As
+VCTL falls, a degenerated NMOS pair (MA 20/0.5 against MB 1/0.5, 90 kohm between the sources,
+about 11 uA/V) steers current against VREF = 0.7 VDD. Once about 1 uA flows, a small comparator
+(MBS 1/0.5, MPS 0.5/8) opens MS, 0.15 to 0.4 V below VDD depending on the corner. VG then follows
+VREP + Vgs(MD) + I RD, with MD diode-connected at its drain and RD (40 kohm) between MD and VG.
+MD has MF's finger, length and well, so the start of the law tracks MF's threshold. MK (10/2 um,
+gate on VCTL) adds current below about VDD - abs(Vtp) and takes VG to within 17 to 55 mV of VDD at
+VCTL = 0. RD limits MD's current there to 20 uA, so VREP moves by 1.6 mV at most.
+
+A replica MR (20 of M1's 2.5 um fingers, 10 load units of its own) gives VREP equal to d1: the
+tracker bench reads VREP - V(d1) of 0.08 to 0.24 mV at maximum gain and 0.73 to 1.56 mV at
+minimum gain over the four corners. The tracker draws 1.08 mA at ff_hot, most of it in the replica.
 
 The bias is a constant-gm beta multiplier in nfet_01v8_lvt (L = 2 um, 1:4, 2.38 kohm of poly). Its
-unit current is 75 uA at tt, and gm x R of a gain device stays within 3% over the corners.
-A capacitor-held start-up injector switches itself off once the core runs and is held off while
-EN is low. EN low pulls VBP to VDD and VBN to VSS and opens the VREF divider: the macro then
-draws 0.03 uA or less.
+unit current is 75 uA at tt, and gm x R of a gain device stays within 3% over the corners. A
+capacitor-held start-up injector switches itself off once the core runs and is held off while EN
+is low. EN low pulls VBP to VDD and VBN to VSS and opens the VREF divider (now at 0.7 VDD): the
+macro then draws 0.03 uA or less (startup bench, idd_off_ua).
 
 ## Power-up
 
-After the supply and EN rise, the bias settles in about 0.3 us, and VG then climbs to its
-maximum-gain value, charged by the floor current through RD. While VG is still low, the feedback
-resistances are high and the gain passes up to 9 dB above its maximum setting. A step of VCTL
-from VDD to 0 V moves VG to its ceiling with no ringing on the output.
-
-The func bench prints both times (`vg_settle_us` from EN rising through half the supply,
-`vg_step_settle_us` from VCTL falling through half the supply, each until the one-period mean of
-VG stays within 1 mV of its value in the next reading window), and refuses a reading window in
-which VG moves more than 0.3 mV:
+After the supply and EN rise, the bias settles in about 0.3 us and VG rises from 0 straight to
+VREP with no overshoot; MF stays off throughout, so the macro does not over-gain after power-up.
+The func bench prints both settling times (`vg_settle_us` from EN rising through half the supply,
+`vg_step_settle_us` from VCTL falling through half the supply, each until the one-period mean of VG
+stays within 1 mV of its value in the next reading window), and refuses a reading window in which
+VG moves more than 0.3 mV. From the sign-off run:
 
 | corner | VG at maximum gain | settling from EN | VG at VCTL = 0 | settling after the step |
 |---|---|---|---|---|
-| tt | 1.2736 V | 0.62 us | 1.7362 V | 0.31 us |
-| ss_cold | 1.3810 V | 1.21 us | 1.5608 V | 0.38 us |
-| ss_hot | 1.2713 V | 0.96 us | 1.5719 V | 0.26 us |
-| ff_hot | 1.1696 V | 0.41 us | 1.9073 V | 0.24 us |
+| tt | 0.7076 V | 0.23 us | 1.7664 V | 0.17 us |
+| ss_cold | 0.7597 V | 0.32 us | 1.6031 V | 0.24 us |
+| ss_hot | 0.7171 V | 0.27 us | 1.5937 V | 0.24 us |
+| ff_hot | 0.6455 V | 0.18 us | 1.9252 V | 0.15 us |
 
-So the windows sit at 2.39 to 2.49 us (VCTL steps at 2.5 us) and 3.3 to 3.4 us. The macro's
-start-up time is set by ss_cold: 1.2 us from EN until VG is within 1 mV, which is about 0.3 dB
-of gain at maximum gain (0.28 to 0.36 dB per mV, design review of the architecture, R7).
+The reading windows sit at 2.39 to 2.49 us (VCTL steps at 2.5 us) and 3.3 to 3.4 us. The
+macro's start-up time is 0.32 us from EN, set by ss_cold. A VCTL step from VDD to 0 V moves VG to
+its ceiling in about 0.15 us with no ringing on the output (stab bench, ring_db of -102 to
+-157 dBm, the largest output line from 100 MHz to 10 GHz 100 ns after the step).
 
-## The match law, derived with gds
+## The match law, with RP
 
 Low-frequency nodal analysis with R0 = 50 ohm, stage-2 load conductance G2 = 1/R0 + gds2 and stage
 1's output conductance gds1 (M1 and MP1) gives
@@ -65,64 +90,141 @@ and the input is matched (Yin = 1/R0) when
 
 With gds1 = 0 this is linear in Rf2, Rf1 = R0 (1 + a) + a' Rf2 with
 a = (gm1 R0 - 1) / (gm2 R0 + 1 + gds2 R0) and a' = a (1 + gds2 R0). The first-order law
-Gm1 Rf2 = Gm2 Rf1 misses the offset R0 (1 + a), which is 74 ohm here. gds1 makes the exact law
-slightly concave in Rf2, so a fixed width ratio MF1 / MF2 and a fixed RS1 can satisfy it
-exactly at only two points. They were placed near the two ends of control at tt: RS2 = 22 ohm,
-RS1 = 84.6 ohm = 50 (1 + a) + a RS2 with a = 0.48, and W_MF1 = W_MF2 / 0.48 = 520 um.
+Gm1 Rf2 = Gm2 Rf1 misses the offset R0 (1 + a), 77.8 ohm here.
 
-The operating points below are from the tracker bench at each corner (`signoff sim`, 2026-12-22;
-gm and gds read with `show m` from the same decks). Rf1 and Rf2 are measured on replicas of
-RS1 + MF1 and RS2 + MF2 held at the macro's VG, VREP and d1.
+RP keeps the law at every VG. MF1 and MF2 see the same Vgs (VG - VREP), sit at Vds = 0 in the same
+well, and have W_MF1 = W_MF2 / a, so R_MF1 = a R_MF2 at any VG. With RP1 = a RP2,
 
-| corner | gm1 / gm2 (mS) | gds1 / gds2 (mS) | a | end | Rf2 (ohm) | Rf1 needed | Rf1 built | LF S11 | LF gain |
+    RP1 || R_MF1 = a (RP2 || R_MF2),  so  Rf1 = RS1 + a (Rf2 - RS2) = R0 (1 + a) + a Rf2
+
+when RS1 = R0 (1 + a) + a RS2. gds1 makes the exact law slightly concave in Rf2, and a itself
+moves with gm over the corners, so a fixed a matches the law near two points. a = 5/9 was chosen
+for S11 at 1 GHz, where the pad, the bond wire, the DC blocks and MF1's capacitance move the
+optimum below the low-frequency a.
+
+gm and gds below are read from the schematic's operating point at each corner (ngspice, the kit
+in its compatibility mode, `@m[gm]` and `@m[gds]`, 2026-12-23); the resistor values are the kit
+model's at that corner; LF S11 and gain follow from the equations above.
+
+| corner | end | gm1 = gm2 (mS) | gds1 = gds2 (mS) | a from gm | Rf2 (ohm) | Rf1 needed | Rf1 built | LF S11 | LF gain |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 87.3 / 109.1 | 6.6 / 8.3 | 0.49 | max | 259.7 | 195.7 | 199.0 | -43 dB | 19.6 dB |
-| tt | | | | min | 28.1 | 90.4 | 87.9 | -38 dB | -0.7 dB |
-| ss_cold | 75.4 / 94.3 | 4.2 / 5.3 | 0.46 | max | 401.0 | 235.2 | 273.3 | -25 dB | 22.1 dB |
-| ss_cold | | | | min | 40.6 | 93.8 | 100.8 | -30 dB | 1.9 dB |
-| ss_hot | 65.3 / 81.7 | 3.9 / 4.9 | 0.43 | max | 266.5 | 176.8 | 220.3 | -21 dB | 17.4 dB |
-| ss_hot | | | | min | 42.0 | 90.5 | 112.7 | -21 dB | 0.3 dB |
-| ff_hot | 92.7 / 115.9 | 11.0 / 13.8 | 0.49 | max | 204.8 | 171.5 | 168.0 | -41 dB | 16.8 dB |
-| ff_hot | | | | min | 25.4 | 89.7 | 81.9 | -28 dB | -1.8 dB |
+| tt | max | 106.3 | 8.11 | 0.64 | 442.1 | 288.2 | 323.4 | -26 dB | 24.4 dB |
+| tt | min | | | | 27.1 | 101.1 | 92.9 | -28 dB | 0.6 dB |
+| ss_cold | max | 91.5 | 5.14 | 0.61 | 487.0 | 306.3 | 356.2 | -24 dB | 24.8 dB |
+| ss_cold | min | | | | 36.7 | 104.4 | 106.1 | -43 dB | 2.6 dB |
+| ss_hot | max | 81.3 | 4.89 | 0.58 | 554.3 | 304.1 | 405.5 | -19 dB | 24.2 dB |
+| ss_hot | min | | | | 40.5 | 103.1 | 120.0 | -24 dB | 2.0 dB |
+| ff_hot | max | 113.8 | 13.23 | 0.64 | 410.3 | 251.4 | 300.1 | -22 dB | 22.2 dB |
+| ff_hot | min | | | | 24.3 | 99.6 | 85.7 | -23 dB | -0.5 dB |
 
-At 1 GHz the pad, the bond wire, the DC blocks' bottom plates and MF1's capacitance limit the
-match to -15.5 dB (ss_cold, maximum gain) or better, measured by S11 at both ends of control in
-the sp bench. The slow corners have poly 10% high and gm low, so a drifts to 0.43 and the match
-moves off its optimum, but the worst case still has 7.5 dB of margin to the -8 dB row.
+At 1 GHz the sign-off run gives S11 of -11.1 dB (ss_hot, maximum gain) to -16.6 dB over the band
+at both ends of control: 3.1 dB of margin to the -8 dB row at the worst corner, and 1.1 dB to the
+-10 dB stretch row.
 
-## Gain range and turnover
+## Gain, range and the control law
 
-Stage 2 turns over (its gain passes through zero and comes back) when gm2 Rf2 falls to 1. RS2 was
-raised from 15 to 22 ohm after a prototype showed the minimum-gain end sitting close to that null
-at tt. With 22 ohm, gm2 Rf2 at VCTL = 0 is 3.1 at tt and 2.9 at ff_hot, the gain falls
-monotonically over the nine control points at every corner (gain_turnover_db = 0.001 dB at most),
-and the range is 16.9 dB (ss_hot) to 21.1 dB (tt).
+Stage 2 turns over (its gain passes through zero and comes back) when gm2 Rf2 falls to 1. With
+RS2 = 22 ohm, gm2 Rf2 at VCTL = 0 is 2.8 (ff_hot) to 3.4 (ss_cold), and the gain falls
+monotonically over the nine control points at every corner (gain_turnover_db 0.0004 dB at most).
+The sp bench prints the steepest gain-control slope between neighbouring control points and the
+VCTL span between 10 % and 90 % of the gain range (sign-off run):
 
-## Operating points
+| corner | S21 max | S21 min | range | steepest slope | 10 % at | 90 % at | span |
+|---|---|---|---|---|---|---|---|
+| tt | 23.20 dB | -0.35 dB | 23.55 dB | 30.2 dB/V | 1.355 V | 0.699 V | 0.656 V |
+| ss_cold | 23.12 dB | 2.01 dB | 21.10 dB | 35.6 dB/V | 1.211 V | 0.593 V | 0.618 V |
+| ss_hot | 22.16 dB | 1.95 dB | 20.22 dB | 30.4 dB/V | 1.267 V | 0.635 V | 0.632 V |
+| ff_hot | 21.56 dB | -1.83 dB | 23.39 dB | 39.8 dB/V | 1.487 V | 0.849 V | 0.638 V |
 
-Read with `show m` at tt and ss_cold, both ends of control, on the tracker bench's deck:
+The span meets its 0.6 V target at every corner. The steepest slope at tt is 30.2 dB/V against a
+target of 30 dB/V; the target was met at 26.6 dB/V with RP2 at 240 ohm, and the larger maximum
+gain (see *Linearity*) steepened the top of the law. The law still moves with the corner: ff_hot
+is the steepest.
 
-| device | tt, maximum gain | ss_cold, minimum gain |
-|---|---|---|
-| M1, M2 | saturated, Vgs 0.685 V, Vds 0.683 V, Vdsat 0.125 V | saturated, Vgs 0.734 V, Vdsat 0.083 V |
-| MP1, MP2 | saturated, Vsg 1.436 V, Vsd 1.09 V, Vdsat 0.41 V | saturated |
-| MF1, MF2 | Vds = 0, Vgs 0.568 V against Vth 0.579 V (weak inversion) | Vds = 0, Vgs 0.824 V against Vth 0.689 V |
-| MD | saturated at 36 uA | triode at 40 uA (VG at the ceiling) |
-| MR | saturated, 749 uA, Vgs equal to M1's within 0.02 mV | saturated, 501 uA |
-| MPO | off | triode, Vsd 55 mV |
+## Linearity
 
-MF keeps 0.135 V of overdrive at ss_cold, 1.62 V, with VG at its ceiling. The specification's
-note of "about 0.25 V" of overdrive is not reachable with this kit at these node voltages
-(lvt Vth is 0.69 V there with the body at the source); no limit rests on it.
+The twotone bench measures IIP3 from two tones at 1000 and 1010 MHz, at -40 and -30 dBm per tone at
+both ends of control, and accepts a figure only where both IM3 slopes lie in [2.5, 3.5] dB/dB and
+both fundamental slopes in [0.75, 1.25]. It also sweeps one 1 GHz tone at maximum gain from -60 to
+-18 dBm for the input 1 dB compression point. Sign-off run:
 
-## Why there is no RE1
+| corner | IIP3 at maximum gain | IM3 slope | IIP3 at minimum gain | IM3 slope | rise | input P1dB at maximum gain |
+|---|---|---|---|---|---|---|
+| tt | -13.54 dBm | 3.09 | -5.68 dBm | 3.03 | 7.87 dB | -23.55 dBm |
+| ss_cold | -17.62 dBm | 2.78 | -10.45 dBm | 2.83 | 7.18 dB | -26.80 dBm |
+| ss_hot | -12.64 dBm | 3.30 | -7.91 dBm | 2.80 | 4.73 dB | -23.56 dBm |
+| ff_hot | -9.60 dBm | 3.09 | -1.84 dBm | 3.07 | 7.77 dB | -20.15 dBm |
 
-The plan allowed a few ohms of degeneration RE1 in M1's source to lift M1's own IIP3 (R8). It
-was left out. At minimum gain, where M1 dominates, IIP3 measures -4.7 dBm at tt and -9.9 dBm at
-ss_cold with a clean 3 dB/dB slope. At maximum gain the distortion is tens of dB larger, from the
-feedback devices (see *Design failures*, entry 4), so the budget by contributor needs no help from
-RE1. RE1 would also add an IR drop that stage 2 does not have, which breaks the equal-density DC
-coupling: a 1 ohm RE1 in a prototype moved d2 53 mV away from d1.
+The input compression at maximum gain moved from -39 dBm in the first cut to -23.6 dBm at tt,
+9.5 dB past the -33 dBm target, because the maximum-gain feedback is now linear poly. The IIP3
+rise misses its 6 dB row at ss_hot. There the maximum-gain IIP3 is the output stage's, an OIP3 of
+about 9.5 dBm less the gain, and the minimum-gain IIP3 is set by M1, whose gate sees the whole
+matched input at every setting, and by MF at Vds = 0. Raising RP2 from 240 to 420 ohm lowered the
+maximum-gain IIP3 and met the row at the other three corners; beyond 420 ohm the gain at 1 GHz no
+longer follows Rf2 at ss_hot and the match degrades (*Design failures*, entry 14).
+
+The kit's nfet_01v8_lvt has a term in Vds abs(Vds) at Vds = 0, where MF sits. `make triode-check`
+shows it on a lone MF2-sized device (ngspice in the kit's compatibility mode, 2026-12-22): d2I/dVds2
+jumps from -0.20 S/V just below Vds = 0 to -0.51 S/V just above at Vgs 1.2 V (223.5 mS at Vds = 0),
+and two tones across it give IM3 growing 2.0 dB/dB. With MF off at maximum gain the term no
+longer matters there. At minimum gain it shows as IM3 slopes of 2.8 at the slow corners: with MF
+replaced by a linear resistor of its value (a scratch deck at ss_hot), the minimum-gain IIP3 rises
+by 1.5 dB.
+
+## Noise and gate resistance
+
+NF at 1 GHz, maximum gain, referred to 290 K, from .noise with a noiseless source (sign-off run):
+3.52 dB at tt, 2.92 dB at ss_cold, 4.55 dB at ss_hot and 4.30 dB at ff_hot, against the 6 dB row,
+the 5.3 dB budget at ss_hot on the schematic and 5.6 dB extracted. At ss_hot the noise bench
+lists M1 (55 %), MP1 (16 %), RP1 (10 %), RS1 (7 %), M2 (5 %) and RBP (2.8 %, through the supply).
+
+Neither the schematic (rgatemod 0) nor a capacitance-only extraction holds the gate resistance of
+M1 and M2, so it is estimated by hand. A 2.5 um finger is 16.7 squares of gate poly; contacted at
+both ends its distributed resistance is Rsh x 16.7 / 12. The drawing has 600 poly contacts on the
+gate bars of M1 and M2, 0.75 per finger end, each of the kit's poly contact resistance rcp1.
+
+| corner | poly Rsh | distributed, per finger | contacts, per finger | Rg of M1 (200 fingers) |
+|---|---|---|---|---|
+| tt, 27 C | 48.2 ohm | 67 ohm | 97 ohm | 0.82 ohm |
+| ss_cold (res high), -40 C | 52.5 ohm | 73 ohm | 153 ohm | 1.13 ohm |
+| ss_hot (res high), 105 C | 59.8 ohm | 83 ohm | 153 ohm | 1.18 ohm |
+| ff_hot (res low), 105 C | 45.2 ohm | 63 ohm | 41 ohm | 0.52 ohm |
+
+Rsh is the kit's poly sheet at the resistor corner with its temperature coefficient
+(8.9e-4 per K); rcp1 is 145, 229 and 61 ohm at nominal, high and low. The contacts, not the
+poly, dominate, so a second row of gate contacts would bring Rg to about 0.5 ohm at tt. A
+resistor in each gate of M1 and M2 in a scratch deck at ss_hot costs 0.03 dB of NF at 0.5 ohm and
+0.06 dB at 1 ohm, so the estimate carries 0.07 dB at ss_hot: 4.62 dB in the budget.
+
+## Poly resistors: contacts and heads
+
+res_generic_po's model is the body alone. A head of a strip W um wide holds about W / 0.4
+poly contacts (5 on a 2 um strip), each rcp1, in parallel. Every feedback resistor is drawn as
+2 um strips 38 to 51 um long, so the heads are a small and equal share of each:
+
+| resistor corner | body of a 39 um strip | two heads | share |
+|---|---|---|---|
+| nominal, 27 C (tt) | 967 ohm | 58 ohm | 6.0 % |
+| high, -40 C (ss_cold) | 1053 ohm | 92 ohm | 8.7 % |
+| high, 105 C (ss_hot) | 1200 ohm | 92 ohm | 7.6 % |
+| low, 105 C (ff_hot) | 907 ohm | 24 ohm | 2.7 % |
+
+Because every strip has nearly the same length, the heads scale RS1, RS2, RP1 and RP2 by nearly one
+factor, so the law's ratio a holds and only its offset R0 (1 + a) is off, by 4.7 ohm at tt and
+6.8 ohm at the high corner, cold. The design review of the first cut measured 14.7 ohm of such error as
+0.7 dB of S11; the 3.1 dB of S11 margin at ss_hot covers it. The drawing keeps 0.3 um of plain poly
+between each strip's body and its contact row (the kit's generator keeps 1.985 um), which adds
+about 1.5 % to each strip, also in the same share everywhere. RBP, the bypass resistor, is four
+84 x 60 um strips with 1.5 to 4.5 % of contacts (see *Supply bypass*).
+
+## Coupling from the output to the input
+
+A capacitance from d2 to g1 closes a positive loop around both stages (design review of the first
+cut, V4: 50 fF gave K of 0.79 at 3 GHz, ss_cold). The drawing keeps g1 on the left edge and d2 on
+the right, more than 15 um apart, with a VSS m3 shield beside g1 and a VSS m4 strap between CIN and
+COUT. The extraction holds no capacitor between the two nets (`make coupling`: 0.000 fF), under
+the 20 fF aim. Until the core was drawn, the schematic carried a 25 fF estimate, which gave K of
+2.31 at ss_cold. K is 2.03 or more from 10 MHz to 10 GHz at every corner in the sign-off run.
 
 ## Supply bypass
 
@@ -134,10 +236,9 @@ series with CBP from VDD to VSS, and on chip
 
 Undamped, 25.5 pF would resonate with the loop at 705 MHz. A series resistor across the
 capacitor gives the lowest, flattest peak at RBP = 1.15 sqrt(L / CBP), and the peak is then about
-1.35 sqrt(L / CBP) (a sweep of RBP for each CBP). The macro's own load is small beside it: with
-no bypass the supply shows a 97 ohm resonance at 3.8 GHz, about 0.9 pF, and it lowers each peak
-below by 2 to 3 %. The first cut's 7.2 ohm was 1.15 sqrt(1 nH / 25.5 pF), sized for one wire;
-on the 2 nH loop it leaves 13.2 ohm (hand) and 12.9 ohm at 762 MHz (stab bench, tt).
+1.35 sqrt(L / CBP) (a sweep of RBP for each CBP). The first cut's 7.2 ohm was
+1.15 sqrt(1 nH / 25.5 pF), sized for one wire; on the 2 nH loop it left 12.9 ohm at 762 MHz (stab
+bench, tt, before the change).
 
 | CBP | 30x30 um units | sqrt(L / CBP) | best RBP | peak, hand | peak, stab bench at tt |
 |---|---|---|---|---|---|
@@ -146,51 +247,99 @@ on the 2 nH loop it leaves 13.2 ohm (hand) and 12.9 ohm at 762 MHz (stab bench, 
 | 50.9 pF | 28 | 6.3 ohm | 7.1 ohm | 8.4 ohm | 8.2 ohm at 698 MHz |
 
 CBP is 20 units (36.4 pF) and RBP 8.6 ohm: two thirds of the fall that doubling the MIM would
-give, for 6 units (5400 um2 of plates) more rather than 14. The stab bench prints the peak,
-worst of the two ends of control (`zsupply_peak_ohm`):
+give, for 6 units (5400 um2 of plates) more rather than 14. The stab bench prints the peak, worst
+of the two ends of control (`zsupply_peak_ohm`); in the sign-off run it is 10.26 ohm at 818 MHz
+(tt), 9.98 ohm at 1.03 GHz (ss_cold), 10.65 ohm at 1.27 GHz (ss_hot) and 10.93 ohm at 754 MHz
+(ff_hot). At ss_hot the bypass is overdamped and the curve is flat from about 0.8 to 2 GHz, so
+its highest point wanders in frequency.
 
-| corner | RBP (model) | CBP | peak, 25.5 pF and 7.2 ohm | peak now |
+RBP is four strips of 84 x 60 um in parallel. A head is about 50 ohm um at tt and 74 ohm um at
+res high, and about 21 ohm um at res low (scaled from the per-contact figures of the design review
+of the first cut, V3). In a strip of length Ls the heads' share is 2 rho / (Rsh Ls + 2 rho)
+whatever its width, so 60 um strips keep it small: 3.3 % at tt, 4.5 % at res high and -40 C,
+4.0 % at res high and 105 C, 1.5 % at res low. The four strips take about 20,000 um2 of poly.
+
+## Mismatch and the DC offset of d2
+
+Ten fixed-seed mismatch samples at tt (sign-off run) give S21 at maximum gain of 23.07 to
+23.54 dB and S11 of -14.88 dB or lower. The offset V(d2) - V(d1) reaches 15.4 mV at maximum gain,
+over the 5 mV budget, and 2.4 mV at minimum gain. At maximum gain MF2 is off, so the offset sits
+across RS2 and RP2, linear poly that it does not move; it costs 35 uA through the feedback path,
+and the samples' S21 spread is 0.47 dB. Where MF2 conducts, at minimum gain, the offset is within
+the budget. The budget was set for the first cut, whose maximum gain rested on MF2 in weak
+inversion, where the conductance follows Vds.
+
+## The drawn core
+
+vga_core holds both gain stages with their feedback devices and DC blocks, drawn by one Magic Tcl
+script (layout/vga_core.tcl) with the kit's device generators, 44,849 um2 (0.045 mm2). From the
+bottom: the MIM blocks (CIN left, COUT right), the feedback resistors in one row of vertical
+strips with their contact rows aligned, MF1 and MF2 interdigitated as finger pairs in one deep
+n-well (dummy pairs at the ends, VREP taps inside, the n-well ring on VDD), M1 beside M2 in two
+rows of the same orientation, and MP1 beside MP2. Every M1 and M2 finger's gate is contacted at
+both ends. d1 is a 2 um m3 route in the gap between the stages, g1 runs up the left edge with a
+VSS shield beside it, and VSS and VDD are m4 plates over the NMOS and PMOS bands.
+
+![vga_core](vga_core_layout.png)
+
+The picture is generated by `make layout-png` (tools/layout_png.py through `$PYTHON_EXE`).
+`signoff run signoff/vga_core.toml` gives zero DRC errors in the kit's KLayout deck and Magic's
+full rules, an LVS match, and S21 at maximum gain of 21.56 dB or more at every corner.
+
+Magic's netlist holds every finger and strip as its own device, 823 of them, which made the
+transient benches take 20 minutes a corner. `make extracted` runs `signoff extract` on the core
+alone (layout/extract.toml) and tools/merge_fingers.py joins each device's fingers into one
+multi-finger device (summed W, junction areas and perimeters, nf) and each resistor's strips into
+one instance (m and mult, so value and mismatch scale as for the strips), keeping every capacitor:
+27 devices. Both configurations simulate that netlist. At tt the merged netlist gives S21 at
+maximum gain 0.04 dB and S11 0.02 dB from Magic's own (sp bench, 2026-12-22).
+
+## Operating points
+
+From the schematic's operating point (ngspice, 2026-12-23), both ends of control:
+
+| device | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| tt | 8.61 ohm | 36.4 pF | 12.9 ohm at 762 MHz | 9.8 ohm at 823 MHz |
-| ss_cold | 9.38 ohm | 40.8 pF | 11.6 ohm at 767 MHz | 9.6 ohm at 1.17 GHz |
-| ss_hot | 10.68 ohm | 40.8 pF | 11.2 ohm at 838 MHz | 10.4 ohm at 1.84 GHz |
-| ff_hot | 8.08 ohm | 32.2 pF | 14.4 ohm at 782 MHz | 10.5 ohm at 759 MHz |
+| M1, M2: Vgs, Vds, Vdsat | 0.700, 0.698, 0.125 V | 0.755, 0.753, 0.083 V | 0.710, 0.709, 0.156 V | 0.635, 0.633, 0.184 V |
+| MP1, MP2: Vsg, Vsd, Vdsat | 1.436, 1.074, 0.417 V | 1.441, 0.848, 0.309 V | 1.343, 0.887, 0.444 V | 1.426, 1.308, 0.533 V |
+| MF: VG - VREP at minimum gain, Vth | 1.058, 0.620 V | 0.843, 0.710 V | 0.876, 0.571 V | 1.278, 0.525 V |
 
-ff_hot (RBP low, CBP low) and ss_hot (RBP high, CBP high) now bound the peak from either side of
-the optimum. At ss_hot the bypass is overdamped and the curve is flat from about 0.8 to 2 GHz, so
-its highest point wanders in frequency. K, abs(Delta) and the ringing after a VCTL step did not
-move at any corner; S21 at maximum gain moved by 0.003 dB and the range by -0.05 dB at tt, and
-NF at maximum gain at ss_hot fell from 5.89 to 5.83 dB.
+Every gain device is saturated with 0.1 V or more beyond Vdsat. At maximum gain VG - VREP is
+under 0.2 mV and MF conducts nanosiemens. MF keeps 0.133 V of overdrive at ss_cold with VG at its
+ceiling. The specification's note of "about 0.25 V" of overdrive is not reachable with this kit
+at these node voltages (lvt Vth is 0.71 V there with the body at the source); no limit rests on
+it.
 
-RBP is four strips of 84 x 60 um in parallel. res_generic_po's model has no contact heads; a head
-is about 50 ohm um at tt and 74 ohm um at res high, and about 21 ohm um at res low (scaled from
-the per-contact figures of the design review, part two, V3). In a strip of length Ls the heads'
-share is 2 rho / (Rsh Ls + 2 rho) whatever its width, so 60 um strips keep it small:
+In the tracker, at ss_cold and ff_hot: MR and MPR are saturated in strong inversion at both ends.
+MD is off at maximum gain and saturated as a diode at minimum gain (weak inversion, 4.6 uA, at
+ss_cold; moderate, 19.9 uA, at ff_hot). MS is a strong-inversion triode at Vds = 0 at maximum gain
+and off at minimum gain. MA is saturated in moderate inversion at maximum gain and off at minimum
+gain; MTB is saturated at both ends; MPO and MK are in triode at minimum gain (Vsd 14 to 47 mV).
+At ss_cold, minimum gain, MB has 0.19 V of Vds against 0.12 V of Vdsat, the least headroom in the
+tracker.
 
-| resistor corner | body (model) | heads | share of RBP |
-|---|---|---|---|
-| nominal, 27 C (tt) | 8.61 ohm | 0.30 ohm | 3.3 % |
-| high, -40 C (ss_cold) | 9.38 ohm | 0.44 ohm | 4.5 % |
-| high, 105 C (ss_hot) | 10.68 ohm | 0.44 ohm | 4.0 % |
-| low, 105 C (ff_hot) | 8.08 ohm | 0.13 ohm | 1.5 % |
+## Why M1 has no degeneration
 
-The first cut's single 30 x 4.5 um strip carried 3.3 ohm of heads on 7.2 ohm of body (32 %), so
-as drawn it would have been about 10.5 ohm. The four strips take about 20,000 um2 of poly, about
-the footprint of CBP's plates.
+The plan allowed a few ohms of degeneration RE1 in M1's source to lift M1's own IIP3 (R8). It was
+left out. RE1's drop gives M1 a smaller Vgs than M2 at equal density, which breaks the DC coupling
+of d1 to M2 (*Design failures*, entry 1), and two ohms of res_generic_po cannot be drawn with a
+small share of contacts. Equal degeneration in both stages lifts the maximum-gain IIP3 more than
+the minimum-gain one (entry 14).
 
 ## Budgets against results
 
-| quantity | target | result (schematic, 2026-12-22 runs) |
+| quantity | target | result (sign-off run, extracted core) |
 |---|---|---|
-| abs(V(d2) - V(d1)) | <= 5 mV | 0.06 mV nominal at every corner; 11.5 mV worst of 10 mismatch samples at tt (S21 and S11 rows still met) |
-| VREP - V(d1) | <= 3 mV | 0.18 mV at maximum gain, 2.42 mV at minimum gain (ff_hot) |
-| S21 at maximum gain | >= 13 dB at tt, >= 11 dB worst | 18.8 dB at tt, 17.0 dB at ss_hot |
-| gain range | >= 16 dB at tt | 21.1 dB at tt, 16.9 dB at ss_hot |
-| S11 in band | <= -12 dB at tt | -17.4 dB at tt, -15.5 dB at ss_cold |
-| NF at maximum gain | <= 4.5 dB at tt, <= 5.3 dB at ss_hot | 4.49 dB at tt, 5.89 dB at ss_hot (0.11 dB from the 6 dB row) |
-| supply power at tt | <= 27 mW | 26.0 mW |
-| tracker current | <= 1.2 mA at ff_hot | about 0.84 mA at tt from the device currents, scaling with the bias to about 1.2 mA at ff_hot |
-| stability | K >= 1.2 where abs(S21) > -10 dB | K >= 2.16 from 10 MHz to 10 GHz at every corner |
-
-The noise at ss_hot is the thinnest margin. The contributors at maximum gain are M1 (43 to 52%),
-MP1 (14 to 16%), RS1 (10 to 15%) and MF1 (9 to 13%); the noise bench prints them at every corner.
+| abs(V(d2) - V(d1)) | <= 5 mV | under 0.001 mV nominal; 10 mismatch samples at tt: 2.4 mV at minimum gain, 15.4 mV at maximum gain across poly only |
+| VREP - V(d1) | <= 3 mV | 0.24 mV at maximum gain, 1.56 mV at minimum gain (ff_hot) |
+| S21 at maximum gain | >= 13 dB at tt, >= 11 dB worst | 23.2 dB at tt, 21.6 dB at ff_hot |
+| gain range | >= 16 dB at tt | 23.6 dB at tt, 20.2 dB at ss_hot |
+| S11 in band | <= -12 dB at tt | -15.6 dB at tt, -11.1 dB at ss_hot |
+| NF at maximum gain | <= 4.5 dB at tt, <= 5.3 dB at ss_hot | 3.52 dB at tt, 4.55 dB at ss_hot, 4.62 dB with the gate resistance |
+| input P1dB at maximum gain | >= -33 dBm at tt | -23.6 dBm |
+| supply power at tt | <= 30 mW | 29.1 mW |
+| tracker current | <= 1.2 mA at ff_hot | 1.08 mA (tracker design runs) |
+| stability | K >= 1.2 where abs(S21) > -10 dB | K >= 2.03 from 10 MHz to 10 GHz at every corner |
+| VG settling from EN | as short as the tracker allows | 0.32 us at ss_cold |
+| control slope, span at tt | <= 30 dB/V, >= 0.6 V | 30.2 dB/V, 0.656 V |
+| core area (vga_core) | <= 0.05 mm2 | 0.045 mm2 |

@@ -1,6 +1,7 @@
 # Design failures
 
-Each failure met while designing, with its cause and the fix. Runs are ngspice on the schematic.
+Each failure met while designing, with its cause and the fix. Runs are ngspice, on the schematic
+unless an entry says the extracted core.
 
 1. **d2 sat 53 mV away from d1 with 1 ohm of RE1** (prototype, ss_cold).
    Cause: RE1's IR drop gives M1 a smaller Vgs than M2 at equal density, and at maximum gain that
@@ -35,8 +36,9 @@ Each failure met while designing, with its cause and the fix. Runs are ngspice o
    - -55 / -45 dBm: slope 2.22.
    - -70 / -60 dBm: slope 2.02 at tt, with 2.12, 2.11 and 1.91 at ss_cold, ss_hot and ff_hot.
 
-   The slope check refuses these, as it must. Minimum gain measures cleanly: slope 2.69 to 3.07,
-   IIP3 -4.7 dBm at tt. Fix: none yet. The iip3_rise row stands pending as unmeasured.
+   The slope check refuses these, as it must. Minimum gain measured cleanly: slope 2.69 to 3.07,
+   IIP3 -4.7 dBm at tt. Fix: the maximum-gain feedback moved off MF (entry 12). With MF off at
+   maximum gain, the -40 / -30 dBm pair gives IM3 slopes of 2.78 to 3.30 at every corner.
 
 5. **The bias sat at zero current in a DC operating point** (tracker bench, ff_hot). Cause: the
    beta multiplier has a zero-current DC solution, and the start-up injector acts only in
@@ -75,6 +77,87 @@ Each failure met while designing, with its cause and the fix. Runs are ngspice o
     resistance in contact heads that the model leaves out. Fix: CBP 20 units (36.4 pF) and RBP
     8.6 ohm in four 84 x 60 um strips (heads 1.5 to 4.5 % of RBP); the peak is 9.6 to 10.5 ohm over
     the corners, printed by the stab bench.
+
+12. **Maximum gain rested on feedback devices in weak inversion** (design review of the first cut,
+    V1; twotone bench). Cause: at maximum gain the floor current put MF1 and MF2 at Vgs 0.568 V
+    against Vth 0.579 V, where tens of mV of swing at d2 move their conductance by tens of percent:
+    input 1 dB compression near -39 dBm at tt, and the kit's Vds abs(Vds) term on top. Fix: a
+    res_generic_po resistor across each feedback device, RP1 = a RP2, with MF off at maximum gain
+    (the tracker holds VG at VREP) and turning on as the gain falls. Input compression at maximum
+    gain is now -23.6 dBm at tt on the extracted core.
+
+13. **Noise figure 0.11 dB from its row at ss_hot** (design review of the first cut, V2). Cause:
+    6 mA in M1 and 260 ohm of maximum-gain Rf2 left M1, MP1 and Rf1 with 2.9 of noise factor at
+    105 C. Fix: stage 1 at 7.5 mA (M1 now the same device as M2), RP2 420 ohm (entry 14), so Rf1 is
+    323 ohm at maximum gain; NF at ss_hot is 4.55 dB on the extracted core.
+
+14. **The IIP3 rise fell short once the maximum-gain feedback was linear** (twotone bench). Cause:
+    with MF off, the maximum-gain IIP3 is the output stage's, about 9.5 dBm OIP3 less the gain,
+    while the minimum-gain IIP3 is set by M1, whose gate sees the whole matched input at every
+    setting (design review of the architecture, R8), and by MF at Vds = 0 with the kit's
+    Vds abs(Vds) term (IM3 slope 2.8 at the slow corners). Three recorded attempts, each on the
+    extracted core with the -40 / -30 dBm pairs at both ends:
+    - RP2 240 ohm: rise 5.41 (tt), 4.87 (ss_cold), 3.41 (ss_hot), 6.01 dB (ff_hot).
+    - RP2 420 ohm (more maximum gain, so a lower maximum-gain IIP3): 7.87, 7.18, 4.73 and 7.77 dB;
+      on the schematic ss_hot gave 6.42 dB, and the extraction's capacitance takes 1.5 dB of gain
+      off at ss_hot.
+    - RP2 480 and 540 ohm at ss_hot: 4.93 and 5.05 dB, with S11 at maximum gain -10.3 and -9.8 dB,
+      because the gain at 1 GHz no longer follows Rf2 there.
+
+    Analysis in scratch decks at ss_hot: with MF replaced by a linear resistor of its value the
+    minimum-gain IIP3 rises by 1.5 dB at most, and a wider MF with a larger RS2 gains 0.5 to 0.7 dB
+    while the match degrades. Degenerating M1 and M2 alike lifts both ends (3 ohm: 4 dB at maximum
+    gain, 1 dB at minimum), which lowers the rise. Degenerating M1 alone breaks the equal-density
+    coupling of d1 to M2 (entry 1), and 2 ohm of res_generic_po cannot be drawn with a small contact
+    share. The design keeps RP2 420 ohm; the row stands unmet at ss_hot in signoff/pending with
+    its best figure, 4.73 dB, and is met at the other three corners.
+
+15. **The tracker floor could not both keep MF off and let VG settle** (tracker design). Cause: a
+    floor of 0.1 to 0.2 uA, small enough to keep MF off, left MD's 1/gm near 350 kohm against CVG,
+    a 2 us time constant; a 10 uA floor routed through a hold device shifted VREP by up to 5 mV and
+    did not trip the comparator at the hot corners. Fix: no floor; MS holds VG at VREP at maximum
+    gain, and a small comparator (MBS, MPS) opens it once the pair steers about 1 uA. VG settles
+    within 0.3 mV in 0.25 to 0.40 us after EN.
+
+16. **The control law had a flat stretch and then a cliff, and its start moved 0.4 V with
+    temperature** (sp bench). Cause: with MD's gate on VG and RD in its drain, RD only lifted VG
+    once MD left saturation; and the pair's release point carried its tail current times RDEG
+    plus a Vgs difference that grows with temperature, so at ss_hot and ff_hot VG was already
+    released at VCTL = VDD. Fix: MD diode-connected at its drain with RD between MD and VG, VREF
+    at 0.7 VDD, and MA at a lower current density than MB. The steepest slope is 31 dB/V at tt.
+    MK, gated by VCTL, holds the ceiling; at 5/2 um it left 0.099 to 0.105 V at ff_hot, so it is
+    10/2 um.
+
+17. **The feedback resistors carried 2 um of poly between body and contacts** (layout). Cause: the
+    kit's res_generic_po generator keeps 1.985 um from a strip's body to its contact row, poly that
+    neither the extraction nor LVS sees: up to 37 ohm per strip end, 8 to 13 % of a 39 um strip.
+    Fix: the drawing passes res_to_endcont 0.3 um, which both DRC decks accept.
+
+18. **d1 shorted to d2 when the core was drawn at the new sizes** (LVS). Cause: RS2 grew to 44
+    strips and pushed RP2 past the d2 route, so RP2's m1 bar to that route crossed RS2's bottom
+    contact bar (d1). Fix: the d2 route sits right of RS2 and RP2 whatever their widths.
+
+19. **Drawing slips met on the way, each caught by DRC or LVS.** Strips drawn 2 um wide where 2.5
+    was meant, from Tcl's integer division (LVS); via1 without its m1 overlap on the generator's
+    0.23 um columns, 4,760 via.5a errors (Magic DRC); notches at the MF dummies' tie bars
+    (met1.1); via2 hanging off the MF strap ends once the PMOS band grew (via2.4a). Each was mended
+    in the drawing script.
+
+20. **The sp bench was voided on the extracted core** (sign-off). Cause: the probe xdut.xs2.d2
+    does not exist there; the extraction names the net xs2_d2. Fix: the benches probe d2 by either
+    name and refuse a run in which not exactly one of the two exists.
+
+21. **The extracted core made the transient benches take 20 minutes a corner** (twotone bench,
+    ff_hot). Cause: Magic's netlist holds every finger and strip as a device, 826 in all. Fix:
+    tools/merge_fingers.py joins each device's fingers into one multi-finger device (summed W,
+    junction areas and perimeters, nf) and each resistor's strips into one instance (m and mult),
+    keeping every capacitor: 27 devices, and the twotone bench takes about a minute. At tt the
+    merged netlist gives S21 0.04 dB and S11 0.02 dB from Magic's own.
+
+22. **Some two-tone records failed to start, "timestep too small" at the supply wire** (twotone
+    bench on the extracted core). Cause: each level was set with alterparam and reset, which
+    recomputed the operating point before every record. Fix: the amplitudes are set with alter on
+    the sources, and one operating point serves every record.
 
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
