@@ -1,0 +1,46 @@
+# Crossings
+
+The locked corners pair slow devices with the low supply and high resistors, and fast devices
+with the high supply and low resistors. The specification's ranges allow the other pairings too,
+so each block's shortest bench was run once, outside CI, at each of them. The corners are in
+crossings/crossings.toml, which includes signoff/placid_gain.toml and adds only corners, so the
+same benches, cells and locked rows are judged there:
+
+| corner | devices | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.98 V | -40 C | high |
+| ff_hot_lv | ff | 1.62 V | 105 C | low |
+| ff_cold_hv | ff | 1.98 V | -40 C | low |
+| ss_cold_lowrc | ss | 1.62 V | -40 C | low |
+| ss_hot_lowrc | ss | 1.62 V | 105 C | low |
+| ff_hot_highrc | ff | 1.98 V | 105 C | high |
+| ff_cold_highrc | ff | 1.98 V | -40 C | high |
+
+Each figure below comes from `signoff sim crossings/crossings.toml BENCH --corner CORNER`, run on
+2026-12-23 on commit 81a7c11, with the drawn core extracted and the other blocks from their
+schematics. The benches are sp for the gain stages (with its ten mismatch samples), tracker for the
+gate-drive tracker, startup for the bias and stab for the supply bypass.
+
+| corner | S21 max (dB) | range (dB) | S11 worst (dB) | VG headroom (V) | VREP offset (mV) | reference (uA) | spread (%) | EN-low current (uA) | K min | abs(Delta) max | supply peak (ohm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 24.47 | 24.15 | -14.37 | 0.0242 | 1.24 | 58.8 | 0.0 | 0.000 | 1.90 | 0.9918 | 10.11 |
+| ff_hot_lv | 20.80 | 22.20 | -13.72 | 0.0456 | 0.98 | 95.9 | 0.0 | 0.020 | 3.58 | 0.9954 | 10.80 |
+| ff_cold_hv | 22.34 | 24.44 | -14.40 | 0.0413 | 1.36 | 84.5 | 0.0 | 0.000 | 3.54 | 0.9962 | 11.28 |
+| ss_cold_lowrc | 23.21 | 21.27 | -14.88 | 0.0196 | 0.78 | 66.9 | 0.0 | 0.000 | 2.20 | 0.9954 | 11.15 |
+| ss_hot_lowrc | 22.61 | 20.79 | -15.99 | 0.0305 | 0.96 | 91.3 | 0.0 | 0.004 | 2.35 | 0.9949 | 10.91 |
+| ff_hot_highrc | 21.33 | 21.87 | -9.61 | 0.0449 | 1.42 | 77.9 | 0.0 | 0.029 | 2.83 | 0.9911 | 10.69 |
+| ff_cold_highrc | 22.53 | 22.92 | -13.16 | 0.0335 | 1.20 | 61.3 | 0.0 | 0.000 | 2.99 | 0.9923 | 9.93 |
+
+Every block works at every crossing and every locked row that these benches print is met there,
+the mismatch rows too (worst sample: S21 20.57 dB at ff_hot_lv, S11 -9.58 dB at ff_hot_highrc).
+Two figures are thinner than at the locked corners:
+
+- S11 at maximum gain, ff_hot_highrc: -9.61 dB (-9.58 dB in the worst sample). The -8 dB row holds
+  by 1.6 dB; the -10 dB stretch row is missed there. High poly with fast devices puts Rf1 at
+  maximum gain furthest above the law's optimum (a from gm is 0.64, the drawn ratio 0.556). It is
+  a stretch row, so no case is added to the configuration.
+- K at ss_cold_hv: 1.90, against 2.03 or more at the locked corners; slow cold devices at 1.98 V
+  give the highest maximum gain of all (24.5 dB). The row's limit is 1.0.
+
+The crossings run no noise, twotone, func or power bench. No crossing missed a row, so none was
+kept as a row of the project's configuration.
