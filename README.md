@@ -8,21 +8,24 @@ range. One control voltage VCTL sets the gain and EN powers the macro down. The 
 two-stage variable local shunt-feedback amplifier of *A Radio Frequency Variable-Gain Amplifier*
 (Piriyaoksombut, 1995), sections 3.5 and 4, carried from bipolar into 1.8 V CMOS.
 
-This release is the first cut: every block is transistors and every bench runs at every corner, on
-schematics with estimated wire loads. The core is not drawn yet, and the Verilog-A model is not
-written yet (see [What is open](#what-is-open)).
+This release has the gain stages drawn: both stages with their feedback devices and DC blocks are
+one Magic cell, vga_core, and every locked row is simulated with it extracted; the gate-drive
+tracker, the bias and the supply bypass are schematics with estimated wire loads. The Verilog-A
+model is not written yet (see [What is open](#what-is-open)).
 
 ## Block diagram
 
 ```
- board                 |  chip (on-chip VSS node = vss)
+ board                 |  chip (on-chip VSS node = vss)             vga_core (drawn)
  50R  1nH  RFIN        |  gain_stage1                    gain_stage2
  src -~~~~-+--[200f]--CIN- g1 -+-[M1]-vss    d1 = g2 --+-[M2]-vss    d2 -COUT- RFOUT -+- 50R --- vss
            |               |   MP1 load      |         |  MP2 load  |                 +- 300f --- vss
-           |               +-RS1-MF1---------+         +-RS2-MF2----+
-           |                      |VG                         |VG     (MF1, MF2, MD: body at VREP)
- board gnd -~~~~- vss   gate_tracker: VG = VREP + Vgs(MD, I_FL + steered current); near VDD at VCTL = 0
-   1nH                   replica MR (10 fingers of M1) at VREP; VCTL against VREF steers MD's current
+           |               +-RS1-+-MF1-------+         +-RS2-+-MF2--+
+           |                     +-RP1-------+               +-RP2--+   (MF1, MF2: body at VREP)
+           |                          |VG                        |VG
+ board gnd -~~~~- vss   gate_tracker: MS holds VG at VREP at VCTL = VDD (MF off, RP sets the gain);
+   1nH                   below it VG = VREP + Vgs(MD) + I RD, steered by VCTL against VREF; MK takes
+                         VG near VDD at VCTL = 0; replica MR (20 of M1's fingers) gives VREP
  board vdd -~~~~- vdd   bias_cgm: constant-gm beta multiplier, start-up, EN switches -> VBP VBN VREF
    1nH                  supply_bypass: CBP 36.4 pF (MIM) + RBP 8.6 ohm, VDD to VSS
 ```
@@ -41,53 +44,62 @@ written yet (see [What is open](#what-is-open)).
 ## Results
 
 Every locked row at each corner, from `signoff run signoff/placid_gain.toml` (signoff 1.6c) of
-2026-12-22 on the sources of commit a286fd8, verdict SIGNOFF OPEN. Every figure is from the schematic with
-estimated wire loads: no layout is extracted yet, so the rows that the specification states on the
-extracted core (s21_max, gain_range, s11, nf_max) are met on the schematic only. The table was made
-by `tools/results_table.py` from that run's `build/signoff/placid_gain/spec/values.csv`.
+2026-12-23 on the sources of commit 81a7c11, verdict SIGNOFF OPEN. Every row was simulated with
+the drawn core extracted (Magic, capacitance only, each device's fingers merged by
+`make extracted`) and the tracker, bias and bypass from their schematics; signoff marks such a run
+"schematic" in its own tables because those three blocks have no layout. The drawn core alone,
+`signoff run signoff/vga_core.toml` of the same commit, ends in SIGNOFF PASS: zero DRC errors, an
+LVS match, and S21 at maximum gain of 21.56 dB or more at every corner. The table was made by
+`tools/results_table.py` from the run's `build/signoff/placid_gain/spec/values.csv`.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | result |
-|---|---|---|---|---|---|---|
-| s21_max | min 10 dB | 18.82 | 20.88 | 17.04 | 17.2 | met |
-| gain_range | min 12 dB | 21.14 | 20.34 | 16.86 | 20.07 | met |
-| s11 | max -8 dB | -17.41 | -15.53 | -16.12 | -16.52 | met |
-| nf_max | max 6 dB | 4.493 | 3.534 | 5.894 | 5.456 | met |
-| iip3_rise | min 6 dB | not measured | not measured | not measured | not measured | not measured |
-| power | max 35 mW | 26.03 | - | - | - | met |
-| s11_stretch | max -10 dB | -17.41 | -15.53 | -16.12 | -16.52 | stretch, met |
-| nf_slope_stretch | max 1.0 dB/dB | 0.3354 | 0.3031 | 0.3684 | 0.407 | stretch, met |
-| stability_k | min 1.0  | 2.374 | 2.159 | 2.33 | 2.679 | met |
-| stability_delta | max 1.0  | 0.9941 | 0.9913 | 0.9905 | 0.9958 | met |
-| startup_alive | min 10 uA | 76.13 | 49.63 | 67.1 | 108.4 | met |
-| startup_agree | max 2 % | 0 | 0 | 0.001 | 0.002 | met |
-| tracker_ceiling | max 0.1 V | 0.0638 | 0.0592 | 0.0481 | 0.0727 | met |
-| function_typical | min 10 dB | 18.37 | - | - | - | met |
-| function_range | min 12 dB | 20.61 | 22.44 | 16.65 | 19.69 | met |
-| s21_max_mismatch (10 samples) | min 10 dB | 17.41 | - | - | - | met |
-| s11_mismatch (10 samples) | max -8 dB | -17.33 | - | - | - | met |
-| model_agreement | max 1.0 dB | not measured | not measured | not measured | not measured | not measured |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | result |
+|---|---|---|---|---|---|---|---|
+| s21_max | min 10 dB | 23.2 | 23.12 | 22.16 | 21.56 | core extracted | met |
+| gain_range | min 12 dB | 23.55 | 21.1 | 20.22 | 23.39 | core extracted | met |
+| s11 | max -8 dB | -15.64 | -13.05 | -11.07 | -14.39 | core extracted | met |
+| nf_max | max 6 dB | 3.517 | 2.916 | 4.554 | 4.301 | core extracted | met |
+| iip3_rise | min 6 dB | 7.87 | 7.18 | 4.73 (missed) | 7.77 | core extracted | missed |
+| power | max 35 mW | 29.11 | - | - | - | core extracted | met |
+| s11_stretch | max -10 dB | -15.64 | -13.05 | -11.07 | -14.39 | core extracted | stretch, met |
+| nf_slope_stretch | max 1.0 dB/dB | 0.353 | 0.2975 | 0.331 | 0.3503 | core extracted | stretch, met |
+| stability_k | min 1.0  | 2.561 | 2.027 | 2.064 | 3.404 | core extracted | met |
+| stability_delta | max 1.0  | 0.9939 | 0.9911 | 0.99 | 0.9956 | core extracted | met |
+| startup_alive | min 10 uA | 76.1 | 49.61 | 67.08 | 108.4 | core extracted | met |
+| startup_agree | max 2 % | 0 | 0 | 0 | 0 | core extracted | met |
+| tracker_ceiling | max 0.1 V | 0.0336 | 0.0169 | 0.0263 | 0.0548 | core extracted | met |
+| function_typical | min 10 dB | 23.2 | - | - | - | core extracted | met |
+| function_range | min 12 dB | 23.56 | 21.07 | 20.23 | 23.36 | core extracted | met |
+| s21_max_mismatch (10 samples) | min 10 dB | 23.07 | - | - | - | core extracted | met |
+| s11_mismatch (10 samples) | max -8 dB | -14.88 | - | - | - | core extracted | met |
+| model_agreement | max 1.0 dB | not measured | not measured | not measured | not measured | not run | not measured |
 
 A dash is a corner that the row does not name (power and function_typical are typical-only, the
-mismatch rows run 10 fixed-seed samples at tt). The two unmeasured rows stand in `signoff/pending`:
-iip3_rise because the kit's model gives the feedback devices a distortion that grows 2 dB/dB at
-maximum gain, so the two-level slope check refuses an IIP3 there (see *Design failures*, entry 4, in docs), and
-model_agreement because the model is not built.
+mismatch rows run 10 fixed-seed samples at tt). Two rows stand in `signoff/pending`: iip3_rise,
+met at three corners and missed at ss_hot by 1.27 dB after three recorded attempts (docs, *Design
+failures*, entry 14), and model_agreement, because the model is not built. Both planted faults are
+caught: RS1 sized by the first-order law fails the s11 row at every corner, and a via left out of
+the d1 strap fails LVS of the core.
 
 ## Set-up and use
 
-The machine needs ngspice, xschem, the sky130A kit under `$PDK_ROOT` and the `signoff` command,
-which is the project's sign-off tool: only its last line `SIGNOFF PASS` means signed off, and
-`SIGNOFF OPEN` means that everything that fails is on the pending list. Two commands do all set-up
-on a fresh machine (netlists from the xschem leaves, and a Python venv with numpy, scipy and
-scikit-rf):
+The machine needs ngspice, xschem, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT` and
+the `signoff` command, which is the project's sign-off tool: only its last line `SIGNOFF PASS` means
+signed off, and `SIGNOFF OPEN` means that everything that fails is on the pending list. Two commands
+do all set-up on a fresh machine (netlists from the xschem leaves, the drawn core and its
+extraction, and a Python venv with numpy, scipy and scikit-rf):
 
 ```
 make sp      # the main job: the sp bench at tt, S21 and S11 at both ends of control
 make test    # the pytest cases of the measurement code
 ```
 
-Other targets: `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner, and
-`make signoff` runs the whole sign-off, as CI does (`.ci/run`).
+Other targets: `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner, `make signoff`
+runs the whole sign-off of both configurations, as CI does (`.ci/run`), `make layout` draws the
+core, `make extracted` extracts it, `make coupling` prints the drawn g1-d2 capacitance,
+`make layout-png` remakes the layout picture and `make triode-check` runs the kit check of a lone
+feedback device at Vds = 0. The crossings of the supply, temperature and process ranges that the
+locked corners leave out run with `signoff sim crossings/crossings.toml BENCH --corner CORNER`
+(docs/crossings.md).
 
 ## Layout of the repository
 
@@ -101,13 +113,13 @@ Other targets: `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner
 | `placid_meas/` | measurement code: raw files, S-parameters, noise figure, IIP3, compression, K and Delta, settling, the control law, supply impedance |
 | `tests/` | pytest cases; `tests/cases/` holds the decks they simulate |
 | `signoff/` | the sign-off configurations (the macro, and the drawn core alone), the locked limits (equal copies) and the pending list |
-| `tools/` | the results table, the triode kit check, the layout picture and the drawn g1-d2 coupling (`make coupling`) |
-| `docs/` | design notes, the review table, the failures met |
+| `crossings/` | the crossing corners, a configuration that includes the macro's and adds corners only |
+| `tools/` | the results table, the triode kit check, the finger merge of the extracted core, the layout picture and the drawn g1-d2 coupling |
+| `docs/` | design notes, the review table, the crossings, the failures met, the layout picture |
 
 ## What is open
 
-`signoff/pending` lists every row not met and every part not built: the IIP3 rise (unmeasured),
-the model and its agreement row, and the two planted circuit faults. The drawn core `vga_core`
-passes its own configuration (`signoff/vga_core.toml`), and the macro's rows are simulated on its
-extracted netlist; the results table above predates it. There is no logic in
-this macro: EN drives transistor switches in bias_cgm, so there is no RTL, flow or logic fault.
+`signoff/pending` lists every row not met and every part not built: the IIP3 rise at ss_hot, the
+Verilog-A model with its agreement row, and the planted circuit fault that must move a figure of
+the model. There is no logic in this macro: EN drives transistor switches in bias_cgm, so there is
+no RTL, flow or logic fault.
