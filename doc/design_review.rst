@@ -78,5 +78,55 @@ in the design and the test or run that covers it.
    * - S1
      - the extracted-core rows (S21, gain range, S11, noise figure) are judged in a configuration of kind models that simulates schematics, so a release could pass with layout capacitance missing a binding row
      - high
-     - the drawn core gets its own configuration of kind analog that runs sp, noise, stab and model with the extracted core in the macro and the same locked limits; until it exists these rows stand as schematic results under the vga_core row of the pending list
-     - signoff/pending: vga_core (not built yet)
+     - the drawn core vga_core is listed in the macro's configuration with its layout and its extracted netlist, so every row there is simulated on the extracted core; the core alone has its own configuration of kind analog (DRC, LVS, S21 at maximum gain)
+     - signoff/vga_core.toml; every bench of signoff/placid_gain.toml
+
+A review of the built first cut, on its netlists, operating points and sign-off raw files, added V1
+to V7. Its fixes changed the architecture (a linear resistor across each feedback device, MF off at
+maximum gain, and a tracker that holds VG at VREP there), so the same table carries them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - tt, maximum gain: MF1 and MF2 in weak inversion carry the feedback; input compression near -39 dBm and IM3 growing 2 dB/dB
+     - high
+     - RP1 = a RP2 across the feedback devices; MF off at maximum gain
+     - twotone bench: p1db_max_dbm, IM3 slopes; make triode-check
+   * - V2
+     - ss_hot: NF 0.11 dB from its row, and 2 ohm of gate resistance takes it to 6.00 dB
+     - high
+     - stage 1 at 7.5 mA, 2.5 um fingers contacted at both ends, RP2 420 ohm; gate resistance by hand in the design notes
+     - noise bench: nf_max_db at ss_hot
+   * - V3
+     - ss_hot: 10 to 15 ohm of poly contacts on RS1 and RS2 take the gain range from 16.9 to 13.8 dB
+     - medium
+     - every feedback resistor in 2 um strips 38 to 51 um long, contacts a small and equal share
+     - sp bench: gain_range_db at ss_hot; contact share in the design notes
+   * - V4
+     - ss_cold: 50 fF from d2 to g1 gives K of 0.79 at 3 GHz
+     - high
+     - g1 and d2 drawn apart with a VSS shield; 25 fF estimate in the schematic until drawn
+     - stab bench: k_min on the extracted core; make coupling
+   * - V5
+     - ss_cold: the func bench reads maximum gain while VG is 14 to 48 mV low
+     - medium
+     - reading windows after settling, refused when VG moves; VG held at VREP from enable
+     - func bench: vg_spread, vg_settle_us
+   * - V6
+     - the bypass damped for one 1 nH wire leaves a 13.2 ohm supply peak on the 2 nH loop
+     - low
+     - CBP 36.4 pF, RBP 8.6 ohm in long strips
+     - stab bench: zsupply_peak_ohm
+   * - V7
+     - tt: about 47 dB/V at the steepest, all the law in the upper half of VCTL
+     - low
+     - tracker with a release comparator, MD diode-connected at its drain, VREF at 0.7 VDD
+     - sp bench: control_slope_db_per_v, control_span_v
+
