@@ -16,3 +16,17 @@ def real_finite(label: str, values, kind: str = "") -> np.ndarray:
     if not np.all(np.isfinite(array)):
         raise MeasureError(f"{label} has non-finite values")
     return array
+
+
+def real_pair(x, y, x_name: str, y_name: str, minimum: int, what: str):
+    """Two real, finite, flat arrays of one length, at least minimum long.
+
+    x_name and y_name are plural nouns for the messages, e.g. "levels" and "gains".
+    """
+    x = real_finite(x_name, x).ravel()
+    y = real_finite(y_name, y).ravel()
+    if x.size != y.size:
+        raise MeasureError(f"{x.size} {x_name} for {y.size} {y_name}")
+    if x.size < minimum:
+        raise MeasureError(f"{what} needs at least {minimum} {x_name}, got {x.size}")
+    return x, y

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from placid_meas.checks import real_finite
+from placid_meas.checks import real_pair
 from placid_meas.errors import MeasureError
 
 __all__ = ["Compression", "compression_point"]
@@ -38,12 +38,7 @@ def compression_point(levels_dbm, gains_db, drop_db=1.0, flat_db=0.2) -> Compres
     sqrt(P)). Where the lower point shows no loss, the drop is interpolated
     straight in dB.
     """
-    levels = real_finite("input levels", levels_dbm).ravel()
-    gains = real_finite("gains", gains_db).ravel()
-    if levels.size != gains.size:
-        raise MeasureError(f"{levels.size} levels for {gains.size} gains")
-    if levels.size < 3:
-        raise MeasureError(f"a compression sweep needs at least 3 levels, got {levels.size}")
+    levels, gains = real_pair(levels_dbm, gains_db, "levels", "gains", 3, "a compression sweep")
     if np.any(np.diff(levels) <= 0):
         raise MeasureError("input levels must rise strictly")
     drop_db = float(drop_db)

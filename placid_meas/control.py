@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from placid_meas.checks import real_finite
+from placid_meas.checks import real_pair
 from placid_meas.errors import MeasureError
 
 __all__ = ["ControlSpan", "control_slope", "control_span"]
@@ -12,12 +12,7 @@ __all__ = ["ControlSpan", "control_slope", "control_span"]
 
 def _law(vctl, gain_db):
     """Control points sorted by VCTL; at least 3, distinct, finite."""
-    vctl = real_finite("VCTL", vctl).ravel()
-    gain = real_finite("gain", gain_db).ravel()
-    if vctl.size != gain.size:
-        raise MeasureError(f"{vctl.size} control voltages for {gain.size} gains")
-    if vctl.size < 3:
-        raise MeasureError(f"a control law needs at least 3 points, got {vctl.size}")
+    vctl, gain = real_pair(vctl, gain_db, "control voltages", "gains", 3, "a control law")
     order = np.argsort(vctl, kind="stable")
     vctl, gain = vctl[order], gain[order]
     if np.any(np.diff(vctl) <= 0):

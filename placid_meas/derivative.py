@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from placid_meas.checks import real_finite
+from placid_meas.checks import real_pair
 from placid_meas.errors import MeasureError
 
 __all__ = ["SideCurvature", "curvature_sides"]
@@ -31,12 +31,7 @@ def curvature_sides(x, y, at=0.0, spacing=1) -> SideCurvature:
     on its own side, so a term in x abs(x) shows as a jump between them. The sweep
     must be uniform around at (either direction) and hold at as a point.
     """
-    x = real_finite("sweep", x).ravel()
-    y = real_finite("swept values", y).ravel()
-    if x.size != y.size:
-        raise MeasureError(f"{x.size} sweep points for {y.size} values")
-    if x.size < 5:
-        raise MeasureError(f"need at least 5 sweep points, got {x.size}")
+    x, y = real_pair(x, y, "sweep points", "values", 5, "a curvature")
     steps = np.diff(x)
     if not (np.all(steps > 0) or np.all(steps < 0)):
         raise MeasureError("sweep must be strictly monotonic")

@@ -70,3 +70,16 @@ def test_op_value_refuses_a_pair_with_no_name_found(tmp_path):
     path = operating_point(tmp_path, 0.685)
     with pytest.raises(MeasureError, match="0 of the names"):
         op_value(path, ("xdut.xcore.xs2_d2", "xdut.xcore.xs2.d2"))
+
+
+def test_real_pair_checks_length_count_and_values():
+    from placid_meas.checks import real_pair
+
+    x, y = real_pair([1, 2, 3], [4.0, 5.0, 6.0], "levels", "gains", 3, "a sweep")
+    assert x.tolist() == [1.0, 2.0, 3.0] and y.tolist() == [4.0, 5.0, 6.0]
+    with pytest.raises(MeasureError, match="3 levels for 2 gains"):
+        real_pair([1, 2, 3], [4, 5], "levels", "gains", 3, "a sweep")
+    with pytest.raises(MeasureError, match="a sweep needs at least 3 levels, got 2"):
+        real_pair([1, 2], [4, 5], "levels", "gains", 3, "a sweep")
+    with pytest.raises(MeasureError, match="non-finite"):
+        real_pair([1, float("nan"), 3], [4, 5, 6], "levels", "gains", 3, "a sweep")
