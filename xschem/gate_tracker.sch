@@ -57,8 +57,8 @@ C {lab_pin.sym} 1020 -330 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 980 -300 0 0 {name=l24 lab=VBP}
 C {lab_pin.sym} 1020 -270 0 1 {name=l25 lab=GS}
 C {lab_pin.sym} 1020 -300 0 1 {name=l26 lab=VDD}
-T {MA, MB: pair with RDEG (90 kohm) between the sources: about 11 uA/V of steering, which moves VG
-at about 0.4 V/V through the range where the gain falls; VREF = 0.7 VDD keeps the release
+T {MA, MB: pair with RDEG (99 kohm) between the sources: about 10 uA/V of steering, which moves VG
+at about 0.36 V/V through the range where the gain falls; VREF = 0.7 VDD keeps the release
 0.15 to 0.4 V below VDD at every corner; MA (20/0.5) at a lower density than MB (1/0.5), so
 the pair's offset falls with temperature and offsets the rise of the tail currents times RDEG} 500 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MA L=0.5 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l31 lab=PD}
 C {lab_pin.sym} 780 0 0 0 {name=l32 lab=VREF}
 C {lab_pin.sym} 820 30 0 1 {name=l33 lab=SB}
 C {lab_pin.sym} 820 0 0 1 {name=l34 lab=VSS}
-C {sky130_fd_pr/res_generic_po.sym} 700 80 0 0 {name=RDEG W=0.35 L=650 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 700 80 0 0 {name=RDEG W=0.35 L=715 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 50 0 1 {name=l35 lab=SA}
 C {lab_pin.sym} 700 110 0 1 {name=l36 lab=SB}
 T {MTA: 9.4 uA at tt (5/4 from VBN): ends the ramp where MA turns off, about 0.6 V} 500 240 0 0 0.2 0.2 {}
