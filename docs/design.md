@@ -1,7 +1,7 @@
 # placid-gain design notes
 
 Every figure below names the run that made it. "The sign-off run" is `signoff run
-signoff/placid_gain.toml` (signoff 1.6c) of 2026-12-23 on commit 81a7c11, with the drawn core
+signoff/placid_gain.toml` (signoff 1.6c) of 2026-12-23 on commit dfe1371, with the drawn core
 extracted (Magic, capacitance only, fingers merged as described under *The drawn core*) and the
 tracker, bias and bypass from their schematics. Hand figures say so.
 
@@ -35,8 +35,8 @@ resistances move together, so the input match holds over the range.
 
 At maximum gain MS (10/0.5 um, well at VREP) holds VG at VREP, so MF1 and MF2 are off. Leakage
 and MPO's 20 to 45 nA flow through MS (under 1 kohm), so VG is defined and cannot drift up. As
-VCTL falls, a degenerated NMOS pair (MA 20/0.5 against MB 1/0.5, 90 kohm between the sources,
-about 11 uA/V) steers current against VREF = 0.7 VDD. Once about 1 uA flows, a small comparator
+VCTL falls, a degenerated NMOS pair (MA 20/0.5 against MB 1/0.5, 99 kohm between the sources,
+about 10 uA/V) steers current against VREF = 0.7 VDD. Once about 1 uA flows, a small comparator
 (MBS 1/0.5, MPS 0.5/8) opens MS, 0.15 to 0.4 V below VDD depending on the corner. VG then follows
 VREP + Vgs(MD) + I RD, with MD diode-connected at its drain and RD (40 kohm) between MD and VG.
 MD has MF's finger, length and well, so the start of the law tracks MF's threshold. MK (10/2 um,
@@ -44,7 +44,7 @@ gate on VCTL) adds current below about VDD - abs(Vtp) and takes VG to within 17 
 VCTL = 0. RD limits MD's current there to 20 uA, so VREP moves by 1.6 mV at most.
 
 A replica MR (20 of M1's 2.5 um fingers, 10 load units of its own) gives VREP equal to d1: the
-tracker bench reads VREP - V(d1) of 0.08 to 0.24 mV at maximum gain and 0.73 to 1.56 mV at
+tracker bench reads VREP - V(d1) of 0.05 to 0.25 mV at maximum gain and 0.73 to 1.56 mV at
 minimum gain over the four corners. The tracker draws 1.08 mA at ff_hot, most of it in the replica.
 
 The bias is a constant-gm beta multiplier in nfet_01v8_lvt (L = 2 um, 1:4, 2.38 kohm of poly). Its
@@ -64,10 +64,10 @@ VG moves more than 0.3 mV. From the sign-off run:
 
 | corner | VG at maximum gain | settling from EN | VG at VCTL = 0 | settling after the step |
 |---|---|---|---|---|
-| tt | 0.7076 V | 0.23 us | 1.7664 V | 0.17 us |
-| ss_cold | 0.7597 V | 0.32 us | 1.6031 V | 0.24 us |
-| ss_hot | 0.7171 V | 0.27 us | 1.5937 V | 0.24 us |
-| ff_hot | 0.6455 V | 0.18 us | 1.9252 V | 0.15 us |
+| tt | 0.7076 V | 0.23 us | 1.7660 V | 0.18 us |
+| ss_cold | 0.7597 V | 0.32 us | 1.6029 V | 0.24 us |
+| ss_hot | 0.7173 V | 0.28 us | 1.5935 V | 0.24 us |
+| ff_hot | 0.6455 V | 0.18 us | 1.9246 V | 0.15 us |
 
 The reading windows sit at 2.39 to 2.49 us (VCTL steps at 2.5 us) and 3.3 to 3.4 us. The
 macro's start-up time is 0.32 us from EN, set by ss_cold. A VCTL step from VDD to 0 V moves VG to
@@ -125,21 +125,21 @@ at both ends of control: 3.1 dB of margin to the -8 dB row at the worst corner, 
 
 Stage 2 turns over (its gain passes through zero and comes back) when gm2 Rf2 falls to 1. With
 RS2 = 22 ohm, gm2 Rf2 at VCTL = 0 is 2.8 (ff_hot) to 3.4 (ss_cold), and the gain falls
-monotonically over the nine control points at every corner (gain_turnover_db 0.0004 dB at most).
+monotonically over the nine control points at every corner (gain_turnover_db under 0.001 dB).
 The sp bench prints the steepest gain-control slope between neighbouring control points and the
 VCTL span between 10 % and 90 % of the gain range (sign-off run):
 
 | corner | S21 max | S21 min | range | steepest slope | 10 % at | 90 % at | span |
 |---|---|---|---|---|---|---|---|
-| tt | 23.20 dB | -0.35 dB | 23.55 dB | 30.2 dB/V | 1.355 V | 0.699 V | 0.656 V |
-| ss_cold | 23.12 dB | 2.01 dB | 21.10 dB | 35.6 dB/V | 1.211 V | 0.593 V | 0.618 V |
-| ss_hot | 22.16 dB | 1.95 dB | 20.22 dB | 30.4 dB/V | 1.267 V | 0.635 V | 0.632 V |
-| ff_hot | 21.56 dB | -1.83 dB | 23.39 dB | 39.8 dB/V | 1.487 V | 0.849 V | 0.638 V |
+| tt | 23.20 dB | -0.35 dB | 23.55 dB | 28.0 dB/V | 1.395 V | 0.692 V | 0.702 V |
+| ss_cold | 23.12 dB | 2.02 dB | 21.10 dB | 33.0 dB/V | 1.252 V | 0.564 V | 0.687 V |
+| ss_hot | 22.16 dB | 1.95 dB | 20.21 dB | 31.4 dB/V | 1.291 V | 0.631 V | 0.660 V |
+| ff_hot | 21.56 dB | -1.83 dB | 23.39 dB | 39.1 dB/V | 1.514 V | 0.845 V | 0.670 V |
 
-The span meets its 0.6 V target at every corner. The steepest slope at tt is 30.2 dB/V against a
-target of 30 dB/V; the target was met at 26.6 dB/V with RP2 at 240 ohm, and the larger maximum
-gain (see *Linearity*) steepened the top of the law. The law still moves with the corner: ff_hot
-is the steepest.
+The slope and span meet their targets at tt (30 dB/V or less, 0.6 V or more), and the span meets
+it at every corner. The larger maximum gain (see *Linearity*) steepened the top of the law to
+30.2 dB/V at tt; 99 kohm of pair degeneration in place of 90 kohm brought it back to 28.0 dB/V.
+The law still moves with the corner: ff_hot is the steepest.
 
 ## Linearity
 
@@ -331,7 +331,7 @@ the minimum-gain one (entry 14).
 | quantity | target | result (sign-off run, extracted core) |
 |---|---|---|
 | abs(V(d2) - V(d1)) | <= 5 mV | under 0.001 mV nominal; 10 mismatch samples at tt: 2.4 mV at minimum gain, 15.4 mV at maximum gain across poly only |
-| VREP - V(d1) | <= 3 mV | 0.24 mV at maximum gain, 1.56 mV at minimum gain (ff_hot) |
+| VREP - V(d1) | <= 3 mV | 0.25 mV at maximum gain, 1.56 mV at minimum gain (ff_hot) |
 | S21 at maximum gain | >= 13 dB at tt, >= 11 dB worst | 23.2 dB at tt, 21.6 dB at ff_hot |
 | gain range | >= 16 dB at tt | 23.6 dB at tt, 20.2 dB at ss_hot |
 | S11 in band | <= -12 dB at tt | -15.6 dB at tt, -11.1 dB at ss_hot |
@@ -341,5 +341,5 @@ the minimum-gain one (entry 14).
 | tracker current | <= 1.2 mA at ff_hot | 1.08 mA (tracker design runs) |
 | stability | K >= 1.2 where abs(S21) > -10 dB | K >= 2.03 from 10 MHz to 10 GHz at every corner |
 | VG settling from EN | as short as the tracker allows | 0.32 us at ss_cold |
-| control slope, span at tt | <= 30 dB/V, >= 0.6 V | 30.2 dB/V, 0.656 V |
+| control slope, span at tt | <= 30 dB/V, >= 0.6 V | 28.0 dB/V, 0.702 V |
 | core area (vga_core) | <= 0.05 mm2 | 0.045 mm2 |

@@ -124,7 +124,8 @@ unless an entry says the extracted core.
     once MD left saturation; and the pair's release point carried its tail current times RDEG
     plus a Vgs difference that grows with temperature, so at ss_hot and ff_hot VG was already
     released at VCTL = VDD. Fix: MD diode-connected at its drain with RD between MD and VG, VREF
-    at 0.7 VDD, and MA at a lower current density than MB. The steepest slope is 31 dB/V at tt.
+    at 0.7 VDD, and MA at a lower current density than MB. With RP2 at 420 ohm the top of the law
+    steepened to 30.2 dB/V at tt; RDEG went from 90 to 99 kohm, and the steepest slope is 28.0 dB/V.
     MK, gated by VCTL, holds the ceiling; at 5/2 um it left 0.099 to 0.105 V at ff_hot, so it is
     10/2 um.
 

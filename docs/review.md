@@ -3,7 +3,7 @@
 Each finding of the design review of the plan (R1 to R12), of its second reading (S1) and of the
 review of the built first cut (V1 to V7), with the bench, figure or test that shows it and its last
 result. Unless a row says otherwise, the results are from `signoff run signoff/placid_gain.toml`
-(signoff 1.6c) of 2026-12-23 on commit 81a7c11, verdict SIGNOFF OPEN, with the drawn core
+(signoff 1.6c) of 2026-12-23 on commit dfe1371, verdict SIGNOFF OPEN, with the drawn core
 extracted and the tracker, bias and bypass from their schematics, worst over tt, ss_cold, ss_hot
 and ff_hot unless a corner is named. The crossings are in docs/crossings.md.
 
@@ -15,7 +15,7 @@ and ff_hot unless a corner is named. The crossings are in docs/crossings.md.
 | R4 | no overdrive for the feedback devices at ss_cold, 1.62 V | tracker: rf2_min_ohm; sp: gain_range_db at ss_cold | Rf2 24.8 to 41.0 ohm; range 21.1 dB at ss_cold: met |
 | R5 | a 0.55 to 0.65 V node window contradicts the gm budget | the schematic's operating point at each corner (design notes, *Operating points*) | nodes at 0.633 to 0.753 V, M1 at 15 uA/um, gm1 106 mS at tt: met |
 | R6 | the S21 budget leaves out output conductance | sp: s21_max_db at every corner; match law with gds in the design notes | 21.6 dB (ff_hot) to 23.2 dB (tt): met |
-| R7 | maximum gain rests on a weak-inversion copy of Vgs | tracker: vrep_offset_mv; sp: the s21_max_mismatch row | MF is off at maximum gain, so the copy no longer sets it; offset 0.24 mV at maximum gain, 1.56 mV at minimum gain; 23.07 dB worst sample: met |
+| R7 | maximum gain rests on a weak-inversion copy of Vgs | tracker: vrep_offset_mv; sp: the s21_max_mismatch row | MF is off at maximum gain, so the copy no longer sets it; offset 0.25 mV at maximum gain, 1.56 mV at minimum gain; 23.07 dB worst sample: met |
 | R8 | nothing provides the IIP3 rise | twotone: iip3_rise_db at every corner, both IM3 slopes in [2.5, 3.5] | 7.87 (tt), 7.18 (ss_cold), 4.73 (ss_hot), 7.77 dB (ff_hot): unmet at ss_hot, pending with three recorded attempts |
 | R9 | the NF budget does not follow from these currents | noise: nf_max_db at ss_hot, contributors in the bench log | 4.55 dB at ss_hot, 3.52 dB at tt: met |
 | R10 | the tracker's feed PMOS moves the replica at the ceiling | tracker: vrep_offset_max_mv and vrep_offset_min_mv | 0.24 mV and 1.56 mV: met |
@@ -28,4 +28,4 @@ and ff_hot unless a corner is named. The crossings are in docs/crossings.md.
 | V4 | output-to-input coupling closes a positive loop | stab: k_min on the extracted core; `make coupling` | 0.000 fF drawn between g1 and d2; K >= 2.03 at every corner: met |
 | V5 | the func bench read maximum gain before VG had settled | func: vg_spread_max_mv and vg_spread_min_mv (refused above 0.3 mV), vg_settle_us, vg_step_settle_us | spread 0.0001 mV at most; VG settles 0.18 to 0.32 us after EN (1.21 us at ss_cold before): met |
 | V6 | the supply bypass was damped for one wire, not the 2 nH loop | stab: zsupply_peak_ohm at every corner | CBP 36.4 pF, RBP 8.6 ohm: 9.98 to 10.93 ohm (12.9 ohm at tt before): met |
-| V7 | the gain-control law is steep and uses only the upper half of VCTL | sp: control_slope_db_per_v and control_span_v at every corner | 30.2 dB/V and 0.656 V at tt (asked: 30 dB/V or less, 0.6 V or more), 30.4 to 39.8 dB/V and 0.618 to 0.638 V elsewhere: span met, slope 0.2 dB/V over at tt |
+| V7 | the gain-control law is steep and uses only the upper half of VCTL | sp: control_slope_db_per_v and control_span_v at every corner | 28.0 dB/V and 0.702 V at tt (asked: 30 dB/V or less, 0.6 V or more), 31.4 to 39.1 dB/V and 0.660 to 0.687 V elsewhere: met at tt |
