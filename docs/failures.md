@@ -160,6 +160,12 @@ unless an entry says the extracted core.
     recomputed the operating point before every record. Fix: the amplitudes are set with alter on
     the sources, and one operating point serves every record.
 
+23. **Design decks outside the sign-off gave other operating points** (tracker and gain-stage
+    sizing). Cause: the sign-off runs ngspice with the kit's compatibility mode (ngbehavior=hsa)
+    in its .spiceinit; bare decks without it put d1 14 mV away and S21 0.23 dB off. Fix: every
+    figure in these notes comes from a sign-off run or from a deck run with the same settings;
+    sizes first found without them were checked again in the sign-off benches.
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
