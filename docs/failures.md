@@ -106,8 +106,9 @@ unless an entry says the extracted core.
 
     Analysis in scratch decks at ss_hot: with MF replaced by a linear resistor of its value the
     minimum-gain IIP3 rises by 1.5 dB at most, and a wider MF with a larger RS2 gains 0.5 to 0.7 dB
-    while the match degrades. Degenerating M1 and M2 alike lifts both ends (3 ohm: 4 dB at maximum
-    gain, 1 dB at minimum), which lowers the rise. Degenerating M1 alone breaks the equal-density
+    while the match degrades. Degenerating M1 and M2 alike lifted both ends (3 ohm: 4 dB at maximum
+    gain, 1 dB at minimum, at ss_cold, in a deck run before the kit's compatibility mode was set
+    there, entry 23, so a trend only), which lowers the rise. Degenerating M1 alone breaks the equal-density
     coupling of d1 to M2 (entry 1), and 2 ohm of res_generic_po cannot be drawn with a small contact
     share. The design keeps RP2 420 ohm; the row stands unmet at ss_hot in signoff/pending with
     its best figure, 4.73 dB, and is met at the other three corners.
@@ -162,9 +163,10 @@ unless an entry says the extracted core.
 
 23. **Design decks outside the sign-off gave other operating points** (tracker and gain-stage
     sizing). Cause: the sign-off runs ngspice with the kit's compatibility mode (ngbehavior=hsa)
-    in its .spiceinit; bare decks without it put d1 14 mV away and S21 0.23 dB off. Fix: every
-    figure in these notes comes from a sign-off run or from a deck run with the same settings;
-    sizes first found without them were checked again in the sign-off benches.
+    in its .spiceinit; bare decks without it put d1 14 mV away and S21 0.23 dB off. Fix: the design
+    decks set the same mode, and every size found before that was checked again in the sign-off
+    benches. One comparison in entry 14 (degeneration of both stages) comes from before the fix and
+    is marked there as a trend only.
 
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
