@@ -167,9 +167,10 @@ The kit's nfet_01v8_lvt has a term in Vds abs(Vds) at Vds = 0, where MF sits. `m
 shows it on a lone MF2-sized device (ngspice in the kit's compatibility mode, 2026-12-22): d2I/dVds2
 jumps from -0.20 S/V just below Vds = 0 to -0.51 S/V just above at Vgs 1.2 V (223.5 mS at Vds = 0),
 and two tones across it give IM3 growing 2.0 dB/dB. With MF off at maximum gain the term no
-longer matters there. At minimum gain it shows as IM3 slopes of 2.8 at the slow corners: with MF
-replaced by a linear resistor of its value (a scratch deck at ss_hot), the minimum-gain IIP3 rises
-by 1.5 dB.
+longer matters there. At minimum gain it shows as IM3 slopes of 2.8 at the slow corners. A
+scratch deck at ss_hot with MF replaced by a linear resistor of its value gave a minimum-gain IIP3
+of -6.4 dBm, against -7.9 dBm on the extracted core: about 1.5 dB, an estimate, since the two
+netlists differ.
 
 ## Noise and gate resistance
 

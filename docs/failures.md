@@ -105,8 +105,9 @@ unless an entry says the extracted core.
       because the gain at 1 GHz no longer follows Rf2 there.
 
     Analysis in scratch decks at ss_hot: with MF replaced by a linear resistor of its value the
-    minimum-gain IIP3 rises by 1.5 dB at most, and a wider MF with a larger RS2 gains 0.5 to 0.7 dB
-    while the match degrades. Degenerating M1 and M2 alike lifted both ends (3 ohm: 4 dB at maximum
+    minimum-gain IIP3 came out about 1.5 dB higher (-6.4 dBm against -7.9 dBm on the extracted
+    core, an estimate across two netlists), and a wider MF with a larger RS2 gained 0.5 to 0.7 dB
+    while the match degraded. Degenerating M1 and M2 alike lifted both ends (3 ohm: 4 dB at maximum
     gain, 1 dB at minimum, at ss_cold, in a deck run before the kit's compatibility mode was set
     there, entry 23, so a trend only), which lowers the rise. Degenerating M1 alone breaks the equal-density
     coupling of d1 to M2 (entry 1), and 2 ohm of res_generic_po cannot be drawn with a small contact
