@@ -1,10 +1,11 @@
 # vga_core: both gain stages of placid-gain, their feedback devices and DC blocks, in one cell
 
 # Sizes in um, the only place to change them (they follow xschem/gain_stage1.sch and gain_stage2.sch)
-set M_W     2.5    ;# M1, M2 unit finger: short, gate contacted at both ends (under 1 ohm)
+set M_W     2.5    ;# M1, M2 unit finger: short, gate contacted at both ends
 set M1_NF   200    ;# M1 500 um: 7.5 mA at 15 uA/um
 set M2_NF   200    ;# M2 500 um: M1's device at M1's current
 set M_ROWS  2      ;# rows that M1 and M2 are split into; bars between rows are shared
+set M_GC    {1 3}  ;# licon rows added on M1, M2's outer gate bars and shared bar: 2.75 a finger end, 0.47 ohm of gate
 set P_W     5.0    ;# MP1, MP2 unit finger
 set P_L     0.5    ;# long loads for low noise
 set MP1_NF  100    ;# 100 load units of 75 uA
@@ -37,6 +38,7 @@ proc lab {name layer x y {port 0}} {
 set MET {li m1 m2 m3 m4}
 set CUT {mcon via1 via2 via3}
 set CUTW {0.17 0.26 0.28 0.32}
+set GCP 0.36       ;# pitch of added gate contact rows: licon and mcon rows 0.19 apart, also from the generator's
 # Stack contacts from metal lo to metal hi (0 li .. 4 m4) at x y, with pads of side s
 proc stack {x y lo hi {s 0.6}} {
     global MET CUT CUTW
@@ -71,8 +73,10 @@ proc place {cell x y} {
 }
 
 # Place a MOS array: rows of nf/rows fingers centred on x0, first row at y0, every gate contacted at
-# both ends by poly and li bars (shared between rows); returns a dict of the geometry
-proc mos {kind x0 y0 w l nf rows} {
+# both ends by poly and li bars (shared between rows); gc adds rows of licons along the outer bars and
+# the shared ones, which widen to hold them; returns a dict of the geometry
+proc mos {kind x0 y0 w l nf rows {gc {0 0}}} {
+    global GCP
     set nfr [expr {$nf / $rows}]
     if {$kind eq "n"} {
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w $w l $l nf $nfr \
@@ -83,42 +87,61 @@ proc mos {kind x0 y0 w l nf rows} {
             guard 0 topc 1 botc 1]
         set p [expr {$l + 0.29}]; set pc 0.32; set gh [expr {max($l / 2.0, 0.165)}]; set mh [expr {$l / 2.0 - 0.02}]
     }
-    set rp [expr {$w + 2 * $pc}]
+    lassign $gc no nm
+    set ext [expr {$no * $GCP}]
+    set gap [expr {$nm > 0 ? ($nm + 1) * $GCP : 0.0}]
+    set rp [expr {$w + 2 * $pc + $gap}]
     set cx {}
     for {set k 0} {$k <= $nfr} {incr k} {lappend cx [expr {$x0 + ($k - $nfr / 2.0) * $p}]}
     set gx0 [expr {$x0 + (0.5 - $nfr / 2.0) * $p}]
     set gx1 [expr {$x0 + ($nfr - 0.5 - $nfr / 2.0) * $p}]
-    set ys {}; set bars {}
+    set ys {}; set blo {}; set bhi {}; set crows {}
     for {set r 0} {$r < $rows} {incr r} {
         set y [expr {$y0 + $r * $rp}]
         lappend ys $y
         place $cell $x0 $y
     }
     for {set j 0} {$j <= $rows} {incr j} {
-        set by [expr {$y0 - $w / 2.0 - $pc + $j * $rp}]
-        lappend bars $by
-        R poly [expr {$gx0 - $gh}] [expr {$by - 0.165}] [expr {$gx1 + $gh}] [expr {$by + 0.165}]
-        R li [expr {$gx0 - $gh}] [expr {$by - 0.085}] [expr {$gx1 + $gh}] [expr {$by + 0.085}]
+        # the bar runs from lo to hi, the centres of its outer contact rows (the generator's at gate side)
+        if {$j == 0} {
+            set hi [expr {$y0 - $w / 2.0 - $pc}]; set lo [expr {$hi - $ext}]; set n $no
+        } elseif {$j == $rows} {
+            set lo [expr {$y0 + ($j - 1) * $rp + $w / 2.0 + $pc}]; set hi [expr {$lo + $ext}]; set n $no
+        } else {
+            set lo [expr {$y0 + ($j - 1) * $rp + $w / 2.0 + $pc}]; set hi [expr {$lo + $gap}]; set n $nm
+        }
+        lappend blo $lo; lappend bhi $hi
+        R poly [expr {$gx0 - $gh}] [expr {$lo - 0.165}] [expr {$gx1 + $gh}] [expr {$hi + 0.165}]
+        R li [expr {$gx0 - $gh}] [expr {$lo - 0.085}] [expr {$gx1 + $gh}] [expr {$hi + 0.085}]
+        for {set k 1} {$k <= $n} {incr k} {
+            set cy [expr {$j == 0 ? $hi - $k * $GCP : $lo + $k * $GCP}]
+            lappend crows $cy
+            R pc [expr {$gx0 - $gh + 0.08}] [expr {$cy - 0.085}] [expr {$gx1 + $gh - 0.08}] [expr {$cy + 0.085}]
+        }
     }
-    return [dict create cx $cx ys $ys bars $bars w $w gx0 $gx0 gx1 $gx1 mh $mh \
-        xl [expr {[lindex $cx 0] - 0.145}] xr [expr {[lindex $cx end] + 0.145}]]
+    return [dict create cx $cx ys $ys blo $blo bhi $bhi crows $crows w $w gx0 $gx0 gx1 $gx1 gh $gh \
+        mh $mh xl [expr {[lindex $cx 0] - 0.145}] xr [expr {[lindex $cx end] + 0.145}]]
 }
-# Draw the m1 gate bars of a MOS array from xa to xb; the outer two widen by 0.5 away from the gates
+# Draw the m1 gate bars of a MOS array from xa to xb, with an mcon row on each added licon row;
+# the outer two widen by 0.5 away from the gates
 proc gatebars {d xa xb} {
-    set bars [dict get $d bars]
-    set n [llength $bars]
+    set blo [dict get $d blo]
+    set bhi [dict get $d bhi]
+    set n [llength $blo]
     for {set j 0} {$j < $n} {incr j} {
-        set by [lindex $bars $j]
-        set lo [expr {$by - 0.115}]; set hi [expr {$by + 0.115}]
+        set lo [expr {[lindex $blo $j] - 0.115}]; set hi [expr {[lindex $bhi $j] + 0.115}]
         if {$j == 0} {set lo [expr {$lo - 0.5}]}
         if {$j == $n - 1} {set hi [expr {$hi + 0.5}]}
         R m1 $xa $lo $xb $hi
     }
+    set ca [expr {max($xa + 0.06, [dict get $d gx0] - [dict get $d gh])}]
+    set cb [expr {min($xb - 0.06, [dict get $d gx1] + [dict get $d gh])}]
+    foreach cy [dict get $d crows] {R mcon $ca [expr {$cy - 0.085}] $cb [expr {$cy + 0.085}]}
 }
 # Find the middle of an outer gate bar's widened m1 (0 bottom, 1 top)
 proc outerbar {d top} {
-    if {$top} {return [expr {[lindex [dict get $d bars] end] + 0.25}]}
-    return [expr {[lindex [dict get $d bars] 0] - 0.25}]
+    if {$top} {return [expr {[lindex [dict get $d bhi] end] + 0.25}]}
+    return [expr {[lindex [dict get $d blo] 0] - 0.25}]
 }
 # Strap each row's drains (upper half, even contacts) and sources (lower half) on m2
 proc sdstraps {d dx1 dx2 sx1 sx2} {
@@ -371,18 +394,18 @@ stack $XDD [expr {$YD1 - 0.5}] 2 3
 
 # Place M1 and M2 side by side in one orientation, d1 between them; substrate taps above and below
 set YNT0 [expr {$YD1 + 1.5}]
-set YN0  [expr {$YNT0 + 1.3 + 0.275 + $M_W / 2.0}]
-set m1d [mos n [expr {$XD1 - $GAP - $LM1 / 2.0}] $YN0 $M_W 0.15 $M1_NF $M_ROWS]
-set m2d [mos n [expr {$XS2 + $LM2 / 2.0}] $YN0 $M_W 0.15 $M2_NF $M_ROWS]
-set YNT1 [expr {[lindex [dict get $m1d bars] end] + 1.3}]
+set YN0  [expr {$YNT0 + 1.3 + [lindex $M_GC 0] * $GCP + 0.275 + $M_W / 2.0}]
+set m1d [mos n [expr {$XD1 - $GAP - $LM1 / 2.0}] $YN0 $M_W 0.15 $M1_NF $M_ROWS $M_GC]
+set m2d [mos n [expr {$XS2 + $LM2 / 2.0}] $YN0 $M_W 0.15 $M2_NF $M_ROWS $M_GC]
+set YNT1 [expr {[lindex [dict get $m1d bhi] end] + 1.3}]
 # Take M1's gate bars (g1) to the g1 route at the left edge, both ends joined by an m1 connector
 gatebars $m1d $XG1 [expr {[dict get $m1d gx1] + 0.145}]
-R m1 [expr {[dict get $m1d xl] - 1.0}] [lindex [dict get $m1d bars] 0] [expr {[dict get $m1d xl] - 0.5}] [lindex [dict get $m1d bars] end]
+R m1 [expr {[dict get $m1d xl] - 1.0}] [lindex [dict get $m1d blo] 0] [expr {[dict get $m1d xl] - 0.5}] [lindex [dict get $m1d bhi] end]
 stack $XG1 [outerbar $m1d 0] 1 3
 stack $XG1 [outerbar $m1d 1] 1 3
 # Meet M1's drain straps and M2's gate bars on the d1 route: short and 2 um wide
 gatebars $m2d [expr {$XD1 - 0.3}] [expr {[dict get $m2d gx1] + 0.145}]
-R m1 [expr {[dict get $m2d xl] - 1.0}] [lindex [dict get $m2d bars] 0] [expr {[dict get $m2d xl] - 0.5}] [lindex [dict get $m2d bars] end]
+R m1 [expr {[dict get $m2d xl] - 1.0}] [lindex [dict get $m2d blo] 0] [expr {[dict get $m2d xl] - 0.5}] [lindex [dict get $m2d bhi] end]
 stack $XD1 [outerbar $m2d 0] 1 3
 stack $XD1 [outerbar $m2d 1] 1 3
 sdstraps $m1d [expr {[dict get $m1d xl] - 0.2}] [expr {$XD1 + 1.0}] [expr {[dict get $m1d xl] - 0.2}] [expr {[dict get $m1d xr] + 0.2}]
@@ -414,13 +437,13 @@ set YPT0 [expr {$YPW0 + 0.8}]
 set YP0  [expr {$YPT0 + 1.3 + 0.32 + $P_W / 2.0}]
 set p1d [mos p [expr {$XD1 - $GAP - $LMP1 / 2.0}] $YP0 $P_W $P_L $MP1_NF $P_ROWS]
 set p2d [mos p [expr {$XS2 + $LMP2 / 2.0}] $YP0 $P_W $P_L $MP2_NF $P_ROWS]
-set YPT1 [expr {[lindex [dict get $p1d bars] end] + 1.3}]
+set YPT1 [expr {[lindex [dict get $p1d bhi] end] + 1.3}]
 set YPW1 [expr {$YPT1 + 0.8}]
 set xp0 [expr {[dict get $p1d xl] - 1.5}]
 set xp1 [expr {[dict get $p2d xr] + 0.5}]
 R nwell $xp0 $YPW0 $xp1 $YPW1
 gatebars $p1d [expr {[dict get $p1d xl] - 1.0}] [expr {[dict get $p2d gx1] + [dict get $p2d mh]}]
-R m1 [expr {[dict get $p1d xl] - 1.0}] [lindex [dict get $p1d bars] 0] [expr {[dict get $p1d xl] - 0.5}] [lindex [dict get $p1d bars] end]
+R m1 [expr {[dict get $p1d xl] - 1.0}] [lindex [dict get $p1d blo] 0] [expr {[dict get $p1d xl] - 0.5}] [lindex [dict get $p1d bhi] end]
 lab VBP m1 [expr {[dict get $p1d xl] - 0.75}] $YP0 5
 sdstraps $p1d [expr {[dict get $p1d xl] - 0.2}] [expr {$XD1 + 1.0}] [expr {[dict get $p1d xl] - 0.2}] [expr {[dict get $p1d xr] + 0.2}]
 sdstraps $p2d [expr {[dict get $p2d xl] - 0.2}] [expr {$XD2 + 0.8}] [expr {[dict get $p2d xl] - 0.2}] [expr {[dict get $p2d xr] + 0.2}]

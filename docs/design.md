@@ -22,7 +22,7 @@ resistances move together, so the input match holds over the range.
 
 | device | size | reason |
 |---|---|---|
-| M1, M2 | 200 x 2.5/0.15 um, 7.5 mA | equal devices and currents hold d2 at d1; short fingers contacted at both ends keep the gate resistance near 1 ohm |
+| M1, M2 | 200 x 2.5/0.15 um, 7.5 mA | equal devices and currents hold d2 at d1; short fingers contacted at both ends, 2.75 poly contacts a finger end, keep the gate resistance near 0.5 ohm |
 | MP1, MP2 | 100 x 5/0.5 um | abs(Vov) about 0.43 V for low noise |
 | MF2, MF1 | 50 and 90 x 5/0.15 um | a = W_MF2 / W_MF1 = 5/9; Rf2 of 24.8 to 41.0 ohm at VCTL = 0 (tracker bench) |
 | RS2 | 22.0 ohm, 44 strips of 2 x 39.05 um | bounds Rf2 at minimum gain, gm2 Rf2 >= 2 at every corner |
@@ -180,21 +180,26 @@ lists M1 (55 %), MP1 (16 %), RP1 (10 %), RS1 (7 %), M2 (5 %) and RBP (2.8 %, thr
 
 Neither the schematic (rgatemod 0) nor a capacitance-only extraction holds the gate resistance of
 M1 and M2, so it is estimated by hand. A 2.5 um finger is 16.7 squares of gate poly; contacted at
-both ends its distributed resistance is Rsh x 16.7 / 12. The drawing has 600 poly contacts on the
-gate bars of M1 and M2, 0.75 per finger end, each of the kit's poly contact resistance rcp1.
+both ends its distributed resistance is Rsh x 16.7 / 12. Each of M1 and M2 has 1,100 poly contacts
+on its three gate bars: the generator's one at each finger end, one more row of 140 along each
+outer bar and three more along the shared middle bar, which widen to hold them. That is 2.4
+contacts for a finger end on an outer bar and 3.1 on the middle one, 2.75 on average, each of the
+kit's poly contact resistance rcp1, with li and an mcon row over every added row.
 
 | corner | poly Rsh | distributed, per finger | contacts, per finger | Rg of M1 (200 fingers) |
 |---|---|---|---|---|
-| tt, 27 C | 48.2 ohm | 67 ohm | 97 ohm | 0.82 ohm |
-| ss_cold (res high), -40 C | 52.5 ohm | 73 ohm | 153 ohm | 1.13 ohm |
-| ss_hot (res high), 105 C | 59.8 ohm | 83 ohm | 153 ohm | 1.18 ohm |
-| ff_hot (res low), 105 C | 45.2 ohm | 63 ohm | 41 ohm | 0.52 ohm |
+| tt, 27 C | 48.2 ohm | 67 ohm | 26 ohm | 0.47 ohm |
+| ss_cold (res high), -40 C | 52.5 ohm | 73 ohm | 42 ohm | 0.57 ohm |
+| ss_hot (res high), 105 C | 59.8 ohm | 83 ohm | 42 ohm | 0.62 ohm |
+| ff_hot (res low), 105 C | 45.2 ohm | 63 ohm | 11 ohm | 0.37 ohm |
 
 Rsh is the kit's poly sheet at the resistor corner with its temperature coefficient
-(8.9e-4 per K); rcp1 is 145, 229 and 61 ohm at nominal, high and low. The contacts, not the
-poly, dominate, so a second row of gate contacts would bring Rg to about 0.5 ohm at tt. A
+(8.9e-4 per K); rcp1 is 145, 229 and 61 ohm at nominal, high and low. With one contact per finger
+end (0.75 on average) the contacts dominated and Rg was 0.82 ohm at tt and 1.18 ohm at ss_hot. A
 resistor in each gate of M1 and M2 in a scratch deck at ss_hot costs 0.03 dB of NF at 0.5 ohm and
-0.06 dB at 1 ohm, so the estimate carries 0.07 dB at ss_hot: 4.62 dB in the budget.
+0.06 dB at 1 ohm, so the estimate carries 0.04 dB at ss_hot (0.07 dB before). The wider bars add
+capacitance to g1 and d1: the extracted NF at ss_hot rose from 4.55 to 4.56 dB, so 4.60 dB in the
+budget with the gate resistance, against 4.62 dB before.
 
 ## Poly resistors: contacts and heads
 
@@ -272,12 +277,12 @@ inversion, where the conductance follows Vds.
 ## The drawn core
 
 vga_core holds both gain stages with their feedback devices and DC blocks, drawn by one Magic Tcl
-script (layout/vga_core.tcl) with the kit's device generators, 44,849 um2 (0.045 mm2). From the
+script (layout/vga_core.tcl) with the kit's device generators, 45,292 um2 (0.045 mm2). From the
 bottom: the MIM blocks (CIN left, COUT right), the feedback resistors in one row of vertical
 strips with their contact rows aligned, MF1 and MF2 interdigitated as finger pairs in one deep
 n-well (dummy pairs at the ends, VREP taps inside, the n-well ring on VDD), M1 beside M2 in two
 rows of the same orientation, and MP1 beside MP2. Every M1 and M2 finger's gate is contacted at
-both ends. d1 is a 2 um m3 route in the gap between the stages, g1 runs up the left edge with a
+both ends, on gate bars widened for extra rows of poly contacts. d1 is a 2 um m3 route in the gap between the stages, g1 runs up the left edge with a
 VSS shield beside it, and VSS and VDD are m4 plates over the NMOS and PMOS bands.
 
 ![vga_core](vga_core_layout.png)
