@@ -44,38 +44,38 @@ model is not written yet (see [What is open](#what-is-open)).
 ## Results
 
 Every locked row at each corner, from `signoff run signoff/placid_gain.toml` (signoff 1.6c) of
-2026-12-23 on the sources of commit dfe1371, verdict SIGNOFF OPEN. Every row was simulated with
+2026-12-23 on the sources of commit 27c6eb6, verdict SIGNOFF OPEN. Every row was simulated with
 the drawn core extracted (Magic, capacitance only, each device's fingers merged by
 `make extracted`) and the tracker, bias and bypass from their schematics; signoff marks such a run
 "schematic" in its own tables because those three blocks have no layout. The drawn core alone,
 `signoff run signoff/vga_core.toml` of the same commit, ends in SIGNOFF PASS: zero DRC errors, an
-LVS match, and S21 at maximum gain of 21.56 dB or more at every corner. The table was made by
+LVS match, and S21 at maximum gain of 21.54 dB or more at every corner. The table was made by
 `tools/results_table.py` from the run's `build/signoff/placid_gain/spec/values.csv`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | result |
 |---|---|---|---|---|---|---|---|
-| s21_max | min 10 dB | 23.2 | 23.12 | 22.16 | 21.56 | core extracted | met |
-| gain_range | min 12 dB | 23.55 | 21.1 | 20.21 | 23.39 | core extracted | met |
-| s11 | max -8 dB | -15.64 | -13.05 | -11.07 | -14.39 | core extracted | met |
-| nf_max | max 6 dB | 3.517 | 2.916 | 4.554 | 4.301 | core extracted | met |
-| iip3_rise | min 6 dB | 7.87 | 7.18 | 4.73 (missed) | 7.77 | core extracted | missed |
+| s21_max | min 10 dB | 23.18 | 23.09 | 22.13 | 21.54 | core extracted | met |
+| gain_range | min 12 dB | 23.53 | 21.07 | 20.18 | 23.38 | core extracted | met |
+| s11 | max -8 dB | -15.48 | -12.95 | -10.99 | -14.26 | core extracted | met |
+| nf_max | max 6 dB | 3.524 | 2.921 | 4.563 | 4.309 | core extracted | met |
+| iip3_rise | min 6 dB | 7.85 | 7.16 | 4.68 (missed) | 7.74 | core extracted | missed |
 | power | max 35 mW | 29.11 | - | - | - | core extracted | met |
-| s11_stretch | max -10 dB | -15.64 | -13.05 | -11.07 | -14.39 | core extracted | stretch, met |
-| nf_slope_stretch | max 1.0 dB/dB | 0.3504 | 0.2964 | 0.3297 | 0.3477 | core extracted | stretch, met |
-| stability_k | min 1.0  | 2.561 | 2.027 | 2.064 | 3.404 | core extracted | met |
+| s11_stretch | max -10 dB | -15.48 | -12.95 | -10.99 | -14.26 | core extracted | stretch, met |
+| nf_slope_stretch | max 1.0 dB/dB | 0.3505 | 0.2961 | 0.3297 | 0.3477 | core extracted | stretch, met |
+| stability_k | min 1.0  | 2.557 | 2.024 | 2.06 | 3.402 | core extracted | met |
 | stability_delta | max 1.0  | 0.9939 | 0.9911 | 0.99 | 0.9956 | core extracted | met |
 | startup_alive | min 10 uA | 76.1 | 49.61 | 67.08 | 108.4 | core extracted | met |
 | startup_agree | max 2 % | 0 | 0 | 0 | 0 | core extracted | met |
 | tracker_ceiling | max 0.1 V | 0.034 | 0.0171 | 0.0265 | 0.0554 | core extracted | met |
-| function_typical | min 10 dB | 23.2 | - | - | - | core extracted | met |
-| function_range | min 12 dB | 23.56 | 21.06 | 20.23 | 23.36 | core extracted | met |
-| s21_max_mismatch (10 samples) | min 10 dB | 23.07 | - | - | - | core extracted | met |
-| s11_mismatch (10 samples) | max -8 dB | -14.88 | - | - | - | core extracted | met |
+| function_typical | min 10 dB | 23.18 | - | - | - | core extracted | met |
+| function_range | min 12 dB | 23.54 | 21.04 | 20.2 | 23.35 | core extracted | met |
+| s21_max_mismatch (10 samples) | min 10 dB | 23 | - | - | - | core extracted | met |
+| s11_mismatch (10 samples) | max -8 dB | -14.71 | - | - | - | core extracted | met |
 | model_agreement | max 1.0 dB | not measured | not measured | not measured | not measured | not run | not measured |
 
 A dash is a corner that the row does not name (power and function_typical are typical-only, the
 mismatch rows run 10 fixed-seed samples at tt). Two rows stand in `signoff/pending`: iip3_rise,
-met at three corners and missed at ss_hot by 1.27 dB after three recorded attempts (docs, *Design
+met at three corners and missed at ss_hot by 1.32 dB after three recorded attempts (docs, *Design
 failures*, entry 14), and model_agreement, because the model is not built. Both planted faults are
 caught: RS1 sized by the first-order law fails the s11 row at every corner, and a via left out of
 the d1 strap fails LVS of the core.

@@ -1,7 +1,7 @@
 # placid-gain design notes
 
 Every figure below names the run that made it. "The sign-off run" is `signoff run
-signoff/placid_gain.toml` (signoff 1.6c) of 2026-12-23 on commit dfe1371, with the drawn core
+signoff/placid_gain.toml` (signoff 1.6c) of 2026-12-23 on commit 27c6eb6, with the drawn core
 extracted (Magic, capacitance only, fingers merged as described under *The drawn core*) and the
 tracker, bias and bypass from their schematics. Hand figures say so.
 
@@ -117,8 +117,8 @@ model's at that corner; LF S11 and gain follow from the equations above.
 | ff_hot | max | 113.8 | 13.23 | 0.64 | 410.3 | 251.4 | 300.1 | -22 dB | 22.2 dB |
 | ff_hot | min | | | | 24.3 | 99.6 | 85.7 | -23 dB | -0.5 dB |
 
-At 1 GHz the sign-off run gives S11 of -11.1 dB (ss_hot, maximum gain) to -16.6 dB over the band
-at both ends of control: 3.1 dB of margin to the -8 dB row at the worst corner, and 1.1 dB to the
+At 1 GHz the sign-off run gives S11 of -11.0 dB (ss_hot, maximum gain) to -16.5 dB over the band
+at both ends of control: 3.0 dB of margin to the -8 dB row at the worst corner, and 1.0 dB to the
 -10 dB stretch row.
 
 ## Gain, range and the control law
@@ -131,10 +131,10 @@ VCTL span between 10 % and 90 % of the gain range (sign-off run):
 
 | corner | S21 max | S21 min | range | steepest slope | 10 % at | 90 % at | span |
 |---|---|---|---|---|---|---|---|
-| tt | 23.20 dB | -0.35 dB | 23.55 dB | 28.0 dB/V | 1.395 V | 0.692 V | 0.702 V |
-| ss_cold | 23.12 dB | 2.02 dB | 21.10 dB | 33.0 dB/V | 1.252 V | 0.564 V | 0.687 V |
-| ss_hot | 22.16 dB | 1.95 dB | 20.21 dB | 31.4 dB/V | 1.291 V | 0.631 V | 0.660 V |
-| ff_hot | 21.56 dB | -1.83 dB | 23.39 dB | 39.1 dB/V | 1.514 V | 0.845 V | 0.670 V |
+| tt | 23.18 dB | -0.35 dB | 23.53 dB | 28.0 dB/V | 1.394 V | 0.692 V | 0.702 V |
+| ss_cold | 23.09 dB | 2.01 dB | 21.07 dB | 32.9 dB/V | 1.251 V | 0.564 V | 0.687 V |
+| ss_hot | 22.13 dB | 1.94 dB | 20.18 dB | 31.4 dB/V | 1.290 V | 0.631 V | 0.659 V |
+| ff_hot | 21.54 dB | -1.84 dB | 23.38 dB | 39.1 dB/V | 1.514 V | 0.844 V | 0.669 V |
 
 The slope and span meet their targets at tt (30 dB/V or less, 0.6 V or more), and the span meets
 it at every corner. The larger maximum gain (see *Linearity*) steepened the top of the law to
@@ -150,12 +150,12 @@ both fundamental slopes in [0.75, 1.25]. It also sweeps one 1 GHz tone at maximu
 
 | corner | IIP3 at maximum gain | IM3 slope | IIP3 at minimum gain | IM3 slope | rise | input P1dB at maximum gain |
 |---|---|---|---|---|---|---|
-| tt | -13.54 dBm | 3.09 | -5.68 dBm | 3.03 | 7.87 dB | -23.55 dBm |
-| ss_cold | -17.62 dBm | 2.78 | -10.45 dBm | 2.83 | 7.18 dB | -26.80 dBm |
-| ss_hot | -12.64 dBm | 3.30 | -7.91 dBm | 2.80 | 4.73 dB | -23.56 dBm |
-| ff_hot | -9.60 dBm | 3.09 | -1.84 dBm | 3.07 | 7.77 dB | -20.15 dBm |
+| tt | -13.52 dBm | 3.09 | -5.67 dBm | 3.03 | 7.85 dB | -23.53 dBm |
+| ss_cold | -17.60 dBm | 2.78 | -10.44 dBm | 2.83 | 7.16 dB | -26.77 dBm |
+| ss_hot | -12.59 dBm | 3.30 | -7.91 dBm | 2.80 | 4.68 dB | -23.52 dBm |
+| ff_hot | -9.58 dBm | 3.09 | -1.83 dBm | 3.07 | 7.74 dB | -20.13 dBm |
 
-The input compression at maximum gain moved from -39 dBm in the first cut to -23.6 dBm at tt,
+The input compression at maximum gain moved from -39 dBm in the first cut to -23.5 dBm at tt,
 9.5 dB past the -33 dBm target, because the maximum-gain feedback is now linear poly. The IIP3
 rise misses its 6 dB row at ss_hot. There the maximum-gain IIP3 is the output stage's, an OIP3 of
 about 9.5 dBm less the gain, and the minimum-gain IIP3 is set by M1, whose gate sees the whole
@@ -175,7 +175,7 @@ netlists differ.
 ## Noise and gate resistance
 
 NF at 1 GHz, maximum gain, referred to 290 K, from .noise with a noiseless source (sign-off run):
-3.52 dB at tt, 2.92 dB at ss_cold, 4.55 dB at ss_hot and 4.30 dB at ff_hot, against the 6 dB row,
+3.52 dB at tt, 2.92 dB at ss_cold, 4.56 dB at ss_hot and 4.31 dB at ff_hot, against the 6 dB row,
 the 5.3 dB budget at ss_hot on the schematic and 5.6 dB extracted. At ss_hot the noise bench
 lists M1 (55 %), MP1 (16 %), RP1 (10 %), RS1 (7 %), M2 (5 %) and RBP (2.8 %, through the supply).
 
@@ -230,7 +230,7 @@ cut, V4: 50 fF gave K of 0.79 at 3 GHz, ss_cold). The drawing keeps g1 on the le
 the right, more than 15 um apart, with a VSS m3 shield beside g1 and a VSS m4 strap between CIN and
 COUT. The extraction holds no capacitor between the two nets (`make coupling`: 0.000 fF), under
 the 20 fF aim. Until the core was drawn, the schematic carried a 25 fF estimate, which gave K of
-2.31 at ss_cold. K is 2.03 or more from 10 MHz to 10 GHz at every corner in the sign-off run.
+2.31 at ss_cold. K is 2.02 or more from 10 MHz to 10 GHz at every corner in the sign-off run.
 
 ## Supply bypass
 
@@ -267,11 +267,11 @@ whatever its width, so 60 um strips keep it small: 3.3 % at tt, 4.5 % at res hig
 
 ## Mismatch and the DC offset of d2
 
-Ten fixed-seed mismatch samples at tt (sign-off run) give S21 at maximum gain of 23.07 to
-23.54 dB and S11 of -14.88 dB or lower. The offset V(d2) - V(d1) reaches 15.4 mV at maximum gain,
-over the 5 mV budget, and 2.4 mV at minimum gain. At maximum gain MF2 is off, so the offset sits
+Ten fixed-seed mismatch samples at tt (sign-off run) give S21 at maximum gain of 23.00 to
+23.40 dB and S11 of -14.71 dB or lower. The offset V(d2) - V(d1) reaches 13.2 mV at maximum gain,
+over the 5 mV budget, and 2.1 mV at minimum gain. At maximum gain MF2 is off, so the offset sits
 across RS2 and RP2, linear poly that it does not move; it costs 35 uA through the feedback path,
-and the samples' S21 spread is 0.47 dB. Where MF2 conducts, at minimum gain, the offset is within
+and the samples' S21 spread is 0.41 dB. Where MF2 conducts, at minimum gain, the offset is within
 the budget. The budget was set for the first cut, whose maximum gain rested on MF2 in weak
 inversion, where the conductance follows Vds.
 
@@ -290,7 +290,7 @@ VSS shield beside it, and VSS and VDD are m4 plates over the NMOS and PMOS bands
 
 The picture is generated by `make layout-png` (tools/layout_png.py through `$PYTHON_EXE`).
 `signoff run signoff/vga_core.toml` gives zero DRC errors in the kit's KLayout deck and Magic's
-full rules, an LVS match, and S21 at maximum gain of 21.56 dB or more at every corner.
+full rules, an LVS match, and S21 at maximum gain of 21.54 dB or more at every corner.
 
 Magic's netlist holds every finger and strip as its own device, 823 of them, which made the
 transient benches take 20 minutes a corner. `make extracted` runs `signoff extract` on the core
@@ -336,16 +336,16 @@ the minimum-gain one (entry 14).
 
 | quantity | target | result (sign-off run, extracted core) |
 |---|---|---|
-| abs(V(d2) - V(d1)) | <= 5 mV | under 0.001 mV nominal; 10 mismatch samples at tt: 2.4 mV at minimum gain, 15.4 mV at maximum gain across poly only |
+| abs(V(d2) - V(d1)) | <= 5 mV | under 0.001 mV nominal; 10 mismatch samples at tt: 2.1 mV at minimum gain, 13.2 mV at maximum gain across poly only |
 | VREP - V(d1) | <= 3 mV | 0.25 mV at maximum gain, 1.56 mV at minimum gain (ff_hot) |
-| S21 at maximum gain | >= 13 dB at tt, >= 11 dB worst | 23.2 dB at tt, 21.6 dB at ff_hot |
-| gain range | >= 16 dB at tt | 23.6 dB at tt, 20.2 dB at ss_hot |
-| S11 in band | <= -12 dB at tt | -15.6 dB at tt, -11.1 dB at ss_hot |
-| NF at maximum gain | <= 4.5 dB at tt, <= 5.3 dB at ss_hot | 3.52 dB at tt, 4.55 dB at ss_hot, 4.62 dB with the gate resistance |
-| input P1dB at maximum gain | >= -33 dBm at tt | -23.6 dBm |
+| S21 at maximum gain | >= 13 dB at tt, >= 11 dB worst | 23.2 dB at tt, 21.5 dB at ff_hot |
+| gain range | >= 16 dB at tt | 23.5 dB at tt, 20.2 dB at ss_hot |
+| S11 in band | <= -12 dB at tt | -15.5 dB at tt, -11.0 dB at ss_hot |
+| NF at maximum gain | <= 4.5 dB at tt, <= 5.3 dB at ss_hot | 3.52 dB at tt, 4.56 dB at ss_hot, 4.60 dB with the gate resistance |
+| input P1dB at maximum gain | >= -33 dBm at tt | -23.5 dBm |
 | supply power at tt | <= 30 mW | 29.1 mW |
 | tracker current | <= 1.2 mA at ff_hot | 1.08 mA (tracker design runs) |
-| stability | K >= 1.2 where abs(S21) > -10 dB | K >= 2.03 from 10 MHz to 10 GHz at every corner |
+| stability | K >= 1.2 where abs(S21) > -10 dB | K >= 2.02 from 10 MHz to 10 GHz at every corner |
 | VG settling from EN | as short as the tracker allows | 0.32 us at ss_cold |
 | control slope, span at tt | <= 30 dB/V, >= 0.6 V | 28.0 dB/V, 0.702 V |
-| core area (vga_core) | <= 0.05 mm2 | 0.045 mm2 |
+| core area (vga_core) | <= 0.05 mm2 | 0.045 mm2 (45,292 um2) |

@@ -112,7 +112,8 @@ unless an entry says the extracted core.
     there, entry 23, so a trend only), which lowers the rise. Degenerating M1 alone breaks the equal-density
     coupling of d1 to M2 (entry 1), and 2 ohm of res_generic_po cannot be drawn with a small contact
     share. The design keeps RP2 420 ohm; the row stands unmet at ss_hot in signoff/pending with
-    its best figure, 4.73 dB, and is met at the other three corners.
+    its best figure, 4.73 dB (4.68 dB once the gate bars of M1 and M2 were widened for more
+    contacts), and is met at the other three corners.
 
 15. **The tracker floor could not both keep MF off and let VG settle** (tracker design). Cause: a
     floor of 0.1 to 0.2 uA, small enough to keep MF off, left MD's 1/gm near 350 kohm against CVG,
