@@ -156,6 +156,13 @@ proc sdstraps {d dx1 dx2 sx1 sx2} {
         strap $sx1 $sx2 [expr {$y - $w / 2.0 + 0.1}] [expr {$y - 0.15}] $sr
     }
 }
+# Drop each row's drain strap (m2) onto its stage's output route (m3) at x
+proc drainvias {d x} {
+    set w [dict get $d w]
+    foreach y [dict get $d ys] {
+        R via2 [expr {$x - 0.6}] [expr {$y + 0.25}] [expr {$x + 0.6}] [expr {$y + $w / 2.0 - 0.2}]
+    }
+}
 # Stack each row's source strap up to the m4 supply plate every 4 um
 proc sourceup {d} {
     set w [dict get $d w]
@@ -410,12 +417,8 @@ stack $XD1 [outerbar $m2d 0] 1 3
 stack $XD1 [outerbar $m2d 1] 1 3
 sdstraps $m1d [expr {[dict get $m1d xl] - 0.2}] [expr {$XD1 + 1.0}] [expr {[dict get $m1d xl] - 0.2}] [expr {[dict get $m1d xr] + 0.2}]
 sdstraps $m2d [expr {[dict get $m2d xl] - 0.2}] [expr {$XD2 + 0.8}] [expr {[dict get $m2d xl] - 0.2}] [expr {[dict get $m2d xr] + 0.2}]
-foreach y [dict get $m1d ys] {
-    R via2 [expr {$XD1 - 0.6}] [expr {$y + 0.25}] [expr {$XD1 + 0.6}] [expr {$y + $M_W / 2.0 - 0.2}]
-}
-foreach y [dict get $m2d ys] {
-    R via2 [expr {$XD2 - 0.6}] [expr {$y + 0.25}] [expr {$XD2 + 0.6}] [expr {$y + $M_W / 2.0 - 0.2}]
-}
+drainvias $m1d $XD1
+drainvias $m2d $XD2
 sourceup $m1d
 sourceup $m2d
 set xn1 [expr {[dict get $m2d xr] + 0.5}]
@@ -447,12 +450,8 @@ R m1 [expr {[dict get $p1d xl] - 1.0}] [lindex [dict get $p1d blo] 0] [expr {[di
 lab VBP m1 [expr {[dict get $p1d xl] - 0.75}] $YP0 5
 sdstraps $p1d [expr {[dict get $p1d xl] - 0.2}] [expr {$XD1 + 1.0}] [expr {[dict get $p1d xl] - 0.2}] [expr {[dict get $p1d xr] + 0.2}]
 sdstraps $p2d [expr {[dict get $p2d xl] - 0.2}] [expr {$XD2 + 0.8}] [expr {[dict get $p2d xl] - 0.2}] [expr {[dict get $p2d xr] + 0.2}]
-foreach y [dict get $p1d ys] {
-    R via2 [expr {$XD1 - 0.6}] [expr {$y + 0.25}] [expr {$XD1 + 0.6}] [expr {$y + $P_W / 2.0 - 0.2}]
-}
-foreach y [dict get $p2d ys] {
-    R via2 [expr {$XD2 - 0.6}] [expr {$y + 0.25}] [expr {$XD2 + 0.6}] [expr {$y + $P_W / 2.0 - 0.2}]
-}
+drainvias $p1d $XD1
+drainvias $p2d $XD2
 sourceup $p1d
 sourceup $p2d
 tap n [expr {$xp0 + 0.3}] [expr {$xp1 - 0.3}] $YPT0
