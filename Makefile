@@ -10,9 +10,9 @@ CONFIG   := signoff/placid_gain.toml
 CORNER   ?= tt
 BENCH    ?= sp
 
-.PHONY: all netlist venv test sp sim signoff clean triode-check layout layout-png coupling extracted
+.PHONY: all netlist venv test sp sim signoff clean triode-check layout layout-png coupling extracted model
 
-all: netlist venv
+all: netlist venv model
 
 netlist: $(NETLISTS)
 
@@ -51,6 +51,14 @@ build/extracted/vga_core.merged.spice: build/layout/vga_core.gds build/netlist/v
 coupling: build/extracted/vga_core.merged.spice
 	python3 tools/coupling.py build/extracted/vga_core.spice xs1_g1 xs2_d2
 
+# the Verilog-A model, compiled by OpenVAF into the OSDI library that signoff's [spice] osdi loads
+MODEL := build/model/placid_gain.osdi
+model: $(MODEL)
+
+$(MODEL): model/placid_gain.va
+	@mkdir -p $(@D)
+	openvaf -o $@ $<
+
 venv: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
@@ -63,13 +71,13 @@ test: netlist venv
 	$(PYTHON) -m pytest tests -v
 
 # main job: the sp bench at one corner, S21 and S11 at both ends of control
-sp: netlist venv extracted
+sp: netlist venv extracted model
 	signoff sim $(CONFIG) sp --corner $(CORNER)
 
-sim: netlist venv extracted
+sim: netlist venv extracted model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlist venv extracted
+signoff: netlist venv extracted model
 	signoff run signoff/vga_core.toml
 	signoff run $(CONFIG)
 

@@ -1,10 +1,6 @@
 * board around the macro: supply and ground wires, input wire and pad, mixer load
 
-* supply (vsup, from bvdd, in each bench) and ground, 1 nH wires with Q = 20 at 1 GHz
-lvdd bvdd vddw 1n
-rvdd vddw vdd 0.314
-lgnd vss gndw 1n
-rgnd gndw 0 0.314
+.include supply.spice
 
 * input wire from port 1 (p1) and the pad's 200 fF
 lin p1 inw 1n

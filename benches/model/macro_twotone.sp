@@ -1,0 +1,38 @@
+model comparison: the transistors' IIP3 at both ends of control
+* The macro in the twotone bench's board: tones at 1000 and 1010 MHz from 50 ohm, at -40 and
+* -30 dBm per tone (available power), at maximum gain (VCTL = vdd) and minimum gain (VCTL = 0);
+* 20 ns to settle, 100 ns record. benches/model.py holds the same levels.
+.include header.spice
+.include cells.spice
+.include blocks.spice
+.include spice/placid_gain.spice
+.include benches/include/board.spice
+
+vsup bvdd 0 {vdd}
+vt1 src mid dc 0 sin(0 0 1000meg)
+vt2 mid 0 dc 0 sin(0 0 1010meg)
+rsrc src p1 50
+rload rfout vss 50
+ven ensrc 0 {vdd}
+vctl vctlsrc 0 {vdd}
+
+.options reltol=1e-5 abstol=1e-14 vntol=1e-9
+.control
+set num_threads=1
+op
+let supply = v(bvdd)
+set supply = $&supply
+foreach k 1 0
+  let vc = $supply*$k
+  alter vctl dc = $&vc
+  foreach level -40 -30
+    let amp = 2*sqrt(0.1*exp(ln(10)*$level/10))
+    alter @vt1[sin] = [ 0 $&amp 1000meg ]
+    alter @vt2[sin] = [ 0 $&amp 1010meg ]
+    tran 5p 120n 0 5p
+    write twotone_{$k}_{$level}.raw v(rfout) v(vss)
+    destroy all
+  end
+end
+.endc
+.end

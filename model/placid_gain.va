@@ -1,0 +1,200 @@
+// placid_gain_va: behavioural model of the placid-gain macro, a 1 GHz variable-gain amplifier
+// of two common-source stages with shunt feedback Rf = RS + (RP || MF(VG)).
+//
+// The model is the small-signal circuit of the drawn core, at 1 GHz, with its feedback devices
+// following VG, and VG following VCTL through the tracker's curve:
+//
+//   VG(VCTL)  = tracker curve: VREP above the release, then VREP + Vmd + kp x + kq sqrt(x)
+//               with x = Vrel - VCTL (the degenerated pair into the MD diode and RD), plus
+//               kk (Vk - VCTL)^2 from MK, limited softly at the ceiling vgc
+//   G_MF2(VG) = beta (2 n Ut) ln(1 + e^q) s(q) / (1 + theta Vov),  q = (VG - VREP - vt) / (2 n Ut),
+//               the channel conductance of MF2 at Vds = 0 (EKV form, s the logistic)
+//   G_MF1(VG) = ratio * G_MF2(VG): MF1 and MF2 see one Vgs in one well, and the law
+//               RP1 || R_MF1 = a (RP2 || R_MF2) rests on W_MF1 = W_MF2 / a; the model takes MF2's
+//               law from the core and this ratio from the design (ratio = 1/a = 9/5)
+//   stage k:  i(dk) = gmk vin + d(cmk vin)/dt; gdk and the node capacitances at dk;
+//             RSk from the input to fk, RPk || MFk from fk to dk, Miller capacitance cgdk
+//   node capacitances that MF's channel adds as VG rises: c = c0 + c1 u + c2 u^2, u = VG - VREP
+//
+// Nonlinearity: stage 1's transconductance is gm1 vs tanh(vg1 / vs), whose cubic term is
+// -gm1 vg1^3 / (3 vs^2); its coefficient c3 = 1 / (3 vs^2) moves with the gain, from c3max at
+// maximum gain to c3min at minimum gain, in proportion to MF1's share of stage 1's feedback
+// conductance. The two end values are set so that the model's IIP3 at each end is the
+// transistors'. (At maximum gain the transistors' distortion is the output stage's; the model
+// lumps it in stage 1.)
+// Noise: each stage's drain carries 4 k T gamma gm (device and load lumped, gamma from the
+// transistors' noise figure at maximum gain); RS, RP and MF (at Vds = 0) are thermal.
+// Supply: idd from VDD while EN is high, idd_off while it is low; EN low also turns gm off.
+// Continuous-time only (OpenVAF): no cross, timer, transition, idtmod or absdelay.
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
+    inout rfin, rfout, vctl, en, vdd, vss;
+    electrical rfin, rfout, vctl, en, vdd, vss;
+    electrical g1, f1, d1, f2, d2, vg;
+
+    // tracker curve and its settling
+    parameter real vrep = 0.69;
+    parameter real vrel = 1.55;
+    parameter real wrel = 2e-3 from (0:inf);
+    parameter real vmd = 0.45;
+    parameter real kp = 0.36;
+    parameter real kq = 0.05;
+    parameter real vk = 0.8;
+    parameter real kk = 8.0;
+    parameter real wk = 0.02 from (0:inf);
+    parameter real vgc = 1.77;
+    parameter real dlc = 0.28 from (0:inf);
+    parameter real tau_up = 50e-9 from (0:inf);
+    parameter real tau_dn = 50e-9 from (0:inf);
+    // feedback device MF2 at Vds = 0, and MF1 by the width ratio
+    parameter real beta = 0.4 from (0:inf);
+    parameter real vt = 0.45;
+    parameter real nslope = 1.3 from (0:inf);
+    parameter real theta = 0.2 from [0:inf);
+    parameter real ratio = 1.8 from (0:inf);
+    // feedback resistors
+    parameter real rs1 = 90.0 from (0:inf);
+    parameter real rp1 = 233.3 from (0:inf);
+    parameter real rs2 = 22.0 from (0:inf);
+    parameter real rp2 = 420.0 from (0:inf);
+    // gain devices: transconductance, transcapacitance, drain conductance (device and load)
+    parameter real gm1 = 0.108 from (0:inf);
+    parameter real gm2 = 0.108 from (0:inf);
+    parameter real cm1 = 0;
+    parameter real cm2 = 0;
+    parameter real gd1 = 8.4e-3 from [0:inf);
+    parameter real gd2 = 8.3e-3 from [0:inf);
+    // small shunt losses at g1, f1, f2
+    parameter real gg1 = 0 from [0:inf);
+    parameter real gf1 = 0 from [0:inf);
+    parameter real gf2 = 0 from [0:inf);
+    // fixed capacitances: DC blocks, port nodes, g1, Miller, stage-to-stage couplings
+    parameter real cin = 15.2e-12 from (0:inf);
+    parameter real cout = 15.2e-12 from (0:inf);
+    parameter real crfin = 0 from [0:inf);
+    parameter real crfout = 0 from [0:inf);
+    parameter real cg1 = 0 from [0:inf);
+    parameter real cgd1 = 0 from [0:inf);
+    parameter real cgd2 = 0 from [0:inf);
+    // d1 to d2 through the supply and the bias nodes (the loads' sources share VDD): may be negative
+    parameter real gd12 = 0;
+    parameter real cx12 = 0 from [0:inf);
+    parameter real cx1o = 0 from [0:inf);
+    // capacitances that move with VG (MF's channel forming): c0 + c1 u + c2 u^2, u = VG - VREP
+    parameter real cf1_0 = 0 from [0:inf);
+    parameter real cf1_1 = 0;
+    parameter real cf1_2 = 0;
+    parameter real cd1_0 = 0 from [0:inf);
+    parameter real cd1_1 = 0;
+    parameter real cd1_2 = 0;
+    parameter real cf2_0 = 0 from [0:inf);
+    parameter real cf2_1 = 0;
+    parameter real cf2_2 = 0;
+    parameter real cd2_0 = 0 from [0:inf);
+    parameter real cd2_1 = 0;
+    parameter real cd2_2 = 0;
+    parameter real cp1_0 = 0 from [0:inf);
+    parameter real cp1_1 = 0;
+    parameter real cp1_2 = 0;
+    parameter real cp2_0 = 0 from [0:inf);
+    parameter real cp2_1 = 0;
+    parameter real cp2_2 = 0;
+    // nonlinearity and noise
+    parameter real c3max = 1.0 from (0:inf);
+    parameter real c3min = 1.0 from (0:inf);
+    parameter real gamma = 1.0 from [0:inf);
+    // supply
+    parameter real idd = 16e-3 from [0:inf);
+    parameter real idd_off = 0 from [0:inf);
+    parameter real vdd_nom = 1.8 from (0:inf);
+
+    real ut, x, vgt, vgraw, vgtop, srel, tau, q, nut, lq, vov, gmf2, gmf1, share, u;
+    real c3, vs, on, v1;
+
+    // ln(1 + e^z), without overflow for large z
+    analog function real softplus;
+        input z;
+        real z;
+        begin
+            if (z > 30)
+                softplus = z + ln(1 + exp(-z));
+            else
+                softplus = ln(1 + exp(z));
+        end
+    endfunction
+
+    analog begin
+        ut = $vt;
+
+        // tracker curve: the VG that VCTL asks for
+        x = wrel * softplus((vrel - V(vctl, vss)) / wrel);
+        srel = 0.5 * (1 + tanh((vrel - V(vctl, vss)) / (2 * wrel)));
+        vgraw = vrep + vmd + kp * x + kq * sqrt(x + 1e-12)
+                + kk * pow(wk * softplus((vk - V(vctl, vss)) / wk), 2);
+        vgtop = 0.5 * (vgraw + vgc - sqrt(pow(vgc - vgraw, 2) + dlc * dlc));
+        vgt = vrep + srel * (vgtop - vrep);
+
+        // VG follows with the tracker's time constants, rising and falling: a 1 nF node charged
+        // through a conductance of 1 nF / tau
+        tau = tau_dn + (tau_up - tau_dn) * 0.5 * (1 + tanh((vgt - V(vg, vss)) / 0.01));
+        I(vg, vss) <+ ddt(1e-9 * V(vg, vss)) + 1e-9 / tau * (V(vg, vss) - vgt);
+
+        // feedback devices at Vds = 0
+        nut = 2 * nslope * ut;
+        q = (V(vg, vss) - vrep - vt) / nut;
+        lq = softplus(q);
+        vov = nut * lq;
+        gmf2 = beta * nut * lq * 0.5 * (1 + tanh(q / 2)) / (1 + theta * vov);
+        gmf1 = ratio * gmf2;
+        u = V(vg, vss) - vrep;
+        share = gmf1 / (gmf1 + 1 / rp1);
+
+        // enable
+        on = 0.5 * (1 + tanh((V(en, vss) - 0.5 * vdd_nom) / 0.05));
+
+        // DC blocks and port nodes
+        I(rfin, g1) <+ ddt(cin * V(rfin, g1));
+        I(rfin, vss) <+ crfin * ddt(V(rfin, vss));
+        I(d2, rfout) <+ cout * ddt(V(d2, rfout));
+        I(rfout, vss) <+ crfout * ddt(V(rfout, vss));
+
+        // stage 1: g1 -> d1, with the saturating transconductance
+        c3 = c3max + (c3min - c3max) * share;
+        vs = 1 / sqrt(3 * c3);
+        v1 = V(g1, vss);
+        I(d1, vss) <+ on * gm1 * vs * tanh(v1 / vs) + ddt(cm1 * V(g1, vss));
+        I(g1, vss) <+ gg1 * V(g1, vss) + cg1 * ddt(V(g1, vss));
+        I(g1, f1) <+ V(g1, f1) / rs1;
+        I(f1, d1) <+ (1 / rp1 + gmf1) * V(f1, d1) + ddt((cp1_0 + cp1_1 * u + cp1_2 * u * u) * V(f1, d1));
+        I(g1, d1) <+ cgd1 * ddt(V(g1, d1));
+        I(f1, vss) <+ gf1 * V(f1, vss) + ddt((cf1_0 + cf1_1 * u + cf1_2 * u * u) * V(f1, vss));
+        I(d1, vss) <+ gd1 * V(d1, vss) + ddt((cd1_0 + cd1_1 * u + cd1_2 * u * u) * V(d1, vss));
+
+        // stage 2: d1 -> d2
+        I(d2, vss) <+ on * gm2 * V(d1, vss) + ddt(cm2 * V(d1, vss));
+        I(d1, f2) <+ V(d1, f2) / rs2;
+        I(f2, d2) <+ (1 / rp2 + gmf2) * V(f2, d2) + ddt((cp2_0 + cp2_1 * u + cp2_2 * u * u) * V(f2, d2));
+        I(d1, d2) <+ gd12 * V(d1, d2) + cgd2 * ddt(V(d1, d2));
+        I(f2, vss) <+ gf2 * V(f2, vss) + ddt((cf2_0 + cf2_1 * u + cf2_2 * u * u) * V(f2, vss));
+        I(d2, vss) <+ gd2 * V(d2, vss) + ddt((cd2_0 + cd2_1 * u + cd2_2 * u * u) * V(d2, vss));
+
+        // couplings between the stages in the drawing
+        I(f1, f2) <+ cx12 * ddt(V(f1, f2));
+        I(f1, d2) <+ cx1o * ddt(V(f1, d2));
+
+        // noise: drain current of each stage (device and load), thermal noise of the feedback
+        I(d1, vss) <+ white_noise(4 * `P_K * $temperature * gamma * gm1 * on, "stage1");
+        I(d2, vss) <+ white_noise(4 * `P_K * $temperature * gamma * gm2 * on, "stage2");
+        I(g1, f1) <+ white_noise(4 * `P_K * $temperature / rs1, "rs1");
+        I(f1, d1) <+ white_noise(4 * `P_K * $temperature * (1 / rp1 + gmf1), "rp1mf1");
+        I(d1, f2) <+ white_noise(4 * `P_K * $temperature / rs2, "rs2");
+        I(f2, d2) <+ white_noise(4 * `P_K * $temperature * (1 / rp2 + gmf2), "rp2mf2");
+
+        // supply current
+        I(vdd, vss) <+ idd * on + idd_off;
+        I(vctl, vss) <+ 0;
+    end
+endmodule

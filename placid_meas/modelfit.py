@@ -1,0 +1,259 @@
+"""Parameters of the Verilog-A model (model/placid_gain.va) from block simulations.
+
+Each law here is the model's own equation, written once in numpy; the fits take a block
+simulation's data and return the law's parameters. A fit that does not converge, leaves a
+parameter at its bound, or leaves a residual beyond its limit raises FitError, so the bench
+that calls it exits non-zero.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from placid_meas.checks import real_finite
+from placid_meas.errors import MeasureError
+
+__all__ = [
+    "FitError",
+    "TrackerFit",
+    "FeedbackFit",
+    "CoreNetwork",
+    "softplus",
+    "tracker_law",
+    "fit_tracker",
+    "feedback_law",
+    "fit_feedback",
+    "fit_capacitance",
+    "core_network",
+    "solve_gamma",
+    "cubic_for_iip3",
+    "thermal_voltage",
+]
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# parameters closer than this share of their range to a bound count as at the bound
+BOUND_SHARE = 1e-3
+
+
+class FitError(MeasureError):
+    """A model parameter could not be fitted from its block simulation."""
+
+
+def thermal_voltage(temp_c: float) -> float:
+    """kT/q at a temperature in degrees C."""
+    return BOLTZMANN * (float(temp_c) + 273.15) / CHARGE
+
+
+def softplus(z):
+    """ln(1 + e^z) without overflow; the model's own function."""
+    z = np.asarray(z, dtype=float)
+    return np.where(z > 30, z + np.log1p(np.exp(-np.minimum(z, 700))), np.log1p(np.exp(np.minimum(z, 30))))
+
+
+def _check_fit(name, result, lower, upper, names, may_rest_at_lower=()):
+    """Convergence, and no parameter at a bound; some may rest at their lower bound (zero)."""
+    if not result.success:
+        raise FitError(f"{name}: the fit did not converge ({result.message})")
+    for value, low, high, label in zip(result.x, lower, upper, names):
+        span = high - low
+        at_lower = value - low < BOUND_SHARE * span and label not in may_rest_at_lower
+        if at_lower or high - value < BOUND_SHARE * span:
+            raise FitError(f"{name}: parameter {label} = {value:.6g} is at its bound [{low:g}, {high:g}]")
+
+
+def _data(label, x, y, minimum):
+    x = real_finite(f"{label} x", x)
+    y = real_finite(f"{label} y", y)
+    if x.shape != y.shape or x.ndim != 1:
+        raise FitError(f"{label}: x and y must be 1-D arrays of one length, got {x.shape} and {y.shape}")
+    if x.size < minimum:
+        raise FitError(f"{label}: {x.size} points, at least {minimum} needed")
+    return x, y
+
+
+# --- the tracker curve: VG against VCTL -------------------------------------------------------
+
+TRACKER_NAMES = ("vrel", "wrel", "vmd", "kp", "kq", "vk", "kk", "vgc", "dlc")
+# MK's square law is smoothed over a fixed width
+TRACKER_WK = 0.02
+
+
+def tracker_law(params, vctl, vrep):
+    """VG for each VCTL: VREP above the release vrel, then the pair and MD (vmd, kp, kq), MK's
+    square law below vk (kk), limited softly at the ceiling vgc (knee dlc)."""
+    vrel, wrel, vmd, kp, kq, vk, kk, vgc, dlc = params
+    vctl = np.asarray(vctl, dtype=float)
+    x = wrel * softplus((vrel - vctl) / wrel)
+    release = 0.5 * (1 + np.tanh((vrel - vctl) / (2 * wrel)))
+    raw = vrep + vmd + kp * x + kq * np.sqrt(x + 1e-12) + kk * (TRACKER_WK * softplus((vk - vctl) / TRACKER_WK)) ** 2
+    top = 0.5 * (raw + vgc - np.sqrt((vgc - raw) ** 2 + dlc**2))
+    return vrep + release * (top - vrep)
+
+
+@dataclass(frozen=True)
+class TrackerFit:
+    params: dict
+    max_error_v: float
+    rms_error_v: float
+
+
+def fit_tracker(vctl, vg, vrep, max_error_v=0.025):
+    """Fit the tracker law to a DC sweep of VCTL. vrep is VG at maximum gain."""
+    vctl, vg = _data("tracker curve", vctl, vg, 20)
+    vrep = float(vrep)
+    order = np.argsort(vctl)
+    vctl, vg = vctl[order], vg[order]
+    rise = vg - vrep
+    if rise.max() < 0.2:
+        raise FitError(f"tracker curve: VG rises only {rise.max():.3f} V above VREP; the tracker does not release")
+    # the release is the largest step of VG between neighbouring points
+    step = np.argmax(np.abs(np.diff(vg)))
+    vrel0 = 0.5 * (vctl[step] + vctl[step + 1])
+    after = vg[step]
+    top = vg.max()
+    span = vctl.max() - vctl.min()
+    start = [vrel0, 0.002, max(after - vrep, 0.05), 0.4, 0.02, 0.6 * vrel0, 3.0, top + 0.01, 0.1]
+    lower = [vctl.min(), 1e-5, 0.0, 0.0, 0.0, vctl.min() - 0.5 * span, 0.0, top - 0.2, 1e-3]
+    upper = [vctl.max(), 0.05, 1.0, 3.0, 1.0, vctl.max(), 100.0, top + 0.5, 1.0]
+    start = np.clip(start, np.add(lower, 1e-6), np.subtract(upper, 1e-6))
+    result = least_squares(lambda p: tracker_law(p, vctl, vrep) - vg, start, bounds=(lower, upper), max_nfev=4000)
+    # the release width and the sqrt term may rest at zero in a sharp, linear tracker
+    _check_fit("tracker curve", result, lower, upper, TRACKER_NAMES, may_rest_at_lower=("wrel", "kq"))
+    error = tracker_law(result.x, vctl, vrep) - vg
+    # away from the release step, where one point may sit on the step itself
+    away = np.abs(vctl - result.x[0]) > 3 * max(result.x[1], 0.005)
+    worst = float(np.abs(error[away]).max())
+    if worst > max_error_v:
+        raise FitError(f"tracker curve: the law misses VG by {1e3 * worst:.1f} mV (limit {1e3 * max_error_v:.0f} mV)")
+    return TrackerFit(dict(zip(TRACKER_NAMES, map(float, result.x))), worst, float(np.sqrt(np.mean(error[away] ** 2))))
+
+
+# --- the feedback device at Vds = 0 -------------------------------------------------------------
+
+FEEDBACK_NAMES = ("rp", "beta", "vt", "nslope", "theta")
+
+
+def feedback_law(params, vg, vrep, ut):
+    """Conductance of RP || MF against VG: 1/rp + MF's channel at Vds = 0 (EKV form)."""
+    rp, beta, vt, nslope, theta = params
+    nut = 2 * nslope * ut
+    q = (np.asarray(vg, dtype=float) - vrep - vt) / nut
+    lq = softplus(q)
+    vov = nut * lq
+    return 1.0 / rp + beta * nut * lq * 0.5 * (1 + np.tanh(q / 2)) / (1 + theta * vov)
+
+
+@dataclass(frozen=True)
+class FeedbackFit:
+    params: dict
+    max_error_pct: float
+
+
+def fit_feedback(vg, g_branch, vrep, ut, max_error_pct=5.0):
+    """Fit RP || MF's conductance (S) over a grid of VG; relative error, as the gain follows it."""
+    vg, g = _data("feedback conductance", vg, g_branch, 8)
+    if np.any(g <= 0):
+        raise FitError("feedback conductance: a branch conductance is not positive")
+    order = np.argsort(vg)
+    vg, g = vg[order], g[order]
+    if g[-1] < 10 * g[0]:
+        raise FitError(f"feedback conductance: rises only from {g[0]:.4g} to {g[-1]:.4g} S over the VG grid")
+    rp0 = 1.0 / g[0]
+    # threshold guess: where MF's share reaches the resistor's
+    vt0 = float(np.interp(2 * g[0], g, vg)) - vrep
+    slope = (g[-1] - g[-2]) / (vg[-1] - vg[-2])
+    start = [rp0, max(slope, 1e-3), vt0, 1.3, 0.3]
+    lower = [0.5 * rp0, 1e-4, vt0 - 0.4, 0.8, 0.0]
+    upper = [2.0 * rp0, 100.0, vt0 + 0.4, 4.0, 5.0]
+    start = np.clip(start, np.add(lower, 1e-9), np.subtract(upper, 1e-9))
+    result = least_squares(
+        lambda p: np.log(feedback_law(p, vg, vrep, ut)) - np.log(g), start, bounds=(lower, upper), max_nfev=4000
+    )
+    # no mobility loss is a fair answer
+    _check_fit("feedback conductance", result, lower, upper, FEEDBACK_NAMES, may_rest_at_lower=("theta",))
+    error = 100 * np.abs(feedback_law(result.x, vg, vrep, ut) / g - 1)
+    if error.max() > max_error_pct:
+        raise FitError(f"feedback conductance: the law misses by {error.max():.1f} % (limit {max_error_pct:g} %)")
+    return FeedbackFit(dict(zip(FEEDBACK_NAMES, map(float, result.x))), float(error.max()))
+
+
+def fit_capacitance(u, c, degree=2):
+    """c = c0 + c1 u + c2 u^2 by least squares; returns ((c0, c1, c2), largest error in F)."""
+    u, c = _data("capacitance", u, c, degree + 2)
+    matrix = np.vander(u, degree + 1, increasing=True)
+    coefficients, *_ = np.linalg.lstsq(matrix, c, rcond=None)
+    return tuple(map(float, coefficients)), float(np.abs(matrix @ coefficients - c).max())
+
+
+# --- the core's network from its impedance matrix -----------------------------------------------
+
+NODES = ("rfin", "g1", "f1", "d1", "f2", "d2", "rfout")
+
+
+@dataclass(frozen=True)
+class CoreNetwork:
+    """Elements of the core's small-signal network at one VG, at angular frequency omega."""
+
+    branch: dict  # admittance between two nodes, (a, b) -> complex S
+    shunt: dict  # admittance from a node to ground, node -> complex S
+    gm1: complex
+    gm2: complex
+
+
+def core_network(z_matrix):
+    """Read the model's elements from the 7-node impedance matrix (order NODES).
+
+    Y = Z^-1. A passive branch between i and j is -Y[i, j]; stage k's transconductance is
+    Y[d, in] - Y[in, d] (its reverse branch is the passive part); a node's shunt to ground is its
+    row sum less the transconductance that the row holds.
+    """
+    z = np.asarray(z_matrix, dtype=complex)
+    if z.shape != (7, 7) or not np.all(np.isfinite(z)):
+        raise FitError(f"core network: impedance matrix must be 7 x 7 and finite, got {z.shape}")
+    try:
+        y = np.linalg.inv(z)
+    except np.linalg.LinAlgError as error:
+        raise FitError(f"core network: impedance matrix is singular ({error})") from None
+    index = {name: number for number, name in enumerate(NODES)}
+    r, g, f1, d1, f2, d2, o = (index[name] for name in NODES)
+    gm1 = y[d1, g] - y[g, d1]
+    gm2 = y[d2, d1] - y[d1, d2]
+    branch = {}
+    for a in range(7):
+        for b in range(a + 1, 7):
+            branch[(NODES[a], NODES[b])] = -y[a, b]
+    shunt = {name: y[index[name]].sum() for name in NODES}
+    shunt["d1"] -= gm1
+    shunt["d2"] -= gm2
+    return CoreNetwork(branch, shunt, gm1, gm2)
+
+
+# --- noise and distortion -----------------------------------------------------------------------
+
+
+def solve_gamma(nf_at_zero_db, nf_at_one_db, nf_target_db, bounds=(0.2, 10.0)):
+    """The drain-noise factor gamma that gives the target NF, from the model's NF at gamma = 0
+    and gamma = 1: F - 1 is linear in gamma."""
+    f0, f1, ft = (10 ** (float(v) / 10) for v in (nf_at_zero_db, nf_at_one_db, nf_target_db))
+    slope = f1 - f0
+    if not np.isfinite(slope) or slope <= 0:
+        raise FitError("noise: the model's NF does not rise with gamma")
+    gamma = (ft - f0) / slope
+    if not bounds[0] < gamma < bounds[1]:
+        raise FitError(f"noise: gamma = {gamma:.3g} lies outside ({bounds[0]:g}, {bounds[1]:g})")
+    return float(gamma)
+
+
+def cubic_for_iip3(c3_reference, iip3_reference_dbm, iip3_target_dbm):
+    """The cubic coefficient that moves the model's IIP3 to the target: in the third-order
+    regime IM3 grows with the coefficient, so IIP3 in dBm falls by 10 log10 of its ratio."""
+    c3_reference = float(c3_reference)
+    if not c3_reference > 0:
+        raise FitError("distortion: the reference cubic coefficient must be positive")
+    shift = float(iip3_reference_dbm) - float(iip3_target_dbm)
+    if not np.isfinite(shift):
+        raise FitError("distortion: an IIP3 is not finite")
+    return c3_reference * 10 ** (shift / 10)
