@@ -180,11 +180,21 @@ def fit_feedback(vg, g_branch, vrep, ut, max_error_pct=5.0):
     return FeedbackFit(dict(zip(FEEDBACK_NAMES, map(float, result.x))), float(error.max()))
 
 
-def fit_capacitance(u, c, degree=2):
-    """c = c0 + c1 u + c2 u^2 by least squares; returns ((c0, c1, c2), largest error in F)."""
+def fit_capacitance(u, c, degree=2, at_zero=1e-3):
+    """c = c0 + c1 u + c2 u^2, u = VG - VREP; returns ((c0, c1, c2), largest error in F).
+
+    Where the data hold points at u = 0 (the maximum-gain end, where the tracker holds VG at
+    VREP over a range of VCTL), c0 is their mean and c1, c2 come from the rest by least
+    squares, so the law is exact where the gain is highest."""
     u, c = _data("capacitance", u, c, degree + 2)
     matrix = np.vander(u, degree + 1, increasing=True)
-    coefficients, *_ = np.linalg.lstsq(matrix, c, rcond=None)
+    zero = np.abs(u) < at_zero
+    if zero.any() and (~zero).sum() >= degree:
+        c0 = float(np.mean(c[zero]))
+        rest, *_ = np.linalg.lstsq(matrix[~zero, 1:], c[~zero] - c0, rcond=None)
+        coefficients = np.concatenate([[c0], rest])
+    else:
+        coefficients, *_ = np.linalg.lstsq(matrix, c, rcond=None)
     return tuple(map(float, coefficients)), float(np.abs(matrix @ coefficients - c).max())
 
 
