@@ -1,9 +1,14 @@
-"""Results table for the README from a sign-off run's spec/values.csv"""
+"""Results table for the README from a sign-off run's spec/values.csv
+
+The readers and the judgement of a row are functions, so the datasheet generator
+(tools/datasheet.py) uses the same parse of values.csv and of the limits file.
+"""
 
 import csv
 import re
 import sys
 import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -20,48 +25,99 @@ def netlist_of(spec_dir, bench):
     return "schematic"
 
 
-def main(values_path="build/signoff/placid_gain/spec/values.csv",
-         limits_path="signoff/placid_gain.limits.toml"):
+def read_limits(limits_path="signoff/placid_gain.limits.toml"):
+    """The whole limits file: its [[corner]] and [[spec]] tables."""
+    return tomllib.loads(Path(limits_path).read_text())
+
+
+def read_figures(values_path):
+    """Each row's figures by corner from values.csv; mismatch samples fall under their corner."""
     values_file = Path(values_path)
     if not values_file.is_file():
-        sys.exit(f"results_table: {values_file} is missing; run signoff first")
-    rows = tomllib.loads(Path(limits_path).read_text())["spec"]
-
-    # collect each row's figures by corner; mismatch samples keep their worst
+        raise FileNotFoundError(f"{values_file} is missing; run signoff first")
     figures = {}
     with values_file.open() as handle:
         for record in csv.DictReader(handle):
             corner = record["where"].split(" sample")[0]
             figures.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+    return figures
+
+
+@dataclass
+class RowResult:
+    """One [[spec]] row judged at each corner: the worst sample a corner, the margin to the limit
+    (positive when met) and the corner with the least margin."""
+
+    name: str
+    label: str
+    bound: str
+    unit: str
+    measured: bool
+    values: dict = field(default_factory=dict)
+    margins: dict = field(default_factory=dict)
+    worst_corner: str = ""
+    result: str = "not measured"
+
+    @property
+    def worst_value(self):
+        return self.values.get(self.worst_corner)
+
+    @property
+    def worst_margin(self):
+        return self.margins.get(self.worst_corner)
+
+
+def judge(row, figures, corners=CORNERS):
+    """A row of the limits file against the run's figures."""
+    name = row["name"]
+    is_min = "min" in row
+    limit = row["min"] if is_min else row["max"]
+    worst = min if is_min else max
+    judged = RowResult(
+        name=name,
+        label=name + (f" ({row['samples']} samples)" if "samples" in row else ""),
+        bound=f"min {limit}" if is_min else f"max {limit}",
+        unit=row.get("unit", ""),
+        measured=name in figures,
+    )
+    for corner in corners:
+        values = figures.get(name, {}).get(corner)
+        if not values:
+            continue
+        value = worst(values)
+        judged.values[corner] = value
+        judged.margins[corner] = value - limit if is_min else limit - value
+    if judged.margins:
+        judged.worst_corner = min(judged.margins, key=judged.margins.get)
+    if judged.measured:
+        met = all(margin >= 0 for margin in judged.margins.values())
+        judged.result = ("stretch, " if row.get("stretch") else "") + ("met" if met else "missed")
+    return judged
+
+
+def main(values_path="build/signoff/placid_gain/spec/values.csv",
+         limits_path="signoff/placid_gain.limits.toml"):
+    try:
+        figures = read_figures(values_path)
+    except FileNotFoundError as error:
+        sys.exit(f"results_table: {error}")
+    spec_dir = Path(values_path).parent
+    rows = read_limits(limits_path)["spec"]
 
     print("| row | limit | " + " | ".join(CORNERS) + " | netlist | result |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
     for row in rows:
-        name = row["name"]
-        unit = row.get("unit", "")
-        bound = f"min {row['min']}" if "min" in row else f"max {row['max']}"
-        worst = min if "min" in row else max
+        judged = judge(row, figures)
         cells = []
-        met = True
-        measured = name in figures
         for corner in CORNERS:
-            values = figures.get(name, {}).get(corner)
-            if not values:
-                cells.append("-" if measured or row.get("corners") else "not measured")
+            if corner not in judged.values:
+                cells.append("-" if judged.measured or row.get("corners") else "not measured")
                 continue
-            value = worst(values)
-            ok = value >= row["min"] if "min" in row else value <= row["max"]
-            met &= ok
-            cells.append(f"{value:.4g}" + ("" if ok else " (missed)"))
-        if not measured:
-            result = "not measured"
-        elif row.get("stretch"):
-            result = "stretch, met" if met else "stretch, missed"
-        else:
-            result = "met" if met else "missed"
-        label = name + (f" ({row['samples']} samples)" if "samples" in row else "")
-        netlist = netlist_of(values_file.parent, row["figure"].split(".")[0])
-        print(f"| {label} | {bound} {unit} | " + " | ".join(cells) + f" | {netlist} | {result} |")
+            missed = "" if judged.margins[corner] >= 0 else " (missed)"
+            cells.append(f"{judged.values[corner]:.4g}{missed}")
+        netlist = netlist_of(spec_dir, row["figure"].split(".")[0])
+        print(f"| {judged.label} | {judged.bound} {judged.unit} | " + " | ".join(cells)
+              + f" | {netlist} | {judged.result} |")
 
 
 if __name__ == "__main__":
