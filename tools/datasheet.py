@@ -1,0 +1,672 @@
+"""Datasheet figures and tables of placid-gain from one sign-off run folder
+
+Reads the run's raw files through placid_meas with the bench post scripts' own formulas (the
+twotone and stab post scripts are imported, so their FFT windows, tones and port voltages are
+the ones the run's figures came from), each bench's printed figures (post.log), and
+spec/values.csv with the limits file through tools/results_table.py. Writes four small PNGs into
+docs/datasheet/ and the run-dependent text of docs/datasheet.md between its marker comments.
+Everything is read before anything is written, and a missing or unreadable input stops the
+script with an error: it never draws an empty plot.
+
+    python tools/datasheet.py [RUN] --run-label "sign-off run of commit abc1234, 2026-12-23"
+        [--model-twotone FILE]
+
+FILE is a later level sweep of the Verilog-A model, CSV with the header
+end,pin_dbm,fund_dbm,im3_dbm (end is max or min); it is drawn as lines labelled "model".
+"""
+
+import argparse
+import csv
+import importlib.util
+import io
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from PIL import Image, PngImagePlugin  # noqa: E402  (matplotlib's own dependency)
+
+from placid_meas.bench import CONTROL_STEPS, at_frequency, check_bias_running, op_value  # noqa: E402
+from placid_meas.errors import MeasureError  # noqa: E402
+from placid_meas.noise import nf_db  # noqa: E402
+from placid_meas.raw import read_plot  # noqa: E402
+from placid_meas.sparams import db, network, s11, s21  # noqa: E402
+from placid_meas.twotone import iip3_two_levels  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import results_table  # noqa: E402
+
+GENERATOR = "tools/datasheet.py"
+MAX_END, MIN_END = CONTROL_STEPS[0], CONTROL_STEPS[-1]
+
+# every PNG: 700 x 450 px
+FIGSIZE = (7.0, 4.5)
+DPI = 100
+PALETTE = 64
+CORNER_COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:green"}
+END_COLOURS = {"max": "tab:blue", "min": "tab:orange"}
+FIG2_SPAN_HZ = (0.8e9, 1.2e9)
+
+PNG_NAMES = {
+    "fig1": "fig1_sparams_vs_vctl.png",
+    "fig2": "fig2_sparams_vs_frequency.png",
+    "fig3": "fig3_nf_vs_gain.png",
+    "fig4": "fig4_twotone.png",
+}
+
+
+class DatasheetError(Exception):
+    """An input of the datasheet is missing or does not hold what the datasheet needs."""
+
+
+def load_post(name):
+    """A bench post script as a module, for its constants and measuring functions."""
+    path = ROOT / "benches" / "post" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"post_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+SP_POST = load_post("sp")
+STAB_POST = load_post("stab")
+TWOTONE_POST = load_post("twotone")
+
+
+# ---------------------------------------------------------------- the run folder
+
+
+class Run:
+    """A sign-off run folder: spec/BENCH/CORNER/ with raw files and post.log, and spec/values.csv."""
+
+    def __init__(self, folder, label, limits_path):
+        self.folder = Path(folder)
+        self.spec = self.folder / "spec"
+        self.label = label
+        if not self.spec.is_dir():
+            raise DatasheetError(f"{self.spec} does not exist: not a sign-off run folder")
+        limits = Path(limits_path)
+        if not limits.is_file():
+            raise DatasheetError(f"{limits} does not exist")
+        self.limits = results_table.read_limits(limits)
+        self.corners = [corner["name"] for corner in self.limits["corner"]]
+        try:
+            self.figures = results_table.read_figures(self.spec / "values.csv")
+        except FileNotFoundError as error:
+            raise DatasheetError(str(error)) from None
+
+    def corner_dir(self, bench, corner):
+        path = self.spec / bench / corner
+        if not path.is_dir():
+            raise DatasheetError(f"{path} does not exist: the run has no {bench} bench at {corner}")
+        return path
+
+    def bench_corners(self, bench):
+        """The corners at which the configuration runs a bench: those of the rows it feeds."""
+        corners = []
+        for row in self.limits["spec"]:
+            if row["figure"].split(".")[0] == bench:
+                corners += [c for c in row.get("corners", self.corners) if c not in corners]
+        return [c for c in self.corners if c in corners] or list(self.corners)
+
+    def netlist(self, bench):
+        """What the bench simulated, in the datasheet's words."""
+        kind = results_table.netlist_of(self.spec, bench)
+        if kind == "core extracted":
+            return "extracted core"
+        if kind == "schematic":
+            return "schematic"
+        raise DatasheetError(f"{self.spec / bench} holds no run's cells.spice: the {bench} bench did not run")
+
+    def printed(self, bench, corner):
+        """The figures a bench's post script printed at one corner, name = number."""
+        log = self.corner_dir(bench, corner) / "post.log"
+        if not log.is_file():
+            raise DatasheetError(f"{log} is missing")
+        values = {}
+        for line in log.read_text().splitlines():
+            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+            if match:
+                values[match.group(1)] = float(match.group(2))
+        return values
+
+    def printed_figure(self, bench, corner, name):
+        values = self.printed(bench, corner)
+        if name not in values:
+            raise DatasheetError(f"{self.spec / bench / corner / 'post.log'} has no figure {name}")
+        return values[name]
+
+
+# ---------------------------------------------------------------- readers of the raw files
+
+
+def read_sp(folder):
+    """S21 and S11 at 1 GHz and VCTL at each control point, and S21 and S11 over the band at both
+    ends, from the sp bench's raws, formed as benches/post/sp.py forms them."""
+    law = {"vctl": [], "s21_db": [], "s11_db": []}
+    band = {}
+    for k in CONTROL_STEPS:
+        ac = read_plot(folder / f"sp_ac_{k}.raw", "AC Analysis")
+        freq = ac.scale_values
+        port1 = ac.get("p1")
+        port2 = ac.get("rfout") - ac.get("vss")
+        op = folder / f"sp_op_{k}.raw"
+        check_bias_running(op)
+        law["vctl"].append(op_value(op, "vctl"))
+        law["s21_db"].append(float(db(at_frequency(freq, s21(port2), SP_POST.F0))))
+        law["s11_db"].append(float(db(at_frequency(freq, s11(port1), SP_POST.F0))))
+        if k in (MAX_END, MIN_END):
+            band[k] = {"freq": freq, "s21_db": db(s21(port2)), "s11_db": db(s11(port1))}
+    return {key: np.array(values) for key, values in law.items()}, band
+
+
+def read_stab(folder, k):
+    """S21 and S11 in dB against frequency at control point k, from the stab bench's forward and
+    reverse raws, as benches/post/stab.py forms its two-port."""
+    freq, forward = STAB_POST.ports(folder / f"stab_fwd_{k}.raw")
+    freq_rev, reverse = STAB_POST.ports(folder / f"stab_rev_{k}.raw")
+    if not np.allclose(freq, freq_rev):
+        raise DatasheetError(f"{folder}: forward and reverse stab sweeps differ")
+    two_port = network(freq, forward=forward, reverse=reverse)
+    return {"freq": freq, "s21_db": db(two_port.s[:, 1, 0]), "s11_db": db(two_port.s[:, 0, 0])}
+
+
+def read_nf(folder):
+    """NF at 1 GHz at each control point, as benches/post/noise.py reads it."""
+    values = []
+    for k in CONTROL_STEPS:
+        density = read_plot(folder / f"noise_{k}.raw", "Noise Spectral Density")
+        values.append(float(nf_db(density.get("inoise_spectrum"))[0]))
+    return np.array(values)
+
+
+def read_twotone(folder):
+    """Both ends of control: the two levels' fundamental and IM3 on the side that sets IIP3 at the
+    lower level, and the IIP3, with benches/post/twotone.py's own measure and slope check; and the
+    one-tone compression sweep at maximum gain."""
+    ends = {}
+    for end, (k, levels) in TWOTONE_POST.LEVELS.items():
+        results = sorted((TWOTONE_POST.measure(folder, k, level) for level in levels),
+                         key=lambda result: result.pin_dbm)
+        side = results[0].worst_side
+        ends[end] = {
+            "k": k,
+            "pin": np.array([r.pin_dbm for r in results]),
+            "fund": np.array([getattr(r, f"fund_{side}_dbm") for r in results]),
+            "im3": np.array([getattr(r, f"im3_{side}_dbm") for r in results]),
+            "im3_hz": getattr(results[0], f"im3_{side}_hz"),
+            "iip3": iip3_two_levels(*results),
+        }
+    levels = np.array(TWOTONE_POST.P1DB_LEVELS, dtype=float)
+    gains = np.array([TWOTONE_POST.tone_gain_db(folder, level) for level in TWOTONE_POST.P1DB_LEVELS])
+    compression = {"pin": levels, "pout": levels + gains}
+    return ends, compression
+
+
+def read_model_sweep(path):
+    """A level sweep of the Verilog-A model: CSV end,pin_dbm,fund_dbm,im3_dbm, end max or min."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such model sweep file")
+    sweep = {}
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        wanted = {"end", "pin_dbm", "fund_dbm", "im3_dbm"}
+        if not reader.fieldnames or not wanted <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: header must hold {', '.join(sorted(wanted))}")
+        for record in reader:
+            end = record["end"].strip()
+            if end not in ("max", "min"):
+                raise DatasheetError(f"{path}: end must be max or min, got {end!r}")
+            entry = sweep.setdefault(end, {"pin": [], "fund": [], "im3": []})
+            for key in ("pin", "fund", "im3"):
+                entry[key].append(float(record[f"{key}_dbm"]))
+    if not sweep:
+        raise DatasheetError(f"{path}: no rows")
+    for entry in sweep.values():
+        if len(entry["pin"]) < 2:
+            raise DatasheetError(f"{path}: a model sweep needs at least two levels an end")
+        order = np.argsort(entry["pin"])
+        for key in entry:
+            entry[key] = np.array(entry[key])[order]
+    return sweep
+
+
+def collect(run):
+    """Every number the figures draw, read before any file is written."""
+    data = {"sp": {}, "stab": {}, "nf": {}}
+    for corner in run.corners:
+        data["sp"][corner] = read_sp(run.corner_dir("sp", corner))
+        data["nf"][corner] = read_nf(run.corner_dir("noise", corner))
+        data["stab"][corner] = {k: read_stab(run.corner_dir("stab", corner), k) for k in (MAX_END, MIN_END)}
+    data["twotone"] = read_twotone(run.corner_dir("twotone", "tt"))
+    data["netlist"] = {bench: run.netlist(bench) for bench in ("sp", "stab", "noise", "twotone")}
+    data["s11_limit"] = next(row["max"] for row in run.limits["spec"] if row["name"] == "s11")
+    return data
+
+
+# ---------------------------------------------------------------- figures
+
+
+def netlist_words(kind):
+    if kind == "extracted core":
+        return "extracted core (the drawn vga_core extracted, the other blocks schematic)"
+    return "schematic (every block)"
+
+
+def new_figure(title, label, netlist, ncols):
+    """A figure with its title (one or two lines), the run's label and netlist under it, and a footer."""
+    figure, axes = plt.subplots(1, ncols, figsize=FIGSIZE, dpi=DPI)
+    figure.suptitle(title, fontsize=10, y=0.985, va="top")
+    below = 0.9 if "\n" not in title else 0.86
+    figure.text(0.5, below, f"{label}; {netlist_words(netlist)}", ha="center", fontsize=7.5)
+    figure.text(0.005, 0.005, f"generated by {GENERATOR} (make datasheet)", fontsize=6, color="0.4")
+    return figure, np.atleast_1d(axes)
+
+
+def save(figure, path, label, top=0.86, bottom=0.12, left=0.09):
+    """PNG with an adaptive palette of PALETTE colours (a third of the size of full colour, the same
+    to the eye), and a Comment saying what made it from which run."""
+    figure.subplots_adjust(left=left, right=0.98, top=top, bottom=bottom, wspace=0.28)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=DPI, format="png")
+    plt.close(figure)
+    image = Image.open(buffer).convert("RGB").quantize(colors=PALETTE, method=Image.Quantize.MEDIANCUT)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Comment", f"generated by {GENERATOR} from the {label}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    image.save(path, format="png", optimize=True, pnginfo=info)
+
+
+def plot_sparams_vs_vctl(sp, label, netlist, path):
+    """Figure 1: S21 and S11 at 1 GHz against VCTL, one curve per corner."""
+    figure, (left, right) = new_figure("Figure 1. S21 and S11 at 1 GHz against VCTL (sp bench)", label, netlist, 2)
+    for corner, (law, _) in sp.items():
+        colour = CORNER_COLOURS.get(corner)
+        left.plot(law["vctl"], law["s21_db"], "o-", ms=3.5, lw=1.3, color=colour, label=corner)
+        right.plot(law["vctl"], law["s11_db"], "o-", ms=3.5, lw=1.3, color=colour, label=corner)
+    left.set_ylabel("S21 at 1 GHz (dB)")
+    right.set_ylabel("S11 at 1 GHz (dB)")
+    for axis in (left, right):
+        axis.set_xlabel("VCTL (V), k/8 of the corner's VDD")
+        axis.grid(alpha=0.3)
+    left.legend(fontsize=8, loc="upper left")
+    save(figure, path, label)
+
+
+def plot_sparams_vs_frequency(stab, sp, s11_limit, label, netlist, path, corner="tt"):
+    """Figure 2: S21 and S11 over 0.8 to 1.2 GHz at both ends of control; the named corner bold,
+    the others light; the sp bench's finer in-band sweep at that corner as a thin line."""
+    title = "Figure 2. S21 and S11 against frequency at maximum and minimum gain (stab and sp benches)"
+    figure, (left, right) = new_figure(title, label, netlist, 2)
+    lo, hi = FIG2_SPAN_HZ
+    ends = (("max", MAX_END, "maximum gain"), ("min", MIN_END, "minimum gain"))
+    for axis, key in ((left, "s21_db"), (right, "s11_db")):
+        axis.axvspan(SP_POST.BAND[0] / 1e9, SP_POST.BAND[1] / 1e9, color="0.92", zorder=0)
+        for other, per_end in stab.items():
+            if other == corner:
+                continue
+            for end, k, _ in ends:
+                curve = per_end[k]
+                keep = (curve["freq"] > 0.6 * lo) & (curve["freq"] < 1.4 * hi)
+                axis.plot(curve["freq"][keep] / 1e9, curve[key][keep], "-", lw=0.8,
+                          color=END_COLOURS[end], alpha=0.3)
+        for end, k, words in ends:
+            curve = stab[corner][k]
+            keep = (curve["freq"] > 0.6 * lo) & (curve["freq"] < 1.4 * hi)
+            axis.plot(curve["freq"][keep] / 1e9, curve[key][keep], "o-", ms=4, lw=1.5,
+                      color=END_COLOURS[end], label=f"{corner}, {words}")
+            fine = sp[corner][1][k]
+            axis.plot(fine["freq"] / 1e9, fine[key], "-", lw=0.8, color="black")
+        axis.set_xlim(lo / 1e9, hi / 1e9)
+        axis.set_xlabel("frequency (GHz)")
+        axis.grid(alpha=0.3)
+    right.axhline(s11_limit, color="tab:red", ls="--", lw=1)
+    right.text(lo / 1e9 + 0.01, s11_limit - 0.6, f"S11 row limit, {s11_limit:g} dB in band",
+               fontsize=7, color="tab:red", va="top")
+    left.set_ylabel("S21 (dB)")
+    right.set_ylabel("S11 (dB)")
+    left.plot([], [], "-", lw=0.8, color="0.6", label="other corners (light)")
+    left.plot([], [], "-", lw=0.8, color="black", label=f"sp bench, {corner}, band")
+    left.legend(fontsize=7, loc="center left")
+    save(figure, path, label)
+
+
+def plot_nf_vs_gain(sp, nf, label, netlist, path):
+    """Figure 3: NF at 1 GHz against S21 at 1 GHz over the control points, one curve per corner."""
+    figure, (axis,) = new_figure("Figure 3. Noise figure against gain at 1 GHz over VCTL (noise and sp benches)",
+                                 label, netlist, 1)
+    for corner, (law, _) in sp.items():
+        colour = CORNER_COLOURS.get(corner)
+        axis.plot(law["s21_db"], nf[corner], "o-", ms=3.5, lw=1.3, color=colour, label=corner)
+        axis.plot(law["s21_db"][0], nf[corner][0], "s", ms=6, mfc="none", color=colour)
+    axis.set_xlabel("S21 at 1 GHz (dB), sp bench")
+    axis.set_ylabel("NF at 1 GHz (dB), 290 K, noise bench")
+    axis.plot([], [], "s", ms=6, mfc="none", color="0.3", label="maximum gain (VCTL = VDD)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, path, label)
+
+
+def plot_twotone(ends, compression, label, netlist, path, corner="tt", model=None, model_name=""):
+    """Figure 4: output fundamental and IM3 (each tone, on the side that sets IIP3) against the input
+    level of each tone at both ends of control, with lines of slope 1 and 3 through the lower
+    level's points to their intercept. model, from read_model_sweep, adds that level sweep as
+    lines marked "model"."""
+    points = f"{netlist_words(netlist).split(' (')[0]}, two levels per end"
+    title = f"Figure 4. Two tones at 1000 and 1010 MHz, {corner}: points {points}"
+    if model:
+        title = (f"Figure 4. Two tones at 1000 and 1010 MHz, {corner}\npoints: {points}; "
+                 f"dashed lines marked model: Verilog-A model{model_name}")
+    figure, axes = new_figure(title, label, netlist, 2)
+    for axis, (end, words) in zip(axes, (("max", "maximum gain"), ("min", "minimum gain"))):
+        end_data = ends[end]
+        pin, fund, im3, iip3 = end_data["pin"], end_data["fund"], end_data["im3"], end_data["iip3"]
+        oip3 = fund[0] + (iip3 - pin[0])
+        x_line = np.array([-65.0, iip3])
+        axis.plot(x_line, fund[0] + (x_line - pin[0]), "-", lw=1, color="tab:blue")
+        axis.plot(x_line, im3[0] + 3 * (x_line - pin[0]), "-", lw=1, color="tab:red")
+        axis.plot(pin, fund, "o", ms=6, color="tab:blue", label="fundamental, each tone")
+        axis.plot(pin, im3, "s", ms=6, color="tab:red", label=f"IM3 at {end_data['im3_hz'] / 1e6:.0f} MHz")
+        axis.plot(iip3, oip3, "x", ms=8, mew=2, color="black")
+        axis.text(0.97, 0.5, f"IIP3 {iip3:.1f} dBm\nOIP3 {oip3:.1f} dBm\n(x: the intercept)",
+                  transform=axis.transAxes, ha="right", va="center", fontsize=7.5)
+        if end == "max" and compression is not None:
+            axis.plot(compression["pin"], compression["pout"], "^", ms=4, mfc="none", color="0.35",
+                      label="one tone (compression sweep)")
+        if model and end in model:
+            sweep = model[end]
+            axis.plot(sweep["pin"], sweep["fund"], "--", lw=1.2, color="tab:cyan", label="model, fundamental")
+            axis.plot(sweep["pin"], sweep["im3"], "--", lw=1.2, color="tab:pink", label="model, IM3")
+        axis.set_title(f"{words} (VCTL = {end_data['k']}/8 VDD)", fontsize=9)
+        axis.set_xlim(-65, 0)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("output into 50 ohm (dBm)")
+    figure.supxlabel("input level of each tone (dBm, available from 50 ohm)", fontsize=10, y=0.03)
+    # the IM3 lines run on below the frame; the lowest measured point sets the floor
+    low = min(min(ends[e]["im3"]) for e in ends) - 50
+    for axis in axes:
+        axis.set_ylim(low, max(ends[e]["fund"].max() for e in ends) + 35)
+    axes[0].legend(fontsize=7, loc="lower right")
+    if model:
+        axes[1].legend(fontsize=7, loc="lower right")
+    save(figure, path, label, top=0.81 if not model else 0.77, bottom=0.15, left=0.11)
+
+
+# ---------------------------------------------------------------- generated text
+
+
+def replace_block(text, name, body):
+    """Replace what stands between <!-- NAME: generated by ... --> and <!-- end NAME -->."""
+    start = f"<!-- {name}: generated by {GENERATOR} -->"
+    end = f"<!-- end {name} -->"
+    pattern = re.compile(re.escape(start) + r"\n.*?" + re.escape(end), re.DOTALL)
+    if len(pattern.findall(text)) != 1:
+        raise DatasheetError(f"the datasheet must hold one '{start}' ... '{end}' pair")
+    return pattern.sub(lambda _: f"{start}\n{body.rstrip()}\n{end}", text)
+
+
+def number(value, digits=4):
+    """digits significant figures, trailing zeros kept from 1 up (23.00, not 23; 0.034, not 0.03400)."""
+    text = f"{value:#.{digits}g}" if abs(value) >= 1 else f"{value:.{digits}g}"
+    return text.rstrip(".")
+
+
+def source_line(run, what):
+    return f"*Generated by {GENERATOR} (make datasheet) from {what} of the {run.label}.*\n\n"
+
+
+def conditions_block(run):
+    lines = ["| corner | devices | VDD | temperature | resistors | capacitors |", "|---|---|---|---|---|---|"]
+    for corner in run.limits["corner"]:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C | "
+                     f"{corner.get('res', 'nominal')} | {corner.get('cap', 'nominal')} |")
+    vdd = [corner["vdd"] for corner in run.limits["corner"]]
+    temp = [corner["temp"] for corner in run.limits["corner"]]
+    return (f"*Generated by {GENERATOR} (make datasheet) from the corners of the locked limits.*\n\n"
+            + "\n".join(lines)
+            + f"\n\nThe locked corners span VDD {min(vdd):g} to {max(vdd):g} V and {min(temp):g} to "
+            f"{max(temp):g} C.\n")
+
+
+def results_block(run):
+    lines = ["| row | what it measures | limit | tt | worst | at | margin at the worst | result |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in run.limits["spec"]:
+        judged = results_table.judge(row, run.figures, run.corners)
+        unit = f" {judged.unit}" if judged.unit else ""
+        limit = judged.bound.replace("min ", "at least ").replace("max ", "at most ") + unit
+        if not judged.values:
+            lines.append(f"| {judged.label} | {row.get('about', '')} | {limit} | not measured | "
+                         "not measured | - | - | not measured |")
+            continue
+        typical = number(judged.values["tt"]) if "tt" in judged.values else "-"
+        where = judged.worst_corner + (f", worst of {row['samples']} samples" if "samples" in row else "")
+        margin = f"{judged.worst_margin:+#.3g}".rstrip(".") + unit
+        lines.append(f"| {judged.label} | {row.get('about', '')} | {limit} | {typical} | "
+                     f"{number(judged.worst_value)} | {where} | {margin} | {judged.result} |")
+    return (source_line(run, "spec/values.csv, judged against the locked limits,")
+            + "\n".join(lines)
+            + "\n\nThe margin is the distance from the limit at the corner with the least of it, positive "
+            "inside the limit. Every row that was simulated ran on the "
+            + " and ".join(sorted({run.netlist(row['figure'].split('.')[0]) for row in run.limits['spec']
+                                   if row["name"] in run.figures}))
+            + ".\n")
+
+
+def summary_block(run):
+    """Key figures for the general description: the rows' worst and typical values, and printed figures."""
+    judged = {row["name"]: results_table.judge(row, run.figures, run.corners) for row in run.limits["spec"]}
+
+    def spread(name):
+        values = judged[name].values
+        if not values:
+            raise DatasheetError(f"values.csv has no figure of the row {name}")
+        low, high = min(values.values()), max(values.values())
+        return low, high, values.get("tt"), judged[name].unit
+
+    def worst_printed(bench, name, pick=max):
+        values = {corner: run.printed_figure(bench, corner, name) for corner in run.bench_corners(bench)}
+        corner = pick(values, key=values.get)
+        return values[corner], corner
+
+    s21_lo, s21_hi, s21_tt, unit = spread("s21_max")
+    rng_lo, _, rng_tt, _ = spread("gain_range")
+    _, s11_hi, _, _ = spread("s11")
+    _, nf_hi, nf_tt, _ = spread("nf_max")
+    iip3_max, iip3_max_corner = worst_printed("twotone", "iip3_max_dbm", min)
+    iip3_min, iip3_min_corner = worst_printed("twotone", "iip3_min_dbm", min)
+    p1db, p1db_corner = worst_printed("twotone", "p1db_max_dbm", min)
+    power = judged["power"].values["tt"]
+    off, off_corner = worst_printed("startup", "idd_off_ua")
+    settle, settle_corner = worst_printed("func", "vg_settle_us")
+    bullets = [
+        f"S21 at 1 GHz, maximum gain: {s21_lo:.1f} to {s21_hi:.1f} {unit} over the locked corners ({s21_tt:.1f} {unit} at tt)",
+        f"gain range: {rng_lo:.1f} dB or more ({rng_tt:.1f} dB at tt)",
+        f"S11 from 936 to 1064 MHz at both ends of control: {s11_hi:.1f} dB or lower",
+        f"noise figure at maximum gain: {nf_tt:.2f} dB at tt, {nf_hi:.2f} dB at the worst corner",
+        f"IIP3 at tt, from two tones: {run.printed_figure('twotone', 'tt', 'iip3_max_dbm'):.1f} dBm at maximum "
+        f"gain, {run.printed_figure('twotone', 'tt', 'iip3_min_dbm'):.1f} dBm at minimum gain (lowest over the "
+        f"corners {iip3_max:.1f} dBm at {iip3_max_corner} and {iip3_min:.1f} dBm at {iip3_min_corner})",
+        f"input 1 dB compression at maximum gain: {run.printed_figure('twotone', 'tt', 'p1db_max_dbm'):.1f} dBm "
+        f"at tt, {p1db:.1f} dBm at {p1db_corner}",
+        f"supply power at tt: {power:.1f} mW; with EN low, {off:.3f} uA or less ({off_corner})",
+        f"start-up from EN: {settle:.2f} us at the slowest ({settle_corner})",
+    ]
+    return (source_line(run, "spec/values.csv and the benches' printed figures")
+            + "".join(f"- {bullet}\n" for bullet in bullets)
+            + f"\nSimulated on the {netlist_words(run.netlist('sp'))}.\n")
+
+
+def corner_table(run, bench, columns):
+    """A table of a bench's printed figures by corner; columns: (heading, figure name, digits)."""
+    lines = ["| corner | " + " | ".join(heading for heading, _, _ in columns) + " |",
+             "|---|" + "---|" * len(columns)]
+    values = {}
+    for corner in run.bench_corners(bench):
+        printed = run.printed(bench, corner)
+        row = []
+        for _, name, digits in columns:
+            if name not in printed:
+                raise DatasheetError(f"{run.spec / bench / corner / 'post.log'} has no figure {name}")
+            values.setdefault(name, {})[corner] = printed[name]
+            row.append(f"{printed[name]:.{digits}f}")
+        lines.append(f"| {corner} | " + " | ".join(row) + " |")
+    return "\n".join(lines), values
+
+
+def characteristics_block(run):
+    parts = [source_line(run, "the figures that the benches printed (post.log)")]
+    table = [
+        ("sp", [("S21 max (dB)", "s21_max_db", 2), ("S21 min (dB)", "s21_min_db", 2),
+                ("range (dB)", "gain_range_db", 2), ("S11 worst in band, both ends (dB)", "s11_worst_db", 2),
+                ("S11 worst in band, all nine points (dB)", "s11_worst_all_db", 2)]),
+        ("noise", [("NF, maximum gain (dB)", "nf_max_db", 2), ("NF, minimum gain (dB)", "nf_min_gain_db", 2)]),
+        ("twotone", [("IIP3, maximum gain (dBm)", "iip3_max_dbm", 2), ("IIP3, minimum gain (dBm)", "iip3_min_dbm", 2),
+                     ("input P1dB, maximum gain (dBm)", "p1db_max_dbm", 2)]),
+        ("stab", [("K, smallest", "k_min", 2), ("supply impedance peak (ohm)", "zsupply_peak_ohm", 2),
+                  ("at (MHz)", "zsupply_peak_mhz", 0)]),
+        ("startup", [("supply current, enabled (mA)", "idd_on_ma", 2)]),
+        ("power", [("supply power (mW)", "p_mw", 2)]),
+    ]
+    for bench, columns in table:
+        text, _ = corner_table(run, bench, columns)
+        parts.append(f"{bench} bench, {run.netlist(bench)}:\n\n{text}\n\n")
+    return "".join(parts)
+
+
+def control_block(run):
+    columns = [("S21 at VCTL = VDD (dB)", "s21_max_db", 2), ("S21 at VCTL = 0 (dB)", "s21_min_db", 2),
+               ("steepest slope (dB/V)", "control_slope_db_per_v", 1), ("10 % of the range at (V)", "control_v10_v", 3),
+               ("90 % at (V)", "control_v90_v", 3), ("span (V)", "control_span_v", 3)]
+    text, values = corner_table(run, "sp", columns)
+    _, turnover = corner_table(run, "sp", [("", "gain_turnover_db", 4)])
+    rise = max(turnover["gain_turnover_db"].values())
+    shape = (f"The gain falls monotonically as VCTL falls at every corner: the largest rise between neighbouring "
+             f"control points is {'under 0.0001' if rise < 1e-4 else f'{rise:.4f}'} dB." if rise < 0.01 else
+             f"The gain turns over as VCTL falls: it rises by up to {rise:.3f} dB between neighbouring points.")
+    slope = values["control_slope_db_per_v"]
+    span = values["control_span_v"]
+    steepest = max(slope, key=slope.get)
+    narrowest = min(span, key=span.get)
+    return (source_line(run, "the sp bench's printed figures")
+            + text
+            + f"\n\nThe steepest slope between neighbouring control points is {slope[steepest]:.1f} dB/V at "
+            f"{steepest} ({slope['tt']:.1f} dB/V at tt); the narrowest span from 10 % to 90 % of the range "
+            f"is {span[narrowest]:.3f} V at {narrowest} ({span['tt']:.3f} V at tt). {shape} Simulated on the "
+            f"{run.netlist('sp')}.\n")
+
+
+def powerdown_block(run):
+    text, values = corner_table(run, "startup", [("supply current, EN low (uA)", "idd_off_ua", 3),
+                                                 ("supply current, enabled (mA)", "idd_on_ma", 2)])
+    off = values["idd_off_ua"]
+    worst = max(off, key=off.get)
+    return (source_line(run, "the startup bench's printed figures")
+            + text
+            + f"\n\nWith EN low the macro draws {off[worst]:.3f} uA or less ({worst}). Simulated on the "
+            f"{run.netlist('startup')}.\n")
+
+
+def startup_block(run):
+    text, values = corner_table(run, "func", [("VG settled after EN rises (us)", "vg_settle_us", 3),
+                                              ("VG settled after VCTL falls to 0 V (us)", "vg_step_settle_us", 3)])
+    on = values["vg_settle_us"]
+    step = values["vg_step_settle_us"]
+    worst = max(on, key=on.get)
+    worst_step = max(step, key=step.get)
+    return (source_line(run, "the func bench's printed figures")
+            + text
+            + f"\n\nThe start-up time is {on[worst]:.2f} us from EN, set by {worst}; a step of VCTL from VDD "
+            f"to 0 V settles in {step[worst_step]:.2f} us or less ({worst_step}). Simulated on the "
+            f"{run.netlist('func')}.\n")
+
+
+def figure_caption(run, number_, what, bench_words, netlist):
+    return (f"*Figure {number_}: {what}. From the {bench_words} of the {run.label}, {netlist_words(netlist)}. "
+            f"Generated by {GENERATOR} (make datasheet).*\n")
+
+
+def update_text(run, data, md_path, model_path=None):
+    text = md_path.read_text()
+    nl = data["netlist"]
+    model_words = (f" Lines marked model: the Verilog-A model's level sweep from {Path(model_path).name}."
+                   if model_path else "")
+    blocks = {
+        "summary": summary_block(run),
+        "conditions": conditions_block(run),
+        "results": results_block(run),
+        "characteristics": characteristics_block(run),
+        "control": control_block(run),
+        "powerdown": powerdown_block(run),
+        "startup": startup_block(run),
+        "fig1": figure_caption(run, 1, "S21 and S11 at 1 GHz against VCTL at the nine control points, "
+                               "one curve per corner", "sp bench", nl["sp"]),
+        "fig2": figure_caption(run, 2, "S21 and S11 from 0.8 to 1.2 GHz at maximum and minimum gain; tt bold "
+                               "(stab bench points, 25 a decade), the other corners light, the sp bench's 2 MHz "
+                               "steps over 936 to 1064 MHz (shaded) in thin black", "stab and sp benches",
+                               nl["stab"]),
+        "fig3": figure_caption(run, 3, "noise figure against S21 at 1 GHz over the nine control points, one "
+                               "curve per corner; the open square is maximum gain", "noise and sp benches",
+                               nl["noise"]),
+        "fig4": figure_caption(run, 4, "output fundamental and IM3 against the input level of each tone at tt, "
+                               "two levels per end, with lines of slope 1 and 3 through the lower level to the "
+                               "intercept; triangles are the one-tone compression sweep at maximum gain"
+                               + ("." + model_words if model_path else ""), "twotone bench", nl["twotone"]),
+    }
+    for name, body in blocks.items():
+        text = replace_block(text, name, body)
+    return text
+
+
+# ---------------------------------------------------------------- main
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("run", nargs="?", default="build/signoff/placid_gain", help="sign-off run folder")
+    parser.add_argument("--run-label", required=True,
+                        help='names the run on every figure, e.g. "sign-off run of commit abc1234, 2026-12-23"')
+    parser.add_argument("--limits", default=str(ROOT / "signoff" / "placid_gain.limits.toml"))
+    parser.add_argument("--out", default=str(ROOT / "docs" / "datasheet"), help="folder of the PNGs")
+    parser.add_argument("--md", default=str(ROOT / "docs" / "datasheet.md"),
+                        help="datasheet whose generated blocks are rewritten; empty for none")
+    parser.add_argument("--model-twotone", default="", help="the Verilog-A model's level sweep, CSV")
+    args = parser.parse_args(argv)
+    if not args.run_label.strip():
+        parser.error("--run-label must name the run")
+
+    try:
+        run = Run(args.run, args.run_label.strip(), args.limits)
+        model = read_model_sweep(args.model_twotone) if args.model_twotone else None
+        data = collect(run)
+        md_path = Path(args.md) if args.md else None
+        text = update_text(run, data, md_path, args.model_twotone) if md_path else None
+    except (DatasheetError, MeasureError, OSError, KeyError) as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 2
+
+    out = Path(args.out)
+    nl = data["netlist"]
+    plot_sparams_vs_vctl(data["sp"], run.label, nl["sp"], out / PNG_NAMES["fig1"])
+    plot_sparams_vs_frequency(data["stab"], data["sp"], data["s11_limit"], run.label, nl["stab"],
+                              out / PNG_NAMES["fig2"])
+    plot_nf_vs_gain(data["sp"], data["nf"], run.label, nl["noise"], out / PNG_NAMES["fig3"])
+    plot_twotone(*data["twotone"], run.label, nl["twotone"], out / PNG_NAMES["fig4"], model=model)
+    if text is not None:
+        md_path.write_text(text)
+    for name in PNG_NAMES.values():
+        path = out / name
+        print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
+    if text is not None:
+        print(f"wrote the generated blocks of {md_path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
