@@ -10,7 +10,11 @@ CONFIG   := signoff/placid_gain.toml
 CORNER   ?= tt
 BENCH    ?= sp
 
-.PHONY: all netlist venv test sp sim signoff clean triode-check layout layout-png coupling extracted
+# the datasheet: the sign-off run folder it reads and the words that name that run on every figure
+RUN       ?= build/signoff/placid_gain
+RUN_LABEL ?=
+
+.PHONY: all netlist venv test sp sim signoff clean triode-check layout layout-png coupling extracted datasheet
 
 all: netlist venv
 
@@ -75,6 +79,12 @@ signoff: netlist venv extracted
 
 clean:
 	rm -rf build
+
+# datasheet figures (docs/datasheet/*.png) and the generated tables of docs/datasheet.md, from a
+# finished sign-off run; it runs no bench. MODEL_TWOTONE names the behavioural model's level sweep.
+datasheet: venv
+	@test -n "$(RUN_LABEL)" || { echo 'make datasheet: set RUN_LABEL, e.g. RUN_LABEL="sign-off run of commit abc1234, 2026-12-23"'; exit 1; }
+	$(PYTHON) tools/datasheet.py $(RUN) --run-label "$(RUN_LABEL)" $(if $(MODEL_TWOTONE),--model-twotone $(MODEL_TWOTONE))
 
 # kit check: distortion slopes of a lone triode device at Vds = 0 (analytic devices give 1, 2 and 3),
 # and d2I/dVds2 either side of Vds = 0 from a DC sweep
