@@ -78,9 +78,10 @@ Variable-Gain Amplifier* (Piriyaoksombut, 1995), sections 3.5 and 4, carried fro
   of 24.8 to 41.0 ohm at VCTL = 0 over the corners (tracker bench) and 21.1 dB of gain range at
   ss_cold; the least range is at ss_hot (see the results below).
 
-The 1995 thesis was not read again in writing this sheet: the bipolar side of each comparison
-above is as the project states it (the sections cited are the ones the design follows), and only
-the CMOS side rests on the project's own runs and notes.
+The 1995 thesis was not read in writing this sheet: the bipolar side of each comparison above
+(level-shift diodes, a PTAT bias current, a 2.7 to 5.5 V supply) is taken from the project's
+summary of that design and was not checked against the thesis here. The CMOS side rests on the
+project's own runs and notes, each named where it is used.
 
 ## Pins
 
@@ -95,7 +96,7 @@ the CMOS side rests on the project's own runs and notes.
 
 ## Operating conditions
 
-Supply 1.62 to 1.98 V, temperature -40 to 105 C. Every bench drives RFIN from a 50-ohm
+Supply 1.62 to 1.98 V, temperature -40 to 105 C. The RF benches drive RFIN from a 50-ohm
 source through a 1 nH, Q = 20 input wire and the 200 fF pad, loads RFOUT with the mixer's 50 ohm
 and 300 fF to on-chip VSS, brings VDD and VSS in through 1 nH wires of Q = 20 each, and drives VCTL
 through 1 kohm and EN through 100 ohm. The locked corners at which every row is judged:
@@ -115,8 +116,11 @@ The locked corners span VDD 1.62 to 1.98 V and -40 to 105 C.
 
 The pairings that the locked corners leave out (slow devices at 1.98 V, fast devices at 1.62 V,
 and the resistor and capacitor corners crossed with both) were run once with the sp, tracker,
-startup and stab benches, on an earlier commit, and every row those benches print was met there
-(*Crossings*). No noise, twotone, func or power bench was run at those pairings.
+startup and stab benches, on commit 81a7c11 (2026-12-23): before the tracker's degeneration
+went to 99 kohm and before the extra gate contacts of M1 and M2, and not repeated since. Every
+binding row those benches print was met there; the -10 dB S11 stretch row was missed at ff_hot
+with high resistors and capacitors, -9.61 dB (*Crossings*). No noise, twotone, func or power bench
+was run at those pairings.
 
 ## Results against the specification
 
@@ -239,9 +243,8 @@ fallen by 10 % and by 90 % of its range, counted from maximum gain:
 The steepest slope between neighbouring control points is 39.1 dB/V at ff_hot (28.0 dB/V at tt); the narrowest span from 10 % to 90 % of the range is 0.659 V at ss_hot (0.702 V at tt). The gain falls monotonically as VCTL falls at every corner: the largest rise between neighbouring control points is under 0.0001 dB. Simulated on the extracted core.
 <!-- end control -->
 
-The law moves with the corner: it starts lower in VCTL at the slow corners and is steepest at
-ff_hot (Figure 1). The start of the law tracks MF's threshold because the tracker's diode MD has
-MF's finger, length and well.
+The law moves with the corner (Figure 1). Its start tracks MF's threshold because the tracker's
+diode MD has MF's finger, length and well (*placid-gain design notes*, *The gate-drive tracker*).
 
 ## Power-down
 
@@ -264,7 +267,8 @@ With EN low the macro draws 0.029 uA or less (ff_hot). Simulated on the extracte
 ## Start-up time
 
 After the supply and EN rise, the bias settles and VG rises from 0 V straight to its maximum-gain
-value with no overshoot, so the macro does not over-gain after power-up. The func bench runs the
+value with no overshoot, so the macro does not over-gain after power-up (*placid-gain design
+notes*, *Power-up*). The func bench runs the
 whole macro in transient from a zero supply and prints how long VG takes, from EN rising through
 half the supply, until its one-period mean stays within 1 mV of its settled value; and the same
 after VCTL falls from VDD to 0 V:
