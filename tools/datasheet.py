@@ -117,6 +117,8 @@ class Run:
     def netlist(self, bench):
         """What the bench simulated, in the datasheet's words."""
         kind = results_table.netlist_of(self.spec, bench)
+        if kind.startswith("model vs "):
+            return "Verilog-A model against the " + ("extracted core" if kind.endswith("core extracted") else "schematic")
         if kind == "core extracted":
             return "extracted core"
         if kind == "schematic":

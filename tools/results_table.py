@@ -15,14 +15,14 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 
 def netlist_of(spec_dir, bench):
-    """What the bench simulated: the drawn core extracted, or every block from its schematic."""
+    """What the bench simulated: the drawn core extracted, or every block from its schematic;
+    the model bench compares the Verilog-A model with that netlist."""
     runs = sorted((spec_dir / bench).glob("*/cells.spice"))
     if not runs:
         return "not run"
     text = runs[0].read_text()
-    if re.search(r"^\* vga_core, extracted", text, re.MULTILINE):
-        return "core extracted"
-    return "schematic"
+    netlist = "core extracted" if re.search(r"^\* vga_core, extracted", text, re.MULTILINE) else "schematic"
+    return f"model vs {netlist}" if bench == "model" else netlist
 
 
 def read_limits(limits_path="signoff/placid_gain.limits.toml"):

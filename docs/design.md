@@ -332,6 +332,68 @@ of d1 to M2 (*Design failures*, entry 1), and two ohms of res_generic_po cannot 
 small share of contacts. Equal degeneration in both stages lifts the maximum-gain IIP3 more than
 the minimum-gain one (entry 14).
 
+## The Verilog-A model
+
+`model/placid_gain.va` (module placid_gain_va, ports RFIN RFOUT VCTL EN VDD VSS) is the small-signal
+circuit of the drawn core at 1 GHz with the feedback devices following VG and VG following VCTL,
+compiled by OpenVAF (`make model`) and loaded by every sign-off simulation through `[spice] osdi`.
+It is continuous-time only. Its equations, in the order of the file:
+
+    VG(VCTL)   = VREP above the release vrel; below it VREP + vmd + kp x + kq sqrt(x) with
+                 x = vrel - VCTL (the pair into MD and RD), plus kk (vk - VCTL)^2 from MK,
+                 limited softly at the ceiling vgc; VG follows with time constants tau_up, tau_dn
+    G_MF2(VG)  = beta (2 n Ut) ln(1 + e^q) s(q) / (1 + theta Vov),  q = (VG - VREP - vt) / (2 n Ut)
+    G_MF1(VG)  = (9/5) G_MF2(VG)          (the drawn width ratio, 1/a: the premise of the law)
+    stage k    : i(dk) = gmk v(in) + d(cmk v(in))/dt; RSk from the input to fk; RPk || MFk from
+                 fk to dk; drain conductance gdk; Miller cgdk; node capacitances at g1, fk, dk
+                 as c0 + c1 u + c2 u^2 with u = VG - VREP; gd12 + cgd2 from d1 to d2
+    distortion : stage 1's transconductance is gm1 vs tanh(v / vs), a cubic -gm1 v^3 / (3 vs^2)
+                 whose coefficient moves from c3max (maximum gain) to c3min (minimum gain) in
+                 proportion to MF1's share of stage 1's feedback conductance
+    noise      : 4 k T gamma gm at each drain (device and load), thermal noise of RS, RP and MF
+    supply     : idd from VDD with EN high, idd_off with EN low; EN low turns gm off
+
+The model bench (`benches/model.py`, one command a corner; decks in `benches/model/`) makes its
+parameters from two block simulations and never from the S21 that it compares:
+
+- block 1, `tracker.sp`: the macro at DC with VCTL in 180 steps (VG, VREP, VBP, the supply
+  current with EN high and low) and a VCTL step each way for VG's settling. The tracker law is
+  fitted to the curve; tau is the 10 % to 90 % time over ln 9.
+- block 2, `core_y.sp`: the drawn core in place in the macro (tracker, bias and bypass as the core
+  sees them; no pad, source, load or board wires), at 32 VCTL points between the compared ones. A
+  1 A AC current into one node at a time gives the 7 x 7 impedance matrix at 1 GHz over RFIN, g1,
+  f1, d1, f2, d2 and RFOUT; its inverse gives every element. MF2's law is fitted to the
+  RP2 || MF2 branch over VG; RS1, RS2 and RP1 are the branches with MF off; MF1 is not fitted: the
+  model holds it at 9/5 of MF2 (the bench prints the core's own ratio, mf_ratio_core).
+
+Then the transistors and the model sit in the same board: S21 and S11 at 1 GHz at 17 VCTL points
+(the figure `s21_err_db` is the largest S21 difference), NF at five points (gamma is set from the
+transistors' NF at maximum gain, the other four points are the check), and two tones at both ends
+(the cubic is set from the transistors' IIP3 at each end; a last run of the model checks it).
+A fit that does not converge, leaves a parameter at its bound or misses its data beyond a limit
+stops the bench with an error. Each run leaves the fitted card in its folder (`model_card.spice`);
+`make model-cards` copies them to `model/cards/`, which the long records use.
+
+From the sign-off run (model against the extracted core; "err" is the largest absolute difference):
+
+| corner | S21 err | at VCTL | S11 err | NF err | IIP3 err max / min gain | tracker fit | MF2 law fit | gamma |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.49 dB | 1.575 V | 4.8 dB | 0.36 dB | 0.07 / 0.00 dB | 7.5 mV | 0.27 % | 2.87 |
+| ss_cold | 0.27 dB | 1.519 V | 2.9 dB | 0.30 dB | 0.31 / 0.00 dB | 1.8 mV | 0.25 % | 2.56 |
+| ss_hot | 0.34 dB | 1.620 V | 2.1 dB | 0.29 dB | 0.44 / 0.01 dB | 4.1 mV | 0.09 % | 2.87 |
+| ff_hot | 0.50 dB | 1.238 V | 2.7 dB | 0.43 dB | 0.01 / 0.00 dB | 15.7 mV | 0.18 % | 3.22 |
+
+The S21 row (1.0 dB) holds with half a decibel to spare. The model reads 0.18 to 0.34 dB low at
+maximum gain: the board's ground wire carries both the input loop's current and the supply
+loop's, and a model whose supply pin carries DC only cannot hold that coupling (design failures,
+entries 24 and 27). Its largest misses sit next to the tracker's release, where VG jumps by
+0.3 to 0.5 V over a few millivolts of VCTL. The S11 differences are between reflections of -12 to
+-25 dB, where a few tenths of a milliSiemens move the decibels a lot; at maximum gain the
+model's S11 is 0.45 (ff_hot) to 1.21 dB (ss_cold) above the transistors', so it is the
+pessimistic one there. The IIP3 errors at the ends check the fitted cubic after the model is
+simulated again: the fit scales the cubic on the assumption that IM3 follows the coefficient
+alone, and the check shows that it holds within 0.44 dB.
+
 ## Budgets against results
 
 | quantity | target | result (sign-off run, extracted core) |

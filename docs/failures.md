@@ -170,6 +170,41 @@ unless an entry says the extracted core.
     benches. One comparison in entry 14 (degeneration of both stages) comes from before the fix and
     is marked there as a trend only.
 
+24. **The model's first block simulation left its gain 0.6 dB low at maximum gain** (model bench,
+    tt). Cause: the core was simulated alone, with VG, VREP, VBP and VDD from ideal sources, so the
+    loads' coupling through the supply and the bias nodes (0.3 mS between d1 and d2, 1.1 mS more at
+    each drain) was missing from the fitted network. Fix: block 2 measures the core in place in
+    the macro, with its tracker, bias and bypass, and VCTL sets VG; the real part of the d1-d2
+    branch became a model parameter (gd12). S21 then agreed within 0.29 dB at maximum gain.
+
+25. **The model's feedback-branch capacitances came out erratic** (model bench, tt). Cause: the
+    impedance matrix was written with wrdata, nine digits, and its inverse loses the small
+    capacitive parts beside 0.1 to 0.3 S branches. Fix: the block writes binary raw files (full
+    double precision). The capacitance of RP || MF at 1 GHz still wanders by tens of fF where MF
+    turns on; it is carried as a quadratic in VG - VREP that is exact at maximum gain, where it
+    matters, and the bench prints the largest miss (capacitance_fit_max_ff).
+
+26. **Every transient of the model stopped at its first step, "timestep too small"** (model
+    bench, two-tone deck). Cause: the model wrote its transcapacitances as cm1 * ddt(v1), with v1
+    a variable copy of V(g1), and VG's settling as tau(V) * ddt(V); OpenVAF compiled both, and
+    ngspice 45 could not converge with them at reltol below 1e-3. Fix: every capacitance is a charge,
+    ddt(c * V(...)), and VG's node is a fixed 1 nF charged through a conductance of 1 nF / tau.
+
+27. **A supply pin in the model's network made the middle of the control range worse** (model
+    bench, tt; not kept). With VDD as an eighth port of block 2 (fed through a 1 H choke) the ends
+    of the control range agreed within 0.17 dB, but the middle missed by 0.77 dB (against 0.49 dB
+    without it) and the model's two-tone transient failed to start again; the cause was not found
+    in the time given to it. Fix: reverted to the seven-node network. What is left at maximum gain
+    (0.29 dB at tt) is taken to be the board's ground wire, shared by the input loop and the
+    supply loop, which a model with no AC supply pin cannot hold: embedded by hand (numpy) with an
+    ideal ground and no wires, the measured network and the model's own network give S21 within
+    0.01 dB of each other at maximum gain; the model was not simulated in ngspice on such a board.
+
+28. **The first fits refused good data** (model bench). Cause: the bound check took a parameter
+    that may rest at zero (the release width, MF's mobility term) as lying at its bound, after
+    those bounds had been widened to minus 1e9, which made every value look like a bound. Fix: such
+    parameters are named, and only they may rest at their lower bound.
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
