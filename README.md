@@ -10,8 +10,10 @@ two-stage variable local shunt-feedback amplifier of *A Radio Frequency Variable
 
 This release has the gain stages drawn: both stages with their feedback devices and DC blocks are
 one Magic cell, vga_core, and every locked row is simulated with it extracted; the gate-drive
-tracker, the bias and the supply bypass are schematics with estimated wire loads. The Verilog-A
-model is not written yet (see [What is open](#what-is-open)).
+tracker, the bias and the supply bypass are schematics with estimated wire loads. A Verilog-A
+model of the whole macro (`model/placid_gain.va`) takes its parameters from block simulations of
+the extracted core and the tracker at each corner and agrees with the transistors' S21 within
+0.5 dB; the long records run on it. The datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -44,13 +46,16 @@ model is not written yet (see [What is open](#what-is-open)).
 ## Results
 
 Every locked row at each corner, from `signoff run signoff/placid_gain.toml` (signoff 1.6c) of
-2026-12-23 on the sources of commit 27c6eb6, verdict SIGNOFF OPEN. Every row was simulated with
+2026-12-23 on the sources of commit d995cc2, verdict SIGNOFF OPEN. Every row was simulated with
 the drawn core extracted (Magic, capacitance only, each device's fingers merged by
 `make extracted`) and the tracker, bias and bypass from their schematics; signoff marks such a run
-"schematic" in its own tables because those three blocks have no layout. The drawn core alone,
-`signoff run signoff/vga_core.toml` of the same commit, ends in SIGNOFF PASS: zero DRC errors, an
-LVS match, and S21 at maximum gain of 21.54 dB or more at every corner. The table was made by
-`tools/results_table.py` from the run's `build/signoff/placid_gain/spec/values.csv`.
+"schematic" in its own tables because those three blocks have no layout. The model_agreement row
+compares the Verilog-A model with that netlist (its bench fits the model from block simulations of
+it at each corner); every other figure is the transistors'. The drawn core alone,
+`signoff run signoff/vga_core.toml` of commit 27c6eb6 (the core and its configuration have not
+changed since), ends in SIGNOFF PASS: zero DRC errors, an LVS match, and S21 at maximum gain of
+21.54 dB or more at every corner. The table was made by `tools/results_table.py` from the run's
+`build/signoff/placid_gain/spec/values.csv`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | result |
 |---|---|---|---|---|---|---|---|
@@ -71,34 +76,46 @@ LVS match, and S21 at maximum gain of 21.54 dB or more at every corner. The tabl
 | function_range | min 12 dB | 23.54 | 21.04 | 20.2 | 23.35 | core extracted | met |
 | s21_max_mismatch (10 samples) | min 10 dB | 23 | - | - | - | core extracted | met |
 | s11_mismatch (10 samples) | max -8 dB | -14.71 | - | - | - | core extracted | met |
-| model_agreement | max 1.0 dB | not measured | not measured | not measured | not measured | not run | not measured |
+| model_agreement | max 1.0 dB | 0.49 | 0.27 | 0.337 | 0.498 | model vs core extracted | met |
 
 A dash is a corner that the row does not name (power and function_typical are typical-only, the
-mismatch rows run 10 fixed-seed samples at tt). Two rows stand in `signoff/pending`: iip3_rise,
+mismatch rows run 10 fixed-seed samples at tt). One row stands in `signoff/pending`: iip3_rise,
 met at three corners and missed at ss_hot by 1.32 dB after three recorded attempts (docs, *Design
-failures*, entry 14), and model_agreement, because the model is not built. Both planted faults are
-caught: RS1 sized by the first-order law fails the s11 row at every corner, and a via left out of
-the d1 strap fails LVS of the core.
+failures*, entry 14). The three planted faults are caught in that run: RS1 sized by the first-order
+law fails the s11 row at every corner; MF1 sized by the law's ratio the wrong way (a W_MF2 in place
+of W_MF2 / a) fails the model_agreement row (2.0 to 2.4 dB), because the model holds MF1 at the
+drawn 9/5 of MF2; and a via left out of the d1 strap fails LVS of the core (in the vga_core
+configuration).
+
+Figures from the model are only those of the model_agreement row above, the model bench's other
+printed agreements (S11, NF, IIP3 at both ends; *placid-gain design notes*, *The Verilog-A model*)
+and the long records in docs/records/, each of which names its date, commit and card.
 
 ## Set-up and use
 
-The machine needs ngspice, xschem, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT` and
-the `signoff` command, which is the project's sign-off tool: only its last line `SIGNOFF PASS` means
-signed off, and `SIGNOFF OPEN` means that everything that fails is on the pending list. Two commands
-do all set-up on a fresh machine (netlists from the xschem leaves, the drawn core and its
-extraction, and a Python venv with numpy, scipy and scikit-rf):
+The machine needs ngspice, OpenVAF, xschem, Magic, Netgen and KLayout, the sky130A kit under
+`$PDK_ROOT` and the `signoff` command, which is the project's sign-off tool: only its last line
+`SIGNOFF PASS` means signed off, and `SIGNOFF OPEN` means that everything that fails is on the
+pending list. Two commands do all set-up on a fresh machine (netlists from the xschem leaves, the
+drawn core and its extraction, the model compiled by OpenVAF, and a Python venv with numpy, scipy,
+scikit-rf and matplotlib):
 
 ```
 make sp      # the main job: the sp bench at tt, S21 and S11 at both ends of control
-make test    # the pytest cases of the measurement code
+make test    # the pytest cases of the measurement code, the model's fits and the datasheet script
 ```
 
-Other targets: `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner, `make signoff`
-runs the whole sign-off of both configurations, as CI does (`.ci/run`), `make layout` draws the
-core, `make extracted` extracts it, `make coupling` prints the drawn g1-d2 capacitance,
+Other targets: `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner (BENCH=model runs
+the model's fit and comparison), `make signoff` runs the whole sign-off of both configurations, as
+CI does (`.ci/run`), `make model` compiles the Verilog-A model, `make layout` draws the core,
+`make extracted` extracts it, `make coupling` prints the drawn g1-d2 capacitance,
 `make layout-png` remakes the layout picture and `make triode-check` runs the kit check of a lone
-feedback device at Vds = 0. The crossings of the supply, temperature and process ranges that the
-locked corners leave out run with `signoff sim crossings/crossings.toml BENCH --corner CORNER`
+feedback device at Vds = 0. After a sign-off run, `make model-cards RUN_LABEL="..."` copies its
+fitted model cards to `model/cards/` and `make datasheet RUN_LABEL="..."` remakes the datasheet's
+figures and tables from it. The long records on the model, which CI does not run, are
+`make gain-step` and `make twotone-long` (CORNER=tt by default); each writes its results, failures
+too, to docs/records/. The crossings of the supply, temperature and process ranges that the locked
+corners leave out run with `signoff sim crossings/crossings.toml BENCH --corner CORNER`
 (docs/crossings.md).
 
 ## Layout of the repository
@@ -109,17 +126,18 @@ locked corners leave out run with `signoff sim crossings/crossings.toml BENCH --
 | `spice/placid_gain.spice` | the top level with estimated wire loads on the nets between blocks |
 | `spice/vga_core.spice` | the drawn core's schematic: the two gain stages in one subcircuit |
 | `layout/vga_core.tcl` | the drawn core, one Magic script on the kit's device generators (`make layout`) |
-| `benches/` | plain ngspice decks, one for each bench, and their post scripts |
+| `benches/` | plain ngspice decks, one for each bench, and their post scripts; `benches/model/` and `benches/model.py` are the model bench |
+| `model/` | the Verilog-A model and its fitted cards per corner (`model/cards/`, generated) |
 | `placid_meas/` | measurement code: raw files, S-parameters, noise figure, IIP3, compression, K and Delta, settling, the control law, supply impedance |
 | `tests/` | pytest cases; `tests/cases/` holds the decks they simulate |
 | `signoff/` | the sign-off configurations (the macro, and the drawn core alone), the locked limits (equal copies) and the pending list |
 | `crossings/` | the crossing corners, a configuration that includes the macro's and adds corners only |
-| `tools/` | the results table, the triode kit check, the finger merge of the extracted core, the layout picture and the drawn g1-d2 coupling |
-| `docs/` | design notes, the review table, the crossings, the failures met, the layout picture |
+| `tools/` | the results table, the datasheet generator, the triode kit check, the finger merge of the extracted core, the layout picture and the drawn g1-d2 coupling |
+| `docs/` | the datasheet and its figures, design notes, the review table, the crossings, the failures met, the long records, the layout picture |
 
 ## What is open
 
-`signoff/pending` lists every row not met and every part not built: the IIP3 rise at ss_hot, the
-Verilog-A model with its agreement row, and the planted circuit fault that must move a figure of
-the model. There is no logic in this macro: EN drives transistor switches in bias_cgm, so there is
-no RTL, flow or logic fault.
+`signoff/pending` lists every row not met: the IIP3 rise at ss_hot, printed as unmet with its best
+figure after three recorded attempts. No part of the specification is left unbuilt. There is no
+logic in this macro: EN drives transistor switches in bias_cgm, so there is no RTL, no OpenROAD
+flow and no logic fault.

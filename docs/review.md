@@ -3,9 +3,10 @@
 Each finding of the design review of the plan (R1 to R12), of its second reading (S1) and of the
 review of the built first cut (V1 to V7), with the bench, figure or test that shows it and its last
 result. Unless a row says otherwise, the results are from `signoff run signoff/placid_gain.toml`
-(signoff 1.6c) of 2026-12-23 on commit 27c6eb6, verdict SIGNOFF OPEN, with the drawn core
+(signoff 1.6c) of 2026-12-23 on commit d995cc2, verdict SIGNOFF OPEN, with the drawn core
 extracted and the tracker, bias and bypass from their schematics, worst over tt, ss_cold, ss_hot
-and ff_hot unless a corner is named. The crossings are in docs/crossings.md.
+and ff_hot unless a corner is named; every transistor figure in it equals that of the run of
+27c6eb6, since no circuit changed in between (the Verilog-A model and its bench were added). The crossings are in docs/crossings.md.
 
 | id | finding | shown by | last result |
 |---|---|---|---|
