@@ -52,8 +52,8 @@ the drawn core extracted (Magic, capacitance only, each device's fingers merged 
 "schematic" in its own tables because those three blocks have no layout. The model_agreement row
 compares the Verilog-A model with that netlist (its bench fits the model from block simulations of
 it at each corner); every other figure is the transistors'. The drawn core alone,
-`signoff run signoff/vga_core.toml` of commit 27c6eb6 (the core and its configuration have not
-changed since), ends in SIGNOFF PASS: zero DRC errors, an LVS match, and S21 at maximum gain of
+`signoff run signoff/vga_core.toml` of 2026-12-23 on the same sources (run after the commits that
+followed d995cc2, which change only documents), ends in SIGNOFF PASS: zero DRC errors, an LVS match, and S21 at maximum gain of
 21.54 dB or more at every corner. The table was made by `tools/results_table.py` from the run's
 `build/signoff/placid_gain/spec/values.csv`.
 
