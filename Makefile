@@ -10,7 +10,8 @@ CONFIG   := signoff/placid_gain.toml
 CORNER   ?= tt
 BENCH    ?= sp
 
-.PHONY: all netlist venv test sp sim signoff clean triode-check layout layout-png coupling extracted model
+.PHONY: all netlist venv test sp sim signoff clean triode-check layout layout-png coupling extracted model \
+        gain-step twotone-long
 
 all: netlist venv model
 
@@ -58,6 +59,20 @@ model: $(MODEL)
 $(MODEL): model/placid_gain.va
 	@mkdir -p $(@D)
 	openvaf -o $@ $<
+
+# long records of the Verilog-A model at one corner (tools/records.py), on the corner's committed card
+# unless CARD names another; each writes docs/records/NAME_$(CORNER).md (the two-tone records also a
+# CSV) and exits non-zero, its record stating why, when a run or a figure fails
+CARD    ?= model/cards/$(CORNER).spice
+RECORD  := $(PYTHON) tools/records.py --corner $(CORNER) --card $(CARD) --osdi $(MODEL)
+
+# a 1 GHz tone at -40 dBm, VCTL stepped to 0 V at 1 us and back at 3 us: envelope, gains, settling
+gain-step: model venv
+	$(RECORD) gain-step
+
+# two-tone level sweeps at both ends of control, and the IIP3 over VCTL = k/8 of the supply
+twotone-long: model venv
+	$(RECORD) twotone-long
 
 venv: $(VENV)/.done
 

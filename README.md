@@ -101,6 +101,18 @@ feedback device at Vds = 0. The crossings of the supply, temperature and process
 locked corners leave out run with `signoff sim crossings/crossings.toml BENCH --corner CORNER`
 (docs/crossings.md).
 
+Long records of the Verilog-A model, one corner at a time, on the committed card
+model/cards/CORNER.spice unless `CARD=` names another (tools/records.py, decks in benches/records/):
+
+```
+make gain-step CORNER=tt      # -40 dBm tone, VCTL to 0 V at 1 us and back at 3 us: envelope, gains, settling
+make twotone-long CORNER=tt   # two-tone sweeps -60 to -16 dBm at both ends, IIP3 at VCTL = k/8 of the supply
+```
+
+Each writes docs/records/gain_step_CORNER.md or twotone_long_CORNER.md (and twotone_long_CORNER.csv,
+columns end,pin_dbm,fund_dbm,im3_dbm after one `#` line naming its generator) with the date, commit,
+corner and card; a failed run still writes its record, states why, and the target exits non-zero.
+
 ## Layout of the repository
 
 | path | content |
@@ -109,12 +121,12 @@ locked corners leave out run with `signoff sim crossings/crossings.toml BENCH --
 | `spice/placid_gain.spice` | the top level with estimated wire loads on the nets between blocks |
 | `spice/vga_core.spice` | the drawn core's schematic: the two gain stages in one subcircuit |
 | `layout/vga_core.tcl` | the drawn core, one Magic script on the kit's device generators (`make layout`) |
-| `benches/` | plain ngspice decks, one for each bench, and their post scripts |
+| `benches/` | plain ngspice decks, one for each bench, and their post scripts; `benches/records/` the decks of the model's long records |
 | `placid_meas/` | measurement code: raw files, S-parameters, noise figure, IIP3, compression, K and Delta, settling, the control law, supply impedance |
 | `tests/` | pytest cases; `tests/cases/` holds the decks they simulate |
 | `signoff/` | the sign-off configurations (the macro, and the drawn core alone), the locked limits (equal copies) and the pending list |
 | `crossings/` | the crossing corners, a configuration that includes the macro's and adds corners only |
-| `tools/` | the results table, the triode kit check, the finger merge of the extracted core, the layout picture and the drawn g1-d2 coupling |
+| `tools/` | the results table, the triode kit check, the finger merge of the extracted core, the layout picture, the drawn g1-d2 coupling and the model's long records (`records.py`) |
 | `docs/` | design notes, the review table, the crossings, the failures met, the layout picture |
 
 ## What is open
