@@ -72,7 +72,8 @@ INNER = {
 }
 ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-    r"Timestep too small|no such command|Unable to open input file|^Too (few|many) parameters",
+    r"Timestep too small|no such command|Unable to open input file|^Too (few|many) parameters|"
+    r"unrecognized parameter",
     re.MULTILINE,
 )
 

@@ -112,11 +112,21 @@ CI does (`.ci/run`), `make model` compiles the Verilog-A model, `make layout` dr
 `make layout-png` remakes the layout picture and `make triode-check` runs the kit check of a lone
 feedback device at Vds = 0. After a sign-off run, `make model-cards RUN_LABEL="..."` copies its
 fitted model cards to `model/cards/` and `make datasheet RUN_LABEL="..."` remakes the datasheet's
-figures and tables from it. The long records on the model, which CI does not run, are
-`make gain-step` and `make twotone-long` (CORNER=tt by default); each writes its results, failures
-too, to docs/records/. The crossings of the supply, temperature and process ranges that the locked
+figures and tables from it. The crossings of the supply, temperature and process ranges that the locked
 corners leave out run with `signoff sim crossings/crossings.toml BENCH --corner CORNER`
 (docs/crossings.md).
+
+Long records of the Verilog-A model, which CI does not run, one corner at a time, on the committed card
+model/cards/CORNER.spice unless `CARD=` names another (tools/records.py, decks in benches/records/):
+
+```
+make gain-step CORNER=tt      # -40 dBm tone, VCTL to 0 V at 1 us and back at 3 us: envelope, gains, settling
+make twotone-long CORNER=tt   # two-tone sweeps -60 to -16 dBm at both ends, IIP3 at VCTL = k/8 of the supply
+```
+
+Each writes docs/records/gain_step_CORNER.md or twotone_long_CORNER.md (and twotone_long_CORNER.csv,
+columns end,pin_dbm,fund_dbm,im3_dbm after one `#` line naming its generator) with the date, commit,
+corner and card; a failed run still writes its record, states why, and the target exits non-zero.
 
 ## Layout of the repository
 
@@ -126,14 +136,14 @@ corners leave out run with `signoff sim crossings/crossings.toml BENCH --corner 
 | `spice/placid_gain.spice` | the top level with estimated wire loads on the nets between blocks |
 | `spice/vga_core.spice` | the drawn core's schematic: the two gain stages in one subcircuit |
 | `layout/vga_core.tcl` | the drawn core, one Magic script on the kit's device generators (`make layout`) |
-| `benches/` | plain ngspice decks, one for each bench, and their post scripts; `benches/model/` and `benches/model.py` are the model bench |
+| `benches/` | plain ngspice decks, one for each bench, and their post scripts; `benches/model/` and `benches/model.py` are the model bench, `benches/records/` the decks of the model's long records |
 | `model/` | the Verilog-A model and its fitted cards per corner (`model/cards/`, generated) |
 | `placid_meas/` | measurement code: raw files, S-parameters, noise figure, IIP3, compression, K and Delta, settling, the control law, supply impedance |
 | `tests/` | pytest cases; `tests/cases/` holds the decks they simulate |
 | `signoff/` | the sign-off configurations (the macro, and the drawn core alone), the locked limits (equal copies) and the pending list |
 | `crossings/` | the crossing corners, a configuration that includes the macro's and adds corners only |
-| `tools/` | the results table, the datasheet generator, the triode kit check, the finger merge of the extracted core, the layout picture and the drawn g1-d2 coupling |
-| `docs/` | the datasheet and its figures, design notes, the review table, the crossings, the failures met, the long records, the layout picture |
+| `tools/` | the results table, the datasheet generator, the triode kit check, the finger merge of the extracted core, the layout picture, the drawn g1-d2 coupling and the model's long records (`records.py`) |
+| `docs/` | the datasheet and its figures, design notes, the review table, the crossings, the failures met, the long records (`docs/records/`), the layout picture |
 
 ## What is open
 
