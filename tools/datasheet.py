@@ -217,7 +217,8 @@ def read_model_sweep(path):
         raise DatasheetError(f"{path}: no such model sweep file")
     sweep = {}
     with path.open() as handle:
-        reader = csv.DictReader(handle)
+        # lines that start with '#' name the generator
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
         wanted = {"end", "pin_dbm", "fund_dbm", "im3_dbm"}
         if not reader.fieldnames or not wanted <= set(reader.fieldnames):
             raise DatasheetError(f"{path}: header must hold {', '.join(sorted(wanted))}")
@@ -597,8 +598,8 @@ def figure_caption(run, number_, what, bench_words, netlist):
 def update_text(run, data, md_path, model_path=None):
     text = md_path.read_text()
     nl = data["netlist"]
-    model_words = (f" Lines marked model: the Verilog-A model's level sweep from {Path(model_path).name}."
-                   if model_path else "")
+    model_words = (f" Lines marked model: the Verilog-A model's level sweep, {model_path} (make twotone-long; the"
+                   f" record beside it names its date, commit and card)" if model_path else "")
     blocks = {
         "summary": summary_block(run),
         "conditions": conditions_block(run),
