@@ -456,10 +456,22 @@ def results_block(run):
     return (source_line(run, "spec/values.csv, judged against the locked limits,")
             + "\n".join(lines)
             + "\n\nThe margin is the distance from the limit at the corner with the least of it, positive "
-            "inside the limit. Every row that was simulated ran on the "
-            + " and ".join(sorted({run.netlist(row['figure'].split('.')[0]) for row in run.limits['spec']
-                                   if row["name"] in run.figures}))
-            + ".\n")
+            "inside the limit. " + netlist_sentence(run) + "\n")
+
+
+def netlist_sentence(run):
+    """Which netlist the simulated rows ran on; the model's row names its own comparison."""
+    kinds = {}
+    for row in run.limits["spec"]:
+        if row["name"] in run.figures:
+            kinds.setdefault(run.netlist(row["figure"].split(".")[0]), []).append(row["name"])
+    model = {kind: names for kind, names in kinds.items() if kind.startswith("Verilog-A model")}
+    plain = sorted(kind for kind in kinds if kind not in model)
+    sentence = "Every other row that was simulated ran on the " if model else "Every row that was simulated ran on the "
+    sentence += " and ".join(plain) + "." if plain else ""
+    for kind, names in model.items():
+        sentence = f"{', '.join(names)} compares the {kind}. " + sentence
+    return sentence
 
 
 def summary_block(run):

@@ -152,7 +152,7 @@ Each row of the locked limits at its worst corner, with its limit and the margin
 | s11_mismatch (10 samples) | worst S11 in band at both ends of control, every one of 10 fixed-seed mismatch samples | at most -8 dB | -14.71 | -14.71 | tt, worst of 10 samples | +6.71 dB | met |
 | model_agreement | largest difference of the Verilog-A model's S21 at 1 GHz from the transistors' over a VCTL sweep | at most 1.0 dB | 0.49 | 0.498 | ff_hot | +0.502 dB | met |
 
-The margin is the distance from the limit at the corner with the least of it, positive inside the limit. Every row that was simulated ran on the Verilog-A model against the extracted core and extracted core.
+The margin is the distance from the limit at the corner with the least of it, positive inside the limit. model_agreement compares the Verilog-A model against the extracted core. Every other row that was simulated ran on the extracted core.
 <!-- end results -->
 
 The iip3_rise row is missed at ss_hot and stands on the project's pending list, with the three
