@@ -134,7 +134,7 @@ def inner_names(netlist):
     return kind, INNER[kind]
 
 
-def settling_tau(t, vg, t_step, rising):
+def settling_tau(t, vg, t_step):
     """First-order time constant from VG's 10 % to 90 % time after a step at t_step."""
     after = t >= t_step
     t, vg = t[after], vg[after]
@@ -291,16 +291,17 @@ def report():
 
     # block 1: the tracker curve, currents and settling
     ngspice("tracker.sp", folder)
-    vctl, (vg, vrep_sweep, vbp_sweep, isup) = real_vectors(folder / "tracker_dc.txt", 4)
-    _, (vrep_on, vbp_on, isup_on) = real_vectors(folder / "tracker_on.txt", 3)
+    vctl, (vg, _, _, _) = real_vectors(folder / "tracker_dc.txt", 4)
+    _, (vrep_on, _, isup_on) = real_vectors(folder / "tracker_on.txt", 3)
     _, (isup_off,) = real_vectors(folder / "tracker_off.txt", 1)
-    vrep = float(vrep_on[0])
-    top = vctl.argmax()
-    tracker = fit_tracker(vctl, vg, float(vg[top]))
+    # MS holds VG at VREP at maximum gain: the model's VREP is that VG, MF's zero of Vgs
+    vrep = float(vg[vctl.argmax()])
+    figure("vg_less_vrep_at_max_gain_mv", 1e3 * (vrep - float(vrep_on[0])), digits=3)
+    tracker = fit_tracker(vctl, vg, vrep)
     t, (vg_t, _) = real_vectors(folder / "tracker_step.txt", 2)
     window_up = t <= 2.9e-6
-    tau_up = settling_tau(t[window_up], vg_t[window_up], 1.0e-6, True)
-    tau_dn = settling_tau(t, vg_t, 3.0e-6, False)
+    tau_up = settling_tau(t[window_up], vg_t[window_up], 1.0e-6)
+    tau_dn = settling_tau(t, vg_t, 3.0e-6)
     figure("tracker_fit_max_mv", 1e3 * tracker.max_error_v, digits=3)
     figure("tau_up_ns", 1e9 * tau_up, digits=3)
     figure("tau_dn_ns", 1e9 * tau_dn, digits=3)
@@ -309,14 +310,14 @@ def report():
     probes = [f"vprobe_{node} n_{node} xdut.xcore.{name} 0" for node, name in inner.items()]
     (folder / "probes.spice").write_text("\n".join(probes) + "\n")
     ngspice("core_y.sp", folder)
-    params, feedback_error, ratio_core, gm_spread, cap_error = fit_core(folder, float(vg[top]), ut)
+    params, feedback_error, ratio_core, gm_spread, cap_error = fit_core(folder, vrep, ut)
     figure("feedback_fit_max_pct", feedback_error, digits=3)
     figure("mf_ratio_core", ratio_core, digits=4)
     figure("gm1_spread_pct", gm_spread, digits=3)
     figure("capacitance_fit_max_ff", 1e15 * cap_error, digits=3)
 
     tr = tracker.params
-    params.update({"vrep": float(vg[top]), "vrel": tr["vrel"], "wrel": tr["wrel"], "vmd": tr["vmd"], "kp": tr["kp"],
+    params.update({"vrep": vrep, "vrel": tr["vrel"], "wrel": tr["wrel"], "vmd": tr["vmd"], "kp": tr["kp"],
                    "kq": tr["kq"], "vk": tr["vk"], "kk": tr["kk"], "vgc": tr["vgc"], "dlc": tr["dlc"],
                    "tau_up": tau_up, "tau_dn": tau_dn,
                    "idd": float(isup_off[0] - isup_on[0]),
@@ -359,9 +360,9 @@ def report():
     ngspice("macro_twotone.sp", folder)
     iip3_transistors = iip3s(folder)
     reference = iip3s(run_model(folder, "model_twotone_ref", "model_twotone.sp", params, corner_text))
-    vg_min = float(tracker_law(list(tr.values()), 0.0, float(vg[top])))
+    vg_min = float(tracker_law(list(tr.values()), 0.0, vrep))
     g_mf1 = MF_RATIO * (feedback_law([params["rp2"], params["beta"], params["vt"], params["nslope"],
-                                      params["theta"]], vg_min, float(vg[top]), ut) - 1 / params["rp2"])
+                                      params["theta"]], vg_min, vrep, ut) - 1 / params["rp2"])
     share = float(g_mf1 / (g_mf1 + 1 / params["rp1"]))
     c3max = cubic_for_iip3(C3_REFERENCE, reference["max"], iip3_transistors["max"])
     c3_at_min = cubic_for_iip3(C3_REFERENCE, reference["min"], iip3_transistors["min"])

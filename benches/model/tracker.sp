@@ -1,5 +1,6 @@
 model block 1: the tracker curve, VG against VCTL, with the bias and the core as its load
-* The whole macro, DC: VCTL swept from vdd to 0 in 180 steps; VG, VREP and VBP are read.
+* The whole macro, DC: VCTL swept from vdd to 0 in 180 steps; VG, VREP and VBP are written
+* (the fit uses VG; VREP is printed against VG at maximum gain).
 * Then EN low for the power-down current, and a VCTL step each way for VG's settling.
 * header.spice (models, corner), cells.spice (the core) and blocks.spice (tracker, bias,
 * bypass) are written into the run folder by benches/model.py; the rest comes from the project.
