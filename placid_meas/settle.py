@@ -8,7 +8,7 @@ import numpy as np
 from placid_meas.checks import real_finite
 from placid_meas.errors import MeasureError
 
-__all__ = ["WindowSettle", "period_mean", "crossing_time", "window_settle", "settling_time"]
+__all__ = ["band_entry", "WindowSettle", "period_mean", "crossing_time", "window_settle", "settling_time"]
 
 
 def _trace(t, v):
@@ -131,17 +131,27 @@ def settling_time(t, v, t_from, t_until, final, tolerance, period) -> float:
     grid = time[(time > first) & (time < last_centre)]
     grid = np.concatenate([[first], grid, [last_centre]])
     error = np.abs(period_mean(time, values, period, grid) - float(final))
-    outside = np.nonzero(error > tolerance)[0]
-    if outside.size == 0:
+    crossing = band_entry(grid, error, tolerance)
+    if crossing is None:
         raise MeasureError(
             f"trace is within {1e3 * tolerance:g} mV of {final:g} from {first:g} s on: no settling seen"
         )
-    last = int(outside[-1])
-    if last == grid.size - 1:
+    if math.isinf(crossing):
         raise MeasureError(
             f"trace does not settle within {1e3 * tolerance:g} mV of {final:g} by {t_until:g} s "
             f"({1e3 * error[-1]:.3f} mV off at the end)"
         )
-    e0, e1 = error[last], error[last + 1]
-    crossing = grid[last] + (e0 - tolerance) / (e0 - e1) * (grid[last + 1] - grid[last])
     return float(crossing - t_from)
+
+
+def band_entry(times, error, band):
+    """The time from which error stays within band, interpolated between the samples around its
+    last excursion: None when it never leaves the band, inf when it is still outside at the end."""
+    outside = np.nonzero(np.asarray(error) > band)[0]
+    if outside.size == 0:
+        return None
+    last = int(outside[-1])
+    if last == len(times) - 1:
+        return math.inf
+    e0, e1 = error[last], error[last + 1]
+    return float(times[last] + (e0 - band) / (e0 - e1) * (times[last + 1] - times[last]))

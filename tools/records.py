@@ -36,7 +36,7 @@ if str(ROOT) not in sys.path:
 from placid_meas.bench import CONTROL_STEPS  # noqa: E402
 from placid_meas.errors import MeasureError  # noqa: E402
 from placid_meas.raw import read_plot  # noqa: E402
-from placid_meas.settle import crossing_time, period_mean  # noqa: E402
+from placid_meas.settle import band_entry, crossing_time, period_mean  # noqa: E402
 from placid_meas.sparams import db, s21  # noqa: E402
 from placid_meas.twotone import iip3_two_levels, tone_powers_dbm, two_tone  # noqa: E402
 
@@ -141,17 +141,14 @@ def settling_time_db(times, level_db, t_step, t_until, final_db, band_db):
     if times.size < 2:
         raise MeasureError(f"fewer than 2 envelope samples in [{t_step:g}, {t_until:g}] s")
     error = np.abs(level - final_db)
-    outside = np.nonzero(error > band_db)[0]
-    if outside.size == 0:
+    crossing = band_entry(times, error, band_db)
+    if crossing is None:
         raise MeasureError(f"the envelope is within {band_db:g} dB of its final value from the step on: no step seen")
-    last = int(outside[-1])
-    if last == times.size - 1:
+    if math.isinf(crossing):
         raise MeasureError(
             f"the envelope does not settle within {band_db:g} dB by {t_until * 1e6:.3f} us "
             f"({error[-1]:.3f} dB off at the end)"
         )
-    e0, e1 = error[last], error[last + 1]
-    crossing = times[last] + (e0 - band_db) / (e0 - e1) * (times[last + 1] - times[last])
     return float(crossing - t_step)
 
 
