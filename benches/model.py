@@ -27,7 +27,6 @@ that the fit holds in the model as simulated. Nothing is kept between runs.
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +46,7 @@ from placid_meas.modelfit import (
     thermal_voltage,
     tracker_law,
 )
+from placid_meas.ngspice import run_deck
 from placid_meas.noise import nf_db
 from placid_meas.raw import read_plot
 from placid_meas.sparams import db, s11, s21
@@ -70,14 +70,6 @@ INNER = {
     "extracted": {"g1": "xs1_g1", "f1": "xs1_f1", "d1": "d1", "f2": "xs2_f2", "d2": "xs2_d2"},
     "schematic": {"g1": "xs1.g1", "f1": "xs1.f1", "d1": "d1", "f2": "xs2.f2", "d2": "xs2.d2"},
 }
-ERROR = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-    r"Timestep too small|no such command|Unable to open input file|^Too (few|many) parameters|"
-    r"unrecognized parameter",
-    re.MULTILINE,
-)
-
-
 def env(name):
     value = os.environ.get(name)
     if not value:
@@ -91,14 +83,7 @@ def ngspice(deck, where):
     if not source.is_file():
         raise MeasureError(f"deck {source} is missing")
     shutil.copy(source, where / deck)
-    log = where / (Path(deck).stem + ".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=where, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    found = ERROR.search(text)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise MeasureError(f"{deck} failed at {where}: {reason}; see {log}")
+    run_deck(where, deck)
 
 
 def columns(path, count):

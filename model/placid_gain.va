@@ -195,6 +195,5 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
 
         // supply current
         I(vdd, vss) <+ idd * on + idd_off;
-        I(vctl, vss) <+ 0;
     end
 endmodule

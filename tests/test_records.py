@@ -10,6 +10,7 @@ import pytest
 
 from conftest import write_raw
 from placid_meas.errors import MeasureError
+from placid_meas.ngspice import NGSPICE_ERROR
 from placid_meas.twotone import TwoToneResult
 
 TOOL = Path(__file__).resolve().parent.parent / "tools" / "records.py"
@@ -190,6 +191,6 @@ def test_log_lines_that_fail_a_run(records):
         "    Simulation interrupted due to error!",
     ]
     for line in failing:
-        assert records.NGSPICE_ERROR.search(f"Circuit: x\n{line}\n"), line
+        assert NGSPICE_ERROR.search(f"Circuit: x\n{line}\n"), line
     harmless = "Warning : Nodeset on non-existent node - xdut.xbias.n1, ignored\nNote: Compatibility modes selected: hs a\n"
-    assert records.NGSPICE_ERROR.search(harmless) is None
+    assert NGSPICE_ERROR.search(harmless) is None

@@ -35,6 +35,7 @@ if str(ROOT) not in sys.path:
 
 from placid_meas.bench import CONTROL_STEPS  # noqa: E402
 from placid_meas.errors import MeasureError  # noqa: E402
+from placid_meas.ngspice import run_deck  # noqa: E402
 from placid_meas.raw import read_plot  # noqa: E402
 from placid_meas.settle import band_entry, crossing_time, period_mean  # noqa: E402
 from placid_meas.sparams import db, s21  # noqa: E402
@@ -73,14 +74,6 @@ PAIR_LEVELS = (-40, -30)  # swept-gain IIP3, the sign-off's pair
 # 0.87 dB/dB and IM3 at 2.86 dB/dB, inside the slope checks of iip3_two_levels
 THIRD_ORDER_MARGIN_DB = 15.0
 
-# an ngspice log line that fails a run; a card parameter that the model does not know is one (ngspice
-# would only warn and keep the model's default)
-NGSPICE_ERROR = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-    r"Timestep too small|no such command|Unable to open input file|^Too (few|many) parameters|"
-    r"unknown model|could not find a valid modelname|unrecognized parameter",
-    re.MULTILINE | re.IGNORECASE,
-)
 CARD_MODEL = re.compile(r"^\s*\.model\s+placid_gain_card\s+placid_gain_va\b", re.IGNORECASE | re.MULTILINE)
 CARD_CORNER = re.compile(r"placid_gain_va at (\S+) \(([-\d.]+) V, ([-\d.]+) C\)")
 
@@ -615,25 +608,7 @@ def prepare(folder, deck, card, osdi, vdd, temp):
 
 def run_ngspice(folder, deck):
     """ngspice -b on the deck in its folder; any error in the log fails the run."""
-    log = folder / (Path(deck).stem + ".log")
-    try:
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  timeout=NGSPICE_TIMEOUT_S)
-    except FileNotFoundError:
-        raise MeasureError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice ran past {NGSPICE_TIMEOUT_S} s on {deck}; see {log}") from None
-    text = log.read_text(errors="replace")
-    found = NGSPICE_ERROR.search(text)
-    if done.returncode != 0 or found:
-        if found:
-            start = text.rfind("\n", 0, found.start()) + 1
-            end = text.find("\n", found.end())
-            reason = text[start : end if end >= 0 else len(text)].strip()
-        else:
-            reason = f"exit code {done.returncode}"
-        raise MeasureError(f"ngspice failed on {deck}: {reason}; see {log}")
+    run_deck(folder, deck, NGSPICE_TIMEOUT_S)
 
 
 def header(title, target, args, vdd, temp, card_first, card_state, failures, deck):
