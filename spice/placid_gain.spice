@@ -4,7 +4,7 @@
 
 * blocks
 xcore RFIN RFOUT VG VREP VBP VDD VSS vga_core
-xtrk VCTL VREF VG VREP VBP VBN VDD VSS gate_tracker
+xtrk VCTL EN VREF VG VREP VBP VBN VDD VSS gate_tracker
 xbias EN VBP VBN VREF VDD VSS bias_cgm
 xbyp VDD VSS supply_bypass
 

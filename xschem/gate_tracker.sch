@@ -4,15 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {gate_tracker: VG held at VREP (MF off) at maximum gain; VCTL below the release ramps VG = VREP + Vgs(MD) + I x RD; MK and MPO take VG to VDD at VCTL = 0} -400 -560 0 0 0.3 0.3 {}
-C {iopin.sym} -380 -460 0 0 {name=p1 lab=VCTL}
-C {iopin.sym} -380 -440 0 0 {name=p2 lab=VREF}
-C {iopin.sym} -380 -420 0 0 {name=p3 lab=VG}
-C {iopin.sym} -380 -400 0 0 {name=p4 lab=VREP}
-C {iopin.sym} -380 -380 0 0 {name=p5 lab=VBP}
-C {iopin.sym} -380 -360 0 0 {name=p6 lab=VBN}
-C {iopin.sym} -380 -340 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -380 -320 0 0 {name=p8 lab=VSS}
+T {gate_tracker: VG held at VREP (MF off) at maximum gain; VCTL below the release ramps VG = VREP + Vgs(MD) + I x RD; MK and MPO take VG to VDD at VCTL = 0; EN low clamps VG, and VREP through MS, to VSS} -400 -800 0 0 0.3 0.3 {}
+C {iopin.sym} -380 -480 0 0 {name=p1 lab=VCTL}
+C {iopin.sym} -380 -460 0 0 {name=p2 lab=EN}
+C {iopin.sym} -380 -440 0 0 {name=p3 lab=VREF}
+C {iopin.sym} -380 -420 0 0 {name=p4 lab=VG}
+C {iopin.sym} -380 -400 0 0 {name=p5 lab=VREP}
+C {iopin.sym} -380 -380 0 0 {name=p6 lab=VBP}
+C {iopin.sym} -380 -360 0 0 {name=p7 lab=VBN}
+C {iopin.sym} -380 -340 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -380 -320 0 0 {name=p9 lab=VSS}
 T {MR: replica of M1, 20 of its 2.5 um fingers (1/10 of M1; W L = 7.5 um2 for a small Vgs offset)} -300 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 0 0 0 {name=MR L=0.15 W=50 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=l1 lab=VREP}
@@ -100,7 +101,7 @@ C {lab_pin.sym} 620 -300 0 1 {name=l52 lab=VDD}
 T {MK: gate on VCTL, on below VCTL = VDD - |Vtp|: steepens the last dB and takes VG to within
 60 mV of VDD at VCTL = 0 at every corner (10/2 sets its Ron against MD's load at ff_hot)} 1100 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MK L=2 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -330 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 1220 -330 0 1 {name=l53 lab=KS}
 C {lab_pin.sym} 1180 -300 0 0 {name=l54 lab=VCTL}
 C {lab_pin.sym} 1220 -270 0 1 {name=l55 lab=VG}
 C {lab_pin.sym} 1220 -300 0 1 {name=l56 lab=VDD}
@@ -111,3 +112,34 @@ C {lab_pin.sym} -300 290 0 1 {name=l58 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 260 0 0 {name=CVREP model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {lab_pin.sym} -100 230 0 1 {name=l59 lab=VREP}
 C {lab_pin.sym} -100 290 0 1 {name=l60 lab=VSS}
+T {MKE: MK's source switch, on while EN is high; 30/0.5 costs the ceiling 1 to 4 mV;
+L 0.5 because a 0.15 um switch leaks 0.1 uA at ff_hot through MK into MCG with EN low} 1100 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -560 0 0 {name=MKE L=0.5 W=30 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -590 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 1180 -560 0 0 {name=l62 lab=ENB}
+C {lab_pin.sym} 1220 -530 0 1 {name=l63 lab=KS}
+C {lab_pin.sym} 1220 -560 0 1 {name=l64 lab=VDD}
+T {MPE, MNE: EN inverter, minimum size} 2100 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -560 0 0 {name=MPE L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -590 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 2180 -560 0 0 {name=l66 lab=EN}
+C {lab_pin.sym} 2220 -530 0 1 {name=l67 lab=ENB}
+C {lab_pin.sym} 2220 -560 0 1 {name=l68 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -400 0 0 {name=MNE L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -430 0 1 {name=l69 lab=ENB}
+C {lab_pin.sym} 2180 -400 0 0 {name=l70 lab=EN}
+C {lab_pin.sym} 2220 -370 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 2220 -400 0 1 {name=l72 lab=VSS}
+T {MCG: VG to VSS while EN is low; 1/0.5 for low leakage at VG near VDD} 2100 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -100 0 0 {name=MCG L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -130 0 1 {name=l73 lab=VG}
+C {lab_pin.sym} 2180 -100 0 0 {name=l74 lab=ENB}
+C {lab_pin.sym} 2220 -70 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 2220 -100 0 1 {name=l76 lab=VSS}
+T {MCS: GS to VDD while EN is low, so MS also holds VREP at the clamped VG. GS is not pulled to VSS:
+VREF sits at VDD with the bias off, so MB and MBS would draw 0.16 mA from VDD through MPD} 2100 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=MCS L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 170 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 2180 200 0 0 {name=l78 lab=EN}
+C {lab_pin.sym} 2220 230 0 1 {name=l79 lab=GS}
+C {lab_pin.sym} 2220 200 0 1 {name=l80 lab=VDD}
