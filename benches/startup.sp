@@ -2,11 +2,12 @@ placid_gain startup: reference after supply ramps and EN, and the power-down cur
 .include ../spice/placid_gain.spice
 .include include/board.spice
 
-* the supply ramps from 0 V in tramp; EN is en_early during the ramp and en_late from tramp + 5 us
-.param tramp=1u en_early=1 en_late=1
+* the supply ramps from 0 V in tramp; EN is en_early during the ramp and en_late from tramp + 5 us;
+* VCTL is ctl times the supply's final value
+.param tramp=1u en_early=1 en_late=1 ctl=1
 vsup bvdd 0 pwl(0 0 {tramp} {vdd})
 ven ensrc 0 pwl(0 0 {tramp} {vdd*en_early} {tramp+5u} {vdd*en_early} {tramp+5.001u} {vdd*en_late})
-vctl vctlsrc 0 {vdd}
+vctl vctlsrc 0 {vdd*ctl}
 rsrc p1 0 50
 rload rfout vss 50
 
@@ -41,10 +42,16 @@ tran 10n 30u 0 20n
 write startup_enable.raw i(vmon) i(vsup) v(xdut.vbp) v(vdd) v(en)
 destroy all
 
-* EN held low
+* EN held low at both ends of control (VCTL = vdd, then 0 V)
 alterparam en_late = 0
 reset
 tran 10n 30u 0 20n
-write startup_off.raw i(vmon) i(vsup) v(xdut.vbp) v(vdd) v(en)
+write startup_off_vctlvdd.raw i(vsup) v(xdut.vg) v(xdut.vrep) v(vdd) v(en) v(vctl)
+destroy all
+
+alterparam ctl = 0
+reset
+tran 10n 30u 0 20n
+write startup_off_vctl0.raw i(vsup) v(xdut.vg) v(xdut.vrep) v(vdd) v(en) v(vctl)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""startup bench: reference current after each start, its spread, and the power-down current"""
+"""startup bench: reference current after each start, its spread, and the power-down current at both ends of control"""
 
 import numpy as np
 
@@ -8,6 +8,8 @@ from placid_meas.errors import MeasureError
 from placid_meas.raw import read_plot
 
 STARTS = ("fast", "slow", "enable")
+# EN held low at both ends of control
+OFF_ENDS = ("vctl0", "vctlvdd")
 
 
 def settled(path, vector):
@@ -21,6 +23,12 @@ def settled(path, vector):
     return float(np.mean(values[tail]))
 
 
+def power_down(folder):
+    """Supply current with EN low at each end of control, uA, and the larger of the two."""
+    currents = {end: -1e6 * settled(folder / f"startup_off_{end}.raw", "i(vsup)") for end in OFF_ENDS}
+    return currents, max(currents.values())
+
+
 @main
 def report():
     folder = run_dir()
@@ -30,7 +38,10 @@ def report():
     values = np.array(list(iref.values()))
     figure("iref_min_ua", values.min(), digits=3)
     figure("iref_spread_pct", 100 * (values.max() - values.min()) / values.mean(), digits=3)
-    figure("idd_off_ua", -1e6 * settled(folder / "startup_off.raw", "i(vsup)"), digits=3)
+    off, worst = power_down(folder)
+    for end, value in off.items():
+        figure(f"idd_off_{end}_ua", value, digits=6)
+    figure("idd_off_ua", worst, digits=6)
     figure("idd_on_ma", -1e3 * settled(folder / "startup_fast.raw", "i(vsup)"), digits=3)
 
 
