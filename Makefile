@@ -121,6 +121,7 @@ datasheet: venv
 	$(PYTHON) tools/datasheet.py $(RUN) --run-label "$(RUN_LABEL)" $(if $(MODEL_TWOTONE),--model-twotone $(MODEL_TWOTONE))
 
 # kit check: distortion slopes of a lone triode device at Vds = 0 (analytic devices give 1, 2 and 3),
-# and d2I/dVds2 either side of Vds = 0 from a DC sweep
+# d2I/dVds2 either side of Vds = 0 from a DC sweep, and which small-signal terms jump between
+# Vds = -1 and +1 uV (its admittance matrix)
 triode-check: venv
 	$(PYTHON) tools/triode_check.py

@@ -1,4 +1,5 @@
-"""Kit check: harmonic and IM3 slopes and the Vds = 0 curvature of a lone triode device"""
+"""Kit check: harmonic and IM3 slopes, the Vds = 0 curvature and the small-signal terms either side
+of Vds = 0 of a lone triode device"""
 
 import os
 import shutil
@@ -9,7 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+from placid_meas.admittance import TERMINALS, sign_jumps, terminal_terms
 from placid_meas.derivative import curvature_sides
+from placid_meas.errors import MeasureError
 from placid_meas.raw import read_plot
 from placid_meas.twotone import tone_powers_dbm
 
@@ -19,8 +22,83 @@ AMPLITUDES = ("1m", "3.162m", "10m")
 LINES = {"fundamental": 1000e6, "second harmonic": 2000e6, "im3": 990e6}
 # the deck's DC step is 0.25 mV; also shown at four times that, to show the figures are not noise
 SPACINGS = (1, 4)
+# the third device's gates and its Vds either side of zero, as the deck writes them
+TERM_GATES = ("0", "0.9")
+SIDES = {"below": "-1u", "above": "1u"}
+SOURCES = ("vad", "vag", "vas", "vab")
+Y_FREQ = 100e3
+# a term jumps when it changes by more than 1 % of the larger of its two values (or of 1 % of the
+# largest term of its kind); a continuous term changes by about 1e-5 over 2 uV
+TOLERANCE = 0.01
+NAMED = ("gds", "cgs", "cgd", "cdb", "csb")
+# the instance's own terms, in BSIM4's frame (source and drain exchanged when Vds < 0)
+OP_TERMS = ("gds", "gm", "cgs", "cgd", "cdb", "csb", "cdd", "css")
+# a terminal term, the instance's term that holds it below zero, and the sign from the instance's
+# dQi/dVj to the term
+CROSS_CHECK = (("cgs", "cgd", -1), ("cgd", "cgs", -1), ("cdd", "css", 1))
 # the kit's own ngspice settings, as the benches run them
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def admittance(folder, gate, side):
+    """The device's 4 x 4 admittance matrix (current into each terminal per volt on each)."""
+    y = np.zeros((4, 4), dtype=complex)
+    freq = None
+    for column, source in enumerate(SOURCES):
+        plot = read_plot(Path(folder) / f"triode_y_{gate}_{SIDES[side]}_{source}.raw", "AC Analysis")
+        if plot.scale_values.size != 1:
+            raise MeasureError(f"triode_y_{gate}_{SIDES[side]}_{source}.raw holds {plot.scale_values.size} frequencies")
+        freq = float(plot.scale_values[0])
+        for row, each in enumerate(SOURCES):
+            # a source's branch current flows from its + node (the terminal) through it
+            y[row, column] = -plot.get(f"i({each})")[0]
+    if abs(freq - Y_FREQ) > 1e-6 * Y_FREQ:
+        raise MeasureError(f"admittance at {freq:g} Hz, not {Y_FREQ:g} Hz")
+    return terminal_terms(y, freq)
+
+
+def instance_terms(folder, gate, side):
+    """The BSIM4 instance's own operating-point terms; its Vds must be on the side asked for."""
+    plot = read_plot(Path(folder) / f"triode_op_{gate}_{SIDES[side]}.raw", "Operating Point")
+    values = {name: float(np.real(plot.get(f"op_{name}")[0])) for name in ("vds",) + OP_TERMS}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasureError(f"gate {gate} V, Vds {SIDES[side]}V: a term of the instance is not finite")
+    if (values["vds"] > 0) != (side == "above") or values["vds"] == 0:
+        raise MeasureError(f"gate {gate} V: the instance's Vds is {values['vds']:g} V, not {side} zero")
+    return values
+
+
+def show(name, value):
+    """A term in S (conductance) or fF (capacitance)."""
+    return f"{value:+.4e} S" if name[0] == "g" else f"{1e15 * value:+9.3f} fF"
+
+
+def report_terms(folder):
+    """Which small-signal terms jump between Vds = -1 uV and +1 uV, at each gate voltage."""
+    print(f"small-signal terms of a lone 250 um device (nf 50, L 0.15, MF2's extracted junction areas), "
+          f"source and body at 0 V, Vds = -1 and +1 uV; terminals {', '.join(TERMINALS)} as wired")
+    for gate in TERM_GATES:
+        below, above = admittance(folder, gate, "below"), admittance(folder, gate, "above")
+        jumps = sign_jumps(below, above, TOLERANCE)
+        print(f"gate {gate} V: admittance matrix at {Y_FREQ / 1e3:g} kHz; a jump beyond {100 * TOLERANCE:g} % is marked")
+        for jump in jumps:
+            mark = "  JUMPS" if jump.jumps else ""
+            print(f"gate {gate} V:   {jump.term:5s} {show(jump.term, jump.below)} at -1 uV, "
+                  f"{show(jump.term, jump.above)} at +1 uV, {100 * jump.relative:7.3f} %{mark}")
+        named = {jump.term: jump for jump in jumps if jump.term in NAMED}
+        print(f"gate {gate} V: of gds, Cgs, Cgd, Cdb, Csb these jump: "
+              f"{', '.join(name for name in NAMED if named[name].jumps) or 'none'}; "
+              f"continuous: {', '.join(name for name in NAMED if not named[name].jumps) or 'none'}")
+        print(f"gate {gate} V: every term that jumps: {', '.join(jump.term for jump in jumps if jump.jumps) or 'none'}")
+
+        # the instance's report is in BSIM4's frame, which exchanges source and drain below zero
+        own = {side: instance_terms(folder, gate, side) for side in SIDES}
+        text = ", ".join(f"{name} {show(name, own['below'][name])} / {show(name, own['above'][name])}" for name in OP_TERMS)
+        print(f"gate {gate} V: the instance's own terms, -1 / +1 uV (source and drain exchanged below zero): {text}")
+        for name, swapped, sign in CROSS_CHECK:
+            from_instance = sign * (own["above"][name] - own["below"][swapped])
+            print(f"gate {gate} V: jump of {name} from the instance's terms {1e15 * from_instance:+.3f} fF, "
+                  f"from the matrix {1e15 * (above[name] - below[name]):+.3f} fF")
 
 
 def main():
@@ -62,6 +140,10 @@ def main():
                     f"{sides.above:+.4f} S/V just above (jump {sides.jump:+.4f} S/V; "
                     f"second differences over {1e3 * sides.step:g} mV steps)"
                 )
+        try:
+            report_terms(folder)
+        except MeasureError as error:
+            sys.exit(f"triode_check: {error}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
-placid_gain kit check: a lone MF2-sized triode device at Vds = 0, two tones across it and a DC sweep through it
+placid_gain kit check: a lone MF2-sized triode device at Vds = 0, two tones across it, a DC sweep through it
+* and its small-signal terms either side of zero
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * two tones of amp volts each from 50 ohm onto the drain; source and body at 0 V
@@ -12,6 +13,14 @@ xm d g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=250 nf=50
 * a second device of the same size with its drain on a stiff source, for the DC sweep
 vds dc 0 dc 0
 xmdc dc g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=250 nf=50
+
+* a third, with MF2's junction areas as extracted, each terminal on its own source: its operating
+* point and admittance matrix 1 uV below and above Vds = 0
+vad da 0 dc 0 ac 0
+vag ga 0 dc 0 ac 0
+vas sa 0 dc 0 ac 0
+vab ba 0 dc 0 ac 0
+xma da ga sa ba sky130_fd_pr__nfet_01v8_lvt L=0.15 W=250 nf=50 ad=77.5 pd=531 as=41.25 ps=266.5
 
 .options reltol=1e-6 abstol=1e-15 vntol=1e-10
 .control
@@ -31,6 +40,27 @@ foreach gate 0.45 1.2
   dc vds -50m 50m 0.25m
   write triode_dc_{$gate}.raw i(vds)
   destroy all
+end
+
+* the BSIM4 instance's own terms, then the admittance matrix at 100 kHz, one terminal driven at a
+* time (there the body resistors' share, omega^2 C^2 R, is under 1 pS)
+foreach agate 0 0.9
+  foreach avds -1u 1u
+    alter vag dc = $agate
+    alter vad dc = $avds
+    op
+    foreach term vds gds gm cgs cgd cdb csb cdd css cds csd cbd cbs
+      let op_{$term} = @m.xma.msky130_fd_pr__nfet_01v8_lvt[$term]
+    end
+    write triode_op_{$agate}_{$avds}.raw op_vds op_gds op_gm op_cgs op_cgd op_cdb op_csb op_cdd op_css op_cds op_csd op_cbd op_cbs
+    foreach source vad vag vas vab
+      alter $source acmag = 1
+      ac lin 1 100k 100k
+      write triode_y_{$agate}_{$avds}_{$source}.raw i(vad) i(vag) i(vas) i(vab)
+      alter $source acmag = 0
+    end
+    destroy all
+  end
 end
 .endc
 .end
