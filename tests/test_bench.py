@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from placid_meas.bench import at_frequency, check_bias_running, figure, op_value, run_dir
+from placid_meas.bench import at_frequency, check_bias_running, figure, forced_vds, op_value, run_dir
 from placid_meas.errors import MeasureError
 
 from conftest import write_raw
@@ -83,3 +83,43 @@ def test_real_pair_checks_length_count_and_values():
         real_pair([1, 2], [4, 5], "levels", "gains", 3, "a sweep")
     with pytest.raises(MeasureError, match="non-finite"):
         real_pair([1, float("nan"), 3], [4, 5, 6], "levels", "gains", 3, "a sweep")
+
+
+def forced_point(tmp_path, names, values):
+    plot = {
+        "name": "Operating Point",
+        "variables": [(f"v({name})", "voltage") for name in names],
+        "rows": [list(values)],
+    }
+    return write_raw(tmp_path / "op.raw", [plot])
+
+
+def test_forced_vds_on_the_extracted_names(tmp_path):
+    # both names of f1 and f2 are there (one dangling on 1 ohm); d2's name says which is the core's
+    names = ["xdut.xcore.d1", "xdut.xcore.xs2_d2", "xdut.xcore.xs1_f1", "xdut.xcore.xs1.f1",
+             "xdut.xcore.xs2_f2", "xdut.xcore.xs2.f2"]
+    path = forced_point(tmp_path, names, [0.7, 0.7 + 2e-6, 0.7 - 0.25e-6, 0.5, 0.7 + 8e-6, 0.5])
+    vds = forced_vds(path)
+    assert vds.mf1 == pytest.approx(0.25e-6, abs=1e-12)
+    assert vds.mf2 == pytest.approx(-6e-6, abs=1e-12)
+    assert vds.offset == pytest.approx(2e-6, abs=1e-12)
+
+
+def test_forced_vds_on_the_schematic_names(tmp_path):
+    names = ["xdut.xcore.d1", "xdut.xcore.xs2.d2", "xdut.xcore.xs1_f1", "xdut.xcore.xs1.f1",
+             "xdut.xcore.xs2_f2", "xdut.xcore.xs2.f2"]
+    path = forced_point(tmp_path, names, [0.7, 0.7, 0.5, 0.7 + 0.25e-6, 0.5, 0.7 - 3e-6])
+    vds = forced_vds(path)
+    assert (vds.mf1, vds.mf2) == (pytest.approx(-0.25e-6, abs=1e-12), pytest.approx(3e-6, abs=1e-12))
+
+
+@pytest.mark.parametrize("names, message", [
+    (["xdut.xcore.d1", "xdut.xcore.xs1_f1", "xdut.xcore.xs2_f2"], "0 of the names"),
+    (["xdut.xcore.d1", "xdut.xcore.xs2_d2", "xdut.xcore.xs2.d2", "xdut.xcore.xs1_f1", "xdut.xcore.xs2_f2"],
+     "2 of the names"),
+    (["xdut.xcore.d1", "xdut.xcore.xs2_d2", "xdut.xcore.xs1_f1"], "xs2_f2"),
+])
+def test_forced_vds_refuses_missing_or_doubled_names(tmp_path, names, message):
+    path = forced_point(tmp_path, names, [0.7] * len(names))
+    with pytest.raises(MeasureError, match=message):
+        forced_vds(path)
