@@ -7,8 +7,8 @@ capacitance between two terminals Cij = -C[i, j] (Cgs = -dQg/dVs, positive for a
 capacitor), and a terminal's own Cii = C[i, i].
 """
 
-from dataclasses import dataclass
 from collections.abc import Mapping
+from dataclasses import dataclass
 
 import numpy as np
 
