@@ -1,4 +1,4 @@
-placid_gain sp: S-parameters at 9 control points
+placid_gain sp: S-parameters at 33 control points, each with MF1's and MF2's Vds forced to either side of zero
 .include ../spice/placid_gain.spice
 .include include/board.spice
 
@@ -11,21 +11,51 @@ rload rfout vss 50
 ven ensrc 0 {vdd}
 vctl vctlsrc 0 {vdd}
 
+* bench-side currents into MF1's and MF2's source nets f1 and f2 (outside the product) set the
+* side of zero on which each device's Vds sits, nominally zero, where the kit's admittances are
+* not continuous. 1 nA at f1 moves MF1's Vds by 0.23 uV at maximum gain, which stage 2 carries
+* to MF2 as 1.8 uV, so f2 takes 50 nA for MF2's own side to win (2.7 to 6.2 uV there at tt).
+* The extracted core names the nets xs1_f1 and xs2_f2, its schematic xs1.f1 and xs2.f2: each
+* source drives one name and 1 ohm ties the other to it, a dangling node in either netlist
+iof1 0 xdut.xcore.xs1_f1 dc 0
+rof1 xdut.xcore.xs1_f1 xdut.xcore.xs1.f1 1
+iof2 0 xdut.xcore.xs2_f2 dc 0
+rof2 xdut.xcore.xs2_f2 xdut.xcore.xs2.f2 1
+
 .control
 set num_threads=1
 op
 let supply = v(bvdd)
 set supply = $&supply
 
-* VCTL = k/8 of the supply, from maximum to minimum gain
-foreach k 8 7 6 5 4 3 2 1 0
-  let vc = $supply*$k/8
+* VCTL = k/32 of the supply, from maximum to minimum gain; at each, four cases named by the side
+* of MF1's and MF2's Vds (p above zero: current drawn out of the source net)
+foreach k 32 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
+  let vc = $supply*$k/32
   alter vctl dc = $&vc
-  op
-  * every node of the operating point: d2's name differs between the extracted core and its schematic
-  write sp_op_{$k}.raw
-  ac lin 65 936meg 1064meg
-  write sp_ac_{$k}.raw v(p1) v(rfout) v(vss)
+  foreach s1 -1 1
+    foreach s2 -1 1
+      let i1 = $s1*1e-9
+      let i2 = $s2*50e-9
+      alter iof1 dc = $&i1
+      alter iof2 dc = $&i2
+      if i1 < 0
+        set case = p
+      else
+        set case = n
+      end
+      if i2 < 0
+        set case = {$case}p
+      else
+        set case = {$case}n
+      end
+      op
+      * every node of the operating point: d2's and f's names differ between the extracted core and its schematic
+      write sp_op_{$k}of32_{$case}.raw
+      ac lin 65 936meg 1064meg
+      write sp_ac_{$k}of32_{$case}.raw v(p1) v(rfout) v(vss)
+    end
+  end
 end
 .endc
 .end

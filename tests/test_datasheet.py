@@ -47,25 +47,35 @@ def sp_gain(k):
     return 0.5 * 10 ** ((20 - 2 * (8 - k)) / 20)
 
 
+CASES = ("pp", "pn", "np", "nn")
+# the worst case at each point: S21 0.1 dB lower in case nn, S11 higher in case pn
+S21_LOWER = {"nn": 0.1}
+PORT1_HIGHER = {"pn": 0.05}
+
+
 def write_sp_corner(folder, skip=()):
     folder.mkdir(parents=True, exist_ok=True)
     freq = np.linspace(936e6, 1064e6, 65)
     for k in range(9):
-        if f"sp_ac_{k}.raw" not in skip:
-            rows = np.column_stack([freq + 0j, np.full(65, V_PORT1 + 0j), np.full(65, sp_gain(k) + 0j),
-                                    np.zeros(65, complex)])
-            write_raw(folder / f"sp_ac_{k}.raw", [{
-                "name": "AC Analysis",
-                "variables": [("frequency", "frequency"), ("v(p1)", "voltage"), ("v(rfout)", "voltage"),
-                              ("v(vss)", "voltage")],
-                "rows": rows,
+        for case in CASES:
+            name = f"sp_ac_{4 * k}of32_{case}.raw"
+            gain = sp_gain(k) * 10 ** (-S21_LOWER.get(case, 0.0) / 20)
+            port1 = V_PORT1 + PORT1_HIGHER.get(case, 0.0)
+            if name not in skip:
+                rows = np.column_stack([freq + 0j, np.full(65, port1 + 0j), np.full(65, gain + 0j),
+                                        np.zeros(65, complex)])
+                write_raw(folder / name, [{
+                    "name": "AC Analysis",
+                    "variables": [("frequency", "frequency"), ("v(p1)", "voltage"), ("v(rfout)", "voltage"),
+                                  ("v(vss)", "voltage")],
+                    "rows": rows,
+                }])
+            write_raw(folder / f"sp_op_{4 * k}of32_{case}.raw", [{
+                "name": "Operating Point",
+                "variables": [("v(vctl)", "voltage"), ("v(xdut.xcore.d1)", "voltage"),
+                              ("v(xdut.xcore.xs2_d2)", "voltage")],
+                "rows": np.array([[VDD * k / 8, 0.7, 0.7]]),
             }])
-        write_raw(folder / f"sp_op_{k}.raw", [{
-            "name": "Operating Point",
-            "variables": [("v(vctl)", "voltage"), ("v(xdut.xcore.d1)", "voltage"),
-                          ("v(xdut.xcore.xs2_d2)", "voltage")],
-            "rows": np.array([[VDD * k / 8, 0.7, 0.7]]),
-        }])
     (folder / "cells.spice").write_text("* The cells of bench sp\n* vga_core, extracted by the project\n")
 
 
@@ -73,14 +83,16 @@ def test_read_sp_forms_s21_and_s11_as_the_post_script(ds, tmp_path):
     write_sp_corner(tmp_path)
     law, band = ds.read_sp(tmp_path)
     assert law["vctl"] == pytest.approx([VDD * k / 8 for k in range(8, -1, -1)])
-    assert law["s21_db"] == pytest.approx([20 - 2 * (8 - k) for k in range(8, -1, -1)])
-    assert law["s11_db"] == pytest.approx(np.full(9, 20 * np.log10(0.2)))
+    # the lowest S21 and the highest S11 of the four cases
+    assert law["s21_db"] == pytest.approx([20 - 2 * (8 - k) - 0.1 for k in range(8, -1, -1)])
+    assert law["s11_db"] == pytest.approx(np.full(9, 20 * np.log10(0.3)))
     assert set(band) == {8, 0}
+    assert band[8]["s11_db"] == pytest.approx(np.full(65, 20 * np.log10(0.3)))
 
 
 def test_missing_raw_file_stops_before_anything_is_written(ds, tmp_path, capsys):
     run = tmp_path / "run"
-    write_sp_corner(run / "spec" / "sp" / "tt", skip=("sp_ac_3.raw",))
+    write_sp_corner(run / "spec" / "sp" / "tt", skip=("sp_ac_12of32_np.raw",))
     (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ns11,tt,-15.0,dB,schematic\n")
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n\n'
@@ -93,7 +105,7 @@ def test_missing_raw_file_stops_before_anything_is_written(ds, tmp_path, capsys)
     code = ds.main([str(run), "--run-label", LABEL, "--limits", str(limits), "--out", str(out), "--md", str(md)])
 
     assert code == 2
-    assert "sp_ac_3.raw" in capsys.readouterr().err
+    assert "sp_ac_12of32_np.raw" in capsys.readouterr().err
     assert not out.exists()
     assert md.read_text() == before
 

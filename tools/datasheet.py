@@ -34,7 +34,8 @@ from placid_meas.bench import CONTROL_STEPS, at_frequency, check_bias_running, o
 from placid_meas.errors import MeasureError  # noqa: E402
 from placid_meas.noise import nf_db  # noqa: E402
 from placid_meas.raw import read_plot  # noqa: E402
-from placid_meas.sparams import db, network, s11, s21  # noqa: E402
+from placid_meas.signs import CASES, worst_case, worst_of_cases  # noqa: E402
+from placid_meas.sparams import db, network, s11, s21, worst_in_band  # noqa: E402
 from placid_meas.twotone import iip3_two_levels  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -148,22 +149,31 @@ class Run:
 
 
 def read_sp(folder):
-    """S21 and S11 at 1 GHz and VCTL at each control point, and S21 and S11 over the band at both
-    ends, from the sp bench's raws, formed as benches/post/sp.py forms them."""
+    """S21 and S11 at 1 GHz and VCTL at each control point k/8, and S21 and S11 over the band at both
+    ends, from the sp bench's raws, formed as benches/post/sp.py forms them: at each point the
+    worst of MF's four forced Vds cases (the lowest S21, the highest S11), and over the band the
+    case whose in-band S11 is the highest, as the s11 row takes it."""
     law = {"vctl": [], "s21_db": [], "s11_db": []}
     band = {}
     for k in CONTROL_STEPS:
-        ac = read_plot(folder / f"sp_ac_{k}.raw", "AC Analysis")
-        freq = ac.scale_values
-        port1 = ac.get("p1")
-        port2 = ac.get("rfout") - ac.get("vss")
-        op = folder / f"sp_op_{k}.raw"
-        check_bias_running(op)
-        law["vctl"].append(op_value(op, "vctl"))
-        law["s21_db"].append(float(db(at_frequency(freq, s21(port2), SP_POST.F0))))
-        law["s11_db"].append(float(db(at_frequency(freq, s11(port1), SP_POST.F0))))
+        k32 = 4 * k
+        s21_at, s11_at, curves, in_band = {}, {}, {}, {}
+        for case in CASES:
+            op_name, ac_name = SP_POST.raw_names(k32, case)
+            ac = read_plot(folder / ac_name, "AC Analysis")
+            freq = ac.scale_values
+            port1 = ac.get("p1")
+            port2 = ac.get("rfout") - ac.get("vss")
+            check_bias_running(folder / op_name)
+            s21_at[case] = float(db(at_frequency(freq, s21(port2), SP_POST.F0)))
+            s11_at[case] = float(db(at_frequency(freq, s11(port1), SP_POST.F0)))
+            curves[case] = {"freq": freq, "s21_db": db(s21(port2)), "s11_db": db(s11(port1))}
+            in_band[case] = worst_in_band(freq, s11(port1), *SP_POST.BAND)
+        law["vctl"].append(op_value(folder / SP_POST.raw_names(k32, CASES[0])[0], "vctl"))
+        law["s21_db"].append(worst_of_cases(s21_at, "lower", f"S21 at {k}/8"))
+        law["s11_db"].append(worst_of_cases(s11_at, "higher", f"S11 at {k}/8"))
         if k in (MAX_END, MIN_END):
-            band[k] = {"freq": freq, "s21_db": db(s21(port2)), "s11_db": db(s11(port1))}
+            band[k] = curves[worst_case(in_band, "higher", f"S11 in band at {k}/8")]
     return {key: np.array(values) for key, values in law.items()}, band
 
 
@@ -288,7 +298,8 @@ def save(figure, path, label, top=0.86, bottom=0.12, left=0.09):
 
 def plot_sparams_vs_vctl(sp, label, netlist, path):
     """Figure 1: S21 and S11 at 1 GHz against VCTL, one curve per corner."""
-    figure, (left, right) = new_figure("Figure 1. S21 and S11 at 1 GHz against VCTL (sp bench)", label, netlist, 2)
+    title = "Figure 1. S21 and S11 at 1 GHz against VCTL (sp bench, worst of MF1's and MF2's four Vds cases)"
+    figure, (left, right) = new_figure(title, label, netlist, 2)
     for corner, (law, _) in sp.items():
         colour = CORNER_COLOURS.get(corner)
         left.plot(law["vctl"], law["s21_db"], "o-", ms=3.5, lw=1.3, color=colour, label=corner)

@@ -1,62 +1,136 @@
-"""sp bench: S21 and S11 over the control range"""
+"""sp bench: S21 and S11 over the control range, each point with MF1's and MF2's Vds forced to
+either side of zero; every figure of a row is the worst of the four cases"""
 
-import numpy as np
+from dataclasses import dataclass
 
-from placid_meas.bench import CONTROL_STEPS, D1, D2, at_frequency, check_bias_running, figure, op_value, run_dir
+from placid_meas.bench import LAW_STEPS, at_frequency, check_bias_running, figure, forced_vds, op_value, run_dir
 from placid_meas.cli import main
 from placid_meas.control import control_slope, control_span
 from placid_meas.raw import read_plot
+from placid_meas.signs import CASES, case_spread, check_forced, worst_case, worst_of_cases
 from placid_meas.sparams import db, s11, s21, worst_in_band
 
 F0 = 1e9
 BAND = (936e6, 1064e6)
+MAX_END, MIN_END = LAW_STEPS[0], LAW_STEPS[-1]
+# the k/8 points of the control curve among the k/32 ones
+EIGHTHS = tuple(range(8, -1, -1))
+# a Vds of the wrong side this far from zero is the circuit's own offset (mismatch), not the
+# forcing's; the forcing alone gives 3 nV to 5 uV at tt
+SETTLED_V = 0.1e-6
+
+
+def raw_names(k, case):
+    """The operating point and AC raw files of control point k (VCTL = k/32 of the supply) in one case."""
+    return f"sp_op_{k}of32_{case}.raw", f"sp_ac_{k}of32_{case}.raw"
+
+
+@dataclass(frozen=True)
+class Point:
+    """One control point in one case."""
+
+    vctl: float
+    s21_db: float
+    s11_db: float
+    vds_mf1: float
+    vds_mf2: float
+    offset: float
+
+
+def read_point(folder, k, case):
+    """S21 at 1 GHz, worst S11 in band, VCTL, MF1's and MF2's Vds and d2 - d1."""
+    op_name, ac_name = raw_names(k, case)
+    ac = read_plot(folder / ac_name, "AC Analysis")
+    freq = ac.scale_values
+    port1 = ac.get("p1")
+    port2 = ac.get("rfout") - ac.get("vss")
+    op = folder / op_name
+    check_bias_running(op)
+    vds = forced_vds(op)
+    return Point(
+        vctl=op_value(op, "vctl"),
+        s21_db=float(db(at_frequency(freq, s21(port2), F0))),
+        s11_db=worst_in_band(freq, s11(port1), *BAND),
+        vds_mf1=vds.mf1,
+        vds_mf2=vds.mf2,
+        offset=vds.offset,
+    )
+
+
+def read_cases(folder):
+    """Every point in every case; each case's forcing must have set the sides it names."""
+    points = {case: {k: read_point(folder, k, case) for k in LAW_STEPS} for case in CASES}
+    for k in LAW_STEPS:
+        check_forced({case: (points[case][k].vds_mf1, points[case][k].vds_mf2) for case in CASES},
+                     SETTLED_V, f"VCTL = {k}/32")
+    return points
+
+
+def law(points):
+    """Slope, span and turnover (largest rise of S21 as VCTL falls) of one case's control law."""
+    vctl = [points[k].vctl for k in LAW_STEPS]
+    gain = [points[k].s21_db for k in LAW_STEPS]
+    turnover = max(0.0, max(low - high for high, low in zip(gain[:-1], gain[1:])))
+    return control_slope(vctl, gain), control_span(vctl, gain), turnover
 
 
 @main
 def report():
     folder = run_dir()
-    s21_db = {}
-    s11_db = {}
-    vctl = {}
-    offset_mv = []
+    points = read_cases(folder)
 
-    # read each control point
-    for k in CONTROL_STEPS:
-        ac = read_plot(folder / f"sp_ac_{k}.raw", "AC Analysis")
-        freq = ac.scale_values
-        port1 = ac.get("p1")
-        port2 = ac.get("rfout") - ac.get("vss")
-        s21_db[k] = float(db(at_frequency(freq, s21(port2), F0)))
-        s11_db[k] = worst_in_band(freq, s11(port1), *BAND)
-        op = folder / f"sp_op_{k}.raw"
-        check_bias_running(op)
-        vctl[k] = op_value(op, "vctl")
-        offset_mv.append(1e3 * abs(op_value(op, D2) - op_value(op, D1)))
+    def at(k, name):
+        return {case: getattr(points[case][k], name) for case in CASES}
 
-    # figures at the ends of control
-    figure("s21_max_db", s21_db[8])
-    figure("s21_min_db", s21_db[0])
-    figure("gain_range_db", s21_db[8] - s21_db[0])
-    figure("s11_worst_db", max(s11_db[8], s11_db[0]))
-    figure("s11_max_gain_db", s11_db[8])
-    figure("s11_min_gain_db", s11_db[0])
-    figure("s11_worst_all_db", max(s11_db.values()))
+    # each end in every case
+    for label, k, quantity in (("s21_max", MAX_END, "s21_db"), ("s21_min", MIN_END, "s21_db"),
+                               ("s11_max_gain", MAX_END, "s11_db"), ("s11_min_gain", MIN_END, "s11_db")):
+        for case in CASES:
+            figure(f"{label}_{case}_db", getattr(points[case][k], quantity))
 
-    # the control curve, VCTL = k/8 of the supply
-    for k in CONTROL_STEPS:
-        figure(f"s21_at_{k}of8_db", s21_db[k])
-    rises = [s21_db[k - 1] - s21_db[k] for k in CONTROL_STEPS[:-1]]
-    figure("gain_turnover_db", max(0.0, max(rises)))
-    figure("vds_mf2_mv", max(offset_mv), digits=3)
+    # figures of the rows: the worst case
+    figure("s21_max_db", worst_of_cases(at(MAX_END, "s21_db"), "lower", "S21 at maximum gain"))
+    figure("s21_min_db", worst_of_cases(at(MIN_END, "s21_db"), "higher", "S21 at minimum gain"))
+    ranges = {case: points[case][MAX_END].s21_db - points[case][MIN_END].s21_db for case in CASES}
+    figure("gain_range_db", worst_of_cases(ranges, "lower", "gain range"))
+    s11_max = worst_of_cases(at(MAX_END, "s11_db"), "higher", "S11 at maximum gain")
+    s11_min = worst_of_cases(at(MIN_END, "s11_db"), "higher", "S11 at minimum gain")
+    figure("s11_worst_db", max(s11_max, s11_min))
+    figure("s11_max_gain_db", s11_max)
+    figure("s11_min_gain_db", s11_min)
+    s11_all = {case: max(point.s11_db for point in points[case].values()) for case in CASES}
+    figure("s11_worst_all_db", worst_of_cases(s11_all, "higher", "S11 over the control range"))
 
-    # control law: steepest slope between neighbouring points, and VCTL from 10 % to 90 % of the range
-    points = [vctl[k] for k in CONTROL_STEPS]
-    gains = [s21_db[k] for k in CONTROL_STEPS]
-    figure("control_slope_db_per_v", control_slope(points, gains), digits=2)
-    span = control_span(points, gains)
+    # the size of the effect: the largest spread between the cases over the control range
+    vctl = [points[CASES[0]][k].vctl for k in LAW_STEPS]
+    for quantity, name in (("s21_db", "s21"), ("s11_db", "s11")):
+        split, index = case_spread({case: [getattr(points[case][k], quantity) for k in LAW_STEPS] for case in CASES},
+                                   name)
+        figure(f"sign_split_{name}_db", split, digits=3)
+        figure(f"sign_split_{name}_at_v", vctl[index], digits=4)
+
+    # the control curve at k/8 of the supply, the lowest S21 of the cases
+    for eighth in EIGHTHS:
+        figure(f"s21_at_{eighth}of8_db", worst_of_cases(at(4 * eighth, "s21_db"), "lower", f"S21 at {eighth}/8"))
+
+    # control law over VCTL = k/32: slope and turnover the largest of the cases, span the
+    # smallest, with the 10 % and 90 % points of the case whose span it is
+    laws = {case: law(points[case]) for case in CASES}
+    figure("gain_turnover_db", worst_of_cases({case: laws[case][2] for case in CASES}, "higher", "turnover"))
+    figure("control_slope_db_per_v",
+           worst_of_cases({case: laws[case][0] for case in CASES}, "higher", "control slope"), digits=2)
+    span = laws[worst_case({case: laws[case][1].span for case in CASES}, "lower", "control span")][1]
     figure("control_v10_v", span.v_low, digits=3)
     figure("control_v90_v", span.v_high, digits=3)
     figure("control_span_v", span.span, digits=3)
+
+    # stage 2's offset from stage 1, d2 - d1: the forcing's share cancels in the mean of the cases
+    offsets = [abs(sum(points[case][k].offset for case in CASES) / len(CASES)) for k in LAW_STEPS]
+    figure("vds_mf2_mv", 1e3 * max(offsets), digits=3)
+    # the forced Vds, smallest and largest magnitude of either device
+    every = [abs(value) for case in CASES for point in points[case].values() for value in (point.vds_mf1, point.vds_mf2)]
+    figure("vds_forced_min_uv", 1e6 * min(every), digits=4)
+    figure("vds_forced_max_uv", 1e6 * max(every), digits=4)
 
 
 if __name__ == "__main__":
