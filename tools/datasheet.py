@@ -32,7 +32,6 @@ from PIL import Image, PngImagePlugin  # noqa: E402  (matplotlib's own dependenc
 
 from placid_meas.bench import CONTROL_STEPS, at_frequency, check_bias_running, op_value  # noqa: E402
 from placid_meas.errors import MeasureError  # noqa: E402
-from placid_meas.noise import nf_db  # noqa: E402
 from placid_meas.raw import read_plot  # noqa: E402
 from placid_meas.signs import CASES, worst_case, worst_of_cases  # noqa: E402
 from placid_meas.sparams import db, network, s11, s21, worst_in_band  # noqa: E402
@@ -75,6 +74,7 @@ def load_post(name):
 
 
 SP_POST = load_post("sp")
+NOISE_POST = load_post("noise")
 STAB_POST = load_post("stab")
 TWOTONE_POST = load_post("twotone")
 
@@ -189,11 +189,12 @@ def read_stab(folder, k):
 
 
 def read_nf(folder):
-    """NF at 1 GHz at each control point, as benches/post/noise.py reads it."""
+    """NF at 1 GHz at each control point, as benches/post/noise.py reads it: the highest of MF's
+    four forced Vds cases."""
     values = []
     for k in CONTROL_STEPS:
-        density = read_plot(folder / f"noise_{k}.raw", "Noise Spectral Density")
-        values.append(float(nf_db(density.get("inoise_spectrum"))[0]))
+        by_case = {case: NOISE_POST.read_case(folder, k, case)[0] for case in CASES}
+        values.append(worst_of_cases(by_case, "higher", f"NF at {k}/8"))
     return np.array(values)
 
 
@@ -353,7 +354,7 @@ def plot_sparams_vs_frequency(stab, sp, s11_limit, label, netlist, path, corner=
 
 def plot_nf_vs_gain(sp, nf, label, netlist, path):
     """Figure 3: NF at 1 GHz against S21 at 1 GHz over the control points, one curve per corner."""
-    figure, (axis,) = new_figure("Figure 3. Noise figure against gain at 1 GHz over VCTL (noise and sp benches)",
+    figure, (axis,) = new_figure("Figure 3. Noise figure against gain at 1 GHz over VCTL (noise and sp benches, worst Vds case)",
                                  label, netlist, 1)
     for corner, (law, _) in sp.items():
         colour = CORNER_COLOURS.get(corner)
