@@ -179,13 +179,11 @@ def read_sp(folder):
 
 def read_stab(folder, k):
     """S21 and S11 in dB against frequency at control point k, from the stab bench's forward and
-    reverse raws, as benches/post/stab.py forms its two-port."""
-    freq, forward = STAB_POST.ports(folder / f"stab_fwd_{k}.raw")
-    freq_rev, reverse = STAB_POST.ports(folder / f"stab_rev_{k}.raw")
-    if not np.allclose(freq, freq_rev):
-        raise DatasheetError(f"{folder}: forward and reverse stab sweeps differ")
-    two_port = network(freq, forward=forward, reverse=reverse)
-    return {"freq": freq, "s21_db": db(two_port.s[:, 1, 0]), "s11_db": db(two_port.s[:, 0, 0])}
+    reverse raws, as benches/post/stab.py forms its two-port, in the forced Vds case of the lowest
+    K at that end."""
+    case = worst_case({each: STAB_POST.stability(folder, k, each)[0] for each in CASES}, "lower", f"K at {k}/8")
+    two_port = STAB_POST.two_port(folder, k, case)
+    return {"freq": two_port.f, "s21_db": db(two_port.s[:, 1, 0]), "s11_db": db(two_port.s[:, 0, 0])}
 
 
 def read_nf(folder):
