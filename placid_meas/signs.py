@@ -66,10 +66,10 @@ def case_spread(by_case: Mapping[str, Sequence[float]], what: str = "figure") ->
 
 
 def check_forced(vds_by_case: Mapping[str, Sequence[float]], settled: float, what: str = "point") -> None:
-    """Each case's Vds of MF1 and MF2 (volts) must carry the signs that the case names. A device
-    whose Vds has the other sign must sit at least settled from zero: an offset that large is the
-    circuit's own (mismatch), the same in every case. A device whose Vds the forcing did not move
-    at all fails."""
+    """Each case's Vds of MF1 and MF2 (volts) must carry the sides that the case names, device by
+    device, unless that device sits on one side in every case, at least settled from zero: an
+    offset that large is the circuit's own (mismatch), and the forcing cannot move it across. A
+    device whose Vds the forcing did not move at all fails."""
     _cases(vds_by_case, what)
     for index, device in enumerate(DEVICES):
         values = {}
@@ -81,9 +81,11 @@ def check_forced(vds_by_case: Mapping[str, Sequence[float]], settled: float, wha
         if len(set(values.values())) == 1:
             raise MeasureError(f"{what}: {device}'s Vds is {values[CASES[0]] * 1e6:+.6f} uV in every case: "
                                "the forcing did not move it")
-        for case, value in values.items():
-            wanted = case[index]
-            if (value > 0 and wanted == "p") or (value < 0 and wanted == "n") or abs(value) >= settled:
-                continue
-            raise MeasureError(f"{what}: {device}'s Vds is {value * 1e6:+.6f} uV in case {case}, "
-                               f"within {settled * 1e6:g} uV of zero on the wrong side")
+        wrong = [case for case, value in values.items() if value == 0 or (value > 0) != (case[index] == "p")]
+        if not wrong:
+            continue
+        if all(value >= settled for value in values.values()) or all(value <= -settled for value in values.values()):
+            continue
+        text = ", ".join(f"{case} {values[case] * 1e6:+.4f}" for case in CASES)
+        raise MeasureError(f"{what}: {device}'s Vds (uV) is {text}: case {wrong[0]} is not on the side it "
+                           f"names, and the cases are not all on one side, {settled * 1e6:g} uV or more from zero")

@@ -69,8 +69,22 @@ def test_forced_sides_pass():
 
 def test_a_wrong_side_near_zero_fails():
     wrong = dict(FORCED, nn=(-0.23e-6, 0.05e-6))
-    with pytest.raises(MeasureError, match="MF2's Vds .* in case nn"):
+    with pytest.raises(MeasureError, match="MF2's Vds.*case nn is not on the side"):
         check_forced(wrong, 0.1e-6)
+
+
+def test_a_wrong_side_far_from_zero_among_cases_of_both_sides_fails():
+    # case nn run with pp's forcing: MF1 and MF2 both on the other side, microvolts from zero
+    wrong = dict(FORCED, nn=FORCED["pp"])
+    with pytest.raises(MeasureError, match="MF1's Vds.*case nn"):
+        check_forced(wrong, 0.1e-6)
+
+
+def test_an_offset_within_the_settled_margin_fails():
+    # MF2 on one side in every case but within 0.1 uV of zero: not an offset of the circuit's
+    near = {case: (vds[0], 0.05e-6 + 0.01e-6 * index) for index, (case, vds) in enumerate(FORCED.items())}
+    with pytest.raises(MeasureError, match="MF2's Vds"):
+        check_forced(near, 0.1e-6)
 
 
 def test_an_offset_of_the_circuit_may_hold_one_side():
