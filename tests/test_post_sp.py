@@ -1,0 +1,133 @@
+"""The sp post script on hand-made raws: every row figure from the worst forced Vds case"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import write_raw
+
+POST = Path(__file__).resolve().parent.parent / "benches" / "post" / "sp.py"
+SUPPLY = 1.8
+CASES = ("pp", "pn", "np", "nn")
+# S21 on top (k >= 24) and at the bottom (k <= 8) of a law linear between, in each case: the
+# lowest top (nn) and the smallest range (pp) are in different cases
+TOP = {"pp": 20.2, "pn": 20.1, "np": 20.0, "nn": 19.9}
+BOTTOM = {"pp": 0.5, "pn": 0.0, "np": 0.0, "nn": 0.0}
+# abs(S11) at the ends, the highest in a different case at each end; 0.1 elsewhere, but 0.3 in
+# case pn at k = 20
+S11_MAX_END = {"pp": 0.15, "pn": 0.18, "np": 0.12, "nn": 0.14}
+S11_MIN_END = {"pp": 0.10, "pn": 0.09, "np": 0.13, "nn": 0.11}
+VDS = {"p": (0.2e-6, 3e-6), "n": (-0.2e-6, -3e-6)}
+
+
+def s21_db(k, case):
+    fraction = np.clip((k - 8) / 16, 0, 1)
+    return BOTTOM[case] + fraction * (TOP[case] - BOTTOM[case])
+
+
+def s11(k, case):
+    if k == 32:
+        return S11_MAX_END[case]
+    if k == 0:
+        return S11_MIN_END[case]
+    return 0.3 if (k, case) == (20, "pn") else 0.1
+
+
+def write_run(folder, wrong_side=None):
+    freq = np.linspace(936e6, 1064e6, 65)
+    for k in range(33):
+        for case in CASES:
+            # port voltages for a 1 V source: S11 = 2 v(p1) - 1, S21 = 2 v(rfout)
+            port1 = 0.5 * (1 + s11(k, case))
+            port2 = 0.5 * 10 ** (s21_db(k, case) / 20)
+            rows = np.column_stack([freq + 0j, np.full(65, port1 + 0j), np.full(65, port2 + 0j), np.zeros(65, complex)])
+            write_raw(folder / f"sp_ac_{k}of32_{case}.raw", [{
+                "name": "AC Analysis",
+                "variables": [("frequency", "frequency"), ("v(p1)", "voltage"), ("v(rfout)", "voltage"),
+                              ("v(vss)", "voltage")],
+                "rows": rows,
+            }])
+            mf1 = VDS[case[0]][0]
+            mf2 = VDS[case[1]][1] if (k, case) != wrong_side else 0.01e-6 * (1 if case[1] == "n" else -1)
+            names = ["vctl", "xdut.xcore.d1", "xdut.xcore.xs2_d2", "xdut.xcore.xs1_f1", "xdut.xcore.xs1.f1",
+                     "xdut.xcore.xs2_f2", "xdut.xcore.xs2.f2"]
+            values = [SUPPLY * k / 32, 0.7, 0.7, 0.7 - mf1, 0.7 - mf1, 0.7 - mf2, 0.7 - mf2]
+            write_raw(folder / f"sp_op_{k}of32_{case}.raw", [{
+                "name": "Operating Point",
+                "variables": [(f"v({name})", "voltage") for name in names],
+                "rows": np.array([values]),
+            }])
+
+
+def run_post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env=env, timeout=120)
+
+
+def figures(stdout):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in stdout.splitlines())}
+
+
+@pytest.fixture(scope="module")
+def values(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sp")
+    write_run(folder)
+    result = run_post(folder)
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)
+
+
+def db20(value):
+    return 20 * np.log10(value)
+
+
+def test_row_figures_take_the_worst_case(values):
+    assert values["s21_max_db"] == pytest.approx(19.9, abs=1e-4)
+    assert values["s21_min_db"] == pytest.approx(0.5, abs=1e-4)
+    # the range of each case, then the smallest: not the lowest top less the highest bottom
+    assert values["gain_range_db"] == pytest.approx(19.7, abs=1e-4)
+    assert values["s11_max_gain_db"] == pytest.approx(db20(0.18), abs=1e-4)
+    assert values["s11_min_gain_db"] == pytest.approx(db20(0.13), abs=1e-4)
+    assert values["s11_worst_db"] == pytest.approx(db20(0.18), abs=1e-4)
+    assert values["s11_worst_all_db"] == pytest.approx(db20(0.3), abs=1e-4)
+
+
+def test_each_case_is_printed_at_each_end(values):
+    for case in CASES:
+        assert values[f"s21_max_{case}_db"] == pytest.approx(TOP[case], abs=1e-4)
+        assert values[f"s21_min_{case}_db"] == pytest.approx(BOTTOM[case], abs=1e-4)
+        assert values[f"s11_max_gain_{case}_db"] == pytest.approx(db20(S11_MAX_END[case]), abs=1e-4)
+
+
+def test_spread_between_cases_and_where(values):
+    assert values["sign_split_s11_db"] == pytest.approx(db20(0.3) - db20(0.1), abs=1e-3)
+    assert values["sign_split_s11_at_v"] == pytest.approx(SUPPLY * 20 / 32, abs=1e-4)
+    assert values["sign_split_s21_db"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_control_law_over_33_points(values):
+    # the steepest case: pn, 20.1 dB over half the supply
+    assert values["control_slope_db_per_v"] == pytest.approx(20.1 / (SUPPLY / 2), abs=0.01)
+    assert values["control_span_v"] == pytest.approx(0.8 * SUPPLY / 2, abs=1e-3)
+    assert values["gain_turnover_db"] == pytest.approx(0.0, abs=1e-6)
+    assert values["s21_at_6of8_db"] == pytest.approx(s21_db(24, "nn"), abs=1e-4)
+    assert values["vds_forced_max_uv"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_a_run_whose_forcing_missed_its_side_fails(tmp_path):
+    write_run(tmp_path, wrong_side=(16, "pn"))
+    result = run_post(tmp_path)
+    assert result.returncode == 2
+    assert "VCTL = 16/32: MF2's Vds" in result.stderr
+
+
+def test_a_missing_case_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "sp_ac_32of32_nn.raw").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode == 2
+    assert "sp_ac_32of32_nn.raw" in result.stderr
