@@ -8,7 +8,7 @@ import numpy as np
 from placid_meas.checks import real_pair
 from placid_meas.errors import MeasureError
 
-__all__ = ["Compression", "compression_point"]
+__all__ = ["Compression", "compression_point", "Rise", "smallest_rise"]
 
 
 @dataclass(frozen=True)
@@ -68,3 +68,29 @@ def compression_point(levels_dbm, gains_db, drop_db=1.0, flat_db=0.2) -> Compres
         fraction = (drop_db - drops[below]) / (drops[above] - drops[below])
     p_in = levels[below] + fraction * (levels[above] - levels[below])
     return Compression(drop_db, small, float(p_in), largest, float(drops[-1]))
+
+
+@dataclass(frozen=True)
+class Rise:
+    """Smallest change of output power between neighbouring input levels, and where it occurs."""
+
+    smallest_db: float
+    from_dbm: float
+    to_dbm: float
+
+    @property
+    def monotonic(self) -> bool:
+        return self.smallest_db > 0
+
+
+def smallest_rise(levels_dbm, outputs_dbm) -> Rise:
+    """The output's smallest step as the input steps up; negative where the output falls.
+
+    levels_dbm must rise strictly, at least 2 of them.
+    """
+    levels, outputs = real_pair(levels_dbm, outputs_dbm, "levels", "outputs", 2, "a level sweep")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("input levels must rise strictly")
+    steps = np.diff(outputs)
+    worst = int(np.argmin(steps))
+    return Rise(float(steps[worst]), float(levels[worst]), float(levels[worst + 1]))

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from placid_meas.compression import compression_point
+from placid_meas.compression import compression_point, smallest_rise
 from placid_meas.errors import MeasureError
 from placid_meas.twotone import tone_powers_dbm
 
@@ -126,3 +126,26 @@ def test_compressed_lowest_level_fails():
 def test_garbled_input_fails(levels, gains, message):
     with pytest.raises(MeasureError, match=message):
         compression_point(levels, gains)
+
+
+def test_smallest_rise_finds_the_fall():
+    rise = smallest_rise([-20, -10, -5, 0], [-30.0, -20.5, -18.0, -19.0])
+    assert rise.smallest_db == pytest.approx(-1.0)
+    assert (rise.from_dbm, rise.to_dbm) == (-5, 0)
+    assert not rise.monotonic
+
+
+def test_smallest_rise_of_a_rising_output_in_both_orders_of_steps():
+    # unequal steps, the smaller first and then last
+    assert smallest_rise([0, 1, 2], [0.0, 0.2, 1.2]).smallest_db == pytest.approx(0.2)
+    assert smallest_rise([0, 1, 2], [0.0, 1.0, 1.2]).smallest_db == pytest.approx(0.2)
+    assert smallest_rise([0, 1, 2], [0.0, 1.0, 1.2]).monotonic
+
+
+def test_smallest_rise_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        smallest_rise([0, 0, 1], [0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError):
+        smallest_rise([0], [0.0])
+    with pytest.raises(MeasureError):
+        smallest_rise([0, 1], [0.0, float("nan")])
