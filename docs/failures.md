@@ -91,29 +91,35 @@ unless an entry says the extracted core.
     105 C. Fix: stage 1 at 7.5 mA (M1 now the same device as M2), RP2 420 ohm (entry 14), so Rf1 is
     323 ohm at maximum gain; NF at ss_hot is 4.55 dB on the extracted core.
 
-14. **The IIP3 rise fell short once the maximum-gain feedback was linear** (twotone bench). Cause:
-    with MF off, the maximum-gain IIP3 is the output stage's, about 9.5 dBm OIP3 less the gain,
-    while the minimum-gain IIP3 is set by M1, whose gate sees the whole matched input at every
-    setting (design review of the architecture, R8), and by MF at Vds = 0 with the kit's
-    Vds abs(Vds) term (IM3 slope 2.8 at the slow corners). Three recorded attempts, each on the
-    extracted core with the -40 / -30 dBm pairs at both ends:
+14. **The IIP3 rise fell short once the maximum-gain feedback was linear** (twotone bench, ss_hot).
+    Cause, as first read: with MF off the maximum-gain IIP3 is the output stage's, and the
+    minimum-gain IIP3 was taken to be M1's, whose gate sees the whole matched input at every
+    setting, with MF at Vds = 0 on top. That reading was wrong at the minimum-gain end. The node
+    fundamentals at minimum gain (*Strong signals at minimum gain* in the design notes) show stage 2
+    losing 3.3 dB of its small-signal gain at -10 dBm at ss_hot while stage 1 loses 0.9 dB, so
+    stage 2, near its null, dominates the minimum-gain distortion. The maximum-gain OIP3 is not one
+    figure either: it moves from 5.5 dBm (ss_cold) to 12.0 dBm (ff_hot). The first three attempts
+    all moved RP2, at the maximum-gain end, on the extracted core with -40 / -30 dBm pairs:
     - RP2 240 ohm: rise 5.41 (tt), 4.87 (ss_cold), 3.41 (ss_hot), 6.01 dB (ff_hot).
-    - RP2 420 ohm (more maximum gain, so a lower maximum-gain IIP3): 7.87, 7.18, 4.73 and 7.77 dB;
-      on the schematic ss_hot gave 6.42 dB, and the extraction's capacitance takes 1.5 dB of gain
-      off at ss_hot.
-    - RP2 480 and 540 ohm at ss_hot: 4.93 and 5.05 dB, with S11 at maximum gain -10.3 and -9.8 dB,
-      because the gain at 1 GHz no longer follows Rf2 there.
+    - RP2 420 ohm: 7.87, 7.18, 4.73 and 7.77 dB; the schematic gave 6.42 dB at ss_hot.
+    - RP2 480 and 540 ohm at ss_hot: 4.93 and 5.05 dB, with S11 at maximum gain -10.3 and -9.8 dB.
 
-    Analysis in scratch decks at ss_hot: with MF replaced by a linear resistor of its value the
-    minimum-gain IIP3 came out about 1.5 dB higher (-6.4 dBm against -7.9 dBm on the extracted
-    core, an estimate across two netlists), and a wider MF with a larger RS2 gained 0.5 to 0.7 dB
-    while the match degraded. Degenerating M1 and M2 alike lifted both ends (3 ohm: 4 dB at maximum
-    gain, 1 dB at minimum, at ss_cold, in a deck run before the kit's compatibility mode was set
-    there, entry 23, so a trend only), which lowers the rise. Degenerating M1 alone breaks the equal-density
-    coupling of d1 to M2 (entry 1), and 2 ohm of res_generic_po cannot be drawn with a small contact
-    share. The design keeps RP2 420 ohm; the row stands unmet at ss_hot in signoff/pending with
-    its best figure, 4.73 dB (4.68 dB once the gate bars of M1 and M2 were widened for more
-    contacts), and is met at the other three corners.
+    Three attempts at the minimum-gain end followed, each a different mechanism, each in a scratch
+    copy of the twotone bench's ss_hot run folder on the extracted core (2026-12-23), the first two
+    with the input attenuator bypassed by a short and -40 / -30 dBm at both ends; the same copy with
+    nothing changed gives 4.65 dB (IIP3 -12.58 and -7.93 dBm):
+    - Stage 2 further from its null: RS2 doubled to 44 ohm (22 strips in place of 44) with RS1
+      by the law (90 to 102 ohm). Rise 5.69 dB (-13.09 and -7.40 dBm); the minimum gain rises 5.4 dB.
+    - More current in stage 2: M2 and MP2 4/3 as wide (667 and 665 um, 10 mA at the same density,
+      2.5 mA more, 33.6 mW at tt by hand). The maximum-gain pair's IM3 slope is 3.53, so the slope
+      check refuses the pair; from the -40 dBm level alone the IIP3 are -11.69 and -6.77 dBm, a rise
+      of 4.92 dB.
+    - Less swing in both stages at minimum gain: the input attenuator (*Strong signals at minimum
+      gain*), a 17 dB pad engaged at the bottom of the control range. The minimum-gain IIP3 rises by
+      about the pad's loss and the row is met at every corner (21.4 dB at ss_hot in the sign-off
+      run). This is the design.
+
+    The contributor table at ss_hot is in the design notes (*Distortion by device*).
 
 15. **The tracker floor could not both keep MF off and let VG settle** (tracker design). Cause: a
     floor of 0.1 to 0.2 uA, small enough to keep MF off, left MD's 1/gm near 350 kohm against CVG,
@@ -204,6 +210,79 @@ unless an entry says the extracted core.
     that may rest at zero (the release width, MF's mobility term) as lying at its bound, after
     those bounds had been widened to minus 1e9, which made every value look like a bound. Fix: such
     parameters are named, and only they may rest at their lower bound.
+
+29. **EN low left 95.6 uA flowing at VCTL = 0** (design review of the drawn macro, W1; startup
+    bench). Cause: MK, whose gate is VCTL, pulled VG up with nothing gated by EN, and MS's gate GS
+    floated high, so VG leaked through MS into VREP and the replica. The startup bench held VCTL at
+    VDD with EN low, where MK is off, and read 0.029 uA. Fix: MKE in series with MK's source, on
+    only while EN is high; MCG clamps VG to VSS and MCS pulls GS to VDD while EN is low; the bench
+    reads the EN-low current at both ends of control. 0.029 uA or less at every corner (sign-off
+    run).
+
+30. **The first GS clamp drew 156.7 uA with EN low** (startup bench, tt). Cause: GS was clamped to
+    VSS by an NMOS; with the bias off VREF rises to VDD, so MB and MBS turn fully on and open a path
+    VDD, MPD, MB, SB, MBS, GS, clamp, which MPO mirrors into VG. Fix: GS is pulled to VDD instead
+    (MCS), so MS ties VREP to the clamped VG and no static path is left.
+
+31. **A 10/0.15 um MKE leaked 0.1 uA at ff_hot** (startup bench, EN low, VCTL = 0). Cause: the
+    short switch's leakage through the fully-on MK into MCG (0.134 uA against 0.029 uA at
+    VCTL = VDD). Fix: MKE is 30/0.5 um, which costs the tracker's ceiling 1 to 4 mV.
+
+32. **The power-down row was left unmeasured at tt and ss_cold** (sign-off). Cause: 0.00025 uA and
+    7e-5 uA looked to signoff like figures that lack their unit's prefix. Fix: the startup bench
+    lists idd_off_ua in `as_printed`.
+
+33. **Two signs of one 1 nA forcing could not put MF1 and MF2 on the same side of Vds = 0** (sp
+    bench, tt). Cause: MF1's forced Vds (0.23 uV at maximum gain) is carried to MF2 by stage 2's DC
+    gain as 1.8 uV of the other sign, more than MF2's own share, so MF2 always landed opposite MF1
+    above VCTL of about 18/32 of the supply. The two-sign runs found the worst S11 and missed the
+    worst S21 by 0.1 to 0.3 dB. Fix: four cases, each device's side forced on its own (1 nA into
+    f1, 50 nA into f2, each of both signs); the forced Vds stays within 2.7 to 8.9 uV and the post
+    scripts check every case's side at every point.
+
+34. **The kit's own operating-point capacitances hid the jump at Vds = 0** (make triode-check).
+    Cause: BSIM4 exchanges source and drain for Vds < 0 and reports cgs, cgd and the rest in that
+    frame, so its printed values are the same at both signs. Fix: the check measures the terminal
+    admittance matrix at 100 kHz, which shows Cgs and Cgd swapping (31 % at Vgs = 0).
+
+35. **The noise deck stopped on "no such plot named noise1"** (noise bench, first run with the
+    forced cases). Cause: the plot left by the opening operating point took the name. Fix:
+    `destroy all` before the loop.
+
+36. **At minimum gain a stronger input gave a weaker output** (design review of the drawn macro,
+    W2). Cause: at minimum gain both M1 and M2 see about the input's swing and run out of class-A
+    current, M1's rectification lowers d1's DC onto M2's gate, and stage 2's gain, the difference
+    of gm2 and the feed-forward through Rf2, passes through its null as M2's large-signal gm falls.
+    Attempts, in a scratch copy of the extracted core with the sign-off decks (2026-12-23), one tone
+    at VCTL = 0: RS2 doubled (half the strips) with RS1 by the law (the minimum gain 6.5 dB
+    higher, the output still peaking at -10 to -7 dBm in at tt and falling beyond); stage 2 at 4/3 of its current (output peak
+    at -7 dBm in, -28.6 dB of gain at 0 dBm at tt); both together (peak at -7 dBm, -10.1 dB at
+    0 dBm). Fix: the input attenuator (entry 37).
+
+37. **A 10 dB pad was not enough at ss_cold, and a wide bypass switch cost the match** (input
+    attenuator design, scratch copies as above). Cause: with an ideal 10 dB L-pad the output at
+    ss_cold still fell from -15.24 dBm at -3 dBm in to -16.06 dBm at 0 dBm; and a 600 um bypass
+    switch put enough capacitance and series resistance at the pad to take S11 at maximum gain from
+    -15.5 to -11.1 dB at tt. Fix: 17 dB of pad (RA 43.8 ohm, RB 5.5 ohm and MAP), which leaves the
+    output rising past +3 dBm at ss_cold, and a 225 um lvt bypass (S11 -13.5 dB at tt; 150 and 300 um
+    moved S11 at ss_hot by under 0.1 dB, so the NF set the choice).
+
+38. **The minimum-gain IM3 fell under the simulator's floor once the pad was in** (twotone bench,
+    ss_hot). Cause: with 17 dB less swing, IM3 at -40 / -30 dBm per tone came out at slopes of 0.4
+    dB/dB, numerical floor rather than distortion. Fix: the minimum-gain pair is -20 / -10 dBm per
+    tone, where the IM3 slopes are 2.76 to 3.01 at every corner.
+
+39. **S11 at maximum gain at ss_hot is within 1 dB of its row** (sp bench, the worst of the four
+    forced cases). Cause: the core's input at ss_hot is 61 to 73 ohm with -33 to -40 ohm of
+    reactance at 1 GHz (M1's gate capacitance behind CIN), which the forced cases expose (-9.19 dB
+    before the pad against -10.99 dB unforced); the pad's bypass adds a few ohms and about 0.3 dB.
+    Tried in scratch copies of the sp bench's run folders (2026-12-23): RS1 10 % and 17 % lower (+0.3
+    and +0.5 dB at ss_hot), RP1 11 % lower (+0.6 dB, but off the law's ratio RP1 = a RP2), both
+    together (+1.0 dB at ss_hot, +1.9 dB at tt, +1.4 dB at ff_hot, 0.3 to 0.45 dB less S21; at
+    ss_cold the bench's forced-side check refused the run, MF2's Vds on the wrong side at 28/32),
+    CIN 12 units in place of 8 (+0.2 dB), the bypass 150 to 300 um (under 0.1 dB). None was taken:
+    the -8 dB row holds, and a retune of the drawn core's law for a decibel at one corner is left to
+    a step that redraws the core. The -10 dB stretch row is missed at ss_hot.
 
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
