@@ -12,6 +12,7 @@ from placid_meas.errors import MeasureError
 __all__ = [
     "TwoToneResult",
     "tone_powers_dbm",
+    "tone_phasors",
     "two_tone",
     "iip3_two_levels",
     "BIN_TOLERANCE",
@@ -104,6 +105,13 @@ class _Spectrum:
             )
         return index
 
+    def phasor(self, frequency: float) -> complex:
+        """Peak amplitude and phase (cosine reference at the window's start) of one tone."""
+        return complex(2.0 * self.spectrum[self.bin_of(frequency)] / self.n_samples)
+
+    def mean(self) -> float:
+        return float(self.spectrum[0].real / self.n_samples)
+
     def power_dbm(self, frequency: float, r_load: float) -> float:
         amplitude = 2.0 * abs(self.spectrum[self.bin_of(frequency)]) / self.n_samples
         power = amplitude**2 / (2.0 * r_load)
@@ -135,6 +143,17 @@ def tone_powers_dbm(t, v, freqs, r_load=50.0, *, t_start, t_stop=None, n_samples
         raise MeasureError("no frequency given")
     spectrum = _Spectrum(t, v, frequencies, t_start, t_stop, n_samples)
     return np.array([spectrum.power_dbm(f, r_load) for f in frequencies])
+
+
+def tone_phasors(t, v, freqs, *, t_start, t_stop=None, n_samples=None):
+    """Peak phasors (volts, cosine phase at t_start) of the tones at freqs, and the mean (DC) over
+    the window: (array of complex, float). Each frequency must be a multiple of
+    1 / (t_stop - t_start), as in tone_powers_dbm."""
+    frequencies = [float(f) for f in np.atleast_1d(freqs)]
+    if not frequencies:
+        raise MeasureError("no frequency given")
+    spectrum = _Spectrum(t, v, frequencies, t_start, t_stop, n_samples)
+    return np.array([spectrum.phasor(f) for f in frequencies]), spectrum.mean()
 
 
 def two_tone(t, v, f1, f2, pin_dbm, r_load=50.0, *, t_start, t_stop=None, n_samples=None):

@@ -141,3 +141,36 @@ def test_bad_trace_raises():
         two_tone(time, cubic(time, -40), F1, F2, -40, t_start=SETTLE, t_stop=SETTLE + 2 * WINDOW)
     with pytest.raises(MeasureError, match="no signal"):
         tone_powers_dbm(time, np.zeros_like(time), [F1], t_start=SETTLE)
+
+
+def test_tone_phasors_known_answer():
+    from placid_meas.twotone import tone_phasors
+
+    # uneven steps as ngspice takes them; window of 20 periods of 1 GHz
+    rng = np.random.default_rng(3)
+    t = np.concatenate([[0.0], np.cumsum(rng.uniform(3e-12, 6e-12, 12000))])
+    t = np.append(t[t < 30e-9], 30e-9)
+    v = 0.3 + 0.05 * np.cos(2 * np.pi * 1e9 * (t - 10e-9) + 0.4) + 0.01 * np.sin(2 * np.pi * 2e9 * (t - 10e-9))
+    phasors, mean = tone_phasors(t, v, [1e9, 2e9, 3e9], t_start=10e-9, t_stop=30e-9)
+    assert abs(phasors[0]) == pytest.approx(0.05, rel=1e-4)
+    assert np.angle(phasors[0]) == pytest.approx(0.4, abs=1e-3)
+    assert phasors[1] == pytest.approx(-0.01j, abs=1e-6)
+    assert abs(phasors[2]) < 1e-6
+    assert mean == pytest.approx(0.3, abs=1e-6)
+    # a negative DC and a doubled tone, so neither a sign nor a factor of two hides
+    phasors, mean = tone_phasors(t, -2 * (v - 0.3) - 0.1, [1e9], t_start=10e-9, t_stop=30e-9)
+    assert abs(phasors[0]) == pytest.approx(0.1, rel=1e-4)
+    assert mean == pytest.approx(-0.1, abs=1e-6)
+
+
+def test_tone_phasors_refuse_off_bin_and_empty():
+    from placid_meas.twotone import tone_phasors
+
+    t = np.linspace(0, 30e-9, 6001)
+    v = np.cos(2 * np.pi * 1e9 * t)
+    with pytest.raises(MeasureError, match="not on an FFT bin"):
+        tone_phasors(t, v, [1.01e9], t_start=10e-9, t_stop=30e-9)
+    with pytest.raises(MeasureError, match="no frequency"):
+        tone_phasors(t, v, [], t_start=10e-9, t_stop=30e-9)
+    with pytest.raises(MeasureError, match="not inside"):
+        tone_phasors(t, v, [1e9], t_start=10e-9, t_stop=40e-9)
