@@ -15,7 +15,7 @@ RUN       ?= build/signoff/placid_gain
 RUN_LABEL ?=
 
 .PHONY: all netlist venv test sp sim signoff clean triode-check layout layout-png coupling extracted model model-cards datasheet \
-        gain-step twotone-long
+        gain-step twotone-long iip3-contributors
 
 all: netlist venv model
 
@@ -113,6 +113,18 @@ signoff: netlist venv extracted model
 
 clean:
 	rm -rf build
+
+# IM3 contributors at one corner (tools/iip3_contributors.py): the twotone bench through signoff sim,
+# then scratch copies of its deck with each of the core's devices linearised in turn, at both ends
+# of control; SCHEMATIC=1 runs the core's schematic in place of its extraction. About 3 minutes.
+# signoff sim exits 1 when the bench's row is missed; the tool then reads the run's files, and fails
+# if the bench left none
+TWOTONE_RUN = signoff sim $(CONFIG) twotone --corner $(CORNER) $(if $(SCHEMATIC),--schematic) || \
+	echo "signoff sim exited non-zero (a missed row, or a failed run: the next step checks its files)"
+
+iip3-contributors: netlist venv extracted model
+	$(TWOTONE_RUN)
+	$(PYTHON) tools/iip3_contributors.py --corner $(CORNER)
 
 # datasheet figures (docs/datasheet/*.png) and the generated tables of docs/datasheet.md, from a
 # finished sign-off run; it runs no bench. MODEL_TWOTONE names the behavioural model's level sweep.

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from placid_meas.errors import MeasureError
 from placid_meas.linearise import core_devices
+from placid_meas.netlist import _joined
 
 __all__ = ["BenchRun", "bench_run", "netlist_kind", "scratch_deck", "subckt_text"]
 
@@ -99,21 +100,24 @@ def scratch_deck(deck: str, cells_file: str, control: list[str], title: str, ext
 
 
 def subckt_text(text: str, name: str) -> str:
-    """One subcircuit's lines, from .subckt to .ends, with blank and comment lines and surrounding
-    space dropped (for comparing two netlists of the same block)."""
+    """One subcircuit's cards, from .subckt to .ends, with continuations joined, comments and
+    blank lines dropped, spacing and letter case made uniform (for comparing two netlists of the
+    same block; SPICE ignores case)."""
     lines = []
     inside = False
-    for raw in text.splitlines():
-        line = raw.strip()
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+    for line in _joined(text):
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name.lower():
             if inside or lines:
                 raise MeasureError(f".subckt {name} appears twice")
             inside = True
-        if inside and line and not line.startswith("*"):
-            lines.append(" ".join(words))
-        if inside and words and words[0].lower() == ".ends":
-            inside = False
+        if inside:
+            if words[0] == ".ends":
+                # '.ends' and '.ends NAME' close alike
+                lines.append(".ends")
+                inside = False
+            else:
+                lines.append(" ".join(words))
     if not lines:
         raise MeasureError(f"no .subckt {name}")
     if inside:

@@ -116,6 +116,10 @@ def test_bench_run_wrong_corner_fails(tmp_path):
 def test_subckt_text_ignores_comments_and_spacing():
     spaced = EXTRACTED.replace("X1 VSS", "X1   VSS").replace("Cw0", "* a comment\nCw0")
     assert subckt_text(spaced, "vga_core") == subckt_text(EXTRACTED, "vga_core")
+    # signoff writes the schematic's cards in lower case with their continuations joined
+    rewritten = EXTRACTED.replace("w=500 l=0.15", "W=500\n+ L=0.15")
+    assert subckt_text(rewritten, "vga_core") == subckt_text(EXTRACTED, "vga_core")
+    assert subckt_text(EXTRACTED.replace(".ends vga_core", ".ends"), "vga_core") == subckt_text(EXTRACTED, "vga_core")
     assert subckt_text(EXTRACTED.replace("1f", "2f"), "vga_core") != subckt_text(EXTRACTED, "vga_core")
     with pytest.raises(MeasureError, match="no .subckt"):
         subckt_text(EXTRACTED, "gain_stage1")

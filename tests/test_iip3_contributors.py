@@ -1,0 +1,78 @@
+"""tools/iip3_contributors.py: the core's six devices found in its extraction and schematic by the
+schematic's connections, a missing device or net failing, and the sides of the triode devices"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from placid_meas.errors import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+TOOL = ROOT / "tools" / "iip3_contributors.py"
+SCHEMATIC = ROOT / "build" / "netlist" / "vga_core.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "vga_core.merged.spice"
+
+
+@pytest.fixture(scope="module")
+def tool():
+    for path in (SCHEMATIC, EXTRACTED):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: run `make netlist extracted` first")
+    spec = importlib.util.spec_from_file_location("iip3_contributors", TOOL)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_six_devices_in_the_extraction(tool):
+    targets = tool.find_targets(EXTRACTED.read_text(), "extracted")
+    assert [t.label for t in targets] == ["M1", "M2", "MF1", "MF2", "MP1", "MP2"]
+    by_label = {t.label: t for t in targets}
+    # M1: gate on the stage's input, channel between d1 and ground, whichever way it was written
+    m1 = by_label["M1"]
+    assert m1.subckt == "vga_core" and m1.nets[1] == "xs1_g1"
+    assert sorted((m1.nets[0], m1.nets[2])) == ["d1", "vss"]
+    assert m1.op_path == f"m.xdut.xcore.{m1.instance}.msky130_fd_pr__nfet_01v8_lvt"
+    assert by_label["MP2"].polarity == -1 and by_label["MP2"].op_path.endswith(".msky130_fd_pr__pfet_01v8")
+    assert len({t.instance for t in targets}) == 6
+    nodes = tool.forced_nodes(targets, "extracted")
+    assert nodes == {"MF1": "xdut.xcore.xs1_f1", "MF2": "xdut.xcore.xs2_f2"}
+
+
+def test_six_devices_in_the_schematic(tool):
+    targets = tool.find_targets(SCHEMATIC.read_text(), "schematic")
+    by_label = {t.label: t for t in targets}
+    assert (by_label["M2"].subckt, by_label["M2"].instance) == ("gain_stage2", "xm2")
+    assert by_label["M2"].op_path == "m.xdut.xcore.xs2.xm2.msky130_fd_pr__nfet_01v8_lvt"
+    assert by_label["MF1"].flat_nets[2] == "xdut.xcore.xs1.f1"
+    nodes = tool.forced_nodes(targets, "schematic")
+    assert nodes["MF2"] == "xdut.xcore.xs2.f2"
+
+
+def test_a_device_missing_from_the_extraction_fails(tool):
+    text = EXTRACTED.read_text()
+    # M2's gate moved off d1: the extraction no longer has the schematic's M2
+    lines = [line for line in text.splitlines() if line.startswith("X") and " d1 " in f" {line} "
+             and "nfet_01v8_lvt" in line and line.split()[2] == "d1"]
+    assert len(lines) == 1
+    broken = text.replace(lines[0], lines[0].replace(" d1 ", " d9 ", 1))
+    with pytest.raises(MeasureError, match="xs2.xm2"):
+        tool.find_targets(broken, "extracted")
+
+
+def test_a_device_missing_from_the_schematic_fails(tool):
+    broken = SCHEMATIC.read_text().replace("XMF1 ", "XMF9 ")
+    with pytest.raises(MeasureError, match="MF1"):
+        tool.find_targets(broken, "schematic")
+
+
+def test_sides_of_the_triode_devices(tool):
+    targets = {t.label: t for t in tool.find_targets(EXTRACTED.read_text(), "extracted")}
+    mf2 = targets["MF2"]
+    d, _, s, _ = mf2.flat_nets
+    voltages = {d: 0.7, s: 0.7 + 1e-6}
+    forced = "xdut.xcore.xs2_f2"
+    assert tool.side(voltages, mf2, forced) == 1
+    voltages[s] = 0.7 - 1e-6
+    assert tool.side(voltages, mf2, forced) == -1
