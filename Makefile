@@ -15,7 +15,7 @@ RUN       ?= build/signoff/placid_gain
 RUN_LABEL ?=
 
 .PHONY: all netlist venv test sp sim signoff clean triode-check layout layout-png coupling extracted model model-cards datasheet \
-        gain-step twotone-long iip3-contributors
+        gain-step twotone-long iip3-contributors stage-compression
 
 all: netlist venv model
 
@@ -125,6 +125,11 @@ TWOTONE_RUN = signoff sim $(CONFIG) twotone --corner $(CORNER) $(if $(SCHEMATIC)
 iip3-contributors: netlist venv extracted model
 	$(TWOTONE_RUN)
 	$(PYTHON) tools/iip3_contributors.py --corner $(CORNER)
+
+# compression by stage at minimum gain, one tone from -40 to 0 dBm (tools/stage_compression.py)
+stage-compression: netlist venv extracted model
+	$(TWOTONE_RUN)
+	$(PYTHON) tools/stage_compression.py --corner $(CORNER)
 
 # datasheet figures (docs/datasheet/*.png) and the generated tables of docs/datasheet.md, from a
 # finished sign-off run; it runs no bench. MODEL_TWOTONE names the behavioural model's level sweep.
