@@ -10,7 +10,8 @@ the output's fundamental (dBm into 50 ohm), and the fundamental (mV peak) and DC
 operating point (mV) of g1 (stage 1's gate), d1 (stage 1's drain, stage 2's gate) and d2 (stage
 2's drain). Each stage's share of the compression is its voltage gain's change from the lowest
 level: the input (g1 against the source's EMF), stage 1 (d1 / g1), stage 2 (d2 / d1) and the
-output (rfout / d2); the four add up to the change of the whole gain. Node voltages are taken
+output (rfout / d2); the four add up to the change of the whole gain. Stage 2's phase shows
+whether it has passed its null. Node voltages are taken
 against the on-chip ground vss, as the output is (the ground wire's 1 nH moves vss at 1 GHz). Each
 record runs 110 ns; the figures are those of 90 to 110 ns, and a level whose output fundamental or
 node DC still moves between 70 to 90 ns and 90 to 110 ns (more than 0.05 dB or 1 mV) is marked
@@ -124,28 +125,34 @@ def main(argv=None) -> int:
     print(f"  operating point against vss: g1 {rest['g1'] * 1e3:.1f} mV, d1 {rest['d1'] * 1e3:.1f} mV, d2 {rest['d2'] * 1e3:.1f} mV")
     print()
     print("| in (dBm) | out (dBm) | gain (dB) | g1 (mV) | d1 (mV) | d2 (mV) | input (dB) | stage 1 (dB) | "
-          "stage 2 (dB) | output (dB) | DC g1 (mV) | DC d1 (mV) | DC d2 (mV) |")
-    print("|" + "---|" * 13)
+          "stage 2 (dB) | stage 2 (deg) | output (dB) | DC g1 (mV) | DC d1 (mV) | DC d2 (mV) |")
+    print("|" + "---|" * 14)
     first = None
     for level, f, moved in rows:
         emf = emf_amplitude(level)
         gains = {"gain": dbm(f["out"][0]) - level, "input": ratio_db(f["g1"][0], emf),
                  "stage 1": ratio_db(f["d1"][0], f["g1"][0]), "stage 2": ratio_db(f["d2"][0], f["d1"][0]),
                  "output": ratio_db(f["out"][0], f["d2"][0])}
+        phase = math.degrees(np.angle(f["d2"][0] / f["d1"][0]))
         if first is None:
             first = gains
+            first_phase = phase
         change = {key: value - first[key] for key, value in gains.items()}
         cells = [f"{level}{' *' if moved else ''}", f"{dbm(f['out'][0]):.2f}", f"{gains['gain']:.2f}"]
         cells += [f"{abs(f[name][0]) * 1e3:.2f}" for name in nodes]
         if level == LEVELS[0]:
-            cells += [f"{gains[key]:.2f}" for key in ("input", "stage 1", "stage 2", "output")]
+            cells += [f"{gains[key]:.2f}" for key in ("input", "stage 1", "stage 2")]
+            cells += [f"{phase:.1f}", f"{gains['output']:.2f}"]
         else:
-            cells += [f"{change[key]:+.2f}" for key in ("input", "stage 1", "stage 2", "output")]
+            cells += [f"{change[key]:+.2f}" for key in ("input", "stage 1", "stage 2")]
+            # phase change wrapped to (-180, 180]
+            turn = (phase - first_phase + 180) % 360 - 180
+            cells += [f"{turn:+.1f}", f"{change['output']:+.2f}"]
         cells += [f"{f[name][1] * 1e3:+.2f}" for name in nodes]
         print("| " + " | ".join(cells) + " |")
     print()
-    print(f"At {LEVELS[0]} dBm the stage columns are each part's small-signal voltage gain; below it, the change "
-          "from there (their sum is the change of the whole gain). DC: shift from the operating point without the "
+    print(f"At {LEVELS[0]} dBm the stage columns are each part's small-signal voltage gain (and stage 2's phase, "
+          "d2 against d1); below it, the change from there (the dB changes add up to the change of the whole gain). DC: shift from the operating point without the "
           "tone. Node voltages against vss. Figures over 90 to 110 ns of each record.")
     if unsettled:
         print("* not settled: " + "; ".join(unsettled))
