@@ -116,7 +116,8 @@ clean:
 
 # IM3 contributors at one corner (tools/iip3_contributors.py): the twotone bench through signoff sim,
 # then scratch copies of its deck with each of the core's devices linearised in turn, at both ends
-# of control; SCHEMATIC=1 runs the core's schematic in place of its extraction. About 3 minutes.
+# of control; SCHEMATIC=1 runs the core's schematic in place of its extraction, COMBINE="M2+MF1+MF2"
+# adds devices linearised together. About 3 minutes.
 # signoff sim exits 1 when the bench's row is missed; the tool then reads the run's files, and fails
 # if the bench left none
 TWOTONE_RUN = signoff sim $(CONFIG) twotone --corner $(CORNER) $(if $(SCHEMATIC),--schematic) || \
@@ -124,7 +125,7 @@ TWOTONE_RUN = signoff sim $(CONFIG) twotone --corner $(CORNER) $(if $(SCHEMATIC)
 
 iip3-contributors: netlist venv extracted model
 	$(TWOTONE_RUN)
-	$(PYTHON) tools/iip3_contributors.py --corner $(CORNER)
+	$(PYTHON) tools/iip3_contributors.py --corner $(CORNER) $(foreach c,$(COMBINE),--combine $(c))
 
 # compression by stage at minimum gain, one tone from -40 to 0 dBm (tools/stage_compression.py)
 stage-compression: netlist venv extracted model

@@ -3,11 +3,12 @@
     python tools/iip3_contributors.py --corner ss_hot [--run build/signoff/placid_gain.sim.twotone]
 
 (`make iip3-contributors CORNER=ss_hot` runs the twotone bench through `signoff sim` first; add
-SCHEMATIC=1 for the core's schematic.) The decks are scratch copies of the twotone bench's deck in
-that run folder: the corner's header, models, temperature and supply, the run's .spiceinit (the
-kit's compatibility mode) and the run's netlist of the core, extracted or schematic, as the run
-had it. In each copy one device of the core (M1, M2, MF1, MF2, MP1, MP2), or none, or all six, is
-replaced by its small-signal equivalent at its own operating point at that end of control
+SCHEMATIC=1 for the core's schematic, COMBINE="M2+MF1+MF2 ..." for combinations.) The decks are
+scratch copies of the twotone bench's deck in that run folder: the corner's header, models,
+temperature and supply, the run's .spiceinit (the kit's compatibility mode) and the run's netlist
+of the core, extracted or schematic, as the run had it. In each copy one device of the core (M1,
+M2, MF1, MF2, MP1, MP2), or none, or all six, or a combination given with --combine, is replaced
+by its small-signal equivalent at its own operating point at that end of control
 (placid_meas.linearise), and the two tones of the bench (1000 and 1010 MHz, -40 and -30 dBm a
 tone) run at maximum gain (VCTL = VDD) and minimum gain (VCTL = 0). The table gives the larger
 IM3 side at -40 dBm and the IIP3 at -40 dBm (slopes checked over the two levels) at both ends.
@@ -16,7 +17,7 @@ Checks, each failing the command: every device is found and read; each linearise
 reference's operating point; its small-signal S21 at 1 GHz is within 0.1 dB of the reference's;
 with all six linearised, IM3 falls more than 40 dB; with none, IM3 and IIP3 equal the bench's in
 the run folder within 0.2 dB. MF1 and MF2 sit at a Vds of nanovolts whose sign is the solver's
-luck, and the kit's small-signal admittances jump with that sign (the design review's W4), so
+luck, and the kit's small-signal admittances jump with that sign (design review, part three, W4), so
 the S21 check runs with 1 nA forced into f1 and into f2 at each of the four pairs of signs (bench-
 side sources, zero in the two-tone runs), and compares a copy with the reference at the pairs
 that leave every linearised MF on the side it was linearised on. Scratch files go to
@@ -340,13 +341,22 @@ def git_state() -> str:
     return commit + (" with uncommitted circuit changes" if dirty else "")
 
 
+def linearised_in(case: str, labels) -> list:
+    """The devices that a case linearises: none, one, several joined by '+', or all."""
+    if case == "none":
+        return []
+    if case == "all":
+        return list(labels)
+    return case.split("+")
+
+
 def sides_summary(results, end, cases) -> str:
     """S21 by the sides of the triode devices, over the forced runs in which both are the kit's
     devices (unforced, the side read from the operating point at nanovolts need not be the one
     that the AC analysis, which solves it again, starts from)."""
     by_state = {}
     for case in cases:
-        if case in FORCED or case == "all":
+        if case == "all" or any(label in FORCED for label in case.split("+")):
             continue
         r = results[end, case]
         for sides, value in ((value[2], value[0]) for value in r.forced.values()):
@@ -370,7 +380,7 @@ def gain_checks(results, cases, op_sides, failures) -> list:
         lines.append(f"  {end} gain, reference S21 {ref.s21_db:.3f} dB unforced; " + sides_summary(results, end, cases))
         for case in cases[1:-1]:
             r = results[end, case]
-            linearised = [case] if case in op_sides[end] else []
+            linearised = [label for label in case.split("+") if label in op_sides[end]]
             usable = [signs for signs in SIGNS
                       if all(ref.forced[signs][2][label] == op_sides[end][label] for label in linearised)
                       and r.forced[signs][2] == ref.forced[signs][2]]
@@ -399,6 +409,8 @@ def main(argv=None) -> int:
                         help="a `signoff sim ... twotone` run folder at that corner")
     parser.add_argument("--out", default=None, help="scratch folder (default build/contributors/CORNER)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (at most 2 here)")
+    parser.add_argument("--combine", action="append", default=[], metavar="A+B",
+                        help="also linearise these devices together, e.g. M2+MF1+MF2 (repeatable)")
     args = parser.parse_args(argv)
     started = time.monotonic()
     out = Path(args.out) if args.out else ROOT / "build" / "contributors" / args.corner
@@ -436,20 +448,25 @@ def main(argv=None) -> int:
             op = read_mos_op(plot, log, f"{target.label}_{end}", target.polarity)
             linear[end, target.label] = linearise(op, target.nets)
 
-    # the cases: none, each device alone, all six; at each end
-    cases = ["none"] + [t.label for t in targets] + ["all"]
+    # the cases: none, each device alone, any combinations asked for, all six; at each end
+    labels = [t.label for t in targets]
+    for combination in args.combine:
+        unknown = [label for label in combination.split("+") if label not in labels]
+        if unknown or len(combination.split("+")) < 2:
+            raise MeasureError(f"--combine {combination}: give two or more of {', '.join(labels)} joined by '+'")
+    cases = ["none"] + labels + list(args.combine) + ["all"]
     jobs = []
     for end, _ in ENDS:
         for case in cases:
             cells = run.cells
             for target in targets:
-                if case not in (target.label, "all"):
+                if target.label not in linearised_in(case, labels):
                     continue
                 lines = [f"* {target.label} replaced by its small-signal equivalent at VCTL = {vctl[end]:g} V"]
                 lines += linear[end, target.label].lines(f"lin_{target.label.lower()}")
                 cells = replace_instance(cells, target.subckt, target.instance, lines)
             title = f"two tones at VCTL = {vctl[end]:g} V, linearised: {case}"
-            folder = write_case(out / f"{end}_{case.lower()}", run, cells, case_control(vctl[end], nodes, probes),
+            folder = write_case(out / f"{end}_{case.lower().replace('+', '_')}", run, cells, case_control(vctl[end], nodes, probes),
                                 title, force_lines(nodes))
             jobs.append((end, case, folder))
 
