@@ -11,14 +11,28 @@ from placid_meas.errors import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "tools" / "iip3_contributors.py"
 SCHEMATIC = ROOT / "build" / "netlist" / "vga_core.spice"
-EXTRACTED = ROOT / "build" / "extracted" / "vga_core.merged.spice"
+
+# the drawn core's devices as the merged extraction writes them: Magic's instance names and net
+# names, some channels written source first, a dummy on VREP, and a wire capacitor
+EXTRACTED = """* vga_core, extracted
+.subckt vga_core RFIN RFOUT VG VREP VBP VDD VSS
+X0 xs2_d2 VG xs2_f2 VREP sky130_fd_pr__nfet_01v8_lvt ad=77.5 pd=531 as=41.25 ps=266.5 w=250 l=0.15 nf=50
+X1 VSS xs1_g1 d1 VSS sky130_fd_pr__nfet_01v8_lvt ad=82.5 pd=566 as=83.95 ps=577.16 w=500 l=0.15 nf=200
+X2 d1 VG xs1_f1 VREP sky130_fd_pr__nfet_01v8_lvt ad=139.5 pd=955.8 as=74.25 ps=479.7 w=450 l=0.15 nf=90
+X4 VDD VBP xs2_d2 VDD sky130_fd_pr__pfet_01v8 ad=72.5 pd=529 as=73.95 ps=539.58 w=500 l=0.5 nf=100
+X5 VDD VBP d1 VDD sky130_fd_pr__pfet_01v8 ad=72.5 pd=529 as=73.95 ps=539.58 w=500 l=0.5 nf=100
+X6 VSS d1 xs2_d2 VSS sky130_fd_pr__nfet_01v8_lvt ad=82.5 pd=566 as=83.95 ps=577.16 w=500 l=0.15 nf=200
+X62 VREP VREP VREP VREP sky130_fd_pr__nfet_01v8_lvt ad=4.75 pd=31.9 as=9.5 ps=63.8 w=20 l=0.15 nf=4
+X19 xs2_f2 d1 sky130_fd_pr__res_generic_po w=2 l=39.05 m=44 mult=44
+Cw0 RFIN RFOUT 1.1581e-15
+.ends vga_core
+"""
 
 
 @pytest.fixture(scope="module")
 def tool():
-    for path in (SCHEMATIC, EXTRACTED):
-        if not path.is_file():
-            pytest.fail(f"{path} is missing: run `make netlist extracted` first")
+    if not SCHEMATIC.is_file():
+        pytest.fail(f"{SCHEMATIC} is missing: run `make netlist` first")
     spec = importlib.util.spec_from_file_location("iip3_contributors", TOOL)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -26,9 +40,11 @@ def tool():
 
 
 def test_six_devices_in_the_extraction(tool):
-    targets = tool.find_targets(EXTRACTED.read_text(), "extracted")
+    targets = tool.find_targets(EXTRACTED, "extracted")
     assert [t.label for t in targets] == ["M1", "M2", "MF1", "MF2", "MP1", "MP2"]
     by_label = {t.label: t for t in targets}
+    assert [by_label[label].instance for label in ("M1", "M2", "MF1", "MF2", "MP1", "MP2")] == \
+        ["x1", "x6", "x2", "x0", "x5", "x4"]
     # M1: gate on the stage's input, channel between d1 and ground, whichever way it was written
     m1 = by_label["M1"]
     assert m1.subckt == "vga_core" and m1.nets[1] == "xs1_g1"
@@ -51,12 +67,8 @@ def test_six_devices_in_the_schematic(tool):
 
 
 def test_a_device_missing_from_the_extraction_fails(tool):
-    text = EXTRACTED.read_text()
     # M2's gate moved off d1: the extraction no longer has the schematic's M2
-    lines = [line for line in text.splitlines() if line.startswith("X") and " d1 " in f" {line} "
-             and "nfet_01v8_lvt" in line and line.split()[2] == "d1"]
-    assert len(lines) == 1
-    broken = text.replace(lines[0], lines[0].replace(" d1 ", " d9 ", 1))
+    broken = EXTRACTED.replace("X6 VSS d1 xs2_d2", "X6 VSS d9 xs2_d2")
     with pytest.raises(MeasureError, match="xs2.xm2"):
         tool.find_targets(broken, "extracted")
 
@@ -68,7 +80,7 @@ def test_a_device_missing_from_the_schematic_fails(tool):
 
 
 def test_sides_of_the_triode_devices(tool):
-    targets = {t.label: t for t in tool.find_targets(EXTRACTED.read_text(), "extracted")}
+    targets = {t.label: t for t in tool.find_targets(EXTRACTED, "extracted")}
     mf2 = targets["MF2"]
     d, _, s, _ = mf2.flat_nets
     voltages = {d: 0.7, s: 0.7 + 1e-6}
