@@ -88,3 +88,10 @@ def test_sides_of_the_triode_devices(tool):
     assert tool.side(voltages, mf2, forced) == 1
     voltages[s] = 0.7 - 1e-6
     assert tool.side(voltages, mf2, forced) == -1
+
+
+def test_levels_are_the_benchs(tool):
+    spec = importlib.util.spec_from_file_location("twotone_post", ROOT / "benches" / "post" / "twotone.py")
+    post = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(post)
+    assert {end: tuple(levels) for end, (_, levels) in post.LEVELS.items()} == tool.LEVELS

@@ -9,9 +9,10 @@ temperature and supply, the run's .spiceinit (the kit's compatibility mode) and 
 of the core, extracted or schematic, as the run had it. In each copy one device of the core (M1,
 M2, MF1, MF2, MP1, MP2), or none, or all six, or a combination given with --combine, is replaced
 by its small-signal equivalent at its own operating point at that end of control
-(placid_meas.linearise), and the two tones of the bench (1000 and 1010 MHz, -40 and -30 dBm a
-tone) run at maximum gain (VCTL = VDD) and minimum gain (VCTL = 0). The table gives the larger
-IM3 side at -40 dBm and the IIP3 at -40 dBm (slopes checked over the two levels) at both ends.
+(placid_meas.linearise), and the two tones of the bench (1000 and 1010 MHz; -40 and -30 dBm a
+tone at maximum gain, VCTL = VDD, and -20 and -10 dBm at minimum gain, VCTL = 0) run at both
+ends. The table gives the larger IM3 side and the IIP3 at the lower level (slopes checked over the
+two levels) at both ends.
 
 Checks, each failing the command: every device is found and read; each linearised copy holds the
 reference's operating point; its small-signal S21 at 1 GHz is within 0.1 dB of the reference's;
@@ -57,7 +58,8 @@ from placid_meas.twotone import iip3_two_levels, two_tone  # noqa: E402
 
 # the twotone bench's tones, levels and record (benches/twotone.sp, benches/post/twotone.py)
 TONES = (1000e6, 1010e6)
-LEVELS = (-40, -30)
+# two levels a tone at each end: the pad puts the minimum-gain IM3 under the simulator's floor at -40 dBm
+LEVELS = {"max": (-40, -30), "min": (-20, -10)}
 SETTLE = 20e-9
 TRAN = "tran 5p 120n 0 5p"
 ENDS = (("max", 8), ("min", 0))  # VCTL = k/8 of the supply
@@ -193,7 +195,7 @@ def force_lines(nodes: dict) -> list:
     return [f"ifo_{label.lower()} 0 {node} dc 0" for label, node in nodes.items()]
 
 
-def case_control(vctl: float, nodes: dict, probes) -> list:
+def case_control(vctl: float, nodes: dict, probes, levels) -> list:
     """Control block of one case at one end: operating point, 1 GHz S21 (unforced, then at each
     pair of forced signs, with the probed node voltages), two tones at two levels."""
     lines = [f"alter vctl dc = {vctl!r}", "op", "write case_op.raw",
@@ -205,7 +207,7 @@ def case_control(vctl: float, nodes: dict, probes) -> list:
         lines += ["op", f"write case_op_{tag}.raw " + " ".join(f"v({node})" for node in probes),
                   "ac lin 1 1g 1g", f"write case_ac_{tag}.raw v(rfout) v(vss)"]
     lines += [f"alter {source} dc = 0" for source in sources] + ["alter vt1 acmag = 0"]
-    for level in LEVELS:
+    for level in levels:
         amp = 2 * math.sqrt(0.1 * 10 ** (level / 10))
         lines += [f"alter @vt1[sin] = [ 0 {amp!r} {TONES[0]:.0f} ]",
                   f"alter @vt2[sin] = [ 0 {amp!r} {TONES[1]:.0f} ]",
@@ -238,14 +240,14 @@ class EndResult:
     op_shift_v: float
 
 
-def measure_tones(folder: Path, stem) -> tuple:
+def measure_tones(folder: Path, stem, levels) -> tuple:
     """Two-tone results at both levels from raws named stem(level)."""
     results = {}
-    for level in LEVELS:
+    for level in levels:
         plot = read_plot(folder / stem(level), "Transient")
         out = plot.get("rfout") - plot.get("vss")
         results[level] = two_tone(plot.scale_values, out, *TONES, float(level), t_start=SETTLE)
-    low, high = results[LEVELS[0]], results[LEVELS[1]]
+    low, high = results[levels[0]], results[levels[1]]
     try:
         iip3_two_levels(low, high)
         note = ""
@@ -275,8 +277,8 @@ def sign_tag(signs) -> str:
     return "".join("p" if sign > 0 else "n" for sign in signs)
 
 
-def measure_case(folder: Path, reference_op: dict, targets, nodes) -> EndResult:
-    results, note = measure_tones(folder, lambda level: f"case_{level}.raw")
+def measure_case(folder: Path, reference_op: dict, targets, nodes, levels) -> EndResult:
+    results, note = measure_tones(folder, lambda level: f"case_{level}.raw", levels)
     gain = s21_of(folder / "case_ac.raw")
     voltages = op_voltages(folder / "case_op.raw")
     common = [name for name in reference_op if name in voltages]
@@ -291,7 +293,7 @@ def measure_case(folder: Path, reference_op: dict, targets, nodes) -> EndResult:
         sides = {label: side(forced_voltages, by_label[label], node) for label, node in nodes.items()}
         value = s21_of(folder / f"case_ac_{tag}.raw")
         forced[signs] = (float(db(value)), float(np.degrees(np.angle(value))), sides)
-    low, high = results[LEVELS[0]], results[LEVELS[1]]
+    low, high = results[levels[0]], results[levels[1]]
     im3 = {level: max(r.im3_low_dbm, r.im3_high_dbm) for level, r in results.items()}
     return EndResult(
         im3_dbm=im3,
@@ -317,11 +319,11 @@ def bench_figures(run) -> dict:
         printed[name.strip()] = value.strip()
     figures = {}
     for end, k in ENDS:
-        results, _ = measure_tones(run.folder, lambda level, k=k: f"twotone_{k}_{level}.raw")
+        results, _ = measure_tones(run.folder, lambda level, k=k: f"twotone_{k}_{level}.raw", LEVELS[end])
         key = f"iip3_{end}_dbm"
         if key not in printed:
             raise MeasureError(f"{post} prints no {key}")
-        low = results[LEVELS[0]]
+        low = results[LEVELS[end][0]]
         figures[end] = {"im3": max(low.im3_low_dbm, low.im3_high_dbm), "iip3": low.iip3_dbm,
                         "printed_iip3": float(printed[key])}
     return figures
@@ -466,14 +468,14 @@ def main(argv=None) -> int:
                 lines += linear[end, target.label].lines(f"lin_{target.label.lower()}")
                 cells = replace_instance(cells, target.subckt, target.instance, lines)
             title = f"two tones at VCTL = {vctl[end]:g} V, linearised: {case}"
-            folder = write_case(out / f"{end}_{case.lower().replace('+', '_')}", run, cells, case_control(vctl[end], nodes, probes),
+            folder = write_case(out / f"{end}_{case.lower().replace('+', '_')}", run, cells, case_control(vctl[end], nodes, probes, LEVELS[end]),
                                 title, force_lines(nodes))
             jobs.append((end, case, folder))
 
     def simulate(job):
         end, case, folder = job
         run_deck(folder, "case.sp", timeout_s=NGSPICE_TIMEOUT_S)
-        return end, case, measure_case(folder, reference_op[end], targets, nodes)
+        return end, case, measure_case(folder, reference_op[end], targets, nodes, LEVELS[end])
 
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
         results = {(end, case): result for end, case, result in pool.map(simulate, jobs)}
@@ -491,26 +493,27 @@ def main(argv=None) -> int:
             if r.slope_note and case != "all":
                 notes.append(f"{case}, {end} gain: {r.slope_note}")
                 mark = f" [{len(notes)}]"
-            row += [f"{r.im3_dbm[LEVELS[0]]:.2f}", f"{r.iip3_dbm:.2f}{mark}"]
+            row += [f"{r.im3_dbm[LEVELS[end][0]]:.2f}", f"{r.iip3_dbm:.2f}{mark}"]
         rise = results["min", case].iip3_dbm - results["max", case].iip3_dbm
         row.append(f"{rise:.2f}")
         print("| " + " | ".join(row) + " |")
     print()
-    print(f"IM3: the larger side at {LEVELS[0]} dBm a tone, at the output into 50 ohm. IIP3: at {LEVELS[0]} dBm, "
-          "worst side, as the bench takes it.")
+    print(f"IM3: the larger side at {LEVELS['max'][0]} dBm a tone at maximum gain and {LEVELS['min'][0]} dBm at "
+          "minimum gain, at the output into 50 ohm. IIP3: at that level, worst side, as the bench takes it.")
     for number, note in enumerate(notes, 1):
         print(f"[{number}] slopes outside the bench's checks: {note}")
     print()
-    print(f"| linearised | gain max (dB) | IM3 at {LEVELS[1]} max (dBm) | IM3 slope max | gain min (dB) | "
-          f"IM3 at {LEVELS[1]} min (dBm) | IM3 slope min |")
+    print(f"| linearised | gain max (dB) | IM3 at {LEVELS['max'][1]} max (dBm) | IM3 slope max | gain min (dB) | "
+          f"IM3 at {LEVELS['min'][1]} min (dBm) | IM3 slope min |")
     print("|---|---|---|---|---|---|---|")
     for case in cases:
         row = [case]
         for end, _ in ENDS:
             r = results[end, case]
-            row += [f"{r.fund_dbm[LEVELS[0]] - LEVELS[0]:.2f}", f"{r.im3_dbm[LEVELS[1]]:.2f}", f"{r.im3_slope:.2f}"]
+            low, high = LEVELS[end]
+            row += [f"{r.fund_dbm[low] - low:.2f}", f"{r.im3_dbm[high]:.2f}", f"{r.im3_slope:.2f}"]
         print("| " + " | ".join(row) + " |")
-    print("gain: lower tone's output at -40 dBm less the input; slope: larger IM3 side, dB/dB over the two levels")
+    print("gain: lower tone's output at the lower level less the input; slope: larger IM3 side, dB/dB over the two levels")
 
     # checks
     print()
@@ -521,14 +524,14 @@ def main(argv=None) -> int:
     for end, _ in ENDS:
         ref = results[end, "none"]
         every = results[end, "all"]
-        fall = ref.im3_dbm[LEVELS[0]] - every.im3_dbm[LEVELS[0]]
+        fall = ref.im3_dbm[LEVELS[end][0]] - every.im3_dbm[LEVELS[end][0]]
         ok = fall > VANISH_DB and every.op_shift_v <= OP_TOLERANCE_V
-        print(f"  {end} gain, all six linearised: IM3 {every.im3_dbm[LEVELS[0]]:.1f} dBm, {fall:.1f} dB under "
+        print(f"  {end} gain, all six linearised: IM3 {every.im3_dbm[LEVELS[end][0]]:.1f} dBm, {fall:.1f} dB under "
               f"the reference; operating point within {every.op_shift_v * 1e6:.2f} uV" + ("" if ok else "  FAILED"))
         if not ok:
             failures.append(f"{end} gain, all linearised: IM3 {fall:.1f} dB down, op shift {every.op_shift_v:.3g} V")
         b = bench[end]
-        diffs = (ref.im3_dbm[LEVELS[0]] - b["im3"], ref.iip3_dbm - b["iip3"], ref.iip3_dbm - b["printed_iip3"])
+        diffs = (ref.im3_dbm[LEVELS[end][0]] - b["im3"], ref.iip3_dbm - b["iip3"], ref.iip3_dbm - b["printed_iip3"])
         ok = max(abs(x) for x in diffs) <= BENCH_TOLERANCE_DB
         print(f"  {end} gain, none linearised against the bench's run: IM3 {diffs[0]:+.3f} dB, IIP3 "
               f"{diffs[1]:+.3f} dB (printed {b['printed_iip3']:.2f} dBm, {diffs[2]:+.3f} dB)" + ("" if ok else "  FAILED"))
