@@ -17,6 +17,8 @@ from placid_meas.netlist import _joined
 
 __all__ = ["BenchRun", "bench_run", "netlist_kind", "scratch_deck", "subckt_text"]
 
+# a .save card and its continuation lines: a scratch copy saves every node
+_SAVE = re.compile(r"^\.save\b[^\n]*\n(?:\+[^\n]*\n)*", re.IGNORECASE | re.MULTILINE)
 _CONTROL = re.compile(r"^\.control\b.*?^\.endc\b[^\n]*\n?", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 _CELLS = re.compile(r"^\.include\s+cells\.spice\s*$", re.IGNORECASE | re.MULTILINE)
 _END = re.compile(r"^\.end\s*$", re.IGNORECASE | re.MULTILINE)
@@ -80,12 +82,12 @@ def bench_run(run_root, bench: str, corner: str) -> BenchRun:
 
 
 def scratch_deck(deck: str, cells_file: str, control: list[str], title: str, extra=()) -> str:
-    """The bench's deck with its control blocks and .end dropped, its cells included from
-    cells_file, the extra (bench-side) lines and the given control block added; the title
+    """The bench's deck with its control blocks, .save cards and .end dropped, its cells included
+    from cells_file, the extra (bench-side) lines and the given control block added; the title
     becomes a comment after the header line (the header stays the deck's title)."""
     if not control:
         raise MeasureError("a scratch deck needs a control block")
-    text = _CONTROL.sub("", deck)
+    text = _SAVE.sub("", _CONTROL.sub("", deck))
     if re.search(r"^\.(control|endc)\b", text, re.IGNORECASE | re.MULTILINE):
         raise MeasureError("the deck's .control and .endc lines do not pair")
     text, count = _CELLS.subn(f".include {cells_file}", text)

@@ -127,3 +127,10 @@ def test_subckt_text_ignores_comments_and_spacing():
         subckt_text(EXTRACTED + EXTRACTED, "vga_core")
     with pytest.raises(MeasureError, match="no .ends"):
         subckt_text(EXTRACTED.replace(".ends vga_core", ""), "vga_core")
+
+
+def test_scratch_deck_drops_save_cards():
+    deck = DECK.replace(".include cells.spice\n", ".include cells.spice\n.save v(rfout) v(vss)\n+ v(d1)\n.SAVE v(x)\n")
+    text = scratch_deck(deck, "cells.spice", ["op"], "every node")
+    assert ".save" not in text.lower() and "+ v(d1)" not in text
+    assert ".include cells.spice" in text
