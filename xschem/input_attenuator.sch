@@ -31,7 +31,8 @@ C {lab_pin.sym} 220 -150 0 1 {name=l10 lab=VSS}
 C {sky130_fd_pr/res_generic_po.sym} 200 40 0 0 {name=RB W=4 L=20 mult=44 model=res_generic_po spiceprefix=X}
 C {lab_pin.sym} 200 10 0 1 {name=l11 lab=PB}
 C {lab_pin.sym} 200 70 0 1 {name=l12 lab=VSS}
-T {MC1, RC1, RL1: N1 falls from VDD as VCTL rises past Vth; 27.5 kohm of degeneration spreads it over about 0.2 V} 500 -250 0 0 0.2 0.2 {}
+T {MC1, RC1, RL1: N1 falls from VDD as VCTL rises past Vth; RC1 12 kohm softens the step but leaves N1 at 0.19 V
+at VCTL = VDD, under MAP's threshold at ff_hot (27.5 kohm left 0.39 V, and MAP conducting there)} 500 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 600 -150 0 0 {name=RL1 W=0.35 L=726 mult=1 model=res_generic_po spiceprefix=X}
 C {lab_pin.sym} 600 -180 0 1 {name=l13 lab=VDDE}
 C {lab_pin.sym} 600 -120 0 1 {name=l14 lab=N1}
@@ -40,7 +41,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l15 lab=N1}
 C {lab_pin.sym} 580 0 0 0 {name=l16 lab=VCTL}
 C {lab_pin.sym} 620 30 0 1 {name=l17 lab=S1}
 C {lab_pin.sym} 620 0 0 1 {name=l18 lab=VSS}
-C {sky130_fd_pr/res_generic_po.sym} 600 130 0 0 {name=RC1 W=0.35 L=200 mult=1 model=res_generic_po spiceprefix=X}
+C {sky130_fd_pr/res_generic_po.sym} 600 130 0 0 {name=RC1 W=0.35 L=87 mult=1 model=res_generic_po spiceprefix=X}
 C {lab_pin.sym} 600 100 0 1 {name=l19 lab=S1}
 C {lab_pin.sym} 600 160 0 1 {name=l20 lab=VSS}
 T {MC2, RL2: N2 is N1 inverted, so MAS opens as MAP closes; 100 kohm loads keep each branch near 14 uA} 900 -250 0 0 0.2 0.2 {}
