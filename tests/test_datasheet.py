@@ -42,9 +42,14 @@ V_PORT1 = 0.6  # S11 = 2 V / E - 1 = 0.2, -13.98 dB
 VDD = 1.8
 
 
+def sp_db(k):
+    """S21 at VCTL = k/32: 20 dB at k = 32, down by 1.25 dB a step."""
+    return 20 - 1.25 * (32 - k)
+
+
 def sp_gain(k):
-    """v(rfout) - v(vss): S21 = 2 V / E, from 20 dB at k = 8 down by 2 dB a step."""
-    return 0.5 * 10 ** ((20 - 2 * (8 - k)) / 20)
+    """v(rfout) - v(vss): S21 = 2 V / E."""
+    return 0.5 * 10 ** (sp_db(k) / 20)
 
 
 CASES = ("pp", "pn", "np", "nn")
@@ -56,9 +61,9 @@ PORT1_HIGHER = {"pn": 0.05}
 def write_sp_corner(folder, skip=()):
     folder.mkdir(parents=True, exist_ok=True)
     freq = np.linspace(936e6, 1064e6, 65)
-    for k in range(9):
+    for k in range(33):
         for case in CASES:
-            name = f"sp_ac_{4 * k}of32_{case}.raw"
+            name = f"sp_ac_{k}of32_{case}.raw"
             gain = sp_gain(k) * 10 ** (-S21_LOWER.get(case, 0.0) / 20)
             port1 = V_PORT1 + PORT1_HIGHER.get(case, 0.0)
             if name not in skip:
@@ -70,11 +75,14 @@ def write_sp_corner(folder, skip=()):
                                   ("v(vss)", "voltage")],
                     "rows": rows,
                 }])
-            write_raw(folder / f"sp_op_{4 * k}of32_{case}.raw", [{
+            # MF1's and MF2's sources on the side that the case names, as the forcing sets them
+            mf1, mf2 = (0.2e-6 if case[0] == "p" else -0.2e-6), (3e-6 if case[1] == "p" else -3e-6)
+            names = ["vctl", "xdut.xcore.d1", "xdut.xcore.xs2_d2", "xdut.xcore.xs1_f1", "xdut.xcore.xs1.f1",
+                     "xdut.xcore.xs2_f2", "xdut.xcore.xs2.f2"]
+            write_raw(folder / f"sp_op_{k}of32_{case}.raw", [{
                 "name": "Operating Point",
-                "variables": [("v(vctl)", "voltage"), ("v(xdut.xcore.d1)", "voltage"),
-                              ("v(xdut.xcore.xs2_d2)", "voltage")],
-                "rows": np.array([[VDD * k / 8, 0.7, 0.7]]),
+                "variables": [(f"v({name})", "voltage") for name in names],
+                "rows": np.array([[VDD * k / 32, 0.7, 0.7, 0.7 - mf1, 0.7 - mf1, 0.7 - mf2, 0.7 - mf2]]),
             }])
     (folder / "cells.spice").write_text("* The cells of bench sp\n* vga_core, extracted by the project\n")
 
@@ -82,12 +90,16 @@ def write_sp_corner(folder, skip=()):
 def test_read_sp_forms_s21_and_s11_as_the_post_script(ds, tmp_path):
     write_sp_corner(tmp_path)
     law, band = ds.read_sp(tmp_path)
-    assert law["vctl"] == pytest.approx([VDD * k / 8 for k in range(8, -1, -1)])
+    # the 33 points of the law, k/32
+    assert law["vctl"] == pytest.approx([VDD * k / 32 for k in range(32, -1, -1)])
     # the lowest S21 and the highest S11 of the four cases
-    assert law["s21_db"] == pytest.approx([20 - 2 * (8 - k) - 0.1 for k in range(8, -1, -1)])
-    assert law["s11_db"] == pytest.approx(np.full(9, 20 * np.log10(0.3)))
+    assert law["s21_db"] == pytest.approx([sp_db(k) - 0.1 for k in range(32, -1, -1)])
+    assert law["s11_db"] == pytest.approx(np.full(33, 20 * np.log10(0.3)))
+    assert ds.eighths(law["s21_db"]) == pytest.approx([sp_db(4 * k) - 0.1 for k in range(8, -1, -1)])
     assert set(band) == {8, 0}
     assert band[8]["s11_db"] == pytest.approx(np.full(65, 20 * np.log10(0.3)))
+    # the band's curves come from the case of the highest S11 (pn), not of the lowest S21 (nn)
+    assert band[0]["s21_db"] == pytest.approx(np.full(65, sp_db(0)))
 
 
 def test_missing_raw_file_stops_before_anything_is_written(ds, tmp_path, capsys):
@@ -119,11 +131,11 @@ def test_run_label_is_required(ds, tmp_path):
 
 
 def synthetic_sp():
-    vctl = VDD * np.arange(8, -1, -1) / 8
-    s21_db = np.array([23, 23, 20, 14, 8, 2, 0, 0, 0], dtype=float)
+    vctl = VDD * np.arange(32, -1, -1) / 32
+    s21_db = np.clip(23 - 40 * (1.6 - vctl), -17, 23)
     freq = np.linspace(936e6, 1064e6, 65)
-    band = {k: {"freq": freq, "s21_db": np.full(65, s21_db[8 - k]), "s11_db": np.full(65, -15.0)} for k in (8, 0)}
-    return {"tt": ({"vctl": vctl, "s21_db": s21_db, "s11_db": np.full(9, -15.0)}, band)}
+    band = {k: {"freq": freq, "s21_db": np.full(65, s21_db[32 - 4 * k]), "s11_db": np.full(65, -15.0)} for k in (8, 0)}
+    return {"tt": ({"vctl": vctl, "s21_db": s21_db, "s11_db": np.full(33, -15.0)}, band)}
 
 
 def test_plots_are_small_and_name_the_run(ds, tmp_path):

@@ -30,7 +30,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from PIL import Image, PngImagePlugin  # noqa: E402  (matplotlib's own dependency)
 
-from placid_meas.bench import CONTROL_STEPS, at_frequency, check_bias_running, op_value  # noqa: E402
+from placid_meas.bench import CONTROL_STEPS, LAW_STEPS, at_frequency, check_bias_running, op_value  # noqa: E402
 from placid_meas.errors import MeasureError  # noqa: E402
 from placid_meas.raw import read_plot  # noqa: E402
 from placid_meas.signs import CASES, worst_case, worst_of_cases  # noqa: E402
@@ -149,14 +149,14 @@ class Run:
 
 
 def read_sp(folder):
-    """S21 and S11 at 1 GHz and VCTL at each control point k/8, and S21 and S11 over the band at both
-    ends, from the sp bench's raws, formed as benches/post/sp.py forms them: at each point the
-    worst of MF's four forced Vds cases (the lowest S21, the highest S11), and over the band the
-    case whose in-band S11 is the highest, as the s11 row takes it."""
+    """S21 and S11 at 1 GHz and VCTL at each control point of the law, k/32 of the supply for k = 32
+    down to 0, and S21 and S11 over the band at both ends (keyed by the ends' k/8, 8 and 0), from
+    the sp bench's raws, formed as benches/post/sp.py forms them: at each point the worst of MF's
+    four forced Vds cases (the lowest S21, the highest S11), and over the band the case whose
+    in-band S11 is the highest, as the s11 row takes it."""
     law = {"vctl": [], "s21_db": [], "s11_db": []}
     band = {}
-    for k in CONTROL_STEPS:
-        k32 = 4 * k
+    for k32 in LAW_STEPS:
         s21_at, s11_at, curves, in_band = {}, {}, {}, {}
         for case in CASES:
             op_name, ac_name = SP_POST.raw_names(k32, case)
@@ -170,11 +170,19 @@ def read_sp(folder):
             curves[case] = {"freq": freq, "s21_db": db(s21(port2)), "s11_db": db(s11(port1))}
             in_band[case] = worst_in_band(freq, s11(port1), *SP_POST.BAND)
         law["vctl"].append(op_value(folder / SP_POST.raw_names(k32, CASES[0])[0], "vctl"))
-        law["s21_db"].append(worst_of_cases(s21_at, "lower", f"S21 at {k}/8"))
-        law["s11_db"].append(worst_of_cases(s11_at, "higher", f"S11 at {k}/8"))
-        if k in (MAX_END, MIN_END):
-            band[k] = curves[worst_case(in_band, "higher", f"S11 in band at {k}/8")]
+        law["s21_db"].append(worst_of_cases(s21_at, "lower", f"S21 at {k32}/32"))
+        law["s11_db"].append(worst_of_cases(s11_at, "higher", f"S11 at {k32}/32"))
+        if k32 in (4 * MAX_END, 4 * MIN_END):
+            band[k32 // 4] = curves[worst_case(in_band, "higher", f"S11 in band at {k32}/32")]
     return {key: np.array(values) for key, values in law.items()}, band
+
+
+def eighths(values):
+    """The k/8 points (k = 8 down to 0) of a law sampled at k/32."""
+    values = np.asarray(values)
+    if len(values) != len(LAW_STEPS):
+        raise DatasheetError(f"a law of {len(values)} points, not the {len(LAW_STEPS)} of k/32")
+    return values[::4]
 
 
 def read_stab(folder, k):
@@ -296,17 +304,17 @@ def save(figure, path, label, top=0.86, bottom=0.12, left=0.09):
 
 
 def plot_sparams_vs_vctl(sp, label, netlist, path):
-    """Figure 1: S21 and S11 at 1 GHz against VCTL, one curve per corner."""
+    """Figure 1: S21 and S11 at 1 GHz against VCTL at the law's k/32 points, one curve per corner."""
     title = "Figure 1. S21 and S11 at 1 GHz against VCTL (sp bench, worst of MF1's and MF2's four Vds cases)"
     figure, (left, right) = new_figure(title, label, netlist, 2)
     for corner, (law, _) in sp.items():
         colour = CORNER_COLOURS.get(corner)
-        left.plot(law["vctl"], law["s21_db"], "o-", ms=3.5, lw=1.3, color=colour, label=corner)
-        right.plot(law["vctl"], law["s11_db"], "o-", ms=3.5, lw=1.3, color=colour, label=corner)
+        left.plot(law["vctl"], law["s21_db"], "o-", ms=2.5, lw=1.2, color=colour, label=corner)
+        right.plot(law["vctl"], law["s11_db"], "o-", ms=2.5, lw=1.2, color=colour, label=corner)
     left.set_ylabel("S21 at 1 GHz (dB)")
     right.set_ylabel("S11 at 1 GHz (dB)")
     for axis in (left, right):
-        axis.set_xlabel("VCTL (V), k/8 of the corner's VDD")
+        axis.set_xlabel(f"VCTL (V), k/{LAW_STEPS[0]} of the corner's VDD")
         axis.grid(alpha=0.3)
     left.legend(fontsize=8, loc="upper left")
     save(figure, path, label)
@@ -351,13 +359,15 @@ def plot_sparams_vs_frequency(stab, sp, s11_limit, label, netlist, path, corner=
 
 
 def plot_nf_vs_gain(sp, nf, label, netlist, path):
-    """Figure 3: NF at 1 GHz against S21 at 1 GHz over the control points, one curve per corner."""
+    """Figure 3: NF at 1 GHz against S21 at 1 GHz at the noise bench's k/8 control points, one curve
+    per corner; S21 from the sp bench's law at the same points."""
     figure, (axis,) = new_figure("Figure 3. Noise figure against gain at 1 GHz over VCTL (noise and sp benches, worst Vds case)",
                                  label, netlist, 1)
     for corner, (law, _) in sp.items():
         colour = CORNER_COLOURS.get(corner)
-        axis.plot(law["s21_db"], nf[corner], "o-", ms=3.5, lw=1.3, color=colour, label=corner)
-        axis.plot(law["s21_db"][0], nf[corner][0], "s", ms=6, mfc="none", color=colour)
+        gain = eighths(law["s21_db"])
+        axis.plot(gain, nf[corner], "o-", ms=3.5, lw=1.3, color=colour, label=corner)
+        axis.plot(gain[0], nf[corner][0], "s", ms=6, mfc="none", color=colour)
     axis.set_xlabel("S21 at 1 GHz (dB), sp bench")
     axis.set_ylabel("NF at 1 GHz (dB), 290 K, noise bench")
     axis.plot([], [], "s", ms=6, mfc="none", color="0.3", label="maximum gain (VCTL = VDD)")
@@ -550,7 +560,7 @@ def characteristics_block(run):
     table = [
         ("sp", [("S21 max (dB)", "s21_max_db", 2), ("S21 min (dB)", "s21_min_db", 2),
                 ("range (dB)", "gain_range_db", 2), ("S11 worst in band, both ends (dB)", "s11_worst_db", 2),
-                ("S11 worst in band, all nine points (dB)", "s11_worst_all_db", 2)]),
+                (f"S11 worst in band, all {len(LAW_STEPS)} points (dB)", "s11_worst_all_db", 2)]),
         ("noise", [("NF, maximum gain (dB)", "nf_max_db", 2), ("NF, minimum gain (dB)", "nf_min_gain_db", 2)]),
         ("twotone", [("IIP3, maximum gain (dBm)", "iip3_max_dbm", 2), ("IIP3, minimum gain (dBm)", "iip3_min_dbm", 2),
                      ("input P1dB, maximum gain (dBm)", "p1db_max_dbm", 2)]),
@@ -572,16 +582,22 @@ def control_block(run):
     text, values = corner_table(run, "sp", columns)
     _, turnover = corner_table(run, "sp", [("", "gain_turnover_db", 4)])
     rise = max(turnover["gain_turnover_db"].values())
-    shape = (f"The gain falls monotonically as VCTL falls at every corner: the largest rise between neighbouring "
-             f"control points is {'under 0.0001' if rise < 1e-4 else f'{rise:.4f}'} dB." if rise < 0.01 else
-             f"The gain turns over as VCTL falls: it rises by up to {rise:.3f} dB between neighbouring points.")
+    if rise < 1e-4:
+        shape = ("The gain falls monotonically as VCTL falls at every corner: it rises by under 0.0001 dB between "
+                 "neighbouring control points.")
+    elif rise < 0.01:
+        shape = (f"The gain falls as VCTL falls at every corner, but for rises of up to {rise:.4f} dB between "
+                 "neighbouring control points.")
+    else:
+        shape = f"The gain turns over as VCTL falls: it rises by up to {rise:.3f} dB between neighbouring points."
     slope = values["control_slope_db_per_v"]
     span = values["control_span_v"]
     steepest = max(slope, key=slope.get)
     narrowest = min(span, key=span.get)
     return (source_line(run, "the sp bench's printed figures")
             + text
-            + f"\n\nThe steepest slope between neighbouring control points is {slope[steepest]:.1f} dB/V at "
+            + f"\n\nOver the {len(LAW_STEPS)} control points, k/{LAW_STEPS[0]} of VDD, the steepest slope between "
+            f"neighbouring points is {slope[steepest]:.1f} dB/V at "
             f"{steepest} ({slope['tt']:.1f} dB/V at tt); the narrowest span from 10 % to 90 % of the range "
             f"is {span[narrowest]:.3f} V at {narrowest} ({span['tt']:.3f} V at tt). {shape} Simulated on the "
             f"{run.netlist('sp')}.\n")
@@ -630,14 +646,15 @@ def update_text(run, data, md_path, model_path=None):
         "control": control_block(run),
         "powerdown": powerdown_block(run),
         "startup": startup_block(run),
-        "fig1": figure_caption(run, 1, "S21 and S11 at 1 GHz against VCTL at the nine control points, "
-                               "one curve per corner", "sp bench", nl["sp"]),
+        "fig1": figure_caption(run, 1, f"S21 and S11 at 1 GHz against VCTL at the {len(LAW_STEPS)} control "
+                               f"points k/{LAW_STEPS[0]} of VDD, one curve per corner, each point the worst of MF1's "
+                               "and MF2's four forced Vds cases", "sp bench", nl["sp"]),
         "fig2": figure_caption(run, 2, "S21 and S11 from 0.8 to 1.2 GHz at maximum and minimum gain; tt bold "
                                "(stab bench points, 25 a decade), the other corners light, the sp bench's 2 MHz "
                                "steps over 936 to 1064 MHz (shaded) in thin black", "stab and sp benches",
                                nl["stab"]),
-        "fig3": figure_caption(run, 3, "noise figure against S21 at 1 GHz over the nine control points, one "
-                               "curve per corner; the open square is maximum gain", "noise and sp benches",
+        "fig3": figure_caption(run, 3, "noise figure against S21 at 1 GHz over the nine control points k/8 "
+                               "of VDD, one curve per corner; the open square is maximum gain", "noise and sp benches",
                                nl["noise"]),
         "fig4": figure_caption(run, 4, "output fundamental and IM3 against the input level of each tone at tt, "
                                "two levels per end, with lines of slope 1 and 3 through the lower level to the "
