@@ -1,17 +1,26 @@
 """Datasheet generator: its readers on hand-made raw files, its plots on small synthetic data, the
-generated blocks of the text, and a missing raw file stopping it before anything is written."""
+generated blocks of the text on a whole hand-made run folder (its printed figures from the bench
+post scripts themselves), and a missing or garbled input stopping it before anything is written."""
 
 import importlib.util
+import math
+import os
+import re
+import shutil
 import struct
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from conftest import write_raw
+from test_post_noise_stab import write_noise, write_op, write_stab
 
 ROOT = Path(__file__).resolve().parents[1]
 LABEL = "synthetic run for the test"
+CONFIG = ROOT / "signoff" / "placid_gain.toml"
 
 
 @pytest.fixture(scope="module")
@@ -114,12 +123,20 @@ def test_missing_raw_file_stops_before_anything_is_written(ds, tmp_path, capsys)
     before = md.read_text()
     out = tmp_path / "png"
 
-    code = ds.main([str(run), "--run-label", LABEL, "--limits", str(limits), "--out", str(out), "--md", str(md)])
+    code = ds.main([str(run), "--run-label", LABEL, "--limits", str(limits), "--config", str(CONFIG),
+                    "--out", str(out), "--md", str(md)])
 
     assert code == 2
     assert "sp_ac_12of32_np.raw" in capsys.readouterr().err
     assert not out.exists()
     assert md.read_text() == before
+
+
+def test_currents_print_in_nanoamps_and_never_as_zero(ds):
+    assert ds.nanoamps(0.000256) == "0.256"
+    assert ds.nanoamps(0.000072) == "0.072"
+    assert ds.nanoamps(0.029) == "29.000"
+    assert ds.nanoamps(0.0) == "under 0.001"
 
 
 def test_run_label_is_required(ds, tmp_path):
@@ -157,9 +174,21 @@ def test_plots_are_small_and_name_the_run(ds, tmp_path):
     ds.plot_sparams_vs_vctl(sp, LABEL, "extracted core", tmp_path / "fig1.png")
     ds.plot_sparams_vs_frequency(stab, sp, -8, LABEL, "extracted core", tmp_path / "fig2.png")
     ds.plot_nf_vs_gain(sp, nf, LABEL, "extracted core", tmp_path / "fig3.png")
-    ds.plot_twotone(ends, compression, LABEL, "extracted core", tmp_path / "fig4.png")
+    pin_min = np.array([-40.0, -20.0, -10.0, -4.0, 0.0])
+    sweeps = {"tt": {"pin": pin_min, "pout": pin_min - 17.4 - np.array([0, 0, 0.1, 0.3, 0.7])},
+              "ss_cold": {"pin": pin_min, "pout": np.array([-57.0, -37.5, -29.0, -27.0, -28.0])}}
+    large = {"tt": {"p1db_min": (0.0, False), "small_signal": -17.4, "drop_at_largest": 0.7, "rise": 1.6,
+                    "rise_from": -4.0, "rise_to": 0.0},
+             "ss_cold": {"p1db_min": (-12.0, True), "small_signal": -17.0, "drop_at_largest": 11.0, "rise": -1.0,
+                         "rise_from": -4.0, "rise_to": 0.0}}
+
+    ds.plot_sparams_vs_vctl(sp, LABEL, "extracted core", tmp_path / "fig1.png")
+    ds.plot_sparams_vs_frequency(stab, sp, -8, LABEL, "extracted core", tmp_path / "fig2.png")
+    ds.plot_nf_vs_gain(sp, nf, LABEL, "extracted core", tmp_path / "fig3.png")
+    ds.plot_twotone(ends, compression, LABEL, "extracted core", tmp_path / "fig4.png", min_sweep=sweeps["tt"])
     ds.plot_twotone(ends, None, LABEL, "extracted core", tmp_path / "fig4_model.png", model=model)
-    for name in ("fig1", "fig2", "fig3", "fig4", "fig4_model"):
+    ds.plot_min_compression(sweeps, large, LABEL, "extracted core", tmp_path / "fig5.png")
+    for name in ("fig1", "fig2", "fig3", "fig4", "fig4_model", "fig5"):
         check_png(tmp_path / f"{name}.png")
 
 
@@ -190,3 +219,281 @@ def test_generated_block_is_replaced_and_a_missing_marker_fails(ds):
     assert ds.replace_block(new, "results", "new table\n") == new
     with pytest.raises(ds.DatasheetError, match="control"):
         ds.replace_block(text, "control", "x")
+
+
+# ------------------------------------------------------------ a whole hand-made run folder, two corners
+
+POSTS = ROOT / "benches" / "post"
+RUN_CORNERS = ("tt", "ss_cold")
+EXTRACTED = "* The cells of the bench\n* vga_core, extracted by the project\n"
+
+
+def amplitude(level_dbm):
+    """Peak voltage of an available power into 50 ohm, as the post scripts' gains take it."""
+    return math.sqrt(2 * 50 * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def cubic_for(a1, iip3_dbm):
+    """a3 of y = a1 x + a3 x^3 whose two-tone IIP3 is iip3_dbm: a1 A = (3/4) |a3| A^3 there."""
+    return -4 * a1 / (3 * amplitude(iip3_dbm) ** 2)
+
+
+# maximum gain 20 dB with IIP3 -13 dBm; minimum gain -20 dB with IIP3 +12 dBm
+MAX_LAW = (10.0, cubic_for(10.0, -13.0))
+MIN_LAW = (0.1, cubic_for(0.1, 12.0))
+# one tone at minimum gain: at tt the two-tone law, which compresses 0.566 dB by 0 dBm; at ss_cold a
+# cubic that compresses 1 dB at -12 dBm, peaks at -7.1 dBm and nulls at -2.4 dBm
+A3_FALLING = -0.1 * (1 - 10 ** (-1 / 20)) / (0.75 * amplitude(-12.0) ** 2)
+ONE_TONE_MIN = {"tt": MIN_LAW, "ss_cold": (0.1, A3_FALLING)}
+# d1's DC falls with the power at the pad: -3 mV at 0 dBm
+D1_SHIFT_PER_V2 = -0.03
+# EN-low currents (uA, as the startup bench prints them) at VCTL = 0 and VCTL = vdd
+IDD_OFF = {"tt": (0.000256, 0.000245), "ss_cold": (0.000072, 0.0)}
+
+
+def run_post(name, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(POSTS / f"{name}.py")], capture_output=True, text=True, env=env,
+                            timeout=300)
+    assert result.returncode == 0, f"{name} post script: {result.stderr}"
+    (folder / "post.log").write_text(result.stdout)
+
+
+def write_twotone(folder, corner):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(EXTRACTED)
+    variables = [("time", "time"), ("v(rfout)", "voltage"), ("v(vss)", "voltage")]
+    # two tones, 120 ns
+    time = np.arange(0, 120e-9 + 1e-13, 5e-12)
+    for k, levels, (a1, a3) in ((8, (-40, -30), MAX_LAW), (0, (-20, -10), MIN_LAW)):
+        for level in levels:
+            x = amplitude(level) * (np.cos(2 * np.pi * 1000e6 * time) + np.cos(2 * np.pi * 1010e6 * time))
+            write_raw(folder / f"twotone_{k}_{level}.raw", [{
+                "name": "Transient Analysis", "variables": variables,
+                "rows": np.column_stack([time, a1 * x + a3 * x**3, np.zeros_like(time)])}])
+    # one tone at maximum gain, 40 ns
+    time = np.arange(0, 40e-9 + 1e-13, 5e-12)
+    for level in (-60, -40, -33, -30, -27, -24, -21, -18):
+        x = amplitude(level) * np.cos(2 * np.pi * 1e9 * time)
+        write_raw(folder / f"p1db_{level}.raw", [{
+            "name": "Transient Analysis", "variables": variables,
+            "rows": np.column_stack([time, MAX_LAW[0] * x + MAX_LAW[1] * x**3, np.zeros_like(time)])}])
+    # one tone at minimum gain with the nodes, 50 ns
+    time = np.arange(0, 50e-9 + 1e-13, 5e-12)
+    a1, a3 = ONE_TONE_MIN[corner]
+    nodes = ("xdut.rfa", "xdut.xcore.xs1_g1", "xdut.xcore.d1", "xdut.xcore.xs2_d2")
+    for level in (-40, -30, -25, -20, -17, -14, -12, -10, -8, -6, -4, -2, 0):
+        x = amplitude(level) * np.cos(2 * np.pi * 1e9 * time)
+        dc = {name: 0.7 for name in nodes}
+        dc["xdut.xcore.d1"] += D1_SHIFT_PER_V2 * amplitude(level) ** 2
+        columns = [time, a1 * x + a3 * x**3, np.zeros_like(time)] + [dc[name] + 0.1 * x for name in nodes]
+        write_raw(folder / f"p1dbmin_{level}.raw", [{
+            "name": "Transient Analysis",
+            "variables": variables + [(f"v({name})", "voltage") for name in nodes],
+            "rows": np.column_stack(columns)}])
+    run_post("twotone", folder)
+
+
+def write_printed(folder, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(EXTRACTED)
+    (folder / "post.log").write_text("".join(f"{line}\n" for line in lines))
+
+
+def printed_figures(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def build_run(root):
+    """A run folder at tt and ss_cold, every bench that the datasheet reads, printed figures from the
+    post scripts on the hand-made raws (startup, func and power from printed lines alone)."""
+    spec = root / "run" / "spec"
+    for corner in RUN_CORNERS:
+        sp = spec / "sp" / corner
+        write_sp_corner(sp)
+        (sp / "cells.spice").write_text(EXTRACTED)
+        run_post("sp", sp)
+        write_noise(spec / "noise" / corner)
+        run_post("noise", spec / "noise" / corner)
+        write_stab(spec / "stab" / corner)
+        (spec / "stab" / corner / "cells.spice").write_text(EXTRACTED)
+        run_post("stab", spec / "stab" / corner)
+        write_twotone(spec / "twotone" / corner, corner)
+        off0, offvdd = IDD_OFF[corner]
+        write_printed(spec / "startup" / corner, [
+            "iref_min_ua = 76.103", "iref_spread_pct = 0.000", f"idd_off_vctl0_ua = {off0:.6f}",
+            f"idd_off_vctlvdd_ua = {offvdd:.6f}", f"idd_off_ua = {max(off0, offvdd):.6f}", "idd_on_ma = 16.252"])
+        write_printed(spec / "func" / corner, ["vg_settle_us = 0.2284", "vg_step_settle_us = 0.1905"])
+    write_printed(spec / "power" / "tt", ["p_mw = 29.132"])
+
+    # values.csv: each row's figure as the benches printed it
+    rows = {"s21_max": ("sp", "s21_max_db", "dB"), "gain_range": ("sp", "gain_range_db", "dB"),
+            "s11": ("sp", "s11_worst_db", "dB"), "nf_max": ("noise", "nf_max_db", "dB"),
+            "idd_off": ("startup", "idd_off_ua", "uA"), "min_gain_output_rises": ("twotone", "out_rise_min_db", "dB"),
+            "p1db_min": ("twotone", "p1db_min_dbm", "dBm")}
+    lines = ["row,where,value,unit,netlist"]
+    for corner in RUN_CORNERS:
+        for row, (bench, name, unit) in rows.items():
+            value = printed_figures(spec / bench / corner / "post.log")[name]
+            lines.append(f"{row},{corner},{value},{unit},core extracted")
+    lines.append("power,tt,29.132,mW,core extracted")
+    (spec / "values.csv").write_text("\n".join(lines) + "\n")
+
+    limits = root / "limits.toml"
+    limits.write_text(
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n\n'
+        '[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 1.62\ntemp = -40\nres = "high"\ncap = "high"\n\n'
+        '[[spec]]\nname = "s21_max"\nfigure = "sp.s21_max_db"\nmin = 10\nunit = "dB"\n\n'
+        '[[spec]]\nname = "gain_range"\nfigure = "sp.gain_range_db"\nmin = 12\nunit = "dB"\n\n'
+        '[[spec]]\nname = "s11"\nfigure = "sp.s11_worst_db"\nmax = -8\nunit = "dB"\n\n'
+        '[[spec]]\nname = "nf_max"\nfigure = "noise.nf_max_db"\nmax = 6\nunit = "dB"\n\n'
+        '[[spec]]\nname = "power"\nfigure = "power.p_mw"\nmax = 35\nunit = "mW"\ncorners = ["tt"]\n')
+    return root / "run", limits
+
+
+@pytest.fixture(scope="module")
+def fake_run(tmp_path_factory):
+    return build_run(tmp_path_factory.mktemp("fake"))
+
+
+def generate(ds, run, limits, folder):
+    """Run the generator on a copy of the datasheet; the exit code, the PNG folder and the text."""
+    md = folder / "datasheet.md"
+    shutil.copy(ROOT / "docs" / "datasheet.md", md)
+    out = folder / "png"
+    code = ds.main([str(run), "--run-label", LABEL, "--limits", str(limits), "--config", str(CONFIG),
+                    "--out", str(out), "--md", str(md)])
+    return code, out, md
+
+
+def block(text, name):
+    start = text.index(f"<!-- {name}: generated by tools/datasheet.py -->")
+    return text[start:text.index(f"<!-- end {name} -->", start)]
+
+
+def table_row(text, corner):
+    line = next(line for line in text.splitlines() if line.startswith(f"| {corner} |"))
+    return [cell.strip() for cell in line.strip("|").split("|")]
+
+
+def test_whole_run_gives_every_block_and_figure(ds, fake_run, tmp_path):
+    run, limits = fake_run
+    code, out, md = generate(ds, run, limits, tmp_path)
+    assert code == 0
+    for name in ds.PNG_NAMES.values():
+        check_png(out / name)
+    text = md.read_text()
+    # the text between the blocks is kept
+    assert "The law moves with the corner (Figure 1)." in text
+
+    large = block(text, "large")
+    for corner in RUN_CORNERS:
+        printed = printed_figures(run / "spec" / "twotone" / corner / "post.log")
+        cells = table_row(large, corner)
+        assert cells[1] == f"{printed['p1db_max_dbm']:.2f}"
+        assert cells[6:10] == [f"{printed['iip3_max_dbm']:.2f}", f"{printed['iip3_min_dbm']:.2f}",
+                               f"{printed['iip3_rise_db']:.2f}", f"{printed['d1_dc_shift_at_0dbm_mv']:+.2f}"]
+        assert cells[3] == f"{printed['p1db_min_drop_at_0dbm_db']:.2f}"
+        assert cells[5].startswith(f"{printed['out_rise_min_db']:+.3f} ")
+        # known answers: the laws' intercepts and d1's shift
+        assert printed["iip3_max_dbm"] == pytest.approx(-13.0, abs=0.1)
+        assert printed["iip3_min_dbm"] == pytest.approx(12.0, abs=0.1)
+        assert printed["d1_dc_shift_at_0dbm_mv"] == pytest.approx(-3.0, abs=0.01)
+
+    # tt: the sweep does not compress 1 dB by 0 dBm and the output rises all the way
+    tt = table_row(large, "tt")
+    assert tt[2] == "above 0 (lower bound)"
+    assert tt[3] == f"{-20 * math.log10(1 - 0.75 * abs(MIN_LAW[1] / MIN_LAW[0]) * amplitude(0) ** 2):.2f}"
+    assert tt[4] == "0 (whole sweep)"
+    assert "At tt the minimum-gain sweep does not compress 1 dB" in large
+
+    # ss_cold: 1 dB at -12 dBm, rising up to -8 dBm, falling most from -4 to -2 dBm, into the null
+    cold = table_row(large, "ss_cold")
+    assert float(cold[2]) == pytest.approx(-12.0, abs=0.02)
+    assert cold[4] == "-8 (falls above)"
+    printed = printed_figures(run / "spec" / "twotone" / "ss_cold" / "post.log")
+    assert printed["out_rise_min_db"] < -5
+    assert (f"At ss_cold the output falls as the input rises: by {-printed['out_rise_min_db']:.3f} dB from -4 to "
+            "-2 dBm, and it rises only up to -8 dBm.") in large
+    assert "rises at every step" not in large
+    assert "min_gain_output_rises (at least 0 dB)" in large and "p1db_min (at least -10 dBm)" in large
+    assert "Verilog-A model does not carry stage 2's large-signal limit" in large
+
+    # power-down: both ends in nA, none printed as zero, and the project row's limit
+    power = block(text, "powerdown")
+    assert table_row(power, "tt")[1:3] == ["0.256", "0.245"]
+    assert table_row(power, "ss_cold")[1:3] == ["0.072", "under 0.001"]
+    assert "| 0.000 |" not in power
+    assert "0.256 nA or less at either end of control (tt, VCTL = 0)" in power
+    assert "the idd_off row asks for at most 1 uA" in power
+
+    # the 33-point law in the control block and Figure 1's caption
+    assert "Over the 33 control points, k/32 of VDD" in block(text, "control")
+    assert "at the 33 control points k/32 of VDD" in block(text, "fig1")
+    assert "-20 and -10 dBm at minimum gain" in block(text, "fig4")
+    assert "generated by" in block(text, "fig5")
+    # the project's own rows are judged
+    assert "| p1db_min |" in block(text, "results")
+
+
+def copy_run(fake_run, tmp_path):
+    run, limits = fake_run
+    copy = tmp_path / "run"
+    shutil.copytree(run, copy)
+    return copy, limits
+
+
+def assert_nothing_written(ds, run, limits, tmp_path, capsys, *names):
+    md = tmp_path / "datasheet.md"
+    shutil.copy(ROOT / "docs" / "datasheet.md", md)
+    out = tmp_path / "png"
+    code = ds.main([str(run), "--run-label", LABEL, "--limits", str(limits), "--config", str(CONFIG),
+                    "--out", str(out), "--md", str(md)])
+    err = capsys.readouterr().err
+    assert code == 2
+    for name in names:
+        assert name in err
+    assert not out.exists()
+    assert md.read_text() == (ROOT / "docs" / "datasheet.md").read_text()
+    return err
+
+
+def test_missing_min_gain_raw_stops_the_generator(ds, fake_run, tmp_path, capsys):
+    run, limits = copy_run(fake_run, tmp_path)
+    (run / "spec" / "twotone" / "ss_cold" / "p1dbmin_-10.raw").unlink()
+    assert_nothing_written(ds, run, limits, tmp_path, capsys, "ss_cold/p1dbmin_-10.raw")
+
+
+@pytest.mark.parametrize("name", ["out_rise_min_db", "p1db_min_dbm", "d1_dc_shift_at_0dbm_mv"])
+def test_missing_printed_figure_stops_the_generator(ds, fake_run, tmp_path, capsys, name):
+    run, limits = copy_run(fake_run, tmp_path)
+    log = run / "spec" / "twotone" / "tt" / "post.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith(name)))
+    assert_nothing_written(ds, run, limits, tmp_path, capsys, "twotone/tt/post.log", name)
+
+
+def test_printed_figure_that_its_raws_do_not_give_stops_the_generator(ds, fake_run, tmp_path, capsys):
+    run, limits = copy_run(fake_run, tmp_path)
+    log = run / "spec" / "twotone" / "ss_cold" / "post.log"
+    log.write_text(re.sub(r"p1db_min_dbm = \S+", "p1db_min_dbm = -11.00", log.read_text()))
+    assert_nothing_written(ds, run, limits, tmp_path, capsys, "p1db_min_dbm", "not of one run")
+
+
+def test_log_that_hides_a_lower_bound_stops_the_generator(ds, fake_run, tmp_path, capsys):
+    run, limits = copy_run(fake_run, tmp_path)
+    log = run / "spec" / "twotone" / "tt" / "post.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if "not reached" not in line))
+    assert_nothing_written(ds, run, limits, tmp_path, capsys, "says the minimum-gain sweep compresses 1 dB",
+                           "raws drop 0.566 dB")
+
+
+def test_power_down_larger_end_must_be_the_printed_figure(ds, fake_run, tmp_path, capsys):
+    run, limits = copy_run(fake_run, tmp_path)
+    log = run / "spec" / "startup" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("idd_off_ua = 0.000256", "idd_off_ua = 0.000245"))
+    assert_nothing_written(ds, run, limits, tmp_path, capsys, "idd_off_ua", "not the larger")

@@ -3,8 +3,9 @@
 Reads the run's raw files through placid_meas with the bench post scripts' own formulas (the
 twotone and stab post scripts are imported, so their FFT windows, tones and port voltages are
 the ones the run's figures came from), each bench's printed figures (post.log), and
-spec/values.csv with the limits file through tools/results_table.py. Writes four small PNGs into
-docs/datasheet/ and the run-dependent text of docs/datasheet.md between its marker comments.
+spec/values.csv with the limits file (and the project's own rows of the configuration) through
+tools/results_table.py. Writes five small PNGs into docs/datasheet/ and the run-dependent text of
+docs/datasheet.md between its marker comments.
 Everything is read before anything is written, and a missing or unreadable input stops the
 script with an error: it never draws an empty plot.
 
@@ -21,6 +22,7 @@ import importlib.util
 import io
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -31,11 +33,12 @@ import numpy as np  # noqa: E402
 from PIL import Image, PngImagePlugin  # noqa: E402  (matplotlib's own dependency)
 
 from placid_meas.bench import CONTROL_STEPS, LAW_STEPS, at_frequency, check_bias_running, op_value  # noqa: E402
+from placid_meas.compression import compression_point, smallest_rise  # noqa: E402
 from placid_meas.errors import MeasureError  # noqa: E402
 from placid_meas.raw import read_plot  # noqa: E402
 from placid_meas.signs import CASES, worst_case, worst_of_cases  # noqa: E402
 from placid_meas.sparams import db, network, s11, s21, worst_in_band  # noqa: E402
-from placid_meas.twotone import iip3_two_levels  # noqa: E402
+from placid_meas.twotone import iip3_two_levels, tone_powers_dbm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
@@ -57,6 +60,7 @@ PNG_NAMES = {
     "fig2": "fig2_sparams_vs_frequency.png",
     "fig3": "fig3_nf_vs_gain.png",
     "fig4": "fig4_twotone.png",
+    "fig5": "fig5_min_gain_compression.png",
 }
 
 
@@ -83,9 +87,10 @@ TWOTONE_POST = load_post("twotone")
 
 
 class Run:
-    """A sign-off run folder: spec/BENCH/CORNER/ with raw files and post.log, and spec/values.csv."""
+    """A sign-off run folder: spec/BENCH/CORNER/ with raw files and post.log, and spec/values.csv;
+    the locked limits, and the project's own rows from the configuration that includes them."""
 
-    def __init__(self, folder, label, limits_path):
+    def __init__(self, folder, label, limits_path, config_path):
         self.folder = Path(folder)
         self.spec = self.folder / "spec"
         self.label = label
@@ -95,6 +100,14 @@ class Run:
         if not limits.is_file():
             raise DatasheetError(f"{limits} does not exist")
         self.limits = results_table.read_limits(limits)
+        config = Path(config_path)
+        if not config.is_file():
+            raise DatasheetError(f"{config} does not exist")
+        try:
+            self.project_rows = tomllib.loads(config.read_text()).get("spec", [])
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{config}: {error}") from None
+        self.rows = self.limits["spec"] + self.project_rows
         self.corners = [corner["name"] for corner in self.limits["corner"]]
         try:
             self.figures = results_table.read_figures(self.spec / "values.csv")
@@ -110,7 +123,7 @@ class Run:
     def bench_corners(self, bench):
         """The corners at which the configuration runs a bench: those of the rows it feeds."""
         corners = []
-        for row in self.limits["spec"]:
+        for row in self.rows:
             if row["figure"].split(".")[0] == bench:
                 corners += [c for c in row.get("corners", self.corners) if c not in corners]
         return [c for c in self.corners if c in corners] or list(self.corners)
@@ -126,16 +139,24 @@ class Run:
             return "schematic"
         raise DatasheetError(f"{self.spec / bench} holds no run's cells.spice: the {bench} bench did not run")
 
-    def printed(self, bench, corner):
-        """The figures a bench's post script printed at one corner, name = number."""
+    def log(self, bench, corner):
+        """What a bench's post script printed at one corner."""
         log = self.corner_dir(bench, corner) / "post.log"
         if not log.is_file():
             raise DatasheetError(f"{log} is missing")
+        return log.read_text()
+
+    def printed(self, bench, corner):
+        """The figures a bench's post script printed at one corner, name = number."""
         values = {}
-        for line in log.read_text().splitlines():
+        for line in self.log(bench, corner).splitlines():
             match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
             if match:
-                values[match.group(1)] = float(match.group(2))
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise DatasheetError(f"{self.spec / bench / corner / 'post.log'}: {line.strip()!r} is not "
+                                         "a number") from None
         return values
 
     def printed_figure(self, bench, corner, name):
@@ -227,6 +248,86 @@ def read_twotone(folder):
     return ends, compression
 
 
+def read_min_sweep(folder):
+    """The one-tone sweep at minimum gain: the output's power at 1 GHz at each input level, as
+    benches/post/twotone.py reads it (its levels, tone and record window)."""
+    levels = TWOTONE_POST.P1DB_MIN_LEVELS
+    start, stop = TWOTONE_POST.P1DB_MIN_WINDOW
+    outputs = []
+    for level in levels:
+        plot = read_plot(folder / f"p1dbmin_{level}.raw", "Transient")
+        out = np.real(plot.get("rfout") - plot.get("vss"))
+        outputs.append(tone_powers_dbm(plot.scale_values, out, [TWOTONE_POST.F1], t_start=start, t_stop=stop)[0])
+    return {"pin": np.array(levels, dtype=float), "pout": np.array(outputs)}
+
+
+# the post script's digits for each figure that the large-signal block checks against the raws
+PRINTED_DIGITS = {"p1db_min_small_signal_db": 3, "out_rise_min_db": 3, "p1db_min_drop_at_0dbm_db": 3,
+                  "p1db_min_dbm": 2}
+NOT_REACHED = {"max": "p1db_max: not reached", "min": "p1db_min: not reached"}
+
+
+def agrees(printed, value, digits):
+    """A figure printed with digits decimals agrees with the value formed again from the raws."""
+    return abs(printed - value) <= 0.6 * 10.0 ** -digits
+
+
+def large_signal(run, corner, sweep):
+    """One corner's large-signal figures: the twotone bench's printed ones, with the minimum-gain
+    sweep formed again from its raws (sweep, from read_min_sweep) and checked against them, and
+    where the output stops rising.
+
+    p1db_max and p1db_min are (dBm, reached); a sweep that does not compress 1 dB gives its
+    largest level, a lower bound, as the post script says in its log ("not reached")."""
+    where = run.spec / "twotone" / corner / "post.log"
+    printed, log = run.printed("twotone", corner), run.log("twotone", corner)
+
+    def get(name):
+        if name not in printed:
+            raise DatasheetError(f"{where} has no figure {name}")
+        return printed[name]
+
+    # maximum gain: p1db_max_dbm where it compresses, p1db_max_above_dbm where it does not
+    reached_max = NOT_REACHED["max"] not in log
+    p1db_max = get("p1db_max_dbm" if reached_max else "p1db_max_above_dbm")
+
+    # minimum gain: the raws again, through the post script's own measures
+    gains = sweep["pout"] - sweep["pin"]
+    again = compression_point(sweep["pin"], gains)
+    rise = smallest_rise(sweep["pin"], sweep["pout"])
+    formed = {"p1db_min_small_signal_db": again.small_signal_db, "out_rise_min_db": rise.smallest_db,
+              "p1db_min_drop_at_0dbm_db": again.drop_at_largest_db,
+              "p1db_min_dbm": again.p_in_dbm if again.reached else again.largest_dbm}
+    for name, value in formed.items():
+        if not agrees(get(name), value, PRINTED_DIGITS[name]):
+            raise DatasheetError(f"{where}: {name} = {get(name):g}, but its raws give {value:.4f}: the log and "
+                                 "the raws are not of one run")
+    reached_min = NOT_REACHED["min"] not in log
+    if reached_min != again.reached:
+        raise DatasheetError(f"{where} says the minimum-gain sweep {'compresses' if reached_min else 'does not compress'}"
+                             f" 1 dB, but its raws drop {again.drop_at_largest_db:.3f} dB by {again.largest_dbm:g} dBm")
+
+    # the highest level up to which every step of the output rises
+    steps = np.diff(sweep["pout"])
+    falls = np.nonzero(steps <= 0)[0]
+    rising_to = float(sweep["pin"][falls[0]]) if falls.size else float(sweep["pin"][-1])
+    return {
+        "p1db_max": (p1db_max, reached_max),
+        "p1db_min": (get("p1db_min_dbm"), reached_min),
+        "drop_at_largest": get("p1db_min_drop_at_0dbm_db"),
+        "largest_dbm": again.largest_dbm,
+        "small_signal": get("p1db_min_small_signal_db"),
+        "rise": get("out_rise_min_db"),
+        "rise_from": rise.from_dbm,
+        "rise_to": rise.to_dbm,
+        "rising_to": rising_to,
+        "iip3_max": get("iip3_max_dbm"),
+        "iip3_min": get("iip3_min_dbm"),
+        "iip3_rise": get("iip3_rise_db"),
+        "d1_shift": get("d1_dc_shift_at_0dbm_mv"),
+    }
+
+
 def read_model_sweep(path):
     """A level sweep of the Verilog-A model: CSV end,pin_dbm,fund_dbm,im3_dbm, end max or min."""
     path = Path(path)
@@ -265,6 +366,9 @@ def collect(run):
         data["nf"][corner] = read_nf(run.corner_dir("noise", corner))
         data["stab"][corner] = {k: read_stab(run.corner_dir("stab", corner), k) for k in (MAX_END, MIN_END)}
     data["twotone"] = read_twotone(run.corner_dir("twotone", "tt"))
+    data["min_sweep"] = {corner: read_min_sweep(run.corner_dir("twotone", corner))
+                         for corner in run.bench_corners("twotone")}
+    data["large"] = {corner: large_signal(run, corner, sweep) for corner, sweep in data["min_sweep"].items()}
     data["netlist"] = {bench: run.netlist(bench) for bench in ("sp", "stab", "noise", "twotone")}
     data["s11_limit"] = next(row["max"] for row in run.limits["spec"] if row["name"] == "s11")
     return data
@@ -376,11 +480,12 @@ def plot_nf_vs_gain(sp, nf, label, netlist, path):
     save(figure, path, label)
 
 
-def plot_twotone(ends, compression, label, netlist, path, corner="tt", model=None, model_name=""):
+def plot_twotone(ends, compression, label, netlist, path, corner="tt", model=None, model_name="", min_sweep=None):
     """Figure 4: output fundamental and IM3 (each tone, on the side that sets IIP3) against the input
     level of each tone at both ends of control, with lines of slope 1 and 3 through the lower
-    level's points to their intercept. model, from read_model_sweep, adds that level sweep as
-    lines marked "model"."""
+    level's points to their intercept; compression and min_sweep, the one-tone sweeps at maximum
+    and minimum gain, as triangles. model, from read_model_sweep, adds that level sweep as lines
+    marked "model"."""
     points = f"{netlist_words(netlist).split(' (')[0]}, two levels per end"
     title = f"Figure 4. Two tones at 1000 and 1010 MHz, {corner}: points {points}"
     if model:
@@ -397,17 +502,19 @@ def plot_twotone(ends, compression, label, netlist, path, corner="tt", model=Non
         axis.plot(pin, fund, "o", ms=6, color="tab:blue", label="fundamental, each tone")
         axis.plot(pin, im3, "s", ms=6, color="tab:red", label=f"IM3 at {end_data['im3_hz'] / 1e6:.0f} MHz")
         axis.plot(iip3, oip3, "x", ms=8, mew=2, color="black")
-        axis.text(0.97, 0.5, f"IIP3 {iip3:.1f} dBm\nOIP3 {oip3:.1f} dBm\n(x: the intercept)",
-                  transform=axis.transAxes, ha="right", va="center", fontsize=7.5)
-        if end == "max" and compression is not None:
-            axis.plot(compression["pin"], compression["pout"], "^", ms=4, mfc="none", color="0.35",
+        axis.text(0.04, 0.96, f"IIP3 {iip3:.1f} dBm\nOIP3 {oip3:.1f} dBm\n(x: the intercept)",
+                  transform=axis.transAxes, ha="left", va="top", fontsize=7.5)
+        one_tone = compression if end == "max" else min_sweep
+        if one_tone is not None:
+            axis.plot(one_tone["pin"], one_tone["pout"], "^", ms=4, mfc="none", color="0.35",
                       label="one tone (compression sweep)")
         if model and end in model:
             sweep = model[end]
             axis.plot(sweep["pin"], sweep["fund"], "--", lw=1.2, color="tab:cyan", label="model, fundamental")
             axis.plot(sweep["pin"], sweep["im3"], "--", lw=1.2, color="tab:pink", label="model, IM3")
         axis.set_title(f"{words} (VCTL = {end_data['k']}/8 VDD)", fontsize=9)
-        axis.set_xlim(-65, 0)
+        # the intercept at minimum gain lies above 0 dBm behind the input attenuator
+        axis.set_xlim(-65, max(0.0, 5 * np.ceil((iip3 + 3) / 5)))
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("output into 50 ohm (dBm)")
     figure.supxlabel("input level of each tone (dBm, available from 50 ohm)", fontsize=10, y=0.03)
@@ -416,9 +523,41 @@ def plot_twotone(ends, compression, label, netlist, path, corner="tt", model=Non
     for axis in axes:
         axis.set_ylim(low, max(ends[e]["fund"].max() for e in ends) + 35)
     axes[0].legend(fontsize=7, loc="lower right")
-    if model:
+    if model or min_sweep is not None:
         axes[1].legend(fontsize=7, loc="lower right")
     save(figure, path, label, top=0.81 if not model else 0.77, bottom=0.15, left=0.11)
+
+
+def plot_min_compression(sweeps, large, label, netlist, path):
+    """Figure 5: output against input of the one-tone sweep at minimum gain, one curve per corner,
+    with a dotted line of slope 1 through the lowest level and each corner's 1 dB compression point
+    (filled), or, where the sweep does not compress 1 dB, an open marker at its largest level: the
+    lower bound."""
+    title = "Figure 5. One 1 GHz tone at minimum gain (VCTL = 0): output against input (twotone bench)"
+    figure, (axis,) = new_figure(title, label, netlist, 1)
+    for corner, sweep in sweeps.items():
+        colour = CORNER_COLOURS.get(corner)
+        figures = large[corner]
+        p1db, reached = figures["p1db_min"]
+        pin, pout = sweep["pin"], sweep["pout"]
+        axis.plot(pin, pin + figures["small_signal"], ":", lw=0.9, color=colour)
+        if reached:
+            words = f"P1dB {p1db:.1f} dBm"
+            axis.plot(p1db, p1db + figures["small_signal"] - 1, "o", ms=7, color=colour, zorder=3)
+        else:
+            words = f"P1dB above {p1db:g} dBm (drop {figures['drop_at_largest']:.2f} dB there)"
+            axis.plot(pin[-1], pout[-1], ">", ms=8, mfc="white", mew=1.5, color=colour, zorder=3)
+        if figures["rise"] <= 0:
+            words += f"; falls {-figures['rise']:.2f} dB from {figures['rise_from']:g} to {figures['rise_to']:g} dBm"
+        axis.plot(pin, pout, "o-", ms=3, lw=1.3, color=colour, label=f"{corner}: {words}")
+    axis.plot([], [], ":", lw=0.9, color="0.3", label="slope 1 through the lowest level")
+    axis.plot([], [], "o", ms=7, color="0.3", label="1 dB compression")
+    axis.plot([], [], ">", ms=8, mfc="white", mew=1.5, color="0.3", label="largest level, not compressed 1 dB")
+    axis.set_xlabel("input (dBm, available from 50 ohm)")
+    axis.set_ylabel("output at 1 GHz into 50 ohm (dBm)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="upper left")
+    save(figure, path, label, left=0.1)
 
 
 # ---------------------------------------------------------------- generated text
@@ -440,6 +579,18 @@ def number(value, digits=4):
     return text.rstrip(".")
 
 
+def nanoamps(value_ua):
+    """A current printed in uA with 6 decimals, in nA with 3: the print's own resolution, and never
+    a zero where the print held less than its last digit."""
+    value = 1e3 * value_ua
+    return f"{value:.3f}" if abs(value) >= 0.0005 else "under 0.001"
+
+
+def p1db_words(value, reached, unit=" dBm"):
+    """An input 1 dB compression point, or the largest level of a sweep that did not reach it."""
+    return f"{value:.2f}{unit}" if reached else f"above {value:g}{unit}"
+
+
 def source_line(run, what):
     return f"*Generated by {GENERATOR} (make datasheet) from {what} of the {run.label}.*\n\n"
 
@@ -457,13 +608,20 @@ def conditions_block(run):
             f"{max(temp):g} C.\n")
 
 
-def results_block(run):
+def limit_words(row):
+    """A row's bound in words with its unit: at least -10 dBm, at most 1 uA."""
+    judged = results_table.judge(row, {}, ())
+    unit = f" {judged.unit}" if judged.unit else ""
+    return judged.bound.replace("min ", "at least ").replace("max ", "at most ") + unit
+
+
+def results_table_lines(run, rows):
     lines = ["| row | what it measures | limit | tt | worst | at | margin at the worst | result |",
              "|---|---|---|---|---|---|---|---|"]
-    for row in run.limits["spec"]:
+    for row in rows:
         judged = results_table.judge(row, run.figures, run.corners)
         unit = f" {judged.unit}" if judged.unit else ""
-        limit = judged.bound.replace("min ", "at least ").replace("max ", "at most ") + unit
+        limit = limit_words(row)
         if not judged.values:
             lines.append(f"| {judged.label} | {row.get('about', '')} | {limit} | not measured | "
                          "not measured | - | - | not measured |")
@@ -473,8 +631,17 @@ def results_block(run):
         margin = f"{judged.worst_margin:+#.3g}".rstrip(".") + unit
         lines.append(f"| {judged.label} | {row.get('about', '')} | {limit} | {typical} | "
                      f"{number(judged.worst_value)} | {where} | {margin} | {judged.result} |")
-    return (source_line(run, "spec/values.csv, judged against the locked limits,")
-            + "\n".join(lines)
+    return "\n".join(lines)
+
+
+def results_block(run):
+    own = ""
+    if run.project_rows:
+        own = ("\n\nThe project's own rows, judged by the same sign-off beside the specification's (they are "
+               "not in the locked limits):\n\n" + results_table_lines(run, run.project_rows))
+    return (source_line(run, "spec/values.csv, judged against the locked limits and the project's own rows,")
+            + results_table_lines(run, run.limits["spec"])
+            + own
             + "\n\nThe margin is the distance from the limit at the corner with the least of it, positive "
             "inside the limit. " + netlist_sentence(run) + "\n")
 
@@ -482,7 +649,7 @@ def results_block(run):
 def netlist_sentence(run):
     """Which netlist the simulated rows ran on; the model's row names its own comparison."""
     kinds = {}
-    for row in run.limits["spec"]:
+    for row in run.rows:
         if row["name"] in run.figures:
             kinds.setdefault(run.netlist(row["figure"].split(".")[0]), []).append(row["name"])
     model = {kind: names for kind, names in kinds.items() if kind.startswith("Verilog-A model")}
@@ -517,6 +684,14 @@ def summary_block(run):
     iip3_max, iip3_max_corner = worst_printed("twotone", "iip3_max_dbm", min)
     iip3_min, iip3_min_corner = worst_printed("twotone", "iip3_min_dbm", min)
     p1db, p1db_corner = worst_printed("twotone", "p1db_max_dbm", min)
+    min_reached = {corner: run.printed_figure("twotone", corner, "p1db_min_dbm")
+                   for corner in run.bench_corners("twotone") if NOT_REACHED["min"] not in run.log("twotone", corner)}
+    if min_reached:
+        min_corner = min(min_reached, key=min_reached.get)
+        min_words = f"{min_reached[min_corner]:.1f} dBm or more ({min_corner})"
+    else:
+        largest = max(TWOTONE_POST.P1DB_MIN_LEVELS)
+        min_words = f"above {largest:g} dBm, the largest level swept, at every corner"
     power = judged["power"].values["tt"]
     off, off_corner = worst_printed("startup", "idd_off_ua")
     settle, settle_corner = worst_printed("func", "vg_settle_us")
@@ -530,7 +705,9 @@ def summary_block(run):
         f"corners {iip3_max:.1f} dBm at {iip3_max_corner} and {iip3_min:.1f} dBm at {iip3_min_corner})",
         f"input 1 dB compression at maximum gain: {run.printed_figure('twotone', 'tt', 'p1db_max_dbm'):.1f} dBm "
         f"at tt, {p1db:.1f} dBm at {p1db_corner}",
-        f"supply power at tt: {power:.1f} mW; with EN low, {off:.3f} uA or less ({off_corner})",
+        f"input 1 dB compression at minimum gain: {min_words}",
+        f"supply power at tt: {power:.1f} mW; with EN low, {nanoamps(off)} nA or less at either end of control "
+        f"({off_corner})",
         f"start-up from EN: {settle:.2f} us at the slowest ({settle_corner})",
     ]
     return (source_line(run, "spec/values.csv and the benches' printed figures")
@@ -604,14 +781,91 @@ def control_block(run):
 
 
 def powerdown_block(run):
-    text, values = corner_table(run, "startup", [("supply current, EN low (uA)", "idd_off_ua", 3),
-                                                 ("supply current, enabled (mA)", "idd_on_ma", 2)])
-    off = values["idd_off_ua"]
-    worst = max(off, key=off.get)
+    """EN low at both ends of control, in nA, against the project's idd_off row."""
+    ends = (("idd_off_vctl0_ua", "VCTL = 0"), ("idd_off_vctlvdd_ua", "VCTL = VDD"))
+    lines = ["| corner | supply current, EN low, VCTL = 0 (nA) | supply current, EN low, VCTL = VDD (nA) | "
+             "supply current, enabled (mA) |", "|---|---|---|---|"]
+    worst = {}
+    for corner in run.bench_corners("startup"):
+        printed = {name: run.printed_figure("startup", corner, name)
+                   for name in ("idd_off_vctl0_ua", "idd_off_vctlvdd_ua", "idd_off_ua", "idd_on_ma")}
+        larger = max(ends, key=lambda end: printed[end[0]])
+        if not agrees(printed["idd_off_ua"], printed[larger[0]], 6):
+            raise DatasheetError(f"{run.spec / 'startup' / corner / 'post.log'}: idd_off_ua = "
+                                 f"{printed['idd_off_ua']:g} is not the larger of its two ends")
+        worst[corner] = (printed[larger[0]], larger[1])
+        lines.append(f"| {corner} | {nanoamps(printed['idd_off_vctl0_ua'])} | {nanoamps(printed['idd_off_vctlvdd_ua'])} "
+                     f"| {printed['idd_on_ma']:.2f} |")
+    corner = max(worst, key=lambda name: worst[name][0])
+    value, end = worst[corner]
+    row = next((row for row in run.rows if row["figure"] == "startup.idd_off_ua"), None)
+    if row is None:
+        raise DatasheetError("no row of the limits or of the configuration judges startup.idd_off_ua")
     return (source_line(run, "the startup bench's printed figures")
-            + text
-            + f"\n\nWith EN low the macro draws {off[worst]:.3f} uA or less ({worst}). Simulated on the "
-            f"{run.netlist('startup')}.\n")
+            + "\n".join(lines)
+            + f"\n\nWith EN low the macro draws {nanoamps(value)} nA or less at either end of control ({corner}, "
+            f"{end}); the {row['name']} row asks for {limit_words(row)} at every corner, at the larger of the two "
+            f"ends. Simulated on the {run.netlist('startup')}.\n")
+
+
+def large_block(run, large):
+    """Input compression at both ends, where the minimum-gain output stops rising, the IIP3s and
+    d1's DC shift at 0 dBm, per corner; large holds large_signal's figures by corner."""
+    top = max(TWOTONE_POST.P1DB_MIN_LEVELS)
+    lines = ["| corner | input P1dB, maximum gain (dBm) | input P1dB, minimum gain (dBm) | gain drop at "
+             f"{top:g} dBm, minimum gain (dB) | output rises up to (dBm) | smallest rise (dB) | IIP3, maximum gain "
+             "(dBm) | IIP3, minimum gain (dBm) | IIP3 rise (dB) | d1 DC shift at "
+             f"{top:g} dBm (mV) |", "|---|" + "---|" * 9]
+    for corner, f in large.items():
+        rises = "whole sweep" if f["rise"] > 0 else "falls above"
+        lines.append(
+            f"| {corner} | {p1db_words(*f['p1db_max'], unit='')} | "
+            f"{p1db_words(*f['p1db_min'], unit='') + ('' if f['p1db_min'][1] else ' (lower bound)')} | "
+            f"{f['drop_at_largest']:.2f} | {f['rising_to']:g} ({rises}) | {f['rise']:+.3f} "
+            f"({f['rise_from']:g} to {f['rise_to']:g}) | {f['iip3_max']:.2f} | {f['iip3_min']:.2f} | "
+            f"{f['iip3_rise']:.2f} | {f['d1_shift']:+.2f} |")
+    levels_max, levels_min = TWOTONE_POST.P1DB_LEVELS, TWOTONE_POST.P1DB_MIN_LEVELS
+    sentences = [
+        f"One 1 GHz tone, its level the available power from 50 ohm, swept from {min(levels_max):g} to "
+        f"{max(levels_max):g} dBm at maximum gain and from {min(levels_min):g} to {max(levels_min):g} dBm at "
+        "minimum gain (VCTL = 0), where the input attenuator is engaged (Figure 5)."]
+    bound = [corner for corner, f in large.items() if not f["p1db_min"][1]]
+    reached = {corner: f["p1db_min"][0] for corner, f in large.items() if f["p1db_min"][1]}
+    if bound:
+        drop = max(bound, key=lambda corner: large[corner]["drop_at_largest"])
+        every = "every corner" if len(bound) == len(large) else ", ".join(bound)
+        sentences.append(
+            f"At {every} the minimum-gain sweep does not compress 1 dB: the gain has fallen "
+            f"{large[drop]['drop_at_largest']:.2f} dB or less by {top:g} dBm ({drop}), its largest level, so the "
+            f"input P1dB there is above {top:g} dBm, and {top:g} dBm is only a lower bound.")
+    if reached:
+        low = min(reached, key=reached.get)
+        sentences.append(f"Where it compresses, the lowest input P1dB at minimum gain is {reached[low]:.2f} dBm ({low}).")
+    falling = {corner: f for corner, f in large.items() if f["rise"] <= 0}
+    if not falling:
+        low = min(large, key=lambda corner: large[corner]["rise"])
+        sentences.append(
+            f"The output rises at every step of the minimum-gain sweep at every corner, up to {top:g} dBm: the "
+            f"smallest rise between neighbouring levels is {large[low]['rise']:+.3f} dB ({low}, from "
+            f"{large[low]['rise_from']:g} to {large[low]['rise_to']:g} dBm).")
+    for corner, f in falling.items():
+        sentences.append(
+            f"At {corner} the output falls as the input rises: by {-f['rise']:.3f} dB from {f['rise_from']:g} to "
+            f"{f['rise_to']:g} dBm, and it rises only up to {f['rising_to']:g} dBm.")
+    shift = max(large, key=lambda corner: abs(large[corner]["d1_shift"]))
+    sentences.append(
+        f"M1's rectification moves the DC of d1, which is M2's gate, by up to {large[shift]['d1_shift']:+.2f} mV at "
+        f"{top:g} dBm ({shift}).")
+    rows = " and ".join(f"{row['name']} ({limit_words(row)})" for row in run.rows
+                        if row["figure"] in ("twotone.p1db_min_dbm", "twotone.out_rise_min_db"))
+    if rows:
+        sentences.append(f"The project's rows {rows} judge these figures (see *Results against the specification*).")
+    sentences.append(
+        "The Verilog-A model does not carry stage 2's large-signal limit: its only distortion is one cubic "
+        "(stage 1's saturating transconductance, fitted to the transistors' IIP3 at each end of control), so "
+        f"these figures are the transistors', simulated on the {run.netlist('twotone')}.")
+    return (source_line(run, "the twotone bench's printed figures and its minimum-gain raws")
+            + "\n".join(lines) + "\n\n" + " ".join(sentences) + "\n")
 
 
 def startup_block(run):
@@ -626,6 +880,11 @@ def startup_block(run):
             + f"\n\nThe start-up time is {on[worst]:.2f} us from EN, set by {worst}; a step of VCTL from VDD "
             f"to 0 V settles in {step[worst_step]:.2f} us or less ({worst_step}). Simulated on the "
             f"{run.netlist('func')}.\n")
+
+
+def levels_words(levels):
+    """-40 and -30"""
+    return " and ".join(f"{level:g}" for level in levels)
 
 
 def figure_caption(run, number_, what, bench_words, netlist):
@@ -645,6 +904,7 @@ def update_text(run, data, md_path, model_path=None):
         "characteristics": characteristics_block(run),
         "control": control_block(run),
         "powerdown": powerdown_block(run),
+        "large": large_block(run, data["large"]),
         "startup": startup_block(run),
         "fig1": figure_caption(run, 1, f"S21 and S11 at 1 GHz against VCTL at the {len(LAW_STEPS)} control "
                                f"points k/{LAW_STEPS[0]} of VDD, one curve per corner, each point the worst of MF1's "
@@ -657,9 +917,17 @@ def update_text(run, data, md_path, model_path=None):
                                "of VDD, one curve per corner; the open square is maximum gain", "noise and sp benches",
                                nl["noise"]),
         "fig4": figure_caption(run, 4, "output fundamental and IM3 against the input level of each tone at tt, "
-                               "two levels per end, with lines of slope 1 and 3 through the lower level to the "
-                               "intercept; triangles are the one-tone compression sweep at maximum gain"
+                               f"two levels per end ({levels_words(TWOTONE_POST.LEVELS['max'][1])} dBm per tone at "
+                               f"maximum gain, {levels_words(TWOTONE_POST.LEVELS['min'][1])} dBm at minimum gain), "
+                               "with lines of slope 1 and 3 through the lower level to the intercept; triangles are "
+                               "the one-tone compression sweeps at each end"
                                + ("." + model_words if model_path else ""), "twotone bench", nl["twotone"]),
+        "fig5": figure_caption(run, 5, "output at 1 GHz against input of one tone at minimum gain (VCTL = 0), "
+                               f"{min(TWOTONE_POST.P1DB_MIN_LEVELS):g} to {max(TWOTONE_POST.P1DB_MIN_LEVELS):g} dBm, "
+                               "one curve per corner, with a dotted line of slope 1 through the lowest level; a "
+                               "filled circle marks the 1 dB compression point, an open triangle the largest level "
+                               "where the sweep does not compress 1 dB (the P1dB is above it)", "twotone bench",
+                               nl["twotone"]),
     }
     for name, body in blocks.items():
         text = replace_block(text, name, body)
@@ -675,6 +943,8 @@ def main(argv=None):
     parser.add_argument("--run-label", required=True,
                         help='names the run on every figure, e.g. "sign-off run of commit abc1234, 2026-12-23"')
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "placid_gain.limits.toml"))
+    parser.add_argument("--config", default=str(ROOT / "signoff" / "placid_gain.toml"),
+                        help="the sign-off configuration, for the project's own rows")
     parser.add_argument("--out", default=str(ROOT / "docs" / "datasheet"), help="folder of the PNGs")
     parser.add_argument("--md", default=str(ROOT / "docs" / "datasheet.md"),
                         help="datasheet whose generated blocks are rewritten; empty for none")
@@ -684,7 +954,7 @@ def main(argv=None):
         parser.error("--run-label must name the run")
 
     try:
-        run = Run(args.run, args.run_label.strip(), args.limits)
+        run = Run(args.run, args.run_label.strip(), args.limits, args.config)
         model = read_model_sweep(args.model_twotone) if args.model_twotone else None
         data = collect(run)
         md_path = Path(args.md) if args.md else None
@@ -699,7 +969,9 @@ def main(argv=None):
     plot_sparams_vs_frequency(data["stab"], data["sp"], data["s11_limit"], run.label, nl["stab"],
                               out / PNG_NAMES["fig2"])
     plot_nf_vs_gain(data["sp"], data["nf"], run.label, nl["noise"], out / PNG_NAMES["fig3"])
-    plot_twotone(*data["twotone"], run.label, nl["twotone"], out / PNG_NAMES["fig4"], model=model)
+    plot_twotone(*data["twotone"], run.label, nl["twotone"], out / PNG_NAMES["fig4"], model=model,
+                 min_sweep=data["min_sweep"].get("tt"))
+    plot_min_compression(data["min_sweep"], data["large"], run.label, nl["twotone"], out / PNG_NAMES["fig5"])
     if text is not None:
         md_path.write_text(text)
     for name in PNG_NAMES.values():
