@@ -16,7 +16,7 @@ import numpy as np
 import pytest
 
 from conftest import write_raw
-from test_post_noise_stab import write_noise, write_op, write_stab
+from test_post_noise_stab import write_noise, write_stab
 
 ROOT = Path(__file__).resolve().parents[1]
 LABEL = "synthetic run for the test"
