@@ -1,5 +1,6 @@
 """tools/iip3_contributors.py: the core's six devices found in its extraction and schematic by the
-schematic's connections, a missing device or net failing, and the sides of the triode devices"""
+schematic's connections, the input attenuator's two switches, a missing device or net failing, and
+the sides of the triode devices"""
 
 import importlib.util
 from pathlib import Path
@@ -29,6 +30,15 @@ Cw0 RFIN RFOUT 1.1581e-15
 """
 
 
+# the input attenuator's leaf as the run's cells carry it, switches only
+PAD = """.subckt input_attenuator RFIN RFA VCTL EN VDD VSS
+XRA RFA RFIN sky130_fd_pr__res_generic_po W=2 L=40 m=22
+XMAS RFIN N2 RFA VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=225 nf=45
+XMAP RFA N1 PB VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=300 nf=60
+.ends
+"""
+
+
 @pytest.fixture(scope="module")
 def tool():
     if not SCHEMATIC.is_file():
@@ -39,9 +49,9 @@ def tool():
     return module
 
 
-def test_six_devices_in_the_extraction(tool):
-    targets = tool.find_targets(EXTRACTED, "extracted")
-    assert [t.label for t in targets] == ["M1", "M2", "MF1", "MF2", "MP1", "MP2"]
+def test_eight_devices_in_the_extraction(tool):
+    targets = tool.find_targets(EXTRACTED + PAD, "extracted")
+    assert [t.label for t in targets] == ["M1", "M2", "MF1", "MF2", "MP1", "MP2", "MAS", "MAP"]
     by_label = {t.label: t for t in targets}
     assert [by_label[label].instance for label in ("M1", "M2", "MF1", "MF2", "MP1", "MP2")] == \
         ["x1", "x6", "x2", "x0", "x5", "x4"]
@@ -51,13 +61,16 @@ def test_six_devices_in_the_extraction(tool):
     assert sorted((m1.nets[0], m1.nets[2])) == ["d1", "vss"]
     assert m1.op_path == f"m.xdut.xcore.{m1.instance}.msky130_fd_pr__nfet_01v8_lvt"
     assert by_label["MP2"].polarity == -1 and by_label["MP2"].op_path.endswith(".msky130_fd_pr__pfet_01v8")
-    assert len({t.instance for t in targets}) == 6
+    assert len({t.instance for t in targets}) == 8
+    mas = by_label["MAS"]
+    assert (mas.subckt, mas.instance, mas.nets[1]) == ("input_attenuator", "xmas", "n2")
+    assert mas.op_path == "m.xdut.xatt.xmas.msky130_fd_pr__nfet_01v8_lvt"
     nodes = tool.forced_nodes(targets, "extracted")
     assert nodes == {"MF1": "xdut.xcore.xs1_f1", "MF2": "xdut.xcore.xs2_f2"}
 
 
-def test_six_devices_in_the_schematic(tool):
-    targets = tool.find_targets(SCHEMATIC.read_text(), "schematic")
+def test_eight_devices_in_the_schematic(tool):
+    targets = tool.find_targets(SCHEMATIC.read_text() + PAD, "schematic")
     by_label = {t.label: t for t in targets}
     assert (by_label["M2"].subckt, by_label["M2"].instance) == ("gain_stage2", "xm2")
     assert by_label["M2"].op_path == "m.xdut.xcore.xs2.xm2.msky130_fd_pr__nfet_01v8_lvt"
@@ -70,17 +83,22 @@ def test_a_device_missing_from_the_extraction_fails(tool):
     # M2's gate moved off d1: the extraction no longer has the schematic's M2
     broken = EXTRACTED.replace("X6 VSS d1 xs2_d2", "X6 VSS d9 xs2_d2")
     with pytest.raises(MeasureError, match="xs2.xm2"):
-        tool.find_targets(broken, "extracted")
+        tool.find_targets(broken + PAD, "extracted")
+
+
+def test_a_switch_missing_from_the_attenuator_fails(tool):
+    with pytest.raises(MeasureError, match="MAP"):
+        tool.find_targets(EXTRACTED + PAD.replace("XMAP ", "XMAQ "), "extracted")
 
 
 def test_a_device_missing_from_the_schematic_fails(tool):
-    broken = SCHEMATIC.read_text().replace("XMF1 ", "XMF9 ")
+    broken = SCHEMATIC.read_text().replace("XMF1 ", "XMF9 ") + PAD
     with pytest.raises(MeasureError, match="MF1"):
         tool.find_targets(broken, "schematic")
 
 
 def test_sides_of_the_triode_devices(tool):
-    targets = {t.label: t for t in tool.find_targets(EXTRACTED, "extracted")}
+    targets = {t.label: t for t in tool.find_targets(EXTRACTED + PAD, "extracted")}
     mf2 = targets["MF2"]
     d, _, s, _ = mf2.flat_nets
     voltages = {d: 0.7, s: 0.7 + 1e-6}

@@ -7,7 +7,8 @@ SCHEMATIC=1 for the core's schematic, COMBINE="M2+MF1+MF2 ..." for combinations.
 scratch copies of the twotone bench's deck in that run folder: the corner's header, models,
 temperature and supply, the run's .spiceinit (the kit's compatibility mode) and the run's netlist
 of the core, extracted or schematic, as the run had it. In each copy one device of the core (M1,
-M2, MF1, MF2, MP1, MP2), or none, or all six, or a combination given with --combine, is replaced
+M2, MF1, MF2, MP1, MP2) or of the input attenuator (its switches MAS and MAP), or none, or all
+eight, or a combination given with --combine, is replaced
 by its small-signal equivalent at its own operating point at that end of control
 (placid_meas.linearise), and the two tones of the bench (1000 and 1010 MHz; -40 and -30 dBm a
 tone at maximum gain, VCTL = VDD, and -20 and -10 dBm at minimum gain, VCTL = 0) run at both
@@ -16,7 +17,7 @@ two levels) at both ends.
 
 Checks, each failing the command: every device is found and read; each linearised copy holds the
 reference's operating point; its small-signal S21 at 1 GHz is within 0.1 dB of the reference's;
-with all six linearised, IM3 falls more than 40 dB; with none, IM3 and IIP3 equal the bench's in
+with all eight linearised, IM3 falls more than 40 dB; with none, IM3 and IIP3 equal the bench's in
 the run folder within 0.2 dB. MF1 and MF2 sit at a Vds of nanovolts whose sign is the solver's
 luck, and the kit's small-signal admittances jump with that sign (design review, part three, W4), so
 the S21 check runs with 1 nA forced into f1 and into f2 at each of the four pairs of signs (bench-
@@ -69,13 +70,17 @@ DEVICES = {"M1": "xs1.xm1", "M2": "xs2.xm2", "MF1": "xs1.xmf1", "MF2": "xs2.xmf2
            "MP1": "xs1.xmp1", "MP2": "xs2.xmp2"}
 CORE = "vga_core"
 CORE_PATH = "xdut.xcore"  # the core's instance in the bench
+# the input attenuator's switches, in its own schematic leaf (in the run's cells either way)
+PAD_DEVICES = {"MAS": "xmas", "MAP": "xmap"}
+PAD = "input_attenuator"
+PAD_PATH = "xdut.xatt"
 SCHEMATIC = ROOT / "build" / "netlist" / "vga_core.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "vga_core.merged.spice"
 
 # checks
 OP_TOLERANCE_V = 50e-6  # node voltages of a linearised copy against the reference's
 GAIN_TOLERANCE_DB = 0.1  # small-signal S21, one device linearised, against the reference
-VANISH_DB = 40.0  # IM3 with all six linearised, under the reference's
+VANISH_DB = 40.0  # IM3 with all eight linearised, under the reference's
 BENCH_TOLERANCE_DB = 0.2  # no device linearised, against the bench's own run
 NGSPICE_TIMEOUT_S = 1800
 # the triode devices and the inner net (their end away from the stage's drain) that the S21 check
@@ -99,7 +104,7 @@ class Target:
 
 
 def find_targets(cells: str, netlist: str) -> list:
-    """The six devices in the run's cells, by the schematic's connections; a device that is not
+    """The core's six devices and the attenuator's two in the run's cells, by the schematic's connections; a device that is not
     found, or found twice, fails."""
     schematic = core_devices(SCHEMATIC.read_text(), CORE)
     targets = []
@@ -125,6 +130,14 @@ def find_targets(cells: str, netlist: str) -> list:
         model_instance = "m" + device.model  # the kit's MOS subcircuits name their model line so
         targets.append(Target(label, subckt, instance, nets, device.polarity,
                               f"m.{op_path}.{model_instance}", flat))
+    pad = core_devices(cells, PAD)
+    for label, local in PAD_DEVICES.items():
+        if local not in pad:
+            raise MeasureError(f"{label}: no device {local} in .subckt {PAD} of the run's cells")
+        device = pad[local]
+        targets.append(Target(label, PAD, local, device.nets, device.polarity,
+                              f"m.{PAD_PATH}.{local}.m{device.model}",
+                              tuple(f"{PAD_PATH}.{net}" for net in device.nets)))
     return targets
 
 
@@ -433,8 +446,7 @@ def main(argv=None) -> int:
           "gate tracker, bias and bypass from their schematics")
     print(f"  corner: {run.header.lstrip('* ')} (the run's header, models and supply)")
     print(f"  mode: the run's .spiceinit: {', '.join(run.mode)}")
-    print("  devices: " + ", ".join(f"{t.label} = {CORE_PATH}.{t.subckt + '.' if t.subckt != CORE else ''}"
-                                    f"{t.instance}" for t in targets))
+    print("  devices: " + ", ".join(f"{t.label} = {t.op_path.split('.', 1)[1].rsplit('.', 1)[0]}" for t in targets))
 
     # operating points at both ends
     op_folder = write_case(out / "op", run, run.cells, op_control(targets, ENDS),
@@ -450,7 +462,7 @@ def main(argv=None) -> int:
             op = read_mos_op(plot, log, f"{target.label}_{end}", target.polarity)
             linear[end, target.label] = linearise(op, target.nets)
 
-    # the cases: none, each device alone, any combinations asked for, all six; at each end
+    # the cases: none, each device alone, any combinations asked for, all eight; at each end
     labels = [t.label for t in targets]
     for combination in args.combine:
         unknown = [label for label in combination.split("+") if label not in labels]
@@ -526,7 +538,7 @@ def main(argv=None) -> int:
         every = results[end, "all"]
         fall = ref.im3_dbm[LEVELS[end][0]] - every.im3_dbm[LEVELS[end][0]]
         ok = fall > VANISH_DB and every.op_shift_v <= OP_TOLERANCE_V
-        print(f"  {end} gain, all six linearised: IM3 {every.im3_dbm[LEVELS[end][0]]:.1f} dBm, {fall:.1f} dB under "
+        print(f"  {end} gain, all eight linearised: IM3 {every.im3_dbm[LEVELS[end][0]]:.1f} dBm, {fall:.1f} dB under "
               f"the reference; operating point within {every.op_shift_v * 1e6:.2f} uV" + ("" if ok else "  FAILED"))
         if not ok:
             failures.append(f"{end} gain, all linearised: IM3 {fall:.1f} dB down, op shift {every.op_shift_v:.3g} V")
