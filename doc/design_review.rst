@@ -130,3 +130,48 @@ maximum gain, and a tracker that holds VG at VREP there), so the same table carr
      - tracker with a release comparator, MD diode-connected at its drain, VREF at 0.7 VDD
      - sp bench: control_slope_db_per_v, control_span_v
 
+
+The drawn and modelled macro was reviewed again on its netlists, operating points and the sign-off
+run's raw files, with scratch copies of the sign-off decks at one corner each (W1 to W6). The fix
+of W2 adds a block, the input attenuator, which changes the architecture; that block has not had a
+review of its own by reviewers outside its design yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - tt, EN low at VCTL = 0: 95.6 uA through MK, VG and MS into the replica
+     - medium
+     - MK's source switched by EN (MKE); VG clamped to VSS and GS pulled to VDD while EN is low
+     - startup bench: idd_off_ua at both ends of control; fault tracker_en_switch
+   * - W2
+     - tt, minimum gain, one tone: the gain falls 11.8 dB at -5 dBm in; ss_cold 26.5 dB
+     - high
+     - a 17 dB input attenuator engaged at the bottom of the control range, so both stages see less swing
+     - twotone bench: out_rise_min_db, p1db_min_dbm
+   * - W3
+     - ss_hot: the IIP3 rise 4.68 dB, attacked at the maximum-gain end only
+     - high
+     - the minimum-gain end: contributor table, three attempts, the attenuator
+     - twotone bench: iip3_rise_db; make iip3-contributors
+   * - W4
+     - tt: S11 at maximum gain -15.28 or -15.81 dB by the sign of a microvolt across MF
+     - medium
+     - every sp, noise and stab figure the worst of four forced-sign cases; 33-point law
+     - sp, noise and stab benches; make triode-check
+   * - W5
+     - the drawn coupling figure sums g1 to d2 only
+     - low
+     - S12 and the coupling sums, with the drawing of the whole macro
+     - open, with the drawing of the whole macro
+   * - W6
+     - 0.045 mm2 is the core alone; two runs named in the documents
+     - low
+     - the macro's area with its drawing; one run named everywhere
+     - the README, design notes, datasheet and review table name one run

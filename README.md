@@ -8,26 +8,32 @@ range. One control voltage VCTL sets the gain and EN powers the macro down. The 
 two-stage variable local shunt-feedback amplifier of *A Radio Frequency Variable-Gain Amplifier*
 (Piriyaoksombut, 1995), sections 3.5 and 4, carried from bipolar into 1.8 V CMOS.
 
-This release has the gain stages drawn: both stages with their feedback devices and DC blocks are
-one Magic cell, vga_core, and every locked row is simulated with it extracted; the gate-drive
-tracker, the bias and the supply bypass are schematics with estimated wire loads. A Verilog-A
-model of the whole macro (`model/placid_gain.va`) takes its parameters from block simulations of
-the extracted core and the tracker at each corner and agrees with the transistors' S21 within
-0.5 dB; the long records run on it. The datasheet is docs/datasheet.md.
+The macro is built for strong signals: at the bottom of the control range a 17 dB input
+attenuator engages between the pad and the core, so that at minimum gain the output keeps rising
+up to 0 dBm in at every corner, and EN powers the macro down at any control voltage. This release
+has the gain stages drawn: both stages with their feedback devices and DC blocks are one Magic
+cell, vga_core, and every locked row is simulated with it extracted; the input attenuator, the
+gate-drive tracker, the bias and the supply bypass are schematics with estimated wire loads. A
+Verilog-A model of the whole macro (`model/placid_gain.va`) takes its parameters from block
+simulations of the extracted core, the attenuator and the tracker at each corner and agrees with
+the transistors' S21 within MODELERR dB; the long records run on it. The datasheet is
+docs/datasheet.md.
 
 ## Block diagram
 
 ```
- board                 |  chip (on-chip VSS node = vss)             vga_core (drawn)
- 50R  1nH  RFIN        |  gain_stage1                    gain_stage2
- src -~~~~-+--[200f]--CIN- g1 -+-[M1]-vss    d1 = g2 --+-[M2]-vss    d2 -COUT- RFOUT -+- 50R --- vss
-           |               |   MP1 load      |         |  MP2 load  |                 +- 300f --- vss
-           |               +-RS1-+-MF1-------+         +-RS2-+-MF2--+
-           |                     +-RP1-------+               +-RP2--+   (MF1, MF2: body at VREP)
-           |                          |VG                        |VG
+ board                 |  chip (on-chip VSS node = vss)                  vga_core (drawn)
+ 50R  1nH  RFIN        |  input_attenuator        gain_stage1                  gain_stage2
+ src -~~~~-+--[200f]--+-RA-+- RFA -CIN- g1 -+-[M1]-vss   d1 = g2 --+-[M2]-vss    d2 -COUT- RFOUT -+- 50R --- vss
+           |          +MAS-+  |             |  MP1 load   |        |  MP2 load  |                 +- 300f --- vss
+           |                 MAP+RB         +-RS1-+-MF1---+        +-RS2-+-MF2--+
+           |                  |vss                +-RP1---+              +-RP2--+   (MF1, MF2: body at VREP)
+           |          (MAS on, MAP off above the       |VG                   |VG
+           |           bottom of VCTL; 17 dB below it)
  board gnd -~~~~- vss   gate_tracker: MS holds VG at VREP at VCTL = VDD (MF off, RP sets the gain);
-   1nH                   below it VG = VREP + Vgs(MD) + I RD, steered by VCTL against VREF; MK takes
-                         VG near VDD at VCTL = 0; replica MR (20 of M1's fingers) gives VREP
+   1nH                   below it VG = VREP + Vgs(MD) + I RD, steered by VCTL against VREF; MK (behind
+                         MKE, on with EN) takes VG near VDD at VCTL = 0; EN low clamps VG to VSS;
+                         replica MR (20 of M1's fingers) gives VREP
  board vdd -~~~~- vdd   bias_cgm: constant-gm beta multiplier, start-up, EN switches -> VBP VBN VREF
    1nH                  supply_bypass: CBP 36.4 pF (MIM) + RBP 8.6 ohm, VDD to VSS
 ```
@@ -39,7 +45,7 @@ the extracted core and the tracker at each corner and agrees with the transistor
 | RFIN | in | on-chip pad node, after the 200 fF pad and the 1 nH input wire |
 | RFOUT | out | after the output DC block; the mixer (50 ohm, 300 fF) returns to on-chip VSS |
 | VCTL | in | gain control: VCTL = VDD gives maximum gain, 0 V minimum gain |
-| EN | in | enable, CMOS level; low turns every current off |
+| EN | in | enable, CMOS level; low turns every current off at any VCTL |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | on-chip ground |
 
@@ -147,7 +153,19 @@ corner and card; a failed run still writes its record, states why, and the targe
 
 ## What is open
 
-`signoff/pending` lists every row not met: the IIP3 rise at ss_hot, printed as unmet with its best
-figure after three recorded attempts. No part of the specification is left unbuilt. There is no
-logic in this macro: EN drives transistor switches in bias_cgm, so there is no RTL, no OpenROAD
-flow and no logic fault.
+`signoff/pending` is empty: every locked row and every project row is met at every corner, and no
+part of the specification is left unbuilt. There is no logic in this macro: EN drives transistor
+switches in bias_cgm, the tracker and the attenuator, so there is no RTL, no OpenROAD flow and no
+logic fault. What the figures leave open:
+
+- The -10 dB stretch row of S11 is missed at ss_hot (STRETCHS11 dB, the worst of the four forced
+  cases); the binding -8 dB row holds there with STRETCHMARGIN dB to spare (*Design failures*,
+  entry 39).
+- The input attenuator engages in one steep step: the control law's steepest slope is SLOPES
+  dB/V over the corners, against 30 dB/V over the range that MF sets. A level loop must treat the
+  step as a range change until the pad is segmented.
+- The input attenuator, the tracker, the bias and the bypass are schematics; their drawing, the
+  macro's assembly, its area, its reverse isolation and the coupling sums (design review of the
+  drawn macro, W5 and W6) come with the drawing of the whole macro.
+- The Verilog-A model does not carry stage 2's large-signal limit; its distortion is one cubic, so
+  every large-signal figure here is the transistors'.

@@ -1,9 +1,11 @@
 # placid-gain design notes
 
 Every figure below names the run that made it. "The sign-off run" is `signoff run
-signoff/placid_gain.toml` (signoff 1.6c) of 2026-12-23 on commit 27c6eb6, with the drawn core
+signoff/placid_gain.toml` (signoff 1.6c) of 2026-12-23 on commit RUNCOMMIT, with the drawn core
 extracted (Magic, capacitance only, fingers merged as described under *The drawn core*) and the
-tracker, bias and bypass from their schematics. Hand figures say so.
+input attenuator, tracker, bias and bypass from their schematics. Hand figures say so. Figures
+from the sign-off runs before this one (commits 27c6eb6 and d995cc2) are marked with their commit
+where they are kept for comparison.
 
 ## How the amplifier works
 
@@ -29,7 +31,11 @@ resistances move together, so the input match holds over the range.
 | RS1 | 90.0 ohm = R0 (1 + a) + a RS2, 11 strips of 2 x 39.94 um | the offset of the exact match law |
 | RP2 | 420 ohm, 3 strips of 2 x 50.83 um | maximum gain; see *Linearity* |
 | RP1 | 233.3 ohm = a RP2, 5 strips of 2 x 47.06 um | keeps the law with MF off |
-| CIN, COUT | 8 x 30 x 30 um MIM, 14.4 pF each | DC blocks, bottom plates on RFIN and RFOUT |
+| CIN, COUT | 8 x 30 x 30 um MIM, 14.4 pF each | DC blocks, bottom plates on the core's input and RFOUT |
+
+Between the pad RFIN and the core's input sits the input attenuator, a 17 dB resistive L-pad that
+is bypassed over most of the control range and engaged at its bottom, where the input is strong
+(*Strong signals at minimum gain*).
 
 ## The gate-drive tracker
 
@@ -50,8 +56,16 @@ minimum gain over the four corners. The tracker draws 1.08 mA at ff_hot, most of
 The bias is a constant-gm beta multiplier in nfet_01v8_lvt (L = 2 um, 1:4, 2.38 kohm of poly). Its
 unit current is 75 uA at tt, and gm x R of a gain device stays within 3% over the corners. A
 capacitor-held start-up injector switches itself off once the core runs and is held off while EN
-is low. EN low pulls VBP to VDD and VBN to VSS and opens the VREF divider (now at 0.7 VDD): the
-macro then draws 0.03 uA or less (startup bench, idd_off_ua).
+is low. EN low pulls VBP to VDD and VBN to VSS and opens the VREF divider (now at 0.7 VDD).
+
+EN also reaches the tracker, since MK's gate is VCTL and would otherwise pull VG up with the macro
+off. MKE (30/0.5 um) in series with MK's source is on only while EN is high, and a local inverter
+drives two clamps while EN is low: MCG (1/0.5 um) holds VG at VSS, and MCS (1/0.5 um) pulls MS's
+gate GS to VDD, so MS ties VREP to the clamped VG. GS is pulled to VDD, not VSS, because with the
+bias off VREF rises to VDD and turns MB and MBS fully on, which with GS at VSS would open a path
+from VDD through MPD, MB and MBS (*Design failures*, entry 30). MKE costs the ceiling 1 to 4 mV and
+slows VG's step after a VCTL fall by about 8 %. The startup bench reads the supply current with EN
+low at both ends of control: POWERDOWN.
 
 ## Power-up
 

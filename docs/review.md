@@ -1,8 +1,8 @@
 # Review table
 
-Each finding of the design review of the plan (R1 to R12), of its second reading (S1) and of the
-review of the built first cut (V1 to V7), with the bench, figure or test that shows it and its last
-result. Unless a row says otherwise, the results are from `signoff run signoff/placid_gain.toml`
+Each finding of the design review of the plan (R1 to R12), of its second reading (S1), of the
+review of the built first cut (V1 to V7) and of the review of the drawn and modelled macro (W1 to
+W6), with the bench, figure or test that shows it and its last result. Unless a row says otherwise, the results are from `signoff run signoff/placid_gain.toml`
 (signoff 1.6c) of 2026-12-23 on commit d995cc2, verdict SIGNOFF OPEN, with the drawn core
 extracted and the tracker, bias and bypass from their schematics, worst over tt, ss_cold, ss_hot
 and ff_hot unless a corner is named; every transistor figure in it equals that of the run of
@@ -30,3 +30,9 @@ and ff_hot unless a corner is named; every transistor figure in it equals that o
 | V5 | the func bench read maximum gain before VG had settled | func: vg_spread_max_mv and vg_spread_min_mv (refused above 0.3 mV), vg_settle_us, vg_step_settle_us | spread 0.0001 mV at most; VG settles 0.18 to 0.32 us after EN (1.21 us at ss_cold before): met |
 | V6 | the supply bypass was damped for one wire, not the 2 nH loop | stab: zsupply_peak_ohm at every corner | CBP 36.4 pF, RBP 8.6 ohm: 9.98 to 10.93 ohm (12.9 ohm at tt before): met |
 | V7 | the gain-control law is steep and uses only the upper half of VCTL | sp: control_slope_db_per_v and control_span_v at every corner | 28.0 dB/V and 0.702 V at tt (asked: 30 dB/V or less, 0.6 V or more), 31.4 to 39.1 dB/V and 0.659 to 0.687 V elsewhere: met at tt |
+| W1 | EN low did not power the macro down at VCTL = 0 (95.6 uA) | startup: idd_off_vctl0_ua, idd_off_vctlvdd_ua and idd_off_ua (the project's row idd_off, 1 uA or less) at every corner; fault tracker_en_switch | W1RESULT |
+| W2 | at minimum gain a stronger input gave a weaker output | twotone: one tone at minimum gain from -40 to 0 dBm, out_rise_min_db (the project's row min_gain_output_rises, above 0) and p1db_min_dbm (row p1db_min, -10 dBm or better) at every corner; node fundamentals and DC of rfa, g1, d1, d2 in the bench log; design notes, *Strong signals at minimum gain* | W2RESULT |
+| W3 | the IIP3 rise was attacked at the maximum-gain end with one knob | twotone: iip3_rise_db at every corner; `make iip3-contributors CORNER=ss_hot` (contributor table in the design notes, *Distortion by device*); three attempts at the minimum-gain end in the design failures, entry 14 | W3RESULT |
+| W4 | small-signal figures hung on the sign of a microvolt across MF | sp, noise, stab: every row figure the worst of four forced cases (1 nA into f1, 50 nA into f2, each of both signs), sign_split_s21_db and sign_split_s11_db; sp samples the law at 33 points; `make triode-check`: the terms that jump | W4RESULT |
+| W5 | the drawn coupling figure covered one pair of nets | for the drawing of the whole macro (the next step): S12 at both ends and the coupling sums are not printed yet | open, with the drawing of the whole macro |
+| W6 | stated area and run names | for the drawing of the whole macro (the next step): the macro's area is not stated yet (0.045 mm2 is the core alone, as the datasheet says); one run is named in the README, the design notes, the datasheet and this table | run names: RUNNAMES; area: open, with the drawing of the whole macro |
