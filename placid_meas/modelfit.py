@@ -25,7 +25,21 @@ __all__ = [
     "feedback_law",
     "fit_feedback",
     "fit_capacitance",
+    "NODES",
     "core_network",
+    "channel_conductance",
+    "StageFit",
+    "SwitchFit",
+    "degenerated_stage_law",
+    "fit_degenerated_stage",
+    "square_stage_law",
+    "fit_square_stage",
+    "fit_shunt_switch",
+    "fit_series_arm",
+    "fit_linear_capacitance",
+    "soft_floor",
+    "attenuator_network",
+    "attenuator_s21",
     "solve_gamma",
     "cubic_for_iip3",
     "thermal_voltage",
@@ -136,14 +150,20 @@ def fit_tracker(vctl, vg, vrep, max_error_v=0.025):
 FEEDBACK_NAMES = ("rp", "beta", "vt", "nslope", "theta")
 
 
+def channel_conductance(params, vgs, ut):
+    """A MOS channel's conductance at Vds = 0 against Vgs (EKV form, mobility loss theta)."""
+    beta, vt, nslope, theta = params
+    nut = 2 * nslope * ut
+    q = (np.asarray(vgs, dtype=float) - vt) / nut
+    lq = softplus(q)
+    vov = nut * lq
+    return beta * nut * lq * 0.5 * (1 + np.tanh(q / 2)) / (1 + theta * vov)
+
+
 def feedback_law(params, vg, vrep, ut):
     """Conductance of RP || MF against VG: 1/rp + MF's channel at Vds = 0 (EKV form)."""
     rp, beta, vt, nslope, theta = params
-    nut = 2 * nslope * ut
-    q = (np.asarray(vg, dtype=float) - vrep - vt) / nut
-    lq = softplus(q)
-    vov = nut * lq
-    return 1.0 / rp + beta * nut * lq * 0.5 * (1 + np.tanh(q / 2)) / (1 + theta * vov)
+    return 1.0 / rp + channel_conductance((beta, vt, nslope, theta), np.asarray(vg, dtype=float) - vrep, ut)
 
 
 @dataclass(frozen=True)
@@ -152,15 +172,15 @@ class FeedbackFit:
     max_error_pct: float
 
 
-def fit_feedback(vg, g_branch, vrep, ut, max_error_pct=5.0):
+def fit_feedback(vg, g_branch, vrep, ut, max_error_pct=5.0, label="feedback conductance"):
     """Fit RP || MF's conductance (S) over a grid of VG; relative error, as the gain follows it."""
-    vg, g = _data("feedback conductance", vg, g_branch, 8)
+    vg, g = _data(label, vg, g_branch, 8)
     if np.any(g <= 0):
-        raise FitError("feedback conductance: a branch conductance is not positive")
+        raise FitError(f"{label}: a branch conductance is not positive")
     order = np.argsort(vg)
     vg, g = vg[order], g[order]
     if g[-1] < 10 * g[0]:
-        raise FitError(f"feedback conductance: rises only from {g[0]:.4g} to {g[-1]:.4g} S over the VG grid")
+        raise FitError(f"{label}: rises only from {g[0]:.4g} to {g[-1]:.4g} S over the grid")
     rp0 = 1.0 / g[0]
     # threshold guess: where MF's share reaches the resistor's
     vt0 = float(np.interp(2 * g[0], g, vg)) - vrep
@@ -173,10 +193,10 @@ def fit_feedback(vg, g_branch, vrep, ut, max_error_pct=5.0):
         lambda p: np.log(feedback_law(p, vg, vrep, ut)) - np.log(g), start, bounds=(lower, upper), max_nfev=4000
     )
     # no mobility loss is a fair answer
-    _check_fit("feedback conductance", result, lower, upper, FEEDBACK_NAMES, may_rest_at_lower=("theta",))
+    _check_fit(label, result, lower, upper, FEEDBACK_NAMES, may_rest_at_lower=("theta",))
     error = 100 * np.abs(feedback_law(result.x, vg, vrep, ut) / g - 1)
     if error.max() > max_error_pct:
-        raise FitError(f"feedback conductance: the law misses by {error.max():.1f} % (limit {max_error_pct:g} %)")
+        raise FitError(f"{label}: the law misses by {error.max():.1f} % (limit {max_error_pct:g} %)")
     return FeedbackFit(dict(zip(FEEDBACK_NAMES, map(float, result.x))), float(error.max()))
 
 
@@ -200,7 +220,9 @@ def fit_capacitance(u, c, degree=2, at_zero=1e-3):
 
 # --- the core's network from its impedance matrix -----------------------------------------------
 
-NODES = ("rfin", "g1", "f1", "d1", "f2", "d2", "rfout")
+# the core's seven nodes from its input RFA to RFOUT, and the attenuator's outer ends RFIN and PB, so
+# that the attenuator's arms stand as branches of their own and not in the shunt at RFA
+NODES = ("rfin", "rfa", "pb", "g1", "f1", "d1", "f2", "d2", "rfout")
 
 
 @dataclass(frozen=True)
@@ -214,31 +236,236 @@ class CoreNetwork:
 
 
 def core_network(z_matrix):
-    """Read the model's elements from the 7-node impedance matrix (order NODES).
+    """Read the model's elements from the impedance matrix over NODES (in that order).
 
     Y = Z^-1. A passive branch between i and j is -Y[i, j]; stage k's transconductance is
     Y[d, in] - Y[in, d] (its reverse branch is the passive part); a node's shunt to ground is its
     row sum less the transconductance that the row holds.
     """
     z = np.asarray(z_matrix, dtype=complex)
-    if z.shape != (7, 7) or not np.all(np.isfinite(z)):
-        raise FitError(f"core network: impedance matrix must be 7 x 7 and finite, got {z.shape}")
+    size = len(NODES)
+    if z.shape != (size, size) or not np.all(np.isfinite(z)):
+        raise FitError(f"core network: impedance matrix must be {size} x {size} and finite, got {z.shape}")
     try:
         y = np.linalg.inv(z)
     except np.linalg.LinAlgError as error:
         raise FitError(f"core network: impedance matrix is singular ({error})") from None
     index = {name: number for number, name in enumerate(NODES)}
-    r, g, f1, d1, f2, d2, o = (index[name] for name in NODES)
+    g, d1, d2 = index["g1"], index["d1"], index["d2"]
     gm1 = y[d1, g] - y[g, d1]
     gm2 = y[d2, d1] - y[d1, d2]
     branch = {}
-    for a in range(7):
-        for b in range(a + 1, 7):
+    for a in range(size):
+        for b in range(a + 1, size):
             branch[(NODES[a], NODES[b])] = -y[a, b]
     shunt = {name: y[index[name]].sum() for name in NODES}
     shunt["d1"] -= gm1
     shunt["d2"] -= gm2
     return CoreNetwork(branch, shunt, gm1, gm2)
+
+
+# --- the input attenuator: its two control stages, its two switches, its capacitances ----------
+
+
+def soft_floor(raw, floor, knee):
+    """raw held softly above floor: a hyperbola of width knee (an inverter's output at its low rail)."""
+    raw = np.asarray(raw, dtype=float)
+    return floor + 0.5 * (raw - floor + np.sqrt((raw - floor) ** 2 + knee * knee))
+
+
+STAGE1_NAMES = ("vhi", "vt", "w", "k", "a", "vlo", "dl")
+
+
+def degenerated_stage_law(params, vin):
+    """N1 against VCTL: MC1 with source resistor RC1 into load RL1 (k = RL1 / RC1). Its overdrive
+    x is smoothed through threshold over w; a square-law device with beta RC1 = 2 a drops
+    u = x - (sqrt(1 + 4 a x) - 1) / (2 a) across RC1; N1 falls k u from vhi and rests on vlo,
+    the divider of RL1 and RC1 with MC1 in triode, through a knee dl."""
+    vhi, vt, w, k, a, vlo, dl = params
+    x = w * softplus((np.asarray(vin, dtype=float) - vt) / w)
+    u = x - (np.sqrt(1 + 4 * a * x) - 1) / (2 * a)
+    return soft_floor(vhi - k * u, vlo, dl)
+
+
+STAGE2_NAMES = ("vhi", "vt", "nslope", "k", "vlo", "dl")
+
+
+def square_stage_law(params, vin, ut):
+    """N2 against N1: MC2, no source resistor, into load RL2; its current k x^2 / RL2 with the
+    overdrive x smoothed through threshold (EKV, slope factor nslope); N2 rests on vlo through dl."""
+    vhi, vt, nslope, k, vlo, dl = params
+    nut = 2 * nslope * ut
+    x = nut * softplus((np.asarray(vin, dtype=float) - vt) / nut)
+    return soft_floor(vhi - k * x * x, vlo, dl)
+
+
+@dataclass(frozen=True)
+class StageFit:
+    params: dict
+    max_error_v: float
+
+
+def _fit_stage(label, names, law, vin, vout, start, lower, upper, max_error_v):
+    start = np.clip(start, np.add(lower, 1e-9), np.subtract(upper, 1e-9))
+    result = least_squares(lambda p: law(p, vin) - vout, start, bounds=(lower, upper), max_nfev=8000)
+    _check_fit(label, result, lower, upper, names)
+    worst = float(np.abs(law(result.x, vin) - vout).max())
+    if worst > max_error_v:
+        raise FitError(f"{label}: the law misses by {1e3 * worst:.1f} mV (limit {1e3 * max_error_v:.0f} mV)")
+    return StageFit(dict(zip(names, map(float, result.x))), worst)
+
+
+def _stage_data(label, vin, vout):
+    vin, vout = _data(label, vin, vout, 20)
+    order = np.argsort(vin, kind="stable")
+    vin, vout = vin[order], vout[order]
+    span = vout.max() - vout.min()
+    if span < 0.5:
+        raise FitError(f"{label}: the output moves {span:.3f} V only; the stage does not switch")
+    if np.corrcoef(vin, vout)[0, 1] > 0:
+        raise FitError(f"{label}: the output rises with the input; the stage does not invert")
+    # the input where the output has fallen a tenth of its swing: near threshold
+    fallen = vout < vout.max() - 0.1 * span
+    return vin, vout, span, float(vin[np.argmax(fallen)])
+
+
+def fit_degenerated_stage(vctl, n1, max_error_v=0.02):
+    """Fit the first control stage (degenerated_stage_law) to N1 over VCTL."""
+    label = "attenuator stage 1"
+    vctl, n1, span, v10 = _stage_data(label, vctl, n1)
+    top, bottom = n1.max(), n1.min()
+    start = [top, v10 - 0.05, 0.03, 3.0, 5.0, bottom, 0.1]
+    lower = [top - 0.2, vctl.min() - 0.5, 1e-3, 0.1, 1e-2, bottom - 0.3, 1e-3]
+    upper = [top + 0.2, vctl.max(), 0.3, 50.0, 100.0, bottom + 0.3, 1.5]
+    return _fit_stage(label, STAGE1_NAMES, degenerated_stage_law, vctl, n1, start, lower, upper, max_error_v)
+
+
+def fit_square_stage(n1, n2, ut, max_error_v=0.06):
+    """Fit the second control stage (square_stage_law) to N2 over N1. Its gain is about 15 at the
+    edge, so the limit in N2 is a few millivolts in N1."""
+    label = "attenuator stage 2"
+    n1, n2, span, v10 = _stage_data(label, n1, n2)
+    top, bottom = n2.max(), n2.min()
+    start = [top, v10 - 0.05, 1.5, 50.0, bottom, 0.1]
+    lower = [top - 0.2, n1.min() - 0.5, 0.8, 1.0, bottom - 0.3, 1e-3]
+    upper = [top + 0.2, n1.max(), 4.0, 2000.0, bottom + 0.3, 1.5]
+    return _fit_stage(label, STAGE2_NAMES, lambda p, v: square_stage_law(p, v, ut), n1, n2, start, lower, upper,
+                      max_error_v)
+
+
+SWITCH_NAMES = ("beta", "vt", "nslope", "theta")
+SERIES_NAMES = ("ra",) + SWITCH_NAMES
+
+
+@dataclass(frozen=True)
+class SwitchFit:
+    params: dict
+    max_error_pct: float
+
+
+def _switch_start(label, vgs, g, base):
+    """Threshold where the channel carries a twentieth of its largest conductance; beta from the
+    slope over the top fifth of the gate range."""
+    channel = g - base
+    if channel.max() <= 0:
+        raise FitError(f"{label}: the switch never conducts")
+    vt0 = float(vgs[np.argmax(channel > 0.05 * channel.max())])
+    top = vgs >= vgs.max() - 0.2 * (vgs.max() - vgs.min())
+    spread = np.ptp(vgs[top])
+    slope = np.ptp(channel[top]) / spread if spread > 0 else 0.0
+    return vt0, max(slope, 1e-3)
+
+
+def fit_shunt_switch(n1, g_channel, ut, floor_s=5e-3, max_error_pct=10.0):
+    """Fit MAP's channel (channel_conductance) to its conductance over its gate N1. The error of a
+    point is taken against g + floor_s: below a few mS the arm, with RB in series, moves the
+    attenuator by hundredths of a dB, and there its absolute error is what counts."""
+    label = "attenuator shunt switch"
+    n1, g = _data(label, n1, g_channel, 8)
+    if np.any(g <= 0):
+        raise FitError(f"{label}: a conductance is not positive")
+    order = np.argsort(n1, kind="stable")
+    n1, g = n1[order], g[order]
+    if g.max() < 100 * g.min():
+        raise FitError(f"{label}: rises only from {g.min():.4g} to {g.max():.4g} S; the switch does not switch")
+    vt0, slope = _switch_start(label, n1, g, 0.0)
+    start = [slope, vt0, 1.5, 0.5]
+    lower = [1e-4, vt0 - 0.5, 0.8, 0.0]
+    upper = [100.0, vt0 + 0.5, 4.0, 10.0]
+    start = np.clip(start, np.add(lower, 1e-9), np.subtract(upper, 1e-9))
+    result = least_squares(lambda p: (channel_conductance(p, n1, ut) - g) / (g + floor_s), start,
+                           bounds=(lower, upper), max_nfev=8000)
+    _check_fit(label, result, lower, upper, SWITCH_NAMES, may_rest_at_lower=("theta",))
+    error = 100 * np.abs((channel_conductance(result.x, n1, ut) - g) / (g + floor_s))
+    if error.max() > max_error_pct:
+        raise FitError(f"{label}: the law misses by {error.max():.1f} % (limit {max_error_pct:g} %)")
+    return SwitchFit(dict(zip(SWITCH_NAMES, map(float, result.x))), float(error.max()))
+
+
+def fit_series_arm(n2, g_series, ut, max_error_pct=5.0):
+    """Fit the series arm, RA in parallel with MAS's channel (1 / ra + channel_conductance), to its
+    conductance over MAS's gate N2; relative error, as the attenuator's loss follows it."""
+    label = "attenuator series arm"
+    n2, g = _data(label, n2, g_series, 8)
+    if np.any(g <= 0):
+        raise FitError(f"{label}: a conductance is not positive")
+    order = np.argsort(n2, kind="stable")
+    n2, g = n2[order], g[order]
+    if g.max() < 3 * g.min():
+        raise FitError(f"{label}: rises only from {g.min():.4g} to {g.max():.4g} S; the bypass does not switch")
+    # RA from the points where MAS is off: the lowest fifth of the gate range
+    off = n2 <= n2.min() + 0.2 * (n2.max() - n2.min())
+    ra0 = 1.0 / float(np.median(g[off]))
+    vt0, slope = _switch_start(label, n2, g, 1.0 / ra0)
+
+    def law(p):
+        return 1.0 / p[0] + channel_conductance(p[1:], n2, ut)
+
+    start = [ra0, slope, vt0, 1.5, 0.5]
+    lower = [0.5 * ra0, 1e-4, vt0 - 0.5, 0.8, 0.0]
+    upper = [2.0 * ra0, 100.0, vt0 + 0.5, 4.0, 10.0]
+    start = np.clip(start, np.add(lower, 1e-9), np.subtract(upper, 1e-9))
+    result = least_squares(lambda p: np.log(law(p)) - np.log(g), start, bounds=(lower, upper), max_nfev=8000)
+    _check_fit(label, result, lower, upper, SERIES_NAMES, may_rest_at_lower=("theta",))
+    error = 100 * np.abs(law(result.x) / g - 1)
+    if error.max() > max_error_pct:
+        raise FitError(f"{label}: the law misses by {error.max():.1f} % (limit {max_error_pct:g} %)")
+    return SwitchFit(dict(zip(SERIES_NAMES, map(float, result.x))), float(error.max()))
+
+
+def fit_linear_capacitance(n1, n2, c):
+    """c = c0 + c1 N1 + c2 N2, least squares; returns ((c0, c1, c2), largest error in F). The
+    attenuator's capacitances move as its switches' channels form, with their gates N1 and N2."""
+    n1, c = _data("attenuator capacitance", n1, c, 4)
+    n2, _ = _data("attenuator capacitance", n2, c, 4)
+    matrix = np.column_stack([np.ones_like(n1), n1, n2])
+    if np.linalg.matrix_rank(matrix, tol=1e-6) < 3:
+        raise FitError("attenuator capacitance: N1 and N2 do not move apart over the grid")
+    coefficients, *_ = np.linalg.lstsq(matrix, c, rcond=None)
+    return tuple(map(float, coefficients)), float(np.abs(matrix @ coefficients - c).max())
+
+
+def attenuator_network(z_matrix):
+    """The attenuator's elements from its impedance matrix over RFIN, RFA and PB (in that order):
+    the series arm -Y[RFIN, RFA], MAP -Y[RFA, PB], the shunts at RFIN and at PB (RB) as row sums.
+    The shunt at RFA also holds the core's input and is not returned."""
+    z = np.asarray(z_matrix, dtype=complex)
+    if z.shape != (3, 3) or not np.all(np.isfinite(z)):
+        raise FitError(f"attenuator network: impedance matrix must be 3 x 3 and finite, got {z.shape}")
+    try:
+        y = np.linalg.inv(z)
+    except np.linalg.LinAlgError as error:
+        raise FitError(f"attenuator network: impedance matrix is singular ({error})") from None
+    return {"series": -y[0, 1], "rfin": y[0].sum(), "switch": -y[1, 2], "pb": y[2].sum()}
+
+
+def attenuator_s21(y_series, y_in, y_switch, y_pb, z0=50.0):
+    """S21 between z0 ports of the attenuator: the series arm from RFIN to RFA, a shunt at RFIN, and
+    the shunt arm from RFA through the switch (y_switch) to PB and RB (y_pb) to ground."""
+    y_series, y_in, y_switch, y_pb = (np.asarray(v, dtype=complex) for v in (y_series, y_in, y_switch, y_pb))
+    arm = y_switch * y_pb / (y_switch + y_pb)
+    y11, y12, y22 = y_series + y_in, -y_series, y_series + arm
+    return -2 * y12 * z0 / ((1 + y11 * z0) * (1 + y22 * z0) - y12 * y12 * z0 * z0)
 
 
 # --- noise and distortion -----------------------------------------------------------------------

@@ -105,7 +105,7 @@ def test_capacitance_exact_at_maximum_gain():
 def test_core_network_reads_back_its_elements():
     omega = 2 * np.pi * 1e9
     index = {name: i for i, name in enumerate(NODES)}
-    y = np.zeros((7, 7), complex)
+    y = np.zeros((len(NODES), len(NODES)), complex)
 
     def branch(a, b, value):
         i, j = index[a], index[b]
@@ -114,13 +114,17 @@ def test_core_network_reads_back_its_elements():
         y[i, j] -= value
         y[j, i] -= value
 
-    branch("rfin", "g1", 1j * omega * 15e-12)
+    # the attenuator's arms, which must stay out of the shunt at RFA
+    branch("rfin", "rfa", 1 / 45.0)
+    branch("rfa", "pb", 1 / 2.9)
+    y[index["pb"], index["pb"]] += 1 / 5.5
+    branch("rfa", "g1", 1j * omega * 15e-12)
     branch("g1", "f1", 1 / 90.0)
     branch("f1", "d1", 1 / 233.0 + 1j * omega * 120e-15)
     branch("d1", "f2", 1 / 22.0)
     branch("f2", "d2", 1 / 420.0)
     branch("d2", "rfout", 1j * omega * 15e-12)
-    for node, shunt in (("rfin", 1e-13), ("g1", 6e-13), ("f1", 3e-13), ("d1", 1.5e-12), ("f2", 2e-13),
+    for node, shunt in (("rfin", 1.1e-13), ("rfa", 4.4e-13), ("g1", 6e-13), ("f1", 3e-13), ("d1", 1.5e-12), ("f2", 2e-13),
                         ("d2", 8e-13), ("rfout", 1e-13)):
         y[index[node], index[node]] += 1j * omega * shunt
     y[index["d1"], index["d1"]] += 8.4e-3
@@ -134,12 +138,16 @@ def test_core_network_reads_back_its_elements():
     assert net.branch[("f1", "d1")].imag / omega == pytest.approx(120e-15)
     assert net.shunt["d1"].real == pytest.approx(8.4e-3)
     assert net.shunt["g1"].imag / omega == pytest.approx(6e-13)
+    assert net.shunt["rfa"].imag / omega == pytest.approx(4.4e-13)
+    assert abs(net.shunt["rfa"].real) < 1e-12
+    assert net.branch[("rfa", "g1")].imag / omega == pytest.approx(15e-12)
+    assert 1 / net.branch[("rfin", "rfa")].real == pytest.approx(45.0)
 
 
 def test_core_network_refuses_a_bad_matrix():
     with pytest.raises(FitError):
-        core_network(np.zeros((6, 6)))
-    z = np.eye(7, dtype=complex)
+        core_network(np.zeros((7, 7)))
+    z = np.eye(len(NODES), dtype=complex)
     z[2, 3] = np.nan
     with pytest.raises(FitError):
         core_network(z)
