@@ -8,8 +8,12 @@ core extracted in a sign-off run):
   block 1  tracker.sp      the macro at DC over VCTL: the tracker curve VG(VCTL), VREP, VBP,
                             the supply current with EN high and low; VG's settling after VCTL steps
   block 2  core_y.sp       the core's small-signal network at 1 GHz, in place in the macro (the
-                            bias networks, bypass and supply wire as the core sees them), at 32
-                            values of VCTL between the compared points, each with its VG
+                            bias networks, bypass and supply wire as the core sees them, the
+                            attenuator's arms apart), at 32 values of VCTL between the compared
+                            points, each with its VG
+  block 3  pad_y.sp        the input attenuator's network at 1 GHz in place in the macro (series
+                            arm, shunt switch, RB, the shunt at RFIN) and its gates N1 and N2, at
+                            256 values of VCTL between the compared points
 
 and fits the model's parameters from them (placid_meas.modelfit). Then the transistors and the
 model, in the same board, over VCTL:
@@ -36,13 +40,23 @@ from placid_meas.cli import main
 from placid_meas.errors import MeasureError
 from placid_meas.modelfit import (
     FitError,
+    attenuator_network,
+    attenuator_s21,
+    channel_conductance,
     core_network,
     cubic_for_iip3,
+    degenerated_stage_law,
     feedback_law,
     fit_capacitance,
+    fit_degenerated_stage,
     fit_feedback,
+    fit_linear_capacitance,
+    fit_series_arm,
+    fit_shunt_switch,
+    fit_square_stage,
     fit_tracker,
     solve_gamma,
+    square_stage_law,
     thermal_voltage,
     tracker_law,
 )
@@ -53,7 +67,7 @@ from placid_meas.sparams import db, s11, s21
 from placid_meas.twotone import iip3_two_levels, two_tone
 
 DECKS = Path("benches/model")
-BLOCKS = ("gate_tracker", "bias_cgm", "supply_bypass")
+BLOCKS = ("input_attenuator", "gate_tracker", "bias_cgm", "supply_bypass")
 F0 = 1e9
 OMEGA = 2 * np.pi * F0
 SWEEP = tuple(range(16, -1, -1))  # VCTL = k/16 of the supply
@@ -62,6 +76,12 @@ LEVELS = (-40, -30)  # two-tone levels per tone, dBm
 TONES = (1000e6, 1010e6)
 SETTLE = 20e-9
 GRID = 32  # VCTL points of core_y.sp
+PAD_GRID = 256  # VCTL points of pad_y.sp, k = 16 a + b
+# the pad law's S21 (the attenuator alone between 50 ohm) may miss the block's by no more than the
+# agreement row allows the whole model
+PAD_S21_LIMIT_DB = 1.0
+# RB is a fixed poly resistor; its conductance may move this much over the grid
+RB_SPREAD_LIMIT = 0.05
 # MF1 is drawn 9/5 as wide as MF2 (the law's 1/a); the model holds this ratio
 MF_RATIO = 9 / 5
 C3_REFERENCE = 1.0  # V^-2, the cubic of the model's first two-tone run
@@ -177,20 +197,30 @@ def iip3s(where):
     return result
 
 
+# the raw names of core_y.sp's nodes, in the order of modelfit.NODES
+CORE_NAMES = ("rfin", "xdut.rfa", "xdut.xatt.pb", "n_g1", "n_f1", "n_d1", "n_f2", "n_d2", "rfout")
+PAD_NAMES = ("rfin", "xdut.rfa", "xdut.xatt.pb")
+GATES = ("xdut.xatt.n1", "xdut.xatt.n2")
+
+
 def fit_core(folder, vrep, ut):
     """Elements of the core at each point of the grid; the laws and constants of the model."""
-    vg, nets = [], []
+    vg, gates, nets = [], [], []
+    size = len(CORE_NAMES)
     for k in range(GRID):
-        vg.append(float(read_plot(folder / f"core_op_{k}.raw", "Operating Point").get("xdut.vg")[0]))
-        z = np.zeros((7, 7), complex)
-        for n in range(7):
+        op = read_plot(folder / f"core_op_{k}.raw", "Operating Point")
+        vg.append(float(op.get("xdut.vg")[0].real))
+        gates.append([float(op.get(name)[0].real) for name in GATES])
+        z = np.zeros((size, size), complex)
+        for n in range(size):
             plot = read_plot(folder / f"core_z_{k}_{n + 1}.raw", "AC Analysis")
             vss = plot.get("vss")[0]
-            z[:, n] = [plot.get(name)[0] - vss for name in ("rfin", "n_g1", "n_f1", "n_d1", "n_f2", "n_d2", "rfout")]
+            z[:, n] = [plot.get(name)[0] - vss for name in CORE_NAMES]
         nets.append(core_network(z))
     # lowest VG (maximum gain) first
     order = np.argsort(vg, kind="stable")
     vg = np.array(vg)[order]
+    gates = np.array(gates)[order]
     nets = [nets[i] for i in order]
 
     def series(get):
@@ -226,9 +256,9 @@ def fit_core(folder, vrep, ut):
         "gg1": max(0.0, mean(lambda n: n.shunt["g1"])),
         "gf1": max(0.0, mean(lambda n: n.shunt["f1"])),
         "gf2": max(0.0, mean(lambda n: n.shunt["f2"])),
-        "cin": mean(lambda n: n.branch[("rfin", "g1")], "imag"),
+        "cin": mean(lambda n: n.branch[("rfa", "g1")], "imag"),
         "cout": mean(lambda n: n.branch[("d2", "rfout")], "imag"),
-        "crfin": max(0.0, mean(lambda n: n.shunt["rfin"], "imag")),
+        "grfa": max(0.0, mean(lambda n: n.shunt["rfa"])),
         "crfout": max(0.0, mean(lambda n: n.shunt["rfout"], "imag")),
         "cg1": max(0.0, mean(lambda n: n.shunt["g1"], "imag")),
         "cgd1": max(0.0, mean(lambda n: n.branch[("g1", "d1")], "imag")),
@@ -244,8 +274,102 @@ def fit_core(folder, vrep, ut):
         for power, value in enumerate(coefficients):
             params[f"{label}_{power}"] = value
         worst_c = max(worst_c, error)
+    # the core's input node: its pin, its wire and the attenuator's switch ends, which move with N1, N2
+    coefficients, error = fit_linear_capacitance(gates[:, 0], gates[:, 1], series(lambda n: n.shunt["rfa"]).imag / OMEGA)
+    for power, value in enumerate(coefficients):
+        params[f"crfa_{power}"] = value
+    worst_c = max(worst_c, error)
     spread = series(lambda n: n.gm1).real
     return params, stage2.max_error_pct, ratio_core, float(100 * (spread.max() / spread.min() - 1)), worst_c
+
+
+def fit_pad(folder, ut):
+    """The attenuator's laws from block 3: the two control stages over the DC points, the two
+    switches over their gates, RB, and the capacitances over N1 and N2; and the composed law's
+    S21 (the attenuator alone between 50 ohm) against the block's at every point."""
+    vctl, n1, n2, nets = [], [], [], []
+    for k in range(PAD_GRID):
+        a, b = divmod(k, 16)
+        op = read_plot(folder / f"pad_op_{a}_{b}.raw", "Operating Point")
+        vctl.append(float(op.get("vctl")[0].real))
+        n1.append(float(op.get(GATES[0])[0].real))
+        n2.append(float(op.get(GATES[1])[0].real))
+        z = np.zeros((3, 3), complex)
+        for n in range(3):
+            plot = read_plot(folder / f"pad_z_{a}_{b}_{n + 1}.raw", "AC Analysis")
+            vss = plot.get("vss")[0]
+            z[:, n] = [plot.get(name)[0] - vss for name in PAD_NAMES]
+        nets.append(attenuator_network(z))
+    vctl, n1, n2 = (np.array(v) for v in (vctl, n1, n2))
+    y = {part: np.array([net[part] for net in nets]) for part in ("series", "rfin", "switch", "pb")}
+
+    stage1 = fit_degenerated_stage(vctl, n1)
+    stage2 = fit_square_stage(n1, n2, ut)
+    series = fit_series_arm(n2, y["series"].real, ut)
+    switch = fit_shunt_switch(n1, y["switch"].real, ut)
+    g_pb = y["pb"].real
+    if not g_pb.min() > 0 or g_pb.max() / g_pb.min() - 1 > RB_SPREAD_LIMIT:
+        raise FitError(f"attenuator: RB's conductance moves from {g_pb.min():.4g} to {g_pb.max():.4g} S over VCTL")
+    rb = 1.0 / float(np.mean(g_pb))
+
+    s1, s2, se, sw = stage1.params, stage2.params, series.params, switch.params
+    params = {"n1hi": s1["vhi"], "n1vt": s1["vt"], "n1w": s1["w"], "n1k": s1["k"], "n1a": s1["a"],
+              "n1lo": s1["vlo"], "n1dl": s1["dl"],
+              "n2hi": s2["vhi"], "n2vt": s2["vt"], "n2n": s2["nslope"], "n2k": s2["k"], "n2lo": s2["vlo"],
+              "n2dl": s2["dl"],
+              "ra": se["ra"], "mas_beta": se["beta"], "mas_vt": se["vt"], "mas_n": se["nslope"],
+              "mas_theta": se["theta"],
+              "map_beta": sw["beta"], "map_vt": sw["vt"], "map_n": sw["nslope"], "map_theta": sw["theta"],
+              "rb": rb, "grfin": max(0.0, float(np.mean(y["rfin"].real)))}
+    worst_c = 0.0
+    laws = {}
+    for label, part in (("cra", "series"), ("cmap", "switch"), ("cpb", "pb"), ("crfin", "rfin")):
+        coefficients, error = fit_linear_capacitance(n1, n2, y[part].imag / OMEGA)
+        for power, value in enumerate(coefficients):
+            params[f"{label}_{power}"] = value
+        laws[part] = coefficients
+        worst_c = max(worst_c, error)
+
+    # the composed law, as the model evaluates it: N1 from VCTL, N2 from that N1
+    n1_law = degenerated_stage_law(list(s1.values()), vctl)
+    n2_law = square_stage_law(list(s2.values()), n1_law, ut)
+
+    def cap(part):
+        c0, c1, c2 = laws[part]
+        return 1j * OMEGA * (c0 + c1 * n1_law + c2 * n2_law)
+
+    law = attenuator_s21(1 / se["ra"] + channel_conductance([se[k] for k in ("beta", "vt", "nslope", "theta")], n2_law, ut)
+                         + cap("series"),
+                         params["grfin"] + cap("rfin"),
+                         channel_conductance(list(sw.values()), n1_law, ut) + cap("switch"),
+                         1 / rb + cap("pb"))
+    block = attenuator_s21(y["series"], y["rfin"], y["switch"], y["pb"])
+    miss = np.abs(db(law) - db(block))
+    worst = int(np.argmax(miss))
+    if miss[worst] > PAD_S21_LIMIT_DB:
+        raise FitError(f"attenuator: the law's S21 misses the block's by {miss[worst]:.2f} dB at VCTL = "
+                       f"{vctl[worst]:.4f} V (limit {PAD_S21_LIMIT_DB:g} dB)")
+    # where the bypass switch turns: N2 through half its swing
+    half = 0.5 * (n2.max() + n2.min())
+    order = np.argsort(vctl)
+    edge = float(vctl[order][np.argmax(n2[order] > half)])
+    figures = {
+        "pad_stage1_fit_max_mv": 1e3 * stage1.max_error_v,
+        "pad_stage2_fit_max_mv": 1e3 * stage2.max_error_v,
+        "pad_series_fit_max_pct": series.max_error_pct,
+        "pad_switch_fit_max_pct": switch.max_error_pct,
+        "pad_capacitance_fit_max_ff": 1e15 * worst_c,
+        "pad_law_s21_err_db": float(miss[worst]),
+        "pad_law_s21_err_at_vctl_v": float(vctl[worst]),
+        "pad_s21_at_vctl_0_db": float(db(block[order[0]])),
+        "pad_s21_at_vctl_vdd_db": float(db(block[order[-1]])),
+        "pad_bypass_edge_vctl_v": edge,
+        "pad_ra_ohm": se["ra"],
+        "pad_rb_ohm": rb,
+        "pad_series_at_vctl_vdd_ohm": float(1 / y["series"][order[-1]].real),
+        "pad_switch_at_vctl_0_ohm": float(1 / y["switch"][order[0]].real),
+    }
+    return params, figures
 
 
 @main
@@ -300,6 +424,13 @@ def report():
     figure("mf_ratio_core", ratio_core, digits=4)
     figure("gm1_spread_pct", gm_spread, digits=3)
     figure("capacitance_fit_max_ff", 1e15 * cap_error, digits=3)
+
+    # block 3: the attenuator's network in place, over VCTL
+    ngspice("pad_y.sp", folder)
+    pad_params, pad_figures = fit_pad(folder, ut)
+    params.update(pad_params)
+    for name, value in pad_figures.items():
+        figure(name, value, digits=4)
 
     tr = tracker.params
     params.update({"vrep": vrep, "vrel": tr["vrel"], "wrel": tr["wrel"], "vmd": tr["vmd"], "kp": tr["kp"],

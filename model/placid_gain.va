@@ -1,8 +1,21 @@
 // placid_gain_va: behavioural model of the placid-gain macro, a 1 GHz variable-gain amplifier
-// of two common-source stages with shunt feedback Rf = RS + (RP || MF(VG)).
+// of two common-source stages with shunt feedback Rf = RS + (RP || MF(VG)), behind a switched
+// L-pad (the input attenuator) that takes 17 dB off the input at the bottom of the control range.
 //
-// The model is the small-signal circuit of the drawn core, at 1 GHz, with its feedback devices
-// following VG, and VG following VCTL through the tracker's curve:
+// The model is the small-signal circuit of the attenuator and of the drawn core, at 1 GHz, with
+// the attenuator's switches following VCTL through its two control stages, the core's feedback
+// devices following VG, and VG following VCTL through the tracker's curve:
+//
+//   N1(VCTL)  = control stage 1 (MC1, RC1 at its source, RL1 load): n1hi less n1k u, with
+//               u = x - (sqrt(1 + 4 n1a x) - 1) / (2 n1a) the drop across RC1 and x MC1's overdrive
+//               above n1vt smoothed over n1w; held softly above n1lo (MC1 in triode) by a knee n1dl
+//   N2(N1)    = control stage 2 (MC2, RL2 load): n2hi less n2k x^2, x = MC2's overdrive (EKV,
+//               slope n2n); held softly above n2lo by n2dl. EN low takes N1 and N2 to VSS
+//   series    : RA || MAS from RFIN to RFA, 1/ra + G(N2; mas_*), with capacitance c0 + c1 N1 + c2 N2
+//   shunt arm : MAP from RFA to PB, G(N1; map_*), then RB from PB to VSS; G is a channel at
+//               Vds = 0, beta (2 n Ut) ln(1 + e^q) s(q) / (1 + theta Vov), q = (Vgs - vt) / (2 n Ut)
+//   node capacitances and small losses at RFIN, RFA (the core's input pin, its wire and the
+//               switches' ends) and PB, each c0 + c1 N1 + c2 N2 where they move with the switches
 //
 //   VG(VCTL)  = tracker curve: VREP above the release, then VREP + Vmd + kp x + kq sqrt(x)
 //               with x = Vrel - VCTL (the degenerated pair into the MD diode and RD), plus
@@ -23,7 +36,9 @@
 // transistors'. (At maximum gain the transistors' distortion is the output stage's; the model
 // lumps it in stage 1.)
 // Noise: each stage's drain carries 4 k T gamma gm (device and load lumped, gamma from the
-// transistors' noise figure at maximum gain); RS, RP and MF (at Vds = 0) are thermal.
+// transistors' noise figure at maximum gain); RS, RP and MF (at Vds = 0) are thermal, and so are
+// the attenuator's RA || MAS, MAP and RB. The attenuator is linear: its switches' own distortion
+// is not carried apart; at minimum gain the fitted cubic takes it in with the core's.
 // Supply: idd from VDD while EN is high, idd_off while it is low; EN low also turns gm off.
 // Continuous-time only (OpenVAF): no cross, timer, transition, idtmod or absdelay.
 
@@ -33,7 +48,7 @@
 module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
     inout rfin, rfout, vctl, en, vdd, vss;
     electrical rfin, rfout, vctl, en, vdd, vss;
-    electrical g1, f1, d1, f2, d2, vg;
+    electrical rfa, pb, g1, f1, d1, f2, d2, vg;
 
     // tracker curve and its settling
     parameter real vrep = 0.69;
@@ -49,6 +64,49 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
     parameter real dlc = 0.28 from (0:inf);
     parameter real tau_up = 50e-9 from (0:inf);
     parameter real tau_dn = 50e-9 from (0:inf);
+    // input attenuator: control stage 1 (N1 from VCTL) and stage 2 (N2 from N1)
+    parameter real n1hi = 1.75;
+    parameter real n1vt = 0.35;
+    parameter real n1w = 0.05 from (0:inf);
+    parameter real n1k = 4.0 from (0:inf);
+    parameter real n1a = 3.0 from (0:inf);
+    parameter real n1lo = 0.39;
+    parameter real n1dl = 0.17 from (0:inf);
+    parameter real n2hi = 1.74;
+    parameter real n2vt = 0.5;
+    parameter real n2n = 1.5 from (0:inf);
+    parameter real n2k = 180.0 from (0:inf);
+    parameter real n2lo = 0.01;
+    parameter real n2dl = 0.45 from (0:inf);
+    // input attenuator: RA || MAS in series, MAP and RB in shunt
+    parameter real ra = 45.0 from (0:inf);
+    parameter real mas_beta = 0.56 from (0:inf);
+    parameter real mas_vt = 0.67;
+    parameter real mas_n = 1.8 from (0:inf);
+    parameter real mas_theta = 1.2 from [0:inf);
+    parameter real map_beta = 0.66 from (0:inf);
+    parameter real map_vt = 0.65;
+    parameter real map_n = 1.5 from (0:inf);
+    parameter real map_theta = 1.0 from [0:inf);
+    parameter real rb = 5.55 from (0:inf);
+    // input attenuator and the core's input node: capacitances c0 + c1 N1 + c2 N2, small losses
+    parameter real cra_0 = 0;
+    parameter real cra_1 = 0;
+    parameter real cra_2 = 0;
+    parameter real cmap_0 = 0;
+    parameter real cmap_1 = 0;
+    parameter real cmap_2 = 0;
+    parameter real cpb_0 = 0;
+    parameter real cpb_1 = 0;
+    parameter real cpb_2 = 0;
+    parameter real crfin_0 = 0;
+    parameter real crfin_1 = 0;
+    parameter real crfin_2 = 0;
+    parameter real crfa_0 = 0;
+    parameter real crfa_1 = 0;
+    parameter real crfa_2 = 0;
+    parameter real grfin = 0 from [0:inf);
+    parameter real grfa = 0 from [0:inf);
     // feedback device MF2 at Vds = 0, and MF1 by the width ratio
     parameter real beta = 0.4 from (0:inf);
     parameter real vt = 0.45;
@@ -71,10 +129,9 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
     parameter real gg1 = 0 from [0:inf);
     parameter real gf1 = 0 from [0:inf);
     parameter real gf2 = 0 from [0:inf);
-    // fixed capacitances: DC blocks, port nodes, g1, Miller, stage-to-stage couplings
+    // fixed capacitances: DC blocks, output node, g1, Miller, stage-to-stage couplings
     parameter real cin = 15.2e-12 from (0:inf);
     parameter real cout = 15.2e-12 from (0:inf);
-    parameter real crfin = 0 from [0:inf);
     parameter real crfout = 0 from [0:inf);
     parameter real cg1 = 0 from [0:inf);
     parameter real cgd1 = 0 from [0:inf);
@@ -113,6 +170,7 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
 
     real ut, x, vgt, vgraw, vgtop, srel, tau, q, nut, lq, vov, gmf2, gmf1, share, u;
     real c3, vs, on, v1;
+    real x1, u1, n1, x2, n2, gmas, gmap;
 
     // ln(1 + e^z), without overflow for large z
     analog function real softplus;
@@ -123,6 +181,28 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
                 softplus = z + ln(1 + exp(-z));
             else
                 softplus = ln(1 + exp(z));
+        end
+    endfunction
+
+    // an output held softly above its floor: a hyperbola of width knee
+    analog function real soft_floor;
+        input raw, low, knee;
+        real raw, low, knee;
+        begin
+            soft_floor = low + 0.5 * (raw - low + sqrt(pow(raw - low, 2) + knee * knee));
+        end
+    endfunction
+
+    // a channel's conductance at Vds = 0 (EKV form, mobility loss theta)
+    analog function real channel;
+        input vgs, beta, vth, slope, theta, ut;
+        real vgs, beta, vth, slope, theta, ut;
+        real nut, q, lq;
+        begin
+            nut = 2 * slope * ut;
+            q = (vgs - vth) / nut;
+            lq = softplus(q);
+            channel = beta * nut * lq * 0.5 * (1 + tanh(q / 2)) / (1 + theta * nut * lq);
         end
     endfunction
 
@@ -155,9 +235,24 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
         // enable
         on = 0.5 * (1 + tanh((V(en, vss) - 0.5 * vdd_nom) / 0.05));
 
-        // DC blocks and port nodes
-        I(rfin, g1) <+ ddt(cin * V(rfin, g1));
-        I(rfin, vss) <+ crfin * ddt(V(rfin, vss));
+        // attenuator control: N1 from VCTL, N2 from N1; both at VSS while EN is low
+        x1 = n1w * softplus((V(vctl, vss) - n1vt) / n1w);
+        u1 = x1 - (sqrt(1 + 4 * n1a * x1) - 1) / (2 * n1a);
+        n1 = on * soft_floor(n1hi - n1k * u1, n1lo, n1dl);
+        x2 = 2 * n2n * ut * softplus((n1 - n2vt) / (2 * n2n * ut));
+        n2 = on * soft_floor(n2hi - n2k * x2 * x2, n2lo, n2dl);
+        gmas = channel(n2, mas_beta, mas_vt, mas_n, mas_theta, ut);
+        gmap = channel(n1, map_beta, map_vt, map_n, map_theta, ut);
+
+        // attenuator: RA || MAS from RFIN to RFA, MAP from RFA to PB, RB from PB to VSS
+        I(rfin, rfa) <+ (1 / ra + gmas) * V(rfin, rfa) + ddt((cra_0 + cra_1 * n1 + cra_2 * n2) * V(rfin, rfa));
+        I(rfa, pb) <+ gmap * V(rfa, pb) + ddt((cmap_0 + cmap_1 * n1 + cmap_2 * n2) * V(rfa, pb));
+        I(pb, vss) <+ V(pb, vss) / rb + ddt((cpb_0 + cpb_1 * n1 + cpb_2 * n2) * V(pb, vss));
+        I(rfin, vss) <+ grfin * V(rfin, vss) + ddt((crfin_0 + crfin_1 * n1 + crfin_2 * n2) * V(rfin, vss));
+        I(rfa, vss) <+ grfa * V(rfa, vss) + ddt((crfa_0 + crfa_1 * n1 + crfa_2 * n2) * V(rfa, vss));
+
+        // DC blocks and the output node
+        I(rfa, g1) <+ ddt(cin * V(rfa, g1));
         I(d2, rfout) <+ cout * ddt(V(d2, rfout));
         I(rfout, vss) <+ crfout * ddt(V(rfout, vss));
 
@@ -185,7 +280,11 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
         I(f1, f2) <+ cx12 * ddt(V(f1, f2));
         I(f1, d2) <+ cx1o * ddt(V(f1, d2));
 
-        // noise: drain current of each stage (device and load), thermal noise of the feedback
+        // noise: the attenuator's arms, drain current of each stage (device and load), thermal
+        // noise of the feedback
+        I(rfin, rfa) <+ white_noise(4 * `P_K * $temperature * (1 / ra + gmas), "ramas");
+        I(rfa, pb) <+ white_noise(4 * `P_K * $temperature * gmap, "map");
+        I(pb, vss) <+ white_noise(4 * `P_K * $temperature / rb, "rb");
         I(d1, vss) <+ white_noise(4 * `P_K * $temperature * gamma * gm1 * on, "stage1");
         I(d2, vss) <+ white_noise(4 * `P_K * $temperature * gamma * gm2 * on, "stage2");
         I(g1, f1) <+ white_noise(4 * `P_K * $temperature / rs1, "rs1");
