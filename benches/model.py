@@ -72,7 +72,10 @@ F0 = 1e9
 OMEGA = 2 * np.pi * F0
 SWEEP = tuple(range(16, -1, -1))  # VCTL = k/16 of the supply
 NOISE_POINTS = tuple(range(4, -1, -1))  # VCTL = k/4 of the supply
-LEVELS = (-40, -30)  # two-tone levels per tone, dBm
+# two-tone levels per tone (dBm) at each end, VCTL = k of the supply: the twotone bench's levels;
+# at minimum gain the attenuator takes 17 dB off the input, and IM3 at -40 dBm would stand near
+# the simulator's floor
+LEVELS = {"max": (1, (-40, -30)), "min": (0, (-20, -10))}
 TONES = (1000e6, 1010e6)
 SETTLE = 20e-9
 GRID = 32  # VCTL points of core_y.sp
@@ -187,9 +190,9 @@ def noise_figures(where):
 
 def iip3s(where):
     result = {}
-    for end, k in (("max", 1), ("min", 0)):
+    for end, (k, levels_dbm) in LEVELS.items():
         levels = []
-        for level in LEVELS:
+        for level in levels_dbm:
             plot = read_plot(where / f"twotone_{k}_{level}.raw", "Transient")
             out = plot.get("rfout") - plot.get("vss")
             levels.append(two_tone(plot.scale_values, out, *TONES, float(level), t_start=SETTLE))

@@ -1,7 +1,9 @@
 model comparison: the transistors' IIP3 at both ends of control
 * The macro in the twotone bench's board: tones at 1000 and 1010 MHz from 50 ohm, at -40 and
-* -30 dBm per tone (available power), at maximum gain (VCTL = vdd) and minimum gain (VCTL = 0);
-* 20 ns to settle, 100 ns record. benches/model.py holds the same levels.
+* -30 dBm per tone (available power) at maximum gain (VCTL = vdd) and at -20 and -10 dBm at minimum
+* gain (VCTL = 0), the twotone bench's levels: there the attenuator takes 17 dB off the input and
+* IM3 at -40 dBm would stand near the simulator's floor. 20 ns to settle, 100 ns record.
+* benches/model.py holds the same levels.
 .include header.spice
 .include cells.spice
 .include blocks.spice
@@ -19,13 +21,21 @@ vctl vctlsrc 0 {vdd}
 .options reltol=1e-5 abstol=1e-14 vntol=1e-9
 .control
 set num_threads=1
+* per-tone levels in dBm at maximum gain and at minimum gain
+set levels_max = ( -40 -30 )
+set levels_min = ( -20 -10 )
 op
 let supply = v(bvdd)
 set supply = $&supply
 foreach k 1 0
+  if $k > 0
+    set levels = ( $levels_max )
+  else
+    set levels = ( $levels_min )
+  end
   let vc = $supply*$k
   alter vctl dc = $&vc
-  foreach level -40 -30
+  foreach level $levels
     let amp = 2*sqrt(0.1*exp(ln(10)*$level/10))
     alter @vt1[sin] = [ 0 $&amp 1000meg ]
     alter @vt2[sin] = [ 0 $&amp 1010meg ]
