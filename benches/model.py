@@ -43,9 +43,9 @@ from placid_meas.modelfit import (
     attenuator_network,
     attenuator_s21,
     channel_conductance,
+    control_chain,
     core_network,
     cubic_for_iip3,
-    degenerated_stage_law,
     feedback_law,
     fit_capacitance,
     fit_degenerated_stage,
@@ -54,9 +54,9 @@ from placid_meas.modelfit import (
     fit_series_arm,
     fit_shunt_switch,
     fit_square_stage,
+    fit_switched_supply,
     fit_tracker,
     solve_gamma,
-    square_stage_law,
     thermal_voltage,
     tracker_law,
 )
@@ -204,6 +204,7 @@ def iip3s(where):
 CORE_NAMES = ("rfin", "xdut.rfa", "xdut.xatt.pb", "n_g1", "n_f1", "n_d1", "n_f2", "n_d2", "rfout")
 PAD_NAMES = ("rfin", "xdut.rfa", "xdut.xatt.pb")
 GATES = ("xdut.xatt.n1", "xdut.xatt.n2")
+VDDE = "xdut.xatt.vdde"
 
 
 def fit_core(folder, vrep, ut):
@@ -287,27 +288,30 @@ def fit_core(folder, vrep, ut):
 
 
 def fit_pad(folder, ut):
-    """The attenuator's laws from block 3: the two control stages over the DC points, the two
-    switches over their gates, RB, and the capacitances over N1 and N2; and the composed law's
-    S21 (the attenuator alone between 50 ohm) against the block's at every point."""
-    vctl, n1, n2, nets = [], [], [], []
+    """The attenuator's laws from block 3: the loads' supply VDDE and the two control stages over
+    the operating points, the two switches over their gates, RB, and the capacitances over N1 and
+    N2; and the composed law's S21 (the attenuator alone between 50 ohm) against the block's at
+    every point."""
+    vctl, n1, n2, vdde, nets = [], [], [], [], []
     for k in range(PAD_GRID):
         a, b = divmod(k, 16)
         op = read_plot(folder / f"pad_op_{a}_{b}.raw", "Operating Point")
         vctl.append(float(op.get("vctl")[0].real))
         n1.append(float(op.get(GATES[0])[0].real))
         n2.append(float(op.get(GATES[1])[0].real))
+        vdde.append(float(op.get(VDDE)[0].real))
         z = np.zeros((3, 3), complex)
         for n in range(3):
             plot = read_plot(folder / f"pad_z_{a}_{b}_{n + 1}.raw", "AC Analysis")
             vss = plot.get("vss")[0]
             z[:, n] = [plot.get(name)[0] - vss for name in PAD_NAMES]
         nets.append(attenuator_network(z))
-    vctl, n1, n2 = (np.array(v) for v in (vctl, n1, n2))
+    vctl, n1, n2, vdde = (np.array(v) for v in (vctl, n1, n2, vdde))
     y = {part: np.array([net[part] for net in nets]) for part in ("series", "rfin", "switch", "pb")}
 
-    stage1 = fit_degenerated_stage(vctl, n1)
-    stage2 = fit_square_stage(n1, n2, ut)
+    supply = fit_switched_supply(vdde, n1, n2)
+    stage1 = fit_degenerated_stage(vctl, vdde, n1)
+    stage2 = fit_square_stage(n1, vdde, n2, ut)
     series = fit_series_arm(n2, y["series"].real, ut)
     switch = fit_shunt_switch(n1, y["switch"].real, ut)
     g_pb = y["pb"].real
@@ -316,10 +320,10 @@ def fit_pad(folder, ut):
     rb = 1.0 / float(np.mean(g_pb))
 
     s1, s2, se, sw = stage1.params, stage2.params, series.params, switch.params
-    params = {"n1hi": s1["vhi"], "n1vt": s1["vt"], "n1w": s1["w"], "n1k": s1["k"], "n1a": s1["a"],
-              "n1lo": s1["vlo"], "n1dl": s1["dl"],
-              "n2hi": s2["vhi"], "n2vt": s2["vt"], "n2n": s2["nslope"], "n2k": s2["k"], "n2lo": s2["vlo"],
-              "n2dl": s2["dl"],
+    params = {"vdde0": supply.params["vdde0"], "kmen": supply.params["kmen"],
+              "n1off": s1["off"], "n1vt": s1["vt"], "n1w": s1["w"], "n1k": s1["k"], "n1a": s1["a"],
+              "n1lo": s1["vlo"], "n1dl": s1["dl"], "n1p": s1["p"],
+              "n2vt": s2["vt"], "n2n": s2["nslope"], "n2k": s2["k"], "n2lo": s2["vlo"], "n2dl": s2["dl"],
               "ra": se["ra"], "mas_beta": se["beta"], "mas_vt": se["vt"], "mas_n": se["nslope"],
               "mas_theta": se["theta"],
               "map_beta": sw["beta"], "map_vt": sw["vt"], "map_n": sw["nslope"], "map_theta": sw["theta"],
@@ -333,9 +337,8 @@ def fit_pad(folder, ut):
         laws[part] = coefficients
         worst_c = max(worst_c, error)
 
-    # the composed law, as the model evaluates it: N1 from VCTL, N2 from that N1
-    n1_law = degenerated_stage_law(list(s1.values()), vctl)
-    n2_law = square_stage_law(list(s2.values()), n1_law, ut)
+    # the composed law, as the model solves it: N1 from VCTL, N2 from that N1, VDDE from both
+    n1_law, n2_law, _ = control_chain(list(s1.values()), list(s2.values()), list(supply.params.values()), vctl, ut)
 
     def cap(part):
         c0, c1, c2 = laws[part]
@@ -357,8 +360,10 @@ def fit_pad(folder, ut):
     order = np.argsort(vctl)
     edge = float(vctl[order][np.argmax(n2[order] > half)])
     figures = {
+        "pad_vdde_fit_max_mv": 1e3 * supply.max_error_v,
         "pad_stage1_fit_max_mv": 1e3 * stage1.max_error_v,
         "pad_stage2_fit_max_mv": 1e3 * stage2.max_error_v,
+        "pad_chain_n1_max_mv": 1e3 * float(np.abs(n1_law - n1).max()),
         "pad_series_fit_max_pct": series.max_error_pct,
         "pad_switch_fit_max_pct": switch.max_error_pct,
         "pad_capacitance_fit_max_ff": 1e15 * worst_c,

@@ -6,11 +6,16 @@
 // the attenuator's switches following VCTL through its two control stages, the core's feedback
 // devices following VG, and VG following VCTL through the tracker's curve:
 //
-//   N1(VCTL)  = control stage 1 (MC1, RC1 at its source, RL1 load): n1hi less n1k u, with
-//               u = x - (sqrt(1 + 4 n1a x) - 1) / (2 n1a) the drop across RC1 and x MC1's overdrive
-//               above n1vt smoothed over n1w; held softly above n1lo (MC1 in triode) by a knee n1dl
-//   N2(N1)    = control stage 2 (MC2, RL2 load): n2hi less n2k x^2, x = MC2's overdrive (EKV,
-//               slope n2n); held softly above n2lo by n2dl. EN low takes N1 and N2 to VSS
+//   N1(VCTL)  = control stage 1 (MC1, RC1 at its source, RL1 load from VDDE): VDDE + n1off less
+//               n1k u, with u = x - (sqrt(1 + 4 n1a x) - 1) / (2 n1a) the drop across RC1 and x
+//               MC1's overdrive above n1vt smoothed over n1w; held softly above n1lo (MC1 in
+//               triode) by a corner of width n1dl and power n1p
+//   N2(N1)    = control stage 2 (MC2, RL2 load from VDDE): VDDE less n2k x^2, x = MC2's
+//               overdrive (EKV, slope n2n); held softly above n2lo by n2dl. EN low takes N1 and
+//               N2 to VSS
+//   VDDE      = the loads' supply through MEN: vdde0 less kmen times the two loads' drops,
+//               VDDE = (vdde0 + kmen (N1 + N2)) / (1 + 2 kmen); N1 and N2 hang on it, so it is a
+//               node of the model that the simulator solves with them
 //   series    : RA || MAS from RFIN to RFA, 1/ra + G(N2; mas_*), with capacitance c0 + c1 N1 + c2 N2
 //   shunt arm : MAP from RFA to PB, G(N1; map_*), then RB from PB to VSS; G is a channel at
 //               Vds = 0, beta (2 n Ut) ln(1 + e^q) s(q) / (1 + theta Vov), q = (Vgs - vt) / (2 n Ut)
@@ -48,7 +53,7 @@
 module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
     inout rfin, rfout, vctl, en, vdd, vss;
     electrical rfin, rfout, vctl, en, vdd, vss;
-    electrical rfa, pb, g1, f1, d1, f2, d2, vg;
+    electrical rfa, pb, g1, f1, d1, f2, d2, vg, vde;
 
     // tracker curve and its settling
     parameter real vrep = 0.69;
@@ -64,15 +69,17 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
     parameter real dlc = 0.28 from (0:inf);
     parameter real tau_up = 50e-9 from (0:inf);
     parameter real tau_dn = 50e-9 from (0:inf);
-    // input attenuator: control stage 1 (N1 from VCTL) and stage 2 (N2 from N1)
-    parameter real n1hi = 1.75;
+    // input attenuator: the loads' supply VDDE, control stage 1 (N1 from VCTL), stage 2 (N2 from N1)
+    parameter real vdde0 = 1.80;
+    parameter real kmen = 0.02 from [0:inf);
+    parameter real n1off = 0;
     parameter real n1vt = 0.35;
     parameter real n1w = 0.05 from (0:inf);
     parameter real n1k = 4.0 from (0:inf);
     parameter real n1a = 3.0 from (0:inf);
     parameter real n1lo = 0.39;
-    parameter real n1dl = 0.17 from (0:inf);
-    parameter real n2hi = 1.74;
+    parameter real n1dl = 0.14 from (0:inf);
+    parameter real n1p = 1.6 from [1:inf);
     parameter real n2vt = 0.5;
     parameter real n2n = 1.5 from (0:inf);
     parameter real n2k = 180.0 from (0:inf);
@@ -184,12 +191,12 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
         end
     endfunction
 
-    // an output held softly above its floor: a hyperbola of width knee
+    // an output held softly above its floor: a p-norm corner of width knee (p = 2: a hyperbola)
     analog function real soft_floor;
-        input raw, low, knee;
-        real raw, low, knee;
+        input raw, low, knee, p;
+        real raw, low, knee, p;
         begin
-            soft_floor = low + 0.5 * (raw - low + sqrt(pow(raw - low, 2) + knee * knee));
+            soft_floor = low + 0.5 * (raw - low + pow(pow(abs(raw - low), p) + pow(knee, p), 1 / p));
         end
     endfunction
 
@@ -235,12 +242,13 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
         // enable
         on = 0.5 * (1 + tanh((V(en, vss) - 0.5 * vdd_nom) / 0.05));
 
-        // attenuator control: N1 from VCTL, N2 from N1; both at VSS while EN is low
+        // attenuator control: N1 from VCTL, N2 from N1, both from VDDE; both at VSS while EN is low
         x1 = n1w * softplus((V(vctl, vss) - n1vt) / n1w);
         u1 = x1 - (sqrt(1 + 4 * n1a * x1) - 1) / (2 * n1a);
-        n1 = on * soft_floor(n1hi - n1k * u1, n1lo, n1dl);
+        n1 = on * soft_floor(V(vde, vss) + n1off - n1k * u1, n1lo, n1dl, n1p);
         x2 = 2 * n2n * ut * softplus((n1 - n2vt) / (2 * n2n * ut));
-        n2 = on * soft_floor(n2hi - n2k * x2 * x2, n2lo, n2dl);
+        n2 = on * soft_floor(V(vde, vss) - n2k * x2 * x2, n2lo, n2dl, 2);
+        I(vde, vss) <+ V(vde, vss) - (vdde0 + kmen * (n1 + n2)) / (1 + 2 * kmen);
         gmas = channel(n2, mas_beta, mas_vt, mas_n, mas_theta, ut);
         gmap = channel(n1, map_beta, map_vt, map_n, map_theta, ut);
 

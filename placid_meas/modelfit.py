@@ -38,6 +38,9 @@ __all__ = [
     "fit_series_arm",
     "fit_linear_capacitance",
     "soft_floor",
+    "switched_supply_law",
+    "fit_switched_supply",
+    "control_chain",
     "attenuator_network",
     "attenuator_s21",
     "solve_gamma",
@@ -267,36 +270,68 @@ def core_network(z_matrix):
 # --- the input attenuator: its two control stages, its two switches, its capacitances ----------
 
 
-def soft_floor(raw, floor, knee):
-    """raw held softly above floor: a hyperbola of width knee (an inverter's output at its low rail)."""
-    raw = np.asarray(raw, dtype=float)
-    return floor + 0.5 * (raw - floor + np.sqrt((raw - floor) ** 2 + knee * knee))
+def soft_floor(raw, low, knee, power=2.0):
+    """raw held softly above low (an inverter's output at its low rail): a p-norm corner of width
+    knee, low + (r + (|r|^p + knee^p)^(1/p)) / 2 with r = raw - low; p = 2 is a hyperbola."""
+    r = np.asarray(raw, dtype=float) - low
+    return low + 0.5 * (r + (np.abs(r) ** power + knee**power) ** (1.0 / power))
 
 
-STAGE1_NAMES = ("vhi", "vt", "w", "k", "a", "vlo", "dl")
+# RL1 and RL2 hang from VDDE, which MEN switches from VDD; MEN's resistance over a load's (kmen)
+# lowers VDDE by the two loads' currents: VDDE = vdde0 - kmen ((VDDE - N1) + (VDDE - N2))
+SUPPLY_NAMES = ("vdde0", "kmen")
 
 
-def degenerated_stage_law(params, vin):
-    """N1 against VCTL: MC1 with source resistor RC1 into load RL1 (k = RL1 / RC1). Its overdrive
-    x is smoothed through threshold over w; a square-law device with beta RC1 = 2 a drops
-    u = x - (sqrt(1 + 4 a x) - 1) / (2 a) across RC1; N1 falls k u from vhi and rests on vlo,
-    the divider of RL1 and RC1 with MC1 in triode, through a knee dl."""
-    vhi, vt, w, k, a, vlo, dl = params
-    x = w * softplus((np.asarray(vin, dtype=float) - vt) / w)
+def switched_supply_law(params, n1, n2):
+    """VDDE for given N1 and N2: (vdde0 + kmen (N1 + N2)) / (1 + 2 kmen)."""
+    vdde0, kmen = params
+    return (vdde0 + kmen * (np.asarray(n1, dtype=float) + np.asarray(n2, dtype=float))) / (1 + 2 * kmen)
+
+
+STAGE1_NAMES = ("off", "vt", "w", "k", "a", "vlo", "dl", "p")
+
+
+def degenerated_stage_law(params, vctl, vdde):
+    """N1 against VCTL: MC1 with source resistor RC1 into load RL1 (k = RL1 / RC1) from VDDE. Its
+    overdrive x is smoothed through threshold over w; a square-law device with beta RC1 = 2 a
+    drops u = x - (sqrt(1 + 4 a x) - 1) / (2 a) across RC1; N1 falls k u from VDDE + off (off: the
+    leakage that N1 carries with MC1 off) and rests on vlo, the divider of RL1 and RC1 with MC1 in
+    triode, through a corner of width dl and power p."""
+    off, vt, w, k, a, vlo, dl, p = params
+    x = w * softplus((np.asarray(vctl, dtype=float) - vt) / w)
     u = x - (np.sqrt(1 + 4 * a * x) - 1) / (2 * a)
-    return soft_floor(vhi - k * u, vlo, dl)
+    return soft_floor(np.asarray(vdde, dtype=float) + off - k * u, vlo, dl, p)
 
 
-STAGE2_NAMES = ("vhi", "vt", "nslope", "k", "vlo", "dl")
+STAGE2_NAMES = ("vt", "nslope", "k", "vlo", "dl")
 
 
-def square_stage_law(params, vin, ut):
-    """N2 against N1: MC2, no source resistor, into load RL2; its current k x^2 / RL2 with the
-    overdrive x smoothed through threshold (EKV, slope factor nslope); N2 rests on vlo through dl."""
-    vhi, vt, nslope, k, vlo, dl = params
+def square_stage_law(params, n1, vdde, ut):
+    """N2 against N1: MC2, no source resistor, into load RL2 from VDDE; its current k x^2 / RL2
+    with the overdrive x smoothed through threshold (EKV, slope factor nslope); N2 rests on vlo
+    through a hyperbola of width dl."""
+    vt, nslope, k, vlo, dl = params
     nut = 2 * nslope * ut
-    x = nut * softplus((np.asarray(vin, dtype=float) - vt) / nut)
-    return soft_floor(vhi - k * x * x, vlo, dl)
+    x = nut * softplus((np.asarray(n1, dtype=float) - vt) / nut)
+    return soft_floor(np.asarray(vdde, dtype=float) - k * x * x, vlo, dl)
+
+
+def control_chain(stage1, stage2, supply, vctl, ut):
+    """N1, N2 and VDDE for each VCTL, as the model solves them: VDDE is the root of
+    VDDE = switched_supply_law(N1(VCTL, VDDE), N2(N1, VDDE)), found by bisection (the loop is
+    negative: a higher VDDE raises N1, which lowers N2 by more)."""
+    vctl = np.atleast_1d(np.asarray(vctl, dtype=float))
+    vdde0 = supply[0]
+    low, high = np.full(vctl.shape, vdde0 - 1.0), np.full(vctl.shape, vdde0 + 0.5)
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        n1 = degenerated_stage_law(stage1, vctl, middle)
+        n2 = square_stage_law(stage2, n1, middle, ut)
+        above = middle > switched_supply_law(supply, n1, n2)
+        high, low = np.where(above, middle, high), np.where(above, low, middle)
+    vdde = 0.5 * (low + high)
+    n1 = degenerated_stage_law(stage1, vctl, vdde)
+    return n1, square_stage_law(stage2, n1, vdde, ut), vdde
 
 
 @dataclass(frozen=True)
@@ -305,51 +340,74 @@ class StageFit:
     max_error_v: float
 
 
-def _fit_stage(label, names, law, vin, vout, start, lower, upper, max_error_v):
+def _fit_stage(label, names, law, vout, start, lower, upper, max_error_v, may_rest_at_lower=()):
     start = np.clip(start, np.add(lower, 1e-9), np.subtract(upper, 1e-9))
-    result = least_squares(lambda p: law(p, vin) - vout, start, bounds=(lower, upper), max_nfev=8000)
-    _check_fit(label, result, lower, upper, names)
-    worst = float(np.abs(law(result.x, vin) - vout).max())
+    result = least_squares(lambda p: law(p) - vout, start, bounds=(lower, upper), max_nfev=8000)
+    _check_fit(label, result, lower, upper, names, may_rest_at_lower)
+    worst = float(np.abs(law(result.x) - vout).max())
     if worst > max_error_v:
         raise FitError(f"{label}: the law misses by {1e3 * worst:.1f} mV (limit {1e3 * max_error_v:.0f} mV)")
     return StageFit(dict(zip(names, map(float, result.x))), worst)
 
 
-def _stage_data(label, vin, vout):
+def _stage_data(label, vin, vdde, vout):
     vin, vout = _data(label, vin, vout, 20)
+    _, vdde = _data(label, vin, vdde, 20)
     order = np.argsort(vin, kind="stable")
-    vin, vout = vin[order], vout[order]
+    vin, vdde, vout = vin[order], vdde[order], vout[order]
     span = vout.max() - vout.min()
     if span < 0.5:
         raise FitError(f"{label}: the output moves {span:.3f} V only; the stage does not switch")
     if np.corrcoef(vin, vout)[0, 1] > 0:
         raise FitError(f"{label}: the output rises with the input; the stage does not invert")
+    if np.any(vdde < vout.max() - 0.1):
+        raise FitError(f"{label}: VDDE ({vdde.min():.4g} V) lies below the output's top ({vout.max():.4g} V)")
     # the input where the output has fallen a tenth of its swing: near threshold
     fallen = vout < vout.max() - 0.1 * span
-    return vin, vout, span, float(vin[np.argmax(fallen)])
+    return vin, vdde, vout, float(vin[np.argmax(fallen)])
 
 
-def fit_degenerated_stage(vctl, n1, max_error_v=0.02):
-    """Fit the first control stage (degenerated_stage_law) to N1 over VCTL."""
+def fit_switched_supply(vdde, n1, n2, max_error_v=0.005):
+    """vdde0 and kmen of switched_supply_law from VDDE, N1 and N2 at each point; linear least
+    squares of VDDE = vdde0 - kmen (2 VDDE - N1 - N2)."""
+    label = "attenuator supply VDDE"
+    vdde, n1 = _data(label, vdde, n1, 8)
+    _, n2 = _data(label, vdde, n2, 8)
+    load = 2 * vdde - n1 - n2
+    if np.ptp(load) < 0.1:
+        raise FitError(f"{label}: the loads' drop moves {np.ptp(load):.3f} V only over the grid")
+    (vdde0, kmen), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(load), -load]), vdde, rcond=None)
+    if not kmen >= 0:
+        raise FitError(f"{label}: VDDE rises with the loads' current (kmen = {kmen:.4g})")
+    worst = float(np.abs(switched_supply_law((vdde0, kmen), n1, n2) - vdde).max())
+    if worst > max_error_v:
+        raise FitError(f"{label}: the law misses by {1e3 * worst:.1f} mV (limit {1e3 * max_error_v:.0f} mV)")
+    return StageFit({"vdde0": float(vdde0), "kmen": float(kmen)}, worst)
+
+
+def fit_degenerated_stage(vctl, vdde, n1, max_error_v=0.02):
+    """Fit the first control stage (degenerated_stage_law) to N1 over VCTL and VDDE."""
     label = "attenuator stage 1"
-    vctl, n1, span, v10 = _stage_data(label, vctl, n1)
-    top, bottom = n1.max(), n1.min()
-    start = [top, v10 - 0.05, 0.03, 3.0, 5.0, bottom, 0.1]
-    lower = [top - 0.2, vctl.min() - 0.5, 1e-3, 0.1, 1e-2, bottom - 0.3, 1e-3]
-    upper = [top + 0.2, vctl.max(), 0.3, 50.0, 100.0, bottom + 0.3, 1.5]
-    return _fit_stage(label, STAGE1_NAMES, degenerated_stage_law, vctl, n1, start, lower, upper, max_error_v)
+    vctl, vdde, n1, v10 = _stage_data(label, vctl, vdde, n1)
+    bottom = n1.min()
+    start = [0.0, v10 - 0.05, 0.03, 3.0, 5.0, bottom, 0.1, 2.0]
+    lower = [-0.2, vctl.min() - 0.5, 1e-3, 0.1, 1e-2, bottom - 0.3, 1e-3, 1.0]
+    upper = [0.2, vctl.max(), 0.3, 50.0, 100.0, bottom + 0.3, 1.5, 6.0]
+    return _fit_stage(label, STAGE1_NAMES, lambda p: degenerated_stage_law(p, vctl, vdde), n1, start, lower, upper,
+                      max_error_v)
 
 
-def fit_square_stage(n1, n2, ut, max_error_v=0.06):
-    """Fit the second control stage (square_stage_law) to N2 over N1. Its gain is about 15 at the
-    edge, so the limit in N2 is a few millivolts in N1."""
+def fit_square_stage(n1, vdde, n2, ut, max_error_v=0.06):
+    """Fit the second control stage (square_stage_law) to N2 over N1 and VDDE. Where N1 rests on
+    its floor MC2 may still conduct (ff_hot), so N2 need not reach VDDE. The gain is about 15 at
+    the edge, so the limit in N2 is a few millivolts in N1."""
     label = "attenuator stage 2"
-    n1, n2, span, v10 = _stage_data(label, n1, n2)
-    top, bottom = n2.max(), n2.min()
-    start = [top, v10 - 0.05, 1.5, 50.0, bottom, 0.1]
-    lower = [top - 0.2, n1.min() - 0.5, 0.8, 1.0, bottom - 0.3, 1e-3]
-    upper = [top + 0.2, n1.max(), 4.0, 2000.0, bottom + 0.3, 1.5]
-    return _fit_stage(label, STAGE2_NAMES, lambda p, v: square_stage_law(p, v, ut), n1, n2, start, lower, upper,
+    n1, vdde, n2, v10 = _stage_data(label, n1, vdde, n2)
+    bottom = n2.min()
+    start = [v10 - 0.05, 1.5, 50.0, bottom, 0.1]
+    lower = [n1.min() - 0.5, 0.8, 1.0, bottom - 0.3, 1e-3]
+    upper = [n1.max(), 4.0, 2000.0, bottom + 0.3, 1.5]
+    return _fit_stage(label, STAGE2_NAMES, lambda p: square_stage_law(p, n1, vdde, ut), n2, start, lower, upper,
                       max_error_v)
 
 
@@ -382,11 +440,12 @@ def fit_shunt_switch(n1, g_channel, ut, floor_s=5e-3, max_error_pct=10.0):
     attenuator by hundredths of a dB, and there its absolute error is what counts."""
     label = "attenuator shunt switch"
     n1, g = _data(label, n1, g_channel, 8)
-    if np.any(g <= 0):
-        raise FitError(f"{label}: a conductance is not positive")
+    # an off switch may read a few uS below zero (its gate node, eliminated, couples RFA to PB)
+    if np.any(g <= -0.01 * floor_s):
+        raise FitError(f"{label}: a conductance is not positive ({g.min():.3g} S)")
     order = np.argsort(n1, kind="stable")
     n1, g = n1[order], g[order]
-    if g.max() < 100 * g.min():
+    if g.max() < 20 * floor_s or g.max() < 100 * g.min():
         raise FitError(f"{label}: rises only from {g.min():.4g} to {g.max():.4g} S; the switch does not switch")
     vt0, slope = _switch_start(label, n1, g, 0.0)
     start = [slope, vt0, 1.5, 0.5]

@@ -9,53 +9,92 @@ from placid_meas.modelfit import (
     attenuator_network,
     attenuator_s21,
     channel_conductance,
+    control_chain,
     degenerated_stage_law,
     fit_degenerated_stage,
     fit_linear_capacitance,
     fit_series_arm,
     fit_shunt_switch,
     fit_square_stage,
+    fit_switched_supply,
     soft_floor,
     square_stage_law,
+    switched_supply_law,
     thermal_voltage,
 )
 from placid_meas.sparams import db
 
 UT = thermal_voltage(27)
-# control stage 1 (N1 from VCTL) and stage 2 (N2 from N1) like the attenuator's at tt
-STAGE1 = (1.751, 0.349, 0.052, 4.28, 3.35, 0.387, 0.166)
-STAGE2 = (1.742, 0.495, 1.51, 181.0, 0.0123, 0.447)
+# the loads' supply VDDE, control stage 1 (N1 from VCTL) and stage 2 (N2 from N1) like the
+# attenuator's at tt
+SUPPLY = (1.796, 0.0227)
+STAGE1 = (-0.011, 0.347, 0.0506, 4.22, 3.23, 0.381, 0.140, 1.61)
+STAGE2 = (0.564, 1.85, 380.0, 0.0127, 0.438)
 # RA and MAS (series arm), MAP (shunt switch)
 SERIES = (45.2, 0.563, 0.670, 1.85, 1.25)
 SWITCH = (0.664, 0.650, 1.53, 1.01)
 VCTL = np.linspace(0.0, 1.8, 256)
 
 
-def n1_n2():
-    n1 = degenerated_stage_law(STAGE1, VCTL)
-    return n1, square_stage_law(STAGE2, n1, UT)
+def n1_n2(vctl=VCTL):
+    n1, n2, _ = control_chain(STAGE1, STAGE2, SUPPLY, vctl, UT)
+    return n1, n2
+
+
+def chain():
+    return control_chain(STAGE1, STAGE2, SUPPLY, VCTL, UT)
 
 
 def test_soft_floor_holds_its_floor_and_passes_high_values():
     assert soft_floor(-10.0, 0.4, 0.1) == pytest.approx(0.4, abs=1e-3)
     assert soft_floor(1.7, 0.4, 0.1) == pytest.approx(1.7, abs=0.01)
-    # the knee: half of it above the floor where raw meets the floor
+    # the knee: half of it above the floor where raw meets the floor, at any power
     assert soft_floor(0.4, 0.4, 0.1) == pytest.approx(0.45)
+    assert soft_floor(0.4, 0.4, 0.1, 1.6) == pytest.approx(0.45)
+    # a lower power rounds the corner over a wider span
+    assert soft_floor(0.5, 0.4, 0.1, 1.2) > soft_floor(0.5, 0.4, 0.1, 2.0)
+
+
+def test_control_chain_solves_its_supply_loop():
+    n1, n2, vdde = chain()
+    assert vdde == pytest.approx(switched_supply_law(SUPPLY, n1, n2), abs=1e-9)
+    assert n1 == pytest.approx(degenerated_stage_law(STAGE1, VCTL, vdde), abs=1e-12)
+    # VDDE rises by tens of mV where MC2 turns off, and the loads' drop sets how far
+    assert 0.02 < vdde.max() - vdde.min() < 0.05
+    # with no resistance in MEN, VDDE is vdde0 and the chain is the two laws in turn
+    n1_0, n2_0, vdde_0 = control_chain(STAGE1, STAGE2, (SUPPLY[0], 0.0), VCTL, UT)
+    assert vdde_0 == pytest.approx(SUPPLY[0], abs=1e-9)
+    assert n2_0 == pytest.approx(square_stage_law(STAGE2, degenerated_stage_law(STAGE1, VCTL, SUPPLY[0]), SUPPLY[0], UT))
+
+
+def test_switched_supply_recovered():
+    n1, n2, vdde = chain()
+    fit = fit_switched_supply(vdde, n1, n2)
+    assert fit.params["vdde0"] == pytest.approx(SUPPLY[0], rel=1e-6)
+    assert fit.params["kmen"] == pytest.approx(SUPPLY[1], rel=1e-6)
+
+
+def test_supply_that_rises_with_load_current_fails():
+    n1, n2, vdde = chain()
+    with pytest.raises(FitError, match="rises"):
+        fit_switched_supply(2 * SUPPLY[0] - vdde, n1, n2)
+    with pytest.raises(MeasureError, match="at least"):
+        fit_switched_supply(vdde[:5], n1[:5], n2[:5])
 
 
 def test_stage1_law_recovered_within_one_percent_in_either_order():
-    n1, _ = n1_n2()
+    n1, _, vdde = chain()
     for order in (slice(None), slice(None, None, -1)):
-        fit = fit_degenerated_stage(VCTL[order], n1[order])
-        for name, true in zip(("vhi", "vt", "w", "k", "a", "vlo", "dl"), STAGE1):
+        fit = fit_degenerated_stage(VCTL[order], vdde[order], n1[order])
+        for name, true in zip(("off", "vt", "w", "k", "a", "vlo", "dl", "p"), STAGE1):
             assert fit.params[name] == pytest.approx(true, rel=0.01), name
         assert fit.max_error_v < 1e-4
 
 
 def test_stage2_law_recovered_within_one_percent():
-    n1, n2 = n1_n2()
-    fit = fit_square_stage(n1, n2, UT)
-    for name, true in zip(("vhi", "vt", "nslope", "k", "vlo", "dl"), STAGE2):
+    n1, n2, vdde = chain()
+    fit = fit_square_stage(n1, vdde, n2, UT)
+    for name, true in zip(("vt", "nslope", "k", "vlo", "dl"), STAGE2):
         assert fit.params[name] == pytest.approx(true, rel=0.01), name
     assert fit.max_error_v < 1e-4
 
@@ -130,11 +169,11 @@ def test_attenuator_s21_known_answers():
 
 
 def test_a_stage_the_law_cannot_follow_fails():
-    n1, _ = n1_n2()
+    n1, _, vdde = chain()
     wobbly = n1 + 0.05 * np.sin(30 * VCTL)
     # refused either for its miss or for a parameter driven to its bound
     with pytest.raises(FitError, match="misses|bound"):
-        fit_degenerated_stage(VCTL, wobbly)
+        fit_degenerated_stage(VCTL, vdde, wobbly)
 
 
 @pytest.mark.parametrize(
@@ -148,10 +187,19 @@ def test_a_stage_the_law_cannot_follow_fails():
     ],
 )
 def test_garbled_stage_input_fails(vin, vout, message):
+    vdde = np.full(vin.size, 1.76)
     with pytest.raises(MeasureError, match=message):
-        fit_degenerated_stage(vin, vout)
+        fit_degenerated_stage(vin, vdde, vout)
     with pytest.raises(MeasureError, match=message):
-        fit_square_stage(vin, vout, UT)
+        fit_square_stage(vin, vdde, vout, UT)
+
+
+def test_stage_with_its_supply_below_its_output_fails():
+    n1, n2, vdde = chain()
+    with pytest.raises(FitError, match="below the output"):
+        fit_degenerated_stage(VCTL, vdde - 0.3, n1)
+    with pytest.raises(FitError, match="below the output"):
+        fit_square_stage(n1, vdde - 0.3, n2, UT)
 
 
 @pytest.mark.parametrize(
@@ -196,3 +244,22 @@ def test_attenuator_network_refuses_a_bad_matrix():
         attenuator_network(z)
     with pytest.raises(FitError, match="singular"):
         attenuator_network(np.ones((3, 3)))
+
+
+def test_stage2_whose_input_never_turns_it_off_recovered():
+    # N1's floor above MC2's threshold (ff_hot): N2 never reaches the supply of its load
+    n1 = np.linspace(0.43, 1.93, 200)
+    vdde = np.full(n1.size, 1.93)
+    law = (0.49, 1.65, 210.0, 0.019, 0.52)
+    fit = fit_square_stage(n1, vdde, square_stage_law(law, n1, vdde, UT), UT)
+    for name, true in zip(("vt", "nslope", "k", "vlo", "dl"), law):
+        assert fit.params[name] == pytest.approx(true, rel=0.01), name
+
+
+def test_off_switch_a_few_microsiemens_below_zero_is_accepted():
+    n1, _ = n1_n2()
+    g = channel_conductance(SWITCH, n1, UT) - 2e-5
+    fit = fit_shunt_switch(n1, g, UT)
+    assert fit.params["vt"] == pytest.approx(SWITCH[1], abs=0.02)
+    with pytest.raises(FitError, match="not positive"):
+        fit_shunt_switch(n1, channel_conductance(SWITCH, n1, UT) - 1e-3, UT)
