@@ -213,8 +213,9 @@ def fit_core(folder, vrep, ut):
     size = len(CORE_NAMES)
     for k in range(GRID):
         op = read_plot(folder / f"core_op_{k}.raw", "Operating Point")
-        vg.append(float(op.get("xdut.vg")[0].real))
-        gates.append([float(op.get(name)[0].real) for name in GATES])
+        vss = float(op.get("vss")[0].real)
+        vg.append(float(op.get("xdut.vg")[0].real) - vss)
+        gates.append([float(op.get(name)[0].real) - vss for name in GATES])
         z = np.zeros((size, size), complex)
         for n in range(size):
             plot = read_plot(folder / f"core_z_{k}_{n + 1}.raw", "AC Analysis")
@@ -296,10 +297,11 @@ def fit_pad(folder, ut):
     for k in range(PAD_GRID):
         a, b = divmod(k, 16)
         op = read_plot(folder / f"pad_op_{a}_{b}.raw", "Operating Point")
-        vctl.append(float(op.get("vctl")[0].real))
-        n1.append(float(op.get(GATES[0])[0].real))
-        n2.append(float(op.get(GATES[1])[0].real))
-        vdde.append(float(op.get(VDDE)[0].real))
+        vss = float(op.get("vss")[0].real)
+        vctl.append(float(op.get("vctl")[0].real) - vss)
+        n1.append(float(op.get(GATES[0])[0].real) - vss)
+        n2.append(float(op.get(GATES[1])[0].real) - vss)
+        vdde.append(float(op.get(VDDE)[0].real) - vss)
         z = np.zeros((3, 3), complex)
         for n in range(3):
             plot = read_plot(folder / f"pad_z_{a}_{b}_{n + 1}.raw", "AC Analysis")
@@ -408,9 +410,14 @@ def report():
 
     # block 1: the tracker curve, currents and settling
     ngspice("tracker.sp", folder)
-    vctl, (vg, _, _, _) = real_vectors(folder / "tracker_dc.txt", 4)
-    _, (vrep_on, _, isup_on) = real_vectors(folder / "tracker_on.txt", 3)
+    # the model reads VCTL and VG against its VSS pin: on-chip VSS sits a few mV above the board's
+    # ground (the supply current in the ground wire), which the release of the tracker would feel
+    vctl, (vg, _, _, _, vss_dc) = real_vectors(folder / "tracker_dc.txt", 5)
+    vctl, vg = vctl - vss_dc, vg - vss_dc
+    _, (vrep_on, _, isup_on, vss_on) = real_vectors(folder / "tracker_on.txt", 4)
+    vrep_on = vrep_on - vss_on
     _, (isup_off,) = real_vectors(folder / "tracker_off.txt", 1)
+    figure("vss_above_ground_mv", 1e3 * float(vss_on[0]), digits=3)
     # MS holds VG at VREP at maximum gain: the model's VREP is that VG, MF's zero of Vgs
     vrep = float(vg[vctl.argmax()])
     figure("vg_less_vrep_at_max_gain_mv", 1e3 * (vrep - float(vrep_on[0])), digits=3)

@@ -3,7 +3,7 @@ model block 2: the drawn core's small-signal network at 1 GHz, in place in the m
 * RF ports floating (no pad, source or load: those are the board's, in both the transistors' and
 * the model's comparison). VCTL takes 32 values, (k + 1/2)/32 of the supply, between the points at
 * which model and transistors are compared. At each, VG and the attenuator's gates N1 and N2 are
-* read from the operating point and a 1 A AC current from on-chip VSS into one node at a time
+* read from the operating point (against on-chip VSS, as the model reads them) and a 1 A AC current from on-chip VSS into one node at a time
 * gives one column of the impedance matrix over the core's seven nodes RFA (its input), g1, f1,
 * d1, f2, d2 and RFOUT, and the attenuator's RFIN and PB, against VSS; the driver inverts it into
 * the admittance matrix and reads each element from it. With RFIN and PB in the matrix the
@@ -49,7 +49,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let vc = $supply*($k + 0.5)/32
   alter vctl dc = $&vc
   op
-  write core_op_{$k}.raw v(xdut.vg) v(xdut.vrep) v(xdut.xatt.n1) v(xdut.xatt.n2)
+  write core_op_{$k}.raw v(xdut.vg) v(xdut.vrep) v(xdut.xatt.n1) v(xdut.xatt.n2) v(vss)
   foreach n 1 2 3 4 5 6 7 8 9
     alter i1 acmag = 0
     alter i2 acmag = 0

@@ -1,6 +1,7 @@
 model block 1: the tracker curve, VG against VCTL, with the bias and the core as its load
-* The whole macro, DC: VCTL swept from vdd to 0 in 180 steps; VG, VREP and VBP are written
-* (the fit uses VG; VREP is printed against VG at maximum gain).
+* The whole macro, DC: VCTL swept from vdd to 0 in 180 steps; VG, VREP, VBP and on-chip VSS are
+* written (the fit uses VG and VCTL, each against VSS as the model reads them; VREP is printed
+* against VG at maximum gain).
 * Then EN low for the power-down current, and a VCTL step each way for VG's settling.
 * header.spice (models, corner), cells.spice (the core) and blocks.spice (tracker, bias,
 * bypass) are written into the run folder by benches/model.py; the rest comes from the project.
@@ -25,9 +26,9 @@ let step = -supply/180
 set supply = $&supply
 set step = $&step
 dc vctl $supply 0 $step
-wrdata tracker_dc.txt v(xdut.vg) v(xdut.vrep) v(xdut.vbp) i(vsup)
+wrdata tracker_dc.txt v(xdut.vg) v(xdut.vrep) v(xdut.vbp) i(vsup) v(vss)
 op
-wrdata tracker_on.txt v(xdut.vrep) v(xdut.vbp) i(vsup)
+wrdata tracker_on.txt v(xdut.vrep) v(xdut.vbp) i(vsup) v(vss)
 * power-down: EN low
 alter ven dc = 0
 op
