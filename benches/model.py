@@ -12,17 +12,18 @@ core extracted in a sign-off run):
                             attenuator's arms apart), at 32 values of VCTL between the compared
                             points, each with its VG
   block 3  pad_y.sp        the input attenuator's network at 1 GHz in place in the macro (series
-                            arm, shunt switch, RB, the shunt at RFIN) and its gates N1 and N2, at
-                            256 values of VCTL between the compared points
+                            arm, shunt switch, RB, the shunt at RFIN), its gates N1 and N2 and its
+                            loads' supply VDDE, at 256 values of VCTL between the compared points
 
-and fits the model's parameters from them (placid_meas.modelfit). Then the transistors and the
-model, in the same board, over VCTL:
+and fits the model's parameters from them (placid_meas.modelfit). Every block voltage is taken
+against on-chip VSS, as the model reads its pins. Then the transistors and the model, in the same
+board, over VCTL:
 
   macro_sp.sp / model_sp.sp              S21 and S11 at 1 GHz at 17 control points
   macro_noise.sp / model_noise.sp        NF at 5 control points; gamma from the NF at maximum gain
   macro_twotone.sp / model_twotone.sp    IIP3 at both ends; the cubic from the transistors' IIP3
 
-The model's S21 is never fitted: its parameters come from the two blocks, and the comparison
+The model's S21 is never fitted: its parameters come from the three blocks, and the comparison
 with the transistors' S21 is the bench's figure s21_err_db. The noise factor and the cubic are
 fitted at the ends named above, so nf_err_db (over five points) and the IIP3 errors also check
 that the fit holds in the model as simulated. Nothing is kept between runs.

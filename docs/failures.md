@@ -205,6 +205,34 @@ unless an entry says the extracted core.
     those bounds had been widened to minus 1e9, which made every value look like a bound. Fix: such
     parameters are named, and only they may rest at their lower bound.
 
+29. **The model bench stopped at its first block once the input attenuator was in the macro**
+    (model bench, tt): "unknown subckt ... input_attenuator". Cause: the bench writes the decks'
+    schematic blocks from a fixed list, which did not hold the attenuator. Fix: the list holds it.
+    Block 2 would then have measured the attenuator as part of the core: its matrix began at
+    RFIN, so the series arm stood in the core's DC block and the shunt arm in its input node. Fix:
+    block 2 measures the core from RFA with RFIN and PB as ports of their own, and block 3
+    measures the attenuator.
+
+30. **The attenuator's law missed its S21 by up to 0.8 dB on its switching edge** (model bench,
+    ff_hot; 0.3 dB at ss_cold). Causes, each seen in block 3's operating points: the shunt
+    switch's law, fitted in the log of MAP's conductance, gave weak inversion (tens of uS) as much
+    weight as the on state and missed the arm by 3 mS in mid-range (0.49 dB at tt); the two
+    control stages' loads hang from VDDE, which MEN lowers by 25 to 30 mV while MC2 conducts, so
+    N1 stepped by 10 mV just where N2 turns; at ff_hot N1's floor (0.43 V) leaves MC2 conducting,
+    N2 never reached its own top and the fit ran that top to its bound. Fixes: MAP's error taken
+    against its conductance plus 5 mS; VDDE recorded and given its law, solved with N1 and N2 as a
+    node of the model; N2 falls from VDDE; N1's floor through a p-norm corner. The composed law
+    then misses the attenuator's S21 by 0.11 to 0.25 dB over 256 points.
+
+31. **The model read VCTL and VG against its VSS pin, its blocks against the board's ground**
+    (model bench, ss_cold: 1.27 dB at VCTL = 0.911 V). On-chip VSS sits 3.3 (ss_cold) to 7.2 mV
+    (ff_hot) above the board's ground, from the supply current in the ground wire. The
+    attenuator's edge, 2.2 dB of S21 in 6 mV, sat on that compared point; at tt the tracker's
+    release sits 1.6 mV from the compared point 1.575 V, where the model read 0.24 dB below its
+    own maximum gain while the transistors stayed flat (the largest miss of the model before the
+    attenuator, 0.49 to 0.51 dB). Fix: every block voltage is written with on-chip VSS and taken
+    against it.
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
