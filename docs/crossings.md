@@ -69,7 +69,7 @@ start-up row holds. Two benches refused a figure, which is listed here, not waiv
 
 - sp at ss_cold_hv: the forced-side check refused the run at VCTL = 27/32, where MF2's 50 nA
   forcing moved MF1's Vds to -28.9 uV in a case that names MF1 above zero. The fixed forcing
-  currents cannot set both sides at every point of every corner (*Design failures*, entry 40).
+  currents cannot set both sides at every point of every corner (*Design failures*, entry 43).
 - twotone at ff_hot_highrc: the maximum-gain IM3 slope is 3.57 dB/dB, outside the bench's
   [2.5, 3.5], so no maximum-gain IIP3 and no rise is printed there; the minimum-gain end measures
   cleanly (slope 2.88, IIP3 11.46 dBm).

@@ -284,6 +284,47 @@ unless an entry says the extracted core.
     the -8 dB row holds, and a retune of the drawn core's law for a decibel at one corner is left to
     a step that redraws the core. The -10 dB stretch row is missed at ss_hot.
 
+40. **The model bench stopped at its first block once the input attenuator was in the macro**
+    (model bench, tt): "unknown subckt ... input_attenuator". Cause: the bench writes the decks'
+    schematic blocks from a fixed list, which did not hold the attenuator. Fix: the list holds it.
+    Block 2 would then have measured the attenuator as part of the core: its matrix began at
+    RFIN, so the series arm stood in the core's DC block and the shunt arm in its input node. Fix:
+    block 2 measures the core from RFA with RFIN and PB as ports of their own, and block 3
+    measures the attenuator.
+
+41. **The attenuator's law missed its S21 by up to 0.8 dB on its switching edge** (model bench,
+    ff_hot; 0.3 dB at ss_cold). Causes, each seen in block 3's operating points: the shunt
+    switch's law, fitted in the log of MAP's conductance, gave weak inversion (tens of uS) as much
+    weight as the on state and missed the arm by 3 mS in mid-range (0.49 dB at tt); the two
+    control stages' loads hang from VDDE, which MEN lowers by 25 to 30 mV while MC2 conducts, so
+    N1 stepped by 10 mV just where N2 turns; at ff_hot N1's floor (0.43 V) leaves MC2 conducting,
+    N2 never reached its own top and the fit ran that top to its bound. Fixes: MAP's error taken
+    against its conductance plus 5 mS; VDDE recorded and given its law, solved with N1 and N2 as a
+    node of the model; N2 falls from VDDE; N1's floor through a p-norm corner. The composed law
+    then misses the attenuator's S21 by 0.11 to 0.25 dB over 256 points.
+
+42. **The model read VCTL and VG against its VSS pin, its blocks against the board's ground**
+    (model bench, ss_cold: 1.27 dB at VCTL = 0.911 V). On-chip VSS sits 3.3 (ss_cold) to 7.2 mV
+    (ff_hot) above the board's ground, from the supply current in the ground wire. The
+    attenuator's edge, 2.2 dB of S21 in 6 mV, sat on that compared point; at tt the tracker's
+    release sits 1.6 mV from the compared point 1.575 V, where the model read 0.24 dB below its
+    own maximum gain while the transistors stayed flat (the largest miss of the model before the
+    attenuator, 0.49 to 0.51 dB). Fix: every block voltage is written with on-chip VSS and taken
+    against it.
+
+43. **The fixed forcing currents could not set MF1's and MF2's sides at a crossing** (sp bench,
+    ss_cold_hv, and a scratch change of RS1 and RP1 at ss_cold). Cause: each device's forcing
+    reaches the other through the stages' DC gains, with weights that move with the control point
+    and the corner; at ss_cold_hv, VCTL = 27/32, MF2's 50 nA moved MF1's Vds to -28.9 uV in a case
+    that names MF1 above zero, and the post script refused the run, as it must. FORCEFIX
+
+44. **The attenuator's shunt switch conducted at maximum gain at ff_hot** (sp bench; found in the
+    operating points). Cause: 27.5 kohm of degeneration in the first control stage left N1 at
+    0.39 V (0.43 V at ff_hot) with VCTL at VDD, above MAP's threshold at 105 C, so the pad took
+    0.75 dB of S21 at maximum gain at ff_hot against 0.3 dB at tt. Fix: RC1 12 kohm; N1 sits at
+    0.19 V and S21 at maximum gain at ff_hot rose from 20.27 to 20.84 dB (sp bench, worst case).
+    A smaller RC1 (5 kohm) gained nothing more and made the pad's step steeper.
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
