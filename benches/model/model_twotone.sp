@@ -18,7 +18,10 @@ rload rfout vss 50
 ven ensrc 0 {vdd}
 vctl vctlsrc 0 {vdd}
 
-.options reltol=1e-5 abstol=1e-14 vntol=1e-9
+* The model's transient at the default current tolerance: with abstol 1e-14 A its first step failed
+* at ss_cold ('timestep too small' at vss) once the fitted cubic was large; its IM3 lies 25 dB or
+* more above what 10 nV of tolerance can move
+.options reltol=1e-5 abstol=1e-12 vntol=1e-8
 .control
 set num_threads=1
 * per-tone levels in dBm at maximum gain and at minimum gain

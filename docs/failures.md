@@ -325,6 +325,14 @@ unless an entry says the extracted core.
     0.19 V and S21 at maximum gain at ff_hot rose from 20.27 to 20.84 dB (sp bench, worst case).
     A smaller RC1 (5 kohm) gained nothing more and made the pad's step steeper.
 
+45. **The model's two-tone check stopped at its first step at ss_cold** (model bench, once RC1 was
+    12 kohm). Cause: with the fitted cubic of ss_cold (c3max 573 V^-2) ngspice could not take the
+    model's first transient step at abstol 1e-14 A ("timestep too small", node vss); gear
+    integration, gmin and a shorter step did not help, reltol 1e-4 or the default current
+    tolerance did. Fix: the model's two-tone deck runs at abstol 1e-12 A and vntol 1e-8 V; its IM3
+    (-64 to -89 dBm there) stands far above what that moves, and the model's IIP3 came out
+    -16.94 / 7.09 dBm against the transistors' -17.4 / 7.17 dBm.
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
