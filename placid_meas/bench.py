@@ -10,7 +10,7 @@ from placid_meas.errors import MeasureError, RawError
 from placid_meas.raw import read_plot
 
 __all__ = [
-    "D1", "D2", "F1", "F2", "run_dir", "figure", "at_frequency", "op_value", "check_bias_running",
+    "D1", "D2", "F1", "F2", "run_dir", "figure", "at_frequency", "one_of", "op_value", "check_bias_running",
     "CONTROL_STEPS", "LAW_STEPS", "ForcedVds", "forced_vds",
 ]
 
@@ -60,10 +60,9 @@ def at_frequency(freq, values, f_hz: float, tolerance: float = 1e-6):
     return np.asarray(values)[index]
 
 
-def op_value(path: Path, name: str | tuple[str, ...]) -> float:
-    """One node voltage from an operating-point raw file; a tuple names one node that exactly one
-    of its names finds."""
-    plot = read_plot(path, "Operating Point")
+def one_of(plot, name: str | tuple[str, ...], where: str):
+    """The vector of a plot that exactly one of the names finds (a node named differently in the
+    extracted core and its schematic)."""
     names = (name,) if isinstance(name, str) else tuple(name)
     found = []
     for each in names:
@@ -72,8 +71,15 @@ def op_value(path: Path, name: str | tuple[str, ...]) -> float:
         except RawError:
             continue
     if len(found) != 1:
-        raise MeasureError(f"{path}: {len(found)} of the names {', '.join(names)} found, not one")
-    values = found[0]
+        raise MeasureError(f"{where}: {len(found)} of the names {', '.join(names)} found, not one")
+    return found[0]
+
+
+def op_value(path: Path, name: str | tuple[str, ...]) -> float:
+    """One node voltage from an operating-point raw file; a tuple names one node that exactly one
+    of its names finds."""
+    plot = read_plot(path, "Operating Point")
+    values = one_of(plot, name, str(path))
     if values.size != 1:
         raise MeasureError(f"{path}: {name} has {values.size} points, not one")
     return float(np.real(values[0]))

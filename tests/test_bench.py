@@ -123,3 +123,19 @@ def test_forced_vds_refuses_missing_or_doubled_names(tmp_path, names, message):
     path = forced_point(tmp_path, names, [0.7] * len(names))
     with pytest.raises(MeasureError, match=message):
         forced_vds(path)
+
+
+def test_one_of_takes_the_one_name_found(tmp_path):
+    from placid_meas.bench import one_of
+    from placid_meas.raw import read_plot
+
+    path = tmp_path / "t.raw"
+    rows = np.column_stack([np.arange(3.0), np.ones(3), 2 * np.ones(3)])
+    write_raw(path, [{"name": "Transient Analysis",
+                      "variables": [("time", "time"), ("v(a.x)", "voltage"), ("v(b)", "voltage")], "rows": rows}])
+    plot = read_plot(path, "Transient")
+    assert np.allclose(np.real(one_of(plot, ("a_x", "a.x"), "t.raw")), 1.0)
+    with pytest.raises(MeasureError, match="0 of the names"):
+        one_of(plot, ("c", "d"), "t.raw")
+    with pytest.raises(MeasureError, match="2 of the names"):
+        one_of(plot, ("a.x", "b"), "t.raw")

@@ -1,11 +1,11 @@
 """twotone bench: IIP3 at both ends of control, and one tone's compression at both ends"""
 
-from placid_meas.bench import figure, run_dir
+from placid_meas.bench import figure, one_of, run_dir
 from placid_meas.cli import main
 import numpy as np
 
 from placid_meas.compression import compression_point, smallest_rise
-from placid_meas.errors import MeasureError, RawError
+from placid_meas.errors import MeasureError
 from placid_meas.raw import read_plot
 from placid_meas.twotone import iip3_two_levels, tone_powers_dbm, two_tone
 
@@ -60,17 +60,9 @@ def report_p1db(folder):
         figure("p1db_max_above_dbm", result.largest_dbm, digits=2)
 
 
-def node_trace(plot, names):
+def node_trace(plot, names, where):
     """One node's voltage to on-chip VSS; exactly one of its names must be in the record."""
-    found = []
-    for name in names:
-        try:
-            found.append(plot.get(name))
-        except RawError:
-            continue
-    if len(found) != 1:
-        raise MeasureError(f"{len(found)} of the names {', '.join(names)} are in the record, not one")
-    return np.real(found[0] - plot.get("vss"))
+    return np.real(one_of(plot, names, where) - plot.get("vss"))
 
 
 def report_p1db_min(folder):
@@ -88,7 +80,7 @@ def report_p1db_min(folder):
         amplitudes, dcs = [], []
         inside = (time >= P1DB_MIN_WINDOW[0]) & (time <= P1DB_MIN_WINDOW[1])
         for names in NODES.values():
-            trace = node_trace(plot, names)
+            trace = node_trace(plot, names, f"p1dbmin_{level}.raw")
             power = tone_powers_dbm(time, trace, [F1], **window)[0]
             amplitudes.append(1e3 * np.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10)))
             dcs.append(1e3 * np.trapezoid(trace[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
