@@ -37,7 +37,16 @@ def s11(k, case):
     return 0.3 if (k, case) == (20, "pn") else 0.1
 
 
-def write_run(folder, wrong_side=None):
+def force_currents(k, case):
+    """The forcing currents (A) a deck would store, drawn out of f for p: the largest, 2.4 uA into
+    f1, at k = 3 in case nn (the largest into f2, 0.8 uA, is at k = 0)"""
+    side = {"p": -1, "n": 1}
+    i1 = side[case[0]] * (2.4e-6 if (k, case) == (3, "nn") else 8e-9 + 1e-9 * k)
+    i2 = side[case[1]] * (0.8e-6 if k == 0 else 150e-9 + 5e-9 * k)
+    return i1, i2
+
+
+def write_run(folder, wrong_side=None, without_currents=None):
     freq = np.linspace(936e6, 1064e6, 65)
     for k in range(33):
         for case in CASES:
@@ -56,9 +65,13 @@ def write_run(folder, wrong_side=None):
             names = ["vctl", "xdut.xcore.d1", "xdut.xcore.xs2_d2", "xdut.xcore.xs1_f1", "xdut.xcore.xs1.f1",
                      "xdut.xcore.xs2_f2", "xdut.xcore.xs2.f2"]
             values = [SUPPLY * k / 32, 0.7, 0.7, 0.7 - mf1, 0.7 - mf1, 0.7 - mf2, 0.7 - mf2]
+            variables = [(f"v({name})", "voltage") for name in names]
+            if (k, case) != without_currents:
+                variables += [("force_i1", "notype"), ("force_i2", "notype")]
+                values += list(force_currents(k, case))
             write_raw(folder / f"sp_op_{k}of32_{case}.raw", [{
                 "name": "Operating Point",
-                "variables": [(f"v({name})", "voltage") for name in names],
+                "variables": variables,
                 "rows": np.array([values]),
             }])
 
@@ -116,6 +129,17 @@ def test_control_law_over_33_points(values):
     assert values["gain_turnover_db"] == pytest.approx(0.0, abs=1e-6)
     assert values["s21_at_6of8_db"] == pytest.approx(s21_db(24, "nn"), abs=1e-4)
     assert values["vds_forced_max_uv"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_largest_forcing_current(values):
+    assert values["force_current_max_na"] == pytest.approx(2400.0, abs=1e-3)
+
+
+def test_a_run_without_its_forcing_currents_fails(tmp_path):
+    write_run(tmp_path, without_currents=(20, "np"))
+    result = run_post(tmp_path)
+    assert result.returncode == 2
+    assert "sp_op_20of32_np.raw: no force_i1" in result.stderr
 
 
 def test_a_run_whose_forcing_missed_its_side_fails(tmp_path):

@@ -3,7 +3,8 @@ either side of zero; every figure of a row is the worst of the four cases"""
 
 from dataclasses import dataclass
 
-from placid_meas.bench import LAW_STEPS, at_frequency, check_bias_running, figure, forced_vds, op_value, run_dir
+from placid_meas.bench import (LAW_STEPS, at_frequency, check_bias_running, figure, forced_vds, largest_current, op_value,
+                               run_dir)
 from placid_meas.cli import main
 from placid_meas.control import control_slope, control_span
 from placid_meas.raw import read_plot
@@ -16,7 +17,7 @@ MAX_END, MIN_END = LAW_STEPS[0], LAW_STEPS[-1]
 # the k/8 points of the control curve among the k/32 ones
 EIGHTHS = tuple(range(8, -1, -1))
 # a Vds of the wrong side this far from zero is the circuit's own offset (mismatch), not the
-# forcing's; the forcing alone gives 3 nV to 5 uV at tt
+# forcing's; the forcing puts each device 2 uV from zero
 SETTLED_V = 0.1e-6
 
 
@@ -131,6 +132,9 @@ def report():
     every = [abs(value) for case in CASES for point in points[case].values() for value in (point.vds_mf1, point.vds_mf2)]
     figure("vds_forced_min_uv", 1e6 * min(every), digits=4)
     figure("vds_forced_max_uv", 1e6 * max(every), digits=4)
+    # the largest current the calibrated forcing used, into f1 or f2
+    ops = [folder / raw_names(k, case)[0] for case in CASES for k in LAW_STEPS]
+    figure("force_current_max_na", 1e9 * largest_current(ops), digits=3)
 
 
 if __name__ == "__main__":
