@@ -18,13 +18,25 @@ CASES = ("pp", "pn", "np", "nn")
 VDS = {"p": (0.2e-6, 3e-6), "n": (-0.2e-6, -3e-6)}
 
 
-def write_op(path, case):
+def force_currents(k, case):
+    """The forcing currents (A) a deck would store: drawn out of f for p; the largest, 1.5 uA
+    into f2, at k = 0 in case pn, and the largest into f1, 0.9 uA, at k = 0 in case np"""
+    side = {"p": -1, "n": 1}
+    i1 = side[case[0]] * (0.9e-6 if k == 0 else 8e-9 * (k + 1))
+    i2 = side[case[1]] * (1.5e-6 if (k, case) == (0, "pn") else 150e-9 + 10e-9 * k)
+    return i1, i2
+
+
+def write_op(path, case, currents=(-8e-9, -150e-9)):
     names = ["xdut.xcore.d1", "xdut.xcore.xs2_d2", "xdut.xcore.xs1_f1", "xdut.xcore.xs1.f1",
              "xdut.xcore.xs2_f2", "xdut.xcore.xs2.f2"]
     mf1, mf2 = VDS[case[0]][0], VDS[case[1]][1]
     values = [0.7, 0.7, 0.7 - mf1, 0.7 - mf1, 0.7 - mf2, 0.7 - mf2]
-    write_raw(path, [{"name": "Operating Point", "variables": [(f"v({name})", "voltage") for name in names],
-                      "rows": np.array([values])}])
+    variables = [(f"v({name})", "voltage") for name in names]
+    if currents is not None:
+        variables += [("force_i1", "notype"), ("force_i2", "notype")]
+        values += list(currents)
+    write_raw(path, [{"name": "Operating Point", "variables": variables, "rows": np.array([values])}])
 
 
 def run_post(name, folder):
@@ -54,7 +66,7 @@ def write_noise(folder, skip=None):
     (folder / "cells.spice").write_text("* cells\n.subckt gate_tracker a b\n.ends\n")
     for k in range(9):
         for case in CASES:
-            write_op(folder / f"noise_op_{k}of8_{case}.raw", case)
+            write_op(folder / f"noise_op_{k}of8_{case}.raw", case, force_currents(k, case))
             gain = 10 ** ((20 - 2.5 * (8 - k)) / 20)
             write_raw(folder / f"noise_ac_{k}of8_{case}.raw", [{
                 "name": "AC Analysis",
@@ -91,8 +103,17 @@ def test_noise_takes_the_worst_case(tmp_path):
         assert values[f"nf_max_{case}_db"] == pytest.approx(NF_TOP[case], abs=1e-4)
     spread = max(nf(0, case) for case in CASES) - min(nf(0, case) for case in CASES)
     assert values["sign_split_nf_db"] == pytest.approx(spread, abs=1e-3)
+    assert values["force_current_max_na"] == pytest.approx(1500.0, abs=1e-3)
     # contributors of the case with the highest NF at maximum gain
     assert values["noise_share_xbyp_xrbp_pct"] == pytest.approx(80.0, abs=0.01)
+
+
+def test_noise_without_forcing_currents_fails(tmp_path):
+    write_noise(tmp_path)
+    write_op(tmp_path / "noise_op_3of8_np.raw", "np", currents=None)
+    result = run_post("noise", tmp_path)
+    assert result.returncode == 2
+    assert "noise_op_3of8_np.raw: no force_i1" in result.stderr
 
 
 def test_noise_missing_case_fails(tmp_path):
@@ -123,7 +144,7 @@ def write_stab(folder):
     zero = np.zeros_like(FREQ, dtype=complex)
     for k in (8, 0):
         for case in CASES:
-            write_op(folder / f"stab_op_{k}of8_{case}.raw", case)
+            write_op(folder / f"stab_op_{k}of8_{case}.raw", case, force_currents(k, case))
             s11, s12, s21, s22 = (np.full_like(FREQ, value, dtype=complex) for value in s_matrix(k, case))
             # 1 V emf behind 50 ohm at the driven port, 50 ohm at the other
             forward = np.column_stack([FREQ + 0j, (1 + s11) / 2, s21 / 2, zero])
@@ -168,6 +189,15 @@ def test_stab_takes_the_worst_case(tmp_path):
     assert values["k_min"] == pytest.approx(min(expected["pn"], k_min(0, "pp")), rel=1e-3)
     assert values["zsupply_peak_max_ohm"] == pytest.approx(10.5, rel=1e-3)
     assert values["zsupply_peak_ohm"] == pytest.approx(10.5, rel=1e-3)
+    assert values["force_current_max_na"] == pytest.approx(1500.0, abs=1e-3)
+
+
+def test_stab_refuses_a_current_above_the_limit(tmp_path):
+    write_stab(tmp_path)
+    write_op(tmp_path / "stab_op_8of8_pp.raw", "pp", currents=(-8e-9, -12e-6))
+    result = run_post("stab", tmp_path)
+    assert result.returncode == 2
+    assert "force_i2 is -12000.0 nA, above the 10000 nA" in result.stderr
 
 
 def test_stab_wrong_side_fails(tmp_path):

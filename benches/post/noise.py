@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from placid_meas.bench import CONTROL_STEPS, figure, forced_vds, run_dir
+from placid_meas.bench import CONTROL_STEPS, figure, forced_vds, largest_current, run_dir
 from placid_meas.cli import main
 from placid_meas.errors import MeasureError
 from placid_meas.netlist import device_labels
@@ -108,6 +108,10 @@ def report():
 
     # largest rise of NF per dB of gain reduction, each case's law, the largest of the cases
     figure("nf_slope", worst_of_cases({case: nf_slope(nf[case], gain[case]) for case in CASES}, "higher", "NF slope"))
+
+    # the largest current the calibrated forcing used, into f1 or f2
+    ops = [folder / raw_names(k, each)[0] for each in CASES for k in CONTROL_STEPS]
+    figure("force_current_max_na", 1e9 * largest_current(ops), digits=3)
 
     # contributors at maximum gain, in the case with the highest NF there, as shares of the output noise power
     case = worst_case({each: nf[each][CONTROL_STEPS[0]] for each in CASES}, "higher", "NF at maximum gain")

@@ -4,7 +4,7 @@ of the four cases"""
 
 import numpy as np
 
-from placid_meas.bench import figure, forced_vds, run_dir
+from placid_meas.bench import figure, forced_vds, largest_current, run_dir
 from placid_meas.cli import main
 from placid_meas.errors import MeasureError
 from placid_meas.impedance import impedance, impedance_peak
@@ -77,6 +77,9 @@ def report():
         delta_max.append(end_delta)
     figure("k_min", min(k_min))
     figure("delta_max", max(delta_max))
+    # the largest current the calibrated forcing used, into f1 or f2
+    ops = [folder / raw_name("op", k, case) for _, k in ENDS for case in CASES]
+    figure("force_current_max_na", 1e9 * largest_current(ops), digits=3)
 
     # on-chip supply impedance, vdd to vss, from the 1 A injection at both ends of control, the
     # highest peak of the cases
