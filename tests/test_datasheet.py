@@ -88,10 +88,13 @@ def write_sp_corner(folder, skip=()):
             mf1, mf2 = (0.2e-6 if case[0] == "p" else -0.2e-6), (3e-6 if case[1] == "p" else -3e-6)
             names = ["vctl", "xdut.xcore.d1", "xdut.xcore.xs2_d2", "xdut.xcore.xs1_f1", "xdut.xcore.xs1.f1",
                      "xdut.xcore.xs2_f2", "xdut.xcore.xs2.f2"]
+            # and the currents that the forcing stores with them
+            i1, i2 = (-8e-9 if case[0] == "p" else 8e-9), (-190e-9 if case[1] == "p" else 190e-9)
             write_raw(folder / f"sp_op_{k}of32_{case}.raw", [{
                 "name": "Operating Point",
-                "variables": [(f"v({name})", "voltage") for name in names],
-                "rows": np.array([[VDD * k / 32, 0.7, 0.7, 0.7 - mf1, 0.7 - mf1, 0.7 - mf2, 0.7 - mf2]]),
+                "variables": [(f"v({name})", "voltage") for name in names] + [("force_i1", "notype"),
+                                                                               ("force_i2", "notype")],
+                "rows": np.array([[VDD * k / 32, 0.7, 0.7, 0.7 - mf1, 0.7 - mf1, 0.7 - mf2, 0.7 - mf2, i1, i2]]),
             }])
     (folder / "cells.spice").write_text("* The cells of bench sp\n* vga_core, extracted by the project\n")
 
