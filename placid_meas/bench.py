@@ -11,8 +11,7 @@ from placid_meas.raw import read_plot
 
 __all__ = [
     "D1", "D2", "F1", "F2", "run_dir", "figure", "at_frequency", "op_value", "check_bias_running",
-    "CONTROL_STEPS", "LAW_STEPS", "ForcedVds", "forced_vds", "FORCE_LIMIT_A", "forcing_currents",
-    "largest_current",
+    "CONTROL_STEPS", "LAW_STEPS", "ForcedVds", "forced_vds",
 ]
 
 # VCTL = k/8 of the supply, k = 8 (maximum gain) down to 0 (minimum gain)
@@ -28,11 +27,6 @@ D2 = ("xdut.xcore.xs2_d2", "xdut.xcore.xs2.d2")
 # lacks to the other by 1 ohm, so both names are in its operating points and d2 chooses
 F1 = ("xdut.xcore.xs1_f1", "xdut.xcore.xs1.f1")
 F2 = ("xdut.xcore.xs2_f2", "xdut.xcore.xs2.f2")
-
-# the largest current a forcing deck puts into f1 or f2; it refuses any above
-FORCE_LIMIT_A = 10e-6
-# the vectors in which it stores the currents used at each case's operating point (amperes)
-FORCE_CURRENTS = ("force_i1", "force_i2")
 
 # d1 sits at Vgs(M1), 0.63 to 0.73 V, whenever the bias runs
 BIAS_RUNNING_V = 0.3
@@ -118,31 +112,3 @@ def forced_vds(path: Path) -> ForcedVds:
     d1, d2 = op_value(path, D1), op_value(path, D2[style])
     f1, f2 = op_value(path, F1[style]), op_value(path, F2[style])
     return ForcedVds(mf1=d1 - f1, mf2=d2 - f2, offset=d2 - d1)
-
-
-def forcing_currents(path: Path) -> tuple[float, float]:
-    """The currents into f1 and f2 (amperes) with which a forcing deck ran one case's operating
-    point, as it stored them there; one above FORCE_LIMIT_A fails, as the deck refuses it."""
-    plot = read_plot(path, "Operating Point")
-    currents = []
-    for name in FORCE_CURRENTS:
-        try:
-            values = np.asarray(plot.get(name))
-        except RawError as error:
-            raise MeasureError(f"{path}: no {name}: the deck did not store its forcing currents") from error
-        if values.size != 1 or not np.isfinite(values).all():
-            raise MeasureError(f"{path}: {name} is not one finite number")
-        current = float(np.real(values.reshape(-1)[0]))
-        if abs(current) > FORCE_LIMIT_A:
-            raise MeasureError(f"{path}: {name} is {current * 1e9:+.1f} nA, above the {FORCE_LIMIT_A * 1e9:g} nA "
-                               "that a forcing deck may use")
-        currents.append(current)
-    return currents[0], currents[1]
-
-
-def largest_current(paths) -> float:
-    """The largest magnitude (amperes) of the forcing currents over operating points; none fails."""
-    magnitudes = [abs(current) for path in paths for current in forcing_currents(path)]
-    if not magnitudes:
-        raise MeasureError("no operating points to take the forcing currents from")
-    return max(magnitudes)

@@ -5,9 +5,10 @@ import re
 
 import numpy as np
 
-from placid_meas.bench import CONTROL_STEPS, figure, forced_vds, largest_current, run_dir
+from placid_meas.bench import CONTROL_STEPS, figure, forced_vds, run_dir
 from placid_meas.cli import main
 from placid_meas.errors import MeasureError
+from placid_meas.forcing import largest_current
 from placid_meas.netlist import device_labels
 from placid_meas.noise import nf_db
 from placid_meas.raw import read_plot

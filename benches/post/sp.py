@@ -3,10 +3,10 @@ either side of zero; every figure of a row is the worst of the four cases"""
 
 from dataclasses import dataclass
 
-from placid_meas.bench import (LAW_STEPS, at_frequency, check_bias_running, figure, forced_vds, largest_current, op_value,
-                               run_dir)
+from placid_meas.bench import LAW_STEPS, at_frequency, check_bias_running, figure, forced_vds, op_value, run_dir
 from placid_meas.cli import main
 from placid_meas.control import control_slope, control_span
+from placid_meas.forcing import largest_current
 from placid_meas.raw import read_plot
 from placid_meas.signs import CASES, case_spread, check_forced, worst_case, worst_of_cases
 from placid_meas.sparams import db, s11, s21, worst_in_band

@@ -4,9 +4,10 @@ of the four cases"""
 
 import numpy as np
 
-from placid_meas.bench import figure, forced_vds, largest_current, run_dir
+from placid_meas.bench import figure, forced_vds, run_dir
 from placid_meas.cli import main
 from placid_meas.errors import MeasureError
+from placid_meas.forcing import largest_current
 from placid_meas.impedance import impedance, impedance_peak
 from placid_meas.raw import read_plot
 from placid_meas.signs import CASES, check_forced, worst_case, worst_of_cases
