@@ -28,7 +28,9 @@ set levels_sweep = ( -60 -56 -52 -48 -44 -40 -36 -32 -28 -24 -20 -16 )
 set levels_pair = ( -40 -30 )
 .endc
 
-.options reltol=1e-5 abstol=1e-14 vntol=1e-9
+* the model's transient at the default current tolerance, as in the model bench's two-tone deck:
+* at abstol 1e-14 A its first step failed at ss_cold and ss_hot with the fitted cubic
+.options reltol=1e-5 abstol=1e-12 vntol=1e-8
 .control
 set num_threads=1
 op
