@@ -163,7 +163,7 @@ review of its own by reviewers outside its design yet.
    * - W4
      - tt: S11 at maximum gain -15.28 or -15.81 dB by the sign of a microvolt across MF
      - medium
-     - every sp, noise and stab figure the worst of four forced-sign cases; 33-point law
+     - every sp, noise and stab figure the worst of four calibrated forced-sign cases; 33-point law
      - sp, noise and stab benches; make triode-check
    * - W5
      - the drawn coupling figure sums g1 to d2 only

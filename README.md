@@ -16,7 +16,7 @@ cell, vga_core, and every locked row is simulated with it extracted; the input a
 gate-drive tracker, the bias and the supply bypass are schematics with estimated wire loads. A
 Verilog-A model of the whole macro (`model/placid_gain.va`) takes its parameters from block
 simulations of the extracted core, the attenuator and the tracker at each corner and agrees with
-the transistors' S21 within MODELERR dB; the long records run on it. The datasheet is
+the transistors' S21 within 0.47 dB; the long records run on it. The datasheet is
 docs/datasheet.md.
 
 ## Block diagram
@@ -52,46 +52,61 @@ docs/datasheet.md.
 ## Results
 
 Every locked row at each corner, from `signoff run signoff/placid_gain.toml` (signoff 1.6c) of
-2026-12-23 on the sources of commit d995cc2, verdict SIGNOFF OPEN. Every row was simulated with
+2026-12-23 on the sources of commit e457d00, verdict SIGNOFF PASS. Every row was simulated with
 the drawn core extracted (Magic, capacitance only, each device's fingers merged by
-`make extracted`) and the tracker, bias and bypass from their schematics; signoff marks such a run
-"schematic" in its own tables because those three blocks have no layout. The model_agreement row
-compares the Verilog-A model with that netlist (its bench fits the model from block simulations of
-it at each corner); every other figure is the transistors'. The drawn core alone,
-`signoff run signoff/vga_core.toml` of 2026-12-23 on the same sources (run after the commits that
-followed d995cc2, which change only documents), ends in SIGNOFF PASS: zero DRC errors, an LVS match, and S21 at maximum gain of
-21.54 dB or more at every corner. The table was made by `tools/results_table.py` from the run's
-`build/signoff/placid_gain/spec/values.csv`.
+`make extracted`) and the input attenuator, tracker, bias and bypass from their schematics;
+signoff marks such a run "schematic" in its own tables because those blocks have no layout. The
+sp, noise and stab rows are the worst of four forced-sign cases of MF1's and MF2's Vds. The
+model_agreement row compares the Verilog-A model with that netlist (its bench fits the model from
+block simulations of it at each corner); every other figure is the transistors'. The drawn core
+alone, `signoff run signoff/vga_core.toml` of 2026-12-23 on the same sources, ends in SIGNOFF
+PASS: zero DRC errors, an LVS match, and S21 at maximum gain of 20.84 dB or more at every corner.
+The tables were made by `tools/results_table.py` from the run's
+`build/signoff/placid_gain/spec/values.csv`, with the locked limits and with the project's own
+rows of signoff/placid_gain.toml.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | result |
 |---|---|---|---|---|---|---|---|
-| s21_max | min 10 dB | 23.18 | 23.09 | 22.13 | 21.54 | core extracted | met |
-| gain_range | min 12 dB | 23.53 | 21.07 | 20.18 | 23.38 | core extracted | met |
-| s11 | max -8 dB | -15.48 | -12.95 | -10.99 | -14.26 | core extracted | met |
-| nf_max | max 6 dB | 3.524 | 2.921 | 4.563 | 4.309 | core extracted | met |
-| iip3_rise | min 6 dB | 7.85 | 7.16 | 4.68 (missed) | 7.74 | core extracted | missed |
-| power | max 35 mW | 29.11 | - | - | - | core extracted | met |
-| s11_stretch | max -10 dB | -15.48 | -12.95 | -10.99 | -14.26 | core extracted | stretch, met |
-| nf_slope_stretch | max 1.0 dB/dB | 0.3505 | 0.2961 | 0.3297 | 0.3477 | core extracted | stretch, met |
-| stability_k | min 1.0  | 2.557 | 2.024 | 2.06 | 3.402 | core extracted | met |
-| stability_delta | max 1.0  | 0.9939 | 0.9911 | 0.99 | 0.9956 | core extracted | met |
+| s21_max | min 10 dB | 22.7 | 22.72 | 21.36 | 20.84 | core extracted | met |
+| gain_range | min 12 dB | 40.13 | 38.03 | 36.1 | 39.57 | core extracted | met |
+| s11 | max -8 dB | -13.17 | -11.7 | -8.748 | -12.67 | core extracted | met |
+| nf_max | max 6 dB | 3.892 | 3.249 | 5.107 | 4.778 | core extracted | met |
+| iip3_rise | min 6 dB | 24.49 | 24.47 | 21.26 | 22.75 | core extracted | met |
+| power | max 35 mW | 29.13 | - | - | - | core extracted | met |
+| s11_stretch | max -10 dB | -13.17 | -11.7 | -8.748 (missed) | -12.67 | core extracted | stretch, missed |
+| nf_slope_stretch | max 1.0 dB/dB | 0.8285 | 0.8333 | 0.8837 | 0.9661 | core extracted | stretch, met |
+| stability_k | min 1.0  | 2.463 | 1.982 | 1.868 | 3.476 | core extracted | met |
+| stability_delta | max 1.0  | 0.9846 | 0.9767 | 0.9743 | 0.9858 | core extracted | met |
 | startup_alive | min 10 uA | 76.1 | 49.61 | 67.08 | 108.4 | core extracted | met |
 | startup_agree | max 2 % | 0 | 0 | 0 | 0 | core extracted | met |
-| tracker_ceiling | max 0.1 V | 0.034 | 0.0171 | 0.0265 | 0.0554 | core extracted | met |
-| function_typical | min 10 dB | 23.18 | - | - | - | core extracted | met |
-| function_range | min 12 dB | 23.54 | 21.04 | 20.2 | 23.35 | core extracted | met |
-| s21_max_mismatch (10 samples) | min 10 dB | 23 | - | - | - | core extracted | met |
-| s11_mismatch (10 samples) | max -8 dB | -14.71 | - | - | - | core extracted | met |
-| model_agreement | max 1.0 dB | 0.49 | 0.27 | 0.337 | 0.498 | model vs core extracted | met |
+| tracker_ceiling | max 0.1 V | 0.0359 | 0.0179 | 0.0278 | 0.0587 | core extracted | met |
+| function_typical | min 10 dB | 22.81 | - | - | - | core extracted | met |
+| function_range | min 12 dB | 40.24 | 38.01 | 36.43 | 39.84 | core extracted | met |
+| s21_max_mismatch (10 samples) | min 10 dB | 22.45 | - | - | - | core extracted | met |
+| s11_mismatch (10 samples) | max -8 dB | -12.91 | - | - | - | core extracted | met |
+| model_agreement | max 1.0 dB | 0.465 | 0.296 | 0.326 | 0.319 | model vs core extracted | met |
 
 A dash is a corner that the row does not name (power and function_typical are typical-only, the
-mismatch rows run 10 fixed-seed samples at tt). One row stands in `signoff/pending`: iip3_rise,
-met at three corners and missed at ss_hot by 1.32 dB after three recorded attempts (docs, *Design
-failures*, entry 14). The three planted faults are caught in that run: RS1 sized by the first-order
-law fails the s11 row at every corner; MF1 sized by the law's ratio the wrong way (a W_MF2 in place
-of W_MF2 / a) fails the model_agreement row (2.0 to 2.4 dB), because the model holds MF1 at the
-drawn 9/5 of MF2; and a via left out of the d1 strap fails LVS of the core (in the vga_core
-configuration).
+mismatch rows run 10 fixed-seed samples at tt). The project's own rows, which the specification
+does not hold but a user of the macro needs (power-down at any control voltage, the match over the
+whole control range, and strong signals at minimum gain), from the same run:
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | result |
+|---|---|---|---|---|---|---|---|
+| idd_off | max 1 uA | 0.000256 | 7.6e-05 | 0.004137 | 0.02889 | core extracted | met |
+| s11_control | max -8 dB | -13.11 | -10.49 | -8.214 | -12.67 | core extracted | met |
+| min_gain_output_rises | min 0 dB | 1.74 | 1.418 | 1.672 | 1.883 | core extracted | met |
+| p1db_min | min -10 dBm | 0 | -1.83 | 0 | 0 | core extracted | met |
+
+A p1db_min of 0 dBm is a lower bound: the sweep stops at 0 dBm without compressing 1 dB there
+(0.32 to 0.91 dB at tt, ss_hot and ff_hot). The stretch row s11_stretch is missed at ss_hot
+(-8.75 dB against -10); it gates nothing, and the binding s11 row holds there by 0.75 dB. The
+four planted faults are caught in these runs: RS1 sized by the first-order law fails s11_control
+(-6.0 dB at ff_hot, -7.2 dB at tt; at minimum gain the engaged attenuator sets the match, so the
+slip shows between the ends of control); MF1 sized by the law's ratio the wrong way (a W_MF2 in
+place of W_MF2 / a) fails model_agreement (1.88 to 2.19 dB), because the model holds MF1 at the
+drawn 9/5 of MF2; the tracker's EN switch left out fails idd_off (48 to 147 uA); and a via left out
+of the d1 strap fails LVS of the core (in the vga_core configuration).
 
 Figures from the model are only those of the model_agreement row above, the model bench's other
 printed agreements (S11, NF, IIP3 at both ends; *placid-gain design notes*, *The Verilog-A model*)
@@ -116,7 +131,11 @@ the model's fit and comparison), `make signoff` runs the whole sign-off of both 
 CI does (`.ci/run`), `make model` compiles the Verilog-A model, `make layout` draws the core,
 `make extracted` extracts it, `make coupling` prints the drawn g1-d2 capacitance,
 `make layout-png` remakes the layout picture and `make triode-check` runs the kit check of a lone
-feedback device at Vds = 0. After a sign-off run, `make model-cards RUN_LABEL="..."` copies its
+feedback device at Vds = 0 (its distortion slopes, and which small-signal terms jump between
+Vds = -1 uV and +1 uV). `make iip3-contributors CORNER=ss_hot` tabulates IM3 and IIP3 at both
+ends with each nonlinear device of the core and the attenuator linearised in turn, and
+`make stage-compression CORNER=tt` prints each stage's share of the compression at minimum gain;
+both run the twotone bench first and work on scratch copies of its deck. After a sign-off run, `make model-cards RUN_LABEL="..."` copies its
 fitted model cards to `model/cards/` and `make datasheet RUN_LABEL="..."` remakes the datasheet's
 figures and tables from it. The crossings of the supply, temperature and process ranges that the locked
 corners leave out run with `signoff sim crossings/crossings.toml BENCH --corner CORNER`
@@ -138,7 +157,7 @@ corner and card; a failed run still writes its record, states why, and the targe
 
 | path | content |
 |---|---|
-| `xschem/` | the five leaf blocks, one schematic each, with the reasons for their sizes beside the devices |
+| `xschem/` | the six leaf blocks (two gain stages, input attenuator, tracker, bias, bypass), one schematic each, with the reasons for their sizes beside the devices |
 | `spice/placid_gain.spice` | the top level with estimated wire loads on the nets between blocks |
 | `spice/vga_core.spice` | the drawn core's schematic: the two gain stages in one subcircuit |
 | `layout/vga_core.tcl` | the drawn core, one Magic script on the kit's device generators (`make layout`) |
@@ -148,7 +167,7 @@ corner and card; a failed run still writes its record, states why, and the targe
 | `tests/` | pytest cases; `tests/cases/` holds the decks they simulate |
 | `signoff/` | the sign-off configurations (the macro, and the drawn core alone), the locked limits (equal copies) and the pending list |
 | `crossings/` | the crossing corners, a configuration that includes the macro's and adds corners only |
-| `tools/` | the results table, the datasheet generator, the triode kit check, the finger merge of the extracted core, the layout picture, the drawn g1-d2 coupling and the model's long records (`records.py`) |
+| `tools/` | the results table, the datasheet generator, the triode kit check, the finger merge of the extracted core, the layout picture, the drawn g1-d2 coupling, the model's long records (`records.py`), the IM3 contributor table and the compression by stage |
 | `docs/` | the datasheet and its figures, design notes, the review table, the crossings, the failures met, the long records (`docs/records/`), the layout picture |
 
 ## What is open
@@ -158,10 +177,10 @@ part of the specification is left unbuilt. There is no logic in this macro: EN d
 switches in bias_cgm, the tracker and the attenuator, so there is no RTL, no OpenROAD flow and no
 logic fault. What the figures leave open:
 
-- The -10 dB stretch row of S11 is missed at ss_hot (STRETCHS11 dB, the worst of the four forced
-  cases); the binding -8 dB row holds there with STRETCHMARGIN dB to spare (*Design failures*,
+- The -10 dB stretch row of S11 is missed at ss_hot (-8.75 dB, the worst of the four forced
+  cases); the binding -8 dB row holds there with 0.75 dB to spare (*Design failures*,
   entry 39).
-- The input attenuator engages in one steep step: the control law's steepest slope is SLOPES
+- The input attenuator engages in one steep step: the control law's steepest slope is 130 to 209
   dB/V over the corners, against 30 dB/V over the range that MF sets. A level loop must treat the
   step as a range change until the pad is segmented.
 - The input attenuator, the tracker, the bias and the bypass are schematics; their drawing, the

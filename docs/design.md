@@ -1,7 +1,7 @@
 # placid-gain design notes
 
 Every figure below names the run that made it. "The sign-off run" is `signoff run
-signoff/placid_gain.toml` (signoff 1.6c) of 2026-12-23 on commit RUNCOMMIT, with the drawn core
+signoff/placid_gain.toml` (signoff 1.6c) of 2026-12-23 on commit e457d00, with the drawn core
 extracted (Magic, capacitance only, fingers merged as described under *The drawn core*) and the
 input attenuator, tracker, bias and bypass from their schematics. Hand figures say so. Figures
 from the sign-off runs before this one (commits 27c6eb6 and d995cc2) are marked with their commit
@@ -46,8 +46,8 @@ about 10 uA/V) steers current against VREF = 0.7 VDD. Once about 1 uA flows, a s
 (MBS 1/0.5, MPS 0.5/8) opens MS, 0.15 to 0.4 V below VDD depending on the corner. VG then follows
 VREP + Vgs(MD) + I RD, with MD diode-connected at its drain and RD (40 kohm) between MD and VG.
 MD has MF's finger, length and well, so the start of the law tracks MF's threshold. MK (10/2 um,
-gate on VCTL) adds current below about VDD - abs(Vtp) and takes VG to within 17 to 55 mV of VDD at
-VCTL = 0. RD limits MD's current there to 20 uA, so VREP moves by 1.6 mV at most.
+gate on VCTL, behind MKE) adds current below about VDD - abs(Vtp) and takes VG to within 18 to
+59 mV of VDD at VCTL = 0. RD limits MD's current there to 20 uA, so VREP moves by 1.6 mV at most.
 
 A replica MR (20 of M1's 2.5 um fingers, 10 load units of its own) gives VREP equal to d1: the
 tracker bench reads VREP - V(d1) of 0.05 to 0.25 mV at maximum gain and 0.73 to 1.56 mV at
@@ -65,7 +65,9 @@ gate GS to VDD, so MS ties VREP to the clamped VG. GS is pulled to VDD, not VSS,
 bias off VREF rises to VDD and turns MB and MBS fully on, which with GS at VSS would open a path
 from VDD through MPD, MB and MBS (*Design failures*, entry 30). MKE costs the ceiling 1 to 4 mV and
 slows VG's step after a VCTL fall by about 8 %. The startup bench reads the supply current with EN
-low at both ends of control: POWERDOWN.
+low at both ends of control: 0.029 uA or less at every corner (ff_hot; 0.0003 uA at tt), at
+VCTL = 0 and at VCTL = VDD alike (the sign-off run; 95.6 uA at VCTL = 0 before, *Design failures*,
+entry 29).
 
 ## Power-up
 
@@ -78,15 +80,16 @@ VG moves more than 0.3 mV. From the sign-off run:
 
 | corner | VG at maximum gain | settling from EN | VG at VCTL = 0 | settling after the step |
 |---|---|---|---|---|
-| tt | 0.7076 V | 0.23 us | 1.7660 V | 0.18 us |
-| ss_cold | 0.7597 V | 0.32 us | 1.6029 V | 0.24 us |
-| ss_hot | 0.7173 V | 0.28 us | 1.5935 V | 0.24 us |
-| ff_hot | 0.6455 V | 0.18 us | 1.9246 V | 0.15 us |
+| tt | 0.7076 V | 0.23 us | 1.7641 V | 0.19 us |
+| ss_cold | 0.7598 V | 0.32 us | 1.6021 V | 0.26 us |
+| ss_hot | 0.7173 V | 0.28 us | 1.5922 V | 0.26 us |
+| ff_hot | 0.6455 V | 0.18 us | 1.9213 V | 0.16 us |
 
 The reading windows sit at 2.39 to 2.49 us (VCTL steps at 2.5 us) and 3.3 to 3.4 us. The
 macro's start-up time is 0.32 us from EN, set by ss_cold. A VCTL step from VDD to 0 V moves VG to
-its ceiling in about 0.15 us with no ringing on the output (stab bench, ring_db of -102 to
--157 dBm, the largest output line from 100 MHz to 10 GHz 100 ns after the step).
+its ceiling in 0.16 to 0.26 us (MKE in series with MK slows it by about 8 %) with no ringing on the
+output (stab bench, ring_db of -98.7 to -156.5 dBm, the largest output line from 100 MHz to 10 GHz
+100 ns after the step).
 
 ## The match law, with RP
 
@@ -131,67 +134,222 @@ model's at that corner; LF S11 and gain follow from the equations above.
 | ff_hot | max | 113.8 | 13.23 | 0.64 | 410.3 | 251.4 | 300.1 | -22 dB | 22.2 dB |
 | ff_hot | min | | | | 24.3 | 99.6 | 85.7 | -23 dB | -0.5 dB |
 
-At 1 GHz the sign-off run gives S11 of -11.0 dB (ss_hot, maximum gain) to -16.5 dB over the band
-at both ends of control: 3.0 dB of margin to the -8 dB row at the worst corner, and 1.0 dB to the
--10 dB stretch row.
+At 1 GHz the sign-off run gives S11, the worst of the four forced-sign cases over the band, of
+-8.75 dB (ss_hot, maximum gain) to -13.17 dB (tt) at maximum gain and -16.8 to -26.4 dB at minimum
+gain, where the engaged attenuator sets the match: 0.75 dB of margin to the -8 dB row at the worst
+corner, and the -10 dB stretch row missed at ss_hot. Over all 33 control points the worst is
+-8.21 dB (ss_hot), against the project's row s11_control (-8 dB). The forced cases cost 1.8 dB at
+ss_hot against the unforced -10.99 dB of the sign-off run of d995cc2, the attenuator another
+0.44 dB (*Design failures*, entry 39).
 
 ## Gain, range and the control law
 
 Stage 2 turns over (its gain passes through zero and comes back) when gm2 Rf2 falls to 1. With
 RS2 = 22 ohm, gm2 Rf2 at VCTL = 0 is 2.8 (ff_hot) to 3.4 (ss_cold), and the gain falls
-monotonically over the nine control points at every corner (gain_turnover_db under 0.001 dB).
-The sp bench prints the steepest gain-control slope between neighbouring control points and the
-VCTL span between 10 % and 90 % of the gain range (sign-off run):
+monotonically as MF turns on. The sp bench samples the law at 33 points (VCTL = k/32 of the
+supply) in four forced-sign cases and prints the steepest slope between neighbouring points, the
+VCTL span between 10 % and 90 % of the gain range, and the largest rise of S21 as VCTL falls
+(sign-off run; the slope and span columns are the worst case's, the slope over MF's range is read
+from the same run's raws above the attenuator's bypass edge plus 0.1 V):
 
-| corner | S21 max | S21 min | range | steepest slope | 10 % at | 90 % at | span |
-|---|---|---|---|---|---|---|---|
-| tt | 23.18 dB | -0.35 dB | 23.53 dB | 28.0 dB/V | 1.394 V | 0.692 V | 0.702 V |
-| ss_cold | 23.09 dB | 2.01 dB | 21.07 dB | 32.9 dB/V | 1.251 V | 0.564 V | 0.687 V |
-| ss_hot | 22.13 dB | 1.94 dB | 20.18 dB | 31.4 dB/V | 1.290 V | 0.631 V | 0.659 V |
-| ff_hot | 21.54 dB | -1.84 dB | 23.38 dB | 39.1 dB/V | 1.514 V | 0.844 V | 0.669 V |
+| corner | S21 max | S21 min | range | steepest slope | slope over MF's range | 10 % at | 90 % at | span | largest rise |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 22.70 dB | -17.43 dB | 40.13 dB | 208.7 dB/V | 31.4 dB/V | 1.294 V | 0.633 V | 0.661 V | 0.003 dB |
+| ss_cold | 22.72 dB | -15.30 dB | 38.03 dB | 192.9 dB/V | 36.7 dB/V | 1.162 V | 0.613 V | 0.549 V | 0.133 dB |
+| ss_hot | 21.36 dB | -14.74 dB | 36.10 dB | 147.2 dB/V | 30.0 dB/V | 1.168 V | 0.561 V | 0.608 V | 0.001 dB |
+| ff_hot | 20.84 dB | -18.73 dB | 39.57 dB | 130.2 dB/V | 47.0 dB/V | 1.408 V | 0.632 V | 0.776 V | 0.000 dB |
 
-The slope and span meet their targets at tt (30 dB/V or less, 0.6 V or more), and the span meets
-it at every corner. The larger maximum gain (see *Linearity*) steepened the top of the law to
-30.2 dB/V at tt; 99 kohm of pair degeneration in place of 90 kohm brought it back to 28.0 dB/V.
-The law still moves with the corner: ff_hot is the steepest.
+Over MF's range the law keeps its slope of about 30 dB/V at tt (28.0 dB/V in the nine-point law of
+the sign-off run of d995cc2, 31.4 dB/V sampled at 33 points). The attenuator adds its 17 dB at the
+bottom in one steep step, which sets the steepest slope at every corner and misses the 30 dB/V
+aim there (*Strong signals at minimum gain*). The 0.133 dB rise at ss_cold lies in one forced
+case between 29/32 and 28/32 of the supply, next to the tracker's release, where MF begins to turn
+on.
 
 ## Linearity
 
 The twotone bench measures IIP3 from two tones at 1000 and 1010 MHz, at -40 and -30 dBm per tone at
-both ends of control, and accepts a figure only where both IM3 slopes lie in [2.5, 3.5] dB/dB and
-both fundamental slopes in [0.75, 1.25]. It also sweeps one 1 GHz tone at maximum gain from -60 to
--18 dBm for the input 1 dB compression point. Sign-off run:
+maximum gain and at -20 and -10 dBm at minimum gain (behind the engaged attenuator the minimum-gain
+IM3 at -40 dBm lies at the simulator's floor), and accepts a figure only where both IM3 slopes lie
+in [2.5, 3.5] dB/dB and both fundamental slopes in [0.75, 1.25]. It also sweeps one 1 GHz tone at
+maximum gain from -60 to -18 dBm, and at minimum gain from -40 to 0 dBm (*Strong signals at
+minimum gain*). Sign-off run:
 
-| corner | IIP3 at maximum gain | IM3 slope | IIP3 at minimum gain | IM3 slope | rise | input P1dB at maximum gain |
-|---|---|---|---|---|---|---|
-| tt | -13.52 dBm | 3.09 | -5.67 dBm | 3.03 | 7.85 dB | -23.53 dBm |
-| ss_cold | -17.60 dBm | 2.78 | -10.44 dBm | 2.83 | 7.16 dB | -26.77 dBm |
-| ss_hot | -12.59 dBm | 3.30 | -7.91 dBm | 2.80 | 4.68 dB | -23.52 dBm |
-| ff_hot | -9.58 dBm | 3.09 | -1.83 dBm | 3.07 | 7.74 dB | -20.13 dBm |
+| corner | IIP3 at maximum gain | IM3 slope | IIP3 at minimum gain | IM3 slope | rise | input P1dB at maximum gain | input P1dB at minimum gain |
+|---|---|---|---|---|---|---|---|
+| tt | -13.26 dBm | 3.07 | 11.23 dBm | 3.01 | 24.49 dB | -23.19 dBm | above 0 dBm (0.69 dB down at 0 dBm) |
+| ss_cold | -17.31 dBm | 2.80 | 7.17 dBm | 2.88 | 24.47 dB | -26.45 dBm | -1.83 dBm |
+| ss_hot | -12.30 dBm | 3.26 | 8.95 dBm | 2.81 | 21.26 dB | -23.11 dBm | above 0 dBm (0.91 dB down) |
+| ff_hot | -9.45 dBm | 3.03 | 13.30 dBm | 2.76 | 22.75 dB | -19.74 dBm | above 0 dBm (0.32 dB down) |
 
-The input compression at maximum gain moved from -39 dBm in the first cut to -23.5 dBm at tt,
-9.5 dB past the -33 dBm target, because the maximum-gain feedback is now linear poly. The IIP3
-rise misses its 6 dB row at ss_hot. There the maximum-gain IIP3 is the output stage's, an OIP3 of
-about 9.5 dBm less the gain, and the minimum-gain IIP3 is set by M1, whose gate sees the whole
-matched input at every setting, and by MF at Vds = 0. Raising RP2 from 240 to 420 ohm lowered the
-maximum-gain IIP3 and met the row at the other three corners; beyond 420 ohm the gain at 1 GHz no
-longer follows Rf2 at ss_hot and the match degrades (*Design failures*, entry 14).
+The IIP3 rise holds its 6 dB row at every corner because the attenuator takes about 17 dB of
+swing off both stages at minimum gain. Before it, the rise missed at ss_hot (4.68 dB in the
+sign-off run of d995cc2). The first reading of that miss blamed M1 at the matched input; the node
+fundamentals and the contributor table below show stage 2 dominating the minimum-gain distortion,
+and the maximum-gain OIP3 moving from 5.5 dBm (ss_cold) to 12.0 dBm (ff_hot) with the corner
+(*Design failures*, entry 14, with the three attempts at the minimum-gain end).
 
 The kit's nfet_01v8_lvt has a term in Vds abs(Vds) at Vds = 0, where MF sits. `make triode-check`
-shows it on a lone MF2-sized device (ngspice in the kit's compatibility mode, 2026-12-22): d2I/dVds2
-jumps from -0.20 S/V just below Vds = 0 to -0.51 S/V just above at Vgs 1.2 V (223.5 mS at Vds = 0),
-and two tones across it give IM3 growing 2.0 dB/dB. With MF off at maximum gain the term no
-longer matters there. At minimum gain it shows as IM3 slopes of 2.8 at the slow corners. A
-scratch deck at ss_hot with MF replaced by a linear resistor of its value gave a minimum-gain IIP3
-of -6.4 dBm, against -7.9 dBm on the extracted core: about 1.5 dB, an estimate, since the two
-netlists differ.
+shows it on a lone MF2-sized device (ngspice in the kit's compatibility mode): d2I/dVds2 jumps
+from -0.20 S/V just below Vds = 0 to -0.51 S/V just above at Vgs 1.2 V, and two tones across it
+give IM3 growing 2.0 dB/dB. With MF off at maximum gain the term no longer matters there.
+
+## Distortion by device
+
+`make iip3-contributors CORNER=ss_hot` (tools/iip3_contributors.py) reruns the twotone bench's
+deck from a `signoff sim` run with each nonlinear device replaced in turn by its small-signal
+equivalent at its own operating point at that end of control (channel current from gm, gmbs and
+gds, the full charge matrix, junction and end resistances), and prints IM3 and IIP3 at both ends.
+Before the attenuator existed (2026-12-23, commit 8f0a5fe, extracted core, the kit's
+compatibility mode), at ss_hot:
+
+| linearised | IM3 max gain (dBm) | IIP3 max gain (dBm) | IM3 min gain (dBm) | IIP3 min gain (dBm) | rise (dB) |
+|---|---|---|---|---|---|
+| none | -72.76 | -12.59 | -102.26 | -7.91 | 4.68 |
+| M1 | -75.65 | -11.14 (slope outside) | -106.67 | -5.70 | 5.44 |
+| M2 | -77.02 | -10.43 (slope outside) | -114.05 | -2.01 (slope outside) | 8.42 |
+| MF1 | -71.60 | -13.25 | -102.38 | -7.85 | 5.41 |
+| MF2 | -69.83 | -14.00 | -105.42 | -6.32 | 7.68 |
+| MP1 | -72.81 | -12.57 | -102.26 | -7.91 | 4.66 |
+| MP2 | -72.86 | -12.54 | -102.26 | -7.90 | 4.64 |
+| all six | -134.75 | 18.44 | -183.96 | 32.95 | 14.51 |
+
+IM3 is at -40 dBm a tone. At minimum gain M2 contributes most, then M1 and MF2; the shares do not
+add, because each device's distortion passes through the next. At maximum gain, M2 dominates at
+-30 dBm, and at -40 dBm a term from MF1 and MF2 at Vds = 0 rising about 1 dB/dB stands within a
+few dB of M2's: linearising MF1 or MF2 makes the maximum-gain IIP3 worse, since their distortion
+partly cancels the gain devices'. The loads contribute nothing.
+
+With the attenuator (2026-12-23, commit 72ea5e9, the same method with the attenuator's switches
+MAS and MAP added; -20 dBm a tone at minimum gain), at ss_hot:
+
+| linearised | IM3 max gain (dBm) | IIP3 max gain (dBm) | IM3 min gain (dBm) | IIP3 min gain (dBm) | rise (dB) |
+|---|---|---|---|---|---|
+| none | -73.72 | -12.30 | -92.70 | 8.95 | 21.26 |
+| M1 | -77.79 | -10.26 (slope outside) | -97.35 | 11.29 | 21.55 |
+| M2 | -82.46 | -7.94 (slope outside) | -103.51 | 14.37 (slope outside) | 22.31 |
+| MF1 | -71.70 | -13.41 | -92.86 | 9.03 | 22.44 |
+| MF2 | -70.08 | -14.08 | -94.77 | 9.99 | 24.07 |
+| MP1 | -73.76 | -12.29 | -92.70 | 8.95 | 21.24 |
+| MP2 | -73.71 | -12.32 | -92.71 | 8.96 | 21.28 |
+| MAS | -73.74 | -12.29 | -93.11 | 9.17 | 21.46 |
+| MAP | -74.65 | -11.87 | -92.53 | 8.87 | 20.74 |
+| all eight | -134.48 | 18.07 | -129.07 | 27.16 | 9.10 |
+
+The order is the same: M2, then M1 and MF2. The attenuator's switches add little. The tool's own
+check that IM3 vanishes with every listed device linear passes at maximum gain (60.8 dB down) and
+fails at minimum gain (36.4 dB down, against the 40 dB it asks), so the make target exits
+non-zero there: with the core's and the attenuator's switches linear, what is left at minimum gain
+comes from devices the tool does not replace (the tracker's and the bias's, through VG, VREP and
+VBP, and the attenuator's control stages); the resistors and capacitors of the kit are linear.
+
+## Strong signals at minimum gain
+
+The macro sits beside its gateway when the input is strong, so minimum gain is designed for
+large signals. Without help it fails there: one 1 GHz tone at VCTL = 0 on the extracted core (a
+scratch copy of the sign-off twotone deck, 2026-12-23, before the input attenuator existed) gave
+
+| input | output, tt | g1, d1, d2 (mV peak), tt | DC of g1, d1 (mV), tt | output, ss_cold |
+|---|---|---|---|---|
+| -20 dBm | -20.69 dBm | 29.2, 29.3, 30.6 | -1.5, -1.5 | -18.80 dBm |
+| -10 dBm | -14.00 dBm | 93.8, 88.4, 66.1 | -15.7, -15.2 | -15.87 dBm |
+| -5 dBm | -17.20 dBm | 171.7, 143.2, 45.8 | -46.0, -44.8 | -29.55 dBm |
+| 0 dBm | -20.20 dBm | 316.1, 225.0, 32.4 | -110.8, -108.5 | -12.01 dBm |
+
+Stage 1 (g1 to d1) loses 0.6 dB at -10 dBm and 3 dB at 0 dBm, while stage 2 (d1 to d2) loses
+3.2 dB at -10 dBm and 17 dB at 0 dBm. At minimum gain both stages have a gain near one, so M1 and
+M2 see about the input's swing and leave class A near -13 dBm in. M1's rectification then lowers
+the DC of g1 and d1, which the DC-coupled interstage carries onto M2's gate. Stage 2's gain is the
+difference of its transconductance and the feed-forward current through Rf2, so as M2's
+large-signal gm falls toward 1 / Rf2 its output passes through a null: the output falls as the
+input rises. Raising gm2 Rf2 (RS2 doubled with RS1 by the law) and raising stage 2's current by a
+third each left the null within the input range (*Design failures*, entry 36). Both stages must
+see less swing.
+
+The input attenuator does that. It is an L-pad between the pad node RFIN and the core, engaged at
+the bottom of the control range and bypassed above it:
+
+| device | size | reason |
+|---|---|---|
+| RA | 43.8 ohm, 22 strips of 2 x 40 um | the series arm: with RB and MAP, 17 dB of loss and 50 ohm at the pad |
+| MAS | lvt, 45 x 5/0.15 um | bypasses RA above the bottom of the range, gate at VDD; about 4 ohm at ss_hot |
+| MAP, RB | lvt, 60 x 5/0.15 um; 5.5 ohm, 44 strips of 4 x 20 um | the shunt arm, to VSS |
+| MC1, RC1, RL1 | lvt 10/1 um, 12 kohm, 100 kohm | N1 falls from VDD as VCTL rises past Vth; RC1 softens the step and leaves N1 at 0.19 V at VCTL = VDD, under MAP's threshold at ff_hot |
+| MC2, RL2 | lvt 10/1 um, 100 kohm | N2 = N1 inverted, so MAS opens as MAP closes |
+| MEN, MZ1, MZ2 | 4/0.5, 1/0.5, 1/0.5 um | EN low turns the loads' supply off and holds both gates at VSS |
+
+RFIN and RFA sit at 0 V DC (the source returns through its own 50 ohm and CIN blocks the core's
+DC), so both switches have their source and drain at VSS and a full VDD of gate drive when on.
+The control draws about 14 uA from one of its two loads at any VCTL and nothing with EN low.
+The model bench's attenuator block finds the bypass's edge, where MAS opens, at VCTL of 0.72 V at
+tt, 0.73 V at ss_cold, 0.66 V at ss_hot and 0.72 V at ff_hot (sign-off run), just below the range
+that MF sets, so the law gains its 17 dB at the bottom in one steep step: 11.7 dB between two
+neighbouring of the 33 points at tt, 5.2 to 8.1 dB elsewhere. A level loop must treat that step as
+a range change; a pad in segments with staggered thresholds would spread it.
+
+The pad costs at maximum gain, from scratch copies of the sign-off run's sp and noise folders with
+the attenuator replaced by a 1 mohm short (2026-12-23), the worst of the four forced cases:
+
+| corner | S21 max, shorted / with the pad | NF, shorted / with the pad | S11 at maximum gain, shorted / with the pad |
+|---|---|---|---|
+| tt | 23.07 / 22.70 dB | 3.53 / 3.89 dB | -14.77 / -13.17 dB |
+| ss_cold | 23.06 / 22.72 dB | 2.93 / 3.25 dB | -12.75 / -11.70 dB |
+| ss_hot | 21.82 / 21.36 dB | 4.58 / 5.11 dB | -9.19 / -8.75 dB |
+| ff_hot | 21.26 / 20.84 dB | 4.37 / 4.78 dB | -14.18 / -12.67 dB |
+
+MAS's 3 to 4 ohm in series with the input takes 0.34 to 0.46 dB of S21 and adds 0.32 to 0.53 dB of
+NF; its capacitance and resistance cost 0.4 to 1.6 dB of S11 at maximum gain. The model bench reads
+the pad alone between 50 ohm at -0.30 to -0.44 dB with VCTL at VDD and -16.1 to -17.1 dB at 0.
+
+With the pad, one 1 GHz tone at minimum gain (twotone bench, sign-off run):
+
+| corner | gain, small signal | P1dB in | output's smallest rise (to 0 dBm) | d1's DC shift at 0 dBm | IIP3 |
+|---|---|---|---|---|---|
+| tt | -17.43 dB | above 0 dBm | 1.74 dB | -2.9 mV | 11.23 dBm |
+| ss_cold | -15.31 dB | -1.83 dBm | 1.42 dB | -4.7 mV | 7.17 dBm |
+| ss_hot | -14.75 dB | above 0 dBm | 1.67 dB | -4.0 mV | 8.95 dBm |
+| ff_hot | -18.73 dB | above 0 dBm | 1.88 dB | -1.7 mV | 13.30 dBm |
+
+The output rises over the whole sweep at every corner, and d1's DC moves by under 5 mV at 0 dBm
+(108.5 mV before the pad, at tt). The bench log lists the fundamentals and DC of the pad's
+output, g1, d1 and d2 at every level. The Verilog-A model does not carry stage 2's large-signal
+limit (its distortion is one cubic), so these are the transistors' figures.
+
+## Both sides of Vds = 0
+
+MF1 and MF2 sit at Vds = 0 by design, where the kit's nfet_01v8_lvt is not continuous: its
+small-signal capacitances jump between Vds = -1 uV and +1 uV. `make triode-check` measures the
+terminal admittance matrix of a lone MF2-sized device (250 um, 50 fingers, MF2's junction areas)
+at 100 kHz at both signs (ngspice in the kit's compatibility mode, 2026-12-23). gds, Cdb and Csb
+and every charge term taken against the gate or the body are continuous (gds moves by 0.006 % at
+Vgs = 0 and 0.001 % at 0.9 V). Cgs and Cgd swap: by 31 % at Vgs = 0 (55.5 against 80.9 fF) and
+by 7.3 % at Vgs = 0.9 V (153.2 against 165.2 fF), and with them every term taken against the drain
+or the source (Cdd 262.6 against 324.5 fF, Cbd 122.6 against 234.2 fF at 0.9 V). The kit's charge
+model is not symmetric at Vds = 0; BSIM4 exchanges source and drain for Vds < 0 and reports its own
+capacitances in that frame, so they print the same at both signs and only the terminal matrix
+shows the jump.
+
+A figure taken at nominal, where MF's Vds is numerical noise, is therefore one side's luck. The sp,
+noise and stab benches run every control point in four cases, each device's side set on its own by
+bench-side currents into f1 and f2 (benches/include/force_mf.spice; nothing in the product), and
+every row figure is the worst case. Two signs of one forcing are not enough: MF1's forced Vds
+reaches MF2 through stage 2's DC gain with the other sign and outweighs MF2's own (*Design
+failures*, entry 33), and fixed currents fail at some corners (entry 43). So at each control point
+three operating points, converged to reltol 1e-9, give both devices' offsets and the 2 x 2
+sensitivity of their Vds to the two currents, and its inverse sets each case at 2 uV on its named
+sides (a device 4 uV or more off zero, as in the mismatch samples, is taken 2 uV either side of its
+own offset). The post scripts refuse a run in which a case's device sits on the wrong side, or
+whose currents exceed 10 uA. The sp bench samples the control law at 33 points (VCTL = k/32 of the
+supply).
 
 ## Noise and gate resistance
 
-NF at 1 GHz, maximum gain, referred to 290 K, from .noise with a noiseless source (sign-off run):
-3.52 dB at tt, 2.92 dB at ss_cold, 4.56 dB at ss_hot and 4.31 dB at ff_hot, against the 6 dB row,
-the 5.3 dB budget at ss_hot on the schematic and 5.6 dB extracted. At ss_hot the noise bench
-lists M1 (55 %), MP1 (16 %), RP1 (10 %), RS1 (7 %), M2 (5 %) and RBP (2.8 %, through the supply).
+NF at 1 GHz, maximum gain, referred to 290 K, from .noise with a noiseless source, the worst of the
+four forced cases (sign-off run): 3.89 dB at tt, 3.25 dB at ss_cold, 5.11 dB at ss_hot and 4.78 dB
+at ff_hot, against the 6 dB row, the 5.3 dB budget at ss_hot on the schematic and 5.6 dB extracted.
+The input attenuator's bypass adds 0.32 to 0.53 dB of it (*Strong signals at minimum gain*).
+Before the attenuator, in the sign-off run of d995cc2, the noise bench listed at ss_hot M1 (55 %),
+MP1 (16 %), RP1 (10 %), RS1 (7 %), M2 (5 %) and RBP (2.8 %, through the supply).
 
 Neither the schematic (rgatemod 0) nor a capacitance-only extraction holds the gate resistance of
 M1 and M2, so it is estimated by hand. A 2.5 um finger is 16.7 squares of gate poly; contacted at
@@ -213,8 +371,9 @@ Rsh is the kit's poly sheet at the resistor corner with its temperature coeffici
 end (0.75 on average) the contacts dominated and Rg was 0.82 ohm at tt and 1.18 ohm at ss_hot. A
 resistor in each gate of M1 and M2 in a scratch deck at ss_hot costs 0.03 dB of NF at 0.5 ohm and
 0.06 dB at 1 ohm, so the estimate carries 0.04 dB at ss_hot (0.07 dB before). The wider bars add
-capacitance to g1 and d1: the extracted NF at ss_hot rose from 4.55 to 4.56 dB, so 4.60 dB in the
-budget with the gate resistance, against 4.62 dB before.
+capacitance to g1 and d1: the extracted NF at ss_hot rose from 4.55 to 4.56 dB (before the
+attenuator). With the attenuator the budget at ss_hot is 5.11 dB plus 0.04 dB of gate resistance,
+5.15 dB.
 
 ## Poly resistors: contacts and heads
 
@@ -244,7 +403,8 @@ cut, V4: 50 fF gave K of 0.79 at 3 GHz, ss_cold). The drawing keeps g1 on the le
 the right, more than 15 um apart, with a VSS m3 shield beside g1 and a VSS m4 strap between CIN and
 COUT. The extraction holds no capacitor between the two nets (`make coupling`: 0.000 fF), under
 the 20 fF aim. Until the core was drawn, the schematic carried a 25 fF estimate, which gave K of
-2.31 at ss_cold. K is 2.02 or more from 10 MHz to 10 GHz at every corner in the sign-off run.
+2.31 at ss_cold. K is 1.87 or more from 10 MHz to 10 GHz at every corner in the sign-off run, the
+worst of the four forced cases (2.02 or more in the unforced sign-off run of d995cc2).
 
 ## Supply bypass
 
@@ -268,8 +428,8 @@ bench, tt, before the change).
 
 CBP is 20 units (36.4 pF) and RBP 8.6 ohm: two thirds of the fall that doubling the MIM would
 give, for 6 units (5400 um2 of plates) more rather than 14. The stab bench prints the peak, worst
-of the two ends of control (`zsupply_peak_ohm`); in the sign-off run it is 10.26 ohm at 818 MHz
-(tt), 9.98 ohm at 1.03 GHz (ss_cold), 10.65 ohm at 1.27 GHz (ss_hot) and 10.93 ohm at 754 MHz
+of the two ends of control (`zsupply_peak_ohm`); in the sign-off run it is 10.24 ohm (tt),
+9.94 ohm (ss_cold), 10.57 ohm (ss_hot) and 10.91 ohm
 (ff_hot). At ss_hot the bypass is overdamped and the curve is flat from about 0.8 to 2 GHz, so
 its highest point wanders in frequency.
 
@@ -281,9 +441,10 @@ whatever its width, so 60 um strips keep it small: 3.3 % at tt, 4.5 % at res hig
 
 ## Mismatch and the DC offset of d2
 
-Ten fixed-seed mismatch samples at tt (sign-off run) give S21 at maximum gain of 23.00 to
-23.40 dB and S11 of -14.71 dB or lower. The offset V(d2) - V(d1) reaches 13.2 mV at maximum gain,
-over the 5 mV budget, and 2.1 mV at minimum gain. At maximum gain MF2 is off, so the offset sits
+Ten fixed-seed mismatch samples at tt (sign-off run, the worst of the four forced cases) give S21
+at maximum gain of 22.45 to 23.10 dB and S11 of -12.91 dB or lower. The offset V(d2) - V(d1)
+reaches 13.6 mV, at maximum gain, over the 5 mV budget; it was 2.1 mV at minimum gain in the
+sign-off run of d995cc2. At maximum gain MF2 is off, so the offset sits
 across RS2 and RP2, linear poly that it does not move; it costs 35 uA through the feedback path,
 and the samples' S21 spread is 0.41 dB. Where MF2 conducts, at minimum gain, the offset is within
 the budget. The budget was set for the first cut, whose maximum gain rested on MF2 in weak
@@ -304,7 +465,8 @@ VSS shield beside it, and VSS and VDD are m4 plates over the NMOS and PMOS bands
 
 The picture is generated by `make layout-png` (tools/layout_png.py through `$PYTHON_EXE`).
 `signoff run signoff/vga_core.toml` gives zero DRC errors in the kit's KLayout deck and Magic's
-full rules, an LVS match, and S21 at maximum gain of 21.54 dB or more at every corner.
+full rules, an LVS match, and S21 at maximum gain of 20.84 dB or more at every corner (with the
+input attenuator in front of it).
 
 Magic's netlist holds every finger and strip as its own device, 823 of them, which made the
 transient benches take 20 minutes a corner. `make extracted` runs `signoff extract` on the core
@@ -349,10 +511,17 @@ the minimum-gain one (entry 14).
 ## The Verilog-A model
 
 `model/placid_gain.va` (module placid_gain_va, ports RFIN RFOUT VCTL EN VDD VSS) is the small-signal
-circuit of the drawn core at 1 GHz with the feedback devices following VG and VG following VCTL,
-compiled by OpenVAF (`make model`) and loaded by every sign-off simulation through `[spice] osdi`.
-It is continuous-time only. Its equations, in the order of the file:
+circuit of the input attenuator and the drawn core at 1 GHz, with the attenuator's switches
+following VCTL through its two control stages, the feedback devices following VG and VG following
+VCTL. It is compiled by OpenVAF (`make model`), loaded by every sign-off simulation through
+`[spice] osdi`, and is continuous-time only. Its equations, in the order of the file:
 
+    N1(VCTL)   = VDDE less the first control stage's drop, a square-law device degenerated by RC1,
+                 floored softly at n1lo; N2(N1) = VDDE less the second stage's square-law drop;
+                 VDDE, the loads' supply behind MEN, solved with them
+    G_MAS(N2), G_MAP(N1) = the switches' channels at Vds = 0 over their gates, as G_MF2 below
+    attenuator : RA || MAS from RFIN to RFA, MAP and RB in series from RFA to VSS; capacitances
+                 c0 + c1 N1 + c2 N2 across each arm and at RFIN and RFA
     VG(VCTL)   = VREP above the release vrel; below it VREP + vmd + kp x + kq sqrt(x) with
                  x = vrel - VCTL (the pair into MD and RD), plus kk (vk - VCTL)^2 from MK,
                  limited softly at the ceiling vgc; VG follows with time constants tau_up, tau_dn
@@ -364,25 +533,35 @@ It is continuous-time only. Its equations, in the order of the file:
     distortion : stage 1's transconductance is gm1 vs tanh(v / vs), a cubic -gm1 v^3 / (3 vs^2)
                  whose coefficient moves from c3max (maximum gain) to c3min (minimum gain) in
                  proportion to MF1's share of stage 1's feedback conductance
-    noise      : 4 k T gamma gm at each drain (device and load), thermal noise of RS, RP and MF
-    supply     : idd from VDD with EN high, idd_off with EN low; EN low turns gm off
+    noise      : 4 k T gamma gm at each drain (device and load), thermal noise of RS, RP, MF and
+                 of the attenuator's arms
+    supply     : idd from VDD with EN high, idd_off with EN low; EN low turns gm off and puts N1
+                 and N2 at VSS
 
 The model bench (`benches/model.py`, one command a corner; decks in `benches/model/`) makes its
-parameters from two block simulations and never from the S21 that it compares:
+parameters from three block simulations and never from the S21 that it compares. Every block
+voltage is taken against on-chip VSS, as the model reads its pins (VSS sits 3 to 7 mV above the
+board's ground, *Design failures*, entry 42).
 
 - block 1, `tracker.sp`: the macro at DC with VCTL in 180 steps (VG, VREP, VBP, the supply
   current with EN high and low) and a VCTL step each way for VG's settling. The tracker law is
   fitted to the curve; tau is the 10 % to 90 % time over ln 9.
-- block 2, `core_y.sp`: the drawn core in place in the macro (tracker, bias and bypass as the core
-  sees them; no pad, source, load or board wires), at 32 VCTL points between the compared ones. A
-  1 A AC current into one node at a time gives the 7 x 7 impedance matrix at 1 GHz over RFIN, g1,
-  f1, d1, f2, d2 and RFOUT; its inverse gives every element. MF2's law is fitted to the
-  RP2 || MF2 branch over VG; RS1, RS2 and RP1 are the branches with MF off; MF1 is not fitted: the
-  model holds it at 9/5 of MF2 (the bench prints the core's own ratio, mf_ratio_core).
+- block 2, `core_y.sp`: the drawn core in place in the macro (attenuator, tracker, bias and bypass
+  as the core sees them; no source, load or board wires), at 32 VCTL points between the compared
+  ones. A 1 A AC current into one node at a time gives the impedance matrix at 1 GHz over RFIN,
+  RFA, PB, g1, f1, d1, f2, d2 and RFOUT; its inverse gives every element, with the attenuator's
+  nodes as ports of their own, so the core's elements are measured from RFA. MF2's law is fitted
+  to the RP2 || MF2 branch over VG; RS1, RS2 and RP1 are the branches with MF off; MF1 is not
+  fitted: the model holds it at 9/5 of MF2 (the bench prints the core's own ratio, mf_ratio_core).
+- block 3, `pad_y.sp`: the attenuator in place at 256 VCTL points: N1, N2 and VDDE, and its 1 GHz
+  matrix over RFIN, RFA and PB, which gives the series arm, MAP, RB and the shunts at RFIN and
+  RFA. The control stages' and the switches' laws are fitted to them; the composed law is
+  checked against the attenuator's own S21 between 50 ohm.
 
 Then the transistors and the model sit in the same board: S21 and S11 at 1 GHz at 17 VCTL points
 (the figure `s21_err_db` is the largest S21 difference), NF at five points (gamma is set from the
-transistors' NF at maximum gain, the other four points are the check), and two tones at both ends
+transistors' NF at maximum gain, the other four points are the check), and two tones at both ends,
+-40 / -30 dBm a tone at maximum gain and -20 / -10 dBm at minimum gain as in the twotone bench
 (the cubic is set from the transistors' IIP3 at each end; a last run of the model checks it).
 A fit that does not converge, leaves a parameter at its bound or misses its data beyond a limit
 stops the bench with an error. Each run leaves the fitted card in its folder (`model_card.spice`);
@@ -390,38 +569,45 @@ stops the bench with an error. Each run leaves the fitted card in its folder (`m
 
 From the sign-off run (model against the extracted core; "err" is the largest absolute difference):
 
-| corner | S21 err | at VCTL | S11 err | NF err | IIP3 err max / min gain | tracker fit | MF2 law fit | gamma |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.49 dB | 1.575 V | 4.8 dB | 0.36 dB | 0.07 / 0.00 dB | 7.5 mV | 0.27 % | 2.87 |
-| ss_cold | 0.27 dB | 1.519 V | 2.9 dB | 0.30 dB | 0.31 / 0.00 dB | 1.8 mV | 0.25 % | 2.56 |
-| ss_hot | 0.34 dB | 1.620 V | 2.1 dB | 0.29 dB | 0.44 / 0.01 dB | 4.1 mV | 0.09 % | 2.87 |
-| ff_hot | 0.50 dB | 1.238 V | 2.7 dB | 0.43 dB | 0.01 / 0.00 dB | 15.7 mV | 0.18 % | 3.22 |
+| corner | S21 err | at VCTL | S11 err | NF err | IIP3 err max / min gain | tracker fit | MF2 law fit | attenuator law's S21 | gamma |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.47 dB | 0.788 V | 2.2 dB | 0.52 dB | 0.09 / 0.01 dB | 7.3 mV | 0.13 % | 0.15 dB | 2.81 |
+| ss_cold | 0.30 dB | 0.709 V | 2.1 dB | 0.55 dB | 0.37 / 0.08 dB | 1.8 mV | 0.26 % | 0.09 dB | 2.52 |
+| ss_hot | 0.33 dB | 1.620 V | 1.1 dB | 0.39 dB | 0.55 / 0.00 dB | 4.0 mV | 0.09 % | 0.19 dB | 2.80 |
+| ff_hot | 0.32 dB | 1.114 V | 3.7 dB | 0.56 dB | 0.01 / 0.01 dB | 15.4 mV | 0.18 % | 0.13 dB | 3.14 |
 
-The S21 row (1.0 dB) holds with half a decibel to spare. The model reads 0.18 to 0.34 dB low at
-maximum gain: the board's ground wire carries both the input loop's current and the supply
-loop's, and a model whose supply pin carries DC only cannot hold that coupling (design failures,
-entries 24 and 27). Its largest misses sit next to the tracker's release, where VG jumps by
-0.3 to 0.5 V over a few millivolts of VCTL. The S11 differences are between reflections of -12 to
--25 dB, where a few tenths of a milliSiemens move the decibels a lot; at maximum gain the
-model's S11 is 0.45 (ff_hot) to 1.21 dB (ss_cold) above the transistors', so it is the
-pessimistic one there. The IIP3 errors at the ends check the fitted cubic after the model is
-simulated again: the fit scales the cubic on the assumption that IM3 follows the coefficient
-alone, and the check shows that it holds within 0.44 dB.
+The S21 row (1.0 dB) holds at every corner. The comparison runs the transistors unforced, so a
+point where MF sits at Vds = 0 compares the model with one side's luck: at ss_cold, 1.316 V, the
+four forced cases of the transistors span 21.55 to 22.21 dB and the model gives 21.63 dB (scratch
+run on the model bench's deck, 2026-12-23). The S11 differences are between reflections of -12 to
+-25 dB, where a few tenths of a millisiemens move the decibels a lot. The model's NF at minimum
+gain reads 0.4 to 0.6 dB high: behind the engaged attenuator the core sees about 8 ohm of source,
+where one drain-noise gamma set at maximum gain no longer holds.
+
+What the model does not carry: stage 2's large-signal limit (its distortion is one cubic on stage
+1, fitted at each end, so every large-signal figure in this document is the transistors'); the
+attenuator's own nonlinearity as a part of its own (it is linear in the model, and the
+minimum-gain cubic takes in what it adds; alone at VCTL = 0 it has an IIP3 of +23 to +27 dBm at
+tt, 12 to 16 dB above the macro's); the attenuator's switching time (its control nodes take 6 to
+152 ns to move after a VCTL step, which the model's instant law leaves out of the gain-step
+record); its supply dependence; and the discontinuity of MF, MAS and MAP at Vds = 0.
 
 ## Budgets against results
 
 | quantity | target | result (sign-off run, extracted core) |
 |---|---|---|
-| abs(V(d2) - V(d1)) | <= 5 mV | under 0.001 mV nominal; 10 mismatch samples at tt: 2.1 mV at minimum gain, 13.2 mV at maximum gain across poly only |
+| abs(V(d2) - V(d1)) | <= 5 mV | under 0.001 mV nominal; 10 mismatch samples at tt: 13.6 mV at maximum gain across poly only |
 | VREP - V(d1) | <= 3 mV | 0.25 mV at maximum gain, 1.56 mV at minimum gain (ff_hot) |
-| S21 at maximum gain | >= 13 dB at tt, >= 11 dB worst | 23.2 dB at tt, 21.5 dB at ff_hot |
-| gain range | >= 16 dB at tt | 23.5 dB at tt, 20.2 dB at ss_hot |
-| S11 in band | <= -12 dB at tt | -15.5 dB at tt, -11.0 dB at ss_hot |
-| NF at maximum gain | <= 4.5 dB at tt, <= 5.3 dB at ss_hot | 3.52 dB at tt, 4.56 dB at ss_hot, 4.60 dB with the gate resistance |
-| input P1dB at maximum gain | >= -33 dBm at tt | -23.5 dBm |
+| S21 at maximum gain | >= 13 dB at tt, >= 11 dB worst | 22.7 dB at tt, 20.8 dB at ff_hot |
+| gain range | >= 16 dB at tt | 40.1 dB at tt, 36.1 dB at ss_hot |
+| S11 in band | <= -12 dB at tt | -13.2 dB at tt, -8.7 dB at ss_hot (worst forced case) |
+| NF at maximum gain | <= 4.5 dB at tt, <= 5.3 dB at ss_hot | 3.89 dB at tt, 5.11 dB at ss_hot, 5.15 dB with the gate resistance |
+| input P1dB at maximum gain | >= -33 dBm at tt | -23.2 dBm |
+| input P1dB at minimum gain | >= -10 dBm at every corner | -1.8 dBm at ss_cold, above 0 dBm elsewhere |
+| power-down current | <= 10 uA (plan), <= 1 uA (project row) | 0.029 uA at ff_hot, either end of control |
 | supply power at tt | <= 30 mW | 29.1 mW |
 | tracker current | <= 1.2 mA at ff_hot | 1.08 mA (tracker design runs) |
-| stability | K >= 1.2 where abs(S21) > -10 dB | K >= 2.02 from 10 MHz to 10 GHz at every corner |
+| stability | K >= 1.2 where abs(S21) > -10 dB | K >= 1.87 from 10 MHz to 10 GHz at every corner |
 | VG settling from EN | as short as the tracker allows | 0.32 us at ss_cold |
-| control slope, span at tt | <= 30 dB/V, >= 0.6 V | 28.0 dB/V, 0.702 V |
+| control slope, span at tt | <= 30 dB/V, >= 0.6 V | 31.4 dB/V over MF's range, 208.7 dB/V in the attenuator's step; 0.661 V |
 | core area (vga_core) | <= 0.05 mm2 | 0.045 mm2 (45,292 um2) |

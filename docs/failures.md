@@ -316,7 +316,16 @@ unless an entry says the extracted core.
     ss_cold_hv, and a scratch change of RS1 and RP1 at ss_cold). Cause: each device's forcing
     reaches the other through the stages' DC gains, with weights that move with the control point
     and the corner; at ss_cold_hv, VCTL = 27/32, MF2's 50 nA moved MF1's Vds to -28.9 uV in a case
-    that names MF1 above zero, and the post script refused the run, as it must. FORCEFIX
+    that names MF1 above zero, and the post script refused the run, as it must. The deeper cause was the solver: at ngspice's
+    default tolerances Newton stops with errors of tenths of a microvolt in Vds (hundreds at d2),
+    so at ss_cold_hv MF2's Vds jumped from -7.4 to -238 uV between 0.5 and 1 nA into f2; at
+    reltol 1e-8 or tighter it is linear, -0.105 uV/nA. Fix: the forcing operating points run at
+    reltol 1e-9, and each control point is calibrated: three operating points give the offsets
+    and the 2 x 2 sensitivity of both devices' Vds to both currents, whose inverse sets each case
+    at 2 uV on its named sides (a device already 4 uV or more off zero, as in the mismatch samples,
+    is taken 2 uV either side of its own offset); a current over 10 uA stops the deck. The sp, noise
+    and stab figures moved by under 0.02 dB at the locked corners (0.08 dB at one point of the
+    ss_cold law), and ss_cold_hv now runs.
 
 44. **The attenuator's shunt switch conducted at maximum gain at ff_hot** (sp bench; found in the
     operating points). Cause: 27.5 kohm of degeneration in the first control stage left N1 at
