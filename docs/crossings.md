@@ -50,26 +50,29 @@ kept as a row of the project's configuration.
 The input attenuator and the tracker's EN switch were added after the table above, and the sp
 bench now takes the worst of four forced-sign cases. Their benches were run again at every
 crossing, once, outside CI: twotone (the attenuator's bench: the minimum-gain sweep to 0 dBm and
-the IIP3 at both ends), tracker, startup and sp, each `signoff sim crossings/crossings.toml BENCH
---corner CORNER` on 2026-12-23 on commit 72ea5e9 in a separate worktree, with the drawn core
-extracted and the other blocks from their schematics.
+the IIP3 at both ends), tracker and startup on 2026-12-23 on commit 72ea5e9, and sp on commit
+e457d00 (the calibrated forcing), each `signoff sim crossings/crossings.toml BENCH --corner CORNER`
+in a separate worktree, with the drawn core extracted and the other blocks from their schematics.
+The attenuator's first control stage had 27.5 kohm of degeneration at 72ea5e9 and 12 kohm at
+e457d00; that moves only where the pad engages and MAP's leak at maximum gain, not the ends of the
+minimum-gain sweep.
 
-| corner | IIP3 max / min gain (dBm) | rise (dB) | P1dB min gain (dBm) | output's smallest rise (dB) | VG headroom (V) | EN-low current (uA) | S21 max (dB) | range (dB) | S11 worst (dB) |
+| corner | IIP3 max / min gain (dBm) | rise (dB) | P1dB min gain (dBm) | output's smallest rise (dB) | VG headroom (V) | EN-low current (uA) | S21 max (dB) | range (dB) | S11 at the ends / over the range (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | -17.08 / 9.07 | 26.14 | -0.58 | 1.56 | 0.0259 | 0.0002 | refused | refused | refused |
-| ff_hot_lv | -8.85 / 12.54 | 21.39 | 0 or above | 1.85 | 0.0484 | 0.0199 | 20.06 | 38.07 | -12.30 |
-| ff_cold_hv | -11.35 / 12.40 | 23.75 | 0 or above | 1.79 | 0.0446 | 0.0002 | 21.97 | 41.45 | -14.78 |
-| ss_cold_lowrc | -14.94 / 8.19 | 23.14 | 0 or above | 1.64 | 0.0206 | 0.0001 | 22.77 | 37.70 | -16.35 |
-| ss_hot_lowrc | -10.09 / 9.41 | 19.50 | 0 or above | 1.78 | 0.0321 | 0.0042 | 21.81 | 36.06 | -13.04 |
-| ff_hot_highrc | refused / 11.46 | refused | 0 or above | 1.80 | 0.0482 | 0.0289 | 20.61 | 38.50 | -9.07 |
-| ff_cold_highrc | -14.48 / 9.64 | 24.11 | 0 or above | 1.62 | 0.0361 | 0.0002 | 22.19 | 40.28 | -11.72 |
+| ss_cold_hv | -17.08 / 9.07 | 26.14 | -0.58 | 1.56 | 0.0259 | 0.0002 | 24.10 | 41.32 | -12.62 / -11.61 |
+| ff_hot_lv | -8.85 / 12.54 | 21.39 | 0 or above | 1.85 | 0.0484 | 0.0199 | 20.06 | 38.06 | -12.30 / -12.30 |
+| ff_cold_hv | -11.35 / 12.40 | 23.75 | 0 or above | 1.79 | 0.0446 | 0.0002 | 21.97 | 41.45 | -14.78 / -13.37 |
+| ss_cold_lowrc | -14.94 / 8.19 | 23.14 | 0 or above | 1.64 | 0.0206 | 0.0001 | 22.77 | 37.70 | -16.35 / -13.59 |
+| ss_hot_lowrc | -10.09 / 9.41 | 19.50 | 0 or above | 1.78 | 0.0321 | 0.0042 | 21.81 | 36.06 | -13.04 / -12.73 |
+| ff_hot_highrc | refused / 11.46 | refused | 0 or above | 1.80 | 0.0482 | 0.0289 | 20.60 | 38.50 | -9.07 / -8.99 |
+| ff_cold_highrc | -14.48 / 9.64 | 24.11 | 0 or above | 1.62 | 0.0361 | 0.0002 | 22.19 | 40.28 | -11.72 / -11.68 |
 
 The minimum-gain output rises up to 0 dBm at every crossing, and every power-down, ceiling and
-start-up row holds. Two benches refused a figure, which is listed here, not waived:
+start-up row holds, and the project's s11_control row too. The first sp run at ss_cold_hv, with
+fixed forcing currents, was refused by its forced-side check at VCTL = 27/32 (*Design failures*,
+entry 43); with the calibrated forcing it runs, and the table gives that run. One bench refused a
+figure, which is listed here, not waived:
 
-- sp at ss_cold_hv: the forced-side check refused the run at VCTL = 27/32, where MF2's 50 nA
-  forcing moved MF1's Vds to -28.9 uV in a case that names MF1 above zero. The fixed forcing
-  currents cannot set both sides at every point of every corner (*Design failures*, entry 43).
 - twotone at ff_hot_highrc: the maximum-gain IM3 slope is 3.57 dB/dB, outside the bench's
   [2.5, 3.5], so no maximum-gain IIP3 and no rise is printed there; the minimum-gain end measures
   cleanly (slope 2.88, IIP3 11.46 dBm).
