@@ -44,7 +44,7 @@ C {lab_pin.sym} 620 0 0 1 {name=l18 lab=VSS}
 C {sky130_fd_pr/res_generic_po.sym} 600 130 0 0 {name=RC1 W=0.35 L=87 mult=1 model=res_generic_po spiceprefix=X}
 C {lab_pin.sym} 600 100 0 1 {name=l19 lab=S1}
 C {lab_pin.sym} 600 160 0 1 {name=l20 lab=VSS}
-T {MC2, RL2: N2 is N1 inverted, so MAS opens as MAP closes; 100 kohm loads keep each branch near 14 uA} 900 -250 0 0 0.2 0.2 {}
+T {MC2, RL2: N2 is N1 inverted, so MAS opens as MAP closes; 100 kohm loads keep each branch at 18 uA or less} 900 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1000 -150 0 0 {name=RL2 W=0.35 L=726 mult=1 model=res_generic_po spiceprefix=X}
 C {lab_pin.sym} 1000 -180 0 1 {name=l21 lab=VDDE}
 C {lab_pin.sym} 1000 -120 0 1 {name=l22 lab=N2}

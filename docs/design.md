@@ -50,7 +50,7 @@ gate on VCTL, behind MKE) adds current below about VDD - abs(Vtp) and takes VG t
 59 mV of VDD at VCTL = 0. RD limits MD's current there to 20 uA, so VREP moves by 1.6 mV at most.
 
 A replica MR (20 of M1's 2.5 um fingers, 10 load units of its own) gives VREP equal to d1: the
-tracker bench reads VREP - V(d1) of 0.05 to 0.25 mV at maximum gain and 0.73 to 1.56 mV at
+tracker bench reads VREP - V(d1) of -0.05 to 0.25 mV at maximum gain and 0.73 to 1.55 mV at
 minimum gain over the four corners. The tracker draws 1.08 mA at ff_hot, most of it in the replica.
 
 The bias is a constant-gm beta multiplier in nfet_01v8_lvt (L = 2 um, 1:4, 2.38 kohm of poly). Its
@@ -280,7 +280,7 @@ the bottom of the control range and bypassed above it:
 
 RFIN and RFA sit at 0 V DC (the source returns through its own 50 ohm and CIN blocks the core's
 DC), so both switches have their source and drain at VSS and a full VDD of gate drive when on.
-The control draws about 14 uA from one of its two loads at any VCTL and nothing with EN low.
+The control draws about 16 uA from one of its two loads at any VCTL and nothing with EN low.
 The model bench's attenuator block finds the bypass's edge, where MAS opens, at VCTL of 0.72 V at
 tt, 0.73 V at ss_cold, 0.66 V at ss_hot and 0.72 V at ff_hot (sign-off run), just below the range
 that MF sets, so the law gains its 17 dB at the bottom in one steep step: 11.7 dB between two
