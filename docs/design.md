@@ -247,7 +247,8 @@ VBP, and the attenuator's control stages); the resistors and capacitors of the k
 
 The macro sits beside its gateway when the input is strong, so minimum gain is designed for
 large signals. Without help it fails there: one 1 GHz tone at VCTL = 0 on the extracted core (a
-scratch copy of the sign-off twotone deck, 2026-12-23, before the input attenuator existed) gave
+scratch deck with a sign-off run's corner header, cells and board, 2026-12-23, before the input
+attenuator existed) gave
 
 | input | output, tt | g1, d1, d2 (mV peak), tt | DC of g1, d1 (mV), tt | output, ss_cold |
 |---|---|---|---|---|

@@ -253,7 +253,7 @@ unless an entry says the extracted core.
     W2). Cause: at minimum gain both M1 and M2 see about the input's swing and run out of class-A
     current, M1's rectification lowers d1's DC onto M2's gate, and stage 2's gain, the difference
     of gm2 and the feed-forward through Rf2, passes through its null as M2's large-signal gm falls.
-    Attempts, in a scratch copy of the extracted core with the sign-off decks (2026-12-23), one tone
+    Attempts, in scratch decks with a sign-off run's corner header, extracted core and board (2026-12-23), one tone
     at VCTL = 0: RS2 doubled (half the strips) with RS1 by the law (the minimum gain 6.5 dB
     higher, the output still peaking at -10 to -7 dBm in at tt and falling beyond); stage 2 at 4/3 of its current (output peak
     at -7 dBm in, -28.6 dB of gain at 0 dBm at tt); both together (peak at -7 dBm, -10.1 dB at
