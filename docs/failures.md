@@ -116,7 +116,7 @@ unless an entry says the extracted core.
       of 4.92 dB.
     - Less swing in both stages at minimum gain: the input attenuator (*Strong signals at minimum
       gain*), a 17 dB pad engaged at the bottom of the control range. The minimum-gain IIP3 rises by
-      about the pad's loss and the row is met at every corner (21.4 dB at ss_hot in the sign-off
+      about the pad's loss and the row is met at every corner (21.26 dB at ss_hot in the sign-off
       run). This is the design.
 
     The contributor table at ss_hot is in the design notes (*Distortion by device*).
