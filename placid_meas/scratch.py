@@ -81,6 +81,23 @@ def bench_run(run_root, bench: str, corner: str) -> BenchRun:
                     netlist=netlist_kind(cells))
 
 
+def add_twotone_run_arguments(parser, out_name: str) -> None:
+    """The command-line arguments of a tool that works on a `signoff sim ... twotone` run folder:
+    the corner, the run folder and the tool's scratch folder (build/OUT_NAME/CORNER by default)."""
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--run", default="build/signoff/placid_gain.sim.twotone",
+                        help="a `signoff sim ... twotone` run folder at that corner")
+    parser.add_argument("--out", default=None, help=f"scratch folder (default build/{out_name}/CORNER)")
+
+
+def twotone_run(args, root: Path, out_name: str) -> tuple[BenchRun, Path]:
+    """The twotone bench's run at the corner that add_twotone_run_arguments' arguments name,
+    relative paths taken from the project's root, and the scratch folder."""
+    run_root = Path(args.run) if Path(args.run).is_absolute() else root / args.run
+    out = Path(args.out) if args.out else root / "build" / out_name / args.corner
+    return bench_run(run_root, "twotone", args.corner), out
+
+
 def scratch_deck(deck: str, cells_file: str, control: list[str], title: str, extra=()) -> str:
     """The bench's deck with its control blocks, .save cards and .end dropped, its cells included
     from cells_file, the extra (bench-side) lines and the given control block added; the title

@@ -134,3 +134,18 @@ def test_scratch_deck_drops_save_cards():
     text = scratch_deck(deck, "cells.spice", ["op"], "every node")
     assert ".save" not in text.lower() and "+ v(d1)" not in text
     assert ".include cells.spice" in text
+
+
+def test_twotone_run_arguments_and_folders(tmp_path):
+    import argparse
+
+    from placid_meas.scratch import add_twotone_run_arguments, twotone_run
+
+    parser = argparse.ArgumentParser()
+    add_twotone_run_arguments(parser, "tool")
+    args = parser.parse_args(["--corner", "ss_hot", "--run", "runs/x"])
+    with pytest.raises(MeasureError):
+        twotone_run(args, tmp_path, "tool")  # no run folder there: refused, not skipped
+    args = parser.parse_args(["--corner", "ss_hot", "--run", str(tmp_path / "absent"), "--out", "o"])
+    with pytest.raises(MeasureError):
+        twotone_run(args, tmp_path, "tool")

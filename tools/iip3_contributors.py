@@ -53,7 +53,7 @@ from placid_meas.linearise import (  # noqa: E402
 )
 from placid_meas.ngspice import run_deck  # noqa: E402
 from placid_meas.raw import read_plot  # noqa: E402
-from placid_meas.scratch import bench_run, scratch_deck, subckt_text  # noqa: E402
+from placid_meas.scratch import add_twotone_run_arguments, scratch_deck, subckt_text, twotone_run  # noqa: E402
 from placid_meas.sparams import db, s21  # noqa: E402
 from placid_meas.twotone import iip3_two_levels, two_tone  # noqa: E402
 
@@ -419,20 +419,15 @@ def gain_checks(results, cases, op_sides, failures) -> list:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--run", default="build/signoff/placid_gain.sim.twotone",
-                        help="a `signoff sim ... twotone` run folder at that corner")
-    parser.add_argument("--out", default=None, help="scratch folder (default build/contributors/CORNER)")
+    add_twotone_run_arguments(parser, "contributors")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (at most 2 here)")
     parser.add_argument("--combine", action="append", default=[], metavar="A+B",
                         help="also linearise these devices together, e.g. M2+MF1+MF2 (repeatable)")
     args = parser.parse_args(argv)
     started = time.monotonic()
-    out = Path(args.out) if args.out else ROOT / "build" / "contributors" / args.corner
-    run_root = Path(args.run) if Path(args.run).is_absolute() else ROOT / args.run
     failures = []
 
-    run = bench_run(run_root, "twotone", args.corner)
+    run, out = twotone_run(args, ROOT, "contributors")
     compared = check_current_build(run.cells, run.netlist)
     targets = find_targets(run.cells, run.netlist)
     nodes = forced_nodes(targets, run.netlist)

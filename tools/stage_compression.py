@@ -34,7 +34,7 @@ if str(ROOT) not in sys.path:
 from placid_meas.errors import MeasureError  # noqa: E402
 from placid_meas.ngspice import run_deck  # noqa: E402
 from placid_meas.raw import read_plot  # noqa: E402
-from placid_meas.scratch import bench_run, scratch_deck  # noqa: E402
+from placid_meas.scratch import add_twotone_run_arguments, scratch_deck, twotone_run  # noqa: E402
 from placid_meas.twotone import tone_phasors  # noqa: E402
 
 F0 = 1000e6
@@ -87,16 +87,11 @@ def ratio_db(a: complex, b: complex) -> float:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--run", default="build/signoff/placid_gain.sim.twotone",
-                        help="a `signoff sim ... twotone` run folder at that corner")
-    parser.add_argument("--out", default=None, help="scratch folder (default build/stage_compression/CORNER)")
+    add_twotone_run_arguments(parser, "stage_compression")
     args = parser.parse_args(argv)
     started = time.monotonic()
-    run_root = Path(args.run) if Path(args.run).is_absolute() else ROOT / args.run
-    out = Path(args.out) if args.out else ROOT / "build" / "stage_compression" / args.corner
 
-    run = bench_run(run_root, "twotone", args.corner)
+    run, out = twotone_run(args, ROOT, "stage_compression")
     nodes = NODES[run.netlist]
     out.mkdir(parents=True, exist_ok=True)
     (out / ".spiceinit").write_text(run.spiceinit)
