@@ -15,6 +15,11 @@ __all__ = [
     "tone_phasors",
     "two_tone",
     "iip3_two_levels",
+    "PerLevel",
+    "per_level_iip3",
+    "levels_for_output",
+    "im3_dbc",
+    "growth_slope",
     "BIN_TOLERANCE",
 ]
 
@@ -243,3 +248,97 @@ def iip3_two_levels(
             f"two-tone levels {low.pin_dbm:g} / {high.pin_dbm:g} dBm: " + "; ".join(bad)
         )
     return low.iip3_dbm
+
+
+@dataclass(frozen=True)
+class PerLevel:
+    """Two levels' per-level IIP3 and the slopes between them, in dB/dB; no slope is refused."""
+
+    low: TwoToneResult
+    high: TwoToneResult
+    fund_slope: float  # the lower tone's fundamental
+    im3_slope_low: float  # the product at 2 f_low - f_high
+    im3_slope_high: float  # the product at 2 f_high - f_low
+
+    @property
+    def step_db(self) -> float:
+        return self.high.pin_dbm - self.low.pin_dbm
+
+    @property
+    def iip3_low_level_dbm(self) -> float:
+        return self.low.iip3_dbm
+
+    @property
+    def iip3_high_level_dbm(self) -> float:
+        return self.high.iip3_dbm
+
+
+def per_level_iip3(level_a: TwoToneResult, level_b: TwoToneResult, min_step_db=1.0) -> PerLevel:
+    """Per-level IIP3 (Pin + (P_fund - P_im3) / 2, the worse side) at each of two levels, with the
+    fundamental's and both IM3 products' slopes between them.
+
+    A device that is not analytic where it sits (a MOS at Vds = 0) grows IM3 at 2 dB/dB: its IIP3
+    depends on the level, and the figure is the one at a stated level with its slope beside it.
+    """
+    low, high = sorted((level_a, level_b), key=lambda level: level.pin_dbm)
+    step = high.pin_dbm - low.pin_dbm
+    if not step >= min_step_db:
+        raise MeasureError(
+            f"input levels {low.pin_dbm:g} and {high.pin_dbm:g} dBm are less than {min_step_db:g} dB apart"
+        )
+    if (low.f_low, low.f_high) != (high.f_low, high.f_high):
+        raise MeasureError("the two levels use different tones")
+    return PerLevel(
+        low=low,
+        high=high,
+        fund_slope=(high.fund_low_dbm - low.fund_low_dbm) / step,
+        im3_slope_low=(high.im3_low_dbm - low.im3_low_dbm) / step,
+        im3_slope_high=(high.im3_high_dbm - low.im3_high_dbm) / step,
+    )
+
+
+def levels_for_output(gain_db, out_dbm, cap_dbm, step_db=10.0) -> tuple[float, float]:
+    """(higher, lower) per-tone input levels in dBm: the higher puts out_dbm per tone at the output
+    through the small-signal gain, unless that is above cap_dbm, which then sets it; the lower is
+    step_db under it."""
+    values = {"gain": gain_db, "output level": out_dbm, "cap": cap_dbm, "step": step_db}
+    for label, value in values.items():
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{label} must be a number, got {value!r}") from None
+        if not math.isfinite(number):
+            raise MeasureError(f"{label} must be finite, got {number}")
+        values[label] = number
+    if not values["step"] > 0:
+        raise MeasureError(f"the step between the levels must be positive, got {values['step']:g} dB")
+    higher = min(values["output level"] - values["gain"], values["cap"])
+    return higher, higher - values["step"]
+
+
+def im3_dbc(t, x, f1, f2, *, t_start, t_stop=None, n_samples=None) -> tuple[float, float]:
+    """Each IM3 product of a two-tone trace (any quantity: a current, a voltage) against its nearer
+    tone, in dBc: (2 f_low - f_high against f_low, 2 f_high - f_low against f_high)."""
+    f_low, f_high = sorted((float(f1), float(f2)))
+    if not f_low > 0 or f_low == f_high or not 2.0 * f_low - f_high > 0:
+        raise MeasureError(f"tones {f1:g} and {f2:g} Hz must be positive, distinct and give a positive lower IM3")
+    tones = [f_low, f_high, 2.0 * f_low - f_high, 2.0 * f_high - f_low]
+    fund_low, fund_high, im3_low, im3_high = tone_powers_dbm(t, x, tones, t_start=t_start, t_stop=t_stop,
+                                                             n_samples=n_samples)
+    return float(im3_low - fund_low), float(im3_high - fund_high)
+
+
+def growth_slope(amplitude_a, dbc_a, amplitude_b, dbc_b) -> float:
+    """Growth of a product in dB per dB of its tones, from its level in dBc at two tone amplitudes
+    (any unit, one for both): 1 + the change in dBc over the change in the tones' level."""
+    values = [amplitude_a, dbc_a, amplitude_b, dbc_b]
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise MeasureError(f"amplitudes and levels must be numbers, got {values!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"amplitudes and levels must be finite, got {values}")
+    amplitude_a, dbc_a, amplitude_b, dbc_b = values
+    if not (amplitude_a > 0 and amplitude_b > 0) or amplitude_a == amplitude_b:
+        raise MeasureError(f"two distinct positive amplitudes are needed, got {amplitude_a:g} and {amplitude_b:g}")
+    return 1.0 + (dbc_b - dbc_a) / (20.0 * math.log10(amplitude_b / amplitude_a))

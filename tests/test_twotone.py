@@ -174,3 +174,127 @@ def test_tone_phasors_refuse_off_bin_and_empty():
         tone_phasors(t, v, [], t_start=10e-9, t_stop=30e-9)
     with pytest.raises(MeasureError, match="not inside"):
         tone_phasors(t, v, [1e9], t_start=10e-9, t_stop=40e-9)
+
+
+# ------------------------------------------------------------ per-level IIP3, the level rule, dBc
+
+
+def rectifier(time, pin_dbm, a1=A1, c=30.0):
+    """y = a1 x + c x abs(x): not analytic at x = 0, so every product grows 2 dB/dB."""
+    x = amplitude(pin_dbm) * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time))
+    return a1 * x + c * x * np.abs(x)
+
+
+@pytest.mark.parametrize("tones", [(F1, F2), (F2, F1)], ids=["f1-first", "f2-first"])
+@pytest.mark.parametrize("levels", [(-40, -30), (-30, -40)], ids=["low-first", "high-first"])
+def test_per_level_iip3_of_a_cubic(tones, levels):
+    from placid_meas.twotone import per_level_iip3
+
+    time = time_grid()
+    a, b = (two_tone(time, cubic(time, level), *tones, level, t_start=SETTLE) for level in levels)
+    result = per_level_iip3(a, b)
+    assert (result.low.pin_dbm, result.high.pin_dbm, result.step_db) == (-40, -30, 10)
+    assert result.iip3_low_level_dbm == pytest.approx(expected_iip3(A1, A3), abs=0.1)
+    # at -30 dBm the cubic is a few hundredths of a dB into compression
+    assert result.iip3_high_level_dbm == pytest.approx(expected_iip3(A1, A3), abs=0.2)
+    assert result.fund_slope == pytest.approx(1.0, abs=0.02)
+    assert result.im3_slope_low == pytest.approx(3.0, abs=0.05)
+    assert result.im3_slope_high == pytest.approx(3.0, abs=0.05)
+
+
+def test_per_level_iip3_keeps_a_slope_of_two():
+    from placid_meas.twotone import per_level_iip3
+
+    time = time_grid()
+    low, high = (two_tone(time, rectifier(time, level), F1, F2, level, t_start=SETTLE) for level in (-50, -40))
+    result = per_level_iip3(high, low)
+    # products of a function of degree two grow exactly 2 dB/dB; the per-level IIP3 then rises
+    # half a dB per dB, 5 dB over the 10 dB step
+    assert result.im3_slope_low == pytest.approx(2.0, abs=0.01)
+    assert result.im3_slope_high == pytest.approx(2.0, abs=0.01)
+    assert result.fund_slope == pytest.approx(1.0, abs=0.01)
+    assert result.iip3_high_level_dbm - result.iip3_low_level_dbm == pytest.approx(5.0, abs=0.05)
+    # the two-level check refuses that pair
+    with pytest.raises(MeasureError, match="IM3 low slope 2.00"):
+        iip3_two_levels(low, high)
+
+
+def test_per_level_iip3_refuses_one_level_and_other_tones():
+    from placid_meas.twotone import per_level_iip3
+
+    time = time_grid()
+    result = two_tone(time, cubic(time, -40), F1, F2, -40, t_start=SETTLE)
+    with pytest.raises(MeasureError, match="apart"):
+        per_level_iip3(result, result)
+    spaced = np.arange(0, SETTLE + 2 * WINDOW + 1e-12, 5e-12)
+    other = two_tone(spaced, cubic(spaced, -30), F1, 1.005e9, -30, t_start=SETTLE)
+    with pytest.raises(MeasureError, match="different tones"):
+        per_level_iip3(result, other)
+
+
+def test_levels_for_output():
+    from placid_meas.twotone import levels_for_output
+
+    # 22.7 dB of gain: -15 dBm out asks -37.7 dBm in, under the cap
+    assert levels_for_output(22.7, -15, -24) == pytest.approx((-37.7, -47.7))
+    # 7 dB of gain would ask -22 dBm: the cap sets -24 dBm
+    assert levels_for_output(7.0, -15, -24) == pytest.approx((-24.0, -34.0))
+    # a loss, behind the engaged pad, under its own cap
+    assert levels_for_output(-17.4, -15, -10, step_db=5) == pytest.approx((-10.0, -15.0))
+
+
+@pytest.mark.parametrize("bad", [float("nan"), None, "twenty", float("inf")])
+def test_levels_for_output_refuses_garbled_input(bad):
+    from placid_meas.twotone import levels_for_output
+
+    with pytest.raises(MeasureError, match="gain"):
+        levels_for_output(bad, -15, -24)
+    with pytest.raises(MeasureError, match="cap"):
+        levels_for_output(10.0, -15, bad)
+    with pytest.raises(MeasureError, match="step"):
+        levels_for_output(10.0, -15, -24, step_db=0)
+
+
+@pytest.mark.parametrize("tones", [(F1, F2), (F2, F1)], ids=["f1-first", "f2-first"])
+def test_im3_dbc_and_growth_of_a_cubic(tones):
+    from placid_meas.twotone import growth_slope, im3_dbc
+
+    time = time_grid()
+    # a current of a device: any unit; the cubic's IM3 is (3/4) |a3| A^3 against a1 A
+    small, large = (im3_dbc(time, 1e-3 * cubic(time, level), *tones, t_start=SETTLE) for level in (-50, -40))
+    expected = 20 * math.log10(0.75 * abs(A3) * amplitude(-50) ** 2 / A1)
+    assert small == pytest.approx((expected, expected), abs=0.05)
+    slope = growth_slope(amplitude(-50), small[0], amplitude(-40), large[0])
+    assert slope == pytest.approx(3.0, abs=0.02)
+    # order of the two levels does not matter
+    assert growth_slope(amplitude(-40), large[1], amplitude(-50), small[1]) == pytest.approx(slope, abs=0.02)
+
+
+def test_growth_of_a_rectifier_is_two():
+    from placid_meas.twotone import growth_slope, im3_dbc
+
+    time = time_grid()
+    small, large = (im3_dbc(time, rectifier(time, level), F1, F2, t_start=SETTLE) for level in (-50, -40))
+    assert growth_slope(2.0, small[0], 2.0 * 10 ** 0.5, large[0]) == pytest.approx(2.0, abs=0.01)
+
+
+def test_im3_dbc_and_growth_refuse_garbled_input():
+    from placid_meas.twotone import growth_slope, im3_dbc
+
+    time = time_grid()
+    trace = cubic(time, -40)
+    trace[50] = np.inf
+    with pytest.raises(MeasureError, match="non-finite"):
+        im3_dbc(time, trace, F1, F2, t_start=SETTLE)
+    with pytest.raises(MeasureError, match="distinct"):
+        im3_dbc(time, cubic(time, -40), F1, F1, t_start=SETTLE)
+    with pytest.raises(MeasureError, match="settling"):
+        im3_dbc(time, cubic(time, -40), F1, F2, t_start=None)
+    with pytest.raises(MeasureError, match="distinct positive"):
+        growth_slope(0.0, -60, 1e-3, -50)
+    with pytest.raises(MeasureError, match="distinct positive"):
+        growth_slope(1e-3, -60, 1e-3, -50)
+    with pytest.raises(MeasureError, match="finite"):
+        growth_slope(1e-3, float("nan"), 2e-3, -50)
+    with pytest.raises(MeasureError, match="numbers"):
+        growth_slope(1e-3, None, 2e-3, -50)
