@@ -1,5 +1,5 @@
 """Kit check: harmonic and IM3 slopes, the Vds = 0 curvature and the small-signal terms either side
-of Vds = 0 of a lone triode device"""
+of Vds = 0 of a lone triode device, and a lone small device's IM3 at Vds = 0 and 0.1 V"""
 
 import os
 import shutil
@@ -14,7 +14,7 @@ from placid_meas.admittance import TERMINALS, sign_jumps, terminal_terms
 from placid_meas.derivative import curvature_sides
 from placid_meas.errors import MeasureError
 from placid_meas.raw import read_plot
-from placid_meas.twotone import tone_powers_dbm
+from placid_meas.twotone import growth_slope, im3_dbc, tone_powers_dbm
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "kit" / "triode_vds0.sp"
 GATES = ("0.45", "1.2")
@@ -36,6 +36,11 @@ OP_TERMS = ("gds", "gm", "cgs", "cgd", "cdb", "csb", "cdd", "css")
 # a terminal term, the instance's term that holds it below zero, and the sign from the instance's
 # dQi/dVj to the term
 CROSS_CHECK = (("cgs", "cgd", -1), ("cgd", "cgs", -1), ("cdd", "css", 1))
+# the lone 5 / 0.15 um device: its DC Vds and its tone amplitudes (V) as the deck writes them; the
+# slope is taken from the smallest to the largest, the middle one shows the line is straight
+LONE_VDS = ("0", "0.1")
+LONE_AMPLITUDES = {"2m": 2e-3, "8m": 8e-3, "32m": 32e-3}
+LONE_TONES = (1000e6, 1010e6)
 # the kit's own ngspice settings, as the benches run them
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -101,6 +106,36 @@ def report_terms(folder):
                   f"from the matrix {1e15 * (above[name] - below[name]):+.3f} fF")
 
 
+def report_lone(folder):
+    """The lone 5 / 0.15 um device: each IM3 product of its drain current in dBc at each tone
+    amplitude, at Vds = 0 and 0.1 V, and its growth in dB/dB from the smallest to the largest."""
+    print("lone nfet_01v8_lvt 5 / 0.15 um, Vgs 0.45 V, source 0.5 V, body 0 V: two tones at 1000 and 1010 MHz "
+          "across drain and source; drain current's IM3 at 990 / 1020 MHz against its nearer tone")
+    names = list(LONE_AMPLITUDES)
+    small, large = names[0], names[-1]
+    for vds in LONE_VDS:
+        dbc = {}
+        for name in names:
+            plot = read_plot(Path(folder) / f"lone_{vds}_{name}.raw", "Transient")
+            dbc[name] = im3_dbc(plot.scale_values, np.real(plot.get("i(vd5)")), *LONE_TONES, t_start=20e-9)
+        for name in names:
+            print(f"lone Vds {vds} V: {1e3 * LONE_AMPLITUDES[name]:g} mV per tone: IM3 {dbc[name][0]:.2f} / "
+                  f"{dbc[name][1]:.2f} dBc")
+        slopes = [growth_slope(LONE_AMPLITUDES[small], dbc[small][side], LONE_AMPLITUDES[large], dbc[large][side])
+                  for side in (0, 1)]
+        lower = [growth_slope(LONE_AMPLITUDES[small], dbc[small][side], LONE_AMPLITUDES[names[1]], dbc[names[1]][side])
+                 for side in (0, 1)]
+        mv = {name: f"{1e3 * LONE_AMPLITUDES[name]:g} mV" for name in names}
+        print(f"lone Vds {vds} V: IM3 slope {slopes[0]:.2f} / {slopes[1]:.2f} dB/dB from {mv[small]} to {mv[large]} "
+              f"per tone ({lower[0]:.2f} / {lower[1]:.2f} from {mv[small]} to {mv[names[1]]})")
+        # the figures: the worse side, the product that is larger at the small level
+        side = 0 if dbc[small][0] >= dbc[small][1] else 1
+        tag = vds.replace(".", "p")
+        print(f"lone_im3_slope_vds{tag} = {slopes[side]:.3f}")
+        print(f"lone_im3_dbc_vds{tag}_{small}v = {dbc[small][side]:.2f}")
+        print(f"lone_im3_dbc_vds{tag}_{large}v = {dbc[large][side]:.2f}")
+
+
 def main():
     if shutil.which("ngspice") is None:
         sys.exit("triode_check: ngspice is not on PATH")
@@ -141,6 +176,7 @@ def main():
                     f"second differences over {1e3 * sides.step:g} mV steps)"
                 )
         try:
+            report_lone(folder)
             report_terms(folder)
         except MeasureError as error:
             sys.exit(f"triode_check: {error}")

@@ -1,5 +1,5 @@
 placid_gain kit check: a lone MF2-sized triode device at Vds = 0, two tones across it, a DC sweep through it
-* and its small-signal terms either side of zero
+* and its small-signal terms either side of zero; a lone 5 / 0.15 um device's IM3 at Vds = 0 and 0.1 V
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * two tones of amp volts each from 50 ohm onto the drain; source and body at 0 V
@@ -22,6 +22,17 @@ vas sa 0 dc 0 ac 0
 vab ba 0 dc 0 ac 0
 xma da ga sa ba sky130_fd_pr__nfet_01v8_lvt L=0.15 W=250 nf=50 ad=77.5 pd=531 as=41.25 ps=266.5
 
+* a fourth, 5 / 0.15 um (one finger, the kit symbol's junction areas): source at 0.5 V, gate 0.45 V
+* above it, body at 0 V; a DC of tvds and two tones of tamp volts each straight across drain and
+* source (zero while the other devices run)
+.param tamp=0 tvds=0
+vs5 s5 0 0.5
+vg5 g5 s5 0.45
+vd5 d5 t5 dc {tvds}
+vt51 t5 t5m sin(0 {tamp} 1000meg)
+vt52 t5m s5 sin(0 {tamp} 1010meg)
+xm5 d5 g5 s5 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 .options reltol=1e-6 abstol=1e-15 vntol=1e-10
 .control
 set num_threads=1
@@ -41,6 +52,21 @@ foreach gate 0.45 1.2
   write triode_dc_{$gate}.raw i(vds)
   destroy all
 end
+
+* the lone 5 / 0.15 um device: two tones of 2, 8 and 32 mV each at Vds = 0 and at 0.1 V
+foreach tvds 0 0.1
+  foreach tamp 2m 8m 32m
+    alterparam tvds = $tvds
+    alterparam tamp = $tamp
+    reset
+    tran 5p 120n 0 5p
+    write lone_{$tvds}_{$tamp}.raw i(vd5)
+    destroy all
+  end
+end
+alterparam tamp = 0
+alterparam tvds = 0
+reset
 
 * the BSIM4 instance's own terms, then the admittance matrix at 100 kHz, one terminal driven at a
 * time (there the body resistors' share, omega^2 C^2 R, is under 1 pS)
