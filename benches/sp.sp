@@ -1,4 +1,4 @@
-placid_gain sp: S-parameters at 33 control points, each with MF1's and MF2's Vds forced to either side of zero
+placid_gain sp: S-parameters at 33 control points, each with MF1's and MF2's Vds forced to either side of zero, and S21 in 5 mV steps across the pad's edge
 .include ../spice/placid_gain.spice
 .include include/board.spice
 
@@ -19,6 +19,30 @@ set num_threads=1
 op
 let supply = v(bvdd)
 set supply = $&supply
+
+* the pad's edge, where its 17 dB arrive: a DC sweep of VCTL in 5 mV steps finds where N2 (MAS's
+* gate) crosses half its swing, at the first point above it; then S21 at 1 GHz at 41 points 5 mV
+* apart on the same grid, from 150 mV below that point to 50 mV above. MAS turning on makes the
+* steepest step, within 10 mV of the edge, but MAP turning off spreads the law's steep part 100 to
+* 120 mV below it over the corners, so the sweep is 200 mV wide to hold every step steeper than
+* 40 dB/V (benches/post/sp.py says when it does not). Unforced: the pad's step dwarfs the tenths
+* of a dB by which MF's side of Vds = 0 moves S21.
+dc vctl 0 $supply 5m
+let n2 = v(xdut.xatt.n2) - v(vss)
+let half = (vecmax(n2) + vecmin(n2))/2
+let below = n2 lt half
+let vedge = 5m*mean(below)*length(below)
+set vedge = $&vedge
+write sp_edge_dc.raw v(vctl) v(xdut.xatt.n1) v(xdut.xatt.n2) v(vss)
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+  let vc = $vedge - 150m + $i*5m
+  set vc = $&vc
+  alter vctl dc = $vc
+  ac lin 1 1g 1g
+  let vctl_set = $vc
+  write sp_edge_{$i}.raw v(p1) v(rfout) v(vss) vctl_set
+end
+alter vctl dc = $supply
 
 * operating points converged far below the microvolts forced (force_mf.spice)
 option reltol=1e-9 vntol=1e-12 abstol=1e-15

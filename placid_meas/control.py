@@ -7,12 +7,12 @@ import numpy as np
 from placid_meas.checks import real_pair
 from placid_meas.errors import MeasureError
 
-__all__ = ["ControlSpan", "control_slope", "control_span"]
+__all__ = ["ControlSpan", "control_slope", "control_span", "half_swing_crossing", "SteepSteps", "steep_steps"]
 
 
-def _law(vctl, gain_db):
+def _law(vctl, gain_db, y_name="gains", what="a control law"):
     """Control points sorted by VCTL; at least 3, distinct, finite."""
-    vctl, gain = real_pair(vctl, gain_db, "control voltages", "gains", 3, "a control law")
+    vctl, gain = real_pair(vctl, gain_db, "control voltages", y_name, 3, what)
     order = np.argsort(vctl, kind="stable")
     vctl, gain = vctl[order], gain[order]
     if np.any(np.diff(vctl) <= 0):
@@ -66,3 +66,60 @@ def control_span(vctl, gain_db, low_fraction=0.1, high_fraction=0.9) -> ControlS
         return float(vctl[index - 1] + (level - g0) / (g1 - g0) * (vctl[index] - vctl[index - 1]))
 
     return ControlSpan(where(low_fraction), where(high_fraction), float(range_db))
+
+
+def half_swing_crossing(vctl, node) -> float:
+    """VCTL where a switching node crosses half its swing, (max + min) / 2, interpolated straight
+    between the two points either side; the node must cross it exactly once."""
+    vctl, node = _law(vctl, node, "node voltages", "a DC sweep")
+    swing = float(node.max() - node.min())
+    if not swing > 0:
+        raise MeasureError("the node does not move over the sweep")
+    half = 0.5 * float(node.max() + node.min())
+    above = node > half
+    changes = np.nonzero(np.diff(above.astype(int)))[0]
+    if changes.size != 1:
+        raise MeasureError(f"the node crosses half its swing ({half:.4g}) {changes.size} times, not once")
+    index = int(changes[0])
+    v0, v1, n0, n1 = vctl[index], vctl[index + 1], node[index], node[index + 1]
+    return float(v0 + (half - n0) / (n1 - n0) * (v1 - v0))
+
+
+@dataclass(frozen=True)
+class SteepSteps:
+    """The steepest step of a law sampled in small steps of VCTL, and how many exceed a slope."""
+
+    slope: float  # dB/V, abs, of the steepest step
+    at_v: float  # the middle of that step
+    step_db: float  # its change in dB
+    over: int  # steps steeper than the threshold
+    threshold: float  # dB/V
+    first_over: bool  # the sweep's first step is steeper than the threshold
+    last_over: bool  # ... its last step
+
+    @property
+    def bounded(self) -> bool:
+        """Whether the steep steps all lie inside the sweep: neither end is steep, so the count is
+        whole; else it is only a lower bound."""
+        return not (self.first_over or self.last_over)
+
+
+def steep_steps(vctl, gain_db, threshold_db_per_v=40.0) -> SteepSteps:
+    """Steepest abs(dS21/dVCTL) between neighbouring points, where (the step's middle) and by how
+    much, and the number of steps steeper than threshold_db_per_v."""
+    vctl, gain = _law(vctl, gain_db)
+    threshold = float(threshold_db_per_v)
+    if not (np.isfinite(threshold) and threshold > 0):
+        raise MeasureError(f"the threshold must be a positive slope, got {threshold_db_per_v!r}")
+    slopes = np.abs(np.diff(gain) / np.diff(vctl))
+    index = int(np.argmax(slopes))
+    over = slopes > threshold
+    return SteepSteps(
+        slope=float(slopes[index]),
+        at_v=float(0.5 * (vctl[index] + vctl[index + 1])),
+        step_db=float(gain[index + 1] - gain[index]),
+        over=int(np.count_nonzero(over)),
+        threshold=threshold,
+        first_over=bool(over[0]),
+        last_over=bool(over[-1]),
+    )

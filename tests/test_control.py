@@ -69,3 +69,94 @@ def test_bad_law_fails(vctl, gain, message):
 def test_law_with_equal_ends_has_no_span():
     with pytest.raises(MeasureError, match="same at both ends"):
         control_span([0.0, 0.9, 1.8], [5.0, 9.0, 5.0])
+
+
+# ------------------------------------------------------------ the pad's edge and its steep steps
+
+
+def pad_n2(vctl, edge=0.72, width=0.01, top=1.75):
+    """N2 as the pad's second control stage gives it: near 0 below the edge, near the supply above."""
+    return 0.005 + top * 0.5 * (1 + np.tanh((vctl - edge) / width))
+
+
+@pytest.mark.parametrize("order", ["sorted", "reversed"])
+def test_half_swing_crossing_of_a_known_step(order):
+    from placid_meas.control import half_swing_crossing
+
+    vctl = np.arange(0, 1.8 + 1e-9, 5e-3)
+    n2 = pad_n2(vctl)
+    if order == "reversed":
+        vctl, n2 = vctl[::-1], n2[::-1]
+    # the tanh is odd about the edge, so half its swing sits there; a straight line between the
+    # points 5 mV apart lands within a few tenths of a mV
+    assert half_swing_crossing(vctl, n2) == pytest.approx(0.72, abs=2e-4)
+
+
+def test_half_swing_crossing_refuses_a_flat_or_ringing_node_and_garbled_input():
+    from placid_meas.control import half_swing_crossing
+
+    vctl = np.arange(0, 1.8 + 1e-9, 5e-3)
+    with pytest.raises(MeasureError, match="does not move"):
+        half_swing_crossing(vctl, np.full(vctl.size, 0.9))
+    with pytest.raises(MeasureError, match="2 times"):
+        half_swing_crossing(vctl, pad_n2(vctl) - pad_n2(vctl, edge=1.2))
+    n2 = pad_n2(vctl)
+    n2[10] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        half_swing_crossing(vctl, n2)
+    with pytest.raises(MeasureError, match="node voltages"):
+        half_swing_crossing(vctl, pad_n2(vctl)[:-1])
+    with pytest.raises(MeasureError, match="at least 3"):
+        half_swing_crossing(vctl[:2], pad_n2(vctl[:2]))
+
+
+def edge_law(vctl):
+    """A 17 dB step over a 30 mV tanh about 0.7025 V (midway between two points of a 5 mV grid
+    from 0.55 V) on a 30 dB/V law."""
+    return -15.0 + 30.0 * (vctl - 0.55) + 8.5 * (1 + np.tanh((vctl - 0.7025) / 0.015))
+
+
+@pytest.mark.parametrize("order", ["sorted", "reversed"])
+def test_steep_steps_of_a_known_step(order):
+    from placid_meas.control import steep_steps
+
+    vctl = 0.55 + 5e-3 * np.arange(41)
+    gain = edge_law(vctl)
+    if order == "reversed":
+        vctl, gain = vctl[::-1], gain[::-1]
+    steep = steep_steps(vctl, gain, 40.0)
+    # the steepest 5 mV step straddles the tanh's middle and takes its chord there
+    chord = 8.5 * (np.tanh(0.0025 / 0.015) - np.tanh(-0.0025 / 0.015)) / 5e-3 + 30.0
+    assert steep.slope == pytest.approx(chord, rel=1e-9)
+    assert steep.at_v == pytest.approx(0.7025, abs=1e-9)
+    assert steep.step_db == pytest.approx(chord * 5e-3, rel=1e-9)
+    # steeper than 40 dB/V where 8.5 / (0.015 cosh^2) > 10 dB/V, within 40.6 mV of the middle:
+    # the 17 steps whose middles lie 0 to 40 mV from it
+    slopes = np.abs(np.diff(edge_law(0.55 + 5e-3 * np.arange(41)))) / 5e-3
+    assert steep.over == int(np.count_nonzero(slopes > 40.0)) == 17
+    assert steep.bounded
+
+
+def test_steep_steps_at_the_sweep_end_are_only_a_lower_bound():
+    from placid_meas.control import steep_steps
+
+    vctl = 0.66 + 5e-3 * np.arange(21)
+    steep = steep_steps(vctl, edge_law(vctl), 40.0)
+    assert steep.first_over and not steep.last_over
+    assert not steep.bounded
+
+
+def test_steep_steps_refuse_garbled_input():
+    from placid_meas.control import steep_steps
+
+    vctl = 0.55 + 5e-3 * np.arange(41)
+    gain = edge_law(vctl)
+    with pytest.raises(MeasureError, match="share one VCTL"):
+        steep_steps(np.append(vctl, vctl[-1]), np.append(gain, gain[-1]))
+    with pytest.raises(MeasureError, match="positive slope"):
+        steep_steps(vctl, gain, 0.0)
+    gain[3] = np.inf
+    with pytest.raises(MeasureError, match="non-finite"):
+        steep_steps(vctl, gain)
+    with pytest.raises(MeasureError, match="41 control voltages for 40 gains"):
+        steep_steps(vctl, edge_law(vctl)[:-1])

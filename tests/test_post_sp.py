@@ -1,6 +1,7 @@
 """The sp post script on hand-made raws: every row figure from the worst forced Vds case"""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -74,6 +75,44 @@ def write_run(folder, wrong_side=None, without_currents=None):
                 "variables": variables,
                 "rows": np.array([values]),
             }])
+    write_edge(folder)
+
+
+# the pad's edge: N2 steps at 0.72 V, and S21 steps 17 dB over a 30 mV tanh about 0.6925 V (midway
+# between two points of the deck's 5 mV grid) on a 30 dB/V law
+EDGE_V = 0.72
+EDGE_STEP_V = 5e-3
+
+
+def edge_s21_db(vctl):
+    return -15.0 + 30.0 * (vctl - 0.55) + 8.5 * (1 + np.tanh((vctl - 0.6925) / 0.015))
+
+
+def write_edge(folder, supply=SUPPLY, start=None, points=41, skip=(), n2_edge=EDGE_V):
+    """The deck's DC sweep of VCTL (N2 through half its swing at n2_edge) and its AC points 5 mV
+    apart from 150 mV below the first DC point above the edge; port voltages for a 1 V source."""
+    vctl = np.arange(0, supply + 1e-9, EDGE_STEP_V)
+    n2 = 0.005 + 1.75 * 0.5 * (1 + np.tanh((vctl - n2_edge) / 0.01))
+    n1 = 1.75 - 0.8 * vctl / supply
+    write_raw(folder / "sp_edge_dc.raw", [{
+        "name": "DC transfer characteristic",
+        "variables": [("v(v-sweep)", "voltage"), ("v(vctl)", "voltage"), ("v(xdut.xatt.n1)", "voltage"),
+                      ("v(xdut.xatt.n2)", "voltage"), ("v(vss)", "voltage")],
+        "rows": np.column_stack([vctl, vctl, n1, n2, np.zeros_like(vctl)]),
+    }])
+    first = vctl[np.argmax(n2 > 0.5 * (n2.max() + n2.min()))] - 0.150 if start is None else start
+    for index in range(points):
+        name = f"sp_edge_{index}.raw"
+        if name in skip:
+            continue
+        volts = first + EDGE_STEP_V * index
+        port2 = 0.5 * 10 ** (edge_s21_db(volts) / 20)
+        write_raw(folder / name, [{
+            "name": "AC Analysis",
+            "variables": [("frequency", "frequency"), ("v(p1)", "voltage"), ("v(rfout)", "voltage"),
+                          ("v(vss)", "voltage"), ("vctl_set", "notype")],
+            "rows": np.array([[1e9 + 0j, 0.55 + 0j, port2 + 0j, 0j, volts + 0j]]),
+        }])
 
 
 def run_post(folder):
@@ -82,7 +121,9 @@ def run_post(folder):
 
 
 def figures(stdout):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in stdout.splitlines())}
+    """The printed figures, name = number; the log's other lines are text."""
+    found = (re.fullmatch(r"(\w+) = (\S+)", line.strip()) for line in stdout.splitlines())
+    return {match.group(1): float(match.group(2)) for match in found if match}
 
 
 @pytest.fixture(scope="module")
@@ -155,3 +196,62 @@ def test_a_missing_case_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 2
     assert "sp_ac_32of32_nn.raw" in result.stderr
+
+
+def test_the_pads_edge_in_5_mv_steps(values):
+    # N2's tanh is odd about 0.72 V; its straight-line crossing lands within a few tenths of a mV
+    assert values["pad_edge_v"] == pytest.approx(EDGE_V, abs=3e-4)
+    # the steepest step straddles the tanh's middle, 0.6925 V, and takes its chord there
+    chord = 8.5 * (np.tanh(0.0025 / 0.015) - np.tanh(-0.0025 / 0.015)) / EDGE_STEP_V + 30.0
+    assert values["edge_slope_max_db_per_v"] == pytest.approx(chord, abs=0.06)
+    assert values["edge_slope_max_at_v"] == pytest.approx(0.6925, abs=1e-4)
+    assert values["edge_step_max_db"] == pytest.approx(chord * EDGE_STEP_V, abs=1e-3)
+    assert values["edge_step_min_db"] > 0
+    # within 40.6 mV of the middle: 17 steps, all inside the sweep from 0.575 to 0.775 V
+    assert values["edge_steps_over_40"] == 17
+    assert "edge_steps_over_40_at_least" not in values
+
+
+def test_an_edge_sweep_that_cuts_the_step_gives_a_lower_bound(tmp_path):
+    write_run(tmp_path)
+    # the sweep starts 20 mV later but still holds 150 mV below the edge less one step: refused
+    write_edge(tmp_path, start=0.6)
+    result = run_post(tmp_path)
+    assert result.returncode == 2
+    assert "does not hold 150 mV below" in result.stderr
+
+
+def test_an_edge_sweep_steep_at_its_end_counts_only_a_lower_bound(tmp_path):
+    write_run(tmp_path)
+    # N2 steps 130 mV above S21's step: the sweep, 150 mV below N2's edge, starts inside the steep part
+    for path in tmp_path.glob("sp_edge_*.raw"):
+        path.unlink()
+    write_edge(tmp_path, n2_edge=0.8225)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert "edge_steps_over_40" not in printed
+    assert 1 <= printed["edge_steps_over_40_at_least"] < 17
+    assert "first step is steeper than 40 dB/V" in result.stdout
+
+
+def test_a_missing_edge_point_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "sp_edge_17.raw").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode == 2
+    assert "sp_edge_17.raw" in result.stderr
+
+
+def test_an_edge_sweep_off_its_grid_fails(tmp_path):
+    write_run(tmp_path)
+    path = tmp_path / "sp_edge_20.raw"
+    write_raw(path, [{
+        "name": "AC Analysis",
+        "variables": [("frequency", "frequency"), ("v(p1)", "voltage"), ("v(rfout)", "voltage"),
+                      ("v(vss)", "voltage"), ("vctl_set", "notype")],
+        "rows": np.array([[1e9 + 0j, 0.55 + 0j, 0.5 + 0j, 0j, 0.6731 + 0j]]),
+    }])
+    result = run_post(tmp_path)
+    assert result.returncode == 2
+    assert "not 5 mV" in result.stderr

@@ -1,11 +1,15 @@
 """sp bench: S21 and S11 over the control range, each point with MF1's and MF2's Vds forced to
-either side of zero; every figure of a row is the worst of the four cases"""
+either side of zero; every figure of a row is the worst of the four cases; and the steepest S21
+slope in 5 mV steps across the pad's edge"""
 
 from dataclasses import dataclass
 
+import numpy as np
+
 from placid_meas.bench import LAW_STEPS, at_frequency, check_bias_running, figure, forced_vds, op_value, run_dir
 from placid_meas.cli import main
-from placid_meas.control import control_slope, control_span
+from placid_meas.errors import MeasureError
+from placid_meas.control import control_slope, control_span, half_swing_crossing, steep_steps
 from placid_meas.forcing import largest_current
 from placid_meas.raw import read_plot
 from placid_meas.signs import CASES, case_spread, check_forced, worst_case, worst_of_cases
@@ -19,6 +23,14 @@ EIGHTHS = tuple(range(8, -1, -1))
 # a Vds of the wrong side this far from zero is the circuit's own offset (mismatch), not the
 # forcing's; the forcing puts each device 2 uV from zero
 SETTLED_V = 0.1e-6
+# the pad's edge: the deck's DC sweep of VCTL, its N2 (MAS's gate), and S21 at 1 GHz at EDGE_POINTS
+# points EDGE_STEP_V apart from 150 mV below the edge to 50 mV above; the steep steps counted
+EDGE_DC = "sp_edge_dc.raw"
+PAD_N2 = "xdut.xatt.n2"
+EDGE_POINTS = 41
+EDGE_STEP_V = 5e-3
+EDGE_SPAN_V = (0.150, 0.050)
+STEEP_DB_PER_V = 40.0
 
 
 def raw_names(k, case):
@@ -73,6 +85,59 @@ def law(points):
     gain = [points[k].s21_db for k in LAW_STEPS]
     turnover = max(0.0, max(low - high for high, low in zip(gain[:-1], gain[1:])))
     return control_slope(vctl, gain), control_span(vctl, gain), turnover
+
+
+def edge_name(index):
+    return f"sp_edge_{index}.raw"
+
+
+def read_edge(folder):
+    """The pad's edge from the DC sweep (N2 through half its swing), and VCTL and S21 at 1 GHz at
+    each point of the sweep across it, which must be EDGE_STEP_V apart and straddle the edge."""
+    dc = read_plot(folder / EDGE_DC, "DC")
+    n2 = np.real(dc.get(PAD_N2) - dc.get("vss"))
+    edge = half_swing_crossing(np.real(dc.get("vctl")), n2)
+    vctl, gain = [], []
+    for index in range(EDGE_POINTS):
+        ac = read_plot(folder / edge_name(index), "AC Analysis")
+        setting = np.real(ac.get("vctl_set"))
+        if setting.size != 1:
+            raise MeasureError(f"{edge_name(index)}: vctl_set has {setting.size} values, not one")
+        vctl.append(float(setting[0]))
+        gain.append(float(db(at_frequency(ac.scale_values, s21(ac.get("rfout") - ac.get("vss")), F0))))
+    steps = np.diff(vctl)
+    if np.any(np.abs(steps - EDGE_STEP_V) > 1e-6 * EDGE_STEP_V):
+        raise MeasureError(f"the edge sweep's steps run from {1e3 * steps.min():.4f} to {1e3 * steps.max():.4f} mV, "
+                           f"not {1e3 * EDGE_STEP_V:g} mV")
+    below, above = EDGE_SPAN_V
+    if not (vctl[0] <= edge - below + EDGE_STEP_V and vctl[-1] >= edge + above - EDGE_STEP_V):
+        raise MeasureError(f"the edge sweep from {vctl[0]:.4f} to {vctl[-1]:.4f} V does not hold "
+                           f"{1e3 * below:g} mV below and {1e3 * above:g} mV above the edge at {edge:.4f} V")
+    return edge, np.array(vctl), np.array(gain)
+
+
+def report_edge(folder):
+    """The steepest S21 slope across the pad's edge and the steps steeper than STEEP_DB_PER_V."""
+    edge, vctl, gain = read_edge(folder)
+    print(f"edge: N2 crosses half its swing at VCTL {edge:.4f} V; S21 at 1 GHz, unforced, in "
+          f"{1e3 * EDGE_STEP_V:g} mV steps from {vctl[0]:.3f} to {vctl[-1]:.3f} V")
+    slopes = np.diff(gain) / np.diff(vctl)
+    for index, (volts, value) in enumerate(zip(vctl, gain)):
+        after = f", {slopes[index]:+7.1f} dB/V to the next" if index < slopes.size else ""
+        print(f"edge: {volts:.4f} V {value:+8.3f} dB{after}")
+    steep = steep_steps(vctl, gain, STEEP_DB_PER_V)
+    figure("pad_edge_v", edge, digits=4)
+    figure("edge_slope_max_db_per_v", steep.slope, digits=1)
+    figure("edge_slope_max_at_v", steep.at_v, digits=4)
+    figure("edge_step_max_db", steep.step_db, digits=3)
+    # S21 must rise with VCTL through the step; the smallest step says whether it does
+    figure("edge_step_min_db", float(np.min(np.diff(gain))), digits=4)
+    if steep.bounded:
+        figure(f"edge_steps_over_{STEEP_DB_PER_V:g}", steep.over, digits=0)
+    else:
+        print(f"edge: the sweep's {'first' if steep.first_over else 'last'} step is steeper than "
+              f"{STEEP_DB_PER_V:g} dB/V, so the count below is only a lower bound")
+        figure(f"edge_steps_over_{STEEP_DB_PER_V:g}_at_least", steep.over, digits=0)
 
 
 @main
@@ -135,6 +200,9 @@ def report():
     # the largest current the calibrated forcing used, into f1 or f2
     ops = [folder / raw_names(k, case)[0] for case in CASES for k in LAW_STEPS]
     figure("force_current_max_na", 1e9 * largest_current(ops), digits=3)
+
+    # the pad's edge in 5 mV steps
+    report_edge(folder)
 
 
 if __name__ == "__main__":
