@@ -17,6 +17,7 @@ import pytest
 
 from conftest import write_raw
 from test_post_noise_stab import write_noise, write_stab
+from test_post_sp import write_edge
 
 ROOT = Path(__file__).resolve().parents[1]
 LABEL = "synthetic run for the test"
@@ -96,6 +97,8 @@ def write_sp_corner(folder, skip=()):
                                                                                ("force_i2", "notype")],
                 "rows": np.array([[VDD * k / 32, 0.7, 0.7, 0.7 - mf1, 0.7 - mf1, 0.7 - mf2, 0.7 - mf2, i1, i2]]),
             }])
+    # and the sweep across the pad's edge
+    write_edge(folder)
     (folder / "cells.spice").write_text("* The cells of bench sp\n* vga_core, extracted by the project\n")
 
 
