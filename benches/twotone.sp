@@ -1,4 +1,4 @@
-placid_gain twotone: IIP3 at both ends of control, and one tone's compression at both ends
+placid_gain twotone: IIP3 at both ends of control, one tone's compression at both ends, and the per-level IIP3 at VCTL = k/8
 .include ../spice/placid_gain.spice
 .include include/board.spice
 
@@ -12,12 +12,24 @@ set levels_min = ( -20 -10 )
 set levels_p1db = ( -60 -40 -33 -30 -27 -24 -21 -18 )
 * one 1 GHz tone at minimum gain up to 0 dBm, where the output must still rise
 set levels_p1db_min = ( -40 -30 -25 -20 -17 -14 -12 -10 -8 -6 -4 -2 0 )
+* IIP3 over control, VCTL = k/8: the higher level puts -20 dBm per tone (out_level) at the output
+* through the point's small-signal gain, the lower one is 10 dB (level_step) under it; the higher
+* is capped at -24 dBm per tone (cap_out), 6 dB under the level sense's -18 dBm trip, wherever the
+* pad is not fully in, and at -10 dBm (cap_in), the minimum-gain pair's upper level, where it is
+* (N1 at 0.85 of the supply or above and N2 at 0.15 or below, against on-chip vss)
+set out_level = -20
+set level_step = 10
+set cap_out = -24
+set cap_in = -10
+set pad_full = 0.85
+set pad_empty = 0.15
 .endc
 
 vsup bvdd 0 {vdd}
 
-* tones at 1000 and 1010 MHz from 50 ohm; the control loop sets their amplitudes
-vt1 src mid dc 0 sin(0 0 1000meg)
+* tones at 1000 and 1010 MHz from 50 ohm; the control loop sets their amplitudes (and an AC volt
+* on the first for the small-signal gain)
+vt1 src mid dc 0 ac 1 sin(0 0 1000meg)
 vt2 mid 0 dc 0 sin(0 0 1010meg)
 rsrc src p1 50
 rload rfout vss 50
@@ -26,8 +38,9 @@ vctl vctlsrc 0 {vdd}
 
 * the output, the attenuator's output and the core's g1, d1 and d2 (extracted names, then the
 * schematic's; a name that does not exist is not saved, and the post script takes the one that is)
+* and, for the pad's state over control, VCTL and the attenuator's gates N1 and N2
 .save v(bvdd) v(rfout) v(vss) v(xdut.rfa) v(xdut.xcore.xs1_g1) v(xdut.xcore.xs1.g1) v(xdut.xcore.d1)
-+ v(xdut.xcore.xs2_d2) v(xdut.xcore.xs2.d2)
++ v(xdut.xcore.xs2_d2) v(xdut.xcore.xs2.d2) v(vctl) v(xdut.xatt.n1) v(xdut.xatt.n2)
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-9
 .control
@@ -78,6 +91,52 @@ foreach level $levels_p1db_min
   tran 5p 50n 0 5p
   write p1dbmin_{$level}.raw
   destroy all
+end
+
+* IIP3 over control at VCTL = k/8: the gain from one AC point at 1 GHz (unforced: it only sets the
+* levels), the pad's state from the operating point, the two levels from both (the op raw keeps
+* them), then 20 ns to settle and 100 ns of record at each level
+foreach k 8 7 6 5 4 3 2 1 0
+  let vc = $supply*$k/8
+  alter vctl dc = $&vc
+  ac lin 1 1000meg 1000meg
+  let m = db(2*(v(rfout) - v(vss)))
+  set gain = $&m
+  destroy all
+  op
+  let padn1 = v(xdut.xatt.n1) - v(vss)
+  let padn2 = v(xdut.xatt.n2) - v(vss)
+  set cap = $cap_out
+  if padn1 >= $pad_full*$supply & padn2 <= $pad_empty*$supply
+    set cap = $cap_in
+  end
+  let high = ($out_level) - ($gain)
+  if high > $cap
+    let high = $cap
+  end
+  set high = $&high
+  let gain_db = $gain
+  let pin_high = $high
+  let pin_low = ($high) - ($level_step)
+  let out_dbm = $out_level
+  let cap_dbm = $cap
+  let supply_v = $supply
+  write twotone_op_k{$k}.raw v(vctl) v(xdut.xatt.n1) v(xdut.xatt.n2) v(vss) gain_db pin_high pin_low out_dbm cap_dbm supply_v
+  destroy all
+  * the higher level (step 0), then the lower
+  foreach step 0 1
+    let level = ($high) - $step*($level_step)
+    let amp = 2*sqrt(0.1*exp(ln(10)*level/10))
+    alter @vt1[sin] = [ 0 $&amp 1000meg ]
+    alter @vt2[sin] = [ 0 $&amp 1010meg ]
+    tran 5p 120n 0 5p
+    if $step = 0
+      write twotone_k{$k}_high.raw v(rfout) v(vss)
+    else
+      write twotone_k{$k}_low.raw v(rfout) v(vss)
+    end
+    destroy all
+  end
 end
 .endc
 .end

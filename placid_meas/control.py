@@ -7,7 +7,7 @@ import numpy as np
 from placid_meas.checks import real_pair
 from placid_meas.errors import MeasureError
 
-__all__ = ["ControlSpan", "control_slope", "control_span", "half_swing_crossing", "SteepSteps", "steep_steps"]
+__all__ = ["ControlSpan", "control_slope", "control_span", "half_swing_crossing", "SteepSteps", "steep_steps", "pad_state"]
 
 
 def _law(vctl, gain_db, y_name="gains", what="a control law"):
@@ -123,3 +123,22 @@ def steep_steps(vctl, gain_db, threshold_db_per_v=40.0) -> SteepSteps:
         first_over=bool(over[0]),
         last_over=bool(over[-1]),
     )
+
+
+def pad_state(n1, n2, supply, full=0.85, empty=0.15) -> str:
+    """The input attenuator's state from its gates against on-chip VSS: "in" with the shunt switch's
+    gate N1 at full of the supply or above and the bypass's gate N2 at empty or below, "out" the
+    other way round, else "partial" (on its edge)."""
+    try:
+        n1, n2, supply, full, empty = (float(value) for value in (n1, n2, supply, full, empty))
+    except (TypeError, ValueError):
+        raise MeasureError(f"N1, N2 and the supply must be numbers, got {n1!r}, {n2!r}, {supply!r}") from None
+    if not all(np.isfinite(value) for value in (n1, n2, supply, full, empty)):
+        raise MeasureError(f"N1 {n1}, N2 {n2} and the supply {supply} must be finite")
+    if not supply > 0 or not 0 < empty < full < 1:
+        raise MeasureError(f"the supply must be positive and 0 < {empty} < {full} < 1")
+    if n1 >= full * supply and n2 <= empty * supply:
+        return "in"
+    if n2 >= full * supply and n1 <= empty * supply:
+        return "out"
+    return "partial"

@@ -160,3 +160,28 @@ def test_steep_steps_refuse_garbled_input():
         steep_steps(vctl, gain)
     with pytest.raises(MeasureError, match="41 control voltages for 40 gains"):
         steep_steps(vctl, edge_law(vctl)[:-1])
+
+
+def test_pad_state_from_its_gates():
+    from placid_meas.control import pad_state
+
+    # as the operating points give them at tt: VCTL 0.45, 0.675 and 0.9 V
+    assert pad_state(1.614, 0.006, 1.8) == "in"
+    assert pad_state(0.742, 0.021, 1.8) == "partial"
+    assert pad_state(0.212, 1.756, 1.8) == "out"
+    # both gates must be past their marks: MAS on with MAP still half on is the edge
+    assert pad_state(0.379, 1.711, 1.98) == "partial"
+    # the marks are inclusive
+    assert pad_state(0.85 * 1.62, 0.15 * 1.62, 1.62) == "in"
+
+
+@pytest.mark.parametrize("bad", [float("nan"), None, "high"])
+def test_pad_state_refuses_garbled_input(bad):
+    from placid_meas.control import pad_state
+
+    with pytest.raises(MeasureError):
+        pad_state(bad, 0.01, 1.8)
+    with pytest.raises(MeasureError):
+        pad_state(1.7, 0.01, bad)
+    with pytest.raises(MeasureError, match="supply must be positive"):
+        pad_state(1.7, 0.01, 0.0)

@@ -18,6 +18,7 @@ import pytest
 from conftest import write_raw
 from test_post_noise_stab import write_noise, write_stab
 from test_post_sp import write_edge
+from test_post_twotone import write_over_control
 
 ROOT = Path(__file__).resolve().parents[1]
 LABEL = "synthetic run for the test"
@@ -297,6 +298,8 @@ def write_twotone(folder, corner):
             "name": "Transient Analysis",
             "variables": variables + [(f"v({name})", "voltage") for name in nodes],
             "rows": np.column_stack(columns)}])
+    # the per-level IIP3 over control, VCTL = k/8
+    write_over_control(folder)
     run_post("twotone", folder)
 
 
