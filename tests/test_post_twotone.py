@@ -205,6 +205,7 @@ def test_over_control_prints_every_point(over_control):
     values, lines = over_control
     for k, (gain, iip3, _, _) in CONTROL.items():
         high, low, cap = control_levels(k)
+        assert values[f"vctl_k{k}_v"] == pytest.approx(SUPPLY * k / 8, abs=1e-4)
         assert values[f"gain_k{k}_db"] == pytest.approx(gain, abs=1e-3)
         assert (values[f"pin_k{k}_high_dbm"], values[f"pin_k{k}_low_dbm"]) == pytest.approx((high, low), abs=1e-3)
         if k == RECTIFIER_K:

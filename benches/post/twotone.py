@@ -190,6 +190,7 @@ def report_over_control(folder):
               f"{high.fund_low_dbm:.2f} / {low.fund_low_dbm:.2f} dBm; IM3 {high.im3_low_dbm:.2f}, {high.im3_high_dbm:.2f} / "
               f"{low.im3_low_dbm:.2f}, {low.im3_high_dbm:.2f} dBm; IIP3 {high.iip3_dbm:.2f} / {low.iip3_dbm:.2f} dBm; "
               f"slopes IM3 {per.im3_slope_low:.2f}, {per.im3_slope_high:.2f}, fundamental {per.fund_slope:.3f}")
+        figure(f"vctl_k{k}_v", point.vctl, digits=4)
         figure(f"gain_k{k}_db", point.gain_db, digits=3)
         figure(f"pin_k{k}_high_dbm", high.pin_dbm, digits=3)
         figure(f"pin_k{k}_low_dbm", low.pin_dbm, digits=3)
