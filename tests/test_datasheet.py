@@ -11,6 +11,7 @@ import struct
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -18,7 +19,7 @@ import pytest
 from conftest import write_raw
 from test_post_noise_stab import write_noise, write_stab
 from test_post_sp import write_edge
-from test_post_twotone import write_over_control
+from test_post_twotone import CONTROL, RECTIFIER_K, write_over_control
 
 ROOT = Path(__file__).resolve().parents[1]
 LABEL = "synthetic run for the test"
@@ -232,6 +233,8 @@ def test_generated_block_is_replaced_and_a_missing_marker_fails(ds):
 
 POSTS = ROOT / "benches" / "post"
 RUN_CORNERS = ("tt", "ss_cold")
+CORNER_VDD = {"tt": 1.8, "ss_cold": 1.62}
+CORNER_TEMP = {"tt": 27, "ss_cold": -40}
 EXTRACTED = "* The cells of the bench\n* vga_core, extracted by the project\n"
 
 
@@ -299,7 +302,7 @@ def write_twotone(folder, corner):
             "variables": variables + [(f"v({name})", "voltage") for name in nodes],
             "rows": np.column_stack(columns)}])
     # the per-level IIP3 over control, VCTL = k/8
-    write_over_control(folder)
+    write_over_control(folder, supply=CORNER_VDD[corner])
     run_post("twotone", folder)
 
 
@@ -365,18 +368,56 @@ def build_run(root):
     return root / "run", limits
 
 
+# the model's long records: its swept-gain IIP3 1.5 dB above the transistors' laws, its gain 0.2 dB
+# under them
+MODEL_IIP3_ABOVE = 1.5
+MODEL_GAIN_BELOW = 0.2
+
+
+def load_records():
+    spec = importlib.util.spec_from_file_location("records", ROOT / "tools" / "records.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_records(folder, corners=RUN_CORNERS, failures=(), drop_k=None):
+    """A long two-tone record at each corner, written by tools/records.py's own header and body
+    with its swept-gain curve set to the hand-made values."""
+    records = load_records()
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        vdd, temp = CORNER_VDD[corner], CORNER_TEMP[corner]
+        result = records.TwoToneLong()
+        result.curve = [(k, CONTROL[k][0] - MODEL_GAIN_BELOW, CONTROL[k][1] + MODEL_IIP3_ABOVE, 2.99, "")
+                        for k in range(8, -1, -1) if k != drop_k]
+        args = SimpleNamespace(corner=corner, card=f"model/cards/{corner}.spice", osdi="build/model/placid_gain.osdi")
+        lines = records.header("Two-tone records", f"make twotone-long CORNER={corner}", args, vdd, temp,
+                               "* a hand-made card", "committed", list(failures), "twotone_long.sp")
+        lines += records.twotone_body(result, vdd)
+        (folder / f"twotone_long_{corner}.md").write_text("\n".join(lines) + "\n")
+    return folder
+
+
 @pytest.fixture(scope="module")
 def fake_run(tmp_path_factory):
-    return build_run(tmp_path_factory.mktemp("fake"))
+    root = tmp_path_factory.mktemp("fake")
+    run, limits = build_run(root)
+    write_records(root / "records")
+    return run, limits
 
 
-def generate(ds, run, limits, folder):
+def records_of(run):
+    return run.parent / "records"
+
+
+def generate(ds, run, limits, folder, records=None):
     """Run the generator on a copy of the datasheet; the exit code, the PNG folder and the text."""
     md = folder / "datasheet.md"
     shutil.copy(ROOT / "docs" / "datasheet.md", md)
     out = folder / "png"
     code = ds.main([str(run), "--run-label", LABEL, "--limits", str(limits), "--config", str(CONFIG),
-                    "--out", str(out), "--md", str(md)])
+                    "--out", str(out), "--md", str(md), "--records", str(records or records_of(run))])
     return code, out, md
 
 
@@ -454,6 +495,7 @@ def copy_run(fake_run, tmp_path):
     run, limits = fake_run
     copy = tmp_path / "run"
     shutil.copytree(run, copy)
+    shutil.copytree(records_of(run), records_of(copy))
     return copy, limits
 
 
@@ -462,7 +504,7 @@ def assert_nothing_written(ds, run, limits, tmp_path, capsys, *names):
     shutil.copy(ROOT / "docs" / "datasheet.md", md)
     out = tmp_path / "png"
     code = ds.main([str(run), "--run-label", LABEL, "--limits", str(limits), "--config", str(CONFIG),
-                    "--out", str(out), "--md", str(md)])
+                    "--out", str(out), "--md", str(md), "--records", str(records_of(run))])
     err = capsys.readouterr().err
     assert code == 2
     for name in names:
@@ -506,3 +548,112 @@ def test_power_down_larger_end_must_be_the_printed_figure(ds, fake_run, tmp_path
     log = run / "spec" / "startup" / "tt" / "post.log"
     log.write_text(log.read_text().replace("idd_off_ua = 0.000256", "idd_off_ua = 0.000245"))
     assert_nothing_written(ds, run, limits, tmp_path, capsys, "idd_off_ua", "not the larger")
+
+
+# ------------------------------------------------------------ the IIP3 over control beside the model
+
+
+def control_rows(text, corner):
+    """The rows of one corner's table in the iip3_control block, by k."""
+    body = block(text, "iip3_control")
+    part = body[body.index(f"{corner}: the model's figures from"):]
+    rows = {}
+    for line in part.splitlines()[1:]:
+        if line.startswith("| ") and line[2].isdigit():
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            rows[int(cells[0])] = cells
+        elif rows and not line.startswith("|"):
+            break
+    return rows
+
+
+def test_iip3_over_control_beside_the_model(ds, fake_run, tmp_path):
+    run, limits = fake_run
+    code, out, md = generate(ds, run, limits, tmp_path)
+    assert code == 0
+    check_png(out / ds.PNG_NAMES["fig7"])
+    text = md.read_text()
+    body = block(text, "iip3_control")
+    assert "-20 dBm per tone at the output" in body and "-24 dBm" in body and "-10 dBm where it is" in body
+    for corner in RUN_CORNERS:
+        assert f"{corner}: the model's figures from twotone_long_{corner}.md" in body
+        rows = control_rows(text, corner)
+        assert sorted(rows) == list(range(9))
+        printed = printed_figures(run / "spec" / "twotone" / corner / "post.log")
+        for k, cells in rows.items():
+            gain, iip3 = CONTROL[k][:2]
+            assert float(cells[1]) == pytest.approx(CORNER_VDD[corner] * k / 8, abs=1e-3)
+            assert cells[2] == {0: "in", 1: "in", 2: "in", 3: "edge"}.get(k, "out")
+            assert cells[3] == f"{printed[f'pin_k{k}_high_dbm']:.2f} / {printed[f'pin_k{k}_low_dbm']:.2f}"
+            # the model's gain 0.2 dB under the transistors', its IIP3 as its record holds it
+            assert float(cells[6]) == pytest.approx(-MODEL_GAIN_BELOW, abs=0.006)
+            assert float(cells[11]) == pytest.approx(iip3 + MODEL_IIP3_ABOVE, abs=0.006)
+            higher, lower = (float(value) for value in cells[12].split(" / "))
+            assert higher == pytest.approx(float(cells[11]) - printed[f"iip3_k{k}_dbm"], abs=0.006)
+            assert lower == pytest.approx(float(cells[11]) - printed[f"iip3_k{k}_low_dbm"], abs=0.006)
+            if k != RECTIFIER_K:
+                # a cubic: the transistors' per-level IIP3 is the law's, less half its fundamental's
+                # two-tone compression, 1 - 3 (A / A_iip3)^2; the model stands 1.5 dB above the law
+                squeeze = 20 * math.log10(1 - 3 * 10 ** ((printed[f"pin_k{k}_high_dbm"] - iip3) / 10))
+                assert higher == pytest.approx(MODEL_IIP3_ABOVE - squeeze / 2, abs=0.02)
+                assert cells[9] == f"{printed[f'im3_slope_k{k}_low']:.2f} / {printed[f'im3_slope_k{k}_high']:.2f}"
+    # the degree-two term at k = 6 gives slopes of 2 and the points' range says so
+    assert "IM3 slopes run from 2.00 to 3.00 dB/dB" in body
+    assert "its pair -40 / -30 dBm per tone" in body
+    assert "Figure 7" in block(text, "fig7") and "fig7_iip3_over_control.png" in block(text, "fig7")
+
+
+def test_a_missing_model_record_stops_the_generator(ds, fake_run, tmp_path, capsys):
+    run, limits = copy_run(fake_run, tmp_path)
+    (records_of(run) / "twotone_long_ss_cold.md").unlink()
+    assert_nothing_written(ds, run, limits, tmp_path, capsys, "twotone_long_ss_cold.md", "no such model record")
+
+
+@pytest.mark.parametrize("garble, message", [
+    ("failed", "not complete"),
+    ("no_k", "lacks k = 3"),
+    ("other_corner", "not of ss_cold"),
+    ("no_number", "holds no number"),
+    ("no_table", "no section"),
+])
+def test_a_garbled_model_record_stops_the_generator(ds, fake_run, tmp_path, capsys, garble, message):
+    run, limits = copy_run(fake_run, tmp_path)
+    path = records_of(run) / "twotone_long_ss_cold.md"
+    if garble == "failed":
+        write_records(records_of(run), corners=("ss_cold",), failures=("swept gain, k = 3: a refused pair",))
+    elif garble == "no_k":
+        write_records(records_of(run), corners=("ss_cold",), drop_k=3)
+    elif garble == "other_corner":
+        path.write_text(path.read_text().replace("| corner | ss_cold:", "| corner | tt:"))
+    elif garble == "no_number":
+        text = path.read_text()
+        row = next(line for line in text.splitlines() if line.startswith("| 5 | 1.0125 |"))
+        cells = row.split("|")
+        cells[4] = " — "
+        path.write_text(text.replace(row, "|".join(cells)))
+    elif garble == "no_table":
+        path.write_text(path.read_text().replace("## Swept-gain IIP3", "## Swept gain"))
+    assert_nothing_written(ds, run, limits, tmp_path, capsys, "twotone_long_ss_cold.md", message)
+
+
+def test_missing_control_figure_stops_the_generator(ds, fake_run, tmp_path, capsys):
+    run, limits = copy_run(fake_run, tmp_path)
+    log = run / "spec" / "twotone" / "tt" / "post.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith("iip3_k4_dbm")))
+    assert_nothing_written(ds, run, limits, tmp_path, capsys, "twotone/tt/post.log", "iip3_k4_dbm")
+
+
+def test_control_figure_that_its_raws_do_not_give_stops_the_generator(ds, fake_run, tmp_path, capsys):
+    run, limits = copy_run(fake_run, tmp_path)
+    log = run / "spec" / "twotone" / "ss_cold" / "post.log"
+    log.write_text(re.sub(r"iip3_k6_low_dbm = \S+", "iip3_k6_low_dbm = -30.00", log.read_text()))
+    assert_nothing_written(ds, run, limits, tmp_path, capsys, "iip3_k6_low_dbm", "not of one run")
+
+
+def test_plot_of_iip3_over_control_is_small_and_names_the_run(ds, tmp_path):
+    control = {"tt": {k: {"vctl": 1.8 * k / 8, "gain": CONTROL[k][0], "iip3_high": CONTROL[k][1],
+                          "iip3_low": CONTROL[k][1] - 3} for k in range(9)}}
+    model = {"tt": {"rows": {k: {"vctl": 1.8 * k / 8, "gain": CONTROL[k][0] - 0.2, "iip3": CONTROL[k][1] + 2}
+                             for k in range(9)}, "pair": (-40.0, -30.0)}}
+    ds.plot_iip3_over_control(control, model, LABEL, "extracted core", tmp_path / "fig7.png")
+    check_png(tmp_path / "fig7.png")

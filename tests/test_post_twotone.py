@@ -156,13 +156,13 @@ def control_law(k):
     return lambda x: a1 * x + a3 * x**3
 
 
-def write_control_point(folder, k, levels=None, op_drop=(), cap=None, out_dbm=-20.0):
+def write_control_point(folder, k, levels=None, op_drop=(), cap=None, out_dbm=-20.0, supply=SUPPLY):
     high, low, rule_cap = control_levels(k)
     high, low = levels if levels is not None else (high, low)
     gain, _, n1, n2 = CONTROL[k]
-    values = {"vctl": SUPPLY * k / 8, "xdut.xatt.n1": n1 + 0.005, "xdut.xatt.n2": n2 + 0.005, "vss": 0.005,
+    values = {"vctl": supply * k / 8, "xdut.xatt.n1": n1 + 0.005, "xdut.xatt.n2": n2 + 0.005, "vss": 0.005,
               "gain_db": gain, "pin_high": high, "pin_low": low, "out_dbm": out_dbm,
-              "cap_dbm": rule_cap if cap is None else cap, "supply_v": SUPPLY}
+              "cap_dbm": rule_cap if cap is None else cap, "supply_v": supply}
     names = [name for name in values if name not in op_drop]
     variables = [(f"v({name})" if name in ("vctl", "xdut.xatt.n1", "xdut.xatt.n2", "vss") else name,
                   "voltage" if name in ("vctl", "xdut.xatt.n1", "xdut.xatt.n2", "vss") else "notype")
@@ -179,10 +179,11 @@ def write_control_point(folder, k, levels=None, op_drop=(), cap=None, out_dbm=-2
             "rows": np.column_stack([time, law(x), np.zeros_like(time)])}])
 
 
-def write_over_control(folder):
-    """Every k/8 point as the deck writes it, on the laws of CONTROL."""
+def write_over_control(folder, supply=SUPPLY):
+    """Every k/8 point as the deck writes it, on the laws of CONTROL (the pads' states hold at any
+    supply from 1.62 to 1.98 V)."""
     for k in CONTROL:
-        write_control_point(folder, k)
+        write_control_point(folder, k, supply=supply)
 
 
 @pytest.fixture(scope="module")

@@ -14,6 +14,11 @@ script with an error: it never draws an empty plot.
 
 FILE is a later level sweep of the Verilog-A model, CSV with the header
 end,pin_dbm,fund_dbm,im3_dbm (end is max or min); it is drawn as lines labelled "model".
+
+The IIP3 over control (Figure 7 and its table) sets the transistors' per-level IIP3 at VCTL = k/8
+of the supply at every corner, from the twotone bench's printed figures and raws, beside the
+Verilog-A model's swept-gain IIP3 from its long record of each corner (--records, default
+docs/records: twotone_long_CORNER.md), with the model's difference at each point.
 """
 
 import argparse
@@ -61,6 +66,7 @@ PNG_NAMES = {
     "fig3": "fig3_nf_vs_gain.png",
     "fig4": "fig4_twotone.png",
     "fig5": "fig5_min_gain_compression.png",
+    "fig7": "fig7_iip3_over_control.png",
 }
 
 
@@ -358,7 +364,113 @@ def read_model_sweep(path):
     return sweep
 
 
-def collect(run):
+# the figures that the twotone post script prints at each k/8 point, and their digits
+CONTROL_FIGURES = {"vctl": ("vctl_k{k}_v", 4), "gain": ("gain_k{k}_db", 3), "pin_high": ("pin_k{k}_high_dbm", 3),
+                   "pin_low": ("pin_k{k}_low_dbm", 3), "iip3_high": ("iip3_k{k}_dbm", 2),
+                   "iip3_low": ("iip3_k{k}_low_dbm", 2), "im3_slope_low": ("im3_slope_k{k}_low", 3),
+                   "im3_slope_high": ("im3_slope_k{k}_high", 3), "fund_slope": ("fund_slope_k{k}", 3),
+                   "pad_in": ("pad_in_k{k}", 0), "pad_out": ("pad_out_k{k}", 0)}
+# the model's long record: its heading, the swept-gain table's heading and its columns
+RECORD_NAME = "twotone_long_{corner}.md"
+RECORD_SECTION = "## Swept-gain IIP3"
+RECORD_COLUMNS = ["k", "VCTL (V)", "gain (dB)", "IIP3 (dBm)", "IM3 slope (worse side)", "note"]
+RECORD_COMPLETE = "complete, every figure produced"
+# a VCTL of the record against the transistors' at the same k
+VCTL_TOLERANCE_V = 1e-3
+
+
+def read_over_control(run, corner):
+    """The transistors' per-level IIP3 at each k/8 point at one corner: the twotone bench's printed
+    figures, each checked against its raws as benches/post/twotone.py forms them."""
+    where = run.spec / "twotone" / corner / "post.log"
+    printed = run.printed("twotone", corner)
+    folder = run.corner_dir("twotone", corner)
+    points = {}
+    for k in CONTROL_STEPS:
+        values = {}
+        for key, (name, _) in CONTROL_FIGURES.items():
+            name = name.format(k=k)
+            if name not in printed:
+                raise DatasheetError(f"{where} has no figure {name}")
+            values[key] = printed[name]
+        again = TWOTONE_POST.read_control_point(folder, k)
+        formed = {"vctl": again.vctl, "gain": again.gain_db, "pin_high": again.levels.high.pin_dbm,
+                  "pin_low": again.levels.low.pin_dbm, "iip3_high": again.levels.high.iip3_dbm,
+                  "iip3_low": again.levels.low.iip3_dbm, "im3_slope_low": again.levels.im3_slope_low,
+                  "im3_slope_high": again.levels.im3_slope_high, "fund_slope": again.levels.fund_slope,
+                  "pad_in": 1.0 if again.pad == "in" else 0.0, "pad_out": 1.0 if again.pad == "out" else 0.0}
+        for key, value in formed.items():
+            name, digits = CONTROL_FIGURES[key]
+            if not agrees(values[key], value, digits):
+                raise DatasheetError(f"{where}: {name.format(k=k)} = {values[key]:g}, but its raws give {value:.4f}: the "
+                                     "log and the raws are not of one run")
+        values["pad"] = again.pad
+        points[k] = values
+    return points
+
+
+def record_cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def read_model_control(path, corner, vdd):
+    """The Verilog-A model's swept-gain IIP3 from its long record at one corner: the record's date,
+    commit and card, and by k its VCTL, gain, IIP3 and IM3 slope. The record must be complete, of
+    this corner, and hold every k/8 point once with a number in each column."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such model record (make twotone-long CORNER={corner})")
+    lines = path.read_text().splitlines()
+    facts = {}
+    for line in lines:
+        cells = record_cells(line) if line.startswith("|") else []
+        if len(cells) == 2 and cells[0] in ("date", "commit", "corner", "card", "result"):
+            facts.setdefault(cells[0], cells[1])
+    for key in ("date", "commit", "corner", "card", "result"):
+        if key not in facts:
+            raise DatasheetError(f"{path}: the record's header has no {key}")
+    if facts["result"] != RECORD_COMPLETE:
+        raise DatasheetError(f"{path}: the record's result is {facts['result']!r}, not complete")
+    if facts["corner"].split(":")[0].strip() != corner:
+        raise DatasheetError(f"{path}: a record of {facts['corner']}, not of {corner}")
+    if RECORD_SECTION not in lines:
+        raise DatasheetError(f"{path}: no section '{RECORD_SECTION}'")
+    start = lines.index(RECORD_SECTION)
+    table = []
+    for line in lines[start + 1:]:
+        if line.startswith("## "):
+            break
+        if line.startswith("|"):
+            table.append(record_cells(line))
+    if len(table) < 2 or table[0] != RECORD_COLUMNS:
+        raise DatasheetError(f"{path}: the swept-gain table's columns are not {', '.join(RECORD_COLUMNS)}")
+    section = "\n".join(lines[start + 1:])
+    pair = re.search(r"the pair (-?\d+(?:\.\d+)?) / (-?\d+(?:\.\d+)?) dBm", section)
+    if not pair:
+        raise DatasheetError(f"{path}: the swept-gain section names no pair of levels")
+    rows = {}
+    for cells in table[2:]:
+        if len(cells) != len(RECORD_COLUMNS):
+            raise DatasheetError(f"{path}: swept-gain row {' | '.join(cells)!r} has {len(cells)} cells")
+        try:
+            k = int(cells[0])
+            vctl, gain, iip3, slope = (float(cell) for cell in cells[1:5])
+        except ValueError:
+            raise DatasheetError(f"{path}: swept-gain row for k = {cells[0]} holds no number where one is needed: "
+                                 f"{' | '.join(cells)}") from None
+        if k in rows:
+            raise DatasheetError(f"{path}: k = {k} twice in the swept-gain table")
+        if abs(vctl - vdd * k / 8) > VCTL_TOLERANCE_V:
+            raise DatasheetError(f"{path}: k = {k} at VCTL {vctl:g} V, not {vdd * k / 8:g} V of {corner}'s supply")
+        rows[k] = {"vctl": vctl, "gain": gain, "iip3": iip3, "im3_slope": slope}
+    missing = [k for k in CONTROL_STEPS if k not in rows]
+    if missing:
+        raise DatasheetError(f"{path}: the swept-gain table lacks k = {', '.join(str(k) for k in missing)}")
+    return {"path": path, "date": facts["date"], "commit": facts["commit"], "card": facts["card"], "rows": rows,
+            "pair": (float(pair.group(1)), float(pair.group(2)))}
+
+
+def collect(run, records):
     """Every number the figures draw, read before any file is written."""
     data = {"sp": {}, "stab": {}, "nf": {}}
     for corner in run.corners:
@@ -369,6 +481,17 @@ def collect(run):
     data["min_sweep"] = {corner: read_min_sweep(run.corner_dir("twotone", corner))
                          for corner in run.bench_corners("twotone")}
     data["large"] = {corner: large_signal(run, corner, sweep) for corner, sweep in data["min_sweep"].items()}
+    data["control"] = {corner: read_over_control(run, corner) for corner in run.bench_corners("twotone")}
+    vdd = {corner["name"]: float(corner["vdd"]) for corner in run.limits["corner"]}
+    data["model_control"] = {corner: read_model_control(Path(records) / RECORD_NAME.format(corner=corner), corner,
+                                                        vdd[corner])
+                             for corner in data["control"]}
+    for corner, points in data["control"].items():
+        for k, point in points.items():
+            model_vctl = data["model_control"][corner]["rows"][k]["vctl"]
+            if abs(point["vctl"] - model_vctl) > VCTL_TOLERANCE_V:
+                raise DatasheetError(f"{corner}, k = {k}: the transistors ran at VCTL {point['vctl']:g} V, the model's "
+                                     f"record at {model_vctl:g} V")
     data["netlist"] = {bench: run.netlist(bench) for bench in ("sp", "stab", "noise", "twotone")}
     data["s11_limit"] = next(row["max"] for row in run.limits["spec"] if row["name"] == "s11")
     return data
@@ -558,6 +681,42 @@ def plot_min_compression(sweeps, large, label, netlist, path):
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="upper left")
     save(figure, path, label, left=0.1)
+
+
+def plot_iip3_over_control(control, model, label, netlist, path):
+    """Figure 7: gain and per-level IIP3 against VCTL at the k/8 points, one colour per corner: the
+    transistors' IIP3 at the bench's higher level (filled) and 10 dB under it (open), and the
+    Verilog-A model's swept-gain record (dashed)."""
+    title = ("Figure 7. Gain and IIP3 against VCTL (twotone bench, per-level IIP3 at k/8 of VDD)\n"
+             "dashed: Verilog-A model, long two-tone records")
+    figure, (left, right) = new_figure(title, label, netlist, 2)
+    for corner, points in control.items():
+        colour = CORNER_COLOURS.get(corner)
+        ks = sorted(points)
+        vctl = [points[k]["vctl"] for k in ks]
+        rows = model[corner]["rows"]
+        left.plot(vctl, [points[k]["gain"] for k in ks], "o-", ms=3.5, lw=1.3, color=colour, label=corner)
+        left.plot([rows[k]["vctl"] for k in ks], [rows[k]["gain"] for k in ks], "x--", ms=4, lw=1, color=colour)
+        right.plot(vctl, [points[k]["iip3_high"] for k in ks], "o-", ms=3.5, lw=1.3, color=colour)
+        right.plot(vctl, [points[k]["iip3_low"] for k in ks], "o:", ms=3.5, mfc="white", lw=0.9, color=colour)
+        right.plot([rows[k]["vctl"] for k in ks], [rows[k]["iip3"] for k in ks], "x--", ms=4, lw=1, color=colour)
+    out = TWOTONE_POST.OUT_LEVEL_DBM
+    right.plot([], [], "o-", ms=3.5, color="0.3", label=f"transistors, {out:g} dBm out per tone (or the cap)")
+    right.plot([], [], "o:", ms=3.5, mfc="white", color="0.3", label=f"transistors, {TWOTONE_POST.LEVEL_STEP_DB:g} dB lower")
+    pairs = sorted({record["pair"] for record in model.values()})
+    right.plot([], [], "x--", ms=4, color="0.3",
+               label="model, " + ", ".join(f"{low:g} / {high:g}" for low, high in pairs) + " dBm per tone")
+    left.set_ylabel("gain at 1 GHz (dB)")
+    right.set_ylabel("IIP3 (dBm)")
+    for axis in (left, right):
+        axis.set_xlabel("VCTL (V), k/8 of the corner's VDD")
+        axis.grid(alpha=0.3)
+    left.legend(fontsize=7, loc="upper left")
+    # room above the curves for the legend
+    bottom, top = right.get_ylim()
+    right.set_ylim(bottom, top + 0.4 * (top - bottom))
+    right.legend(fontsize=6.5, loc="upper right")
+    save(figure, path, label, top=0.8)
 
 
 # ---------------------------------------------------------------- generated text
@@ -868,6 +1027,56 @@ def large_block(run, large):
             + "\n".join(lines) + "\n\n" + " ".join(sentences) + "\n")
 
 
+PAD_WORDS = {"in": "in", "out": "out", "partial": "edge"}
+
+
+def control_iip3_block(run, control, model):
+    """The transistors' per-level IIP3 at each k/8 point and corner beside the model's swept-gain
+    record, with the model's difference from the transistors at each point."""
+    post = TWOTONE_POST
+    parts = [source_line(run, "the twotone bench's printed figures and raws")]
+    parts.append(
+        f"Two tones at 1000 and 1010 MHz at VCTL = k/8 of VDD. The higher input level puts {post.OUT_LEVEL_DBM:g} dBm "
+        f"per tone at the output through the point's small-signal gain, capped at {post.CAP_OUT_DBM:g} dBm per tone "
+        f"where the input attenuator is not fully in (6 dB under the level sense's -18 dBm trip) and at "
+        f"{post.CAP_IN_DBM:g} dBm where it is; the lower level is {post.LEVEL_STEP_DB:g} dB under it. IIP3 is per level, "
+        "Pin + (Pfund - PIM3) / 2 on the worse IM3 side; the slopes are in dB/dB between the two levels. The model's "
+        "columns are from its long two-tone record at each corner (one cubic; its IIP3 from the pair of levels that "
+        "the record names, its gain from the lower one), named under each table; model - transistors is the model's "
+        "figure less the transistors' at the same k.\n\n")
+    differences = []
+    for corner, points in control.items():
+        record = model[corner]
+        low, high = record["pair"]
+        parts.append(f"{corner}: the model's figures from {record['path'].name}, made {record['date']} on commit "
+                     f"{record['commit']} with the card {record['card']}; its pair {low:g} / {high:g} dBm per "
+                     "tone.\n\n")
+        lines = ["| k | VCTL (V) | pad | input per tone, higher / lower (dBm) | gain (dB) | gain, model (dB) | "
+                 "gain, model - transistors (dB) | IIP3 at the higher level (dBm) | IIP3 at the lower level (dBm) | "
+                 "IM3 slope, 990 / 1020 MHz | fundamental slope | IIP3, model (dBm) | IIP3, model - transistors, "
+                 "higher / lower level (dB) |", "|---|" + "---|" * 12]
+        for k in sorted(points, reverse=True):
+            point, row = points[k], record["rows"][k]
+            high, low = row["iip3"] - point["iip3_high"], row["iip3"] - point["iip3_low"]
+            differences.append((abs(high), high, corner, k))
+            lines.append(
+                f"| {k} | {point['vctl']:.3f} | {PAD_WORDS[point['pad']]} | {point['pin_high']:.2f} / {point['pin_low']:.2f} "
+                f"| {point['gain']:.2f} | {row['gain']:.2f} | {row['gain'] - point['gain']:+.2f} | "
+                f"{point['iip3_high']:.2f} | {point['iip3_low']:.2f} | {point['im3_slope_low']:.2f} / "
+                f"{point['im3_slope_high']:.2f} | {point['fund_slope']:.3f} | {row['iip3']:.2f} | {high:+.2f} / {low:+.2f} |")
+        parts.append("\n".join(lines) + "\n\n")
+    worst = max(differences)
+    lowest = min(((point["iip3_high"], corner, k) for corner, points in control.items() for k, point in points.items()))
+    slopes = [slope for points in control.values() for point in points.values()
+              for slope in (point["im3_slope_low"], point["im3_slope_high"])]
+    parts.append(
+        f"The transistors' lowest IIP3 at the higher level is {lowest[0]:.2f} dBm ({lowest[1]}, k = {lowest[2]}); the "
+        f"IM3 slopes run from {min(slopes):.2f} to {max(slopes):.2f} dB/dB over the points. The model's IIP3 differs "
+        f"from the transistors' at the higher level by up to {worst[1]:+.2f} dB ({worst[2]}, k = {worst[3]}). The "
+        f"transistors were simulated on the {run.netlist('twotone')}.\n")
+    return "".join(parts)
+
+
 def startup_block(run):
     text, values = corner_table(run, "func", [("VG settled after EN rises (us)", "vg_settle_us", 3),
                                               ("VG settled after VCTL falls to 0 V (us)", "vg_step_settle_us", 3)])
@@ -892,6 +1101,17 @@ def figure_caption(run, number_, what, bench_words, netlist):
             f"Generated by {GENERATOR} (make datasheet).*\n")
 
 
+def fig7_block(run, model, netlist):
+    """Figure 7's picture and caption; the picture stands inside the generated block, so the sheet
+    shows none until a run has drawn it."""
+    records = ", ".join(f"{record['path'].name} (commit {record['commit']})" for record in model.values())
+    return (f"![Figure 7: gain and IIP3 against VCTL over the corners](datasheet/{PNG_NAMES['fig7']})\n\n"
+            + figure_caption(run, 7, "gain at 1 GHz and per-level IIP3 against VCTL at k/8 of VDD, one colour per "
+                             f"corner; filled points at {TWOTONE_POST.OUT_LEVEL_DBM:g} dBm per tone out (or the cap), "
+                             f"open points {TWOTONE_POST.LEVEL_STEP_DB:g} dB lower; dashed lines the Verilog-A model's "
+                             f"swept-gain IIP3 from its long records, {records}", "twotone bench", netlist))
+
+
 def update_text(run, data, md_path, model_path=None):
     text = md_path.read_text()
     nl = data["netlist"]
@@ -906,6 +1126,8 @@ def update_text(run, data, md_path, model_path=None):
         "powerdown": powerdown_block(run),
         "large": large_block(run, data["large"]),
         "startup": startup_block(run),
+        "iip3_control": control_iip3_block(run, data["control"], data["model_control"]),
+        "fig7": fig7_block(run, data["model_control"], nl["twotone"]),
         "fig1": figure_caption(run, 1, f"S21 and S11 at 1 GHz against VCTL at the {len(LAW_STEPS)} control "
                                f"points k/{LAW_STEPS[0]} of VDD, one curve per corner, each point the worst of MF1's "
                                "and MF2's four forced Vds cases", "sp bench", nl["sp"]),
@@ -949,6 +1171,8 @@ def main(argv=None):
     parser.add_argument("--md", default=str(ROOT / "docs" / "datasheet.md"),
                         help="datasheet whose generated blocks are rewritten; empty for none")
     parser.add_argument("--model-twotone", default="", help="the Verilog-A model's level sweep, CSV")
+    parser.add_argument("--records", default=str(ROOT / "docs" / "records"),
+                        help="folder of the model's long records, twotone_long_CORNER.md")
     args = parser.parse_args(argv)
     if not args.run_label.strip():
         parser.error("--run-label must name the run")
@@ -956,7 +1180,7 @@ def main(argv=None):
     try:
         run = Run(args.run, args.run_label.strip(), args.limits, args.config)
         model = read_model_sweep(args.model_twotone) if args.model_twotone else None
-        data = collect(run)
+        data = collect(run, args.records)
         md_path = Path(args.md) if args.md else None
         text = update_text(run, data, md_path, args.model_twotone) if md_path else None
     except (DatasheetError, MeasureError, OSError, KeyError) as error:
@@ -972,6 +1196,7 @@ def main(argv=None):
     plot_twotone(*data["twotone"], run.label, nl["twotone"], out / PNG_NAMES["fig4"], model=model,
                  min_sweep=data["min_sweep"].get("tt"))
     plot_min_compression(data["min_sweep"], data["large"], run.label, nl["twotone"], out / PNG_NAMES["fig5"])
+    plot_iip3_over_control(data["control"], data["model_control"], run.label, nl["twotone"], out / PNG_NAMES["fig7"])
     if text is not None:
         md_path.write_text(text)
     for name in PNG_NAMES.values():
