@@ -4,13 +4,13 @@ Reads the run's raw files through placid_meas with the bench post scripts' own f
 twotone and stab post scripts are imported, so their FFT windows, tones and port voltages are
 the ones the run's figures came from), each bench's printed figures (post.log), and
 spec/values.csv with the limits file (and the project's own rows of the configuration) through
-tools/results_table.py. Writes five small PNGs into docs/datasheet/ and the run-dependent text of
+tools/results_table.py. Writes six small PNGs into docs/datasheet/ and the run-dependent text of
 docs/datasheet.md between its marker comments.
 Everything is read before anything is written, and a missing or unreadable input stops the
 script with an error: it never draws an empty plot.
 
     python tools/datasheet.py [RUN] --run-label "sign-off run of commit abc1234, 2026-12-23"
-        [--model-twotone FILE]
+        [--model-twotone FILE] [--records FOLDER]
 
 FILE is a later level sweep of the Verilog-A model, CSV with the header
 end,pin_dbm,fund_dbm,im3_dbm (end is max or min); it is drawn as lines labelled "model".
