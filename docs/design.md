@@ -189,10 +189,45 @@ fundamentals and the contributor table below show stage 2 dominating the minimum
 and the maximum-gain OIP3 moving from 5.5 dBm (ss_cold) to 12.0 dBm (ff_hot) with the corner
 (*Design failures*, entry 14, with the three attempts at the minimum-gain end).
 
+Between the ends of control the twotone bench gives a per-level IIP3, Pin + (Pfund - PIM3) / 2 on
+the worse IM3 side, at VCTL = k/8 of the supply. At each point the deck reads the small-signal gain
+(one AC point at 1 GHz) and sets the higher level so that the output carries -20 dBm per tone, and
+a second 10 dB lower for the slopes. The higher level is capped at -24 dBm per tone, 6 dB under the
+level sense's -18 dBm trip, wherever the input attenuator is not fully in (N1 at 0.85 of the
+supply or above and N2 at 0.15 or below), and at -10 dBm where it is. No point is refused for its
+slope. From `signoff sim ... twotone` at tt and ss_cold on commit e44b7c3 (2026-12-23, extracted
+core), IIP3 at the higher / lower level and the IM3 slope (990 MHz side):
+
+| k | tt: pad | tt: IIP3 (dBm) | tt: slope | ss_cold: pad | ss_cold: IIP3 (dBm) | ss_cold: slope |
+|---|---|---|---|---|---|---|
+| 8 | out | -12.55 / -17.13 | 2.09 | out | -17.30 / -16.53 | 3.19 |
+| 7 | out | -12.52 / -17.26 | 2.06 | out | -22.08 / -22.69 | 2.93 |
+| 6 | out | -22.51 / -25.11 | 2.44 | out | -25.32 / -27.22 | 2.55 |
+| 5 | out | -16.35 / -20.54 | 2.11 | out | -18.47 / -21.95 | 2.22 |
+| 4 | out | -8.41 / -12.87 | 2.07 | out | -11.45 / -14.38 | 2.35 |
+| 3 | edge, capped | 2.52 / -3.04 | 1.91 | edge, capped | 3.32 / -0.78 | 2.17 |
+| 2 | in, capped | 10.98 / 11.14 | 3.01 | in, capped | 7.40 / 6.60 | 2.80 |
+| 1 | in, capped | 11.08 / 11.24 | 3.01 | in, capped | 7.54 / 7.07 | 2.87 |
+| 0 | in, capped | 11.07 / 11.23 | 3.01 | in, capped | 7.56 / 7.17 | 2.88 |
+
+The per-tone input runs from -42.8 dBm at maximum gain (tt) to the caps. With the pad in, IM3
+grows 2.8 to 3.0 dB/dB; with it out, at tt, 2.1 dB/dB even at maximum gain, where MF is off but
+the bypass switch MAS sits at Vds = 0 in series with the input (which of the two sets the term
+there was not isolated), so the -40 / -30 dBm pair's 3.07 dB/dB there is a larger signal's cubic
+over that term. At ss_cold the cubic dominates at maximum gain (3.19 dB/dB). The IIP3 is lowest at k = 6 (VCTL 1.35 V at tt,
+1.215 V at ss_cold), -22.5 and -25.3 dBm, 8 to 10 dB under the maximum-gain figure. From k = 6
+down to 4 the fundamental grows 0.92 to 0.97 dB/dB and the output at the higher level falls 0.5 to
+1.1 dB short of -20 dBm: stage 2 near its null (*Strong signals at minimum gain*). The Verilog-A
+model's swept record (one cubic, -40 / -30 dBm per tone) stands 7.9 to 11.9 dB above these
+figures at k = 5 and 6; the datasheet prints its difference at every point and corner. ss_hot and
+ff_hot were not run here.
+
 The kit's nfet_01v8_lvt has a term in Vds abs(Vds) at Vds = 0, where MF sits. `make triode-check`
 shows it on a lone MF2-sized device (ngspice in the kit's compatibility mode): d2I/dVds2 jumps
 from -0.20 S/V just below Vds = 0 to -0.51 S/V just above at Vgs 1.2 V, and two tones across it
-give IM3 growing 2.0 dB/dB. With MF off at maximum gain the term no longer matters there.
+give IM3 growing 2.0 dB/dB. With MF off at maximum gain the term was taken not to matter there;
+the per-level IIP3 above shows IM3 still growing 2.1 dB/dB at maximum gain at tt under -43 dBm per
+tone (*Both sides of Vds = 0*, the lone device).
 
 ## Distortion by device
 
@@ -288,6 +323,22 @@ that MF sets, so the law gains its 17 dB at the bottom in one steep step: 11.7 d
 neighbouring of the 33 points at tt, 5.2 to 8.1 dB elsewhere. A level loop must treat that step as
 a range change; a pad in segments with staggered thresholds would spread it.
 
+The sp bench reads the step in 5 mV steps of VCTL: it finds the edge in a DC sweep (N2 through
+half its swing), then takes S21 at 1 GHz, unforced, at 41 points from 150 mV below the edge to
+50 mV above. MAS turning on makes the steepest step; MAP turning off spreads the steep part 100 to
+120 mV below the edge, hence the width. From `signoff sim ... sp` at tt and ss_cold on commit
+e44b7c3 (2026-12-23):
+
+| corner | edge (N2) | steepest slope | at | that step | steps over 40 dB/V | smallest step |
+|---|---|---|---|---|---|---|
+| tt | 0.7228 V | 476.4 dB/V | 0.7175 V | 2.382 dB | 26 of 40 | +0.099 dB |
+| ss_cold | 0.7301 V | 481.6 dB/V | 0.7275 V | 2.408 dB | 22 of 40 | +0.032 dB |
+
+S21 rises at every step across the edge at both corners. A scratch run of a wider sweep, 180 mV
+below the edge to 40 mV above, at ss_hot and ff_hot (2026-12-23, uncommitted sources on commit
+57045a9) gave 363.0 dB/V at 0.6575 V with 30 steps over 40 dB/V, and 349.0 dB/V at 0.7125 V with
+23.
+
 The pad costs at maximum gain, from scratch copies of the sign-off run's sp and noise folders with
 the attenuator replaced by a 1 mohm short (2026-12-23), the worst of the four forced cases:
 
@@ -329,6 +380,28 @@ or the source (Cdd 262.6 against 324.5 fF, Cbd 122.6 against 234.2 fF at 0.9 V).
 model is not symmetric at Vds = 0; BSIM4 exchanges source and drain for Vds < 0 and reports its own
 capacitances in that frame, so they print the same at both signs and only the terminal matrix
 shows the jump.
+
+The kit's model is not analytic at Vds = 0 in its current either. `make triode-check` also drives a
+lone nfet_01v8_lvt of 5 / 0.15 um (one finger) at Vgs 0.45 V, source at 0.5 V and body at 0 V, with
+two tones at 1000 and 1010 MHz straight across drain and source, and reads the drain current's
+products at 990 and 1020 MHz against their nearer tones (run of 2026-12-23 on commit e44b7c3, tt,
+the kit's compatibility mode; the worse product):
+
+| Vds | IM3 at 2 mV per tone | IM3 at 32 mV per tone | IM3 slope, 2 to 32 mV |
+|---|---|---|---|
+| 0 | -68.38 dBc | -41.36 dBc | 2.12 dB/dB |
+| 0.1 V | -98.07 dBc | -47.64 dBc | 3.09 dB/dB |
+
+At Vds = 0.1 V the products grow as a cubic's (3.01 dB/dB from 2 to 8 mV); at Vds = 0 they grow
+2 dB/dB and stand 30 dB higher at 2 mV per tone. A physical channel current is analytic through
+Vds = 0: source and drain exchange without a kink, so its lowest odd term is cubic. The kit's
+BSIM4 card, exchanging source and drain at Vds = 0, leaves a term in Vds abs(Vds), odd but not
+analytic, whose products grow 2 dB/dB: the failure of source-drain symmetry that C. C. McAndrew,
+"Validation of MOSFET model source-drain symmetry", IEEE Transactions on Electron Devices, vol. 53,
+no. 9, 2006, gives tests for. Every MOS at Vds = 0 in the signal path carries it: MF1 and MF2
+wherever they conduct, and the pad's switches, MAS above the pad's edge and MAP below it. A
+two-level IIP3 with a 3:1 slope check refuses such a pair, so the IIP3 between the ends of control
+is given per level, at a stated level with its slopes (*Linearity*).
 
 A figure taken at nominal, where MF's Vds is numerical noise, is therefore one side's luck. The sp,
 noise and stab benches run every control point in four cases, each device's side set on its own by

@@ -342,6 +342,21 @@ unless an entry says the extracted core.
     (-64 to -89 dBm there) stands far above what that moves, and the model's IIP3 came out
     -16.94 / 7.09 dBm against the transistors' -17.4 / 7.17 dBm.
 
+46. **The sweep across the pad's edge held only part of the step** (sp bench, 5 mV steps, tt,
+    2026-12-23). Cause: 120 mV centred on the edge, where N2 crosses half its swing, holds the
+    steepest step (MAS turning on) but not MAP turning off, which keeps the law steeper than
+    40 dB/V 100 to 120 mV below the edge over the corners (tt: 154 dB/V at the sweep's first
+    step), so the count of steep steps was cut. Fix: 41 points from 150 mV below the edge to 50 mV above, and the post
+    script prints the count as a lower bound when the sweep's first or last step is steep.
+
+47. **At -15 dBm out per tone the per-level IIP3 between the ends read a compressed fundamental**
+    (twotone bench, IIP3 over control, tt, scratch copy of the deck, 2026-12-23). Cause: near
+    VCTL = 1.1 V stage 2 sits close to its null, and at -28.6 dBm per tone in (k = 5) the output
+    fell 1.4 dB short of -15 dBm, its fundamental growing 0.89 dB/dB. Fix: the stated output is
+    -20 dBm per tone; there the output falls 0.5 to 1.1 dB short at k = 4 to 6 at tt and ss_cold,
+    and the lower level's IM3 at maximum gain, -102 dBm at both, still grows at 2.1 and 3.2 dB/dB,
+    clear of the simulator's floor that entry 38 met.
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
