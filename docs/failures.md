@@ -342,14 +342,14 @@ unless an entry says the extracted core.
     (-64 to -89 dBm there) stands far above what that moves, and the model's IIP3 came out
     -16.94 / 7.09 dBm against the transistors' -17.4 / 7.17 dBm.
 
-46. **The sweep across the pad's edge held only part of the step** (sp bench, 5 mV steps, tt,
+47. **The sweep across the pad's edge held only part of the step** (sp bench, 5 mV steps, tt,
     2026-12-23). Cause: 120 mV centred on the edge, where N2 crosses half its swing, holds the
     steepest step (MAS turning on) but not MAP turning off, which keeps the law steeper than
     40 dB/V 100 to 120 mV below the edge over the corners (tt: 154 dB/V at the sweep's first
     step), so the count of steep steps was cut. Fix: 41 points from 150 mV below the edge to 50 mV above, and the post
     script prints the count as a lower bound when the sweep's first or last step is steep.
 
-47. **At -15 dBm out per tone the per-level IIP3 between the ends read a compressed fundamental**
+48. **At -15 dBm out per tone the per-level IIP3 between the ends read a compressed fundamental**
     (twotone bench, IIP3 over control, tt, scratch copy of the deck, 2026-12-23). Cause: near
     VCTL = 1.1 V stage 2 sits close to its null, and at -28.6 dBm per tone in (k = 5) the output
     fell 1.4 dB short of -15 dBm, its fundamental growing 0.89 dB/dB. Fix: the stated output is
