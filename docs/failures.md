@@ -342,6 +342,19 @@ unless an entry says the extracted core.
     (-64 to -89 dBm there) stands far above what that moves, and the model's IIP3 came out
     -16.94 / 7.09 dBm against the transistors' -17.4 / 7.17 dBm.
 
+46. **Above the pad's edge a strong input still overloaded the core** (map bench, before the level
+    sense; `signoff sim signoff/placid_gain.toml map` at the four corners on commit 68b138b, extracted
+    core). One 1 GHz tone stepped from -40 to 0 dBm at VCTL = k/4 and 20 mV above the pad's edge: the
+    largest sag of the output within one pad state was 18.43 dB at tt (0.768 V, -10 to 0 dBm),
+    13.12 dB at ss_cold, 12.47 dB at ss_hot and 5.34 dB at ff_hot, and the smallest rise of the
+    output as VCTL steps up was -10.23 dB at tt (0 dBm, 0.45 to 0.768 V), -5.05 dB at ss_cold and
+    -6.07 dB at ss_hot (+0.52 dB at ff_hot). At 0 dBm in at tt the output was -18.12 dBm at VCTL = 0,
+    -28.09 dBm just above the edge, -21.90 dBm at 0.9 V, -8.50 dBm at 1.35 V and +0.09 dBm at VDD.
+    Cause: the pad engages by VCTL only, so everywhere above its edge both stages see the whole
+    input and stage 2 passes through its null (entry 36). A loop lowering VCTL from maximum gain
+    settles on the overloaded core and never reaches the pad. Fix: the pad is also engaged by the
+    input's level (the level sense).
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
