@@ -342,12 +342,26 @@ unless an entry says the extracted core.
     (-64 to -89 dBm there) stands far above what that moves, and the model's IIP3 came out
     -16.94 / 7.09 dBm against the transistors' -17.4 / 7.17 dBm.
 
+46. **Above the pad's edge a strong input still overloaded the core** (map bench, before the level
+    sense; `signoff sim signoff/placid_gain.toml map` at the four corners on commit 68b138b, extracted
+    core). One 1 GHz tone stepped from -40 to 0 dBm at VCTL = k/4 and 20 mV above the pad's edge: the
+    largest sag of the output within one pad state was 18.43 dB at tt (0.768 V, -10 to 0 dBm),
+    13.12 dB at ss_cold, 12.47 dB at ss_hot and 5.34 dB at ff_hot, and the smallest rise of the
+    output as VCTL steps up was -10.23 dB at tt (0 dBm, 0.45 to 0.768 V), -5.05 dB at ss_cold and
+    -6.07 dB at ss_hot (+0.52 dB at ff_hot). At 0 dBm in at tt the output was -18.12 dBm at VCTL = 0,
+    -28.09 dBm just above the edge, -21.90 dBm at 0.9 V, -8.50 dBm at 1.35 V and +0.09 dBm at VDD.
+    Cause: the pad engages by VCTL only, so everywhere above its edge both stages see the whole
+    input and stage 2 passes through its null (entry 36). A loop lowering VCTL from maximum gain
+    settles on the overloaded core and never reaches the pad. Fix: the pad is also engaged by the
+    input's level (the level sense).
+
 47. **The sweep across the pad's edge held only part of the step** (sp bench, 5 mV steps, tt,
     2026-12-23). Cause: 120 mV centred on the edge, where N2 crosses half its swing, holds the
     steepest step (MAS turning on) but not MAP turning off, which keeps the law steeper than
     40 dB/V 100 to 120 mV below the edge over the corners (tt: 154 dB/V at the sweep's first
-    step), so the count of steep steps was cut. Fix: 41 points from 150 mV below the edge to 50 mV above, and the post
-    script prints the count as a lower bound when the sweep's first or last step is steep.
+    step), so the count of steep steps was cut. Fix: 41 points from 150 mV below the edge to
+    50 mV above, and the post script prints the count as a lower bound when the sweep's first or
+    last step is steep.
 
 48. **At -15 dBm out per tone the per-level IIP3 between the ends read a compressed fundamental**
     (twotone bench, IIP3 over control, tt, scratch copy of the deck, 2026-12-23). Cause: near
