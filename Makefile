@@ -1,6 +1,6 @@
 # placid-gain build, tests and sign-off
 
-CELLS    := gain_stage1 gain_stage2 bias_cgm gate_tracker supply_bypass input_attenuator
+CELLS    := gain_stage1 gain_stage2 bias_cgm gate_tracker supply_bypass input_attenuator level_sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/vga_core.spice
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -21,7 +21,7 @@ ven ensrc 0 {vdd}
 vctl vctlsrc 0 {vdd}
 
 * the output, d1, VG, the pad's switch gates and VCTL; the post script reads each against vss
-.save v(bvdd) v(rfout) v(vss) v(vctl) v(xdut.xcore.d1) v(xdut.vg) v(xdut.xatt.n1) v(xdut.xatt.n2)
+.save v(bvdd) v(rfout) v(vss) v(vctl) v(xdut.xcore.d1) v(xdut.vg) v(xdut.n1) v(xdut.n2)
 
 .control
 set num_threads=1
@@ -32,10 +32,10 @@ set supply = $&supply
 * find the pad's edge: where N2 (MAS's gate) reaches 95 % of its top as VCTL rises
 alter vctl dc = $supply
 op
-let threshold = 0.95*(v(xdut.xatt.n2) - v(vss))
+let threshold = 0.95*(v(xdut.n2) - v(vss))
 set threshold = $&threshold
 dc vctl 0.4 1.2 0.005
-meas dc pad_edge_v when v(xdut.xatt.n2)=$threshold rise=1
+meas dc pad_edge_v when v(xdut.n2)=$threshold rise=1
 let vabove = pad_edge_v + 0.02
 set vabove = $&vabove
 echo map: the pad's edge at VCTL = $&pad_edge_v V, the point above it at $vabove V

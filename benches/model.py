@@ -204,7 +204,7 @@ def iip3s(where):
 # the raw names of core_y.sp's nodes, in the order of modelfit.NODES
 CORE_NAMES = ("rfin", "xdut.rfa", "xdut.xatt.pb", "n_g1", "n_f1", "n_d1", "n_f2", "n_d2", "rfout")
 PAD_NAMES = ("rfin", "xdut.rfa", "xdut.xatt.pb")
-GATES = ("xdut.xatt.n1", "xdut.xatt.n2")
+GATES = ("xdut.n1", "xdut.n2")
 VDDE = "xdut.xatt.vdde"
 
 

@@ -28,12 +28,12 @@ set supply = $&supply
 * 40 dB/V (benches/post/sp.py says when it does not). Unforced: the pad's step dwarfs the tenths
 * of a dB by which MF's side of Vds = 0 moves S21.
 dc vctl 0 $supply 5m
-let n2 = v(xdut.xatt.n2) - v(vss)
+let n2 = v(xdut.n2) - v(vss)
 let half = (vecmax(n2) + vecmin(n2))/2
 let below = n2 lt half
 let vedge = 5m*mean(below)*length(below)
 set vedge = $&vedge
-write sp_edge_dc.raw v(vctl) v(xdut.xatt.n1) v(xdut.xatt.n2) v(vss)
+write sp_edge_dc.raw v(vctl) v(xdut.n1) v(xdut.n2) v(vss)
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
   let vc = $vedge - 150m + $i*5m
   set vc = $&vc

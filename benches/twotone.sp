@@ -8,18 +8,20 @@ placid_gain twotone: IIP3 at both ends of control, one tone's compression at bot
 * two tones, per tone, at maximum gain (VCTL = vdd) and at minimum gain (VCTL = 0)
 set levels_max = ( -40 -30 )
 set levels_min = ( -20 -10 )
-* one 1 GHz tone at maximum gain; the lowest level gives the small-signal gain
-set levels_p1db = ( -60 -40 -33 -30 -27 -24 -21 -18 )
+* one 1 GHz tone at maximum gain; the lowest level gives the small-signal gain; the sweep stops at
+* -21 dBm, under the level sense's trip (-19.5 dBm at the lowest), where the pad engages
+set levels_p1db = ( -60 -40 -33 -30 -27 -24 -21 )
 * one 1 GHz tone at minimum gain up to 0 dBm, where the output must still rise
 set levels_p1db_min = ( -40 -30 -25 -20 -17 -14 -12 -10 -8 -6 -4 -2 0 )
 * IIP3 over control, VCTL = k/8: the higher level puts -20 dBm per tone (out_level) at the output
 * through the point's small-signal gain, the lower one is 10 dB (level_step) under it; the higher
-* is capped at -24 dBm per tone (cap_out), 6 dB under the level sense's -18 dBm trip, wherever the
-* pad is not fully in, and at -10 dBm (cap_in), the minimum-gain pair's upper level, where it is
+* is capped at -27 dBm per tone (cap_out) wherever the pad is not fully in: two tones peak 6 dB over
+* each one, the sense holds the peak, and its lowest trip is -19.5 dBm, so the envelope stays 1.5 dB
+* under it, and at -10 dBm (cap_in), the minimum-gain pair's upper level, where it is
 * (N1 at 0.85 of the supply or above and N2 at 0.15 or below, against on-chip vss)
 set out_level = -20
 set level_step = 10
-set cap_out = -24
+set cap_out = -27
 set cap_in = -10
 set pad_full = 0.85
 set pad_empty = 0.15
@@ -40,7 +42,7 @@ vctl vctlsrc 0 {vdd}
 * schematic's; a name that does not exist is not saved, and the post script takes the one that is)
 * and, for the pad's state over control, VCTL and the attenuator's gates N1 and N2
 .save v(bvdd) v(rfout) v(vss) v(xdut.rfa) v(xdut.xcore.xs1_g1) v(xdut.xcore.xs1.g1) v(xdut.xcore.d1)
-+ v(xdut.xcore.xs2_d2) v(xdut.xcore.xs2.d2) v(vctl) v(xdut.xatt.n1) v(xdut.xatt.n2)
++ v(xdut.xcore.xs2_d2) v(xdut.xcore.xs2.d2) v(vctl) v(xdut.n1) v(xdut.n2)
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-9
 .control
@@ -104,8 +106,8 @@ foreach k 8 7 6 5 4 3 2 1 0
   set gain = $&m
   destroy all
   op
-  let padn1 = v(xdut.xatt.n1) - v(vss)
-  let padn2 = v(xdut.xatt.n2) - v(vss)
+  let padn1 = v(xdut.n1) - v(vss)
+  let padn2 = v(xdut.n2) - v(vss)
   set cap = $cap_out
   if padn1 >= $pad_full*$supply & padn2 <= $pad_empty*$supply
     set cap = $cap_in
@@ -121,7 +123,7 @@ foreach k 8 7 6 5 4 3 2 1 0
   let out_dbm = $out_level
   let cap_dbm = $cap
   let supply_v = $supply
-  write twotone_op_k{$k}.raw v(vctl) v(xdut.xatt.n1) v(xdut.xatt.n2) v(vss) gain_db pin_high pin_low out_dbm cap_dbm supply_v
+  write twotone_op_k{$k}.raw v(vctl) v(xdut.n1) v(xdut.n2) v(vss) gain_db pin_high pin_low out_dbm cap_dbm supply_v
   destroy all
   * the higher level (step 0), then the lower
   foreach step 0 1

@@ -283,7 +283,7 @@ def write_twotone(folder, corner):
                 "rows": np.column_stack([time, a1 * x + a3 * x**3, np.zeros_like(time)])}])
     # one tone at maximum gain, 40 ns
     time = np.arange(0, 40e-9 + 1e-13, 5e-12)
-    for level in (-60, -40, -33, -30, -27, -24, -21, -18):
+    for level in (-60, -40, -33, -30, -27, -24, -21):
         x = amplitude(level) * np.cos(2 * np.pi * 1e9 * time)
         write_raw(folder / f"p1db_{level}.raw", [{
             "name": "Transient Analysis", "variables": variables,
@@ -574,7 +574,7 @@ def test_iip3_over_control_beside_the_model(ds, fake_run, tmp_path):
     check_png(out / ds.PNG_NAMES["fig7"])
     text = md.read_text()
     body = block(text, "iip3_control")
-    assert "-20 dBm per tone at the output" in body and "-24 dBm" in body and "-10 dBm where it is" in body
+    assert "-20 dBm per tone at the output" in body and "-27 dBm" in body and "-10 dBm where it is" in body
     for corner in RUN_CORNERS:
         assert f"{corner}: the model's figures from twotone_long_{corner}.md" in body
         rows = control_rows(text, corner)

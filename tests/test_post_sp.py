@@ -96,8 +96,8 @@ def write_edge(folder, supply=SUPPLY, start=None, points=41, skip=(), n2_edge=ED
     n1 = 1.75 - 0.8 * vctl / supply
     write_raw(folder / "sp_edge_dc.raw", [{
         "name": "DC transfer characteristic",
-        "variables": [("v(v-sweep)", "voltage"), ("v(vctl)", "voltage"), ("v(xdut.xatt.n1)", "voltage"),
-                      ("v(xdut.xatt.n2)", "voltage"), ("v(vss)", "voltage")],
+        "variables": [("v(v-sweep)", "voltage"), ("v(vctl)", "voltage"), ("v(xdut.n1)", "voltage"),
+                      ("v(xdut.n2)", "voltage"), ("v(vss)", "voltage")],
         "rows": np.column_stack([vctl, vctl, n1, n2, np.zeros_like(vctl)]),
     }])
     first = vctl[np.argmax(n2 > 0.5 * (n2.max() + n2.min()))] - 0.150 if start is None else start

@@ -138,9 +138,9 @@ def tone_amplitude(level):
 
 
 def control_levels(k, out_dbm=-20.0):
-    """The deck's rule: -20 dBm out per tone, capped at -24 dBm unless the pad is in (-10 dBm)."""
+    """The deck's rule: -20 dBm out per tone, capped at -27 dBm unless the pad is in (-10 dBm)."""
     gain = CONTROL[k][0]
-    cap = -10.0 if k <= 2 else -24.0
+    cap = -10.0 if k <= 2 else -27.0
     high = min(out_dbm - gain, cap)
     return high, high - 10.0, cap
 
@@ -160,12 +160,12 @@ def write_control_point(folder, k, levels=None, op_drop=(), cap=None, out_dbm=-2
     high, low, rule_cap = control_levels(k)
     high, low = levels if levels is not None else (high, low)
     gain, _, n1, n2 = CONTROL[k]
-    values = {"vctl": supply * k / 8, "xdut.xatt.n1": n1 + 0.005, "xdut.xatt.n2": n2 + 0.005, "vss": 0.005,
+    values = {"vctl": supply * k / 8, "xdut.n1": n1 + 0.005, "xdut.n2": n2 + 0.005, "vss": 0.005,
               "gain_db": gain, "pin_high": high, "pin_low": low, "out_dbm": out_dbm,
               "cap_dbm": rule_cap if cap is None else cap, "supply_v": supply}
     names = [name for name in values if name not in op_drop]
-    variables = [(f"v({name})" if name in ("vctl", "xdut.xatt.n1", "xdut.xatt.n2", "vss") else name,
-                  "voltage" if name in ("vctl", "xdut.xatt.n1", "xdut.xatt.n2", "vss") else "notype")
+    variables = [(f"v({name})" if name in ("vctl", "xdut.n1", "xdut.n2", "vss") else name,
+                  "voltage" if name in ("vctl", "xdut.n1", "xdut.n2", "vss") else "notype")
                  for name in names]
     write_raw(folder / f"twotone_op_k{k}.raw", [{"name": "Operating Point", "variables": variables,
                                                  "rows": np.array([[values[name] for name in names]])}])
@@ -222,17 +222,17 @@ def test_over_control_prints_every_point(over_control):
         assert values[f"im3_slope_k{k}_high"] == pytest.approx(3.0, abs=0.02)
         # the output per tone: -20 dBm through the gain unless capped, less that compression
         assert values[f"out_k{k}_dbm"] == pytest.approx(high + gain + squeeze[high], abs=0.01)
-    # k = 4 asks -27.3 dBm, under the cap; k = 3 (the pad's edge) would ask -11 dBm: -24; k = 2 (in)
+    # k = 4 asks -27.3 dBm, under the cap; k = 3 (the pad's edge) would ask -11 dBm: -27; k = 2 (in)
     # would ask -3 dBm: -10
     assert values["pin_k4_high_dbm"] == pytest.approx(-27.3, abs=1e-3)
-    assert values["pin_k3_high_dbm"] == -24.0 and values["pin_k2_high_dbm"] == -10.0
+    assert values["pin_k3_high_dbm"] == -27.0 and values["pin_k2_high_dbm"] == -10.0
     assert (values["pad_in_k2"], values["pad_out_k2"]) == (1, 0)
     assert (values["pad_in_k3"], values["pad_out_k3"]) == (0, 0)
     assert (values["pad_in_k4"], values["pad_out_k4"]) == (0, 1)
     # N1 and N2 against on-chip vss
     assert values["pad_n1_k3_v"] == pytest.approx(0.742, abs=1e-6)
     assert any("k 3, VCTL 0.6750 V, pad partial" in line and "(capped)" in line for line in lines)
-    assert any("-20 dBm per tone at the output" in line and "-24 dBm" in line for line in lines)
+    assert any("-20 dBm per tone at the output" in line and "-27 dBm" in line for line in lines)
 
 
 def test_over_control_keeps_a_slope_of_two(over_control):

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gate_tracker: VG held at VREP (MF off) at maximum gain; VCTL below the release ramps VG = VREP + Vgs(MD) + I x RD; MK and MPO take VG to VDD at VCTL = 0; EN low clamps VG, and VREP through MS, to VSS} -400 -800 0 0 0.3 0.3 {}
+T {gate_tracker: VG held at VREP (MF off) at maximum gain; VCTL below the release ramps VG = VREP + Vgs(MD) + I x RD; MK and MPO take VG to VDD at VCTL = 0; until the bias is live (EN low too) VG rests at VDD, where MF conducts, so the macro wakes at minimum gain} -400 -800 0 0 0.3 0.3 {}
 C {iopin.sym} -380 -480 0 0 {name=p1 lab=VCTL}
 C {iopin.sym} -380 -460 0 0 {name=p2 lab=EN}
 C {iopin.sym} -380 -440 0 0 {name=p3 lab=VREF}
@@ -32,7 +32,7 @@ starts at Vgs(MD) when VG is released and the law tracks MF's threshold; W_MF2 /
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MD L=0.15 W=25 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=MDD}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=MDD}
-C {lab_pin.sym} 220 30 0 1 {name=l11 lab=VREP}
+C {lab_pin.sym} 220 30 0 1 {name=l11 lab=MDS}
 C {lab_pin.sym} 220 0 0 1 {name=l12 lab=VREP}
 T {RD: 40 kohm carries the steered current, so VG = VREP + Vgs(MD) + I x RD; with VG at the rail
 it bounds MD's current (20 uA at ff_hot), and VREP's shift, to 1.4 mV} 100 -200 0 0 0.2 0.2 {}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 340 -90 0 1 {name=l14 lab=MDD}
 T {MS: holds VG at VREP at maximum gain (MF1, MF2 off, RP1 and RP2 alone set the gain);
 under 1 kohm (10/0.5) against CVG settles VG within 0.3 mV 0.15 to 0.3 us after EN; isolated p-well at VREP} 100 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 380 0 0 {name=MS L=0.5 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 350 0 1 {name=l15 lab=VG}
+C {lab_pin.sym} 220 350 0 1 {name=l15 lab=MSD}
 C {lab_pin.sym} 180 380 0 0 {name=l16 lab=GS}
 C {lab_pin.sym} 220 410 0 1 {name=l17 lab=VREP}
 C {lab_pin.sym} 220 380 0 1 {name=l18 lab=VREP}
@@ -130,16 +130,53 @@ C {lab_pin.sym} 2220 -430 0 1 {name=l69 lab=ENB}
 C {lab_pin.sym} 2180 -400 0 0 {name=l70 lab=EN}
 C {lab_pin.sym} 2220 -370 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 2220 -400 0 1 {name=l72 lab=VSS}
-T {MCG: VG to VSS while EN is low; 1/0.5 for low leakage at VG near VDD} 2100 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -100 0 0 {name=MCG L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 -130 0 1 {name=l73 lab=VG}
-C {lab_pin.sym} 2180 -100 0 0 {name=l74 lab=ENB}
-C {lab_pin.sym} 2220 -70 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 2220 -100 0 1 {name=l76 lab=VSS}
-T {MCS: GS to VDD while EN is low, so MS also holds VREP at the clamped VG. GS is not pulled to VSS:
+T {MCG: VG to VDD until the bias is live (with EN low too), where MF1 and MF2 conduct: the macro wakes at
+minimum gain; 1/0.5 is slow enough that VG settles from the tracker once it is released} 2100 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=MCG L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -130 0 1 {name=l73 lab=VDD}
+C {lab_pin.sym} 2180 -100 0 0 {name=l74 lab=LIVE}
+C {lab_pin.sym} 2220 -70 0 1 {name=l75 lab=VG}
+C {lab_pin.sym} 2220 -100 0 1 {name=l76 lab=VDD}
+T {MCS: GS to VDD while EN is low, a defined state behind the open MSE. GS is not pulled to VSS:
 VREF sits at VDD with the bias off, so MB and MBS would draw 0.16 mA from VDD through MPD} 2100 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=MCS L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 170 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 2180 200 0 0 {name=l78 lab=EN}
 C {lab_pin.sym} 2220 230 0 1 {name=l79 lab=GS}
 C {lab_pin.sym} 2220 200 0 1 {name=l80 lab=VDD}
+T {MSE, MDE: switches in series with MS and with MD's source, on once the bias is live: with VG at VDD
+MS would tie it to VREP and MD would draw about 20 uA from VG into the replica; 10/0.15 lvt in MS's well,
+under 200 ohm, so MD's few uA move VG by under 1 mV} 100 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=MSE L=0.15 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l81 lab=VG}
+C {lab_pin.sym} 180 600 0 0 {name=l82 lab=LIVE}
+C {lab_pin.sym} 220 630 0 1 {name=l83 lab=MSD}
+C {lab_pin.sym} 220 600 0 1 {name=l84 lab=VREP}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MDE L=0.15 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l85 lab=MDS}
+C {lab_pin.sym} 380 600 0 0 {name=l86 lab=LIVE}
+C {lab_pin.sym} 420 630 0 1 {name=l87 lab=VREP}
+C {lab_pin.sym} 420 600 0 1 {name=l88 lab=VREP}
+T {MLN, MLP, MLI1, MLI2: LIVE rises once VBN's sink (0.5/4, about 0.6 uA at tt) beats the 0.42/20 pull-up
+(0.1 to 0.5 uA over corners), at a quarter to half of the bias's current, when the release comparator's
+tail already outweighs MPS; 0.3 uA while running, none with EN low} 700 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MLN L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 570 0 1 {name=l89 lab=LIVEB}
+C {lab_pin.sym} 780 600 0 0 {name=l90 lab=VBN}
+C {lab_pin.sym} 820 630 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 820 600 0 1 {name=l92 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MLP L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 980 600 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 1020 630 0 1 {name=l95 lab=LIVEB}
+C {lab_pin.sym} 1020 600 0 1 {name=l96 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MLI1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 1180 600 0 0 {name=l98 lab=LIVEB}
+C {lab_pin.sym} 1220 630 0 1 {name=l99 lab=LIVE}
+C {lab_pin.sym} 1220 600 0 1 {name=l100 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MLI2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 1 {name=l101 lab=LIVE}
+C {lab_pin.sym} 1380 600 0 0 {name=l102 lab=LIVEB}
+C {lab_pin.sym} 1420 630 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 1420 600 0 1 {name=l104 lab=VSS}

@@ -49,7 +49,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let vc = $supply*($k + 0.5)/32
   alter vctl dc = $&vc
   op
-  write core_op_{$k}.raw v(xdut.vg) v(xdut.vrep) v(xdut.xatt.n1) v(xdut.xatt.n2) v(vss)
+  write core_op_{$k}.raw v(xdut.vg) v(xdut.vrep) v(xdut.n1) v(xdut.n2) v(vss)
   foreach n 1 2 3 4 5 6 7 8 9
     alter i1 acmag = 0
     alter i2 acmag = 0

@@ -40,7 +40,7 @@ foreach a 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let vc = $supply*(16*$a + $b + 0.5)/256
     alter vctl dc = $&vc
     op
-    write pad_op_{$a}_{$b}.raw v(vctl) v(xdut.xatt.n1) v(xdut.xatt.n2) v(xdut.xatt.vdde) v(vss)
+    write pad_op_{$a}_{$b}.raw v(vctl) v(xdut.n1) v(xdut.n2) v(xdut.xatt.vdde) v(vss)
     foreach n 1 2 3
       alter i1 acmag = 0
       alter i2 acmag = 0

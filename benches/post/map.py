@@ -15,7 +15,7 @@ DWELL = 80e-9
 WINDOW = 20e-9
 # k/4 of the supply for k = 0 to 4, and k = 5 just above the pad's edge
 POINTS = {0: "k0", 1: "k1", 2: "k2", 3: "k3", 4: "k4", 5: "edge"}
-NODES = {"d1": "xdut.xcore.d1", "vg": "xdut.vg", "n1": "xdut.xatt.n1", "n2": "xdut.xatt.n2"}
+NODES = {"d1": "xdut.xcore.d1", "vg": "xdut.vg", "n1": "xdut.n1", "n2": "xdut.n2"}
 
 
 def read_point(path):

@@ -26,7 +26,7 @@ SETTLED_V = 0.1e-6
 # the pad's edge: the deck's DC sweep of VCTL, its N2 (MAS's gate), and S21 at 1 GHz at EDGE_POINTS
 # points EDGE_STEP_V apart from 150 mV below the edge to 50 mV above; the steep steps counted
 EDGE_DC = "sp_edge_dc.raw"
-PAD_N2 = "xdut.xatt.n2"
+PAD_N2 = "xdut.n2"
 EDGE_POINTS = 41
 EDGE_STEP_V = 5e-3
 EDGE_SPAN_V = (0.150, 0.050)

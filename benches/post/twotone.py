@@ -18,7 +18,7 @@ F2 = 1010e6
 SETTLE = 20e-9
 # the deck's levels_max and levels_min (per tone) and levels_p1db (one tone), in dBm
 LEVELS = {"max": (8, (-40, -30)), "min": (0, (-20, -10))}
-P1DB_LEVELS = (-60, -40, -33, -30, -27, -24, -21, -18)
+P1DB_LEVELS = (-60, -40, -33, -30, -27, -24, -21)
 P1DB_WINDOW = (20e-9, 40e-9)
 # the deck's levels_p1db_min (one tone at minimum gain, up to 0 dBm) and its record window
 P1DB_MIN_LEVELS = (-40, -30, -25, -20, -17, -14, -12, -10, -8, -6, -4, -2, 0)
@@ -33,16 +33,17 @@ NODES = {
 
 # IIP3 over control, VCTL = k/8 (the deck's out_level, level_step, cap_out, cap_in, pad_full and
 # pad_empty): the higher level puts OUT_LEVEL_DBM per tone at the output through the small-signal
-# gain, the lower is LEVEL_STEP_DB under it; the higher is capped at CAP_OUT_DBM, 6 dB under the
-# level sense's -18 dBm trip, unless the pad is fully in, where CAP_IN_DBM caps it
+# gain, the lower is LEVEL_STEP_DB under it; the higher is capped at CAP_OUT_DBM, whose two-tone
+# envelope peaks 1.5 dB under the level sense's lowest trip, unless the pad is fully in, where
+# CAP_IN_DBM caps it
 OUT_LEVEL_DBM = -20.0
 LEVEL_STEP_DB = 10.0
-CAP_OUT_DBM = -24.0
+CAP_OUT_DBM = -27.0
 CAP_IN_DBM = -10.0
 PAD_FULL, PAD_EMPTY = 0.85, 0.15
 # the deck's levels, from its gain as it printed it, against this script's rule
 LEVEL_TOLERANCE_DB = 1e-4
-OP_NAMES = ("vctl", "xdut.xatt.n1", "xdut.xatt.n2", "vss", "gain_db", "pin_high", "pin_low", "out_dbm", "cap_dbm",
+OP_NAMES = ("vctl", "xdut.n1", "xdut.n2", "vss", "gain_db", "pin_high", "pin_low", "out_dbm", "cap_dbm",
             "supply_v")
 
 
@@ -154,7 +155,7 @@ def read_control_point(folder, k):
             raise MeasureError(f"{name}: {each} has {vector.size} values, not one")
         values[each] = float(vector[0])
     supply = values["supply_v"]
-    n1, n2 = values["xdut.xatt.n1"] - values["vss"], values["xdut.xatt.n2"] - values["vss"]
+    n1, n2 = values["xdut.n1"] - values["vss"], values["xdut.n2"] - values["vss"]
     pad = pad_state(n1, n2, supply, PAD_FULL, PAD_EMPTY)
     cap = CAP_IN_DBM if pad == "in" else CAP_OUT_DBM
     if values["out_dbm"] != OUT_LEVEL_DBM or values["cap_dbm"] != cap:
