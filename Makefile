@@ -15,7 +15,7 @@ RUN       ?= build/signoff/placid_gain
 RUN_LABEL ?=
 
 .PHONY: all netlist venv test sp sim signoff clean triode-check layout layout-png coupling extracted model model-cards datasheet \
-        gain-step twotone-long iip3-contributors stage-compression
+        gain-step twotone-long iip3-contributors stage-compression sense-cost map-full
 
 all: netlist venv model
 
@@ -143,3 +143,10 @@ datasheet: venv
 # Vds = -1 and +1 uV (its admittance matrix)
 triode-check: venv
 	$(PYTHON) tools/triode_check.py
+
+# what the level sense costs the sp or noise bench's figures (tools/sense_cost.py): the bench through
+# signoff sim, then its deck rerun without the sense
+sense-cost: netlist venv extracted model
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) || \
+	  echo "signoff sim exited non-zero (a missed row, or a failed run: the next step checks its files)"
+	$(PYTHON) tools/sense_cost.py --bench $(BENCH) --corner $(CORNER)

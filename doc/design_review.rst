@@ -175,3 +175,56 @@ review of its own by reviewers outside its design yet.
      - low
      - the macro's area with its drawing; one run named everywhere
      - the README, design notes, datasheet and review table name one run
+
+
+The review of the drawn macro (X1 to X4) and of the plan's change for it (Y1 to Y5) asked for a level
+sense, a wake at minimum gain and large-signal rows over the whole control range. The proposed
+change, before any of it was designed, was reviewed by a reviewer outside its design, who worked
+failing cases through it by hand and with scratch runs of copies of the attenuator and tracker (one
+corner header and cells file of the sign-off run each, the core extracted). Z1 to Z7 are its
+findings, with the fix now in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z1
+     - EN low with N1 pulled to VDD and N2 held at VSS: RL1 and RL2 share VDDE, so 200 kohm of poly runs from VDD to VSS (run: 7.23 uA at tt, 9.15 uA at ff_hot, against 1 uA)
+     - high
+     - each load has its own supply switch (MEN1 for RL1, MEN2 for RL2); MC1's source goes through MCE, off while EN is low
+     - startup bench: idd_off at both ends of control
+   * - Z2
+     - wake at VCTL = VDD with -10 dBm: MC1 releases the pad within 15 ns while the sense's bias arrives 145 ns (tt) to 225 ns (ss_cold) later, so the output is 5 to 7 dB over its settled level
+     - high
+     - the sense is held tripped while EN is low (its timer capacitor held empty), so the pad wakes engaged and is released only after the sense has been live and quiet for its hold; CEN cuts MC1 while the sense holds the pad
+     - wake case at both ends of control, every corner; func bench windows after the hold
+   * - Z3
+     - wake at VCTL = 0: the GS clamp lets go at EN, VBP leads VBN, MPS lifts GS and MS pulls VG from 1.77 to 1.46 V (tt): +3.7 dB over the settled output
+     - high
+     - MS and MD reach VG only through MSE and MDE, which close when LIVE rises (a VBN sink beating a weak pull-up); until then MCG holds VG at VDD
+     - wake case at VCTL = 0, every corner
+   * - Z4
+     - a threshold that is a fraction of VDD behind a preamplifier whose gain does not follow VDD: the trip spreads over 7.3 dB in available power (hand, from runs of the gain), before any rectifier error
+     - medium
+     - the threshold is an input offset of the first pair (a fraction of VREP, the pair's common mode), so the last stage reaches its midpoint when the tone's peak crosses it whatever the gain; three stages at M1's density so gm x RL tracks
+     - sense bench: trip at VDD, VDD / 2 and above the edge, every corner and crossing
+   * - Z5
+     - hysteresis of 7 dB in RFIN amplitude gives 4.79 dB in available power at ff_hot, where RFIN falls 2.21 dB with the pad in
+     - low
+     - release tap at 1.17 % against the trip tap at 3.26 % of VREP (8.9 dB)
+     - sense bench: sense_hysteresis_db at VDD and above the edge
+   * - Z6
+     - a common-source preamplifier's Miller capacitance puts 40 to 90 fF on the sense node, so the tap would cost 0.12 to 0.16 dB of S11
+     - low
+     - a differential pair at SN (gain about 2 a side, the other gate held quiet), so SN carries about 0.8 of RFIN through a 40 fF tap
+     - sp and noise benches with the sense in place, against a copy without it
+   * - Z7
+     - a release found by probes of the hold time (3 us each) takes hours in CI
+     - medium
+     - the release is read from the comparator's output on a falling staircase with the pad held in, the hold from one run whose step grows once the tone stops; the full map and ramps are make targets
+     - CI time; the sense bench's run time

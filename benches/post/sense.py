@@ -52,7 +52,11 @@ def report():
                 raise MeasureError(f"{name}: the comparator still fires at {FALL[-1].level_dbm:g} dBm")
             if not release.pad_in_then:
                 raise MeasureError(f"{name}: the pad was not in at the release level {release.level_dbm:g} dBm")
-            print(f"sense: {name}, pad in: quiet from {release.level_dbm:g} dBm (1 dB steps from {FALL[0].level_dbm:g})")
+            if release.last_high_s is None:
+                print(f"sense: {name}, pad in: quiet from the first level, so the release stands at "
+                      f"{release.level_dbm:g} dBm or above and the hysteresis below is an upper bound")
+            else:
+                print(f"sense: {name}, pad in: quiet from {release.level_dbm:g} dBm (1 dB steps from {FALL[0].level_dbm:g})")
             figure(f"sense_release_{name}_dbm", release.level_dbm, digits=2)
             figure(f"sense_hysteresis_{name}_db", trip.level_dbm - release.level_dbm, digits=2)
             hysteresis.append(trip.level_dbm - release.level_dbm)
