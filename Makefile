@@ -150,3 +150,10 @@ sense-cost: netlist venv extracted model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) || \
 	  echo "signoff sim exited non-zero (a missed row, or a failed run: the next step checks its files)"
 	$(PYTHON) tools/sense_cost.py --bench $(BENCH) --corner $(CORNER)
+
+# the full large-signal map at one corner on the transistors (tools/map_full.py): VCTL = k/8 and around
+# the pad's edge, 2 dB steps from -40 to 0 dBm; writes docs/records/map_CORNER.md and .csv
+map-full: netlist venv extracted model
+	signoff sim $(CONFIG) map --corner $(CORNER) || \
+	  echo "signoff sim exited non-zero (a missed row, or a failed run: the next step checks its files)"
+	$(PYTHON) tools/map_full.py --corner $(CORNER)

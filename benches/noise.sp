@@ -20,8 +20,10 @@ op
 let supply = v(bvdd)
 set supply = $&supply
 
-* operating points converged far below the microvolts forced (force_mf.spice)
-option reltol=1e-9 vntol=1e-12 abstol=1e-15
+* operating points converged far below the microvolts forced (force_mf.spice); at these tolerances
+* plain Newton needs more than ngspice's 100 iterations on the pad's steep edge, where gmin stepping
+* then failed, so it gets 1000
+option reltol=1e-9 vntol=1e-12 abstol=1e-15 itl1=1000
 
 * the netlist's names of f1, f2 and d2: 1 uA into f1 shows 1 uV on rof1 in the schematic only
 alter iof1 dc = 1e-6

@@ -44,8 +44,10 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
 end
 alter vctl dc = $supply
 
-* operating points converged far below the microvolts forced (force_mf.spice)
-option reltol=1e-9 vntol=1e-12 abstol=1e-15
+* operating points converged far below the microvolts forced (force_mf.spice); at these tolerances
+* plain Newton needs more than ngspice's 100 iterations on the pad's steep edge, where gmin stepping
+* then failed, so it gets 1000
+option reltol=1e-9 vntol=1e-12 abstol=1e-15 itl1=1000
 
 * the netlist's names of f1, f2 and d2: 1 uA into f1 shows 1 uV on rof1 in the schematic only
 alter iof1 dc = 1e-6

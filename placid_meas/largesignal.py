@@ -92,7 +92,8 @@ def _window_mean(time, values, start, stop):
 
 
 def read_staircase(time, traces, levels_dbm, dwell, window, frequency=1e9, r_load=50.0):
-    """Readings of a staircase whose level i holds from i dwell to (i + 1) dwell.
+    """Readings of a staircase whose level i holds for dwell (one for every level, or one each),
+    level after level from time 0.
 
     traces maps 'out', 'd1', 'vg', 'n1' and 'n2' to voltages against on-chip VSS on the time
     points; each level is read in two windows at the end of its dwell."""
@@ -111,12 +112,19 @@ def read_staircase(time, traces, levels_dbm, dwell, window, frequency=1e9, r_loa
     levels = [float(level) for level in levels_dbm]
     if not levels or any(not math.isfinite(level) for level in levels):
         raise MeasureError("no finite levels given")
-    if time[-1] < len(levels) * dwell - 1e-12:
+    dwells = np.broadcast_to(np.asarray(dwell, dtype=float), (len(levels),)) if np.ndim(dwell) == 0 else \
+        np.asarray(dwell, dtype=float)
+    if dwells.shape != (len(levels),):
+        raise MeasureError(f"{dwells.size} dwells for {len(levels)} levels")
+    ends = np.cumsum(dwells)
+    if time[-1] < ends[-1] - 1e-12:
         raise MeasureError(f"the record ends at {time[-1]:g} s, before the last level's dwell ends")
 
     readings = []
     for index, level in enumerate(levels):
-        first, second = staircase_windows(index, dwell, window)
+        first, second = staircase_windows(0, dwells[index], window)
+        first = (first[0] + ends[index] - dwells[index], first[1] + ends[index] - dwells[index])
+        second = (second[0] + ends[index] - dwells[index], second[1] + ends[index] - dwells[index])
         powers = []
         for start, stop in (first, second):
             phasor, _ = tone_phasors(time, arrays["out"], [frequency], t_start=start, t_stop=stop)

@@ -140,3 +140,17 @@ def test_post_script_levels_match_the_deck():
     assert f"LEVELS = {levels}" in post
     dwell = re.search(r"^\.param dwell=(\d+)n", deck, re.MULTILINE).group(1)
     assert f"DWELL = {dwell}e-9" in post
+
+
+def test_levels_may_dwell_for_different_times():
+    outs = [-30.0, -15.0, -3.5]
+    time = np.arange(0, 460e-9 + STEP / 2, STEP)
+    ends = np.array([80e-9, 380e-9, 460e-9])
+    index = np.searchsorted(ends, time, side="right").clip(max=2)
+    amp = np.array([amplitude(p) for p in outs])[index]
+    traces = {"out": amp * np.sin(2 * np.pi * 1e9 * time), "d1": np.full_like(time, 0.7),
+              "vg": np.full_like(time, 1.2), "n1": np.full_like(time, 0.2), "n2": np.full_like(time, 1.75)}
+    readings = read_staircase(time, traces, [-40, -25, -10], [80e-9, 300e-9, 80e-9], WINDOW)
+    assert [round(r.out_dbm, 2) for r in readings] == outs
+    with pytest.raises(MeasureError):
+        read_staircase(time, traces, [-40, -25, -10], [80e-9, 300e-9], WINDOW)

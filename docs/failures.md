@@ -371,6 +371,60 @@ unless an entry says the extracted core.
     and the lower level's IM3 at maximum gain, -102 dBm at both, still grows at 2.1 and 3.2 dB/dB,
     clear of the simulator's floor that entry 38 met.
 
+49. **The first level sense never saw a threshold** (scratch prototype, four corners, one pair). A
+    single differential pair (gain about 2 a side at 112 uA, 4 kohm loads) compared SN with VREP less
+    a threshold of 22 mV; its peak follower, biased at four times the midpoint follower's current to
+    make up for peak detection, sat 35 to 52 mV above the midpoint with no signal, because the pair's
+    DC offset (gain times threshold, 34 mV) was smaller than that make-up. With the make-up halved the
+    trip at VCTL = VDD spread from -26.4 dBm (tt) to none at ss_hot. Cause: with gain near 2 the
+    follower's own peak-detection error (34 to 53 mV, rising with temperature) is as large as the
+    threshold's image. Fix: three stages at M1's density (a gain of about 6 a side by the second, the
+    third limiting), so the last stage reaches its midpoint when the tone's peak crosses the
+    threshold; the trip then sat at -19.5 to -17.5 dBm over the corners and the three VCTL points.
+
+50. **At ff_hot the sense latched tripped with no signal** (scratch, operating point at VCTL = VDD).
+    Cause: in the tripped state the release threshold (1.17 % of VREP) and the midpoint follower's
+    make-up left the held peak 5.6 mV under the midpoint at zero signal, inside the comparator's own
+    offset, so the operating point held the pad in for good and, in transient, the pad never
+    released after a tone. Fix: one follower current for both (no make-up), since the limiting third
+    stage makes peak detection a sign decision; the zero-signal margin in the tripped state is now
+    tens of mV at every corner.
+
+51. **The comparator could not empty or release the timer at ff_hot** (scratch, up and down
+    staircase, ff_hot). Cause: an inverter after the comparator's output CO, whose high level is only
+    the tail's node (about 1.3 V at 1.98 V), left ABOVE at 0.15 to 0.24 V, so MTK leaked the timer's
+    0.3 uA away and TMR stalled at 0.8 to 0.9 V, under the inverter's threshold: the pad stayed in
+    2.5 us after the tone had stopped. Fix: an NMOS common-source stage (MQ5) with a VBP current
+    source (MQ6) in place of the inverter, so ABOVE swings from VSS to VDD; the hold is now 1.0 to
+    2.0 us over the corners.
+
+52. **The sense's follower switch leaked 0.4 uA with EN low at ff_hot** (scratch, 20 us with EN low).
+    Cause: MFS, a 4/0.15 um PMOS, between VDD and the followers, whose sources are clamped to VSS
+    while EN is low; at ff_hot a 0.15 um channel leaks tenths of a uA (0.56 uA for the macro). Fix:
+    8/0.5 um, as for MKE in the tracker.
+
+53. **The sense seemed to cost 1.4 dB of S11 at ss_hot** (scratch AC at VCTL = VDD, unforced). The cost
+    went away with the sense's VREP pin fed from an ideal copy of VREP, and stayed with its tap and its
+    drivers removed: the string and the bias resistor draw a few uA from VREP, which moves the
+    operating point by microvolts and so the sign of MF's Vds (Both sides of Vds = 0). Cause: an
+    unforced comparison, one side's luck. Fix: the cost is taken from the sp and noise benches' worst
+    of four forced cases, with and without the sense (make sense-cost).
+
+54. **Two tones capped at -24 dBm each, and the maximum-gain compression sweep to -18 dBm, tripped the
+    sense** (by hand, from the sense bench's trip). Cause: the sense holds the envelope's peak, and two
+    equal tones peak 6 dB over each one, so -24 dBm tones read as -18 dBm, over the lowest trip
+    (-19.5 dBm); one tone at -18 dBm is over it too. Fix: the twotone bench caps each tone at -27 dBm
+    where the pad is out and ends the maximum-gain compression sweep at -21 dBm; above that the pad
+    engages by design.
+
+55. **The sp bench's operating points failed on the pad's edge** (sp and noise benches at tt, VCTL =
+    9/32 to 11/32 of the supply, with the level sense and the changed attenuator). At reltol 1e-9 and
+    abstol 1e-15 plain Newton gave up after ngspice's 100 iterations there, dynamic and true gmin
+    stepping and source stepping then failed, and the transient operating point stopped with
+    "timestep too small"; a scratch copy without the sense failed the same way at 9/32, so the
+    sense is not the cause, the steep control stages at those tolerances are. Fix: itl1 = 1000 in the
+    sp, noise and stab benches' tight operating points; plain Newton then converges at every point.
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
