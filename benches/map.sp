@@ -2,18 +2,19 @@ placid_gain map: one 1 GHz tone stepped from -40 to 0 dBm at VCTL = k/4 and just
 .include ../spice/placid_gain.spice
 .include include/board.spice
 
-* The tone's available power steps up every dwell (80 ns), each step's source starting on a zero
-* crossing so the sum stays one tone in phase: -40 -25 -20 -15 -10 -5 0 dBm
-* (amp = 2 sqrt(2 50 ohm P)); benches/post/map.py holds the same levels and dwell.
-.param dwell=80n
+* The tone's available power steps up from level to level, each step's source starting on a zero
+* crossing so the sum stays one tone in phase: -40 -25 -20 -15 dBm for 80 ns each, then -10 -5 0 dBm
+* for 240 ns each, since above -10 dBm the core's gate charge moves VG, which settles through the
+* tracker's 40 kohm into 5.4 pF (amp = 2 sqrt(2 50 ohm P)); benches/post/map.py holds the same levels
+* and dwells.
 .func amp(p) {2*sqrt(0.1*pow(10, p/10))}
 vt1 src s1 dc 0 sin(0 {amp(-40)} 1g 0)
-vt2 s1 s2 dc 0 sin(0 {amp(-25) - amp(-40)} 1g {1*dwell})
-vt3 s2 s3 dc 0 sin(0 {amp(-20) - amp(-25)} 1g {2*dwell})
-vt4 s3 s4 dc 0 sin(0 {amp(-15) - amp(-20)} 1g {3*dwell})
-vt5 s4 s5 dc 0 sin(0 {amp(-10) - amp(-15)} 1g {4*dwell})
-vt6 s5 s6 dc 0 sin(0 {amp(-5) - amp(-10)} 1g {5*dwell})
-vt7 s6 0 dc 0 sin(0 {amp(0) - amp(-5)} 1g {6*dwell})
+vt2 s1 s2 dc 0 sin(0 {amp(-25) - amp(-40)} 1g 80n)
+vt3 s2 s3 dc 0 sin(0 {amp(-20) - amp(-25)} 1g 160n)
+vt4 s3 s4 dc 0 sin(0 {amp(-15) - amp(-20)} 1g 240n)
+vt5 s4 s5 dc 0 sin(0 {amp(-10) - amp(-15)} 1g 320n)
+vt6 s5 s6 dc 0 sin(0 {amp(-5) - amp(-10)} 1g 560n)
+vt7 s6 0 dc 0 sin(0 {amp(0) - amp(-5)} 1g 800n)
 rsrc src p1 50
 rload rfout vss 50
 vsup bvdd 0 {vdd}
@@ -49,7 +50,7 @@ foreach k 0 1 2 3 4 5
     let vc = $supply*$k/4
   end
   alter vctl dc = $&vc
-  tran 10p 560n 0 10p
+  tran 10p 1040n 0 10p
   write map_{$k}.raw
   destroy all
 end

@@ -135,11 +135,15 @@ def test_rise_refuses_points_that_do_not_share_levels():
 def test_post_script_levels_match_the_deck():
     deck = (ROOT / "benches" / "map.sp").read_text()
     post = (ROOT / "benches" / "post" / "map.py").read_text()
-    steps = re.findall(r"^vt\d+ \S+ \S+ dc 0 sin\(0 \{amp\((-?\d+)\)", deck, re.MULTILINE)
-    levels = tuple(int(value) for value in steps)
+    steps = re.findall(r"^vt\d+ \S+ \S+ dc 0 sin\(0 \{amp\((-?\d+)\).*1g (\d+)n?\)$", deck, re.MULTILINE)
+    levels = tuple(int(level) for level, _ in steps)
     assert f"LEVELS = {levels}" in post
-    dwell = re.search(r"^\.param dwell=(\d+)n", deck, re.MULTILINE).group(1)
-    assert f"DWELL = {dwell}e-9" in post
+    starts = [int(start) for _, start in steps]
+    dwells = re.search(r"^DWELLS = \((.*)\)$", post, re.MULTILINE).group(1)
+    ends = np.cumsum([float(d) for d in dwells.split(",")]) * 1e9
+    assert starts == [0] + [round(end) for end in ends[:-1]]
+    stop = re.search(r"^\s*tran 10p (\d+)n", deck, re.MULTILINE).group(1)
+    assert int(stop) == round(ends[-1])
 
 
 def test_levels_may_dwell_for_different_times():

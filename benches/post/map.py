@@ -8,10 +8,10 @@ from placid_meas.errors import MeasureError
 from placid_meas.largesignal import largest_sag, read_staircase, settle_faults, smallest_vctl_rise
 from placid_meas.raw import read_plot
 
-# the deck's staircase: levels (dBm, available from 50 ohm), dwell, and the two 20 ns reading
+# the deck's staircase: levels (dBm, available from 50 ohm), their dwells, and the two 20 ns reading
 # windows at the end of each dwell
 LEVELS = (-40, -25, -20, -15, -10, -5, 0)
-DWELL = 80e-9
+DWELLS = (80e-9, 80e-9, 80e-9, 80e-9, 240e-9, 240e-9, 240e-9)
 WINDOW = 20e-9
 # k/4 of the supply for k = 0 to 4, and k = 5 just above the pad's edge
 POINTS = {0: "k0", 1: "k1", 2: "k2", 3: "k3", 4: "k4", 5: "edge"}
@@ -28,14 +28,13 @@ def read_point(path):
     # VCTL, as the board applies it: its mean over the record (it carries the input's ripple
     # through the pad's gate capacitances, tens of mV at 0 dBm in)
     vctl = float(np.mean(np.real(plot.get("vctl"))))
-    return round(vctl, 4), read_staircase(plot.scale_values, traces, LEVELS, DWELL, WINDOW)
+    return round(vctl, 4), read_staircase(plot.scale_values, traces, LEVELS, DWELLS, WINDOW)
 
 
 def report_map(curves, names):
     """The whole map, each point's settling check, and the rows' figures."""
-    print(f"map: one 1 GHz tone, {DWELL * 1e9:g} ns a level; each level read in "
-          f"[{(DWELL - 2 * WINDOW) * 1e9:g}, {(DWELL - WINDOW) * 1e9:g}] and "
-          f"[{(DWELL - WINDOW) * 1e9:g}, {DWELL * 1e9:g}] ns of its dwell, the second window kept")
+    print("map: one 1 GHz tone, " + ", ".join(f"{level} dBm for {dwell * 1e9:g} ns" for level, dwell in zip(LEVELS, DWELLS))
+          + f"; each level read in the last two {WINDOW * 1e9:g} ns windows of its dwell, the second kept")
     print("map: VCTL (V), input (dBm), output (dBm), pad, d1 (V), VG (V), N1 (V), N2 (V); "
           "changes from the first window: output (dB), d1 (mV), VG (mV)")
     faults = []
