@@ -1,0 +1,83 @@
+"""wake bench: the 1 GHz output in 10 ns windows after EN rises, against its settled level, at both ends of control"""
+
+import numpy as np
+
+from placid_meas.bench import figure, run_dir
+from placid_meas.cli import main
+from placid_meas.control import pad_state
+from placid_meas.raw import read_plot
+from placid_meas.settle import crossing_time, window_settle
+from placid_meas.wake import WINDOW_S, wake, window_powers
+
+F0 = 1e9
+PERIOD = 1 / F0
+# the deck's records: VCTL = 0 V, then VCTL = VDD
+ENDS = {"vctl0": "wake_0.raw", "vctlvdd": "wake_1.raw"}
+# each group of late windows, and how far apart the two start (windows of 10 ns): the last 100 ns
+# against 100 ns from 200 ns before the end
+LATE, APART = 10, 20
+BAND_DB = 1.0
+AGREE_DB = 0.05
+# the nodes that must have settled over the late windows (name in the record, label, volts)
+NODES = (("xdut.vg", "VG", 1e-3), ("xdut.n1", "N1", 10e-3), ("xdut.n2", "N2", 10e-3),
+         ("xdut.xls.tmr", "the sense's timer", 10e-3))
+
+
+def read_end(path):
+    plot = read_plot(path, "Transient")
+    time = plot.scale_values
+    vss = np.real(plot.get("vss"))
+    supply = float(np.real(plot.get("bvdd"))[-1])
+    record = {"time": time, "out": np.real(plot.get("rfout")) - vss, "en": np.real(plot.get("en")),
+              "live": np.real(plot.get("xdut.xtrk.live")) - vss, "supply": supply}
+    for name, _, _ in NODES:
+        record[name] = np.real(plot.get(name)) - vss
+    return record
+
+
+def report_end(end, record):
+    time = record["time"]
+    t_enable = crossing_time(time, record["en"], 0.5 * record["supply"], rising=True)
+    starts, powers = window_powers(time, record["out"], F0, WINDOW_S)
+
+    # the window trace, before any check can refuse it
+    print(f"wake {end}: EN rises through half the supply at {1e9 * t_enable:.2f} ns; "
+          f"1 GHz output (dBm) in {1e9 * WINDOW_S:g} ns windows from their start (ns)")
+    for start, power in zip(starts, powers):
+        print(f"wake {end}: {1e9 * start:6.0f} {power:8.3f}")
+
+    # every slow node settled over the late windows
+    late_from = starts[-LATE - APART]
+    late_to = starts[-1] + WINDOW_S
+    settled_nodes = {}
+    for name, label, tolerance in NODES:
+        reading = window_settle(time, record[name], late_from, late_to, PERIOD)
+        reading.require(f"{label} at {end}", tolerance)
+        settled_nodes[name] = reading.mean
+
+    result = wake(starts, powers, t_enable, WINDOW_S, LATE, APART, BAND_DB, AGREE_DB)
+    pad = pad_state(settled_nodes["xdut.n1"], settled_nodes["xdut.n2"], record["supply"])
+    print(f"wake {end}: settled {result.settled_dbm:.3f} dBm (from {1e9 * starts[-LATE]:g} ns), "
+          f"{result.earlier_dbm:.3f} dBm from {1e9 * late_from:g} ns; largest window from "
+          f"{1e9 * result.peak_start:g} ns; pad {pad}, timer {settled_nodes['xdut.xls.tmr']:.4f} V")
+    live = crossing_time(time, record["live"], 0.5 * record["supply"], rising=True, after=t_enable)
+    figure(f"wake_settled_{end}_dbm", result.settled_dbm, digits=3)
+    figure(f"wake_overshoot_{end}_db", result.overshoot_db, digits=3)
+    figure(f"wake_settle_{end}_us", 1e6 * result.settle, digits=4)
+    figure(f"wake_live_{end}_us", 1e6 * (live - t_enable), digits=4)
+    figure(f"wake_vg_{end}_v", settled_nodes["xdut.vg"], digits=4)
+    figure(f"wake_n1_{end}_v", settled_nodes["xdut.n1"], digits=4)
+    figure(f"wake_n2_{end}_v", settled_nodes["xdut.n2"], digits=4)
+    return result
+
+
+@main
+def report():
+    folder = run_dir()
+    results = {end: report_end(end, read_end(folder / name)) for end, name in ENDS.items()}
+    figure("wake_overshoot_db", max(result.overshoot_db for result in results.values()), digits=3)
+    figure("wake_settle_us", 1e6 * max(result.settle for result in results.values()), digits=4)
+
+
+if __name__ == "__main__":
+    report()
