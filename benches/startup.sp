@@ -42,16 +42,17 @@ tran 10n 30u 0 20n
 write startup_enable.raw i(vmon) i(vsup) v(xdut.vbp) v(vdd) v(en)
 destroy all
 
-* EN held low at both ends of control (VCTL = vdd, then 0 V)
+* EN held low at both ends of control (VCTL = vdd, then 0 V): the supply current, and the
+* tracker's, the bias's and the pad's nodes that EN low defines
 alterparam en_late = 0
 reset
 tran 10n 30u 0 20n
-write startup_off_vctlvdd.raw i(vsup) v(xdut.vg) v(xdut.vrep) v(vdd) v(en) v(vctl)
+write startup_off_vctlvdd.raw i(vsup) v(xdut.vg) v(xdut.vrep) v(vdd) v(en) v(vctl) v(xdut.xtrk.gs) v(xdut.vref) v(xdut.n1) v(xdut.n2) v(xdut.xtrk.live) v(vss)
 destroy all
 
 alterparam ctl = 0
 reset
 tran 10n 30u 0 20n
-write startup_off_vctl0.raw i(vsup) v(xdut.vg) v(xdut.vrep) v(vdd) v(en) v(vctl)
+write startup_off_vctl0.raw i(vsup) v(xdut.vg) v(xdut.vrep) v(vdd) v(en) v(vctl) v(xdut.xtrk.gs) v(xdut.vref) v(xdut.n1) v(xdut.n2) v(xdut.xtrk.live) v(vss)
 .endc
 .end

@@ -13,6 +13,14 @@ from conftest import write_raw
 POST = Path(__file__).resolve().parent.parent / "benches" / "post" / "startup.py"
 IREF_UA = {"fast": 76.0, "slow": 75.0, "enable": 77.0}
 IDD_ON_MA = 16.2
+# EN-low levels at each end of control, volts against ground, and on-chip VSS's own level
+OFF_LEVELS = {
+    "vctl0": {"xdut.vg": 1.80, "xdut.xtrk.gs": 1.79, "xdut.vrep": 0.002, "xdut.vref": 1.78,
+              "xdut.n1": 1.77, "xdut.n2": 0.001, "xdut.xtrk.live": 0.0005},
+    "vctlvdd": {"xdut.vg": 1.60, "xdut.xtrk.gs": 1.59, "xdut.vrep": 0.02, "xdut.vref": 1.58,
+                "xdut.n1": 1.57, "xdut.n2": 0.01, "xdut.xtrk.live": 0.005},
+}
+VSS_V = 0.001
 
 
 def record(path, names, finals):
@@ -28,8 +36,10 @@ def write_records(folder, off_vctl0_ua, off_vctlvdd_ua):
     # the supply source's current is negative while the macro draws current
     for case, iref in IREF_UA.items():
         record(folder / f"startup_{case}.raw", ["i(vmon)", "i(vsup)"], [iref * 1e-6, -IDD_ON_MA * 1e-3])
-    record(folder / "startup_off_vctl0.raw", ["i(vsup)"], [-off_vctl0_ua * 1e-6])
-    record(folder / "startup_off_vctlvdd.raw", ["i(vsup)"], [-off_vctlvdd_ua * 1e-6])
+    for end, current in (("vctl0", off_vctl0_ua), ("vctlvdd", off_vctlvdd_ua)):
+        levels = OFF_LEVELS[end]
+        names = ["i(vsup)", "v(vss)"] + [f"v({name})" for name in levels]
+        record(folder / f"startup_off_{end}.raw", names, [-current * 1e-6, VSS_V] + list(levels.values()))
 
 
 def run_post(folder):
@@ -77,3 +87,25 @@ def test_truncated_record_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 2
     assert "idd_off_ua" not in result.stdout
+
+
+def test_power_down_levels_against_on_chip_vss(tmp_path):
+    write_records(tmp_path, 0.5, 0.3)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    short = {"xdut.vg": "vg", "xdut.xtrk.gs": "gs", "xdut.vrep": "vrep", "xdut.vref": "vref", "xdut.n1": "n1",
+             "xdut.n2": "n2", "xdut.xtrk.live": "live"}
+    for end, levels in OFF_LEVELS.items():
+        for node, level in levels.items():
+            # the mean of the last tenth of a ramp that ends at 20 us of 30 us is its final value
+            assert values[f"off_{short[node]}_{end}_v"] == pytest.approx(level - VSS_V, abs=1e-4)
+
+
+def test_missing_power_down_node_fails(tmp_path):
+    write_records(tmp_path, 0.5, 0.3)
+    path = tmp_path / "startup_off_vctlvdd.raw"
+    path.write_bytes(path.read_bytes().replace(b"v(xdut.xtrk.gs)", b"v(xdut.xtrk.gx)"))
+    result = run_post(tmp_path)
+    assert result.returncode == 2
+    assert "off_gs_vctlvdd_v" not in result.stdout

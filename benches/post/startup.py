@@ -1,4 +1,5 @@
-"""startup bench: reference current after each start, its spread, and the power-down current at both ends of control"""
+"""startup bench: reference current after each start, its spread, and the power-down current and
+levels at both ends of control"""
 
 import numpy as np
 
@@ -10,10 +11,14 @@ from placid_meas.raw import read_plot
 STARTS = ("fast", "slow", "enable")
 # EN held low at both ends of control
 OFF_ENDS = ("vctl0", "vctlvdd")
+# the nodes that EN low defines, against on-chip VSS: the feedback gates, MS's gate, the replica,
+# the tracker's reference, the pad's gates and the tracker's bias detector
+OFF_NODES = {"vg": "xdut.vg", "gs": "xdut.xtrk.gs", "vrep": "xdut.vrep", "vref": "xdut.vref",
+             "n1": "xdut.n1", "n2": "xdut.n2", "live": "xdut.xtrk.live"}
 
 
 def settled(path, vector):
-    """Mean of a current over the last tenth of the record."""
+    """Mean of a vector over the last tenth of the record."""
     plot = read_plot(path, "Transient")
     time = plot.scale_values
     values = np.real(plot.get(vector))
@@ -29,6 +34,13 @@ def power_down(folder):
     return currents, max(currents.values())
 
 
+def off_levels(folder, end):
+    """The EN-low levels of OFF_NODES at one end of control, volts against on-chip VSS."""
+    path = folder / f"startup_off_{end}.raw"
+    vss = settled(path, "vss")
+    return {name: settled(path, vector) - vss for name, vector in OFF_NODES.items()}
+
+
 @main
 def report():
     folder = run_dir()
@@ -42,6 +54,9 @@ def report():
     for end, value in off.items():
         figure(f"idd_off_{end}_ua", value, digits=6)
     figure("idd_off_ua", worst, digits=6)
+    for end in OFF_ENDS:
+        for name, value in off_levels(folder, end).items():
+            figure(f"off_{name}_{end}_v", value, digits=4)
     figure("idd_on_ma", -1e3 * settled(folder / "startup_fast.raw", "i(vsup)"), digits=3)
 
 
