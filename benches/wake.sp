@@ -3,9 +3,10 @@ placid_gain wake: EN rising on a steady supply with a -10 dBm tone, at both ends
 .include include/board.spice
 
 * supply steady; EN low until 50 ns, high from 51 ns; one 1 GHz tone of -10 dBm available from
-* the board's 50 ohm source; VCTL at 0 V (wake_0.raw), then at the supply (wake_1.raw). 1 us
-* each: the slowest corner (ss_cold) settles by 0.6 us, and benches/post/wake.py reads the
-* settled output from the last 100 ns against 100 ns from 0.7 us
+* the board's 50 ohm source; VCTL at 0 V (wake_0.raw), then at the supply (wake_1.raw). 1.5 us
+* each: the slowest corner (ss_cold) settles by 0.6 us, a wake through maximum gain there by
+* 0.9 us, and benches/post/wake.py reads the settled output from the last 100 ns against 100 ns
+* from 1.2 us
 .param pin=-10 ctl=0
 .param amp={2*sqrt(2*50*1e-3*pow(10, pin/10))}
 vsup bvdd 0 {vdd}
@@ -21,13 +22,13 @@ rload rfout vss 50
 
 .control
 set num_threads=1
-tran 20p 1000n 0 20p
+tran 20p 1500n 0 20p
 write wake_0.raw v(rfout) v(vss) v(bvdd) v(en) v(xdut.xtrk.live) v(xdut.vg) v(xdut.n1) v(xdut.n2) v(xdut.xls.tmr)
 destroy all
 
 alterparam ctl = 1
 reset
-tran 20p 1000n 0 20p
+tran 20p 1500n 0 20p
 write wake_1.raw v(rfout) v(vss) v(bvdd) v(en) v(xdut.xtrk.live) v(xdut.vg) v(xdut.n1) v(xdut.n2) v(xdut.xls.tmr)
 .endc
 .end
