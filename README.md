@@ -32,7 +32,8 @@ docs/datasheet.md.
            |           bottom of VCTL; 17 dB below it)
  board gnd -~~~~- vss   gate_tracker: MS holds VG at VREP at VCTL = VDD (MF off, RP sets the gain);
    1nH                   below it VG = VREP + Vgs(MD) + I RD, steered by VCTL against VREF; MK (behind
-                         MKE, on with EN) takes VG near VDD at VCTL = 0; EN low clamps VG to VSS;
+                         MKE, on with EN) takes VG near VDD at VCTL = 0; until the bias is live
+                         (EN low too) MCG holds VG at VDD, so the macro wakes at minimum gain;
                          replica MR (20 of M1's fingers) gives VREP
  board vdd -~~~~- vdd   bias_cgm: constant-gm beta multiplier, start-up, EN switches -> VBP VBN VREF
    1nH                  supply_bypass: CBP 36.4 pF (MIM) + RBP 8.6 ohm, VDD to VSS

@@ -59,37 +59,116 @@ capacitor-held start-up injector switches itself off once the core runs and is h
 is low. EN low pulls VBP to VDD and VBN to VSS and opens the VREF divider (now at 0.7 VDD).
 
 EN also reaches the tracker, since MK's gate is VCTL and would otherwise pull VG up with the macro
-off. MKE (30/0.5 um) in series with MK's source is on only while EN is high, and a local inverter
-drives two clamps while EN is low: MCG (1/0.5 um) holds VG at VSS, and MCS (1/0.5 um) pulls MS's
-gate GS to VDD, so MS ties VREP to the clamped VG. GS is pulled to VDD, not VSS, because with the
-bias off VREF rises to VDD and turns MB and MBS fully on, which with GS at VSS would open a path
-from VDD through MPD, MB and MBS (*Design failures*, entry 30). MKE costs the ceiling 1 to 4 mV and
-slows VG's step after a VCTL fall by about 8 %. The startup bench reads the supply current with EN
-low at both ends of control: 0.029 uA or less at every corner (ff_hot; 0.0003 uA at tt), at
-VCTL = 0 and at VCTL = VDD alike (the sign-off run; 95.6 uA at VCTL = 0 before, *Design failures*,
-entry 29).
+off. MKE (30/0.5 um) in series with MK's source is on only while EN is high. Until the bias is
+live, and so while EN is low, the tracker holds VG at VDD, where MF1 and MF2 conduct, so that the
+macro wakes at minimum gain (*Power-up*):
+
+| device | size | reason |
+|---|---|---|
+| MCG | pfet 1/0.5 um, gate LIVE | VG to VDD until the bias is live; small, so that VG settles from the tracker once it is released |
+| MSE, MDE | lvt 10/0.15 um, gate LIVE, in MS's well | in series with MS and with MD's source: with VG at VDD, MS would tie VG to VREP and MD would draw about 20 uA from VG into the replica; under 200 ohm, so MD's few uA move VG by under 1 mV |
+| MLN, MLP, MLI1, MLI2 | 0.5/4 um against a 0.42/20 um pull-up, then an inverter | LIVE rises once VBN's sink beats the pull-up, at a quarter to half of the bias's current, when the release comparator's tail already outweighs MPS |
+| MCS | pfet 1/0.5 um, gate EN | GS to VDD while EN is low, a defined state behind the open MSE |
+
+GS is pulled to VDD, not VSS, because with the bias off VREF rises to VDD and turns MB and MBS
+fully on, which with GS at VSS would open a path from VDD through MPD, MB and MBS (*Design
+failures*, entry 30). MKE costs the ceiling 1 to 4 mV and slows VG's step after a VCTL fall by
+about 8 %.
+
+With EN low the startup bench ramps the supply in 1 us and prints each node against on-chip VSS,
+the mean of the last 3 us of a 30 us record, at both ends of control. From `signoff sim signoff/placid_gain.toml startup`
+at each corner on commit 0f108a7 (2026-12-23); the two ends agree within 0.1 mV, so one column
+stands for both:
+
+| node with EN low | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| VG | 1.8000 V | 1.6200 V | 1.6200 V | 1.9799 V |
+| GS | 1.8000 V | 1.6200 V | 1.6200 V | 1.9800 V |
+| VREP | 0.0804 V | 0.0669 V | 0.0561 V | 0.0376 V |
+| VREF | 1.8000 V | 1.6200 V | 1.6200 V | 1.9800 V |
+| N1 | 1.8000 V | 1.6200 V | 1.6200 V | 1.9800 V |
+| N2 | 0.0000 V | 0.0000 V | 0.0000 V | 0.0000 V |
+| LIVE | 0.0000 V | 0.0000 V | 0.0000 V | 0.0002 V |
+| supply current, VCTL = 0 V | 0.001758 uA | 0.000238 uA | 0.011484 uA | 0.254010 uA |
+| supply current, VCTL = VDD | 0.001770 uA | 0.000252 uA | 0.011513 uA | 0.254672 uA |
+
+VG, GS and VREF sit at the supply (the bias is off), VREP near VSS through the replica, the pad's
+gates engaged (N1 at VDD through the attenuator's MZ1, N2 at VSS through MZ2), LIVE low. The
+idd_off row (1 uA) holds at every corner at both ends of control: 0.255 uA at ff_hot, the
+highest, against 0.029 uA in the sign-off run of e457d00, when VG rested at VSS (95.6 uA at
+VCTL = 0 before MKE, *Design failures*, entry 29).
 
 ## Power-up
 
-After the supply and EN rise, the bias settles in about 0.3 us and VG rises from 0 straight to
-VREP with no overshoot; MF stays off throughout, so the macro does not over-gain after power-up.
-The func bench prints both settling times (`vg_settle_us` from EN rising through half the supply,
+EN low holds VG at VDD (minimum gain), the pad engaged and the level sense tripped (its timer
+capacitor held empty). When EN rises on a steady supply:
+
+1. The bias's start-up injector brings the current up; the output leaves its EN-low level about
+   0.12 us after EN at tt (0.25 us at ss_cold).
+2. LIVE rises once VBN's sink beats its pull-up (0.27 us after EN at tt, 0.44 us at ss_cold);
+   MCG lets go of VG, and MSE and MDE close. At VCTL = VDD MS takes VG down from VDD to VREP in
+   30 to 90 ns over the corners, so the gain rises to its settled value from below; at VCTL = 0
+   the tracker keeps VG near VDD and it settles at its ceiling.
+3. The pad is in from the first instant after EN. Once the sense is live its timer refills, and
+   it releases the pad only when no input above its release level has arrived by then; a signal
+   above the trip keeps the timer empty and the pad in. With a -40 dBm tone the func bench reads
+   the pad's release (N2 through half the supply) 1.875 us after EN at tt, 2.342 us at ss_cold,
+   2.769 us at ss_hot and 1.368 us at ff_hot (runs below). At a weak input the macro thus reaches
+   maximum gain only 1.4 to 2.8 us after EN, the sense's timer setting the time, not VG.
+
+The wake bench reads that sequence with a signal present: supply steady, EN rising at 50 ns, a
+-10 dBm 1 GHz tone from the board's 50 ohm source, 1.5 us at VCTL = 0 and at VCTL = VDD, the output
+(RFOUT against on-chip VSS) in 10 ns windows by a single-bin DFT. The settled output is the mean of
+the last 100 ns, checked against 100 ns from 1.2 us (0.05 dB) with VG, N1, N2 and the sense's
+timer settled over the last 300 ns; the overshoot is the largest window against it, the settling
+time runs from EN until the output stays within 1 dB. At -10 dBm the sense keeps the pad in at
+both ends, so VCTL = VDD settles at the core's maximum gain behind the pad. From `signoff sim
+signoff/placid_gain.toml wake` at each corner on commit 5c0143d (2026-12-23):
+
+| corner | end | overshoot | settling from EN | settled output | LIVE after EN | VG settled |
+|---|---|---|---|---|---|---|
+| tt | VCTL = 0 | 0.000 dB | 0.230 us | -27.544 dBm | 0.274 us | 1.7585 V |
+| tt | VCTL = VDD | 0.000 dB | 0.290 us | -5.785 dBm | 0.273 us | 0.7020 V |
+| ss_cold | VCTL = 0 | 0.000 dB | 0.400 us | -25.507 dBm | 0.440 us | 1.5984 V |
+| ss_cold | VCTL = VDD | 0.000 dB | 0.470 us | -6.573 dBm | 0.439 us | 0.7558 V |
+| ss_hot | VCTL = 0 | 0.000 dB | 0.320 us | -24.916 dBm | 0.325 us | 1.5873 V |
+| ss_hot | VCTL = VDD | 0.000 dB | 0.350 us | -6.597 dBm | 0.325 us | 0.7123 V |
+| ff_hot | VCTL = 0 | 0.000 dB | 0.160 us | -28.815 dBm | 0.191 us | 1.9134 V |
+| ff_hot | VCTL = VDD | 0.000 dB | 0.200 us | -7.108 dBm | 0.191 us | 0.6378 V |
+
+An overshoot of 0.000 dB means that no window stands above the settled output: at both ends the
+output rises from its EN-low level (-39.2 to -39.9 dBm, 29 to 30 dB under the input, over the
+corners) to its settled one from below. The wake_overshoot row (1 dB) holds at every corner. The
+planted fault that moves VG's power-down level back to VSS (MCG an NMOS with LIVEB as its gate,
+applied to a copy) fails it at every corner, at VCTL = 0 through maximum gain behind the pad:
+21.72 dB at tt, 18.95 at ss_cold, 18.22 at ss_hot and 21.53 at ff_hot (`signoff sim` of the wake
+bench on patched copies of commit 5c0143d, 2026-12-23); with VG at VSS the EN-low output was
+-50.7 dBm at tt, 11 dB lower than with VG at VDD. The same NMOS with ENB as its gate, as the
+tracker had it before LIVE, is no catch: after EN rises MK (behind MKE) lifts VG before the bias
+is live, and the row held at 0 dB at tt and ff_hot (`signoff sim` of the wake bench in its first,
+1 us form of commit d8b0f37, on a patched copy, 2026-12-23).
+
+The func bench starts from a zero supply (supply and EN ramp in 100 ns) with a -40 dBm tone and
+prints both settling times of VG (`vg_settle_us` from EN rising through half the supply,
 `vg_step_settle_us` from VCTL falling through half the supply, each until the one-period mean of VG
-stays within 1 mV of its value in the next reading window), and refuses a reading window in which
-VG moves more than 0.3 mV. From the sign-off run:
+stays within 1 mV of its value in the next reading window). It refuses a reading window in which VG
+moves more than 0.3 mV or N1 or N2 more than 10 mV, or in which the pad is not out at maximum gain
+and in at minimum gain. The windows sit at 3.39 to 3.49 us (VCTL steps from VDD to 0 at 3.5 us) and
+4.3 to 4.4 us, after the sense's release at every corner (*Design failures*, entry 49). From
+`signoff sim signoff/placid_gain.toml func` at each corner on commit 0f108a7 (2026-12-23):
 
-| corner | VG at maximum gain | settling from EN | VG at VCTL = 0 | settling after the step |
-|---|---|---|---|---|
-| tt | 0.7076 V | 0.23 us | 1.7641 V | 0.19 us |
-| ss_cold | 0.7598 V | 0.32 us | 1.6021 V | 0.26 us |
-| ss_hot | 0.7173 V | 0.28 us | 1.5922 V | 0.26 us |
-| ff_hot | 0.6455 V | 0.18 us | 1.9213 V | 0.16 us |
+| corner | VG at maximum gain | settling from EN | pad released after EN | VG at VCTL = 0 | settling after the step | gain at maximum | range |
+|---|---|---|---|---|---|---|---|
+| tt | 0.70734 V | 0.235 us | 1.875 us | 1.7639 V | 0.191 us | 22.786 dB | 40.255 dB |
+| ss_cold | 0.75937 V | 0.357 us | 2.342 us | 1.6020 V | 0.256 us | 22.671 dB | 38.019 dB |
+| ss_hot | 0.71704 V | 0.292 us | 2.769 us | 1.5921 V | 0.259 us | 21.663 dB | 36.458 dB |
+| ff_hot | 0.64539 V | 0.178 us | 1.368 us | 1.9211 V | 0.165 us | 21.082 dB | 39.840 dB |
 
-The reading windows sit at 2.39 to 2.49 us (VCTL steps at 2.5 us) and 3.3 to 3.4 us. The
-macro's start-up time is 0.32 us from EN, set by ss_cold. A VCTL step from VDD to 0 V moves VG to
-its ceiling in 0.16 to 0.26 us (MKE in series with MK slows it by about 8 %) with no ringing on the
-output (stab bench, ring_db of -98.7 to -156.5 dBm, the largest output line from 100 MHz to 10 GHz
-100 ns after the step).
+In the maximum-gain window N2 reads 1.789, 1.613, 1.608 and 1.954 V and N1 0.205, 0.182, 0.187 and
+0.230 V (tt, ss_cold, ss_hot, ff_hot): the pad is out. function_typical (tt) and function_range
+hold. A VCTL step from VDD to 0 V moves VG to its ceiling in 0.16 to 0.26 us (MKE in series with MK
+slows it by about 8 %) with no ringing on the output (stab bench, ring_db of -98.7 to -156.5 dBm,
+the largest output line from 100 MHz to 10 GHz 100 ns after the step, the sign-off run).
 
 ## The match law, with RP
 
@@ -312,7 +391,7 @@ the bottom of the control range and bypassed above it:
 | MAP, RB | lvt, 60 x 5/0.15 um; 5.5 ohm, 44 strips of 4 x 20 um | the shunt arm, to VSS |
 | MC1, RC1, RL1 | lvt 10/1 um, 12 kohm, 100 kohm | N1 falls from VDD as VCTL rises past Vth; RC1 softens the step and leaves N1 at 0.19 V at VCTL = VDD, under MAP's threshold at ff_hot |
 | MC2, RL2 | lvt 10/1 um, 100 kohm | N2 = N1 inverted, so MAS opens as MAP closes |
-| MEN, MZ1, MZ2 | 4/0.5, 1/0.5, 1/0.5 um | EN low turns the loads' supply off and holds both gates at VSS |
+| MEN, MZ1, MZ2 | 4/0.5, 1/0.5, 1/0.5 um | EN low turns the loads' supply off; MZ1 (pfet) holds N1 at VDD and MZ2 N2 at VSS, so the pad is engaged while EN is low |
 
 RFIN and RFA sit at 0 V DC (the source returns through its own 50 ohm and CIN blocks the core's
 DC), so both switches have their source and drain at VSS and a full VDD of gate drive when on.

@@ -371,6 +371,25 @@ unless an entry says the extracted core.
     and the lower level's IM3 at maximum gain, -102 dBm at both, still grows at 2.1 and 3.2 dB/dB,
     clear of the simulator's floor that entry 38 met.
 
+49. **The func bench read maximum gain with the pad still in at ss_hot** (func bench, `signoff
+    sim` at each corner on the sources of commit 7937eb2 with N1 and N2 written, 2026-12-23).
+    Cause: since the level sense holds the pad in from EN and releases it only when its timer
+    runs out, the pad came out (N2 through half the supply) 1.87 us after EN at tt, 2.34 us at
+    ss_cold and 1.37 us at ff_hot, but not before 2.5 us at ss_hot (2.77 us in a longer scratch
+    run), so the window at 2.39 to 2.49 us read 3.66 dB of gain there and a range of 18.45 dB,
+    which still passed function_range; at ss_cold the window began as the pad let go. Fix: the
+    windows at 3.39 to 3.49 us and 4.3 to 4.4 us with VCTL stepped at 3.5 us, and each window
+    refused unless N1 and N2 are settled and the pad is out at maximum gain and in at minimum
+    gain; ss_hot now reads 21.66 dB and 36.46 dB.
+
+50. **The wake bench refused a wake through maximum gain at ss_cold in place of measuring it**
+    (wake bench with 1 us records, the planted fault of VG's power-down level at VSS on a patched
+    copy of commit 0f108a7, 2026-12-23). Cause: with VG held at VSS until LIVE, the tracker lifts
+    it only from 0.5 us and VG was still 1.5 V at 0.7 us, so the settled check (VG within 1 mV over the
+    last 300 ns) failed and the run gave no figure, which is no catch. Fix: 1.5 us records; the
+    fault then reads 18.95 dB at ss_cold, and the healthy wake, settled by 0.6 us there, reads its
+    figures within 0.001 dB and 1 ns of the 1 us records.
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
