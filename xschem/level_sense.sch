@@ -237,7 +237,7 @@ C {lab_pin.sym} 1320 970 0 1 {name=l153 lab=VDD}
 C {lab_pin.sym} 1280 1000 0 0 {name=l154 lab=VBP}
 C {lab_pin.sym} 1320 1030 0 1 {name=l155 lab=ABOVE}
 C {lab_pin.sym} 1320 1000 0 1 {name=l156 lab=VDD}
-T {MTK, MTI, CTM: release timer; ABOVE empties CTM at once, MTI (0.3 uA) refills 580 fF in 1 to 2 us,
+T {MTK, MTI, CTM: release timer; ABOVE empties CTM at once, MTI (0.3 uA) refills 580 fF in 0.9 to 2 us,
 so a two-tone envelope's nulls 100 ns apart never release the pad; MTE holds it empty (tripped)
 with EN low, so the macro wakes with the pad in} 1700 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MTK L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
