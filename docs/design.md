@@ -446,6 +446,105 @@ The output rises over the whole sweep at every corner, and d1's DC moves by unde
 output, g1, d1 and d2 at every level. The Verilog-A model does not carry stage 2's large-signal
 limit (its distortion is one cubic), so these are the transistors' figures.
 
+## Strong signals over the whole control range
+
+The pad protects the core, but by VCTL alone it engaged only at the bottom of the range. Above its
+edge a strong input still reached both stages whole, stage 2 passed its null, and the output fell
+as the input rose: at 0 dBm in at tt the output was +0.09 dBm at VCTL = VDD, -8.50 dBm at 1.35 V,
+-21.90 dBm at 0.9 V and -28.09 dBm just above the edge, then -18.12 dBm with the pad in (map bench,
+*Design failures*, entry 46). A level loop coming down from maximum gain would have settled on an
+overloaded core and never reached the pad. The level sense engages the pad by the input's level at
+any VCTL.
+
+### The level sense
+
+The sense taps the pad node RFIN ahead of the attenuator, so the pad's own loss cannot release it,
+and drives the attenuator's switch gates N1 and N2 directly:
+
+| devices | size | reason |
+|---|---|---|
+| CT, RB1 | 40 fF MIM; 100 kohm | SN carries about 0.8 of RFIN and adds about 8 fF to the pad node; biased at VREP, the first pair's common mode |
+| RS1 to RS3, MSB | 1.15, 2.05 and 95 kohm | thresholds as fractions of VREP: trip 3.26 % (23 mV at tt), release 1.17 % (8.9 dB lower); opened with EN low |
+| MTT, MTR, RB3, CG3 | lvt 1/0.15 um; 100 kohm; 200 fF | the trip tap while released, the release tap while tripped, onto the quiet gate G3 |
+| MA1/MA3, MB1/MB3, MC1/MC3 | lvt 3 x 2.5/0.15 um each, 4 kohm loads, 225 uA tails | three pairs at M1's 15 uA/um, so gm x RL tracks over corners; the first compares SN with G3, the third limits |
+| RM1, RM3, CCM | 50 kohm each, 200 fF | the last pair's midpoint, which its tail fixes whatever the input |
+| MHP, CH, MHR, CR, MK1, MK2 | lvt 1/0.15 um followers, 200 fF each, sub-uA sinks on VBN | the held peak of the last stage's output against its midpoint |
+| MQ1 to MQ6 | lvt PMOS pair 2/0.5 um, NMOS mirror, common-source output | ABOVE, high while the held peak stands over the midpoint; lvt inputs for PK and PR at 0.43 to 0.9 V |
+| MTK, MTI, CTM, MTE | 0.3 uA from VBP into 580 fF | the release timer: ABOVE empties CTM at once, MTI refills it in 0.9 to 2 us; held empty while EN is low |
+| MO1, MO2 | 2/0.15 and 1/0.15 um | N1 to VDD and N2 to VSS within a few ns; small, since every fF on N2 loads MAS's bootstrapped gate |
+
+The threshold is an input offset of the first pair: G3 sits a fixed fraction of VREP under SN's
+DC level, so the first pair balances, and the last stage's output reaches its midpoint, only at
+the instants when the tone's peak at SN crosses that offset. The comparison is by sign, not by a
+gain: the three stages' gain (about 6 a side by the second stage, the third limiting) only
+sharpens it. A threshold that scaled with VDD, or a peak detector followed by a gain, moved the
+trip by several dB over the corners (design review, Z4; *Design failures*, entries 49 to 51).
+RFIN's voltage per unit of available power itself moves about 2 dB with VCTL and 3 dB over the
+corners (design review of the minimum-gain end, Y2), which the trip carries: it sits about 1.5 dB
+lower in available power at VCTL = VDD, where the input match is highest, than at mid-range.
+
+While the sense holds the pad, CEN is low: MCE opens MC1's source in the attenuator, so MC1 never
+fights MO1's pull-up on N1 and draws nothing through RC1. While EN is low the timer is held empty,
+so the macro wakes with the pad in and the sense releases it only after it has been live and quiet
+for its hold (*Power-up*).
+
+From `signoff sim signoff/placid_gain.toml sense` at each corner on commit 7937eb2 (2026-12-23),
+available power at the board's source, one 1 GHz tone; trips in 0.5 dB steps with the pad out,
+releases in 1 dB steps with the pad in, the hold from 100 ns of -10 dBm, two tones 10 MHz apart at
+-18 and -24 dBm each for 1 us:
+
+| corner | trip at VDD / VDD/2 / above the edge (dBm) | release at VDD / above the edge (dBm) | hysteresis, smaller | engage, longest | hold | two-tone transitions | current |
+|---|---|---|---|---|---|---|---|
+| tt | -19.5 / -18.0 / -18.0 | -28 / -28 | 8.5 dB | 37.8 ns | 1.31 us | 1 | 0.81 mA |
+| ss_cold | -19.5 / -17.5 / -17.5 | -29 / -29 | 9.5 dB | 47.5 ns | 1.59 us | 1 | 0.52 mA |
+| ss_hot | -19.0 / -17.5 / -17.5 | -29 / -29 | 10.0 dB | 54.5 ns | 2.00 us | 1 | 0.69 mA |
+| ff_hot | -19.5 / -18.0 / -18.0 | -27 / -27 | 7.5 dB | 52.1 ns | 1.01 us | 1 | 1.18 mA |
+
+The engage time runs from the start of the tripping level, the slowest case, since that level
+barely exceeds the threshold; from 100 ns of -10 dBm the pad is in after 4.6 to 8.2 ns. Every row
+of the sense holds at every corner, and at every crossing (*Crossings*, *The level sense at the
+crossings*). The sense draws 0.52 to 1.18 mA, 1.46 mW at tt.
+
+What the sense costs at maximum gain, from `make sense-cost` (the sp and noise benches through
+`signoff sim --samples 0` on commit 1046eb8, each rerun without the sense, CEN tied to VDD; the
+worst of the four forced cases, 2026-12-23):
+
+| corner | S21 max, with / without | S11 at maximum gain, with / without | NF, with / without |
+|---|---|---|---|
+| tt | 22.672 / 22.699 dB | -13.123 / -13.155 dB | 3.919 / 3.891 dB |
+| ss_hot | 21.333 / 21.360 dB | -8.735 / -8.747 dB | 5.130 / 5.104 dB |
+
+The sense costs 0.03 dB of S21, 0.01 to 0.03 dB of S11 and 0.03 dB of NF. An unforced comparison
+had suggested 1.4 dB of S11 at ss_hot, which was the sign of MF's Vds moved by the sense's few uA
+from VREP (*Design failures*, entry 53).
+
+Mismatch of the sense was not simulated in CI. Its first pair (lvt, 7.5 um x 0.15 um a device) sets
+the threshold as an input offset of 23 mV at tt, so that pair's offset enters the trip directly:
+see *Mismatch of the level sense* below for the one-off run.
+
+### The map with the sense
+
+The map bench steps one 1 GHz tone from -40 to 0 dBm (80 ns a level, 240 ns from -10 dBm, since
+there the core's gate charge moves VG, which settles through the tracker's 40 kohm into 5.4 pF) at
+VCTL = k/4 of the supply and 20 mV above the pad's edge, and reads each level in two 20 ns windows
+at the end of its dwell, refusing a level whose output, d1, VG or pad gates still move. From
+`signoff sim signoff/placid_gain.toml map` at each corner on commit 21cfee2 (2026-12-23):
+
+| corner | largest sag within a pad state | smallest rise with VCTL | output at 0 dBm from VCTL = 0 to VDD (dBm) |
+|---|---|---|---|
+| tt | 0 dB | +0.147 dB | -18.16, -18.00, -13.24 (0.782 V), -10.89, -5.25, +0.90 |
+| ss_cold | 0 dB | +0.385 dB | -16.85, -15.96, -12.87 (0.782 V), -12.49, -7.86, -1.26 |
+| ss_hot | 0 dB | +0.267 dB | -15.69, -15.43, -11.56 (0.727 V), -9.88, -5.52, -0.03 |
+| ff_hot | 0 dB | +0.072 dB | -19.09, -19.02, -18.63 (0.793 V), -13.89, -3.94, +1.37 |
+
+At every corner the output rises with the input within each pad state and never falls as VCTL
+rises at any input level: at 0 dBm the pad is in at every VCTL, so the output now climbs steadily
+from minimum to maximum gain. The pad engages between -20 and -15 dBm at every VCTL above the edge,
+where the output drops by about 10 dB; a level loop must treat that drop as a range change. The full
+map (VCTL = k/8 and around the edge, 2 dB steps) is `make map-full CORNER=...`, recorded in
+docs/records/map_CORNER.md. The Verilog-A model carries neither the level sense nor stage 2's
+large-signal limit, so every figure here is the transistors'.
+
 ## Both sides of Vds = 0
 
 MF1 and MF2 sit at Vds = 0 by design, where the kit's nfet_01v8_lvt is not continuous: its
