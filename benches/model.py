@@ -13,7 +13,8 @@ core extracted in a sign-off run):
                             points, each with its VG
   block 3  pad_y.sp        the input attenuator's network at 1 GHz in place in the macro (series
                             arm, shunt switch, RB, the shunt at RFIN), its gates N1 and N2 and its
-                            loads' supply VDDE, at 256 values of VCTL between the compared points
+                            loads' supplies VDDE1 and VDDE2, at 256 values of VCTL between the
+                            compared points
 
 and fits the model's parameters from them (placid_meas.modelfit). Every block voltage is taken
 against on-chip VSS, as the model reads its pins. Then the transistors and the model, in the same
@@ -205,7 +206,7 @@ def iip3s(where):
 CORE_NAMES = ("rfin", "xdut.rfa", "xdut.xatt.pb", "n_g1", "n_f1", "n_d1", "n_f2", "n_d2", "rfout")
 PAD_NAMES = ("rfin", "xdut.rfa", "xdut.xatt.pb")
 GATES = ("xdut.n1", "xdut.n2")
-VDDE = "xdut.xatt.vdde"
+SUPPLIES = ("xdut.xatt.vdde1", "xdut.xatt.vdde2")
 
 
 def fit_core(folder, vrep, ut):
@@ -290,11 +291,11 @@ def fit_core(folder, vrep, ut):
 
 
 def fit_pad(folder, ut):
-    """The attenuator's laws from block 3: the loads' supply VDDE and the two control stages over
-    the operating points, the two switches over their gates, RB, and the capacitances over N1 and
-    N2; and the composed law's S21 (the attenuator alone between 50 ohm) against the block's at
-    every point."""
-    vctl, n1, n2, vdde, nets = [], [], [], [], []
+    """The attenuator's laws from block 3: the loads' supplies VDDE1 and VDDE2 (one law over both)
+    and the two control stages over the operating points, the two switches over their gates, RB,
+    and the capacitances over N1 and N2; and the composed law's S21 (the attenuator alone between
+    50 ohm) against the block's at every point."""
+    vctl, n1, n2, vdde1, vdde2, nets = [], [], [], [], [], []
     for k in range(PAD_GRID):
         a, b = divmod(k, 16)
         op = read_plot(folder / f"pad_op_{a}_{b}.raw", "Operating Point")
@@ -302,19 +303,20 @@ def fit_pad(folder, ut):
         vctl.append(float(op.get("vctl")[0].real) - vss)
         n1.append(float(op.get(GATES[0])[0].real) - vss)
         n2.append(float(op.get(GATES[1])[0].real) - vss)
-        vdde.append(float(op.get(VDDE)[0].real) - vss)
+        vdde1.append(float(op.get(SUPPLIES[0])[0].real) - vss)
+        vdde2.append(float(op.get(SUPPLIES[1])[0].real) - vss)
         z = np.zeros((3, 3), complex)
         for n in range(3):
             plot = read_plot(folder / f"pad_z_{a}_{b}_{n + 1}.raw", "AC Analysis")
             vss = plot.get("vss")[0]
             z[:, n] = [plot.get(name)[0] - vss for name in PAD_NAMES]
         nets.append(attenuator_network(z))
-    vctl, n1, n2, vdde = (np.array(v) for v in (vctl, n1, n2, vdde))
+    vctl, n1, n2, vdde1, vdde2 = (np.array(v) for v in (vctl, n1, n2, vdde1, vdde2))
     y = {part: np.array([net[part] for net in nets]) for part in ("series", "rfin", "switch", "pb")}
 
-    supply = fit_switched_supply(vdde, n1, n2)
-    stage1 = fit_degenerated_stage(vctl, vdde, n1)
-    stage2 = fit_square_stage(n1, vdde, n2, ut)
+    supply = fit_switched_supply(vdde1, n1, vdde2, n2)
+    stage1 = fit_degenerated_stage(vctl, vdde1, n1)
+    stage2 = fit_square_stage(n1, vdde2, n2, ut)
     series = fit_series_arm(n2, y["series"].real, ut)
     switch = fit_shunt_switch(n1, y["switch"].real, ut)
     g_pb = y["pb"].real
@@ -340,8 +342,8 @@ def fit_pad(folder, ut):
         laws[part] = coefficients
         worst_c = max(worst_c, error)
 
-    # the composed law, as the model solves it: N1 from VCTL, N2 from that N1, VDDE from both
-    n1_law, n2_law, _ = control_chain(list(s1.values()), list(s2.values()), list(supply.params.values()), vctl, ut)
+    # the composed law, as the model solves it: N1 and VDDE1 from VCTL, N2 and VDDE2 from that N1
+    n1_law, n2_law, _, _ = control_chain(list(s1.values()), list(s2.values()), list(supply.params.values()), vctl, ut)
 
     def cap(part):
         c0, c1, c2 = laws[part]
@@ -363,7 +365,10 @@ def fit_pad(folder, ut):
     order = np.argsort(vctl)
     edge = float(vctl[order][np.argmax(n2[order] > half)])
     figures = {
-        "pad_vdde_fit_max_mv": 1e3 * supply.max_error_v,
+        "pad_vdde1_fit_max_mv": 1e3 * supply.max_error_v_each[0],
+        "pad_vdde2_fit_max_mv": 1e3 * supply.max_error_v_each[1],
+        "pad_vdde1_sag_mv": 1e3 * float(vdde1.max() - vdde1.min()),
+        "pad_vdde2_sag_mv": 1e3 * float(vdde2.max() - vdde2.min()),
         "pad_stage1_fit_max_mv": 1e3 * stage1.max_error_v,
         "pad_stage2_fit_max_mv": 1e3 * stage2.max_error_v,
         "pad_chain_n1_max_mv": 1e3 * float(np.abs(n1_law - n1).max()),

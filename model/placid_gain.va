@@ -6,16 +6,17 @@
 // the attenuator's switches following VCTL through its two control stages, the core's feedback
 // devices following VG, and VG following VCTL through the tracker's curve:
 //
-//   N1(VCTL)  = control stage 1 (MC1, RC1 at its source, RL1 load from VDDE): VDDE + n1off less
-//               n1k u, with u = x - (sqrt(1 + 4 n1a x) - 1) / (2 n1a) the drop across RC1 and x
-//               MC1's overdrive above n1vt smoothed over n1w; held softly above n1lo (MC1 in
-//               triode) by a corner of width n1dl and power n1p
-//   N2(N1)    = control stage 2 (MC2, RL2 load from VDDE): VDDE less n2k x^2, x = MC2's
+//   N1(VCTL)  = control stage 1 (MC1, RC1 at its source, RL1 load from VDDE1): VDDE1 + n1off
+//               less n1k u, with u = x - (sqrt(1 + 4 n1a x) - 1) / (2 n1a) the drop across RC1
+//               and x MC1's overdrive above n1vt smoothed over n1w; held softly above n1lo (MC1
+//               in triode) by a corner of width n1dl and power n1p
+//   N2(N1)    = control stage 2 (MC2, RL2 load from VDDE2): VDDE2 less n2k x^2, x = MC2's
 //               overdrive (EKV, slope n2n); held softly above n2lo by n2dl. EN low takes N1 and
 //               N2 to VSS
-//   VDDE      = the loads' supply through MEN: vdde0 less kmen times the two loads' drops,
-//               VDDE = (vdde0 + kmen (N1 + N2)) / (1 + 2 kmen); N1 and N2 hang on it, so it is a
-//               node of the model that the simulator solves with them
+//   VDDEk     = each load's own supply through its own switch (RL1 behind MEN1, RL2 behind MEN2,
+//               drawn alike): vdde0 less kmen times that load's drop, VDDEk = (vdde0 + kmen Nk) /
+//               (1 + kmen); Nk hangs on it, so each is a node of the model that the simulator
+//               solves with its stage
 //   series    : RA || MAS from RFIN to RFA, 1/ra + G(N2; mas_*), with capacitance c0 + c1 N1 + c2 N2
 //   shunt arm : MAP from RFA to PB, G(N1; map_*), then RB from PB to VSS; G is a channel at
 //               Vds = 0, beta (2 n Ut) ln(1 + e^q) s(q) / (1 + theta Vov), q = (Vgs - vt) / (2 n Ut)
@@ -53,7 +54,7 @@
 module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
     inout rfin, rfout, vctl, en, vdd, vss;
     electrical rfin, rfout, vctl, en, vdd, vss;
-    electrical rfa, pb, g1, f1, d1, f2, d2, vg, vde;
+    electrical rfa, pb, g1, f1, d1, f2, d2, vg, vde1, vde2;
 
     // tracker curve and its settling
     parameter real vrep = 0.69;
@@ -69,7 +70,8 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
     parameter real dlc = 0.28 from (0:inf);
     parameter real tau_up = 50e-9 from (0:inf);
     parameter real tau_dn = 50e-9 from (0:inf);
-    // input attenuator: the loads' supply VDDE, control stage 1 (N1 from VCTL), stage 2 (N2 from N1)
+    // input attenuator: the loads' supplies VDDE1, VDDE2 (one law), control stage 1 (N1 from VCTL),
+    // stage 2 (N2 from N1)
     parameter real vdde0 = 1.80;
     parameter real kmen = 0.02 from [0:inf);
     parameter real n1off = 0;
@@ -177,7 +179,7 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
 
     real ut, x, vgt, vgraw, vgtop, srel, tau, q, nut, lq, vov, gmf2, gmf1, share, u;
     real c3, vs, on, v1;
-    real x1, u1, n1, x2, n2, gmas, gmap;
+    real x1, u1, n1s, n1, x2, n2s, n2, gmas, gmap;
 
     // ln(1 + e^z), without overflow for large z
     analog function real softplus;
@@ -242,13 +244,17 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
         // enable
         on = 0.5 * (1 + tanh((V(en, vss) - 0.5 * vdd_nom) / 0.05));
 
-        // attenuator control: N1 from VCTL, N2 from N1, both from VDDE; both at VSS while EN is low
+        // attenuator control: N1 from VCTL and VDDE1, N2 from N1 and VDDE2, each supply lowered by
+        // its own load; both at VSS while EN is low
         x1 = n1w * softplus((V(vctl, vss) - n1vt) / n1w);
         u1 = x1 - (sqrt(1 + 4 * n1a * x1) - 1) / (2 * n1a);
-        n1 = on * soft_floor(V(vde, vss) + n1off - n1k * u1, n1lo, n1dl, n1p);
+        n1s = soft_floor(V(vde1, vss) + n1off - n1k * u1, n1lo, n1dl, n1p);
+        n1 = on * n1s;
         x2 = 2 * n2n * ut * softplus((n1 - n2vt) / (2 * n2n * ut));
-        n2 = on * soft_floor(V(vde, vss) - n2k * x2 * x2, n2lo, n2dl, 2);
-        I(vde, vss) <+ V(vde, vss) - (vdde0 + kmen * (n1 + n2)) / (1 + 2 * kmen);
+        n2s = soft_floor(V(vde2, vss) - n2k * x2 * x2, n2lo, n2dl, 2);
+        n2 = on * n2s;
+        I(vde1, vss) <+ V(vde1, vss) - (vdde0 + kmen * n1s) / (1 + kmen);
+        I(vde2, vss) <+ V(vde2, vss) - (vdde0 + kmen * n2s) / (1 + kmen);
         gmas = channel(n2, mas_beta, mas_vt, mas_n, mas_theta, ut);
         gmap = channel(n1, map_beta, map_vt, map_n, map_theta, ut);
 

@@ -39,6 +39,7 @@ __all__ = [
     "fit_linear_capacitance",
     "soft_floor",
     "switched_supply_law",
+    "SupplyFit",
     "fit_switched_supply",
     "control_chain",
     "attenuator_network",
@@ -277,24 +278,26 @@ def soft_floor(raw, low, knee, power=2.0):
     return low + 0.5 * (r + (np.abs(r) ** power + knee**power) ** (1.0 / power))
 
 
-# RL1 and RL2 hang from VDDE, which MEN switches from VDD; MEN's resistance over a load's (kmen)
-# lowers VDDE by the two loads' currents: VDDE = vdde0 - kmen ((VDDE - N1) + (VDDE - N2))
+# RL1 hangs from VDDE1 behind MEN1, RL2 from VDDE2 behind MEN2; each switch's resistance over its
+# load's (kmen) lowers that supply by its own load's current only: VDDEk = vdde0 - kmen (VDDEk - Nk).
+# MEN1 and MEN2 are drawn alike, and so are RL1 and RL2: one vdde0 and one kmen serve both loads
 SUPPLY_NAMES = ("vdde0", "kmen")
 
 
-def switched_supply_law(params, n1, n2):
-    """VDDE for given N1 and N2: (vdde0 + kmen (N1 + N2)) / (1 + 2 kmen)."""
+def switched_supply_law(params, n):
+    """VDDEk for a given Nk, its own load's output: (vdde0 + kmen Nk) / (1 + kmen)."""
     vdde0, kmen = params
-    return (vdde0 + kmen * (np.asarray(n1, dtype=float) + np.asarray(n2, dtype=float))) / (1 + 2 * kmen)
+    return (vdde0 + kmen * np.asarray(n, dtype=float)) / (1 + kmen)
 
 
 STAGE1_NAMES = ("off", "vt", "w", "k", "a", "vlo", "dl", "p")
 
 
 def degenerated_stage_law(params, vctl, vdde):
-    """N1 against VCTL: MC1 with source resistor RC1 into load RL1 (k = RL1 / RC1) from VDDE. Its
+    """N1 against VCTL: MC1 with source resistor RC1 (behind MCE, on while CEN is high, whose
+    channel the fit lumps in RC1) into load RL1 (k = RL1 / RC1) from its supply VDDE1. Its
     overdrive x is smoothed through threshold over w; a square-law device with beta RC1 = 2 a
-    drops u = x - (sqrt(1 + 4 a x) - 1) / (2 a) across RC1; N1 falls k u from VDDE + off (off: the
+    drops u = x - (sqrt(1 + 4 a x) - 1) / (2 a) across RC1; N1 falls k u from VDDE1 + off (off: the
     leakage that N1 carries with MC1 off) and rests on vlo, the divider of RL1 and RC1 with MC1 in
     triode, through a corner of width dl and power p."""
     off, vt, w, k, a, vlo, dl, p = params
@@ -307,7 +310,7 @@ STAGE2_NAMES = ("vt", "nslope", "k", "vlo", "dl")
 
 
 def square_stage_law(params, n1, vdde, ut):
-    """N2 against N1: MC2, no source resistor, into load RL2 from VDDE; its current k x^2 / RL2
+    """N2 against N1: MC2, no source resistor, into load RL2 from its supply VDDE2; its current k x^2 / RL2
     with the overdrive x smoothed through threshold (EKV, slope factor nslope); N2 rests on vlo
     through a hyperbola of width dl."""
     vt, nslope, k, vlo, dl = params
@@ -316,22 +319,26 @@ def square_stage_law(params, n1, vdde, ut):
     return soft_floor(np.asarray(vdde, dtype=float) - k * x * x, vlo, dl)
 
 
+def _supply_root(supply, output, low, high, steps=60):
+    """VDDEk, the root of VDDEk = switched_supply_law(output(VDDEk)), by bisection: VDDEk less the
+    law rises with VDDEk, since the stage's output follows its supply with a slope of 1 or less."""
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        above = middle > switched_supply_law(supply, output(middle))
+        high, low = np.where(above, middle, high), np.where(above, low, middle)
+    return 0.5 * (low + high)
+
+
 def control_chain(stage1, stage2, supply, vctl, ut):
-    """N1, N2 and VDDE for each VCTL, as the model solves them: VDDE is the root of
-    VDDE = switched_supply_law(N1(VCTL, VDDE), N2(N1, VDDE)), found by bisection (the loop is
-    negative: a higher VDDE raises N1, which lowers N2 by more)."""
+    """N1, N2, VDDE1 and VDDE2 for each VCTL, as the model solves them: VDDE1 from N1(VCTL, VDDE1)
+    alone, then VDDE2 from N2(N1, VDDE2) alone, each supply carrying its own load only."""
     vctl = np.atleast_1d(np.asarray(vctl, dtype=float))
     vdde0 = supply[0]
     low, high = np.full(vctl.shape, vdde0 - 1.0), np.full(vctl.shape, vdde0 + 0.5)
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        n1 = degenerated_stage_law(stage1, vctl, middle)
-        n2 = square_stage_law(stage2, n1, middle, ut)
-        above = middle > switched_supply_law(supply, n1, n2)
-        high, low = np.where(above, middle, high), np.where(above, low, middle)
-    vdde = 0.5 * (low + high)
-    n1 = degenerated_stage_law(stage1, vctl, vdde)
-    return n1, square_stage_law(stage2, n1, vdde, ut), vdde
+    vdde1 = _supply_root(supply, lambda v: degenerated_stage_law(stage1, vctl, v), low, high)
+    n1 = degenerated_stage_law(stage1, vctl, vdde1)
+    vdde2 = _supply_root(supply, lambda v: square_stage_law(stage2, n1, v, ut), low, high)
+    return n1, square_stage_law(stage2, n1, vdde2, ut), vdde1, vdde2
 
 
 @dataclass(frozen=True)
@@ -361,32 +368,46 @@ def _stage_data(label, vin, vdde, vout):
     if np.corrcoef(vin, vout)[0, 1] > 0:
         raise FitError(f"{label}: the output rises with the input; the stage does not invert")
     if np.any(vdde < vout.max() - 0.1):
-        raise FitError(f"{label}: VDDE ({vdde.min():.4g} V) lies below the output's top ({vout.max():.4g} V)")
+        raise FitError(f"{label}: its supply ({vdde.min():.4g} V) lies below the output's top ({vout.max():.4g} V)")
     # the input where the output has fallen a tenth of its swing: near threshold
     fallen = vout < vout.max() - 0.1 * span
     return vin, vdde, vout, float(vin[np.argmax(fallen)])
 
 
-def fit_switched_supply(vdde, n1, n2, max_error_v=0.005):
-    """vdde0 and kmen of switched_supply_law from VDDE, N1 and N2 at each point; linear least
-    squares of VDDE = vdde0 - kmen (2 VDDE - N1 - N2)."""
-    label = "attenuator supply VDDE"
-    vdde, n1 = _data(label, vdde, n1, 8)
-    _, n2 = _data(label, vdde, n2, 8)
-    load = 2 * vdde - n1 - n2
-    if np.ptp(load) < 0.1:
-        raise FitError(f"{label}: the loads' drop moves {np.ptp(load):.3f} V only over the grid")
+@dataclass(frozen=True)
+class SupplyFit:
+    params: dict
+    max_error_v: float  # the larger of the two loads' misses
+    max_error_v_each: tuple  # (VDDE1's, VDDE2's)
+
+
+def fit_switched_supply(vdde1, n1, vdde2, n2, max_error_v=0.005):
+    """vdde0 and kmen of switched_supply_law from both loads' supplies and outputs at each point:
+    one linear least squares of VDDEk = vdde0 - kmen (VDDEk - Nk) over both loads' points, each
+    load's miss then checked on its own."""
+    label = "attenuator supplies VDDE1, VDDE2"
+    vdde1, n1 = _data(label, vdde1, n1, 8)
+    vdde2, n2 = _data(label, vdde2, n2, 8)
+    drops = []
+    for name, vdde, n in (("RL1", vdde1, n1), ("RL2", vdde2, n2)):
+        drop = vdde - n
+        if np.ptp(drop) < 0.1:
+            raise FitError(f"{label}: {name}'s drop moves {np.ptp(drop):.3f} V only over the grid")
+        drops.append(drop)
+    load = np.concatenate(drops)
+    vdde = np.concatenate([vdde1, vdde2])
     (vdde0, kmen), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(load), -load]), vdde, rcond=None)
     if not kmen >= 0:
-        raise FitError(f"{label}: VDDE rises with the loads' current (kmen = {kmen:.4g})")
-    worst = float(np.abs(switched_supply_law((vdde0, kmen), n1, n2) - vdde).max())
-    if worst > max_error_v:
-        raise FitError(f"{label}: the law misses by {1e3 * worst:.1f} mV (limit {1e3 * max_error_v:.0f} mV)")
-    return StageFit({"vdde0": float(vdde0), "kmen": float(kmen)}, worst)
+        raise FitError(f"{label}: the supplies rise with their loads' current (kmen = {kmen:.4g})")
+    each = tuple(float(np.abs(switched_supply_law((vdde0, kmen), n) - v).max()) for v, n in ((vdde1, n1), (vdde2, n2)))
+    for name, worst in zip(("VDDE1", "VDDE2"), each):
+        if worst > max_error_v:
+            raise FitError(f"{label}: the law misses {name} by {1e3 * worst:.1f} mV (limit {1e3 * max_error_v:.0f} mV)")
+    return SupplyFit({"vdde0": float(vdde0), "kmen": float(kmen)}, max(each), each)
 
 
 def fit_degenerated_stage(vctl, vdde, n1, max_error_v=0.02):
-    """Fit the first control stage (degenerated_stage_law) to N1 over VCTL and VDDE."""
+    """Fit the first control stage (degenerated_stage_law) to N1 over VCTL and its supply VDDE1."""
     label = "attenuator stage 1"
     vctl, vdde, n1, v10 = _stage_data(label, vctl, vdde, n1)
     bottom = n1.min()
@@ -398,8 +419,8 @@ def fit_degenerated_stage(vctl, vdde, n1, max_error_v=0.02):
 
 
 def fit_square_stage(n1, vdde, n2, ut, max_error_v=0.06):
-    """Fit the second control stage (square_stage_law) to N2 over N1 and VDDE. Where N1 rests on
-    its floor MC2 may still conduct (ff_hot), so N2 need not reach VDDE. The gain is about 15 at
+    """Fit the second control stage (square_stage_law) to N2 over N1 and its supply VDDE2. Where N1
+    rests on its floor MC2 may still conduct (ff_hot), so N2 need not reach VDDE2. The gain is about 15 at
     the edge, so the limit in N2 is a few millivolts in N1."""
     label = "attenuator stage 2"
     n1, vdde, n2, v10 = _stage_data(label, n1, vdde, n2)

@@ -25,8 +25,8 @@ from placid_meas.modelfit import (
 from placid_meas.sparams import db
 
 UT = thermal_voltage(27)
-# the loads' supply VDDE, control stage 1 (N1 from VCTL) and stage 2 (N2 from N1) like the
-# attenuator's at tt
+# the loads' supplies VDDE1 and VDDE2 (one law for both), control stage 1 (N1 from VCTL) and
+# stage 2 (N2 from N1) like the attenuator's at tt
 SUPPLY = (1.796, 0.0227)
 STAGE1 = (-0.011, 0.347, 0.0506, 4.22, 3.23, 0.381, 0.140, 1.61)
 STAGE2 = (0.564, 1.85, 380.0, 0.0127, 0.438)
@@ -37,7 +37,7 @@ VCTL = np.linspace(0.0, 1.8, 256)
 
 
 def n1_n2(vctl=VCTL):
-    n1, n2, _ = control_chain(STAGE1, STAGE2, SUPPLY, vctl, UT)
+    n1, n2, _, _ = control_chain(STAGE1, STAGE2, SUPPLY, vctl, UT)
     return n1, n2
 
 
@@ -55,35 +55,70 @@ def test_soft_floor_holds_its_floor_and_passes_high_values():
     assert soft_floor(0.5, 0.4, 0.1, 1.2) > soft_floor(0.5, 0.4, 0.1, 2.0)
 
 
-def test_control_chain_solves_its_supply_loop():
-    n1, n2, vdde = chain()
-    assert vdde == pytest.approx(switched_supply_law(SUPPLY, n1, n2), abs=1e-9)
-    assert n1 == pytest.approx(degenerated_stage_law(STAGE1, VCTL, vdde), abs=1e-12)
-    # VDDE rises by tens of mV where MC2 turns off, and the loads' drop sets how far
-    assert 0.02 < vdde.max() - vdde.min() < 0.05
-    # with no resistance in MEN, VDDE is vdde0 and the chain is the two laws in turn
-    n1_0, n2_0, vdde_0 = control_chain(STAGE1, STAGE2, (SUPPLY[0], 0.0), VCTL, UT)
-    assert vdde_0 == pytest.approx(SUPPLY[0], abs=1e-9)
+def test_control_chain_solves_each_supply_with_its_own_load():
+    n1, n2, vdde1, vdde2 = chain()
+    assert vdde1 == pytest.approx(switched_supply_law(SUPPLY, n1), abs=1e-9)
+    assert vdde2 == pytest.approx(switched_supply_law(SUPPLY, n2), abs=1e-9)
+    assert n1 == pytest.approx(degenerated_stage_law(STAGE1, VCTL, vdde1), abs=1e-12)
+    assert n2 == pytest.approx(square_stage_law(STAGE2, n1, vdde2, UT), abs=1e-12)
+    # each supply sags by tens of mV while its own stage conducts, and at opposite ends of VCTL:
+    # VDDE1 is lowest at maximum gain (MC1 on), VDDE2 at minimum gain (MC2 on)
+    for vdde in (vdde1, vdde2):
+        assert 0.02 < vdde.max() - vdde.min() < 0.05
+    assert vdde1[-1] < vdde1[0] - 0.02
+    assert vdde2[0] < vdde2[-1] - 0.02
+    # with no resistance in MEN1 and MEN2, both supplies are vdde0 and the chain is the two laws in turn
+    n1_0, n2_0, vdde1_0, vdde2_0 = control_chain(STAGE1, STAGE2, (SUPPLY[0], 0.0), VCTL, UT)
+    assert vdde1_0 == pytest.approx(SUPPLY[0], abs=1e-9)
+    assert vdde2_0 == pytest.approx(SUPPLY[0], abs=1e-9)
     assert n2_0 == pytest.approx(square_stage_law(STAGE2, degenerated_stage_law(STAGE1, VCTL, SUPPLY[0]), SUPPLY[0], UT))
 
 
-def test_switched_supply_recovered():
-    n1, n2, vdde = chain()
-    fit = fit_switched_supply(vdde, n1, n2)
+def test_switched_supply_recovered_from_both_loads():
+    n1, n2, vdde1, vdde2 = chain()
+    fit = fit_switched_supply(vdde1, n1, vdde2, n2)
     assert fit.params["vdde0"] == pytest.approx(SUPPLY[0], rel=1e-6)
     assert fit.params["kmen"] == pytest.approx(SUPPLY[1], rel=1e-6)
+    assert max(fit.max_error_v_each) < 1e-9
 
 
 def test_supply_that_rises_with_load_current_fails():
-    n1, n2, vdde = chain()
-    with pytest.raises(FitError, match="rises"):
-        fit_switched_supply(2 * SUPPLY[0] - vdde, n1, n2)
+    n1, n2, vdde1, vdde2 = chain()
+    with pytest.raises(FitError, match="rise"):
+        fit_switched_supply(2 * SUPPLY[0] - vdde1, n1, 2 * SUPPLY[0] - vdde2, n2)
     with pytest.raises(MeasureError, match="at least"):
-        fit_switched_supply(vdde[:5], n1[:5], n2[:5])
+        fit_switched_supply(vdde1[:5], n1[:5], vdde2[:5], n2[:5])
+
+
+def test_supply_that_follows_the_other_load_fails():
+    # the old one-switch law, VDDE2 lowered by both loads' current: the shared law misses it
+    n1, n2, vdde1, _ = chain()
+    vdde0, kmen = SUPPLY
+    shared = (vdde0 + kmen * (n1 + n2)) / (1 + 2 * kmen)
+    with pytest.raises(FitError, match="misses VDDE"):
+        fit_switched_supply(vdde1, n1, shared, n2)
+
+
+@pytest.mark.parametrize(
+    "which, message",
+    [("nan", "finite"), ("short", "one length"), ("still", "drop moves")],
+)
+def test_garbled_supply_input_fails(which, message):
+    n1, n2, vdde1, vdde2 = chain()
+    if which == "nan":
+        vdde2 = vdde2.copy()
+        vdde2[7] = np.nan
+    elif which == "short":
+        n2 = n2[:-1]
+    else:
+        # RL2 carrying no current over the grid: N2 stays at its supply
+        n2 = vdde2.copy()
+    with pytest.raises(MeasureError, match=message):
+        fit_switched_supply(vdde1, n1, vdde2, n2)
 
 
 def test_stage1_law_recovered_within_one_percent_in_either_order():
-    n1, _, vdde = chain()
+    n1, _, vdde, _ = chain()
     for order in (slice(None), slice(None, None, -1)):
         fit = fit_degenerated_stage(VCTL[order], vdde[order], n1[order])
         for name, true in zip(("off", "vt", "w", "k", "a", "vlo", "dl", "p"), STAGE1):
@@ -92,7 +127,7 @@ def test_stage1_law_recovered_within_one_percent_in_either_order():
 
 
 def test_stage2_law_recovered_within_one_percent():
-    n1, n2, vdde = chain()
+    n1, n2, _, vdde = chain()
     fit = fit_square_stage(n1, vdde, n2, UT)
     for name, true in zip(("vt", "nslope", "k", "vlo", "dl"), STAGE2):
         assert fit.params[name] == pytest.approx(true, rel=0.01), name
@@ -169,7 +204,7 @@ def test_attenuator_s21_known_answers():
 
 
 def test_a_stage_the_law_cannot_follow_fails():
-    n1, _, vdde = chain()
+    n1, _, vdde, _ = chain()
     wobbly = n1 + 0.05 * np.sin(30 * VCTL)
     # refused either for its miss or for a parameter driven to its bound
     with pytest.raises(FitError, match="misses|bound"):
@@ -195,11 +230,11 @@ def test_garbled_stage_input_fails(vin, vout, message):
 
 
 def test_stage_with_its_supply_below_its_output_fails():
-    n1, n2, vdde = chain()
+    n1, n2, vdde1, vdde2 = chain()
     with pytest.raises(FitError, match="below the output"):
-        fit_degenerated_stage(VCTL, vdde - 0.3, n1)
+        fit_degenerated_stage(VCTL, vdde1 - 0.3, n1)
     with pytest.raises(FitError, match="below the output"):
-        fit_square_stage(n1, vdde - 0.3, n2, UT)
+        fit_square_stage(n1, vdde2 - 0.3, n2, UT)
 
 
 @pytest.mark.parametrize(
