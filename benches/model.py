@@ -12,13 +12,17 @@ core extracted in a sign-off run):
                             attenuator's arms apart), at 32 values of VCTL between the compared
                             points, each with its VG
   block 3  pad_y.sp        the input attenuator's network at 1 GHz in place in the macro (series
-                            arm, shunt switch, RB, the shunt at RFIN), its gates N1 and N2 and its
-                            loads' supplies VDDE1 and VDDE2, at 256 values of VCTL between the
-                            compared points
+                            arm, shunt switch, RB, the shunt at RFIN with the level sense's tap),
+                            its gates N1 and N2 and its loads' supplies VDDE1 and VDDE2, at 256
+                            values of VCTL between the compared points
 
 and fits the model's parameters from them (placid_meas.modelfit). Every block voltage is taken
-against on-chip VSS, as the model reads its pins. Then the transistors and the model, in the same
-board, over VCTL:
+against on-chip VSS, as the model reads its pins. The level sense is a part of the macro in every
+block and comparison, and the model does not carry it: its CEN must read high (untripped) at
+every point of blocks 2 and 3, and it stays untripped in the small-signal comparisons and at
+maximum gain. The two tones at minimum gain stand above its trip, and it takes N1 to VDD and N2
+to VSS within the first 10 ns, where the attenuator is in already. Then the transistors and the
+model, in the same board, over VCTL:
 
   macro_sp.sp / model_sp.sp              S21 and S11 at 1 GHz at 17 control points
   macro_noise.sp / model_noise.sp        NF at 5 control points; gamma from the NF at maximum gain
@@ -69,7 +73,7 @@ from placid_meas.sparams import db, s11, s21
 from placid_meas.twotone import iip3_two_levels, two_tone
 
 DECKS = Path("benches/model")
-BLOCKS = ("input_attenuator", "gate_tracker", "bias_cgm", "supply_bypass")
+BLOCKS = ("input_attenuator", "level_sense", "gate_tracker", "bias_cgm", "supply_bypass")
 F0 = 1e9
 OMEGA = 2 * np.pi * F0
 SWEEP = tuple(range(16, -1, -1))  # VCTL = k/16 of the supply
@@ -207,6 +211,20 @@ CORE_NAMES = ("rfin", "xdut.rfa", "xdut.xatt.pb", "n_g1", "n_f1", "n_d1", "n_f2"
 PAD_NAMES = ("rfin", "xdut.rfa", "xdut.xatt.pb")
 GATES = ("xdut.n1", "xdut.n2")
 SUPPLIES = ("xdut.xatt.vdde1", "xdut.xatt.vdde2")
+# the level sense's output to MC1's source switch: high (untripped) in every DC and small-signal
+# block, checked against this share of on-chip VDD
+CEN = "xdut.cen"
+CEN_HIGH = 0.9
+
+
+def check_untripped(op, where):
+    """The level sense has not tripped at this operating point: CEN near on-chip VDD."""
+    vss = float(op.get("vss")[0].real)
+    vdd = float(op.get("vdd")[0].real) - vss
+    cen = float(op.get(CEN)[0].real) - vss
+    if not cen >= CEN_HIGH * vdd:
+        raise MeasureError(f"{where}: the level sense reads tripped (CEN {cen:.3f} V of {vdd:.3f} V); the model "
+                           "does not carry the sense, so its blocks must run untripped")
 
 
 def fit_core(folder, vrep, ut):
@@ -215,6 +233,7 @@ def fit_core(folder, vrep, ut):
     size = len(CORE_NAMES)
     for k in range(GRID):
         op = read_plot(folder / f"core_op_{k}.raw", "Operating Point")
+        check_untripped(op, f"block 2, point {k}")
         vss = float(op.get("vss")[0].real)
         vg.append(float(op.get("xdut.vg")[0].real) - vss)
         gates.append([float(op.get(name)[0].real) - vss for name in GATES])
@@ -299,6 +318,7 @@ def fit_pad(folder, ut):
     for k in range(PAD_GRID):
         a, b = divmod(k, 16)
         op = read_plot(folder / f"pad_op_{a}_{b}.raw", "Operating Point")
+        check_untripped(op, f"block 3, point {a}_{b}")
         vss = float(op.get("vss")[0].real)
         vctl.append(float(op.get("vctl")[0].real) - vss)
         n1.append(float(op.get(GATES[0])[0].real) - vss)

@@ -1,16 +1,17 @@
 model block 2: the drawn core's small-signal network at 1 GHz, in place in the macro
-* The macro (attenuator, core, tracker, bias, bypass) on the board's supply and ground wires, its
-* RF ports floating (no pad, source or load: those are the board's, in both the transistors' and
-* the model's comparison). VCTL takes 32 values, (k + 1/2)/32 of the supply, between the points at
-* which model and transistors are compared. At each, VG and the attenuator's gates N1 and N2 are
-* read from the operating point (against on-chip VSS, as the model reads them) and a 1 A AC current from on-chip VSS into one node at a time
-* gives one column of the impedance matrix over the core's seven nodes RFA (its input), g1, f1,
-* d1, f2, d2 and RFOUT, and the attenuator's RFIN and PB, against VSS; the driver inverts it into
-* the admittance matrix and reads each element from it. With RFIN and PB in the matrix the
-* attenuator's arms are branches of their own, so the shunt at RFA is the core's input pin, its
-* wire and the switches' ends, and the core's elements are the core's. Raw files keep the full
-* precision that the inversion needs. The bias networks, the supply wire and the bypass are in
-* that matrix as the core sees them.
+* The macro (attenuator, level sense, core, tracker, bias, bypass) on the board's supply and ground
+* wires, its RF ports floating (no pad, source or load: those are the board's, in both the
+* transistors' and the model's comparison). VCTL takes 32 values, (k + 1/2)/32 of the supply,
+* between the points at which model and transistors are compared. At each, VG and the attenuator's
+* gates N1 and N2 are read from the operating point (against on-chip VSS, as the model reads them),
+* with the level sense's CEN and on-chip VDD to show that the sense has not tripped, and a 1 A AC
+* current from on-chip VSS into one node at a time gives one column of the impedance matrix over
+* the core's seven nodes RFA (its input), g1, f1, d1, f2, d2 and RFOUT, and the attenuator's RFIN
+* and PB, against VSS; the driver inverts it into the admittance matrix and reads each element from
+* it. With RFIN and PB in the matrix the attenuator's arms are branches of their own, so the shunt
+* at RFA is the core's input pin, its wire and the switches' ends, and the core's elements are the
+* core's. Raw files keep the full precision that the inversion needs. The bias networks, the supply
+* wire and the bypass are in that matrix as the core sees them.
 * probes.spice ties the probe nodes n_g1 .. n_d2 to the core's inner nodes (extracted or
 * schematic names) through 0 V sources.
 .include header.spice
@@ -49,7 +50,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let vc = $supply*($k + 0.5)/32
   alter vctl dc = $&vc
   op
-  write core_op_{$k}.raw v(xdut.vg) v(xdut.vrep) v(xdut.n1) v(xdut.n2) v(vss)
+  write core_op_{$k}.raw v(xdut.vg) v(xdut.vrep) v(xdut.n1) v(xdut.n2) v(xdut.cen) v(vdd) v(vss)
   foreach n 1 2 3 4 5 6 7 8 9
     alter i1 acmag = 0
     alter i2 acmag = 0

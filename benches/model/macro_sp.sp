@@ -1,6 +1,6 @@
 model comparison: the transistors' S21 and S11 at 1 GHz over 17 control points
-* The macro (core from cells.spice, tracker, bias and bypass from blocks.spice) in the sp bench's
-* board: VCTL = k/16 of the supply, k = 16 to 0.
+* The macro (core from cells.spice; attenuator, level sense, tracker, bias and bypass from
+* blocks.spice) in the sp bench's board: VCTL = k/16 of the supply, k = 16 to 0.
 .include header.spice
 .include cells.spice
 .include blocks.spice

@@ -3,8 +3,9 @@ model block 1: the tracker curve, VG against VCTL, with the bias and the core as
 * written (the fit uses VG and VCTL, each against VSS as the model reads them; VREP is printed
 * against VG at maximum gain).
 * Then EN low for the power-down current, and a VCTL step each way for VG's settling.
-* header.spice (models, corner), cells.spice (the core) and blocks.spice (tracker, bias,
-* bypass) are written into the run folder by benches/model.py; the rest comes from the project.
+* header.spice (models, corner), cells.spice (the core) and blocks.spice (attenuator, level
+* sense, tracker, bias, bypass) are written into the run folder by benches/model.py; the rest comes
+* from the project.
 .include header.spice
 .include cells.spice
 .include blocks.spice
