@@ -6,17 +6,20 @@
 // the attenuator's switches following VCTL through its two control stages, the core's feedback
 // devices following VG, and VG following VCTL through the tracker's curve:
 //
-//   N1(VCTL)  = control stage 1 (MC1, RC1 at its source, RL1 load from VDDE1): VDDE1 + n1off
-//               less n1k u, with u = x - (sqrt(1 + 4 n1a x) - 1) / (2 n1a) the drop across RC1
-//               and x MC1's overdrive above n1vt smoothed over n1w; held softly above n1lo (MC1
-//               in triode) by a corner of width n1dl and power n1p
+//   N1(VCTL)  = control stage 1 (MC1, RC1 at its source behind MCE, RL1 load from VDDE1):
+//               VDDE1 + n1off less n1k u, with u = x - (sqrt(1 + 4 n1a x) - 1) / (2 n1a) the drop
+//               across RC1 and x MC1's overdrive above n1vt smoothed over n1w; held softly above
+//               n1lo (MC1 in triode) by a corner of width n1dl and power n1p
 //   N2(N1)    = control stage 2 (MC2, RL2 load from VDDE2): VDDE2 less n2k x^2, x = MC2's
-//               overdrive (EKV, slope n2n); held softly above n2lo by n2dl. EN low takes N1 and
-//               N2 to VSS
+//               overdrive (EKV, slope n2n); held softly above n2lo by n2dl. EN low takes N1 to
+//               VDD and N2 to VSS (MZ1, MZ2): the pad is in
 //   VDDEk     = each load's own supply through its own switch (RL1 behind MEN1, RL2 behind MEN2,
 //               drawn alike): vdde0 less kmen times that load's drop, VDDEk = (vdde0 + kmen Nk) /
 //               (1 + kmen); Nk hangs on it, so each is a node of the model that the simulator
 //               solves with its stage
+//   CEN       = high: the level sense, which takes CEN low and drives N1 and N2 above about
+//               -19 dBm of available input power, is not carried (its 40 fF tap is in RFIN's
+//               capacitance); MCE is on and its channel is in stage 1's law
 //   series    : RA || MAS from RFIN to RFA, 1/ra + G(N2; mas_*), with capacitance c0 + c1 N1 + c2 N2
 //   shunt arm : MAP from RFA to PB, G(N1; map_*), then RB from PB to VSS; G is a channel at
 //               Vds = 0, beta (2 n Ut) ln(1 + e^q) s(q) / (1 + theta Vov), q = (Vgs - vt) / (2 n Ut)
@@ -25,7 +28,8 @@
 //
 //   VG(VCTL)  = tracker curve: VREP above the release, then VREP + Vmd + kp x + kq sqrt(x)
 //               with x = Vrel - VCTL (the degenerated pair into the MD diode and RD), plus
-//               kk (Vk - VCTL)^2 from MK, limited softly at the ceiling vgc
+//               kk (Vk - VCTL)^2 from MK, limited softly at the ceiling vgc; VDD while EN is low
+//               (MCG)
 //   G_MF2(VG) = beta (2 n Ut) ln(1 + e^q) s(q) / (1 + theta Vov),  q = (VG - VREP - vt) / (2 n Ut),
 //               the channel conductance of MF2 at Vds = 0 (EKV form, s the logistic)
 //   G_MF1(VG) = ratio * G_MF2(VG): MF1 and MF2 see one Vgs in one well, and the law
@@ -40,12 +44,14 @@
 // maximum gain to c3min at minimum gain, in proportion to MF1's share of stage 1's feedback
 // conductance. The two end values are set so that the model's IIP3 at each end is the
 // transistors'. (At maximum gain the transistors' distortion is the output stage's; the model
-// lumps it in stage 1.)
+// lumps it in stage 1, and carries no large-signal limit of stage 2.)
 // Noise: each stage's drain carries 4 k T gamma gm (device and load lumped, gamma from the
 // transistors' noise figure at maximum gain); RS, RP and MF (at Vds = 0) are thermal, and so are
 // the attenuator's RA || MAS, MAP and RB. The attenuator is linear: its switches' own distortion
 // is not carried apart; at minimum gain the fitted cubic takes it in with the core's.
 // Supply: idd from VDD while EN is high, idd_off while it is low; EN low also turns gm off.
+// Not carried: the level sense (above), stage 2's large-signal limit, the switching time of the
+// attenuator's control stages and the wake-up's timing.
 // Continuous-time only (OpenVAF): no cross, timer, transition, idtmod or absdelay.
 
 `include "disciplines.vams"
@@ -218,13 +224,16 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
     analog begin
         ut = $vt;
 
-        // tracker curve: the VG that VCTL asks for
+        // enable
+        on = 0.5 * (1 + tanh((V(en, vss) - 0.5 * vdd_nom) / 0.05));
+
+        // tracker curve: the VG that VCTL asks for, and VDD while EN is low
         x = wrel * softplus((vrel - V(vctl, vss)) / wrel);
         srel = 0.5 * (1 + tanh((vrel - V(vctl, vss)) / (2 * wrel)));
         vgraw = vrep + vmd + kp * x + kq * sqrt(x + 1e-12)
                 + kk * pow(wk * softplus((vk - V(vctl, vss)) / wk), 2);
         vgtop = 0.5 * (vgraw + vgc - sqrt(pow(vgc - vgraw, 2) + dlc * dlc));
-        vgt = vrep + srel * (vgtop - vrep);
+        vgt = on * (vrep + srel * (vgtop - vrep)) + (1 - on) * V(vdd, vss);
 
         // VG follows with the tracker's time constants, rising and falling: a 1 nF node charged
         // through a conductance of 1 nF / tau
@@ -241,15 +250,12 @@ module placid_gain_va(rfin, rfout, vctl, en, vdd, vss);
         u = V(vg, vss) - vrep;
         share = gmf1 / (gmf1 + 1 / rp1);
 
-        // enable
-        on = 0.5 * (1 + tanh((V(en, vss) - 0.5 * vdd_nom) / 0.05));
-
         // attenuator control: N1 from VCTL and VDDE1, N2 from N1 and VDDE2, each supply lowered by
-        // its own load; both at VSS while EN is low
+        // its own load; N1 at VDD and N2 at VSS while EN is low
         x1 = n1w * softplus((V(vctl, vss) - n1vt) / n1w);
         u1 = x1 - (sqrt(1 + 4 * n1a * x1) - 1) / (2 * n1a);
         n1s = soft_floor(V(vde1, vss) + n1off - n1k * u1, n1lo, n1dl, n1p);
-        n1 = on * n1s;
+        n1 = on * n1s + (1 - on) * V(vdd, vss);
         x2 = 2 * n2n * ut * softplus((n1 - n2vt) / (2 * n2n * ut));
         n2s = soft_floor(V(vde2, vss) - n2k * x2 * x2, n2lo, n2dl, 2);
         n2 = on * n2s;
