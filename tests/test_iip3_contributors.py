@@ -1,6 +1,6 @@
 """tools/iip3_contributors.py: the core's six devices found in its extraction and schematic by the
-schematic's connections, the input attenuator's two switches, a missing device or net failing, and
-the sides of the triode devices"""
+schematic's connections, the input attenuator's two switches with the level sense beside them, a
+missing device or net failing, and the sides of the triode devices"""
 
 import importlib.util
 from pathlib import Path
@@ -31,12 +31,24 @@ Cw0 RFIN RFOUT 1.1581e-15
 
 
 # the input attenuator's leaf as the run's cells carry it, switches only
-PAD = """.subckt input_attenuator RFIN RFA VCTL EN VDD VSS
+PAD = """.subckt input_attenuator RFIN RFA VCTL EN CEN N1 N2 VDD VSS
 XRA RFA RFIN sky130_fd_pr__res_generic_po W=2 L=40 m=22
 XMAS RFIN N2 RFA VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=225 nf=45
 XMAP RFA N1 PB VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=300 nf=60
 .ends
 """
+
+# the level sense's leaf beside it: its own devices on RFIN, N1 and N2, one named as one of the
+# attenuator's control devices (MC1), none of them a target
+SENSE = """.subckt level_sense RFIN N1 N2 CEN EN VBN VBP VREP VDD VSS
+XCT RFIN SN sky130_fd_pr__cap_mim_m3_1 W=5 L=4 MF=1 m=1
+XMA1 DA SN TL1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=7.5 nf=3
+XMC1 DC DBR TL3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=7.5 nf=3
+XMO1 N1 CEN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XMO2 N2 TRIP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+.ends
+"""
+MACRO = ROOT / "build" / "netlist"
 
 
 @pytest.fixture(scope="module")
@@ -113,3 +125,28 @@ def test_levels_are_the_benchs(tool):
     post = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(post)
     assert {end: tuple(levels) for end, (_, levels) in post.LEVELS.items()} == tool.LEVELS
+
+
+def test_the_level_sense_beside_the_pad_adds_no_target(tool):
+    alone = tool.find_targets(EXTRACTED + PAD, "extracted")
+    both = tool.find_targets(EXTRACTED + SENSE + PAD, "extracted")
+    assert [(t.label, t.subckt, t.instance, t.nets) for t in both] == \
+        [(t.label, t.subckt, t.instance, t.nets) for t in alone]
+
+
+def test_eight_devices_in_the_built_leaves(tool):
+    # the macro's own leaves as make netlist writes them: the attenuator with CEN, N1 and N2 as
+    # ports and the level sense's devices in the same cells
+    leaves = ""
+    for cell in ("input_attenuator", "level_sense", "gate_tracker", "bias_cgm", "supply_bypass"):
+        path = MACRO / f"{cell}.spice"
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: run `make netlist` first")
+        leaves += path.read_text()
+    for core, kind in ((EXTRACTED, "extracted"), (SCHEMATIC.read_text(), "schematic")):
+        targets = tool.find_targets(core + leaves, kind)
+        assert [t.label for t in targets] == ["M1", "M2", "MF1", "MF2", "MP1", "MP2", "MAS", "MAP"]
+        by_label = {t.label: t for t in targets}
+        assert (by_label["MAS"].instance, by_label["MAS"].nets) == ("xmas", ("rfin", "n2", "rfa", "vss"))
+        assert (by_label["MAP"].instance, by_label["MAP"].nets) == ("xmap", ("rfa", "n1", "pb", "vss"))
+        assert by_label["MAP"].op_path == "m.xdut.xatt.xmap.msky130_fd_pr__nfet_01v8_lvt"

@@ -10,7 +10,8 @@ of the core, extracted or schematic, as the run had it. In each copy one device 
 M2, MF1, MF2, MP1, MP2) or of the input attenuator (its switches MAS and MAP), or none, or all
 eight, or a combination given with --combine, is replaced
 by its small-signal equivalent at its own operating point at that end of control
-(placid_meas.linearise), and the two tones of the bench (1000 and 1010 MHz; -40 and -30 dBm a
+(placid_meas.linearise); the level sense's devices, beside the pad on RFIN, N1 and N2, stay the
+kit's in every copy. The two tones of the bench (1000 and 1010 MHz; -40 and -30 dBm a
 tone at maximum gain, VCTL = VDD, and -20 and -10 dBm at minimum gain, VCTL = 0) run at both
 ends. The table gives the larger IM3 side and the IIP3 at the lower level (slopes checked over the
 two levels) at both ends.
@@ -438,7 +439,7 @@ def main(argv=None) -> int:
         probes += [node, s_ if node == d else d]
     print(f"IM3 contributors at {args.corner}, {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC, commit {git_state()}")
     print(f"  netlist: the core {run.netlist} ({compared}, as in {run.folder / 'cells.spice'}); "
-          "gate tracker, bias and bypass from their schematics")
+          "attenuator, level sense, gate tracker, bias and bypass from their schematics")
     print(f"  corner: {run.header.lstrip('* ')} (the run's header, models and supply)")
     print(f"  mode: the run's .spiceinit: {', '.join(run.mode)}")
     print("  devices: " + ", ".join(f"{t.label} = {t.op_path.split('.', 1)[1].rsplit('.', 1)[0]}" for t in targets))
