@@ -150,3 +150,31 @@ def test_eight_devices_in_the_built_leaves(tool):
         assert (by_label["MAS"].instance, by_label["MAS"].nets) == ("xmas", ("rfin", "n2", "rfa", "vss"))
         assert (by_label["MAP"].instance, by_label["MAP"].nets) == ("xmap", ("rfa", "n1", "pb", "vss"))
         assert by_label["MAP"].op_path == "m.xdut.xatt.xmap.msky130_fd_pr__nfet_01v8_lvt"
+
+
+def test_the_level_sense_tap_is_lifted_to_vss(tool):
+    tap = tool.find_tap(EXTRACTED + SENSE + PAD)
+    assert (tap.label, tap.subckt, tap.instance) == ("LS", "level_sense", "xct")
+    assert tap.line.split()[:4] == ["xct", "vss", "sn", "sky130_fd_pr__cap_mim_m3_1"]
+    lifted = tool.replace_instance(EXTRACTED + SENSE + PAD, tap.subckt, tap.instance, tap.lines())
+    assert "XCT RFIN SN" not in lifted and "xct vss sn" in lifted
+    # the pad's own RFIN is untouched
+    assert "XMAS RFIN N2 RFA VSS" in lifted
+
+
+def test_the_built_level_sense_has_one_tap(tool):
+    path = MACRO / "level_sense.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make netlist` first")
+    tap = tool.find_tap(path.read_text())
+    assert tap.line.split()[1:3] == ["vss", "sn"]
+
+
+def test_a_level_sense_without_its_tap_or_with_two_fails(tool):
+    with pytest.raises(MeasureError, match="0 capacitors on RFIN"):
+        tool.find_tap(SENSE.replace("XCT RFIN SN", "XCT RFX SN"))
+    second = SENSE.replace("XMA1 ", "XCT2 RFIN SN2 sky130_fd_pr__cap_mim_m3_1 W=5 L=4 MF=1 m=1\nXMA1 ")
+    with pytest.raises(MeasureError, match="2 capacitors on RFIN"):
+        tool.find_tap(second)
+    with pytest.raises(MeasureError, match="no .subckt level_sense"):
+        tool.find_tap(EXTRACTED + PAD)

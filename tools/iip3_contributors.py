@@ -10,15 +10,17 @@ of the core, extracted or schematic, as the run had it. In each copy one device 
 M2, MF1, MF2, MP1, MP2) or of the input attenuator (its switches MAS and MAP), or none, or all
 eight, or a combination given with --combine, is replaced
 by its small-signal equivalent at its own operating point at that end of control
-(placid_meas.linearise); the level sense's devices, beside the pad on RFIN, N1 and N2, stay the
-kit's in every copy. The two tones of the bench (1000 and 1010 MHz; -40 and -30 dBm a
+(placid_meas.linearise). The level sense, beside the pad on RFIN, N1 and N2, trips at the
+minimum-gain levels and is not small-signal there: its case LS lifts its tap's capacitor from RFIN
+to VSS, so that it sees no tone, and the case "all" holds the eight linearised and the tap lifted.
+The two tones of the bench (1000 and 1010 MHz; -40 and -30 dBm a
 tone at maximum gain, VCTL = VDD, and -20 and -10 dBm at minimum gain, VCTL = 0) run at both
 ends. The table gives the larger IM3 side and the IIP3 at the lower level (slopes checked over the
 two levels) at both ends.
 
 Checks, each failing the command: every device is found and read; each linearised copy holds the
 reference's operating point; its small-signal S21 at 1 GHz is within 0.1 dB of the reference's;
-with all eight linearised, IM3 falls more than 40 dB; with none, IM3 and IIP3 equal the bench's in
+with all eight linearised and the tap lifted, IM3 falls more than 40 dB; with none, IM3 and IIP3 equal the bench's in
 the run folder within 0.2 dB. MF1 and MF2 sit at a Vds of nanovolts whose sign is the solver's
 luck, and the kit's small-signal admittances jump with that sign (design review, part three, W4), so
 the S21 check runs with 1 nA forced into f1 and into f2 at each of the four pairs of signs (bench-
@@ -75,6 +77,10 @@ CORE_PATH = "xdut.xcore"  # the core's instance in the bench
 PAD_DEVICES = {"MAS": "xmas", "MAP": "xmap"}
 PAD = "input_attenuator"
 PAD_PATH = "xdut.xatt"
+# the level sense's tap: the one capacitor of its leaf on its pin RFIN, lifted to its pin VSS
+SENSE = "level_sense"
+SENSE_LABEL = "LS"
+SENSE_PATH = "xdut.xls"
 SCHEMATIC = ROOT / "build" / "netlist" / "vga_core.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "vga_core.merged.spice"
 
@@ -170,6 +176,36 @@ def _leaf_of(cells: str, instance: str) -> str:
         if words[0].lower() == instance:
             return [word for word in words[1:] if "=" not in word][-1].lower()
     raise MeasureError(f"no instance {instance} in .subckt {CORE} of the run's cells")
+
+
+@dataclass(frozen=True)
+class Lift:
+    """The level sense's tap in the run's cells, and its line with the RFIN end moved to VSS."""
+
+    label: str
+    subckt: str
+    instance: str
+    line: str
+
+    def lines(self) -> list:
+        return [f"* {self.label}: the level sense's tap lifted from RFIN to VSS (it sees no tone)", self.line]
+
+
+def find_tap(cells: str) -> Lift:
+    """The one capacitor of the level sense's leaf with an end on its pin RFIN; none or several
+    fail."""
+    text = subckt_text(cells, SENSE)
+    hits = []
+    for line in text.splitlines()[1:-1]:
+        words = line.split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0].startswith("x") and len(nodes) == 3 and "cap" in nodes[-1] and "rfin" in nodes[:2]:
+            hits.append(words)
+    if len(hits) != 1:
+        raise MeasureError(f"{len(hits)} capacitors on RFIN in .subckt {SENSE}; its one tap is needed")
+    words = hits[0]
+    lifted = [("vss" if index in (1, 2) and word == "rfin" else word) for index, word in enumerate(words)]
+    return Lift(SENSE_LABEL, SENSE, words[0], " ".join(lifted))
 
 
 def check_current_build(cells: str, netlist: str) -> str:
@@ -396,25 +432,26 @@ def gain_checks(results, cases, op_sides, failures) -> list:
         lines.append(f"  {end} gain, reference S21 {ref.s21_db:.3f} dB unforced; " + sides_summary(results, end, cases))
         for case in cases[1:-1]:
             r = results[end, case]
+            done = "lifted" if case == SENSE_LABEL else "linearised"
             linearised = [label for label in case.split("+") if label in op_sides[end]]
             usable = [signs for signs in SIGNS
                       if all(ref.forced[signs][2][label] == op_sides[end][label] for label in linearised)
                       and r.forced[signs][2] == ref.forced[signs][2]]
             if not usable:
                 failures.append(f"{end} gain, {case}: no forced pair of signs matches the reference's sides")
-                lines.append(f"  {end} gain, {case} linearised: no forced pair of signs to compare  FAILED")
+                lines.append(f"  {end} gain, {case} {done}: no forced pair of signs to compare  FAILED")
                 continue
             diffs = [r.forced[signs][0] - ref.forced[signs][0] for signs in usable]
             phases = [r.forced[signs][1] - ref.forced[signs][1] for signs in usable]
             worst = max(diffs, key=abs)
             ok = abs(worst) <= GAIN_TOLERANCE_DB and r.op_shift_v <= OP_TOLERANCE_V
             tags = ", ".join(sign_tag(signs) for signs in usable)
-            lines.append(f"  {end} gain, {case} linearised: S21 within {worst:+.4f} dB and "
+            lines.append(f"  {end} gain, {case} {done}: S21 within {worst:+.4f} dB and "
                          f"{max(phases, key=abs):+.2f} deg at forced signs {tags} (unforced "
                          f"{r.s21_db - ref.s21_db:+.3f} dB); operating point within {r.op_shift_v * 1e6:.2f} uV"
                          + ("" if ok else "  FAILED"))
             if not ok:
-                failures.append(f"{end} gain, {case} linearised: S21 {worst:+.3f} dB, op shift {r.op_shift_v:.3g} V")
+                failures.append(f"{end} gain, {case} {done}: S21 {worst:+.3f} dB, op shift {r.op_shift_v:.3g} V")
     return lines
 
 
@@ -431,6 +468,7 @@ def main(argv=None) -> int:
     run, out = twotone_run(args, ROOT, "contributors")
     compared = check_current_build(run.cells, run.netlist)
     targets = find_targets(run.cells, run.netlist)
+    tap = find_tap(run.cells)
     nodes = forced_nodes(targets, run.netlist)
     by_label = {t.label: t for t in targets}
     probes = []
@@ -442,7 +480,8 @@ def main(argv=None) -> int:
           "attenuator, level sense, gate tracker, bias and bypass from their schematics")
     print(f"  corner: {run.header.lstrip('* ')} (the run's header, models and supply)")
     print(f"  mode: the run's .spiceinit: {', '.join(run.mode)}")
-    print("  devices: " + ", ".join(f"{t.label} = {t.op_path.split('.', 1)[1].rsplit('.', 1)[0]}" for t in targets))
+    print("  devices: " + ", ".join(f"{t.label} = {t.op_path.split('.', 1)[1].rsplit('.', 1)[0]}" for t in targets)
+          + f"; {tap.label} = the tap {SENSE_PATH}.{tap.instance} lifted to VSS")
 
     # operating points at both ends
     op_folder = write_case(out / "op", run, run.cells, op_control(targets, ENDS),
@@ -458,8 +497,8 @@ def main(argv=None) -> int:
             op = read_mos_op(plot, log, f"{target.label}_{end}", target.polarity)
             linear[end, target.label] = linearise(op, target.nets)
 
-    # the cases: none, each device alone, any combinations asked for, all eight; at each end
-    labels = [t.label for t in targets]
+    # the cases: none, each device alone, the tap lifted, any combinations asked for, all; at each end
+    labels = [t.label for t in targets] + [tap.label]
     for combination in args.combine:
         unknown = [label for label in combination.split("+") if label not in labels]
         if unknown or len(combination.split("+")) < 2:
@@ -475,6 +514,8 @@ def main(argv=None) -> int:
                 lines = [f"* {target.label} replaced by its small-signal equivalent at VCTL = {vctl[end]:g} V"]
                 lines += linear[end, target.label].lines(f"lin_{target.label.lower()}")
                 cells = replace_instance(cells, target.subckt, target.instance, lines)
+            if tap.label in linearised_in(case, labels):
+                cells = replace_instance(cells, tap.subckt, tap.instance, tap.lines())
             title = f"two tones at VCTL = {vctl[end]:g} V, linearised: {case}"
             folder = write_case(out / f"{end}_{case.lower().replace('+', '_')}", run, cells, case_control(vctl[end], nodes, probes, LEVELS[end]),
                                 title, force_lines(nodes))
@@ -508,6 +549,8 @@ def main(argv=None) -> int:
     print()
     print(f"IM3: the larger side at {LEVELS['max'][0]} dBm a tone at maximum gain and {LEVELS['min'][0]} dBm at "
           "minimum gain, at the output into 50 ohm. IIP3: at that level, worst side, as the bench takes it.")
+    print(f"{tap.label}: the level sense's tap lifted from RFIN to VSS, not linearised (the sense trips at the "
+          "minimum-gain levels).")
     for number, note in enumerate(notes, 1):
         print(f"[{number}] slopes outside the bench's checks: {note}")
     print()
@@ -534,7 +577,7 @@ def main(argv=None) -> int:
         every = results[end, "all"]
         fall = ref.im3_dbm[LEVELS[end][0]] - every.im3_dbm[LEVELS[end][0]]
         ok = fall > VANISH_DB and every.op_shift_v <= OP_TOLERANCE_V
-        print(f"  {end} gain, all eight linearised: IM3 {every.im3_dbm[LEVELS[end][0]]:.1f} dBm, {fall:.1f} dB under "
+        print(f"  {end} gain, all eight linearised and the tap lifted: IM3 {every.im3_dbm[LEVELS[end][0]]:.1f} dBm, {fall:.1f} dB under "
               f"the reference; operating point within {every.op_shift_v * 1e6:.2f} uV" + ("" if ok else "  FAILED"))
         if not ok:
             failures.append(f"{end} gain, all linearised: IM3 {fall:.1f} dB down, op shift {every.op_shift_v:.3g} V")

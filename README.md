@@ -133,9 +133,9 @@ CI does (`.ci/run`), `make model` compiles the Verilog-A model, `make layout` dr
 `make layout-png` remakes the layout picture and `make triode-check` runs the kit check of a lone
 feedback device at Vds = 0 (its distortion slopes, and which small-signal terms jump between
 Vds = -1 uV and +1 uV). `make iip3-contributors CORNER=ss_hot` tabulates IM3 and IIP3 at both
-ends with each nonlinear device of the core and the attenuator linearised in turn, and
-`make stage-compression CORNER=tt` prints each stage's share of the compression at minimum gain;
-both run the twotone bench first and work on scratch copies of its deck. After a sign-off run, `make model-cards RUN_LABEL="..."` copies its
+ends with each nonlinear device of the core and the attenuator linearised in turn and the level
+sense's tap lifted, and `make stage-compression CORNER=tt` prints each stage's share of the
+compression at minimum gain; both run the twotone bench first and work on scratch copies of its deck. After a sign-off run, `make model-cards RUN_LABEL="..."` copies its
 fitted model cards to `model/cards/` and `make datasheet RUN_LABEL="..."` remakes the datasheet's
 figures and tables from it. The crossings of the supply, temperature and process ranges that the locked
 corners leave out run with `signoff sim crossings/crossings.toml BENCH --corner CORNER`
