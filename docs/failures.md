@@ -371,6 +371,40 @@ unless an entry says the extracted core.
     and the lower level's IM3 at maximum gain, -102 dBm at both, still grows at 2.1 and 3.2 dB/dB,
     clear of the simulator's floor that entry 38 met.
 
+49. **The model bench and the model no longer matched the attenuator once the level sense was in
+    the macro** (model bench; found on reading the bench against the netlists of 7937eb2, before
+    its first run there). Causes: the bench wrote its schematic blocks from a list without the
+    level sense, which the top level now instantiates; block 3 read VDDE, which is gone, and the
+    one-switch law VDDE = vdde0 - kmen ((VDDE - N1) + (VDDE - N2)) summed both loads' currents,
+    where RL1 and RL2 now hang from VDDE1 and VDDE2 behind MEN1 and MEN2; and the model put N1 at
+    VSS and left VG on its curve with EN low, where MZ1 and the level sense now hold N1 at VDD and
+    MCG holds VG at VDD. Fixes: the level sense among the blocks, its CEN checked high at every
+    point of blocks 2 and 3; VDDE1 and VDDE2 read and one law VDDEk = vdde0 - kmen (VDDEk - Nk)
+    fitted over both loads' points (it misses either by 0.16 to 0.30 mV over the corners), stage 1
+    on VDDE1, stage 2 on VDDE2, two supply nodes in the model; EN low takes N1 and VG to VDD.
+    model_agreement then reads 0.31 to 0.65 dB at the four corners (*placid-gain design notes*,
+    *The Verilog-A model*).
+
+50. **With every device linearised, the minimum-gain IM3 fell only 18.7 dB** (IM3 contributors at
+    tt on the twotone bench's run of 2026-12-23, commit f7cc0f4): -117.5 dBm at -20 dBm a tone,
+    growing 0.17 dB/dB, where the check asks for 40 dB. Cause: the level sense taps RFIN through
+    40 fF and trips at both minimum-gain levels (two tones of -20 dBm peak 6 dB above each), so
+    it is a ninth nonlinear part on the signal path; in a scratch copy of the same case with its
+    tap lifted to VSS, IM3 fell to -140.7 dBm, 41.9 dB down. Fix: the tool's case LS lifts the
+    tap from RFIN to VSS (a trip is not a small-signal change, so it is not linearised), and the
+    case "all" holds the eight devices linearised and the tap lifted. Rerun at tt on the same
+    twotone run: IM3 with all taken out falls 41.8 dB at minimum gain and 76.4 dB at maximum gain
+    (-147.4 dBm against -115.7 dBm with the tap in); the tap lifted alone moves the minimum-gain
+    IIP3 from 10.65 to 11.25 dBm.
+
+51. **The sp bench did not complete at ss_cold on the circuit of 7937eb2** (`signoff sim
+    signoff/placid_gain.toml sp --corner ss_cold --samples 0`, 2026-12-23, commit f7cc0f4, whose
+    circuit is that of 7937eb2). 20 of the 132 forced operating points (reltol 1e-9) failed, gmin
+    and source stepping included ("timestep too small"), at VCTL = k/32 for k from 0 to 25, and
+    the bench's rows gave no value. Open: the cause is not found yet. The points that ran in all
+    four cases (k = 26 to 32 among them) give the forced spans quoted in *placid-gain design
+    notes*, *The Verilog-A model*.
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
