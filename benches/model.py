@@ -12,12 +12,17 @@ core extracted in a sign-off run):
                             attenuator's arms apart), at 32 values of VCTL between the compared
                             points, each with its VG
   block 3  pad_y.sp        the input attenuator's network at 1 GHz in place in the macro (series
-                            arm, shunt switch, RB, the shunt at RFIN), its gates N1 and N2 and its
-                            loads' supply VDDE, at 256 values of VCTL between the compared points
+                            arm, shunt switch, RB, the shunt at RFIN with the level sense's tap),
+                            its gates N1 and N2 and its loads' supplies VDDE1 and VDDE2, at 256
+                            values of VCTL between the compared points
 
 and fits the model's parameters from them (placid_meas.modelfit). Every block voltage is taken
-against on-chip VSS, as the model reads its pins. Then the transistors and the model, in the same
-board, over VCTL:
+against on-chip VSS, as the model reads its pins. The level sense is a part of the macro in every
+block and comparison, and the model does not carry it: its CEN must read high (untripped) at
+every point of blocks 2 and 3, and it stays untripped in the small-signal comparisons and at
+maximum gain. The two tones at minimum gain stand above its trip, and it takes N1 to VDD and N2
+to VSS within the first 10 ns, where the attenuator is in already. Then the transistors and the
+model, in the same board, over VCTL:
 
   macro_sp.sp / model_sp.sp              S21 and S11 at 1 GHz at 17 control points
   macro_noise.sp / model_noise.sp        NF at 5 control points; gamma from the NF at maximum gain
@@ -68,7 +73,7 @@ from placid_meas.sparams import db, s11, s21
 from placid_meas.twotone import iip3_two_levels, two_tone
 
 DECKS = Path("benches/model")
-BLOCKS = ("input_attenuator", "gate_tracker", "bias_cgm", "supply_bypass")
+BLOCKS = ("input_attenuator", "level_sense", "gate_tracker", "bias_cgm", "supply_bypass")
 F0 = 1e9
 OMEGA = 2 * np.pi * F0
 SWEEP = tuple(range(16, -1, -1))  # VCTL = k/16 of the supply
@@ -205,7 +210,21 @@ def iip3s(where):
 CORE_NAMES = ("rfin", "xdut.rfa", "xdut.xatt.pb", "n_g1", "n_f1", "n_d1", "n_f2", "n_d2", "rfout")
 PAD_NAMES = ("rfin", "xdut.rfa", "xdut.xatt.pb")
 GATES = ("xdut.n1", "xdut.n2")
-VDDE = "xdut.xatt.vdde"
+SUPPLIES = ("xdut.xatt.vdde1", "xdut.xatt.vdde2")
+# the level sense's output to MC1's source switch: high (untripped) in every DC and small-signal
+# block, checked against this share of on-chip VDD
+CEN = "xdut.cen"
+CEN_HIGH = 0.9
+
+
+def check_untripped(op, where):
+    """The level sense has not tripped at this operating point: CEN near on-chip VDD."""
+    vss = float(op.get("vss")[0].real)
+    vdd = float(op.get("vdd")[0].real) - vss
+    cen = float(op.get(CEN)[0].real) - vss
+    if not cen >= CEN_HIGH * vdd:
+        raise MeasureError(f"{where}: the level sense reads tripped (CEN {cen:.3f} V of {vdd:.3f} V); the model "
+                           "does not carry the sense, so its blocks must run untripped")
 
 
 def fit_core(folder, vrep, ut):
@@ -214,6 +233,7 @@ def fit_core(folder, vrep, ut):
     size = len(CORE_NAMES)
     for k in range(GRID):
         op = read_plot(folder / f"core_op_{k}.raw", "Operating Point")
+        check_untripped(op, f"block 2, point {k}")
         vss = float(op.get("vss")[0].real)
         vg.append(float(op.get("xdut.vg")[0].real) - vss)
         gates.append([float(op.get(name)[0].real) - vss for name in GATES])
@@ -290,31 +310,33 @@ def fit_core(folder, vrep, ut):
 
 
 def fit_pad(folder, ut):
-    """The attenuator's laws from block 3: the loads' supply VDDE and the two control stages over
-    the operating points, the two switches over their gates, RB, and the capacitances over N1 and
-    N2; and the composed law's S21 (the attenuator alone between 50 ohm) against the block's at
-    every point."""
-    vctl, n1, n2, vdde, nets = [], [], [], [], []
+    """The attenuator's laws from block 3: the loads' supplies VDDE1 and VDDE2 (one law over both)
+    and the two control stages over the operating points, the two switches over their gates, RB,
+    and the capacitances over N1 and N2; and the composed law's S21 (the attenuator alone between
+    50 ohm) against the block's at every point."""
+    vctl, n1, n2, vdde1, vdde2, nets = [], [], [], [], [], []
     for k in range(PAD_GRID):
         a, b = divmod(k, 16)
         op = read_plot(folder / f"pad_op_{a}_{b}.raw", "Operating Point")
+        check_untripped(op, f"block 3, point {a}_{b}")
         vss = float(op.get("vss")[0].real)
         vctl.append(float(op.get("vctl")[0].real) - vss)
         n1.append(float(op.get(GATES[0])[0].real) - vss)
         n2.append(float(op.get(GATES[1])[0].real) - vss)
-        vdde.append(float(op.get(VDDE)[0].real) - vss)
+        vdde1.append(float(op.get(SUPPLIES[0])[0].real) - vss)
+        vdde2.append(float(op.get(SUPPLIES[1])[0].real) - vss)
         z = np.zeros((3, 3), complex)
         for n in range(3):
             plot = read_plot(folder / f"pad_z_{a}_{b}_{n + 1}.raw", "AC Analysis")
             vss = plot.get("vss")[0]
             z[:, n] = [plot.get(name)[0] - vss for name in PAD_NAMES]
         nets.append(attenuator_network(z))
-    vctl, n1, n2, vdde = (np.array(v) for v in (vctl, n1, n2, vdde))
+    vctl, n1, n2, vdde1, vdde2 = (np.array(v) for v in (vctl, n1, n2, vdde1, vdde2))
     y = {part: np.array([net[part] for net in nets]) for part in ("series", "rfin", "switch", "pb")}
 
-    supply = fit_switched_supply(vdde, n1, n2)
-    stage1 = fit_degenerated_stage(vctl, vdde, n1)
-    stage2 = fit_square_stage(n1, vdde, n2, ut)
+    supply = fit_switched_supply(vdde1, n1, vdde2, n2)
+    stage1 = fit_degenerated_stage(vctl, vdde1, n1)
+    stage2 = fit_square_stage(n1, vdde2, n2, ut)
     series = fit_series_arm(n2, y["series"].real, ut)
     switch = fit_shunt_switch(n1, y["switch"].real, ut)
     g_pb = y["pb"].real
@@ -340,8 +362,8 @@ def fit_pad(folder, ut):
         laws[part] = coefficients
         worst_c = max(worst_c, error)
 
-    # the composed law, as the model solves it: N1 from VCTL, N2 from that N1, VDDE from both
-    n1_law, n2_law, _ = control_chain(list(s1.values()), list(s2.values()), list(supply.params.values()), vctl, ut)
+    # the composed law, as the model solves it: N1 and VDDE1 from VCTL, N2 and VDDE2 from that N1
+    n1_law, n2_law, _, _ = control_chain(list(s1.values()), list(s2.values()), list(supply.params.values()), vctl, ut)
 
     def cap(part):
         c0, c1, c2 = laws[part]
@@ -363,7 +385,10 @@ def fit_pad(folder, ut):
     order = np.argsort(vctl)
     edge = float(vctl[order][np.argmax(n2[order] > half)])
     figures = {
-        "pad_vdde_fit_max_mv": 1e3 * supply.max_error_v,
+        "pad_vdde1_fit_max_mv": 1e3 * supply.max_error_v_each[0],
+        "pad_vdde2_fit_max_mv": 1e3 * supply.max_error_v_each[1],
+        "pad_vdde1_sag_mv": 1e3 * float(vdde1.max() - vdde1.min()),
+        "pad_vdde2_sag_mv": 1e3 * float(vdde2.max() - vdde2.min()),
         "pad_stage1_fit_max_mv": 1e3 * stage1.max_error_v,
         "pad_stage2_fit_max_mv": 1e3 * stage2.max_error_v,
         "pad_chain_n1_max_mv": 1e3 * float(np.abs(n1_law - n1).max()),
