@@ -474,9 +474,10 @@ unless an entry says the extracted core.
     signoff/placid_gain.toml sp --corner ss_cold --samples 0`, 2026-12-23, commit f7cc0f4, whose
     circuit is that of 7937eb2). 20 of the 132 forced operating points (reltol 1e-9) failed, gmin
     and source stepping included ("timestep too small"), at VCTL = k/32 for k from 0 to 25, and
-    the bench's rows gave no value. Open: the cause is not found yet. The points that ran in all
-    four cases (k = 26 to 32 among them) give the forced spans quoted in *placid-gain design
-    notes*, *The Verilog-A model*.
+    the bench's rows gave no value. Cause: ngspice's limit of 100 Newton iterations at those
+    tolerances (entry 55, met at tt on the same circuit). Fix: itl1 = 1000 (commit 1046eb8); the
+    same run then completes with every point (S21 at maximum gain 22.70 dB, S11 -11.67 dB,
+    s11_control -10.47 dB; `signoff sim` on commit aef71d7).
 
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
