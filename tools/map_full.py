@@ -5,9 +5,9 @@
 
 (`make map-full CORNER=tt` runs the map bench through `signoff sim` first.) The map bench's deck in
 that run folder (its corner header, cells, board and kit mode) is copied with its staircase and
-control block replaced: 21 levels of 80 ns each (300 ns around the sense's trip), read in the same
+control block replaced: 21 levels of 80 ns each (500 ns around the sense's trip), read in the same
 two windows as the bench, at
-VCTL = k/8 (k = 0 to 8) and at the edge less 30 and 15 mV, and plus 0, 15, 30 and 60 mV (the edge
+VCTL = k/8 (k = 0 to 8) and at the edge less 15 mV, and plus 0, 15 and 40 mV (the edge
 found as the bench finds it). The VCTL points run as separate ngspice processes, --jobs at a time.
 It writes docs/records/map_CORNER.md and map_CORNER.csv (columns vctl_v, pin_dbm, out_dbm, pad);
 a run that fails still writes its record, stating why, and the command exits 1.
@@ -34,12 +34,12 @@ from placid_meas.raw import read_plot  # noqa: E402
 from placid_meas.scratch import bench_run, scratch_deck  # noqa: E402
 
 LEVELS = tuple(range(-40, 1, 2))
-# 80 ns a level, 300 ns from -22 to -14 dBm, where the sense trips: near its threshold it takes
-# longer to engage than the 40 ns that the windows leave
-DWELLS = tuple(300e-9 if -22 <= level <= -14 else 80e-9 for level in LEVELS)
+# 80 ns a level, 500 ns from -22 to -14 dBm, where the sense trips: just over its threshold it
+# takes longer to engage than the 40 ns that the windows leave (300 ns still cut it at tt)
+DWELLS = tuple(500e-9 if -22 <= level <= -14 else 80e-9 for level in LEVELS)
 WINDOW = 20e-9
 EIGHTHS = tuple(range(9))
-EDGE_OFFSETS_MV = (-30, -15, 0, 15, 30, 60)
+EDGE_OFFSETS_MV = (-15, 0, 15, 40)
 NODES = {"d1": "xdut.xcore.d1", "vg": "xdut.vg", "n1": "xdut.n1", "n2": "xdut.n2"}
 TIMEOUT_S = 3600
 # the map deck's own staircase and its helpers, replaced here
@@ -142,7 +142,7 @@ def write_record(corner, run, curves, edge, failures):
         "## Stimulus",
         "",
         f"One 1 GHz tone, available power from 50 ohm stepped from {LEVELS[0]} to {LEVELS[-1]} dBm in 2 dB steps of "
-        "80 ns (300 ns from -22 to -14 dBm, where the sense trips), each read in the last two {WINDOW * 1e9:g} ns windows of its step (the second kept, the "
+        "80 ns (500 ns from -22 to -14 dBm, where the sense trips), each read in the last two {WINDOW * 1e9:g} ns windows of its step (the second kept, the "
         "first for the settling check: output 0.1 dB, d1 and VG 1 mV, the pad's gates 20 mV). The pad's state is 'in' "
         f"where N1 stands above N2. The pad's edge (N2 at 95 % of its top) is at VCTL = {edge:.4f} V." if edge else "",
         "",
