@@ -211,7 +211,7 @@ findings, with the fix now in the design.
    * - Z4
      - a threshold that is a fraction of VDD behind a preamplifier whose gain does not follow VDD: the trip spreads over 7.3 dB in available power (hand, from runs of the gain), before any rectifier error
      - medium
-     - the threshold is an input offset of the first pair (a fraction of VREP, the pair's common mode), so the last stage reaches its midpoint when the tone's peak crosses it whatever the gain; three stages at M1's density so gm x RL tracks
+     - the threshold is an input offset of the first pair (a fraction of VREP, the pair's common mode), so the last stage reaches its midpoint when the tone's peak crosses it whatever the later gain; a preamplifier and three stages at M1's density, so gm x RL tracks
      - sense bench: trip at VDD, VDD / 2 and above the edge, every corner and crossing
    * - Z5
      - hysteresis of 7 dB in RFIN amplitude gives 4.79 dB in available power at ff_hot, where RFIN falls 2.21 dB with the pad in
@@ -221,7 +221,7 @@ findings, with the fix now in the design.
    * - Z6
      - a common-source preamplifier's Miller capacitance puts 40 to 90 fF on the sense node, so the tap would cost 0.12 to 0.16 dB of S11
      - low
-     - a differential pair at SN (gain about 2 a side, the other gate held quiet), so SN carries about 0.8 of RFIN through a 40 fF tap
+     - a preamplifier of M1's fingers at VREP with a 4 kohm load (gain 4 to 5), SN at about 0.65 of RFIN through a 50 fF tap; the cost measured with and without the sense
      - sp and noise benches with the sense in place, against a copy without it
    * - Z7
      - a release found by probes of the hold time (3 us each) takes hours in CI

@@ -85,22 +85,28 @@ before. No crossing was added as a row of the project's configuration.
 
 The level sense engages the pad by the input's level at any VCTL. Its bench was run once at every
 crossing, outside CI: `signoff sim crossings/crossings.toml sense --corner CORNER` on 2026-12-23 on
-commit 21cfee2 (the level sense as it stands since 7937eb2), with the drawn core extracted and the
-other blocks from their schematics. Levels are available power at the board's source, one 1 GHz
-tone, trips in 0.5 dB steps with the pad out, releases in 1 dB steps with the pad in:
+the circuit of commit e9ef241 (the sense with its preamplifier), with the drawn core extracted and
+the other blocks from their schematics. Levels are available power at the board's source, one
+1 GHz tone, trips in 0.5 dB steps with the pad out, releases in 1 dB steps with the pad in:
 
 | corner | trip at VDD / VDD/2 / above the edge (dBm) | release at VDD / above the edge (dBm) | hysteresis, smaller (dB) | engage, longest (ns) | hold (us) | two-tone transitions | current (mA) |
 |---|---|---|---|---|---|---|---|
-| ss_cold_hv | -17.5 / -17.5 / -17.5 | -30 / -30 | 12.5 | 14.7 | 1.71 | 1 | 0.64 |
-| ff_hot_lv | -19.5 / -18.0 / -17.5 | -26 / -26 | 6.5 | 43.9 | 0.94 | 1 | 1.01 |
-| ff_cold_hv | -18.0 / -18.0 / -18.0 | -27 / -27 | 9.0 | 24.7 | 0.94 | 1 | 0.95 |
-| ss_cold_lowrc | -18.5 / -17.0 / -17.0 | -26 / -26 | 7.5 | 47.6 | 0.99 | 1 | 0.69 |
-| ss_hot_lowrc | -18.0 / -17.0 / -16.5 | -26 / -26 | 8.0 | 52.6 | 1.16 | 1 | 0.92 |
-| ff_hot_highrc | -19.0 / -19.0 / -19.0 | -30 / -30 | 11.0 | 16.7 | 1.79 | 1 | 0.87 |
-| ff_cold_highrc | -19.5 / -19.5 / -19.5 | -30 / -30 | 10.5 | 53.5 | 1.59 | 1 | 0.70 |
+| ss_cold_hv | -18.5 / -18.5 / -18.5 | -32 / -32 | 13.5 | 13.5 | 1.71 | 1 | 0.63 |
+| ff_hot_lv | -18.5 / -16.5 / -16.5 | -25 / -25 | 6.5 | 40.8 | 0.94 | 1 | 1.00 |
+| ff_cold_hv | -17.5 / -17.5 / -17.5 | -26 / -26 | 8.5 | 27.7 | 0.94 | 1 | 0.94 |
+| ss_cold_lowrc | -17.5 / -16.0 / -15.5 | -25 / -25 | 7.5 | 55.4 | 0.99 | 1 | 0.68 |
+| ss_hot_lowrc | -17.5 / -16.0 / -16.0 | -26 / -26 | 8.5 | 17.6 | 1.16 | 1 | 0.91 |
+| ff_hot_highrc | -20.0 / -19.5 / -19.5 | -30 / -30 | 10.0 | 52.1 | 1.79 | 1 | 0.85 |
+| ff_cold_highrc | -19.5 / -19.5 / -19.5 | -31 / -31 | 11.5 | 22.2 | 1.59 | 1 | 0.70 |
 
-Every row of the level sense holds at every crossing: the trip stays within 2 dB of -18 dBm
-(-19.5 to -16.5 dBm), nothing trips at -22 dBm, the release stands 6.5 dB or more under the trip,
-the pad engages within 54 ns, and two tones 10 MHz apart at -18 and -24 dBm each make one pad
-transition. The hold is shortest at the fast corners with high supply or low resistors (0.94 us).
-No crossing was added as a row of the project's configuration.
+At every crossing nothing trips at -22 dBm, the release stands 6.5 dB or more under the trip, the
+pad engages within 56 ns, and two tones 10 MHz apart at -18 and -24 dBm each make one pad
+transition. One row is missed, and listed here rather than kept as a row of the project's
+configuration:
+
+- sense_trip_high at ss_cold_lowrc: -15.5 dBm above the pad's edge against the aim of -16 dBm (the
+  trip within 2 dB of -18 dBm). Low resistors and capacitors with slow devices lower the tap's ratio
+  and the preamplifier's gain (*Design failures*, entry 62). The trip still sits under the level at
+  which the output stops rising (about -13 dBm at ss_cold), so the map's rows are not at risk there.
+
+The hold is shortest at the fast corners with high supply or low resistors (0.94 us).

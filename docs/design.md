@@ -463,64 +463,74 @@ and drives the attenuator's switch gates N1 and N2 directly:
 
 | devices | size | reason |
 |---|---|---|
-| CT, RB1 | 40 fF MIM; 100 kohm | SN carries about 0.8 of RFIN and adds about 8 fF to the pad node; biased at VREP, the first pair's common mode |
-| RS1 to RS3, MSB | 1.15, 2.05 and 95 kohm | thresholds as fractions of VREP: trip 3.26 % (23 mV at tt), release 1.17 % (8.9 dB lower); opened with EN low |
+| CT, RB1 | 50 fF MIM; 100 kohm | SN carries about 0.65 of RFIN into the preamplifier (about 25 fF with its Miller part) and adds about 17 fF to the pad node |
+| MP0, RLP | lvt 3 x 2.5/0.15 um at VREP; 4 kohm | preamplifier: M1's fingers at VREP run at M1's 15 uA/um, so gm x RL tracks over corners; gain 4 to 5 at 1 GHz |
+| CC, RB2 | 200 fF MIM; 100 kohm | couple the preamplifier into the first pair at VREP, so its offset does not reach the threshold |
+| RS1 to RS3, MSB | 7.8, 7.3 and 82.9 kohm | thresholds as fractions of VREP, the pair's common mode: trip 15.4 % (108 mV at tt), release 8.0 % (5.7 dB lower); opened with EN low |
 | MTT, MTR, RB3, CG3 | lvt 1/0.15 um; 100 kohm; 200 fF | the trip tap while released, the release tap while tripped, onto the quiet gate G3 |
-| MA1/MA3, MB1/MB3, MC1/MC3 | lvt 3 x 2.5/0.15 um each, 4 kohm loads, 225 uA tails | three pairs at M1's 15 uA/um, so gm x RL tracks over corners; the first compares SN with G3, the third limits |
+| MA1/MA3, MB1/MB3, MC1/MC3 | lvt 3 x 2.5/0.15 um each, 4 kohm loads, 225 uA tails | three pairs at M1's density; the first compares the amplified tone with G3, the third limits |
 | RM1, RM3, CCM | 50 kohm each, 200 fF | the last pair's midpoint, which its tail fixes whatever the input |
 | MHP, CH, MHR, CR, MK1, MK2 | lvt 1/0.15 um followers, 200 fF each, sub-uA sinks on VBN | the held peak of the last stage's output against its midpoint |
 | MQ1 to MQ6 | lvt PMOS pair 2/0.5 um, NMOS mirror, common-source output | ABOVE, high while the held peak stands over the midpoint; lvt inputs for PK and PR at 0.43 to 0.9 V |
 | MTK, MTI, CTM, MTE | 0.3 uA from VBP into 580 fF | the release timer: ABOVE empties CTM at once, MTI refills it in 0.9 to 2 us; held empty while EN is low |
 | MO1, MO2 | 2/0.15 and 1/0.15 um | N1 to VDD and N2 to VSS within a few ns; small, since every fF on N2 loads MAS's bootstrapped gate |
 
-The threshold is an input offset of the first pair: G3 sits a fixed fraction of VREP under SN's
-DC level, so the first pair balances, and the last stage's output reaches its midpoint, only at
-the instants when the tone's peak at SN crosses that offset. The comparison is by sign, not by a
-gain: the three stages' gain (about 6 a side by the second stage, the third limiting) only
-sharpens it. A threshold that scaled with VDD, or a peak detector followed by a gain, moved the
-trip by several dB over the corners (design review, Z4; *Design failures*, entries 49 to 51).
-RFIN's voltage per unit of available power itself moves about 2 dB with VCTL and 3 dB over the
-corners (design review of the minimum-gain end, Y2), which the trip carries: it sits about 1.5 dB
-lower in available power at VCTL = VDD, where the input match is highest, than at mid-range.
+The threshold is an input offset of the first pair: G3 sits a fixed fraction of VREP under the
+pair's other gate, so the first pair balances, and the last stage's output reaches its midpoint,
+only at the instants when the amplified tone's peak crosses that offset. Past the first pair the
+comparison is by sign: the three stages' gain (about 6 a side by the second, the third limiting)
+only sharpens it. The preamplifier's gain does enter the trip; it runs at M1's density, so its
+gm x RL follows the bias as M1's does. Its reason is offset: with the threshold at SN itself (23 mV
+for the trip, 8 mV for the release) the first pair's mismatch took the release away in one of ten
+samples, which then held the pad in for good (*Design failures*, entry 61). A threshold that
+scaled with VDD, or a peak detector followed by a gain, moved the trip by several dB over the
+corners (design review, Z4; *Design failures*, entries 49 to 51). RFIN's voltage per unit of
+available power itself moves about 2 dB with VCTL and 3 dB over the corners (design review of the
+minimum-gain end, Y2), which the trip carries: it sits about 1.5 dB lower in available power at
+VCTL = VDD, where the input match is highest, than at mid-range.
 
 While the sense holds the pad, CEN is low: MCE opens MC1's source in the attenuator, so MC1 never
 fights MO1's pull-up on N1 and draws nothing through RC1. While EN is low the timer is held empty,
 so the macro wakes with the pad in and the sense releases it only after it has been live and quiet
 for its hold (*Power-up*).
 
-From `signoff sim signoff/placid_gain.toml sense` at each corner on commit 7937eb2 (2026-12-23),
-available power at the board's source, one 1 GHz tone; trips in 0.5 dB steps with the pad out,
-releases in 1 dB steps with the pad in, the hold from 100 ns of -10 dBm, two tones 10 MHz apart at
--18 and -24 dBm each for 1 us:
+From `signoff sim signoff/placid_gain.toml sense` at each corner on the circuit of commit e9ef241
+(2026-12-23), available power at the board's source, one 1 GHz tone; trips in 0.5 dB steps with the
+pad out, releases in 1 dB steps with the pad in, the hold from 100 ns of -10 dBm, two tones 10 MHz
+apart at -18 and -24 dBm each for 1 us:
 
 | corner | trip at VDD / VDD/2 / above the edge (dBm) | release at VDD / above the edge (dBm) | hysteresis, smaller | engage, longest | hold | two-tone transitions | current |
 |---|---|---|---|---|---|---|---|
-| tt | -19.5 / -18.0 / -18.0 | -28 / -28 | 8.5 dB | 37.8 ns | 1.31 us | 1 | 0.81 mA |
-| ss_cold | -19.5 / -17.5 / -17.5 | -29 / -29 | 9.5 dB | 47.5 ns | 1.59 us | 1 | 0.52 mA |
-| ss_hot | -19.0 / -17.5 / -17.5 | -29 / -29 | 10.0 dB | 54.5 ns | 2.00 us | 1 | 0.69 mA |
-| ff_hot | -19.5 / -18.0 / -18.0 | -27 / -27 | 7.5 dB | 52.1 ns | 1.01 us | 1 | 1.18 mA |
+| tt | -19.5 / -18.0 / -18.0 | -28 / -28 | 8.5 dB | 35.9 ns | 1.31 us | 1 | 0.80 mA |
+| ss_cold | -19.0 / -17.0 / -17.0 | -29 / -29 | 10.0 dB | 35.6 ns | 1.59 us | 1 | 0.51 mA |
+| ss_hot | -19.0 / -17.5 / -17.5 | -30 / -30 | 11.0 dB | 54.4 ns | 2.00 us | 1 | 0.68 mA |
+| ff_hot | -19.0 / -17.0 / -17.5 | -26 / -26 | 7.0 dB | 45.1 ns | 1.01 us | 1 | 1.16 mA |
 
 The engage time runs from the start of the tripping level, the slowest case, since that level
-barely exceeds the threshold; from 100 ns of -10 dBm the pad is in after 4.6 to 8.2 ns. Every row
-of the sense holds at every corner, and at every crossing (*Crossings*, *The level sense at the
-crossings*). The sense draws 0.52 to 1.18 mA, 1.46 mW at tt.
+barely exceeds the threshold; from 100 ns of -10 dBm the pad is in after 4.4 to 10.5 ns. Every row
+of the sense holds at every corner; at the crossings the trip spreads to -20 to -15.5 dBm, half a
+dB over the aim's upper edge at ss_cold_lowrc (*Crossings*, *The level sense at the crossings*).
+The sense draws 0.51 to 1.16 mA, 1.44 mW at tt.
+
+Ten fixed-seed mismatch samples at tt (`signoff sim` of the sense bench with a scratch
+configuration that adds sampled rows on its trip and hysteresis, outside CI, same circuit and
+date): the trip at VDD reads -20.0 to -18.5 dBm, the highest trip over the three points -18.5 to
+-16.5 dBm, the hysteresis 8.5 to 10 dB, and every sample releases. The same run on the earlier sense
+with its threshold at SN gave trips of -22 to -17.5 dBm and one sample that never released.
 
 What the sense costs at maximum gain, from `make sense-cost` (the sp and noise benches through
-`signoff sim --samples 0` on commit 1046eb8, each rerun without the sense, CEN tied to VDD; the
+`signoff sim --samples 0` on commit e9ef241, each rerun without the sense, CEN tied to VDD; the
 worst of the four forced cases, 2026-12-23):
 
 | corner | S21 max, with / without | S11 at maximum gain, with / without | NF, with / without |
 |---|---|---|---|
-| tt | 22.672 / 22.699 dB | -13.123 / -13.155 dB | 3.919 / 3.891 dB |
-| ss_hot | 21.333 / 21.360 dB | -8.735 / -8.747 dB | 5.130 / 5.104 dB |
+| tt | 22.703 / 22.699 dB | -13.167 / -13.155 dB | 3.898 / 3.891 dB |
+| ss_hot | 21.358 / 21.360 dB | -8.777 / -8.747 dB | 5.113 / 5.104 dB |
 
-The sense costs 0.03 dB of S21, 0.01 to 0.03 dB of S11 and 0.03 dB of NF. An unforced comparison
-had suggested 1.4 dB of S11 at ss_hot, which was the sign of MF's Vds moved by the sense's few uA
-from VREP (*Design failures*, entry 53).
-
-Mismatch of the sense was not simulated in CI. Its first pair (lvt, 7.5 um x 0.15 um a device) sets
-the threshold as an input offset of 23 mV at tt, so that pair's offset enters the trip directly:
-see *Mismatch of the level sense* below for the one-off run.
+The sense moves S21 by under 0.01 dB, moves S11 by 0.01 to 0.03 dB, to the better side at both corners
+(not analysed further), and costs under 0.01 dB of NF, inside the 0.1 dB allowed. An unforced comparison had suggested
+1.4 dB of S11 at ss_hot, which was the sign of MF's Vds moved by the sense's few uA from VREP
+(*Design failures*, entry 53).
 
 ### The map with the sense
 

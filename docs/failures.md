@@ -479,6 +479,24 @@ unless an entry says the extracted core.
     same run then completes with every point (S21 at maximum gain 22.70 dB, S11 -11.67 dB,
     s11_control -10.47 dB; `signoff sim` on commit aef71d7).
 
+61. **One mismatch sample held the pad in for good** (sense bench, ten fixed-seed mismatch samples at
+    tt through a scratch configuration, circuit of commit 7937eb2, 2026-12-23). Cause: the first
+    pair compared SN itself with thresholds of 23 mV (trip) and 8 mV (release); its own offset, some
+    mV for a 7.5/0.15 um lvt pair, spread the trip over -22 to -17.5 dBm and in one sample cancelled
+    the release threshold, so the comparator fired at zero input and the timer never ran out. Fix:
+    a preamplifier (MP0, M1's fingers at VREP, 4 kohm, gain 4 to 5) AC-coupled into the first pair,
+    with the thresholds past it at 15.4 % and 8.0 % of VREP; the same ten samples trip at -20.0 to
+    -18.5 dBm at VDD and every one releases (circuit of commit e9ef241).
+
+62. **The preamplifier widened the trip's spread at the crossings** (sense bench at the seven
+    crossings, circuit of commit e9ef241): -20 dBm at ff_hot_highrc to -15.5 dBm at ss_cold_lowrc,
+    against -19.5 to -16.5 dBm before it; the locked corners stay within -19.5 to -17 dBm. Cause:
+    the preamplifier's gain and the tap's ratio now enter the trip, and they move with the
+    resistors and capacitors against the devices. Tried: an 80 fF tap (less of SN's MOS
+    capacitance in the ratio) moved the whole spread up 0.5 dB and narrowed it by nothing, so the
+    50 fF tap stays. Not fixed: the aim's upper edge (-16 dBm) is missed by 0.5 dB at one crossing,
+    listed in *Crossings*.
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
