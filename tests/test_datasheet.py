@@ -255,6 +255,9 @@ MIN_LAW = (0.1, cubic_for(0.1, 12.0))
 # cubic that compresses 1 dB at -12 dBm, peaks at -7.1 dBm and nulls at -2.4 dBm
 A3_FALLING = -0.1 * (1 - 10 ** (-1 / 20)) / (0.75 * amplitude(-12.0) ** 2)
 ONE_TONE_MIN = {"tt": MIN_LAW, "ss_cold": (0.1, A3_FALLING)}
+# one tone at maximum gain: at tt the two-tone law, which compresses 1 dB at -22.6 dBm; at ss_cold a
+# cubic of IIP3 -5 dBm, which falls only 0.22 dB by -21 dBm, the sweep's top
+ONE_TONE_MAX = {"tt": MAX_LAW, "ss_cold": (10.0, cubic_for(10.0, -5.0))}
 # d1's DC falls with the power at the pad: -3 mV at 0 dBm
 D1_SHIFT_PER_V2 = -0.03
 # EN-low currents (uA, as the startup bench prints them) at VCTL = 0 and VCTL = vdd
@@ -283,11 +286,12 @@ def write_twotone(folder, corner):
                 "rows": np.column_stack([time, a1 * x + a3 * x**3, np.zeros_like(time)])}])
     # one tone at maximum gain, 40 ns
     time = np.arange(0, 40e-9 + 1e-13, 5e-12)
+    a1, a3 = ONE_TONE_MAX[corner]
     for level in (-60, -40, -33, -30, -27, -24, -21):
         x = amplitude(level) * np.cos(2 * np.pi * 1e9 * time)
         write_raw(folder / f"p1db_{level}.raw", [{
             "name": "Transient Analysis", "variables": variables,
-            "rows": np.column_stack([time, MAX_LAW[0] * x + MAX_LAW[1] * x**3, np.zeros_like(time)])}])
+            "rows": np.column_stack([time, a1 * x + a3 * x**3, np.zeros_like(time)])}])
     # one tone at minimum gain with the nodes, 50 ns
     time = np.arange(0, 50e-9 + 1e-13, 5e-12)
     a1, a3 = ONE_TONE_MIN[corner]
@@ -445,7 +449,10 @@ def test_whole_run_gives_every_block_and_figure(ds, fake_run, tmp_path):
     for corner in RUN_CORNERS:
         printed = printed_figures(run / "spec" / "twotone" / corner / "post.log")
         cells = table_row(large, corner)
-        assert cells[1] == f"{printed['p1db_max_dbm']:.2f}"
+        if corner == "tt":
+            assert cells[1] == f"{printed['p1db_max_dbm']:.2f}"
+        else:
+            assert cells[1] == "above -21" and "p1db_max_dbm" not in printed
         assert cells[6:10] == [f"{printed['iip3_max_dbm']:.2f}", f"{printed['iip3_min_dbm']:.2f}",
                                f"{printed['iip3_rise_db']:.2f}", f"{printed['d1_dc_shift_at_0dbm_mv']:+.2f}"]
         assert cells[3] == f"{printed['p1db_min_drop_at_0dbm_db']:.2f}"
@@ -481,6 +488,15 @@ def test_whole_run_gives_every_block_and_figure(ds, fake_run, tmp_path):
     assert "| 0.000 |" not in power
     assert "0.256 nA or less at either end of control (tt, VCTL = 0)" in power
     assert "the idd_off row asks for at most 1 uA" in power
+
+    # the maximum-gain compression: reached at tt, a lower bound at the sweep's top at ss_cold
+    tt_p1db = printed_figures(run / "spec" / "twotone" / "tt" / "post.log")["p1db_max_dbm"]
+    assert tt_p1db == pytest.approx(-22.6, abs=0.1)
+    assert (f"input 1 dB compression at maximum gain: {tt_p1db:.1f} dBm at tt, {tt_p1db:.1f} dBm at tt"
+            in block(text, "summary"))
+    characteristics = block(text, "characteristics")
+    assert table_row(characteristics[characteristics.index("twotone bench"):], "tt")[3] == f"{tt_p1db:.2f}"
+    assert table_row(characteristics[characteristics.index("twotone bench"):], "ss_cold")[3] == "above -21 (lower bound)"
 
     # the 33-point law in the control block and Figure 1's caption
     assert "Over the 33 control points, k/32 of VDD" in block(text, "control")

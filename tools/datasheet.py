@@ -273,6 +273,13 @@ PRINTED_DIGITS = {"p1db_min_small_signal_db": 3, "out_rise_min_db": 3, "p1db_min
 NOT_REACHED = {"max": "p1db_max: not reached", "min": "p1db_min: not reached"}
 
 
+def p1db_max_of(run, corner):
+    """The input 1 dB compression point at maximum gain as the twotone bench printed it: (dBm, reached);
+    where the sweep stops before the gain falls 1 dB, its largest level, a lower bound."""
+    reached = NOT_REACHED["max"] not in run.log("twotone", corner)
+    return run.printed_figure("twotone", corner, "p1db_max_dbm" if reached else "p1db_max_above_dbm"), reached
+
+
 def agrees(printed, value, digits):
     """A figure printed with digits decimals agrees with the value formed again from the raws."""
     return abs(printed - value) <= 0.6 * 10.0 ** -digits
@@ -842,7 +849,17 @@ def summary_block(run):
     _, nf_hi, nf_tt, _ = spread("nf_max")
     iip3_max, iip3_max_corner = worst_printed("twotone", "iip3_max_dbm", min)
     iip3_min, iip3_min_corner = worst_printed("twotone", "iip3_min_dbm", min)
-    p1db, p1db_corner = worst_printed("twotone", "p1db_max_dbm", min)
+    p1db_max = {corner: p1db_max_of(run, corner) for corner in run.bench_corners("twotone")}
+    max_reached = {corner: value for corner, (value, reached) in p1db_max.items() if reached}
+    top = max(TWOTONE_POST.P1DB_LEVELS)
+    if max_reached:
+        low = min(max_reached, key=max_reached.get)
+        max_low_words = f"{max_reached[low]:.1f} dBm at {low}"
+    else:
+        max_low_words = f"above {top:g} dBm, the sweep's top, at every corner"
+    tt_value, tt_reached = p1db_max.get("tt", (None, False))
+    max_tt_words = (f"{tt_value:.1f} dBm at tt" if tt_reached else f"above {top:g} dBm at tt (the sweep's top)") \
+        if tt_value is not None else "not run at tt"
     min_reached = {corner: run.printed_figure("twotone", corner, "p1db_min_dbm")
                    for corner in run.bench_corners("twotone") if NOT_REACHED["min"] not in run.log("twotone", corner)}
     if min_reached:
@@ -862,8 +879,7 @@ def summary_block(run):
         f"IIP3 at tt, from two tones: {run.printed_figure('twotone', 'tt', 'iip3_max_dbm'):.1f} dBm at maximum "
         f"gain, {run.printed_figure('twotone', 'tt', 'iip3_min_dbm'):.1f} dBm at minimum gain (lowest over the "
         f"corners {iip3_max:.1f} dBm at {iip3_max_corner} and {iip3_min:.1f} dBm at {iip3_min_corner})",
-        f"input 1 dB compression at maximum gain: {run.printed_figure('twotone', 'tt', 'p1db_max_dbm'):.1f} dBm "
-        f"at tt, {p1db:.1f} dBm at {p1db_corner}",
+        f"input 1 dB compression at maximum gain: {max_tt_words}, {max_low_words}",
         f"input 1 dB compression at minimum gain: {min_words}",
         f"supply power at tt: {power:.1f} mW; with EN low, {nanoamps(off)} nA or less at either end of control "
         f"({off_corner})",
@@ -898,8 +914,7 @@ def characteristics_block(run):
                 ("range (dB)", "gain_range_db", 2), ("S11 worst in band, both ends (dB)", "s11_worst_db", 2),
                 (f"S11 worst in band, all {len(LAW_STEPS)} points (dB)", "s11_worst_all_db", 2)]),
         ("noise", [("NF, maximum gain (dB)", "nf_max_db", 2), ("NF, minimum gain (dB)", "nf_min_gain_db", 2)]),
-        ("twotone", [("IIP3, maximum gain (dBm)", "iip3_max_dbm", 2), ("IIP3, minimum gain (dBm)", "iip3_min_dbm", 2),
-                     ("input P1dB, maximum gain (dBm)", "p1db_max_dbm", 2)]),
+        ("twotone", [("IIP3, maximum gain (dBm)", "iip3_max_dbm", 2), ("IIP3, minimum gain (dBm)", "iip3_min_dbm", 2)]),
         ("stab", [("K, smallest", "k_min", 2), ("supply impedance peak (ohm)", "zsupply_peak_ohm", 2),
                   ("at (MHz)", "zsupply_peak_mhz", 0)]),
         ("startup", [("supply current, enabled (mA)", "idd_on_ma", 2)]),
@@ -907,8 +922,23 @@ def characteristics_block(run):
     ]
     for bench, columns in table:
         text, _ = corner_table(run, bench, columns)
+        if bench == "twotone":
+            text = with_p1db_max_column(run, text)
         parts.append(f"{bench} bench, {run.netlist(bench)}:\n\n{text}\n\n")
     return "".join(parts)
+
+
+def with_p1db_max_column(run, table):
+    """The twotone table with the input P1dB at maximum gain added, a lower bound where the sweep
+    stops before the gain falls 1 dB."""
+    lines = table.splitlines()
+    lines[0] += " input P1dB, maximum gain (dBm) |"
+    lines[1] += "---|"
+    for index, line in enumerate(lines[2:], start=2):
+        corner = line.split("|")[1].strip()
+        value, reached = p1db_max_of(run, corner)
+        lines[index] += f" {p1db_words(value, reached, unit='')}{'' if reached else ' (lower bound)'} |"
+    return "\n".join(lines)
 
 
 def control_block(run):

@@ -241,7 +241,11 @@ IIP3 comes from two tones at 1000 and 1010 MHz, at -40 and -30 dBm per tone at m
 -20 and -10 dBm per tone at minimum gain, where the attenuated IM3 stands clear of the simulator's
 floor. It is accepted only where both IM3 slopes lie in [2.5, 3.5] dB/dB and both fundamental
 slopes in [0.75, 1.25]. The input 1 dB compression point comes from one 1 GHz tone swept from -60
-to -18 dBm at maximum gain and from -40 to 0 dBm at minimum gain (see *Large signals*). NF is from
+to -21 dBm at maximum gain and from -40 to 0 dBm at minimum gain (see *Large signals*). The
+maximum-gain sweep stops at -21 dBm, under the level sense's trip: above it the sense engages the
+input attenuator, by design, and the sweep would read the pad's 17 dB step, not the core's
+compression. Where the gain has not fallen 1 dB by -21 dBm, the tables give -21 dBm as a lower
+bound ("above -21"). NF is from
 .noise at 1 GHz with a noiseless source, referred to 290 K; the gate resistance of M1 and M2 is in
 no simulation, and the hand estimate in the *placid-gain design notes* (*Noise and gate
 resistance*) adds 0.04 dB at ss_hot. The supply impedance peak is that of the on-chip supply, VDD
