@@ -325,9 +325,146 @@ def printed_figures(path):
     return values
 
 
+# ------------------------------------------------------------ the map, the level sense and the wake, hand-made
+
+# the map: the pad's edge as the deck prints it, and each point's gain with the pad out and in (None:
+# in from the lowest level); the pad comes in at MAP_TRIP_DBM wherever it starts out; at k = 3 the
+# output at 0 dBm falls MAP_SAG_DB under its value at -5 dBm
+MAP_EDGE_V = {"tt": 0.7623, "ss_cold": 0.7721}
+MAP_GAINS = {"k0": (None, -17.5), "k1": (None, -17.2), "k2": (7.0, -10.0), "k3": (17.0, 0.0), "k4": (22.0, 5.0),
+             "edge": (4.0, -13.0)}
+MAP_TRIP_DBM = -15
+MAP_SAG_DB = 0.5
+MAP_LEVELS = (-40, -25, -20, -15, -10, -5, 0)
+MAP_DWELLS = (80e-9, 80e-9, 80e-9, 80e-9, 240e-9, 240e-9, 240e-9)
+
+
+def map_output_dbm(name, level):
+    out_gain, in_gain = MAP_GAINS[name]
+    if out_gain is not None and level < MAP_TRIP_DBM:
+        return level + out_gain
+    if name == "k3" and level == 0:
+        return -5 + in_gain - MAP_SAG_DB
+    return level + in_gain
+
+
+def map_vctl(corner, k):
+    return CORNER_VDD[corner] * k / 4 if k < 5 else MAP_EDGE_V[corner] + 0.02
+
+
+def write_map(folder, corner):
+    """The map bench's six staircases, its deck's log and the post script's log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(EXTRACTED)
+    vdd = CORNER_VDD[corner]
+    time = np.arange(0, sum(MAP_DWELLS) + 1e-13, 50e-12)
+    ends = np.cumsum(MAP_DWELLS)
+    index = np.minimum(np.searchsorted(ends, time, side="right"), len(MAP_LEVELS) - 1)
+    names = ["v(bvdd)", "v(rfout)", "v(vss)", "v(vctl)", "v(xdut.xcore.d1)", "v(xdut.vg)", "v(xdut.n1)", "v(xdut.n2)"]
+    for k, name in enumerate(("k0", "k1", "k2", "k3", "k4", "edge")):
+        out = np.array([amplitude(map_output_dbm(name, level)) for level in MAP_LEVELS])[index]
+        pad_in = np.array([MAP_GAINS[name][0] is None or level >= MAP_TRIP_DBM for level in MAP_LEVELS])[index]
+        flat = np.ones_like(time)
+        columns = [vdd * flat, out * np.sin(2 * np.pi * 1e9 * time), 0 * flat, map_vctl(corner, k) * flat, 0.70 * flat,
+                   1.2 * flat, np.where(pad_in, 0.99 * vdd, 0.2), np.where(pad_in, 0.004, 0.99 * vdd)]
+        write_raw(folder / f"map_{k}.raw", [{"name": "Transient Analysis",
+                                             "variables": [("time", "time")] + [(n, "voltage") for n in names],
+                                             "rows": np.column_stack([time] + columns)}])
+    (folder / "run.log").write_text(
+        f"pad_edge_v          =  {MAP_EDGE_V[corner]:.6e}\n"
+        f"map: the pads edge at VCTL = {MAP_EDGE_V[corner]:g} V, the point above it at {MAP_EDGE_V[corner] + 0.02:g} V\n")
+    run_post("map", folder)
+
+
+# the level sense: per corner, at each staircase k (VCTL = VDD, VDD / 2, above the edge) the index of
+# the rising level in which the comparator first fires and the pad's delay from that level's start;
+# the index of the falling level from which it stays quiet; the hold; the two tones' transitions; the
+# sense's current as the deck prints it
+SENSE = {
+    "tt": {"trip": {0: 5, 1: 8, 2: 8}, "engage_ns": {0: 20, 1: 25, 2: 40}, "quiet": {0: 8, 2: 6}, "hold_ns": 1200,
+           "two": {-18: 1, -24: 0}, "idd_ua": 512.5},
+    "ss_cold": {"trip": {0: 5, 1: 7, 2: 7}, "engage_ns": {0: 30, 1: 15, 2: 45}, "quiet": {0: 9, 2: 9},
+                "hold_ns": 1500, "two": {-18: 1, -24: 1}, "idd_ua": 430.0},
+}
+SENSE_STEP = 1e-9
+
+
+def sense_record(path, supply, stop, above_spans, pad_spans):
+    """ABOVE high and the pad in over the given (start, stop) spans, low and out elsewhere."""
+    time = np.arange(0.0, stop + SENSE_STEP / 2, SENSE_STEP)
+    above = np.zeros_like(time)
+    pad = np.zeros_like(time, dtype=bool)
+    for start, end in above_spans:
+        above[(time >= start - 1e-15) & (time < end - 1e-15)] = supply
+    for start, end in pad_spans:
+        pad[(time >= start - 1e-15) & (time < end - 1e-15)] = True
+    flat = np.ones_like(time)
+    columns = [supply * flat, 0 * flat, 0 * flat, supply * flat, np.where(pad, 0.99 * supply, 0.2),
+               np.where(pad, 0.004, 0.99 * supply), above, 0.5 * flat]
+    names = ["v(bvdd)", "v(vss)", "v(rfin)", "v(vctl)", "v(xdut.n1)", "v(xdut.n2)", "v(xdut.xls.above)", "v(xdut.xls.tmr)"]
+    write_raw(path, [{"name": "Transient Analysis", "variables": [("time", "time")] + [(n, "voltage") for n in names],
+                      "rows": np.column_stack([time] + columns)}])
+
+
+def write_sense(folder, corner):
+    """The sense bench's records, its deck's log and the post script's log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(EXTRACTED)
+    case, vdd = SENSE[corner], CORNER_VDD[corner]
+    for k in (0, 1, 2):
+        stop = 750e-9 if k == 1 else 1580e-9
+        start = 50e-9 * case["trip"][k]
+        above = [(start + 5e-9, min(stop, 800e-9))]
+        if k != 1:
+            above += [(800e-9 + 60e-9 * j, 810e-9 + 60e-9 * j) for j in range(case["quiet"][k])]
+        sense_record(folder / f"sense_stair_{k}.raw", vdd, stop, above, [(start + 1e-9 * case["engage_ns"][k], stop + 1e-9)])
+    sense_record(folder / "sense_hold.raw", vdd, 3e-6, [(5e-9, 100e-9)], [(8e-9, 100e-9 + 1e-9 * case["hold_ns"])])
+    for level, count in case["two"].items():
+        sense_record(folder / f"sense_two_{level}.raw", vdd, 1e-6, [(295e-9, 1e-6)] if count else [],
+                     [(300e-9, 1.1e-6)] if count else [])
+    (folder / "run.log").write_text(f"No. of Data Rows : 1\nsense_idd_ua = {case['idd_ua']:.10e}\n"
+                                    "pad_edge_v          =  7.620000e-01\n")
+    run_post("sense", folder)
+
+
+# the wake: per corner and end, the output's level over time (start, dBm), EN rising through half the
+# supply at 50.5 ns, LIVE at 300 ns; at tt the maximum-gain end overshoots 2 dB from 300 to 350 ns
+WAKE = {
+    "tt": {"vctl0": ((0.0, -39.5), (200e-9, -27.5)), "vctlvdd": ((0.0, -39.5), (250e-9, -30.0), (300e-9, -3.8),
+                                                                  (350e-9, -5.8))},
+    "ss_cold": {"vctl0": ((0.0, -39.9), (300e-9, -32.0), (400e-9, -25.5)),
+                "vctlvdd": ((0.0, -39.9), (300e-9, -20.0), (450e-9, -6.6))},
+}
+WAKE_VG = {"vctl0": 1.76, "vctlvdd": 0.70}
+
+
+def write_wake(folder, corner):
+    """The wake bench's two records, its deck and the post script's log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(EXTRACTED)
+    vdd = CORNER_VDD[corner]
+    time = np.arange(0, 1.5e-6 + 1e-13, 50e-12)
+    names = ["v(rfout)", "v(vss)", "v(bvdd)", "v(en)", "v(xdut.xtrk.live)", "v(xdut.vg)", "v(xdut.n1)", "v(xdut.n2)",
+             "v(xdut.xls.tmr)"]
+    for end, raw in (("vctl0", "wake_0.raw"), ("vctlvdd", "wake_1.raw")):
+        level = np.zeros_like(time)
+        for start, dbm in WAKE[corner][end]:
+            level[time >= start - 1e-15] = dbm
+        out = np.sqrt(2 * 50 * 1e-3 * 10 ** (level / 10)) * np.cos(2 * np.pi * 1e9 * time)
+        flat = np.ones_like(time)
+        columns = [out, 0 * flat, vdd * flat, vdd * np.clip((time - 50e-9) / 1e-9, 0, 1),
+                   vdd * np.clip((time - 300e-9) / 1e-9, 0, 1), WAKE_VG[end] * flat, 0.99 * vdd * flat, 0.004 * flat,
+                   0.0004 * flat]
+        write_raw(folder / raw, [{"name": "Transient Analysis", "variables": [("time", "time")] + [(n, "voltage") for n in names],
+                                  "rows": np.column_stack([time] + columns)}])
+    (folder / "run.sp").write_text("placid_gain wake (hand-made)\n.param pin=-10 ctl=0\n.param amp={2*sqrt(2*50*1e-3*pow(10, pin/10))}\n")
+    run_post("wake", folder)
+
+
 def build_run(root):
     """A run folder at tt and ss_cold, every bench that the datasheet reads, printed figures from the
-    post scripts on the hand-made raws (startup, func and power from printed lines alone)."""
+    post scripts on the hand-made raws (startup, func and power from printed lines alone; the map's
+    edge and the sense's current in their decks' logs)."""
     spec = root / "run" / "spec"
     for corner in RUN_CORNERS:
         sp = spec / "sp" / corner
@@ -345,13 +482,22 @@ def build_run(root):
             "iref_min_ua = 76.103", "iref_spread_pct = 0.000", f"idd_off_vctl0_ua = {off0:.6f}",
             f"idd_off_vctlvdd_ua = {offvdd:.6f}", f"idd_off_ua = {max(off0, offvdd):.6f}", "idd_on_ma = 16.252"])
         write_printed(spec / "func" / corner, ["vg_settle_us = 0.2284", "vg_step_settle_us = 0.1905"])
+        write_map(spec / "map" / corner, corner)
+        write_sense(spec / "sense" / corner, corner)
+        write_wake(spec / "wake" / corner, corner)
     write_printed(spec / "power" / "tt", ["p_mw = 29.132"])
 
     # values.csv: each row's figure as the benches printed it
     rows = {"s21_max": ("sp", "s21_max_db", "dB"), "gain_range": ("sp", "gain_range_db", "dB"),
             "s11": ("sp", "s11_worst_db", "dB"), "nf_max": ("noise", "nf_max_db", "dB"),
             "idd_off": ("startup", "idd_off_ua", "uA"), "min_gain_output_rises": ("twotone", "out_rise_min_db", "dB"),
-            "p1db_min": ("twotone", "p1db_min_dbm", "dBm")}
+            "p1db_min": ("twotone", "p1db_min_dbm", "dBm"), "map_out_sag": ("map", "map_out_sag_db", "dB"),
+            "map_vctl_rise": ("map", "map_vctl_rise_min_db", "dB"), "sense_trip_high": ("sense", "sense_trip_max_dbm", "dBm"),
+            "sense_trip_low": ("sense", "sense_trip_min_dbm", "dBm"),
+            "sense_hysteresis": ("sense", "sense_hysteresis_min_db", "dB"),
+            "sense_engage": ("sense", "sense_engage_max_ns", "ns"),
+            "sense_two_tones": ("sense", "sense_two_transitions_max", ""),
+            "wake_overshoot": ("wake", "wake_overshoot_db", "dB")}
     lines = ["row,where,value,unit,netlist"]
     for corner in RUN_CORNERS:
         for row, (bench, name, unit) in rows.items():
@@ -673,3 +819,186 @@ def test_plot_of_iip3_over_control_is_small_and_names_the_run(ds, tmp_path):
                              for k in range(9)}, "pair": (-40.0, -30.0)}}
     ds.plot_iip3_over_control(control, model, LABEL, "extracted core", tmp_path / "fig7.png")
     check_png(tmp_path / "fig7.png")
+
+
+# ------------------------------------------------------------ the pad's edge, the map, the level sense, the wake
+
+
+def corner_part(text, name, corner, heading="the pad's edge at VCTL"):
+    """One corner's part of a generated block whose corners each open with '{corner}: {heading}'."""
+    body = block(text, name)
+    start = body.index(f"{corner}: {heading}")
+    later = [body.index(f"{other}: {heading}") for other in RUN_CORNERS if f"{other}: {heading}" in body[start + 1:]
+             and body.index(f"{other}: {heading}") > start]
+    return body[start:min(later)] if later else body[start:]
+
+
+def point_row(text, point):
+    line = next(line for line in text.splitlines() if line.startswith(f"| {point} |"))
+    return [cell.strip() for cell in line.strip("|").split("|")]
+
+
+def test_the_pads_edge_map_sense_and_wake_give_their_known_answers(ds, fake_run, tmp_path):
+    run, limits = fake_run
+    code, out, md = generate(ds, run, limits, tmp_path)
+    assert code == 0
+    for name in ("fig8", "fig9"):
+        check_png(out / ds.PNG_NAMES[name])
+    text = md.read_text()
+
+    # the pad's edge: N2 at 0.72 V, the steepest step midway between two points at 0.6925 V, 17 steps
+    # over 40 dB/V (as the sp post script's own test has it)
+    edge = table_row(block(text, "edge"), "tt")
+    assert float(edge[1]) == pytest.approx(0.72, abs=3e-4)
+    assert edge[3] == "0.6925" and edge[5] == "17" and float(edge[6]) > 0
+    assert float(edge[4]) == pytest.approx(float(edge[2]) * 0.005, abs=2e-3)
+    assert "S21 rises at every step across the edge at every corner." in block(text, "edge")
+
+    # the map: the deck's edge, each point's trip, its outputs, the sag at k = 3 and the rise k = 0 to 1
+    for corner in RUN_CORNERS:
+        part = corner_part(text, "map", corner)
+        assert part.startswith(f"{corner}: the pad's edge at VCTL {MAP_EDGE_V[corner]:.4f} V")
+        assert f"the point above it at {MAP_EDGE_V[corner] + 0.02:.4f} V" in part
+        assert f"largest sag within one pad state 0.500 dB (VCTL {CORNER_VDD[corner] * 3 / 4:.4f} V, -5 to 0 dBm)" in part
+        assert f"+0.300 dB (-40 dBm, VCTL 0.0000 to {CORNER_VDD[corner] / 4:.4f} V)" in part
+        assert point_row(part, "k = 3") == [f"k = 3", f"{CORNER_VDD[corner] * 3 / 4:.4f}", "-15", "-23.00",
+                                            "-3.00 (at -20)", "-5.50", "in"]
+        assert point_row(part, "k = 4 (VDD)")[2:6] == ["-15", "-18.00", "2.00 (at -20)", "5.00"]
+        assert point_row(part, "20 mV above the edge")[1] == f"{MAP_EDGE_V[corner] + 0.02:.4f}"
+        assert point_row(part, "k = 0")[2:5] == ["-40 (whole sweep)", "-57.50", "-"]
+    body = block(text, "map")
+    assert "it comes in at -15 dBm, the first level of the map's grid over the level sense's trips (-19.5 to -18 dBm" in body
+    assert "map_out_sag (at most 1 dB) and map_vctl_rise (at least 0 dB) judge the largest sag, 0.500 dB" in body
+    assert "carries neither the level sense nor stage 2's large-signal limit" in body
+
+    # the level sense: trips, releases, hysteresis, engage times, hold, two tones and the deck's current
+    sense = block(text, "sense")
+    tt = table_row(sense, "tt")
+    assert tt[1:9] == ["-19.5", "-18.0", "-18.0", "-28.0", "-26.0", "8.0", "40.0", "8.0"]
+    assert float(tt[9]) == pytest.approx(1.2, abs=2e-3)
+    assert tt[10:] == ["1 / 0", "512.5"]
+    cold = table_row(sense, "ss_cold")
+    assert cold[1:9] == ["-19.5", "-18.5", "-18.5", "-29.0", "-29.0", "9.5", "45.0", "8.0"]
+    assert cold[10:] == ["1 / 1", "430.0"]
+    assert "trips at -19.5 to -18 dBm and releases at -29 to -26 dBm; the hysteresis is 8 dB or more (tt)" in sense
+    assert "The sense draws 430 to 512 uA (ss_cold to tt)" in sense
+    assert "sense_hysteresis (at least 5 dB)" in sense
+    assert "above the pad's edge the input attenuator engages at -19.5 to -18 dBm in" in block(text, "summary")
+
+    # the wake: settled levels, the 2 dB overshoot at tt's maximum gain, settling times from EN at 50.5 ns
+    wake = block(text, "wake")
+    tt = table_row(wake, "tt")
+    assert tt[1:3] == ["-27.500", "-5.800"]
+    low, high = (float(value) for value in tt[3].split(" / "))
+    assert low == pytest.approx(0.0, abs=0.01) and high == pytest.approx(2.0, abs=0.02)
+    assert float(tt[4]) == pytest.approx(0.1495, abs=1e-3) and float(tt[5]) == pytest.approx(0.2995, abs=1e-3)
+    assert tt[6] == "0.250 / 0.250" and tt[7] == "-39.5 / -39.5" and tt[8] == "in"
+    cold = table_row(wake, "ss_cold")
+    assert cold[1:3] == ["-25.500", "-6.600"]
+    assert float(cold[5]) == pytest.approx(0.3995, abs=1e-3)
+    assert "with a -10 dBm 1 GHz tone" in wake
+    assert "The largest window stands 2.0" in wake and "(tt, VCTL = VDD)" in wake
+    assert "wake_overshoot (at most 1 dB)" in wake
+
+    # the figures' captions name the bench and the netlist; the rows are judged
+    for name, bench in (("fig8", "map bench"), ("fig9", "wake bench")):
+        caption = block(text, name)
+        assert f"datasheet/{ds.PNG_NAMES[name]}" in caption
+        assert f"From the {bench} of the {LABEL}, extracted core" in caption
+    results = block(text, "results")
+    for row in ("map_out_sag", "sense_trip_high", "sense_hysteresis", "wake_overshoot"):
+        assert f"| {row} |" in results and f"| {row} | not measured" not in results
+
+
+def replace_line(path, start, new):
+    """The log's one line that starts with start, replaced by new (None: removed)."""
+    lines = path.read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith(start)]
+    assert len(found) == 1, f"{path}: {len(found)} lines start with {start!r}"
+    if new is None:
+        del lines[found[0]]
+    else:
+        lines[found[0]] = new
+    path.write_text("\n".join(lines) + "\n")
+
+
+def garble(spec, case):
+    """Each way a record of the map, sense, wake or edge can be missing, garbled or of another corner."""
+    tt, cold = (lambda bench: spec / bench / "tt"), (lambda bench: spec / bench / "ss_cold")
+    if case == "map_missing":
+        (cold("map") / "map_3.raw").unlink()
+    elif case == "map_printed":
+        replace_line(cold("map") / "post.log", "map_out_0dbm_k2_dbm", "map_out_0dbm_k2_dbm = 1.000")
+    elif case == "map_reading":
+        replace_line(tt("map") / "post.log", "map: 0.9000  -20", "map: 0.9000  -20   -12.00 out  0.7000  1.2000  0.200  1.782; "
+                     "+0.000 +0.000 +0.000")
+    elif case == "map_other_corner":
+        shutil.copy(tt("map") / "map_2.raw", cold("map") / "map_2.raw")
+    elif case == "map_edge":
+        replace_line(cold("map") / "run.log", "pad_edge_v", None)
+    elif case == "map_truncated":
+        path = tt("map") / "map_4.raw"
+        path.write_bytes(path.read_bytes()[:-5000])
+    elif case == "sense_missing":
+        (cold("sense") / "sense_hold.raw").unlink()
+    elif case == "sense_printed":
+        replace_line(tt("sense") / "post.log", "sense_hold_us", "sense_hold_us = 0.500")
+    elif case == "sense_other_corner":
+        shutil.copy(tt("sense") / "sense_stair_2.raw", cold("sense") / "sense_stair_2.raw")
+    elif case == "sense_current":
+        replace_line(tt("sense") / "run.log", "sense_idd_ua", None)
+    elif case == "sense_bound":
+        log = tt("sense") / "post.log"
+        log.write_text(log.read_text() + "sense: vdd, pad in: quiet from the first level, so the release stands at "
+                       "-20 dBm or above and the hysteresis below is an upper bound\n")
+    elif case == "wake_missing":
+        (cold("wake") / "wake_1.raw").unlink()
+    elif case == "wake_truncated":
+        path = tt("wake") / "wake_0.raw"
+        path.write_bytes(path.read_bytes()[:-5000])
+    elif case == "wake_other_corner":
+        shutil.copy(tt("wake") / "wake_1.raw", cold("wake") / "wake_1.raw")
+    elif case == "wake_window":
+        replace_line(tt("wake") / "post.log", "wake vctlvdd:    320", "wake vctlvdd:    320  -5.800")
+    elif case == "wake_level":
+        (tt("wake") / "run.sp").write_text("placid_gain wake (hand-made)\n")
+    elif case == "edge_printed":
+        replace_line(cold("sp") / "post.log", "edge_slope_max_db_per_v", "edge_slope_max_db_per_v = 300.0")
+    elif case == "edge_missing":
+        (tt("sp") / "sp_edge_7.raw").unlink()
+
+
+@pytest.mark.parametrize("case, names", [
+    ("map_missing", ("ss_cold/map_3.raw",)),
+    ("map_printed", ("map/ss_cold/post.log", "map_out_0dbm_k2_dbm", "not of one run")),
+    ("map_reading", ("map/tt/post.log", "VCTL 0.9000 V, -20 dBm", "not of one run")),
+    ("map_other_corner", ("map/ss_cold/post.log", "no reading at VCTL 0.9000 V")),
+    ("map_edge", ("map/ss_cold/run.log", "pad_edge_v 0 times")),
+    ("map_truncated", ("tt/map_4.raw",)),
+    ("sense_missing", ("ss_cold/sense_hold.raw",)),
+    ("sense_printed", ("sense/tt/post.log", "sense_hold_us", "not of one run")),
+    ("sense_other_corner", ("sense/ss_cold/post.log", "sense_trip_edge_dbm", "not of one run")),
+    ("sense_current", ("sense/tt/run.log", "sense_idd_ua 0 times")),
+    ("sense_bound", ("sense/tt/post.log", "release at vdd is only a bound")),
+    ("wake_missing", ("ss_cold/wake_1.raw",)),
+    ("wake_truncated", ("tt/wake_0.raw",)),
+    ("wake_other_corner", ("wake/ss_cold/post.log", "the window from 0 ns at vctlvdd", "not of one run")),
+    ("wake_window", ("wake/tt/post.log", "the window from 320 ns at vctlvdd", "not of one run")),
+    ("wake_level", ("wake/tt/run.sp", ".param pin 0 times")),
+    ("edge_printed", ("sp/ss_cold/post.log", "edge_slope_max_db_per_v", "not of one run")),
+    ("edge_missing", ("tt/sp_edge_7.raw",)),
+])
+def test_a_missing_garbled_or_other_corners_record_stops_the_generator(ds, fake_run, tmp_path, capsys, case, names):
+    run, limits = copy_run(fake_run, tmp_path)
+    garble(run / "spec", case)
+    assert_nothing_written(ds, run, limits, tmp_path, capsys, *names)
+
+
+def test_the_trip_along_a_staircase(ds):
+    def readings(states):
+        return [SimpleNamespace(level_dbm=float(level), state=state) for level, state in zip(MAP_LEVELS, states)]
+
+    assert ds.trip_of(readings(["out", "out", "out", "in", "in", "in", "in"])) == (-15.0, False, [])
+    assert ds.trip_of(readings(["in"] * 7)) == (None, True, [])
+    assert ds.trip_of(readings(["out"] * 7)) == (None, False, [])
+    assert ds.trip_of(readings(["out", "in", "in", "out", "in", "in", "in"])) == (-25.0, False, [-15.0])

@@ -4,7 +4,7 @@ Reads the run's raw files through placid_meas with the bench post scripts' own f
 twotone and stab post scripts are imported, so their FFT windows, tones and port voltages are
 the ones the run's figures came from), each bench's printed figures (post.log), and
 spec/values.csv with the limits file (and the project's own rows of the configuration) through
-tools/results_table.py. Writes six small PNGs into docs/datasheet/ and the run-dependent text of
+tools/results_table.py. Writes eight small PNGs into docs/datasheet/ and the run-dependent text of
 docs/datasheet.md between its marker comments.
 Everything is read before anything is written, and a missing or unreadable input stops the
 script with an error: it never draws an empty plot.
@@ -19,6 +19,12 @@ The IIP3 over control (Figure 7 and its table) sets the transistors' per-level I
 of the supply at every corner, from the twotone bench's printed figures and raws, beside the
 Verilog-A model's swept-gain IIP3 from its long record of each corner (--records, default
 docs/records: twotone_long_CORNER.md), with the model's difference at each point.
+
+The large-signal map (Figure 8 and its tables), the level sense's table and the wake-up (Figure 9
+and its table) come from the map, sense and wake benches' raws through their post scripts'
+readers and measures, each printed figure checked against them; the pad's edge in 5 mV steps
+from the sp bench's edge raws; the pad's edge of the map and the sense's supply current from what
+their decks printed into ngspice's log (run.log).
 """
 
 import argparse
@@ -39,11 +45,13 @@ from PIL import Image, PngImagePlugin  # noqa: E402  (matplotlib's own dependenc
 
 from placid_meas.bench import CONTROL_STEPS, LAW_STEPS, at_frequency, check_bias_running, op_value  # noqa: E402
 from placid_meas.compression import compression_point, smallest_rise  # noqa: E402
+from placid_meas.control import pad_state as control_pad_state  # noqa: E402
 from placid_meas.errors import MeasureError  # noqa: E402
 from placid_meas.raw import read_plot  # noqa: E402
 from placid_meas.signs import CASES, worst_case, worst_of_cases  # noqa: E402
 from placid_meas.sparams import db, network, s11, s21, worst_in_band  # noqa: E402
 from placid_meas.twotone import iip3_two_levels, tone_powers_dbm  # noqa: E402
+from placid_meas.wake import mean_dbm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
@@ -67,6 +75,8 @@ PNG_NAMES = {
     "fig4": "fig4_twotone.png",
     "fig5": "fig5_min_gain_compression.png",
     "fig7": "fig7_iip3_over_control.png",
+    "fig8": "fig8_large_signal_map.png",
+    "fig9": "fig9_wake.png",
 }
 
 
@@ -87,6 +97,9 @@ SP_POST = load_post("sp")
 NOISE_POST = load_post("noise")
 STAB_POST = load_post("stab")
 TWOTONE_POST = load_post("twotone")
+MAP_POST = load_post("map")
+SENSE_POST = load_post("sense")
+WAKE_POST = load_post("wake")
 
 
 # ---------------------------------------------------------------- the run folder
@@ -170,6 +183,30 @@ class Run:
         if name not in values:
             raise DatasheetError(f"{self.spec / bench / corner / 'post.log'} has no figure {name}")
         return values[name]
+
+    def deck_printed(self, bench, corner, name):
+        """A figure that the bench's deck printed into ngspice's log (run.log), name = number, once."""
+        log = self.corner_dir(bench, corner) / "run.log"
+        if not log.is_file():
+            raise DatasheetError(f"{log} is missing")
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log.read_text(), re.MULTILINE)
+        if len(found) != 1:
+            raise DatasheetError(f"{log}: the deck printed {name} {len(found)} times, not once")
+        try:
+            return float(found[0])
+        except ValueError:
+            raise DatasheetError(f"{log}: {name} = {found[0]!r} is not a number") from None
+
+    def deck_param(self, bench, corner, name):
+        """A .param of the deck as the run simulated it (run.sp)."""
+        deck = self.corner_dir(bench, corner) / "run.sp"
+        if not deck.is_file():
+            raise DatasheetError(f"{deck} is missing")
+        found = re.findall(rf"^\.param\b.*?\b{re.escape(name)}\s*=\s*(-?[0-9.]+(?:e-?[0-9]+)?)\b",
+                           deck.read_text(), re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise DatasheetError(f"{deck}: the deck sets .param {name} {len(found)} times, not once")
+        return float(found[0])
 
 
 # ---------------------------------------------------------------- readers of the raw files
@@ -477,6 +514,263 @@ def read_model_control(path, corner, vdd):
             "pair": (float(pair.group(1)), float(pair.group(2)))}
 
 
+# ---------------------------------------------------------------- the pad's edge, the map, the level sense, the wake
+
+
+def check_formed(where, printed, formed, digits):
+    """Each formed figure against the one printed under its name; digits by name."""
+    for name, value in formed.items():
+        if name not in printed:
+            raise DatasheetError(f"{where} has no figure {name}")
+        if not agrees(printed[name], value, digits[name]):
+            raise DatasheetError(f"{where}: {name} = {printed[name]:g}, but its raws give {value:.4f}: the log and "
+                                 "the raws are not of one run")
+
+
+# the sp bench's figures across the pad's edge, and their digits
+EDGE_DIGITS = {"pad_edge_v": 4, "edge_slope_max_db_per_v": 1, "edge_slope_max_at_v": 4, "edge_step_max_db": 3,
+               "edge_step_min_db": 4}
+
+
+def read_edge(run, corner):
+    """The pad's edge in 5 mV steps of VCTL at one corner: the sp bench's printed figures, each
+    checked against its edge raws as benches/post/sp.py forms them."""
+    where = run.spec / "sp" / corner / "post.log"
+    edge, vctl, gain = SP_POST.read_edge(run.corner_dir("sp", corner))
+    steep = SP_POST.steep_steps(vctl, gain, SP_POST.STEEP_DB_PER_V)
+    formed = {"pad_edge_v": edge, "edge_slope_max_db_per_v": steep.slope, "edge_slope_max_at_v": steep.at_v,
+              "edge_step_max_db": steep.step_db, "edge_step_min_db": float(np.min(np.diff(gain)))}
+    count = f"edge_steps_over_{SP_POST.STEEP_DB_PER_V:g}" + ("" if steep.bounded else "_at_least")
+    formed[count] = float(steep.over)
+    printed = run.printed("sp", corner)
+    check_formed(where, printed, formed, {**EDGE_DIGITS, count: 0})
+    return {"edge": edge, "slope": steep.slope, "at": steep.at_v, "step": steep.step_db,
+            "smallest_step": formed["edge_step_min_db"], "over": steep.over, "bounded": steep.bounded,
+            "threshold": SP_POST.STEEP_DB_PER_V, "from_v": float(vctl[0]), "to_v": float(vctl[-1]),
+            "step_v": SP_POST.EDGE_STEP_V}
+
+
+# a reading of the map bench's log: VCTL (V), input (dBm), output (dBm), the pad's state
+MAP_LINE = re.compile(r"^map:\s+(\d+\.\d{4})\s+(-?\d+(?:\.\d+)?)\s+(-?\d+\.\d{2})\s+(in|out);?\s", re.MULTILINE)
+MAP_DIGITS = {"map_vctl_edge_v": 4, "map_out_sag_db": 3, "map_vctl_rise_min_db": 3, "map_settle_out_db": 4,
+              "map_settle_vg_mv": 4, "map_settle_d1_mv": 4}
+# the deck's point above the edge, and how far its mean VCTL (the input's ripple on it) may stand off
+EDGE_ABOVE_V = 0.02
+EDGE_ABOVE_TOLERANCE_V = 1e-3
+
+
+def trip_of(readings):
+    """Where the pad's state changes along one staircase: (first level with the pad in after a pad-out
+    level, or None; True when the pad is in from the first level; levels where it is out again
+    after being in)."""
+    states = [reading.state for reading in readings]
+    if states[0] == "in":
+        trip, from_start = None, True
+    else:
+        from_start = False
+        trip = next((reading.level_dbm for reading in readings if reading.state == "in"), None)
+    first_in = states.index("in") if "in" in states else len(states)
+    back_out = [reading.level_dbm for reading in readings[first_in:] if reading.state == "out"]
+    return trip, from_start, back_out
+
+
+def read_map(run, corner):
+    """The large-signal map at one corner: each VCTL point's staircase from its raw file, read by
+    benches/post/map.py's own reader, each reading and figure that the post script printed checked
+    against it, and the pad's edge as the deck printed it."""
+    where = run.spec / "map" / corner / "post.log"
+    folder = run.corner_dir("map", corner)
+    curves, names = {}, {}
+    for point, name in MAP_POST.POINTS.items():
+        vctl, readings = MAP_POST.read_point(folder / f"map_{point}.raw")
+        if vctl in curves:
+            raise DatasheetError(f"{folder}: two points at VCTL {vctl} V")
+        if [reading.level_dbm for reading in readings] != [float(level) for level in MAP_POST.LEVELS]:
+            raise DatasheetError(f"{folder / f'map_{point}.raw'}: its levels are not the bench's")
+        curves[vctl], names[vctl] = readings, name
+    faults = [f"VCTL {vctl:.4f} V, {fault}" for vctl in sorted(curves) for fault in MAP_POST.settle_faults(curves[vctl])]
+    if faults:
+        raise DatasheetError(f"{folder}: the map's readings have not settled: " + "; ".join(faults))
+
+    # the reading lines of the log, each against the raws
+    log = run.log("map", corner)
+    lines = {}
+    for match in MAP_LINE.finditer(log):
+        key = (match.group(1), float(match.group(2)))
+        if key in lines:
+            raise DatasheetError(f"{where}: the reading at VCTL {key[0]} V, {key[1]:g} dBm stands twice")
+        lines[key] = (float(match.group(3)), match.group(4))
+    for vctl, readings in curves.items():
+        for reading in readings:
+            key = (f"{vctl:.4f}", reading.level_dbm)
+            if key not in lines:
+                raise DatasheetError(f"{where} has no reading at VCTL {key[0]} V, {key[1]:g} dBm")
+            out, state = lines[key]
+            if not agrees(out, reading.out_dbm, 2) or state != reading.state:
+                raise DatasheetError(f"{where}: at VCTL {key[0]} V, {key[1]:g} dBm the log reads {out:.2f} dBm, pad "
+                                     f"{state}, but its raws give {reading.out_dbm:.4f} dBm, pad {reading.state}: the "
+                                     "log and the raws are not of one run")
+    if len(lines) != sum(len(readings) for readings in curves.values()):
+        raise DatasheetError(f"{where} holds {len(lines)} readings, its raws {sum(map(len, curves.values()))}")
+
+    sag = MAP_POST.largest_sag(curves)
+    rise = MAP_POST.smallest_vctl_rise(curves)
+    every = [reading for readings in curves.values() for reading in readings]
+    above = next(vctl for vctl, name in names.items() if name == "edge")
+    formed = {"map_vctl_edge_v": above, "map_out_sag_db": sag.sag_db, "map_vctl_rise_min_db": rise.rise_db,
+              "map_settle_out_db": max(abs(r.out_change_db) for r in every),
+              "map_settle_vg_mv": 1e3 * max(abs(r.vg_change_v) for r in every),
+              "map_settle_d1_mv": 1e3 * max(abs(r.d1_change_v) for r in every)}
+    digits = dict(MAP_DIGITS)
+    for vctl, name in names.items():
+        at_top = curves[vctl][-1]
+        formed[f"map_out_0dbm_{name}_dbm"] = at_top.out_dbm
+        digits[f"map_out_0dbm_{name}_dbm"] = 3
+    check_formed(where, run.printed("map", corner), formed, digits)
+
+    edge = run.deck_printed("map", corner, "pad_edge_v")
+    if abs(above - edge - EDGE_ABOVE_V) > EDGE_ABOVE_TOLERANCE_V:
+        raise DatasheetError(f"{folder}: the point above the edge ran at VCTL {above:.4f} V, but the deck's edge is "
+                             f"{edge:.4f} V, and the point stands {1e3 * EDGE_ABOVE_V:g} mV above it")
+    points = {}
+    for vctl in sorted(curves):
+        readings = curves[vctl]
+        trip, from_start, back_out = trip_of(readings)
+        points[names[vctl]] = {"vctl": vctl, "readings": readings, "trip": trip, "in_from_start": from_start,
+                               "back_out": back_out}
+    return {"points": points, "sag": sag, "rise": rise, "edge": edge, "above": above,
+            "settle_out": formed["map_settle_out_db"]}
+
+
+# the sense bench's figures and their digits, by the ending of their names
+def sense_digits(name):
+    if name.endswith("_transitions") or name.endswith("transitions_max"):
+        return 0
+    if name.endswith("_ns"):
+        return 1
+    if name.endswith("_us"):
+        return 3
+    return 2
+
+
+SENSE_BOUND = "the release stands at"
+
+
+def read_sense(run, corner):
+    """The level sense at one corner: trip, release, engage time, hold and two-tone transitions from
+    the sense bench's raws through benches/post/sense.py's records and schedule, each checked
+    against the figure it printed; and the sense's supply current as the deck printed it."""
+    where = run.spec / "sense" / corner / "post.log"
+    folder = run.corner_dir("sense", corner)
+    post = SENSE_POST
+    formed, bounds = {}, {}
+    trips, hysteresis, engage = [], [], []
+    for k, name in post.POINTS.items():
+        stair = post.record(folder / f"sense_stair_{k}.raw")
+        trip = post.find_trip(stair, post.RISE)
+        if trip.level_dbm is None:
+            raise DatasheetError(f"{folder / f'sense_stair_{k}.raw'}: no trip up to {post.RISE[-1].level_dbm:g} dBm")
+        if not trip.pad_out_before:
+            raise DatasheetError(f"{folder / f'sense_stair_{k}.raw'}: the pad was in before the trip")
+        formed[f"sense_trip_{name}_dbm"] = trip.level_dbm
+        formed[f"sense_engage_{name}_ns"] = 1e9 * trip.engage_s
+        trips.append(trip.level_dbm)
+        engage.append(1e9 * trip.engage_s)
+        if k in post.WITH_RELEASE:
+            release = post.find_release(stair, post.FALL)
+            if release.level_dbm is None or not release.pad_in_then:
+                raise DatasheetError(f"{folder / f'sense_stair_{k}.raw'}: no release with the pad in on the way down")
+            formed[f"sense_release_{name}_dbm"] = release.level_dbm
+            formed[f"sense_hysteresis_{name}_db"] = trip.level_dbm - release.level_dbm
+            hysteresis.append(trip.level_dbm - release.level_dbm)
+            bounds[name] = release.last_high_s is None
+    formed["sense_trip_max_dbm"] = max(trips)
+    formed["sense_trip_min_dbm"] = min(trips)
+    formed["sense_hysteresis_min_db"] = min(hysteresis)
+    formed["sense_engage_max_ns"] = max(engage)
+    hold = post.record(folder / "sense_hold.raw")
+    strong = post.find_trip(hold, post.staircase(-10.0, 1, 1.0, post.HOLD_AFTER))
+    if strong.level_dbm is None:
+        raise DatasheetError(f"{folder / 'sense_hold.raw'}: the sense did not fire")
+    formed["sense_engage_strong_ns"] = 1e9 * strong.engage_s
+    formed["sense_hold_us"] = 1e6 * post.hold_time(hold, 0.0)
+    counts = {}
+    for level in post.TWO_TONES:
+        counts[level] = post.transitions(post.record(folder / f"sense_two_{level}.raw"))
+        formed[f"sense_two_{abs(level)}dbm_transitions"] = float(counts[level])
+    formed["sense_two_transitions_max"] = float(max(counts.values()))
+    check_formed(where, run.printed("sense", corner), formed, {name: sense_digits(name) for name in formed})
+    log = run.log("sense", corner)
+    for name, bound in bounds.items():
+        says = f"sense: {name}, pad in: quiet from the first level, so {SENSE_BOUND}" in log
+        if says != bound:
+            raise DatasheetError(f"{where} {'says' if says else 'does not say'} that the release at {name} is only a "
+                                 f"bound, but its raws {'do not' if says else 'do'} make it one")
+    return {"figures": formed, "release_bound": bounds, "two_tones": counts,
+            "idd_ua": run.deck_printed("sense", corner, "sense_idd_ua")}
+
+
+# a window of the wake bench's log: the end, the window's start (ns) and its power (dBm)
+WAKE_LINE = re.compile(r"^wake (\w+):\s+(-?\d+)\s+(-?\d+\.\d{3})\s*$", re.MULTILINE)
+WAKE_DIGITS = {"settled": 3, "overshoot": 3, "settle": 4, "live": 4, "vg": 4, "n1": 4, "n2": 4}
+
+
+def read_wake(run, corner):
+    """The wake-up at one corner, both ends of control: the output in 10 ns windows from the wake
+    bench's raws through benches/post/wake.py's reader and measures, its settled nodes, and each
+    window and figure that the post script printed checked against them."""
+    where = run.spec / "wake" / corner / "post.log"
+    folder = run.corner_dir("wake", corner)
+    post = WAKE_POST
+    log = run.log("wake", corner)
+    windows = {}
+    for match in WAKE_LINE.finditer(log):
+        windows.setdefault(match.group(1), []).append((float(match.group(2)), float(match.group(3))))
+    formed, digits, ends = {}, {}, {}
+    for end, name in post.ENDS.items():
+        record = post.read_end(folder / name)
+        time = record["time"]
+        t_enable = post.crossing_time(time, record["en"], 0.5 * record["supply"], rising=True)
+        starts, powers = post.window_powers(time, record["out"], post.F0, post.WINDOW_S)
+        record_s = float(time[-1] - time[0])
+        late_from, late_to = starts[-post.LATE - post.APART], starts[-1] + post.WINDOW_S
+        nodes = {}
+        for node, label, tolerance in post.NODES:
+            reading = post.window_settle(time, record[node], late_from, late_to, post.PERIOD)
+            reading.require(f"{folder / name}: {label} at {end}", tolerance)
+            nodes[node] = reading.mean
+        result = post.wake(starts, powers, t_enable, post.WINDOW_S, post.LATE, post.APART, post.BAND_DB,
+                           post.AGREE_DB)
+        live = post.crossing_time(time, record["live"], 0.5 * record["supply"], rising=True, after=t_enable)
+        printed_windows = windows.get(end, [])
+        if len(printed_windows) != starts.size:
+            raise DatasheetError(f"{where} holds {len(printed_windows)} windows at {end}, its raws {starts.size}")
+        for (start_ns, power), start, again in zip(printed_windows, starts, powers):
+            if abs(start_ns - 1e9 * start) > 0.6 or not agrees(power, again, 3):
+                raise DatasheetError(f"{where}: the window from {start_ns:g} ns at {end} reads {power:.3f} dBm, but its "
+                                     f"raws give {again:.4f} dBm from {1e9 * start:.1f} ns: the log and the raws are not "
+                                     "of one run")
+        values = {"settled": result.settled_dbm, "overshoot": result.overshoot_db, "settle": 1e6 * result.settle,
+                  "live": 1e6 * (live - t_enable), "vg": nodes["xdut.vg"], "n1": nodes["xdut.n1"],
+                  "n2": nodes["xdut.n2"]}
+        units = {"settled": "dbm", "overshoot": "db", "settle": "us", "live": "us", "vg": "v", "n1": "v", "n2": "v"}
+        for key, value in values.items():
+            formed[f"wake_{key}_{end}_{units[key]}"] = value
+            digits[f"wake_{key}_{end}_{units[key]}"] = WAKE_DIGITS[key]
+        ends[end] = {"after_enable": starts - t_enable, "powers": powers, "settled": result.settled_dbm,
+                     "overshoot": result.overshoot_db, "settle": result.settle, "live": live - t_enable,
+                     "peak_after": result.peak_start - t_enable, "vg": nodes["xdut.vg"],
+                     "pad": control_pad_state(nodes["xdut.n1"], nodes["xdut.n2"], record["supply"]),
+                     "from_below": bool(powers.max() <= result.settled_dbm + 5e-4),
+                     "enable_low": mean_dbm(powers[starts + post.WINDOW_S <= t_enable])
+                     if np.any(starts + post.WINDOW_S <= t_enable) else None}
+    formed["wake_overshoot_db"] = max(end["overshoot"] for end in ends.values())
+    formed["wake_settle_us"] = 1e6 * max(end["settle"] for end in ends.values())
+    digits.update({"wake_overshoot_db": 3, "wake_settle_us": 4})
+    check_formed(where, run.printed("wake", corner), formed, digits)
+    return {"ends": ends, "level_dbm": run.deck_param("wake", corner, "pin"), "record_s": record_s}
+
+
 def collect(run, records):
     """Every number the figures draw, read before any file is written."""
     data = {"sp": {}, "stab": {}, "nf": {}}
@@ -499,7 +793,11 @@ def collect(run, records):
             if abs(point["vctl"] - model_vctl) > VCTL_TOLERANCE_V:
                 raise DatasheetError(f"{corner}, k = {k}: the transistors ran at VCTL {point['vctl']:g} V, the model's "
                                      f"record at {model_vctl:g} V")
-    data["netlist"] = {bench: run.netlist(bench) for bench in ("sp", "stab", "noise", "twotone")}
+    data["edge"] = {corner: read_edge(run, corner) for corner in run.bench_corners("sp")}
+    data["map"] = {corner: read_map(run, corner) for corner in run.bench_corners("map")}
+    data["sense"] = {corner: read_sense(run, corner) for corner in run.bench_corners("sense")}
+    data["wake"] = {corner: read_wake(run, corner) for corner in run.bench_corners("wake")}
+    data["netlist"] = {bench: run.netlist(bench) for bench in ("sp", "stab", "noise", "twotone", "map", "sense", "wake")}
     data["s11_limit"] = next(row["max"] for row in run.limits["spec"] if row["name"] == "s11")
     return data
 
@@ -513,20 +811,20 @@ def netlist_words(kind):
     return "schematic (every block)"
 
 
-def new_figure(title, label, netlist, ncols):
+def new_figure(title, label, netlist, ncols, nrows=1):
     """A figure with its title (one or two lines), the run's label and netlist under it, and a footer."""
-    figure, axes = plt.subplots(1, ncols, figsize=FIGSIZE, dpi=DPI)
+    figure, axes = plt.subplots(nrows, ncols, figsize=FIGSIZE, dpi=DPI)
     figure.suptitle(title, fontsize=10, y=0.985, va="top")
     below = 0.9 if "\n" not in title else 0.86
     figure.text(0.5, below, f"{label}; {netlist_words(netlist)}", ha="center", fontsize=7.5)
     figure.text(0.005, 0.005, f"generated by {GENERATOR} (make datasheet)", fontsize=6, color="0.4")
-    return figure, np.atleast_1d(axes)
+    return figure, np.atleast_1d(axes).ravel()
 
 
-def save(figure, path, label, top=0.86, bottom=0.12, left=0.09):
+def save(figure, path, label, top=0.86, bottom=0.12, left=0.09, hspace=0.2):
     """PNG with an adaptive palette of PALETTE colours (a third of the size of full colour, the same
     to the eye), and a Comment saying what made it from which run."""
-    figure.subplots_adjust(left=left, right=0.98, top=top, bottom=bottom, wspace=0.28)
+    figure.subplots_adjust(left=left, right=0.98, top=top, bottom=bottom, wspace=0.28, hspace=hspace)
     buffer = io.BytesIO()
     figure.savefig(buffer, dpi=DPI, format="png")
     plt.close(figure)
@@ -726,6 +1024,95 @@ def plot_iip3_over_control(control, model, label, netlist, path):
     save(figure, path, label, top=0.8)
 
 
+# the map's points in the order of VCTL from the top, each with its colour and words
+MAP_POINT_STYLE = {"k4": ("tab:blue", "k = 4, VDD"), "k3": ("tab:green", "k = 3"), "k2": ("tab:orange", "k = 2"),
+                   "edge": ("tab:red", "edge + 20 mV"), "k1": ("tab:purple", "k = 1"), "k0": ("black", "k = 0")}
+
+
+def plot_map(maps, label, netlist, path):
+    """Figure 8: output against input of one 1 GHz tone at each VCTL point of the map bench, one
+    panel per corner; the pad-out part of each curve solid, the pad-in part dashed, the first
+    level with the pad in (the trip) a star."""
+    title = ("Figure 8. Large-signal map (map bench): one 1 GHz tone stepped up\n"
+             "at VCTL = k/4 of VDD and 20 mV above the pad's edge, one panel per corner")
+    figure, axes = new_figure(title, label, netlist, 2, nrows=(len(maps) + 1) // 2)
+    for axis, (corner, corner_map) in zip(axes, maps.items()):
+        for name in MAP_POINT_STYLE:
+            if name not in corner_map["points"]:
+                raise DatasheetError(f"the map at {corner} has no point {name}")
+        for name, (colour, _) in MAP_POINT_STYLE.items():
+            point = corner_map["points"][name]
+            pin = np.array([reading.level_dbm for reading in point["readings"]])
+            pout = np.array([reading.out_dbm for reading in point["readings"]])
+            state_in = np.array([reading.state == "in" for reading in point["readings"]])
+            # each step drawn in the style of the state it ends in
+            for index in range(1, pin.size):
+                style = "--" if state_in[index] else "-"
+                axis.plot(pin[index - 1:index + 1], pout[index - 1:index + 1], style, lw=1.1, color=colour)
+            axis.plot(pin[~state_in], pout[~state_in], "o", ms=3, color=colour)
+            axis.plot(pin[state_in], pout[state_in], "o", ms=3, mfc="white", color=colour)
+            if point["trip"] is not None:
+                at = int(np.nonzero(pin == point["trip"])[0][0])
+                axis.plot(pin[at], pout[at], "*", ms=9, color=colour, mec="black", mew=0.6, zorder=4)
+        axis.set_title(f"{corner}: edge {corner_map['edge']:.3f} V, point above {corner_map['above']:.3f} V",
+                       fontsize=8, pad=2)
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3)
+    for axis in axes[len(maps):]:
+        axis.set_visible(False)
+    lows = [reading.out_dbm for m in maps.values() for p in m["points"].values() for reading in p["readings"]]
+    for axis in axes:
+        # room under the curves for the legends
+        axis.set_ylim(5 * np.floor(min(lows) / 5) - 12, 5 * np.ceil(max(lows) / 5) + 2)
+    handles = [axes[0].plot([], [], "-", lw=1.5, color=colour, label=words)[0]
+               for colour, words in MAP_POINT_STYLE.values()]
+    styles = [axes[0].plot([], [], "o-", ms=3, lw=1.1, color="0.3", label="pad out")[0],
+              axes[0].plot([], [], "o--", ms=3, mfc="white", lw=1.1, color="0.3", label="pad in")[0],
+              axes[0].plot([], [], "*", ms=9, color="0.6", mec="black", mew=0.6, label="first level with the pad in")[0]]
+    if len(maps) > 1:
+        axes[0].legend(handles=handles, fontsize=6, loc="lower right", ncol=2, handlelength=1.5, columnspacing=0.8)
+        axes[1].legend(handles=styles, fontsize=6, loc="lower right")
+    else:
+        axes[0].legend(handles=handles + styles, fontsize=6, loc="lower right", ncol=3, handlelength=1.5,
+                       columnspacing=0.8)
+    figure.supxlabel("input (dBm, available from 50 ohm)", fontsize=8, y=0.01)
+    figure.supylabel("output at 1 GHz into 50 ohm (dBm)", fontsize=8, x=0.01)
+    save(figure, path, label, top=0.79, bottom=0.1 if len(maps) > 2 else 0.13, left=0.08, hspace=0.34)
+
+
+def plot_wake(wakes, label, netlist, path):
+    """Figure 9: the output's 1 GHz power in 10 ns windows against time after EN rises, at VCTL = 0
+    and at VCTL = VDD, one curve per corner, with each corner's settled level dotted and its
+    settling time to 1 dB a tick."""
+    level = sorted({wake["level_dbm"] for wake in wakes.values()})
+    title = (f"Figure 9. Wake-up (wake bench): EN rises on a steady supply with a "
+             f"{', '.join(f'{value:g}' for value in level)} dBm 1 GHz tone;\n"
+             f"the output in {1e9 * WAKE_POST.WINDOW_S:g} ns windows, one curve per corner")
+    figure, axes = new_figure(title, label, netlist, 2)
+    shown = 0.0
+    for axis, (end, words) in zip(axes, (("vctl0", "VCTL = 0 (minimum gain)"), ("vctlvdd", "VCTL = VDD (maximum gain)"))):
+        for corner, wake in wakes.items():
+            colour = CORNER_COLOURS.get(corner)
+            data = wake["ends"][end]
+            after = 1e6 * data["after_enable"]
+            axis.step(after, data["powers"], where="post", lw=1.1, color=colour,
+                      label=f"{corner}: {data['settled']:.2f} dBm, {1e6 * data['settle']:.2f} us")
+            axis.axhline(data["settled"], ls=":", lw=0.9, color=colour)
+            axis.plot(1e6 * data["settle"], data["settled"], "|", ms=12, mew=1.6, color=colour)
+            shown = max(shown, 1e6 * data["settle"])
+        axis.axvline(0, color="0.5", lw=0.8)
+        axis.set_title(words, fontsize=9)
+        axis.tick_params(labelsize=8)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6.5, loc="lower right", title="settled; within 1 dB from EN after", title_fontsize=6.5)
+    # the rise, and a stretch of the settled output after it; the dotted lines are the settled levels
+    for axis in axes:
+        axis.set_xlim(-0.05, min(1e6 * max(after), max(1.0, 2 * shown)))
+    axes[0].set_ylabel(f"output at 1 GHz into 50 ohm (dBm)", fontsize=8)
+    figure.supxlabel("time after EN rises through half the supply (us)", fontsize=8, y=0.03)
+    save(figure, path, label, top=0.8, bottom=0.13)
+
+
 # ---------------------------------------------------------------- generated text
 
 
@@ -871,6 +1258,10 @@ def summary_block(run):
     power = judged["power"].values["tt"]
     off, off_corner = worst_printed("startup", "idd_off_ua")
     settle, settle_corner = worst_printed("func", "vg_settle_us")
+    trip_high, _ = worst_printed("sense", "sense_trip_max_dbm")
+    trip_low, _ = worst_printed("sense", "sense_trip_min_dbm", min)
+    hold_high, _ = worst_printed("sense", "sense_hold_us")
+    hold_low, _ = worst_printed("sense", "sense_hold_us", min)
     bullets = [
         f"S21 at 1 GHz, maximum gain: {s21_lo:.1f} to {s21_hi:.1f} {unit} over the locked corners ({s21_tt:.1f} {unit} at tt)",
         f"gain range: {rng_lo:.1f} dB or more ({rng_tt:.1f} dB at tt)",
@@ -884,6 +1275,8 @@ def summary_block(run):
         f"supply power at tt: {power:.1f} mW; with EN low, {nanoamps(off)} nA or less at either end of control "
         f"({off_corner})",
         f"start-up from EN: {settle:.2f} us at the slowest ({settle_corner})",
+        f"level sense: above the pad's edge the input attenuator engages at {trip_low:g} to {trip_high:g} dBm in, "
+        f"and stays in for {hold_low:.1f} to {hold_high:.1f} us after the input falls",
     ]
     return (source_line(run, "spec/values.csv and the benches' printed figures")
             + "".join(f"- {bullet}\n" for bullet in bullets)
@@ -1107,6 +1500,245 @@ def control_iip3_block(run, control, model):
     return "".join(parts)
 
 
+def row_of(run, figure):
+    """The row of the limits or of the configuration that judges a bench's figure."""
+    row = next((row for row in run.rows if row["figure"] == figure), None)
+    if row is None:
+        raise DatasheetError(f"no row of the limits or of the configuration judges {figure}")
+    return row
+
+
+def rows_words(run, figures):
+    """'a (at most 1 dB), b (at least 5 dB) and c (at least 0 dB)' for the rows that judge the figures."""
+    words = [f"{row['name']} ({limit_words(row)})" for row in (row_of(run, figure) for figure in figures)]
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def edge_block(run, edges):
+    """The pad's edge in 5 mV steps at every corner, from the sp bench."""
+    first = next(iter(edges.values()))
+    threshold = first["threshold"]
+    lines = ["| corner | pad's edge, N2 at half its swing (V) | steepest slope (dB/V) | at VCTL (V) | that step (dB) | "
+             f"steps steeper than {threshold:g} dB/V | smallest step (dB) |", "|---|" + "---|" * 6]
+    for corner, edge in edges.items():
+        count = f"{edge['over']}" if edge["bounded"] else f"{edge['over']} or more"
+        lines.append(f"| {corner} | {edge['edge']:.4f} | {edge['slope']:.1f} | {edge['at']:.4f} | {edge['step']:.3f} | "
+                     f"{count} | {edge['smallest_step']:+.4f} |")
+    steepest = max(edges, key=lambda corner: edges[corner]["slope"])
+    gentlest = min(edges, key=lambda corner: edges[corner]["slope"])
+    sentences = [
+        f"S21 at 1 GHz, unforced, at VCTL steps of {1e3 * first['step_v']:g} mV across the edge, from "
+        f"{1e3 * SP_POST.EDGE_SPAN_V[0]:g} mV below it to {1e3 * SP_POST.EDGE_SPAN_V[1]:g} mV above; the edge is where "
+        "N2, the bypass switch's gate, crosses half its swing in the bench's DC sweep of VCTL. A slope is a step's "
+        "change of S21 over its change of VCTL.",
+        f"The steepest slope is {edges[steepest]['slope']:.1f} dB/V ({steepest}, at {edges[steepest]['at']:.4f} V, "
+        f"{edges[steepest]['step']:.3f} dB in one step)"
+        + (f", and {edges[gentlest]['slope']:.1f} dB/V at the least steep corner ({gentlest})."
+           if edges[gentlest]["slope"] < edges[steepest]["slope"] else ".")]
+    falling = {corner: edge for corner, edge in edges.items() if edge["smallest_step"] <= 0}
+    if falling:
+        sentences.append("S21 falls as VCTL rises across the edge at " + ", ".join(
+            f"{corner} (by {-edge['smallest_step']:.4f} dB in one step)" for corner, edge in falling.items()) + ".")
+    else:
+        sentences.append("S21 rises at every step across the edge at every corner.")
+    sentences.append(f"Simulated on the {run.netlist('sp')}.")
+    return (source_line(run, "the sp bench's printed figures and its raws across the pad's edge")
+            + "\n".join(lines) + "\n\n" + " ".join(sentences) + "\n")
+
+
+def sense_block(run, senses):
+    """The level sense at every corner: trips, releases, hysteresis, engage time, hold, two tones and
+    its supply current."""
+    post = SENSE_POST
+    two = " / ".join(f"{level:g}" for level in post.TWO_TONES)
+    lines = ["| corner | trip at VCTL = VDD (dBm) | trip at VDD / 2 (dBm) | trip 20 mV above the edge (dBm) | release at "
+             "VDD (dBm) | release above the edge (dBm) | hysteresis, the smaller (dB) | engage, the slowest (ns) | "
+             f"engage at -10 dBm (ns) | hold (us) | pad transitions, two tones at {two} dBm each | supply current (uA) |",
+             "|---|" + "---|" * 11]
+    for corner, sense in senses.items():
+        f = sense["figures"]
+
+        def release(name):
+            return f"{f[f'sense_release_{name}_dbm']:.1f}" + (" or above" if sense["release_bound"][name] else "")
+
+        counts = " / ".join(str(sense["two_tones"][level]) for level in post.TWO_TONES)
+        lines.append(
+            f"| {corner} | {f['sense_trip_vdd_dbm']:.1f} | {f['sense_trip_mid_dbm']:.1f} | {f['sense_trip_edge_dbm']:.1f} | "
+            f"{release('vdd')} | {release('edge')} | {f['sense_hysteresis_min_db']:.1f} | {f['sense_engage_max_ns']:.1f} | "
+            f"{f['sense_engage_strong_ns']:.1f} | {f['sense_hold_us']:.3f} | {counts} | {sense['idd_ua']:.1f} |")
+    rise, fall = post.RISE, post.FALL
+    sentences = [
+        f"One 1 GHz tone, its level the available power from 50 ohm, steps up from {rise[0].level_dbm:g} to "
+        f"{rise[-1].level_dbm:g} dBm in {rise[1].level_dbm - rise[0].level_dbm:g} dB steps of "
+        f"{1e9 * (rise[0].stop - rise[0].start):g} ns with the pad out, at VCTL = VDD, VDD / 2 and 20 mV above the pad's "
+        f"edge, and (at VDD and above the edge) down from {fall[0].level_dbm:g} to {fall[-1].level_dbm:g} dBm in "
+        f"{abs(fall[1].level_dbm - fall[0].level_dbm):g} dB steps of {1e9 * (fall[0].stop - fall[0].start):g} ns with "
+        "the pad in. The trip is the level in whose step the comparator first fires, the release the first level from "
+        "which it stays quiet, and the engage time runs from the start of the tripping level to the pad in. The hold "
+        f"runs from the comparator's last firing in {1e9 * post.HOLD_AFTER:g} ns of -10 dBm to the pad's release. "
+        "Two tones 10 MHz apart, 1 us each at VCTL = VDD, count the pad's transitions. The supply current is the "
+        "sense's own with the pad released, from the deck's operating point at VCTL = VDD."]
+    trips = [sense["figures"][f"sense_trip_{name}_dbm"] for sense in senses.values() for name in post.POINTS.values()]
+    releases = [sense["figures"][f"sense_release_{post.POINTS[k]}_dbm"] for sense in senses.values()
+                for k in post.WITH_RELEASE]
+    least = min(senses, key=lambda corner: senses[corner]["figures"]["sense_hysteresis_min_db"])
+    slow = max(senses, key=lambda corner: senses[corner]["figures"]["sense_engage_max_ns"])
+    holds = {corner: sense["figures"]["sense_hold_us"] for corner, sense in senses.items()}
+    idd = {corner: sense["idd_ua"] for corner, sense in senses.items()}
+    sentences.append(
+        f"Over the corners and the three points the sense trips at {min(trips):g} to {max(trips):g} dBm and releases at "
+        f"{min(releases):g} to {max(releases):g} dBm; the hysteresis is "
+        f"{senses[least]['figures']['sense_hysteresis_min_db']:g} dB or more ({least}); the pad is in "
+        f"{senses[slow]['figures']['sense_engage_max_ns']:.1f} ns or less after the tripping level begins ({slow}); once "
+        f"the input falls away the pad stays in for {min(holds.values()):.2f} to {max(holds.values()):.2f} us "
+        f"({min(holds, key=holds.get)} to {max(holds, key=holds.get)}). The sense draws {min(idd.values()):.0f} to "
+        f"{max(idd.values()):.0f} uA ({min(idd, key=idd.get)} to {max(idd, key=idd.get)}).")
+    bound = [f"{corner} ({', '.join(name for name, b in sense['release_bound'].items() if b)})"
+             for corner, sense in senses.items() if any(sense["release_bound"].values())]
+    if bound:
+        sentences.append("At " + ", ".join(bound) + " the comparator was quiet from the first falling level, so the "
+                         "release stands there or above and the hysteresis is an upper bound.")
+    figures = ("sense.sense_trip_max_dbm", "sense.sense_trip_min_dbm", "sense.sense_hysteresis_min_db",
+               "sense.sense_engage_max_ns", "sense.sense_two_transitions_max")
+    sentences.append(f"The rows {rows_words(run, figures)} judge these figures (see *Results against the "
+                     f"specification*). The Verilog-A model does not carry the level sense, so these figures are the "
+                     f"transistors', simulated on the {run.netlist('sense')}.")
+    return (source_line(run, "the sense bench's printed figures and raws, and the sense's current as its deck printed it,")
+            + "\n".join(lines) + "\n\n" + " ".join(sentences) + "\n")
+
+
+def pad_in_words(point):
+    """Where the pad comes in along one staircase, for the map's table."""
+    if point["in_from_start"]:
+        words = f"{point['readings'][0].level_dbm:g} (whole sweep)"
+    elif point["trip"] is None:
+        words = "out throughout"
+    else:
+        words = f"{point['trip']:g}"
+    if point["back_out"]:
+        words += "; out again at " + ", ".join(f"{level:g}" for level in point["back_out"])
+    return words
+
+
+MAP_POINT_WORDS = {"k4": "k = 4 (VDD)", "k3": "k = 3", "k2": "k = 2", "edge": "20 mV above the edge", "k1": "k = 1",
+                   "k0": "k = 0"}
+
+
+def map_block(run, maps, senses=None):
+    """The large-signal map at every corner: the rows' figures, the pad's edge and, at each point, where
+    the pad comes in and the output at the lowest and highest levels; senses, the level sense's
+    figures (read_sense) by corner, to set the map's trips beside the sense's."""
+    post = MAP_POST
+    top = max(post.LEVELS)
+    parts = [source_line(run, "the map bench's printed figures and raws, and the pad's edge as its deck printed it,")]
+    for corner, corner_map in maps.items():
+        sag, rise = corner_map["sag"], corner_map["rise"]
+        sag_words = (f"largest sag within one pad state {sag.sag_db:.3f} dB (VCTL {sag.vctl_v:.4f} V, {sag.from_dbm:g} to "
+                     f"{sag.to_dbm:g} dBm)" if sag.sag_db > 0 else "the output never falls as the input steps up within "
+                     "one pad state")
+        parts.append(
+            f"{corner}: the pad's edge at VCTL {corner_map['edge']:.4f} V (N2 at 95 % of its top in the deck's DC "
+            f"sweep), the point above it at {corner_map['above']:.4f} V; {sag_words}; the smallest rise of the "
+            f"output as VCTL steps up is {rise.rise_db:+.3f} dB ({rise.level_dbm:g} dBm, VCTL {rise.from_vctl_v:.4f} to "
+            f"{rise.to_vctl_v:.4f} V).\n\n")
+        lines = [f"| point | VCTL (V) | pad in from (dBm) | output at {min(post.LEVELS):g} dBm (dBm) | highest output, "
+                 f"pad out (dBm) | output at {top:g} dBm (dBm) | pad at {top:g} dBm |", "|---|" + "---|" * 6]
+        for name, point in sorted(corner_map["points"].items(), key=lambda item: -item[1]["vctl"]):
+            readings = point["readings"]
+            out = [reading for reading in readings if reading.state == "out"]
+            highest = max(out, key=lambda reading: reading.out_dbm) if out else None
+            highest_words = f"{highest.out_dbm:.2f} (at {highest.level_dbm:g})" if highest else "-"
+            lines.append(f"| {MAP_POINT_WORDS.get(name, name)} | {point['vctl']:.4f} | {pad_in_words(point)} | "
+                         f"{readings[0].out_dbm:.2f} | {highest_words} | {readings[-1].out_dbm:.2f} | "
+                         f"{readings[-1].state} |")
+        parts.append("\n".join(lines) + "\n\n")
+    dwells = sorted(set(post.DWELLS))
+    dwell_words = " and ".join(f"{1e9 * dwell:g} ns" for dwell in dwells)
+    trips = sorted({point["trip"] for corner_map in maps.values() for point in corner_map["points"].values()
+                    if point["trip"] is not None})
+    sag_corner = max(maps, key=lambda corner: maps[corner]["sag"].sag_db)
+    rise_corner = min(maps, key=lambda corner: maps[corner]["rise"].rise_db)
+    sentences = [
+        f"One 1 GHz tone, its level the available power from 50 ohm, stepped through "
+        f"{', '.join(f'{level:g}' for level in post.LEVELS)} dBm, each level held {dwell_words} "
+        f"(the longer from {post.LEVELS[post.DWELLS.index(dwells[-1])]:g} dBm) and read in the last "
+        f"{1e9 * post.WINDOW:g} ns of its dwell, at VCTL = k/4 of the corner's VDD (k = 0 to 4) and 20 mV above the pad's "
+        "edge (Figure 8); the pad's state is read from its gates N1 and N2."]
+    if trips:
+        words = f"Where the pad is out at the lowest level, it comes in at {' or '.join(f'{t:g}' for t in trips)} dBm"
+        sense_trips = [sense["figures"][f"sense_trip_{name}_dbm"] for sense in (senses or {}).values()
+                       for name in SENSE_POST.POINTS.values()]
+        below = [level for level in post.LEVELS if level < min(trips)]
+        if sense_trips and max(sense_trips) <= min(trips) and (not below or min(sense_trips) > max(below)):
+            words += (f", the first level of the map's grid over the level sense's trips ({min(sense_trips):g} to "
+                      f"{max(sense_trips):g} dBm, see *Level sense*)")
+        sentences.append(words + ".")
+    sentences.append(
+        f"The rows {rows_words(run, ('map.map_out_sag_db', 'map.map_vctl_rise_min_db'))} judge the largest sag, "
+        f"{maps[sag_corner]['sag'].sag_db:.3f} dB ({sag_corner}), and the smallest rise, "
+        f"{maps[rise_corner]['rise'].rise_db:+.3f} dB ({rise_corner}). Each reading moved "
+        f"{max(m['settle_out'] for m in maps.values()):.3f} dB or less between its last two windows. The Verilog-A "
+        "model carries neither the level sense nor stage 2's large-signal limit, so these figures are the "
+        f"transistors', simulated on the {run.netlist('map')}.")
+    parts.append(" ".join(sentences) + "\n")
+    return "".join(parts)
+
+
+WAKE_ENDS = (("vctl0", "VCTL = 0"), ("vctlvdd", "VCTL = VDD"))
+
+
+def wake_block(run, wakes):
+    """The wake-up with a tone present at every corner: settled output, overshoot and settling time at
+    both ends of control."""
+    post = WAKE_POST
+    lines = ["| corner | settled output, VCTL = 0 (dBm) | settled output, VCTL = VDD (dBm) | largest window over it, "
+             "VCTL = 0 / VDD (dB) | within 1 dB from EN, VCTL = 0 (us) | within 1 dB from EN, VCTL = VDD (us) | LIVE after "
+             "EN, VCTL = 0 / VDD (us) | output with EN low, VCTL = 0 / VDD (dBm) | pad, settled |", "|---|" + "---|" * 8]
+    for corner, wake in wakes.items():
+        e0, e1 = wake["ends"]["vctl0"], wake["ends"]["vctlvdd"]
+
+        def low(end):
+            return f"{end['enable_low']:.1f}" if end["enable_low"] is not None else "-"
+
+        pad = e0["pad"] if e0["pad"] == e1["pad"] else f"{e0['pad']} / {e1['pad']}"
+        lines.append(f"| {corner} | {e0['settled']:.3f} | {e1['settled']:.3f} | {e0['overshoot']:.3f} / "
+                     f"{e1['overshoot']:.3f} | {1e6 * e0['settle']:.3f} | {1e6 * e1['settle']:.3f} | "
+                     f"{1e6 * e0['live']:.3f} / {1e6 * e1['live']:.3f} | {low(e0)} / {low(e1)} | {pad} |")
+    levels = sorted({wake["level_dbm"] for wake in wakes.values()})
+    record = max(wake["record_s"] for wake in wakes.values())
+    every = [(end["overshoot"], corner, words) for corner, wake in wakes.items() for key, words in WAKE_ENDS
+             for end in (wake["ends"][key],)]
+    worst = max(every)
+    slowest = max((end["settle"], corner, words) for corner, wake in wakes.items() for key, words in WAKE_ENDS
+                  for end in (wake["ends"][key],))
+    window = post.WINDOW_S
+    sentences = [
+        f"EN rises on a steady supply with a {', '.join(f'{level:g}' for level in levels)} dBm 1 GHz tone from the board's "
+        f"50 ohm source, {1e6 * record:.1f} us at VCTL = 0 and at VCTL = VDD; the output's power is read in "
+        f"{1e9 * window:g} ns windows (Figure 9). The settled output is the mean of the last {1e9 * post.LATE * window:g} "
+        f"ns, checked within {post.AGREE_DB:g} dB against {1e9 * post.LATE * window:g} ns from "
+        f"{1e9 * post.APART * window:g} ns earlier, with VG, N1, N2 and the sense's timer settled; the largest window is "
+        f"taken against it, and the settling time runs from EN to the end of the last window more than "
+        f"{post.BAND_DB:g} dB from it."]
+    if worst[0] < 5e-4:
+        lows = [end["enable_low"] for wake in wakes.values() for end in wake["ends"].values()
+                if end["enable_low"] is not None]
+        span = f", from {min(lows):.1f} to {max(lows):.1f} dBm with EN low," if lows else ""
+        sentences.append(f"No window stands above the settled output at either end at any corner: the output rises to "
+                         f"its settled level from below{span} so the macro only under-gains while it wakes.")
+    else:
+        sentences.append(f"The largest window stands {worst[0]:.3f} dB over the settled output ({worst[1]}, {worst[2]}).")
+    if all(end["pad"] == "in" for wake in wakes.values() for end in wake["ends"].values()):
+        sentences.append("The tone stands over the level sense's trip, so the pad is in at both ends once settled, and "
+                         "VCTL = VDD settles at the core's maximum gain behind the pad.")
+    sentences.append(
+        f"The output is within {post.BAND_DB:g} dB of its settled level {1e6 * slowest[0]:.3f} us after EN at the latest "
+        f"({slowest[1]}, {slowest[2]}). The row {rows_words(run, ('wake.wake_overshoot_db',))} judges the larger "
+        f"overshoot of the two ends. Simulated on the {run.netlist('wake')}.")
+    return (source_line(run, "the wake bench's printed figures and raws") + "\n".join(lines) + "\n\n"
+            + " ".join(sentences) + "\n")
+
+
 def startup_block(run):
     text, values = corner_table(run, "func", [("VG settled after EN rises (us)", "vg_settle_us", 3),
                                               ("VG settled after VCTL falls to 0 V (us)", "vg_step_settle_us", 3)])
@@ -1142,6 +1774,29 @@ def fig7_block(run, model, netlist):
                              f"swept-gain IIP3 from its long records, {records}", "twotone bench", netlist))
 
 
+def fig8_block(run, maps, netlist):
+    """Figure 8's picture and caption, inside the generated block."""
+    return (f"![Figure 8: output against input at each VCTL point of the map bench](datasheet/{PNG_NAMES['fig8']})\n\n"
+            + figure_caption(run, 8, "output at 1 GHz against input of one tone stepped from "
+                             f"{min(MAP_POST.LEVELS):g} to {max(MAP_POST.LEVELS):g} dBm at each VCTL point of the map "
+                             "bench, k/4 of VDD (k = 0 to 4) and 20 mV above the pad's edge, one panel per corner; solid "
+                             "where the pad is out, dashed where it is in, a star at the first level with the pad in "
+                             "(the level sense's trip on the map's level grid); each panel names the pad's edge and "
+                             "the point above it", "map bench", netlist))
+
+
+def fig9_block(run, wakes, netlist):
+    """Figure 9's picture and caption, inside the generated block."""
+    levels = ", ".join(f"{level:g}" for level in sorted({wake["level_dbm"] for wake in wakes.values()}))
+    window = WAKE_POST.WINDOW_S
+    return (f"![Figure 9: the output after EN rises at both ends of control](datasheet/{PNG_NAMES['fig9']})\n\n"
+            + figure_caption(run, 9, f"the output's power at 1 GHz in {1e9 * window:g} ns windows against time after "
+                             f"EN rises on a steady supply with a {levels} dBm tone present, at VCTL = 0 and at "
+                             "VCTL = VDD, one curve per corner; dotted lines are the settled outputs (the mean of the "
+                             f"last {1e9 * WAKE_POST.LATE * window:g} ns of the record), ticks the times from which each "
+                             f"stays within {WAKE_POST.BAND_DB:g} dB of it", "wake bench", netlist))
+
+
 def update_text(run, data, md_path, model_path=None):
     text = md_path.read_text()
     nl = data["netlist"]
@@ -1158,6 +1813,12 @@ def update_text(run, data, md_path, model_path=None):
         "startup": startup_block(run),
         "iip3_control": control_iip3_block(run, data["control"], data["model_control"]),
         "fig7": fig7_block(run, data["model_control"], nl["twotone"]),
+        "edge": edge_block(run, data["edge"]),
+        "sense": sense_block(run, data["sense"]),
+        "map": map_block(run, data["map"], data["sense"]),
+        "wake": wake_block(run, data["wake"]),
+        "fig8": fig8_block(run, data["map"], nl["map"]),
+        "fig9": fig9_block(run, data["wake"], nl["wake"]),
         "fig1": figure_caption(run, 1, f"S21 and S11 at 1 GHz against VCTL at the {len(LAW_STEPS)} control "
                                f"points k/{LAW_STEPS[0]} of VDD, one curve per corner, each point the worst of MF1's "
                                "and MF2's four forced Vds cases", "sp bench", nl["sp"]),
@@ -1227,6 +1888,8 @@ def main(argv=None):
                  min_sweep=data["min_sweep"].get("tt"))
     plot_min_compression(data["min_sweep"], data["large"], run.label, nl["twotone"], out / PNG_NAMES["fig5"])
     plot_iip3_over_control(data["control"], data["model_control"], run.label, nl["twotone"], out / PNG_NAMES["fig7"])
+    plot_map(data["map"], run.label, nl["map"], out / PNG_NAMES["fig8"])
+    plot_wake(data["wake"], run.label, nl["wake"], out / PNG_NAMES["fig9"])
     if text is not None:
         md_path.write_text(text)
     for name in PNG_NAMES.values():
