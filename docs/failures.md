@@ -497,6 +497,14 @@ unless an entry says the extracted core.
     50 fF tap stays. Not fixed: the aim's upper edge (-16 dBm) is missed by 0.5 dB at one crossing,
     listed in *Crossings*.
 
+63. **The core's sign-off could not simulate the macro** (`.ci/run` on a fresh clone of commit
+    17baae4, 2026-12-23: `signoff run signoff/vga_core.toml` ended SIGNOFF FAIL, s21_max_core with
+    no value, "unknown subckt ... level_sense"). Cause: the top netlist instantiates the level sense,
+    but the core's configuration included only the other four blocks' netlists; the macro's
+    configuration lists the sense as a cell, so every bench of it ran. Fix: the core's
+    configuration includes build/netlist/level_sense.spice; the same run then ends SIGNOFF PASS
+    (s21_max_core at four corners, `signoff run signoff/vga_core.toml` in the working tree).
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
