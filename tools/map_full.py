@@ -142,7 +142,7 @@ def write_record(corner, run, curves, edge, failures):
         "## Stimulus",
         "",
         f"One 1 GHz tone, available power from 50 ohm stepped from {LEVELS[0]} to {LEVELS[-1]} dBm in 2 dB steps of "
-        "80 ns (500 ns from -22 to -14 dBm, where the sense trips), each read in the last two {WINDOW * 1e9:g} ns windows of its step (the second kept, the "
+        f"80 ns (500 ns from -22 to -14 dBm, where the sense trips), each read in the last two {WINDOW * 1e9:g} ns windows of its step (the second kept, the "
         "first for the settling check: output 0.1 dB, d1 and VG 1 mV, the pad's gates 20 mV). The pad's state is 'in' "
         f"where N1 stands above N2. The pad's edge (N2 at 95 % of its top) is at VCTL = {edge:.4f} V." if edge else "",
         "",
