@@ -50,7 +50,8 @@ foreach k 0 1 2 3 4 5
     let vc = $supply*$k/4
   end
   alter vctl dc = $&vc
-  tran 10p 1040n 0 10p
+  * 20 ps a step (50 a cycle): against 10 ps the outputs agree within 0.09 dB at tt (commit 738214e), in about two thirds of the time
+  tran 20p 1040n 0 20p
   write map_{$k}.raw
   destroy all
 end

@@ -51,6 +51,8 @@ op
 let supply = v(bvdd)
 set supply = $&supply
 
+* Every record steps 10 ps at most (100 a cycle): at tt the per-level IIP3 and both IM3 slopes at
+* VCTL = k/8 agree with 5 ps steps within 0.01 dB and 0.001 (commit 738214e), in less time.
 * Set the amplitudes with alter, not alterparam and reset: a reset recomputes the operating
 * point before each record, and at some levels the transient then failed to start.
 
@@ -67,7 +69,7 @@ foreach k 8 0
     let amp = 2*sqrt(0.1*exp(ln(10)*$level/10))
     alter @vt1[sin] = [ 0 $&amp 1000meg ]
     alter @vt2[sin] = [ 0 $&amp 1010meg ]
-    tran 5p 120n 0 5p
+    tran 10p 120n 0 10p
     write twotone_{$k}_{$level}.raw v(rfout) v(vss)
     destroy all
   end
@@ -79,7 +81,7 @@ alter @vt2[sin] = [ 0 0 1010meg ]
 foreach level $levels_p1db
   let amp = 2*sqrt(0.1*exp(ln(10)*$level/10))
   alter @vt1[sin] = [ 0 $&amp 1000meg ]
-  tran 5p 40n 0 5p
+  tran 10p 40n 0 10p
   write p1db_{$level}.raw v(rfout) v(vss)
   destroy all
 end
@@ -90,7 +92,7 @@ alter vctl dc = 0
 foreach level $levels_p1db_min
   let amp = 2*sqrt(0.1*exp(ln(10)*$level/10))
   alter @vt1[sin] = [ 0 $&amp 1000meg ]
-  tran 5p 50n 0 5p
+  tran 10p 50n 0 10p
   write p1dbmin_{$level}.raw
   destroy all
 end
@@ -131,7 +133,7 @@ foreach k 8 7 6 5 4 3 2 1 0
     let amp = 2*sqrt(0.1*exp(ln(10)*level/10))
     alter @vt1[sin] = [ 0 $&amp 1000meg ]
     alter @vt2[sin] = [ 0 $&amp 1010meg ]
-    tran 5p 120n 0 5p
+    tran 10p 120n 0 10p
     if $step = 0
       write twotone_k{$k}_high.raw v(rfout) v(vss)
     else

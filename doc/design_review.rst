@@ -216,7 +216,7 @@ findings, with the fix now in the design.
    * - Z5
      - hysteresis of 7 dB in RFIN amplitude gives 4.79 dB in available power at ff_hot, where RFIN falls 2.21 dB with the pad in
      - low
-     - release tap at 1.17 % against the trip tap at 3.26 % of VREP (8.9 dB)
+     - release threshold at 8.0 % against the trip threshold at 15.4 % of VREP, both past the preamplifier (5.7 dB in amplitude at the first pair; the pad's own drop of RFIN adds to it in available power)
      - sense bench: sense_hysteresis_db at VDD and above the edge
    * - Z6
      - a common-source preamplifier's Miller capacitance puts 40 to 90 fF on the sense node, so the tap would cost 0.12 to 0.16 dB of S11

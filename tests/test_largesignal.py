@@ -142,7 +142,7 @@ def test_post_script_levels_match_the_deck():
     dwells = re.search(r"^DWELLS = \((.*)\)$", post, re.MULTILINE).group(1)
     ends = np.cumsum([float(d) for d in dwells.split(",")]) * 1e9
     assert starts == [0] + [round(end) for end in ends[:-1]]
-    stop = re.search(r"^\s*tran 10p (\d+)n", deck, re.MULTILINE).group(1)
+    stop = re.search(r"^\s*tran \d+p (\d+)n", deck, re.MULTILINE).group(1)
     assert int(stop) == round(ends[-1])
 
 

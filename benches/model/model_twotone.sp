@@ -42,7 +42,7 @@ foreach k 1 0
     let amp = 2*sqrt(0.1*exp(ln(10)*$level/10))
     alter @vt1[sin] = [ 0 $&amp 1000meg ]
     alter @vt2[sin] = [ 0 $&amp 1010meg ]
-    tran 5p 120n 0 5p
+    tran 10p 120n 0 10p
     write twotone_{$k}_{$level}.raw v(rfout) v(vss)
     destroy all
   end

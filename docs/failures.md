@@ -505,6 +505,25 @@ unless an entry says the extracted core.
     configuration includes build/netlist/level_sense.spice; the same run then ends SIGNOFF PASS
     (s21_max_core at four corners, `signoff run signoff/vga_core.toml` in the working tree).
 
+64. **A planted fault no longer caught** (sign-off run of commit 738214e, 2026-12-23: faults 4 of
+    5, tracker_en_switch gave no failing item of idd_off; 0.358 uA at ff_hot with the fault, 0.356
+    without). Cause: the fault leaves MK's EN switch MKE out, which mattered while EN low clamped
+    VG to VSS, so that MK drove VG against the clamp (48 to 147 uA). The wake at minimum gain made
+    MCG hold VG at VDD with EN low, so MK now has no voltage across it and the slip costs nothing
+    that a row reads. Not fixed in the design: making the design sensitive to it again would
+    weaken it. The fault stays in, listed in signoff/pending, and a fault on the part that now
+    guards power-down, MS wired past its series switch MSE (tracker_ms_switch), is caught by
+    idd_off (76.2 uA at tt, `signoff run --only faults` on a scratch configuration of the same
+    faults).
+
+65. **CI took 35 minutes on 8 cores** (`.ci/run` on a fresh clone of commit 738214e). Cause: the
+    map, sense and wake benches and the per-level IIP3 at k/8 added about 80 CPU minutes to the
+    sign-off, and each fault's run took its bench's four corners in turn on one core (the sense
+    fault 14 minutes, the model fault 14.5). Fix: the long faults are judged at tt through
+    `signoff sim` of their bench; the map bench steps 20 ps (its outputs within 0.09 dB of 10 ps at
+    tt) and the twotone and model benches' two-tone records 10 ps (IIP3 within 0.01 dB of 5 ps at
+    tt); `make test` runs beside the core's drawing and sign-off.
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
