@@ -79,7 +79,7 @@ def point_control(vctl, stop_ns):
     return [
         "set num_threads=1",
         f"alter vctl dc = {vctl:.6f}",
-        f"tran 10p {stop_ns:g}n 0 10p",
+        f"tran 20p {stop_ns:g}n 0 20p",  # as the map bench: 50 steps a cycle
         "write map_point.raw v(rfout) v(vss) v(xdut.xcore.d1) v(xdut.vg) v(xdut.n1) v(xdut.n2)",
     ]
 
