@@ -8,16 +8,21 @@ range. One control voltage VCTL sets the gain and EN powers the macro down. The 
 two-stage variable local shunt-feedback amplifier of *A Radio Frequency Variable-Gain Amplifier*
 (Piriyaoksombut, 1995), sections 3.5 and 4, carried from bipolar into 1.8 V CMOS.
 
-The macro is built for strong signals: at the bottom of the control range a 17 dB input
-attenuator engages between the pad and the core, so that at minimum gain the output keeps rising
-up to 0 dBm in at every corner, and EN powers the macro down at any control voltage. This release
-has the gain stages drawn: both stages with their feedback devices and DC blocks are one Magic
-cell, vga_core, and every locked row is simulated with it extracted; the input attenuator, the
-gate-drive tracker, the bias and the supply bypass are schematics with estimated wire loads. A
-Verilog-A model of the whole macro (`model/placid_gain.va`) takes its parameters from block
-simulations of the extracted core, the attenuator and the tracker at each corner and agrees with
-the transistors' S21 within 0.47 dB; the long records run on it. The datasheet is
-docs/datasheet.md.
+The macro is built for strong signals, as a node beside its gateway needs. A 17 dB input
+attenuator engages between the pad and the core at the bottom of the control range, and a level
+sense, which taps the pad node ahead of the attenuator, engages it at any control voltage when the
+input reaches about -18 dBm (available power) and releases it about 7 to 11 dB lower after a hold of
+1 to 2 us; so the output rises with the input and never falls as VCTL rises, from -40 to 0 dBm in
+and over the whole control range, at every corner (the large-signal map). EN low powers the macro
+down at any control voltage and parks it at minimum gain with the pad in, so power-up can only
+under-gain. This release has the gain stages drawn: both stages with their feedback devices and DC
+blocks are one Magic cell, vga_core, and every locked row is simulated with it extracted; the input
+attenuator, the level sense, the gate-drive tracker, the bias and the supply bypass are schematics
+with estimated wire loads. A Verilog-A model of the whole macro (`model/placid_gain.va`) takes its
+parameters from block simulations of the extracted core, the attenuator and the tracker at each
+corner and agrees with the transistors' S21 within 0.45 dB; it carries neither the level
+sense nor stage 2's large-signal limit, so every large-signal figure here is the transistors'. The
+long small-signal and two-tone records run on it. The datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -26,10 +31,13 @@ docs/datasheet.md.
  50R  1nH  RFIN        |  input_attenuator        gain_stage1                  gain_stage2
  src -~~~~-+--[200f]--+-RA-+- RFA -CIN- g1 -+-[M1]-vss   d1 = g2 --+-[M2]-vss    d2 -COUT- RFOUT -+- 50R --- vss
            |          +MAS-+  |             |  MP1 load   |        |  MP2 load  |                 +- 300f --- vss
-           |                 MAP+RB         +-RS1-+-MF1---+        +-RS2-+-MF2--+
-           |                  |vss                +-RP1---+              +-RP2--+   (MF1, MF2: body at VREP)
-           |          (MAS on, MAP off above the       |VG                   |VG
-           |           bottom of VCTL; 17 dB below it)
+           |          |      MAP+RB         +-RS1-+-MF1---+        +-RS2-+-MF2--+
+           |          |       |vss                +-RP1---+              +-RP2--+   (MF1, MF2: body at VREP)
+           |          |   (MAS on, MAP off         |VG                   |VG
+           |          |    above the edge; 17 dB below it, or when the sense trips)
+           |          +-[50f]- level_sense: preamplifier, three pairs against a threshold of 15.4 %
+           |                   (trip) or 8.0 % (release) of VREP, held peak, comparator, 1-2 us
+           |                   release timer -> drives N1, N2 (the pad's gates) and CEN directly
  board gnd -~~~~- vss   gate_tracker: MS holds VG at VREP at VCTL = VDD (MF off, RP sets the gain);
    1nH                   below it VG = VREP + Vgs(MD) + I RD, steered by VCTL against VREF; MK (behind
                          MKE, on with EN) takes VG near VDD at VCTL = 0; until the bias is live
@@ -53,65 +61,89 @@ docs/datasheet.md.
 ## Results
 
 Every locked row at each corner, from `signoff run signoff/placid_gain.toml` (signoff 1.6c) of
-2026-12-23 on the sources of commit e457d00, verdict SIGNOFF PASS. Every row was simulated with
-the drawn core extracted (Magic, capacitance only, each device's fingers merged by
-`make extracted`) and the input attenuator, tracker, bias and bypass from their schematics;
-signoff marks such a run "schematic" in its own tables because those blocks have no layout. The
-sp, noise and stab rows are the worst of four forced-sign cases of MF1's and MF2's Vds. The
-model_agreement row compares the Verilog-A model with that netlist (its bench fits the model from
-block simulations of it at each corner); every other figure is the transistors'. The drawn core
-alone, `signoff run signoff/vga_core.toml` of 2026-12-23 on the same sources, ends in SIGNOFF
-PASS: zero DRC errors, an LVS match, and S21 at maximum gain of 20.84 dB or more at every corner.
-The tables were made by `tools/results_table.py` from the run's
-`build/signoff/placid_gain/spec/values.csv`, with the locked limits and with the project's own
-rows of signoff/placid_gain.toml.
+2026-12-23 on the sources of commit 257c001, run by `.ci/run` on a fresh clone, verdict SIGNOFF
+OPEN: every row is met at every corner, and what is open is one planted fault that no longer
+catches anything (below, and *What is open*). Every row was simulated with the drawn core extracted
+(Magic, capacitance only, each device's fingers merged by `make extracted`) and the input
+attenuator, level sense, tracker, bias and bypass from their schematics; signoff marks such a run
+"schematic" in its own tables because those blocks have no layout. The sp, noise and stab rows are
+the worst of four forced-sign cases of MF1's and MF2's Vds. The model_agreement row compares the
+Verilog-A model with that netlist (its bench fits the model from block simulations of it at each
+corner); every other figure is the transistors'. The drawn core alone, `signoff run
+signoff/vga_core.toml` in the same CI run, ends in SIGNOFF PASS: zero DRC errors, an LVS match,
+and S21 at maximum gain of 20.82 dB or more at every corner. The tables were made by
+`tools/results_table.py` from the run's `build/signoff/placid_gain/spec/values.csv`, with the
+locked limits and with the project's own rows of signoff/placid_gain.toml.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | result |
 |---|---|---|---|---|---|---|---|
-| s21_max | min 10 dB | 22.7 | 22.72 | 21.36 | 20.84 | core extracted | met |
-| gain_range | min 12 dB | 40.13 | 38.03 | 36.1 | 39.57 | core extracted | met |
-| s11 | max -8 dB | -13.17 | -11.7 | -8.748 | -12.67 | core extracted | met |
-| nf_max | max 6 dB | 3.892 | 3.249 | 5.107 | 4.778 | core extracted | met |
-| iip3_rise | min 6 dB | 24.49 | 24.47 | 21.26 | 22.75 | core extracted | met |
-| power | max 35 mW | 29.13 | - | - | - | core extracted | met |
-| s11_stretch | max -10 dB | -13.17 | -11.7 | -8.748 (missed) | -12.67 | core extracted | stretch, missed |
-| nf_slope_stretch | max 1.0 dB/dB | 0.8285 | 0.8333 | 0.8837 | 0.9661 | core extracted | stretch, met |
-| stability_k | min 1.0  | 2.463 | 1.982 | 1.868 | 3.476 | core extracted | met |
-| stability_delta | max 1.0  | 0.9846 | 0.9767 | 0.9743 | 0.9858 | core extracted | met |
-| startup_alive | min 10 uA | 76.1 | 49.61 | 67.08 | 108.4 | core extracted | met |
+| s21_max | min 10 dB | 22.7 | 22.75 | 21.36 | 20.82 | core extracted | met |
+| gain_range | min 12 dB | 40.15 | 38.06 | 36.13 | 39.57 | core extracted | met |
+| s11 | max -8 dB | -13.17 | -11.74 | -8.777 | -12.64 | core extracted | met |
+| nf_max | max 6 dB | 3.898 | 3.247 | 5.113 | 4.799 | core extracted | met |
+| iip3_rise | min 6 dB | 22.07 | 22.91 | 19.88 | 21.69 | core extracted | met |
+| power | max 35 mW | 30.86 | - | - | - | core extracted | met |
+| s11_stretch | max -10 dB | -13.17 | -11.74 | -8.777 (missed) | -12.64 | core extracted | stretch, missed |
+| nf_slope_stretch | max 1.0 dB/dB | 0.7831 | 0.8344 | 0.8564 | 0.9652 | core extracted | stretch, met |
+| stability_k | min 1.0  | 2.501 | 2.009 | 1.892 | 3.525 | core extracted | met |
+| stability_delta | max 1.0  | 0.9845 | 0.9766 | 0.9741 | 0.9841 | core extracted | met |
+| startup_alive | min 10 uA | 76.09 | 49.6 | 67.07 | 108.3 | core extracted | met |
 | startup_agree | max 2 % | 0 | 0 | 0 | 0 | core extracted | met |
-| tracker_ceiling | max 0.1 V | 0.0359 | 0.0179 | 0.0278 | 0.0587 | core extracted | met |
-| function_typical | min 10 dB | 22.81 | - | - | - | core extracted | met |
-| function_range | min 12 dB | 40.24 | 38.01 | 36.43 | 39.84 | core extracted | met |
-| s21_max_mismatch (10 samples) | min 10 dB | 22.45 | - | - | - | core extracted | met |
-| s11_mismatch (10 samples) | max -8 dB | -12.91 | - | - | - | core extracted | met |
-| model_agreement | max 1.0 dB | 0.465 | 0.296 | 0.326 | 0.319 | model vs core extracted | met |
+| tracker_ceiling | max 0.1 V | 0.0361 | 0.018 | 0.028 | 0.059 | core extracted | met |
+| function_typical | min 10 dB | 22.82 | - | - | - | core extracted | met |
+| function_range | min 12 dB | 40.26 | 38.03 | 36.47 | 39.84 | core extracted | met |
+| s21_max_mismatch (10 samples) | min 10 dB | 22.55 | - | - | - | core extracted | met |
+| s11_mismatch (10 samples) | max -8 dB | -12.99 | - | - | - | core extracted | met |
+| model_agreement | max 1.0 dB | 0.452 | 0.351 | 0.288 | 0.326 | model vs core extracted | met |
 
 A dash is a corner that the row does not name (power and function_typical are typical-only, the
-mismatch rows run 10 fixed-seed samples at tt). The project's own rows, which the specification
-does not hold but a user of the macro needs (power-down at any control voltage, the match over the
-whole control range, and strong signals at minimum gain), from the same run:
+mismatch rows run 10 fixed-seed samples at tt). The IIP3 rise is 1.4 to 2.4 dB lower than before
+the level sense: at minimum gain the two tones stand over its trip, and its tap and preamplifier
+add their own distortion at RFIN (with the tap lifted, the minimum-gain IIP3 at tt reads 11.25 dBm
+against 8.87 dBm; `tools/iip3_contributors.py` on this run's twotone bench). The power row now
+includes the sense's 0.8 mA at tt. The project's own rows, which the specification does not hold
+but a user of the macro needs (power-down at any control voltage, the match over the whole control
+range, strong signals at minimum gain and over the whole control range, the level sense and the
+wake-up), from the same run:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | result |
 |---|---|---|---|---|---|---|---|
-| idd_off | max 1 uA | 0.000256 | 7.6e-05 | 0.004137 | 0.02889 | core extracted | met |
-| s11_control | max -8 dB | -13.11 | -10.49 | -8.214 | -12.67 | core extracted | met |
-| min_gain_output_rises | min 0 dB | 1.74 | 1.418 | 1.672 | 1.883 | core extracted | met |
-| p1db_min | min -10 dBm | 0 | -1.83 | 0 | 0 | core extracted | met |
+| idd_off | max 1 uA | 0.003146 | 0.000254 | 0.01404 | 0.3562 | core extracted | met |
+| s11_control | max -8 dB | -12.1 | -10.55 | -8.242 | -12.64 | core extracted | met |
+| min_gain_output_rises | min 0 dB | 1.743 | 1.425 | 1.677 | 1.884 | core extracted | met |
+| p1db_min | min -10 dBm | 0 | -1.92 | 0 | 0 | core extracted | met |
+| map_out_sag | max 1 dB | 0 | 0 | 0 | 0 | core extracted | met |
+| map_vctl_rise | min 0 dB | 0.147 | 0.421 | 0.269 | 0.072 | core extracted | met |
+| sense_trip_high | max -16 dBm | -18 | -17 | -17.5 | -17 | core extracted | met |
+| sense_trip_low | min -20 dBm | -19.5 | -19 | -19 | -19 | core extracted | met |
+| sense_hysteresis | min 5 dB | 8.5 | 10 | 11 | 7 | core extracted | met |
+| sense_engage | max 100 ns | 35.9 | 35.6 | 54.4 | 45.1 | core extracted | met |
+| sense_two_tones | max 1  | 1 | 1 | 1 | 1 | core extracted | met |
+| wake_overshoot | max 1 dB | 0 | 0 | 0 | 0 | core extracted | met |
 
-A p1db_min of 0 dBm is a lower bound: the sweep stops at 0 dBm without compressing 1 dB there
-(0.32 to 0.91 dB at tt, ss_hot and ff_hot). The stretch row s11_stretch is missed at ss_hot
-(-8.75 dB against -10); it gates nothing, and the binding s11 row holds there by 0.75 dB. The
-four planted faults are caught in these runs: RS1 sized by the first-order law fails s11_control
-(-6.0 dB at ff_hot, -7.2 dB at tt; at minimum gain the engaged attenuator sets the match, so the
-slip shows between the ends of control); MF1 sized by the law's ratio the wrong way (a W_MF2 in
-place of W_MF2 / a) fails model_agreement (1.88 to 2.19 dB), because the model holds MF1 at the
-drawn 9/5 of MF2; the tracker's EN switch left out fails idd_off (48 to 147 uA); and a via left out
-of the d1 strap fails LVS of the core (in the vga_core configuration).
+A p1db_min of 0 dBm is a lower bound: the sweep stops at 0 dBm without compressing 1 dB there.
+The map rows read one 1 GHz tone from -40 to 0 dBm at VCTL = k/4 and 20 mV above the pad's edge:
+within each pad state the output never falls as the input rises, and at every input level it
+never falls as VCTL rises (map_vctl_rise, the smallest step, is the plant a level loop sees). The
+stretch row s11_stretch is missed at ss_hot (-8.78 dB against -10); it gates nothing, and the
+binding s11 row holds there by 0.78 dB.
+
+Six planted faults run in CI; five are caught. RS1 sized by the first-order law fails s11_control
+(-7.15 dB at tt); MF1 sized by the law's ratio the wrong way fails model_agreement (1.95 dB at tt);
+MS wired past its series switch MSE fails idd_off (35 to 145 uA); the level sense's tap on the
+attenuator's output fails sense_hysteresis (1 dB at tt); VG's power-down level back at VSS fails
+wake_overshoot (21.7 dB at tt); and a via left out of the d1 strap fails LVS of the core (in the
+vga_core configuration). The faults that need a long bench are judged at tt through `signoff sim`
+of that bench, to hold CI's time; the run of commit 738214e judged each of them against its row at
+all four corners and caught each at every corner. The sixth, the tracker's EN switch MKE left out,
+is no longer caught: since MCG holds VG at VDD with EN low, MK has no voltage across it, and
+idd_off reads the same with it as without it (0.36 uA at ff_hot). It stays in, listed in
+signoff/pending, which makes the verdict OPEN.
 
 Figures from the model are only those of the model_agreement row above, the model bench's other
 printed agreements (S11, NF, IIP3 at both ends; *placid-gain design notes*, *The Verilog-A model*)
-and the long records in docs/records/, each of which names its date, commit and card.
+and the long records in docs/records/, each of which names its date, commit and card. The full
+large-signal maps in docs/records/map_CORNER.md are the transistors'.
 
 ## Set-up and use
 
@@ -136,7 +168,11 @@ feedback device at Vds = 0 (its distortion slopes, and which small-signal terms 
 Vds = -1 uV and +1 uV). `make iip3-contributors CORNER=ss_hot` tabulates IM3 and IIP3 at both
 ends with each nonlinear device of the core and the attenuator linearised in turn and the level
 sense's tap lifted, and `make stage-compression CORNER=tt` prints each stage's share of the
-compression at minimum gain; both run the twotone bench first and work on scratch copies of its deck. After a sign-off run, `make model-cards RUN_LABEL="..."` copies its
+compression at minimum gain; both run the twotone bench first and work on scratch copies of its deck. `make map-full
+CORNER=tt` runs the full large-signal map on the transistors (VCTL = k/8 of the supply and four
+points around the pad's edge, 2 dB steps from -40 to 0 dBm; MAP_TIME)
+and writes docs/records/map_CORNER.md and .csv, and `make sense-cost BENCH=noise CORNER=tt` reruns
+the sp or noise bench without the level sense to print what it costs. After a sign-off run, `make model-cards RUN_LABEL="..."` copies its
 fitted model cards to `model/cards/` and `make datasheet RUN_LABEL="..."` remakes the datasheet's
 figures and tables from it. The crossings of the supply, temperature and process ranges that the locked
 corners leave out run with `signoff sim crossings/crossings.toml BENCH --corner CORNER`
@@ -158,34 +194,47 @@ corner and card; a failed run still writes its record, states why, and the targe
 
 | path | content |
 |---|---|
-| `xschem/` | the six leaf blocks (two gain stages, input attenuator, tracker, bias, bypass), one schematic each, with the reasons for their sizes beside the devices |
+| `xschem/` | the seven leaf blocks (two gain stages, input attenuator, level sense, tracker, bias, bypass), one schematic each, with the reasons for their sizes beside the devices |
 | `spice/placid_gain.spice` | the top level with estimated wire loads on the nets between blocks |
 | `spice/vga_core.spice` | the drawn core's schematic: the two gain stages in one subcircuit |
 | `layout/vga_core.tcl` | the drawn core, one Magic script on the kit's device generators (`make layout`) |
 | `benches/` | plain ngspice decks, one for each bench, and their post scripts; `benches/model/` and `benches/model.py` are the model bench, `benches/records/` the decks of the model's long records |
 | `model/` | the Verilog-A model and its fitted cards per corner (`model/cards/`, generated) |
-| `placid_meas/` | measurement code: raw files, S-parameters, noise figure, IIP3, compression, K and Delta, settling, the control law, supply impedance |
+| `placid_meas/` | measurement code: raw files, S-parameters, noise figure, IIP3, compression, K and Delta, settling, the control law, supply impedance, the large-signal map, the level sense's trips and the wake-up |
 | `tests/` | pytest cases; `tests/cases/` holds the decks they simulate |
 | `signoff/` | the sign-off configurations (the macro, and the drawn core alone), the locked limits (equal copies) and the pending list |
 | `crossings/` | the crossing corners, a configuration that includes the macro's and adds corners only |
-| `tools/` | the results table, the datasheet generator, the triode kit check, the finger merge of the extracted core, the layout picture, the drawn g1-d2 coupling, the model's long records (`records.py`), the IM3 contributor table and the compression by stage |
-| `docs/` | the datasheet and its figures, design notes, the review table, the crossings, the failures met, the long records (`docs/records/`), the layout picture |
+| `tools/` | the results table, the datasheet generator, the triode kit check, the finger merge of the extracted core, the layout picture, the drawn g1-d2 coupling, the model's long records (`records.py`), the IM3 contributor table, the compression by stage, the full large-signal map (`map_full.py`) and the level sense's cost (`sense_cost.py`) |
+| `docs/` | the datasheet and its figures, design notes, the review table, the crossings, the failures met, the long records and full maps (`docs/records/`), the layout picture |
+| `doc/design_review.rst` | the findings of each design review held on the project's changes, with their fixes |
 
 ## What is open
 
-`signoff/pending` is empty: every locked row and every project row is met at every corner, and no
+`signoff/pending` holds one row: the planted fault tracker_en_switch, which the wake at minimum
+gain made harmless (above). Every locked row and every project row is met at every corner, and no
 part of the specification is left unbuilt. There is no logic in this macro: EN drives transistor
-switches in bias_cgm, the tracker and the attenuator, so there is no RTL, no OpenROAD flow and no
-logic fault. What the figures leave open:
+switches in bias_cgm, the tracker, the attenuator and the level sense, so there is no RTL, no
+OpenROAD flow and no logic fault. What the figures leave open:
 
-- The -10 dB stretch row of S11 is missed at ss_hot (-8.75 dB, the worst of the four forced
-  cases); the binding -8 dB row holds there with 0.75 dB to spare (*Design failures*,
-  entry 39).
-- The input attenuator engages in one steep step: the control law's steepest slope is 130 to 209
-  dB/V over the corners, against 30 dB/V over the range that MF sets. A level loop must treat the
-  step as a range change until the pad is segmented.
-- The input attenuator, the tracker, the bias and the bypass are schematics; their drawing, the
-  macro's assembly, its area, its reverse isolation and the coupling sums (design review of the
-  drawn macro, W5 and W6) come with the drawing of the whole macro.
-- The Verilog-A model does not carry stage 2's large-signal limit; its distortion is one cubic, so
-  every large-signal figure here is the transistors'.
+- CI took 23.8 minutes on 8 cores (`.ci/run` on a fresh clone of commit 257c001), against the
+  20 minutes asked: the sign-off's benches take 12.8 minutes, the faults 7.1 (*Design failures*,
+  entry 65). It was 35 minutes before the fault runs moved to tt and the map and two-tone records
+  to coarser steps.
+- The -10 dB stretch row of S11 is missed at ss_hot (-8.78 dB, the worst of the four forced
+  cases); the binding -8 dB row holds there with 0.78 dB to spare (*Design failures*, entry 39).
+- The input attenuator engages in one steep step: S21 rises 472 to 593 dB/V at its steepest over
+  the corners (5 mV steps across the edge, sp bench). A level loop must treat the step as a range
+  change until the pad is segmented; the level sense engages the pad by the input's level anyway,
+  from about -18 dBm, at any VCTL.
+- The level sense's trip misses its aim by 0.5 dB at one crossing of docs/crossings.md
+  (-15.5 dBm at ss_cold_lowrc against -18 +- 2 dBm); at the locked corners it trips at -19.5 to
+  -17.0 dBm. Its hold runs 1.0 to 2.0 us over the corners (0.94 us at the fastest crossing).
+  Mismatch of the sense is not in CI: ten fixed-seed samples at tt (scratch configuration, design
+  notes) trip at -20.0 to -16.5 dBm and all release.
+- The tracker's EN switch MKE no longer serves power-down (MCG holds VG at VDD with EN low); it
+  stays in the schematic, costing the ceiling 1 to 4 mV.
+- The input attenuator, the level sense, the tracker, the bias and the bypass are schematics;
+  their drawing, the macro's assembly, its area, its reverse isolation and the coupling sums
+  (design review of the drawn macro, W5 and W6) come with the drawing of the whole macro.
+- The Verilog-A model carries neither the level sense nor stage 2's large-signal limit; its
+  distortion is one cubic, so every large-signal figure here is the transistors'.
