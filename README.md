@@ -97,7 +97,7 @@ locked limits and with the project's own rows of signoff/placid_gain.toml.
 | model_agreement | max 1.0 dB | 0.452 | 0.351 | 0.288 | 0.326 | model vs core extracted | met |
 
 A dash is a corner that the row does not name (power and function_typical are typical-only, the
-mismatch rows run 10 fixed-seed samples at tt). The IIP3 rise is 1.4 to 2.4 dB lower than before
+mismatch rows run 10 fixed-seed samples at tt). The IIP3 rise is 1.1 to 2.4 dB lower than before
 the level sense: at minimum gain the two tones stand over its trip, and its tap and preamplifier
 add their own distortion at RFIN (with the tap lifted, the minimum-gain IIP3 at tt reads 11.25 dBm
 against 8.87 dBm; `tools/iip3_contributors.py` on this run's twotone bench). The power row now

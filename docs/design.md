@@ -3,7 +3,11 @@
 Every figure below names the run that made it. "The sign-off run" is `signoff run
 signoff/placid_gain.toml` (signoff 1.6c) of 2026-12-23 on commit e457d00, with the drawn core
 extracted (Magic, capacitance only, fingers merged as described under *The drawn core*) and the
-input attenuator, tracker, bias and bypass from their schematics. Hand figures say so. Figures
+input attenuator, tracker, bias and bypass from their schematics. The sections on power-up, on
+linearity, on strong signals over the whole control range and the budgets give the later
+sign-off run of commit 257c001 (the same tools and netlists, with the level sense in place, run by
+CI on a fresh clone), and name it; the level sense moved the locked rows' S21, S11 and NF by
+0.04 dB or less between the two runs, and the IIP3 rise by 1.1 to 2.4 dB (*Linearity*). Hand figures say so. Figures
 from the sign-off runs before this one (commits 27c6eb6 and d995cc2) are marked with their commit
 where they are kept for comparison.
 
@@ -122,19 +126,19 @@ The wake bench reads that sequence with a signal present: supply steady, EN risi
 the last 100 ns, checked against 100 ns from 1.2 us (0.05 dB) with VG, N1, N2 and the sense's
 timer settled over the last 300 ns; the overshoot is the largest window against it, the settling
 time runs from EN until the output stays within 1 dB. At -10 dBm the sense keeps the pad in at
-both ends, so VCTL = VDD settles at the core's maximum gain behind the pad. From `signoff sim
-signoff/placid_gain.toml wake` at each corner on commit 5c0143d (2026-12-23):
+both ends, so VCTL = VDD settles at the core's maximum gain behind the pad. From the sign-off run
+of commit 257c001 (2026-12-23), every corner:
 
 | corner | end | overshoot | settling from EN | settled output | LIVE after EN | VG settled |
 |---|---|---|---|---|---|---|
-| tt | VCTL = 0 | 0.000 dB | 0.230 us | -27.544 dBm | 0.274 us | 1.7585 V |
-| tt | VCTL = VDD | 0.000 dB | 0.290 us | -5.785 dBm | 0.273 us | 0.7020 V |
-| ss_cold | VCTL = 0 | 0.000 dB | 0.400 us | -25.507 dBm | 0.440 us | 1.5984 V |
-| ss_cold | VCTL = VDD | 0.000 dB | 0.470 us | -6.573 dBm | 0.439 us | 0.7558 V |
-| ss_hot | VCTL = 0 | 0.000 dB | 0.320 us | -24.916 dBm | 0.325 us | 1.5873 V |
-| ss_hot | VCTL = VDD | 0.000 dB | 0.350 us | -6.597 dBm | 0.325 us | 0.7123 V |
-| ff_hot | VCTL = 0 | 0.000 dB | 0.160 us | -28.815 dBm | 0.191 us | 1.9134 V |
-| ff_hot | VCTL = VDD | 0.000 dB | 0.200 us | -7.108 dBm | 0.191 us | 0.6378 V |
+| tt | VCTL = 0 | 0.000 dB | 0.230 us | -27.536 dBm | 0.274 us | 1.7584 V |
+| tt | VCTL = VDD | 0.000 dB | 0.289 us | -5.779 dBm | 0.273 us | 0.7020 V |
+| ss_cold | VCTL = 0 | 0.000 dB | 0.400 us | -25.504 dBm | 0.440 us | 1.5984 V |
+| ss_cold | VCTL = VDD | 0.000 dB | 0.469 us | -6.567 dBm | 0.439 us | 0.7558 V |
+| ss_hot | VCTL = 0 | 0.000 dB | 0.320 us | -24.910 dBm | 0.325 us | 1.5872 V |
+| ss_hot | VCTL = VDD | 0.000 dB | 0.349 us | -6.592 dBm | 0.325 us | 0.7123 V |
+| ff_hot | VCTL = 0 | 0.000 dB | 0.160 us | -28.809 dBm | 0.191 us | 1.9133 V |
+| ff_hot | VCTL = VDD | 0.000 dB | 0.200 us | -7.104 dBm | 0.191 us | 0.6378 V |
 
 An overshoot of 0.000 dB means that no window stands above the settled output: at both ends the
 output rises from its EN-low level (-39.2 to -39.9 dBm, 29 to 30 dB under the input, over the
@@ -251,15 +255,24 @@ The twotone bench measures IIP3 from two tones at 1000 and 1010 MHz, at -40 and 
 maximum gain and at -20 and -10 dBm at minimum gain (behind the engaged attenuator the minimum-gain
 IM3 at -40 dBm lies at the simulator's floor), and accepts a figure only where both IM3 slopes lie
 in [2.5, 3.5] dB/dB and both fundamental slopes in [0.75, 1.25]. It also sweeps one 1 GHz tone at
-maximum gain from -60 to -18 dBm, and at minimum gain from -40 to 0 dBm (*Strong signals at
-minimum gain*). Sign-off run:
+maximum gain from -60 to -21 dBm (under the level sense's trip), and at minimum gain from -40 to
+0 dBm (*Strong signals at minimum gain*). Sign-off run of commit 257c001 (2026-12-23), every
+two-tone record at 10 ps steps:
 
 | corner | IIP3 at maximum gain | IM3 slope | IIP3 at minimum gain | IM3 slope | rise | input P1dB at maximum gain | input P1dB at minimum gain |
 |---|---|---|---|---|---|---|---|
-| tt | -13.26 dBm | 3.07 | 11.23 dBm | 3.01 | 24.49 dB | -23.19 dBm | above 0 dBm (0.69 dB down at 0 dBm) |
-| ss_cold | -17.31 dBm | 2.80 | 7.17 dBm | 2.88 | 24.47 dB | -26.45 dBm | -1.83 dBm |
-| ss_hot | -12.30 dBm | 3.26 | 8.95 dBm | 2.81 | 21.26 dB | -23.11 dBm | above 0 dBm (0.91 dB down) |
-| ff_hot | -9.45 dBm | 3.03 | 13.30 dBm | 2.76 | 22.75 dB | -19.74 dBm | above 0 dBm (0.32 dB down) |
+| tt | -13.19 dBm | 3.08 | 8.88 dBm | 2.59 | 22.07 dB | -23.17 dBm | above 0 dBm |
+| ss_cold | -17.32 dBm | 2.80 | 5.59 dBm | 2.59 | 22.91 dB | -26.46 dBm | -1.92 dBm |
+| ss_hot | -12.20 dBm | 3.28 | 7.68 dBm | 2.58 | 19.88 dB | -23.09 dBm | above 0 dBm |
+| ff_hot | -9.48 dBm | 3.02 | 12.22 dBm | 2.60 | 21.69 dB | above -21 dBm (0.69 dB down there; the sweep stops under the sense's trip) | above 0 dBm |
+
+The level sense costs the minimum-gain IIP3 1.1 to 2.4 dB against the sign-off run of commit
+e457d00 (11.23, 7.17, 8.95 and 13.30 dBm) and brings its IM3 slope from 2.8 to 3.0 down to 2.6:
+at minimum gain the two tones (-20 and -10 dBm each) stand over its trip, and its tap and
+preamplifier add their own distortion at RFIN. `tools/iip3_contributors.py` on this run's twotone
+bench at tt (2026-12-23) reads 11.25 dBm at minimum gain with the tap lifted against 8.87 dBm in
+place, and 24.46 dB of rise against 22.07 dB; the maximum-gain IIP3 moves by 0.02 dB. The rise
+holds its 6 dB row by 13.9 dB or more.
 
 The IIP3 rise holds its 6 dB row at every corner because the attenuator takes about 17 dB of
 swing off both stages at minimum gain. Before it, the rise missed at ss_hot (4.68 dB in the
@@ -271,41 +284,45 @@ and the maximum-gain OIP3 moving from 5.5 dBm (ss_cold) to 12.0 dBm (ff_hot) wit
 Between the ends of control the twotone bench gives a per-level IIP3, Pin + (Pfund - PIM3) / 2 on
 the worse IM3 side, at VCTL = k/8 of the supply. At each point the deck reads the small-signal gain
 (one AC point at 1 GHz) and sets the higher level so that the output carries -20 dBm per tone, and
-a second 10 dB lower for the slopes. The higher level is capped at -24 dBm per tone, 6 dB under the
-level sense's -18 dBm trip, wherever the input attenuator is not fully in (N1 at 0.85 of the
-supply or above and N2 at 0.15 or below), and at -10 dBm where it is. No point is refused for its
-slope. From `signoff sim ... twotone` at tt and ss_cold on commit e44b7c3 (2026-12-23, extracted
-core), IIP3 at the higher / lower level and the IM3 slope (990 MHz side):
+a second 10 dB lower for the slopes. The higher level is capped at -27 dBm per tone, so that two
+tones, whose peaks stand 6 dB over one tone's, stay under the level sense's -18 dBm trip
+(-27 + 6 = -21 dBm, with 3 dB to spare for the trip's spread), wherever the input attenuator is
+not fully in (N1 at 0.85 of the supply or above and N2 at 0.15 or below), and at -10 dBm where
+it is. No point is refused for its slope. From the sign-off run of commit 257c001 (2026-12-23,
+extracted core, 10 ps steps), IIP3 at the higher / lower level and the IM3 slope (990 MHz side);
+"edge" is a pad neither fully in nor fully out:
 
 | k | tt: pad | tt: IIP3 (dBm) | tt: slope | ss_cold: pad | ss_cold: IIP3 (dBm) | ss_cold: slope |
 |---|---|---|---|---|---|---|
-| 8 | out | -12.55 / -17.13 | 2.09 | out | -17.30 / -16.53 | 3.19 |
-| 7 | out | -12.52 / -17.26 | 2.06 | out | -22.08 / -22.69 | 2.93 |
-| 6 | out | -22.51 / -25.11 | 2.44 | out | -25.32 / -27.22 | 2.55 |
-| 5 | out | -16.35 / -20.54 | 2.11 | out | -18.47 / -21.95 | 2.22 |
-| 4 | out | -8.41 / -12.87 | 2.07 | out | -11.45 / -14.38 | 2.35 |
-| 3 | edge, capped | 2.52 / -3.04 | 1.91 | edge, capped | 3.32 / -0.78 | 2.17 |
-| 2 | in, capped | 10.98 / 11.14 | 3.01 | in, capped | 7.40 / 6.60 | 2.80 |
-| 1 | in, capped | 11.08 / 11.24 | 3.01 | in, capped | 7.54 / 7.07 | 2.87 |
-| 0 | in, capped | 11.07 / 11.23 | 3.01 | in, capped | 7.56 / 7.17 | 2.88 |
+| 8 | out | -12.50 / -17.17 | 2.07 | out | -17.30 / -16.52 | 3.19 |
+| 7 | out | -12.48 / -17.28 | 2.04 | out | -22.05 / -22.66 | 2.93 |
+| 6 | out | -22.54 / -25.13 | 2.44 | out | -25.35 / -27.25 | 2.56 |
+| 5 | out | -16.37 / -20.56 | 2.11 | out | -18.48 / -21.96 | 2.22 |
+| 4 | out | -8.38 / -12.84 | 2.07 | edge | -11.46 / -14.37 | 2.35 |
+| 3 | edge, capped | 5.02 / -5.48 | 0.91 | edge, capped | 2.22 / -2.30 | 2.09 |
+| 2 | in, capped | 10.87 / 8.87 | 2.59 | in, capped | 7.31 / 5.21 | 2.54 |
+| 1 | in, capped | 10.86 / 8.87 | 2.60 | in, capped | 7.44 / 5.53 | 2.58 |
+| 0 | in, capped | 10.85 / 8.88 | 2.60 | in, capped | 7.45 / 5.59 | 2.59 |
 
 The per-tone input runs from -42.8 dBm at maximum gain (tt) to the caps. With the pad in, IM3
-grows 2.8 to 3.0 dB/dB; with it out, at tt, 2.1 dB/dB even at maximum gain, where MF is off but
-the bypass switch MAS sits at Vds = 0 in series with the input (which of the two sets the term
-there was not isolated), so the -40 / -30 dBm pair's 3.07 dB/dB there is a larger signal's cubic
-over that term. At ss_cold the cubic dominates at maximum gain (3.19 dB/dB). The IIP3 is lowest at k = 6 (VCTL 1.35 V at tt,
-1.215 V at ss_cold), -22.5 and -25.3 dBm, 8 to 10 dB under the maximum-gain figure. From k = 6
-down to 4 the fundamental grows 0.92 to 0.97 dB/dB and the output at the higher level falls 0.5 to
-1.1 dB short of -20 dBm: stage 2 near its null (*Strong signals at minimum gain*). The Verilog-A
-model's swept record (one cubic, -40 / -30 dBm per tone) stands 7.9 to 11.9 dB above these
-figures at k = 5 and 6; the datasheet prints its difference at every point and corner. ss_hot and
-ff_hot were not run here.
+grows 2.5 to 2.6 dB/dB (the tripped level sense's distortion in with the core's, *Linearity*
+above); with it out, at tt, 2.0 to 2.4 dB/dB even at maximum gain, where MF is off but the bypass
+switch MAS sits at Vds = 0 in series with the input (which of the two sets the term there was not
+isolated), so the -40 / -30 dBm pair's 3.08 dB/dB there is a larger signal's cubic over that term.
+At ss_cold the cubic dominates at maximum gain (3.19 dB/dB). At k = 3 at tt the point sits on the
+pad's edge and IM3 grows 0.9 dB/dB: the pad's own state moves with the level there. The IIP3 is
+lowest at k = 6 (VCTL 1.35 V at tt, 1.215 V at ss_cold), -22.5 and -25.4 dBm, 8 to 10 dB under the
+maximum-gain figure; at ss_hot -21.4 dBm and at ff_hot -18.3 dBm (the datasheet, Figure 7, has
+all four corners). From k = 6 down to 4 the fundamental grows 0.95 to 0.97 dB/dB at tt: stage 2 near its
+null (*Strong signals at minimum gain*). The Verilog-A model's swept record (one cubic, -40 / -30
+dBm per tone, on the cards of the same run) stands 8.6 and 11.5 dB above these figures at k = 5
+and 6 at tt; the datasheet prints its difference at every point and corner.
 
 The kit's nfet_01v8_lvt has a term in Vds abs(Vds) at Vds = 0, where MF sits. `make triode-check`
 shows it on a lone MF2-sized device (ngspice in the kit's compatibility mode): d2I/dVds2 jumps
 from -0.20 S/V just below Vds = 0 to -0.51 S/V just above at Vgs 1.2 V, and two tones across it
 give IM3 growing 2.0 dB/dB. With MF off at maximum gain the term was taken not to matter there;
-the per-level IIP3 above shows IM3 still growing 2.1 dB/dB at maximum gain at tt under -43 dBm per
+the per-level IIP3 above shows IM3 still growing 2.1 dB/dB at maximum gain at tt under -42 dBm per
 tone (*Both sides of Vds = 0*, the lone device).
 
 ## Distortion by device
@@ -537,15 +554,15 @@ The sense moves S21 by under 0.01 dB, moves S11 by 0.01 to 0.03 dB, to the bette
 The map bench steps one 1 GHz tone from -40 to 0 dBm (80 ns a level, 240 ns from -10 dBm, since
 there the core's gate charge moves VG, which settles through the tracker's 40 kohm into 5.4 pF) at
 VCTL = k/4 of the supply and 20 mV above the pad's edge, and reads each level in two 20 ns windows
-at the end of its dwell, refusing a level whose output, d1, VG or pad gates still move. From
-`signoff sim signoff/placid_gain.toml map` at each corner on commit 21cfee2 (2026-12-23):
+at the end of its dwell, refusing a level whose output, d1, VG or pad gates still move. From the
+sign-off run of commit 257c001 (2026-12-23, 20 ps steps), every corner:
 
 | corner | largest sag within a pad state | smallest rise with VCTL | output at 0 dBm from VCTL = 0 to VDD (dBm) |
 |---|---|---|---|
-| tt | 0 dB | +0.147 dB | -18.16, -18.00, -13.24 (0.782 V), -10.89, -5.25, +0.90 |
-| ss_cold | 0 dB | +0.385 dB | -16.85, -15.96, -12.87 (0.782 V), -12.49, -7.86, -1.26 |
-| ss_hot | 0 dB | +0.267 dB | -15.69, -15.43, -11.56 (0.727 V), -9.88, -5.52, -0.03 |
-| ff_hot | 0 dB | +0.072 dB | -19.09, -19.02, -18.63 (0.793 V), -13.89, -3.94, +1.37 |
+| tt | 0 dB | +0.147 dB | -18.16, -18.00, -13.19 (0.782 V), -10.69, -4.84, +0.89 |
+| ss_cold | 0 dB | +0.421 dB | -16.87, -15.97, -12.74 (0.782 V), -12.32, -7.31, -1.27 |
+| ss_hot | 0 dB | +0.269 dB | -15.70, -15.43, -11.49 (0.727 V), -9.69, -5.26, -0.03 |
+| ff_hot | 0 dB | +0.072 dB | -19.09, -19.02, -18.63 (0.793 V), -13.87, -3.74, +1.37 |
 
 At every corner the output rises with the input within each pad state and never falls as VCTL
 rises at any input level: at 0 dBm the pad is in at every VCTL, so the output now climbs steadily
@@ -892,20 +909,20 @@ dependence; and the discontinuity of MF, MAS and MAP at Vds = 0.
 
 ## Budgets against results
 
-| quantity | target | result (sign-off run, extracted core) |
+| quantity | target | result (sign-off run of 257c001, extracted core) |
 |---|---|---|
 | abs(V(d2) - V(d1)) | <= 5 mV | under 0.001 mV nominal; 10 mismatch samples at tt: 13.6 mV at maximum gain across poly only |
-| VREP - V(d1) | <= 3 mV | 0.25 mV at maximum gain, 1.56 mV at minimum gain (ff_hot) |
+| VREP - V(d1) | <= 3 mV | 0.56 mV at maximum gain, 1.04 mV at minimum gain (ff_hot) |
 | S21 at maximum gain | >= 13 dB at tt, >= 11 dB worst | 22.7 dB at tt, 20.8 dB at ff_hot |
 | gain range | >= 16 dB at tt | 40.1 dB at tt, 36.1 dB at ss_hot |
-| S11 in band | <= -12 dB at tt | -13.2 dB at tt, -8.7 dB at ss_hot (worst forced case) |
-| NF at maximum gain | <= 4.5 dB at tt, <= 5.3 dB at ss_hot | 3.89 dB at tt, 5.11 dB at ss_hot, 5.15 dB with the gate resistance |
+| S11 in band | <= -12 dB at tt | -13.2 dB at tt, -8.8 dB at ss_hot (worst forced case) |
+| NF at maximum gain | <= 4.5 dB at tt, <= 5.3 dB at ss_hot | 3.90 dB at tt, 5.11 dB at ss_hot, 5.15 dB with the gate resistance |
 | input P1dB at maximum gain | >= -33 dBm at tt | -23.2 dBm |
-| input P1dB at minimum gain | >= -10 dBm at every corner | -1.8 dBm at ss_cold, above 0 dBm elsewhere |
-| power-down current | <= 10 uA (plan), <= 1 uA (project row) | 0.029 uA at ff_hot, either end of control |
-| supply power at tt | <= 30 mW | 29.1 mW |
+| input P1dB at minimum gain | >= -10 dBm at every corner | -1.9 dBm at ss_cold, above 0 dBm elsewhere |
+| power-down current | <= 10 uA (plan), <= 1 uA (project row) | 0.36 uA at ff_hot, either end of control |
+| supply power at tt | <= 30 mW (plan; 35 mW in the specification) | 30.9 mW with the level sense's 1.44 mW: over the plan's budget by 0.9 mW, inside the specification's limit |
 | tracker current | <= 1.2 mA at ff_hot | 1.08 mA (tracker design runs) |
-| stability | K >= 1.2 where abs(S21) > -10 dB | K >= 1.87 from 10 MHz to 10 GHz at every corner |
-| VG settling from EN | as short as the tracker allows | 0.32 us at ss_cold |
-| control slope, span at tt | <= 30 dB/V, >= 0.6 V | 31.4 dB/V over MF's range, 208.7 dB/V in the attenuator's step; 0.661 V |
+| stability | K >= 1.2 where abs(S21) > -10 dB | K >= 1.89 from 10 MHz to 10 GHz at every corner |
+| VG settling from EN | as short as the tracker allows | 0.36 us at ss_cold (LIVE releases VG; the pad is released by the sense's timer 1.4 to 2.8 us after EN, *Power-up*) |
+| control slope, span at tt | <= 30 dB/V, >= 0.6 V | steepest 179.7 dB/V on the 33-point law, in the attenuator's step (472 dB/V at 5 mV steps across the edge); span 0.648 V: slope missed in the step, span met |
 | core area (vga_core) | <= 0.05 mm2 | 0.045 mm2 (45,292 um2) |

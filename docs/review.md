@@ -24,7 +24,7 @@ W3 give the run of 257c001.
 | R5 | a 0.55 to 0.65 V node window contradicts the gm budget | the schematic's operating point at each corner (design notes, *Operating points*) | nodes at 0.633 to 0.753 V, M1 at 15 uA/um, gm1 106 mS at tt: met |
 | R6 | the S21 budget leaves out output conductance | sp: s21_max_db at every corner; match law with gds in the design notes | 20.8 dB (ff_hot) to 22.7 dB (ss_cold): met |
 | R7 | maximum gain rests on a weak-inversion copy of Vgs | tracker: vrep_offset_mv; sp: the s21_max_mismatch row | MF is off at maximum gain, so the copy no longer sets it; offset 0.25 mV at maximum gain, 1.55 mV at minimum gain; 22.45 dB worst sample: met |
-| R8 | nothing provides the IIP3 rise | twotone: iip3_rise_db at every corner, both IM3 slopes in [2.5, 3.5] | 22.07 (tt), 22.91 (ss_cold), 19.88 (ss_hot), 21.69 dB (ff_hot): met, with the input attenuator (W3); 1.4 to 2.4 dB under the run of e457d00, the level sense's own distortion at minimum gain (with its tap lifted 24.46 dB at tt, tools/iip3_contributors.py on this run) |
+| R8 | nothing provides the IIP3 rise | twotone: iip3_rise_db at every corner, both IM3 slopes in [2.5, 3.5] | 22.07 (tt), 22.91 (ss_cold), 19.88 (ss_hot), 21.69 dB (ff_hot): met, with the input attenuator (W3); 1.1 to 2.4 dB under the run of e457d00, the level sense's own distortion at minimum gain (with its tap lifted 24.46 dB at tt, tools/iip3_contributors.py on this run) |
 | R9 | the NF budget does not follow from these currents | noise: nf_max_db at ss_hot, contributors in the bench log | 5.11 dB at ss_hot, 3.89 dB at tt, of which the attenuator's bypass takes 0.32 to 0.53 dB: met |
 | R10 | the tracker's feed PMOS moves the replica at the ceiling | tracker: vrep_offset_max_mv and vrep_offset_min_mv | 0.25 mV and 1.55 mV: met |
 | R11 | start-up left on with EN low | startup: idd_off_ua at every corner | 0.36 uA (ff_hot), at both ends of control (W1): met |
