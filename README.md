@@ -170,7 +170,7 @@ ends with each nonlinear device of the core and the attenuator linearised in tur
 sense's tap lifted, and `make stage-compression CORNER=tt` prints each stage's share of the
 compression at minimum gain; both run the twotone bench first and work on scratch copies of its deck. `make map-full
 CORNER=tt` runs the full large-signal map on the transistors (VCTL = k/8 of the supply and four
-points around the pad's edge, 2 dB steps from -40 to 0 dBm; MAP_TIME)
+points around the pad's edge, 2 dB steps from -40 to 0 dBm; about 20 minutes a corner with two ngspice runs at a time)
 and writes docs/records/map_CORNER.md and .csv, and `make sense-cost BENCH=noise CORNER=tt` reruns
 the sp or noise bench without the level sense to print what it costs. After a sign-off run, `make model-cards RUN_LABEL="..."` copies its
 fitted model cards to `model/cards/` and `make datasheet RUN_LABEL="..."` remakes the datasheet's
@@ -210,12 +210,21 @@ corner and card; a failed run still writes its record, states why, and the targe
 
 ## What is open
 
-`signoff/pending` holds one row: the planted fault tracker_en_switch, which the wake at minimum
-gain made harmless (above). Every locked row and every project row is met at every corner, and no
+`signoff/pending` holds three rows: the planted fault tracker_en_switch, which the wake at minimum
+gain made harmless (above), and two sags that the full large-signal map finds between the CI map
+bench's points (below). Every locked row and every project row is met at every corner, and no
 part of the specification is left unbuilt. There is no logic in this macro: EN drives transistor
 switches in bias_cgm, the tracker, the attenuator and the level sense, so there is no RTL, no
 OpenROAD flow and no logic fault. What the figures leave open:
 
+- The full large-signal map (`make map-full`, docs/records/map_CORNER.md; on the sign-off run of
+  257c001) finds two sags that the CI map bench's levels and VCTL points step over (*Design
+  failures*, entry 66). At -18 dBm in, the output falls 9.4 to 9.9 dB as VCTL rises at ss_cold,
+  ss_hot and ff_hot, because the sense trips 1 to 2 dB lower in available power at high VCTL than
+  at mid-range: an input inside that band is a range change for a level loop in either direction.
+  Just below the pad's edge, where VCTL has engaged the pad in part, the sense completes it at
+  -18 dBm and the output sags 2.19 dB (tt) and 2.76 dB (ss_hot) within the pad-in state, against
+  the 1 dB of map_out_sag. No mechanism has been tried for either yet.
 - CI took 23.8 minutes on 8 cores (`.ci/run` on a fresh clone of commit 257c001), against the
   20 minutes asked: the sign-off's benches take 12.8 minutes, the faults 7.1 (*Design failures*,
   entry 65). It was 35 minutes before the fault runs moved to tt and the map and two-tone records

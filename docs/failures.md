@@ -523,6 +523,21 @@ unless an entry says the extracted core.
     `signoff sim` of their bench; the map bench steps 20 ps (its outputs within 0.09 dB of 10 ps at
     tt) and the twotone and model benches' two-tone records 10 ps (IIP3 within 0.01 dB of 5 ps at
     tt); `make test` runs beside the core's drawing and sign-off.
+    After the fix CI took 23.8 minutes (fresh clone of commit 257c001: the benches 12.8 minutes,
+    the faults 7.1): still 3.8 minutes over, listed under *What is open* in the README.
+
+66. **The full map finds two sags that the CI map bench steps over** (`make map-full` at the four
+    corners, tools/map_full.py on the sign-off run of 257c001, records of commit 84e2124,
+    2026-12-23). First, at -18 dBm in the output falls about 9.4 to 9.9 dB as VCTL rises at
+    ss_cold, ss_hot and ff_hot: the sense's trip sits 1 to 2 dB lower in available power at high
+    VCTL, where the input match is best (design review Y2), so an input inside that band is out at
+    mid VCTL and in above it. Second, just below the pad's edge, where VCTL has engaged the pad in
+    part, the sense completes the engagement at -18 dBm and the output sags 2.19 dB (tt, 0.675 V)
+    and 2.76 dB (ss_hot, 0.6075 V) within the pad-in state. The CI bench reads -20 and -15 dBm
+    and VCTL = k/4 and just above the edge, so neither shows in its rows. Not fixed; both stand in
+    signoff/pending with these figures. Mechanisms not yet tried: a trip that follows RFIN's
+    voltage per unit of available power over VCTL (a threshold scaled by the tracker's VG), and
+    taking the pad fully in or out by VCTL with no partial range (a sharper edge, against X4).
 
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
