@@ -569,7 +569,12 @@ rises at any input level: at 0 dBm the pad is in at every VCTL, so the output no
 from minimum to maximum gain. The pad engages between -20 and -15 dBm at every VCTL above the edge,
 where the output drops by about 10 dB; a level loop must treat that drop as a range change. The full
 map (VCTL = k/8 and around the edge, 2 dB steps) is `make map-full CORNER=...`, recorded in
-docs/records/map_CORNER.md. The Verilog-A model carries neither the level sense nor stage 2's
+docs/records/map_CORNER.md. The full maps of the sign-off run of 257c001 (every corner, every point
+settled) find what the bench's points step over (*Design failures*, entry 66): at -18 dBm the pad
+is out at mid VCTL and in at high VCTL at ss_cold, ss_hot and ff_hot, so the output falls 9.4 to
+9.9 dB as VCTL rises there (the trip is 1 to 2 dB lower at high VCTL, Y2); and just below the
+edge, where VCTL holds the pad in part, the sense's completion of it at -18 dBm sags the output
+2.19 dB at tt and 2.76 dB at ss_hot. Both are open. The Verilog-A model carries neither the level sense nor stage 2's
 large-signal limit, so every figure here is the transistors'.
 
 ## Both sides of Vds = 0
