@@ -39,7 +39,8 @@ foreach k 1 0
     let amp = 2*sqrt(0.1*exp(ln(10)*$level/10))
     alter @vt1[sin] = [ 0 $&amp 1000meg ]
     alter @vt2[sin] = [ 0 $&amp 1010meg ]
-    * 10 ps steps, as the twotone bench's (against 5 ps its IIP3 at both ends moves under 0.01 dB at tt)
+    * 10 ps steps, as the twotone bench's: there the per-level IIP3 at k = 0 and 8 moved under 0.01 dB from 5 ps at tt,
+    * and the ends' IIP3 rise under 0.03 dB at every corner (sign-off runs of 738214e and 257c001)
     tran 10p 120n 0 10p
     write twotone_{$k}_{$level}.raw v(rfout) v(vss)
     destroy all
