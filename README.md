@@ -12,8 +12,10 @@ The macro is built for strong signals, as a node beside its gateway needs. A 17 
 attenuator engages between the pad and the core at the bottom of the control range, and a level
 sense, which taps the pad node ahead of the attenuator, engages it at any control voltage when the
 input reaches about -18 dBm (available power) and releases it about 7 to 11 dB lower after a hold of
-1 to 2 us; so the output rises with the input and never falls as VCTL rises, from -40 to 0 dBm in
-and over the whole control range, at every corner (the large-signal map). EN low powers the macro
+1 to 2 us. At the map bench's points (VCTL = k/4 and just above the pad's edge, -40 to 0 dBm)
+the output rises with the input and never falls as VCTL rises, at every corner; the full map
+(2 dB steps, k/8) finds two sags inside the sense's trip band, -20 to -16 dBm, which stand open
+(*What is open*). EN low powers the macro
 down at any control voltage and parks it at minimum gain with the pad in, so power-up can only
 under-gain. This release has the gain stages drawn: both stages with their feedback devices and DC
 blocks are one Magic cell, vga_core, and every locked row is simulated with it extracted; the input
