@@ -401,6 +401,15 @@ output fall by at most 1 dB as the input rises within one pad state, and map_vct
 it to rise with VCTL at every level of the map, so at the map's points a loop that lowers VCTL
 from maximum gain with a strong signal lowers the output.
 
+Between the map's points the full map (`make map-full`, docs/records/map_CORNER.md, VCTL = k/8
+and around the edge, 2 dB steps; on the same sign-off run) finds two exceptions, both inside the
+sense's trip band. At -18 dBm in the pad is out at mid-range VCTL and in at high VCTL at ss_cold,
+ss_hot and ff_hot, since the trip sits 1 to 2 dB lower in available power where the input match
+is best: raising VCTL there lowers the output by 9.4 to 9.9 dB. And just below the pad's edge,
+where VCTL holds the pad in part, the sense's completion of it at -18 dBm lowers the output by 2.2
+dB (tt) and 2.8 dB (ss_hot). A level loop should treat any input from -20 to -16 dBm as a range
+change, in either direction of VCTL.
+
 ## Level sense
 
 The level sense watches the input at RFIN, ahead of the pad, through a small capacitive tap, and

@@ -564,8 +564,8 @@ sign-off run of commit 257c001 (2026-12-23, 20 ps steps), every corner:
 | ss_hot | 0 dB | +0.269 dB | -15.70, -15.43, -11.49 (0.727 V), -9.69, -5.26, -0.03 |
 | ff_hot | 0 dB | +0.072 dB | -19.09, -19.02, -18.63 (0.793 V), -13.87, -3.74, +1.37 |
 
-At every corner the output rises with the input within each pad state and never falls as VCTL
-rises at any input level: at 0 dBm the pad is in at every VCTL, so the output now climbs steadily
+At every corner and at the bench's points the output rises with the input within each pad state
+and never falls as VCTL rises at any of its input levels: at 0 dBm the pad is in at every VCTL, so the output now climbs steadily
 from minimum to maximum gain. The pad engages between -20 and -15 dBm at every VCTL above the edge,
 where the output drops by about 10 dB; a level loop must treat that drop as a range change. The full
 map (VCTL = k/8 and around the edge, 2 dB steps) is `make map-full CORNER=...`, recorded in
