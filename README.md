@@ -63,8 +63,9 @@ long small-signal and two-tone records run on it. The datasheet is docs/datashee
 ## Results
 
 Every locked row at each corner, from `signoff run signoff/placid_gain.toml` (signoff 1.6c) of
-2026-12-23 on the sources of commit 257c001, run by `.ci/run` on a fresh clone, verdict SIGNOFF
-OPEN: every row is met at every corner, and what is open is one planted fault that no longer
+2026-12-23 on the sources of commit 2a3cc67, the last run, by `.ci/run` on a fresh clone, verdict
+SIGNOFF OPEN; its values.csv is identical, row by row, to that of the run of commit 257c001, from
+which the datasheet, the design notes, the model cards and the full maps were made. Verdict OPEN: every row is met at every corner, and what is open is one planted fault that no longer
 catches anything (below, and *What is open*). Every row was simulated with the drawn core extracted
 (Magic, capacitance only, each device's fingers merged by `make extracted`) and the input
 attenuator, level sense, tracker, bias and bypass from their schematics; signoff marks such a run
@@ -227,9 +228,9 @@ OpenROAD flow and no logic fault. What the figures leave open:
   Just below the pad's edge, where VCTL has engaged the pad in part, the sense completes it at
   -18 dBm and the output sags 2.19 dB (tt) and 2.76 dB (ss_hot) within the pad-in state, against
   the 1 dB of map_out_sag. No mechanism has been tried for either yet.
-- CI took 23.8 minutes on 8 cores (`.ci/run` on a fresh clone of commit 257c001), against the
-  20 minutes asked: the sign-off's benches take 12.8 minutes, the faults 7.1 (*Design failures*,
-  entry 65). It was 35 minutes before the fault runs moved to tt and the map and two-tone records
+- CI took 23.8 minutes on 8 cores (`.ci/run` on a fresh clone of commit 257c001; the sign-off's
+  benches 12.8 minutes, the faults 7.1) and 28.9 minutes in the last run (2a3cc67; benches 15.4,
+  faults 9.8, the same work), against the 20 minutes asked (*Design failures*, entry 65). It was 35 minutes before the fault runs moved to tt and the map and two-tone records
   to coarser steps.
 - The -10 dB stretch row of S11 is missed at ss_hot (-8.78 dB, the worst of the four forced
   cases); the binding -8 dB row holds there with 0.78 dB to spare (*Design failures*, entry 39).

@@ -524,7 +524,8 @@ unless an entry says the extracted core.
     tt) and the twotone and model benches' two-tone records 10 ps (IIP3 within 0.01 dB of 5 ps at
     tt); `make test` runs beside the core's drawing and sign-off.
     After the fix CI took 23.8 minutes (fresh clone of commit 257c001: the benches 12.8 minutes,
-    the faults 7.1): still 3.8 minutes over, listed under *What is open* in the README.
+    the faults 7.1) and 28.9 minutes on the next fresh clone (2a3cc67, the same work: benches 15.4,
+    faults 9.8): still over, listed under *What is open* in the README.
 
 66. **The full map finds two sags that the CI map bench steps over** (`make map-full` at the four
     corners, tools/map_full.py on the sign-off run of 257c001, records of commit 84e2124,

@@ -51,7 +51,7 @@ W3 give the run of 257c001.
 | Y2 | RFIN's voltage per unit of available power moves with VCTL and the pad's state | sense: trip with the pad out and release with it in, in available power, at VDD, mid-range (trip) and above the edge, every corner; row sense_hysteresis (at least 5 dB); the crossings in docs/crossings.md | trip at VDD 1 to 2 dB under the trip at mid-range and the edge (-19.5 / -18 / -18 dBm at tt); release -28 (tt), -29 (ss_cold), -30 (ss_hot), -26 dBm (ff_hot); hysteresis 7.0 (ff_hot) to 11.0 dB (ss_hot); at the crossings trip -20 to -15.5 dBm, half a dB over the aim's edge at ss_cold_lowrc, hysteresis 6.5 dB or more: met at the corners, one crossing 0.5 dB outside the aim (listed) |
 | Y3 | holding VG high with EN low breaks power-down as the tracker stood | startup: idd_off at both ends of control and the EN-low levels of VG, GS, VREP, VREF, N1, N2 and LIVE, every corner; the design notes, *Power-up*; fault tracker_ms_switch (MS past its series switch MSE) | with EN low VG 1.80 V, GS 1.80 V, VREP 0.11 V, VREF 1.80 V at tt (VG at VDD at every corner); idd_off 0.36 uA or less (ff_hot) at both ends (45.9 uA in the reviewer's scratch pull-up); the fault gives 76.2 uA at tt and is caught: met. The older fault tracker_en_switch (MKE left out) is no longer caught, since MCG holds VG at VDD with EN low (signoff/pending) |
 | Y4 | a fast detector with level hysteresis follows a two-tone envelope, and the control stages are too slow to engage within 100 ns | sense: two tones 10 MHz apart at -18 and -24 dBm each for 1 us (row sense_two_tones, at most 1 transition); engage time (row sense_engage, at most 100 ns); the sense drives N1 and N2 directly | one transition at every corner; engaged within 35.6 to 54.4 ns of the tripping level's start (4.4 to 10.5 ns from -10 dBm); hold 1.01 (ff_hot) to 2.00 us (ss_hot): met |
-| Y5 | a full map with trip and release sweeps cannot run in CI | CI holds the map bench (six VCTL points, seven levels) and the sense bench (staircases and one hold run); `make map-full` writes docs/records/map_CORNER.md and .csv; CI's time on 8 cores | CI 23.8 minutes on 8 cores (`.ci/run`, fresh clone of 257c001), over the 20 minutes asked (35 minutes before its fix, *Design failures*, entry 65); the full maps in docs/records/map_CORNER.md at all four corners, complete and settled: CI time missed, maps recorded |
+| Y5 | a full map with trip and release sweeps cannot run in CI | CI holds the map bench (six VCTL points, seven levels) and the sense bench (staircases and one hold run); `make map-full` writes docs/records/map_CORNER.md and .csv; CI's time on 8 cores | CI 23.8 minutes on 8 cores (`.ci/run`, fresh clone of 257c001) and 28.9 minutes on the next (2a3cc67), over the 20 minutes asked (35 minutes before its fix, *Design failures*, entry 65); the full maps in docs/records/map_CORNER.md at all four corners, complete and settled: CI time missed, maps recorded |
 | Z1 | EN low with N1 at VDD and N2 at VSS runs 200 kohm of the control stages' loads from VDD to VSS | startup: idd_off at both ends of control, every corner | each load has its own supply switch (MEN1, MEN2), MC1's source opens with EN low (MCE): idd_off 0.36 uA or less (7.23 uA at tt in the reviewer's run): met |
 | Z2 | wake at VCTL = VDD with a -10 dBm tone: the control releases the pad before the sense is alive | wake at VCTL = VDD, every corner | the sense is held tripped while EN is low and releases only after its hold; wake_overshoot 0.000 dB at VCTL = VDD at every corner: met |
 | Z3 | wake at VCTL = 0: MS pulls VG down from VDD before the bias is live | wake at VCTL = 0, every corner; fault tracker_ms_switch | MS and MD reach VG through MSE and MDE, closed by LIVE; 0.000 dB at every corner: met |
