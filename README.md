@@ -137,8 +137,10 @@ MS wired past its series switch MSE fails idd_off (35 to 145 uA); the level sens
 attenuator's output fails sense_hysteresis (1 dB at tt); VG's power-down level back at VSS fails
 wake_overshoot (21.7 dB at tt); and a via left out of the d1 strap fails LVS of the core (in the
 vga_core configuration). The faults that need a long bench are judged at tt through `signoff sim`
-of that bench, to hold CI's time; the run of commit 738214e judged each of them against its row at
-all four corners and caught each at every corner. The sixth, the tracker's EN switch MKE left out,
+of that bench, to hold CI's time (each such fault's bench then runs twice, clean and planted); the
+run of commit 738214e judged each of them against its row at all four corners and caught each one,
+the sense's and the wake's faults at every corner (that run's corners for the other two were not
+kept). The sixth, the tracker's EN switch MKE left out,
 is no longer caught: since MCG holds VG at VDD with EN low, MK has no voltage across it, and
 idd_off reads the same with it as without it (0.36 uA at ff_hot). It stays in, listed in
 signoff/pending, which makes the verdict OPEN.
