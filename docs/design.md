@@ -286,7 +286,7 @@ the worse IM3 side, at VCTL = k/8 of the supply. At each point the deck reads th
 (one AC point at 1 GHz) and sets the higher level so that the output carries -20 dBm per tone, and
 a second 10 dB lower for the slopes. The higher level is capped at -27 dBm per tone, so that two
 tones, whose peaks stand 6 dB over one tone's, stay under the level sense's -18 dBm trip
-(-27 + 6 = -21 dBm, with 3 dB to spare for the trip's spread), wherever the input attenuator is
+(-27 + 6 = -21 dBm: 3 dB under the -18 dBm aim, 1 dB under the lowest trip met, -20 dBm at the crossing ff_hot_highrc), wherever the input attenuator is
 not fully in (N1 at 0.85 of the supply or above and N2 at 0.15 or below), and at -10 dBm where
 it is. No point is refused for its slope. From the sign-off run of commit 257c001 (2026-12-23,
 extracted core, 10 ps steps), IIP3 at the higher / lower level and the IM3 slope (990 MHz side);
