@@ -63,8 +63,9 @@ long small-signal and two-tone records run on it. The datasheet is docs/datashee
 ## Results
 
 Every locked row at each corner, from `signoff run signoff/placid_gain.toml` (signoff 1.6c) of
-2026-12-23 on the sources of commit 2a3cc67, the last run, by `.ci/run` on a fresh clone, verdict
-SIGNOFF OPEN; its values.csv is identical, row by row, to that of the run of commit 257c001, from
+2026-12-23 on the sources of commit cd8ff7f, the last run, by `.ci/run` on a fresh clone, verdict
+SIGNOFF OPEN; its values.csv is identical, row by row, to those of the runs of commits 2a3cc67 and
+257c001, the last of them the run from
 which the datasheet, the design notes, the model cards and the full maps were made. Verdict OPEN: every row is met at every corner, and what is open is one planted fault that no longer
 catches anything (below, and *What is open*). Every row was simulated with the drawn core extracted
 (Magic, capacitance only, each device's fingers merged by `make extracted`) and the input
@@ -231,8 +232,9 @@ OpenROAD flow and no logic fault. What the figures leave open:
   -18 dBm and the output sags 2.19 dB (tt) and 2.76 dB (ss_hot) within the pad-in state, against
   the 1 dB of map_out_sag. No mechanism has been tried for either yet.
 - CI took 23.8 minutes on 8 cores (`.ci/run` on a fresh clone of commit 257c001; the sign-off's
-  benches 12.8 minutes, the faults 7.1) and 28.9 minutes in the last run (2a3cc67; benches 15.4,
-  faults 9.8, the same work), against the 20 minutes asked (*Design failures*, entry 65). It was 35 minutes before the fault runs moved to tt and the map and two-tone records
+  benches 12.8 minutes, the faults 7.1), 28.9 minutes on 2a3cc67 (benches 15.4, faults 9.8) and
+  24.5 minutes in the last run (cd8ff7f; benches 12.5, faults 8.3), the same work each time,
+  against the 20 minutes asked (*Design failures*, entry 65). It was 35 minutes before the fault runs moved to tt and the map and two-tone records
   to coarser steps.
 - The -10 dB stretch row of S11 is missed at ss_hot (-8.78 dB, the worst of the four forced
   cases); the binding -8 dB row holds there with 0.78 dB to spare (*Design failures*, entry 39).
