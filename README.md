@@ -65,7 +65,7 @@ long small-signal and two-tone records run on it. The datasheet is docs/datashee
 Every locked row at each corner, from `signoff run signoff/placid_gain.toml` (signoff 1.6c) of
 2026-12-23 on the sources of commit cd8ff7f, the last run, by `.ci/run` on a fresh clone, verdict
 SIGNOFF OPEN; its values.csv is identical, row by row, to those of the runs of commits 2a3cc67 and
-257c001, the last of them the run from
+257c001; the run of 257c001 is the one from
 which the datasheet, the design notes, the model cards and the full maps were made. Verdict OPEN: every row is met at every corner, and what is open is one planted fault that no longer
 catches anything (below, and *What is open*). Every row was simulated with the drawn core extracted
 (Magic, capacitance only, each device's fingers merged by `make extracted`) and the input
