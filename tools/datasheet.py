@@ -1168,6 +1168,19 @@ def limit_words(row):
     return judged.bound.replace("min ", "at least ").replace("max ", "at most ") + unit
 
 
+# the cases a row's bench runs, where the locked row's words do not name them
+ROW_CASES = {
+    "startup_alive": "(1 us and 100 us ramps with EN tied to VDD, and EN raised after a 1 us ramp)",
+}
+
+
+def row_words(row):
+    """The row's words from its limits file, with the cases that its bench runs"""
+    about = row.get("about", "")
+    cases = ROW_CASES.get(row.get("name", ""))
+    return f"{about} {cases}" if cases else about
+
+
 def results_table_lines(run, rows):
     lines = ["| row | what it measures | limit | tt | worst | at | margin at the worst | result |",
              "|---|---|---|---|---|---|---|---|"]
@@ -1176,13 +1189,13 @@ def results_table_lines(run, rows):
         unit = f" {judged.unit}" if judged.unit else ""
         limit = limit_words(row)
         if not judged.values:
-            lines.append(f"| {judged.label} | {row.get('about', '')} | {limit} | not measured | "
+            lines.append(f"| {judged.label} | {row_words(row)} | {limit} | not measured | "
                          "not measured | - | - | not measured |")
             continue
         typical = number(judged.values["tt"]) if "tt" in judged.values else "-"
         where = judged.worst_corner + (f", worst of {row['samples']} samples" if "samples" in row else "")
         margin = f"{judged.worst_margin:+#.3g}".rstrip(".") + unit
-        lines.append(f"| {judged.label} | {row.get('about', '')} | {limit} | {typical} | "
+        lines.append(f"| {judged.label} | {row_words(row)} | {limit} | {typical} | "
                      f"{number(judged.worst_value)} | {where} | {margin} | {judged.result} |")
     return "\n".join(lines)
 
@@ -1258,6 +1271,7 @@ def summary_block(run):
     power = judged["power"].values["tt"]
     off, off_corner = worst_printed("startup", "idd_off_ua")
     settle, settle_corner = worst_printed("func", "vg_settle_us")
+    wake, wake_corner = worst_printed("wake", "wake_settle_us")
     trip_high, _ = worst_printed("sense", "sense_trip_max_dbm")
     trip_low, _ = worst_printed("sense", "sense_trip_min_dbm", min)
     hold_high, _ = worst_printed("sense", "sense_hold_us")
@@ -1274,7 +1288,9 @@ def summary_block(run):
         f"input 1 dB compression at minimum gain: {min_words}",
         f"supply power at tt: {power:.1f} mW; with EN low, {nanoamps(off)} nA or less at either end of control "
         f"({off_corner})",
-        f"start-up from EN: {settle:.2f} us at the slowest ({settle_corner})",
+        f"start-up from EN: {settle:.2f} us with EN rising with the supply ramp"
+        + (f" ({settle_corner})" if settle_corner != wake_corner else "")
+        + f", {wake:.2f} us to within 1 dB with EN raised on a steady supply ({wake_corner})",
         f"level sense: above the pad's edge the input attenuator engages at {trip_low:g} to {trip_high:g} dBm in, "
         f"and stays in for {hold_low:.1f} to {hold_high:.1f} us after the input falls",
     ]
@@ -1746,9 +1762,14 @@ def startup_block(run):
     step = values["vg_step_settle_us"]
     worst = max(on, key=on.get)
     worst_step = max(step, key=step.get)
-    return (source_line(run, "the func bench's printed figures")
+    wakes = {corner: run.printed_figure("wake", corner, "wake_settle_us") for corner in run.bench_corners("wake")}
+    wake_corner = max(wakes, key=wakes.get)
+    wake = wakes[wake_corner]
+    return (source_line(run, "the func and wake benches' printed figures")
             + text
-            + f"\n\nThe start-up time is {on[worst]:.2f} us from EN, set by {worst}; a step of VCTL from VDD "
+            + f"\n\nThe start-up time is {on[worst]:.2f} us from EN with EN rising with the supply ramp, set by "
+            f"{worst}; with EN raised on a steady supply the output is within 1 dB of its settled level "
+            f"{wake:.2f} us after EN ({wake_corner}, the wake bench's table below). A step of VCTL from VDD "
             f"to 0 V settles in {step[worst_step]:.2f} us or less ({worst_step}). Simulated on the "
             f"{run.netlist('func')}.\n")
 

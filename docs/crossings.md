@@ -31,9 +31,10 @@ gate-drive tracker, startup for the bias and stab for the supply bypass.
 | ff_hot_highrc | 21.33 | 21.87 | -9.61 | 0.0449 | 1.42 | 77.9 | 0.0 | 0.029 | 2.83 | 0.9911 | 10.69 |
 | ff_cold_highrc | 22.53 | 22.92 | -13.16 | 0.0335 | 1.20 | 61.3 | 0.0 | 0.000 | 2.99 | 0.9923 | 9.93 |
 
-Every block works at every crossing and every locked row that these benches print is met there,
-the mismatch rows too (worst sample: S21 20.57 dB at ff_hot_lv, S11 -9.58 dB at ff_hot_highrc).
-Two figures are thinner than at the locked corners:
+At 1.98 V and -40 C the macro as it stands stays at minimum gain, because the tracker's bias-live
+detector holds VG at VDD; the crossing tables predate that detector. On the circuit of commit
+81a7c11 the mismatch rows held too (worst sample: S21 20.57 dB at ff_hot_lv, S11 -9.58 dB at
+ff_hot_highrc), and two figures were thinner than at the locked corners:
 
 - S11 at maximum gain, ff_hot_highrc: -9.61 dB (-9.58 dB in the worst sample). The -8 dB row holds
   by 1.6 dB; the -10 dB stretch row is missed there. High poly with fast devices puts Rf1 at
