@@ -157,17 +157,21 @@ C {lab_pin.sym} 420 570 0 1 {name=l85 lab=MDS}
 C {lab_pin.sym} 380 600 0 0 {name=l86 lab=LIVE}
 C {lab_pin.sym} 420 630 0 1 {name=l87 lab=VREP}
 C {lab_pin.sym} 420 600 0 1 {name=l88 lab=VREP}
-T {MLN, MLP, MLI1, MLI2: LIVE rises once VBN's sink (0.5/4, about 0.6 uA at tt) beats the 0.42/20 pull-up
-(0.1 to 0.5 uA over corners), at a quarter to half of the bias's current, when the release comparator's
-tail already outweighs MPS; 0.3 uA while running, none with EN low} 700 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MLN L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MLN, MLP, MLD, CLB, MLI1, MLI2: LIVE rises once MLN, a half copy of the release comparator's tail MTA
+(2.5/4 from VBN, 3.2 to 5.6 uA running), outweighs MLP, three copies of MPS (1.5/8 from VBP, 0.9 to 1.7 uA):
+a ratio of bias currents, 2.8 to 3.9 over supply, temperature and corners, so LIVE follows the bias, not VDD
+or T. VBN lags VBP as the bias starts and the long tails come on last; CLB (0.2 pF) then makes MLN's net
+current slew LIVEB for a further 40 to 70 ns, so LIVE rises after the comparator (MTA and MTB against one MPS,
+11 to 1) has pulled GS down and MS cannot drag VG toward VREP. MLD (0.42/8, gate on VBN) holds LIVEB at VDD
+while VBN is low (EN low, or a bias that has not started) and gives way to under 0.33 uA once VBN is up} 700 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MLN L=4 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l89 lab=LIVEB}
 C {lab_pin.sym} 780 600 0 0 {name=l90 lab=VBN}
 C {lab_pin.sym} 820 630 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 820 600 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MLP L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MLP L=8 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 1 {name=l93 lab=VDD}
-C {lab_pin.sym} 980 600 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 980 600 0 0 {name=l94 lab=VBP}
 C {lab_pin.sym} 1020 630 0 1 {name=l95 lab=LIVEB}
 C {lab_pin.sym} 1020 600 0 1 {name=l96 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MLI1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -180,3 +184,11 @@ C {lab_pin.sym} 1420 570 0 1 {name=l101 lab=LIVE}
 C {lab_pin.sym} 1380 600 0 0 {name=l102 lab=LIVEB}
 C {lab_pin.sym} 1420 630 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1420 600 0 1 {name=l104 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 900 0 0 {name=MLD L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 870 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} 980 900 0 0 {name=l106 lab=VBN}
+C {lab_pin.sym} 1020 930 0 1 {name=l107 lab=LIVEB}
+C {lab_pin.sym} 1020 900 0 1 {name=l108 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CLB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 870 0 1 {name=l109 lab=LIVEB}
+C {lab_pin.sym} 1200 930 0 1 {name=l110 lab=VSS}

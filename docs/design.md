@@ -71,7 +71,7 @@ macro wakes at minimum gain (*Power-up*):
 |---|---|---|
 | MCG | pfet 1/0.5 um, gate LIVE | VG to VDD until the bias is live; small, so that VG settles from the tracker once it is released |
 | MSE, MDE | lvt 10/0.15 um, gate LIVE, in MS's well | in series with MS and with MD's source: with VG at VDD, MS would tie VG to VREP and MD would draw about 20 uA from VG into the replica; under 200 ohm, so MD's few uA move VG by under 1 mV |
-| MLN, MLP, MLI1, MLI2 | 0.5/4 um against a 0.42/20 um pull-up, then an inverter | LIVE rises once VBN's sink beats the pull-up, at a quarter to half of the bias's current, when the release comparator's tail already outweighs MPS |
+| MLN, MLP, MLD, CLB, MLI1, MLI2 | nfet 2.5/4 um on VBN against pfet 1.5/8 um on VBP; pfet 0.42/8 um on VBN; 0.2 pF; an inverter | LIVE rises once a half copy of the release comparator's tail MTA outweighs three copies of MPS: a ratio of bias currents, 2.8 to 3.9 with the bias running over 1.62 to 1.98 V, -40 to 105 C and tt, ss, ff (3.2 to 5.6 uA against 0.9 to 1.7 uA), so LIVE follows the bias, not VDD or T; VBN lags VBP at start-up and CLB adds 50 to 70 ns (tt, ff_hot), so GS has fallen before MSE closes and MS cannot drag VG toward VREP; MLD holds LIVEB at VDD while VBN is low (EN low, or a bias that has not started) and passes under 0.33 uA once VBN is up |
 | MCS | pfet 1/0.5 um, gate EN | GS to VDD while EN is low, a defined state behind the open MSE |
 
 GS is pulled to VDD, not VSS, because with the bias off VREF rises to VDD and turns MB and MBS
