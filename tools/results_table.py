@@ -38,7 +38,8 @@ def read_figures(values_path):
     figures = {}
     with values_file.open() as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split(" sample")[0]
+            # a mismatch sample, or a point of a row's "at" grid (temp=..., vdd=...), falls under its corner
+            corner = record["where"].split(" sample")[0].split(" ")[0]
             figures.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
     return figures
 
@@ -67,6 +68,17 @@ class RowResult:
         return self.margins.get(self.worst_corner)
 
 
+def at_words(row):
+    """' (worst over temp -40 to 105, vdd 1.62 to 1.98)' for a row run over an "at" grid"""
+    if "at" not in row:
+        return ""
+    spans = []
+    for key, values in row["at"].items():
+        values = values if isinstance(values, list) else [values]
+        spans.append(f"{key} {min(values):g}" + (f" to {max(values):g}" if len(values) > 1 else ""))
+    return f" (worst over {', '.join(spans)})"
+
+
 def judge(row, figures, corners=CORNERS):
     """A row of the limits file against the run's figures."""
     name = row["name"]
@@ -75,7 +87,7 @@ def judge(row, figures, corners=CORNERS):
     worst = min if is_min else max
     judged = RowResult(
         name=name,
-        label=name + (f" ({row['samples']} samples)" if "samples" in row else ""),
+        label=name + (f" ({row['samples']} samples)" if "samples" in row else "") + at_words(row),
         bound=f"min {limit}" if is_min else f"max {limit}",
         unit=row.get("unit", ""),
         measured=name in figures,

@@ -127,22 +127,24 @@ the last 100 ns, checked against 100 ns from 1.2 us (0.05 dB) with VG, N1, N2 an
 timer settled over the last 300 ns; the overshoot is the largest window against it, the settling
 time runs from EN until the output stays within 1 dB. At -10 dBm the sense keeps the pad in at
 both ends, so VCTL = VDD settles at the core's maximum gain behind the pad. From the sign-off run
-of commit 257c001 (2026-12-23), every corner:
+of commit f161ca2 (2026-12-24), every corner:
 
 | corner | end | overshoot | settling from EN | settled output | LIVE after EN | VG settled |
 |---|---|---|---|---|---|---|
-| tt | VCTL = 0 | 0.000 dB | 0.230 us | -27.536 dBm | 0.274 us | 1.7584 V |
-| tt | VCTL = VDD | 0.000 dB | 0.289 us | -5.779 dBm | 0.273 us | 0.7020 V |
-| ss_cold | VCTL = 0 | 0.000 dB | 0.400 us | -25.504 dBm | 0.440 us | 1.5984 V |
-| ss_cold | VCTL = VDD | 0.000 dB | 0.469 us | -6.567 dBm | 0.439 us | 0.7558 V |
-| ss_hot | VCTL = 0 | 0.000 dB | 0.320 us | -24.910 dBm | 0.325 us | 1.5872 V |
-| ss_hot | VCTL = VDD | 0.000 dB | 0.349 us | -6.592 dBm | 0.325 us | 0.7123 V |
-| ff_hot | VCTL = 0 | 0.000 dB | 0.160 us | -28.809 dBm | 0.191 us | 1.9133 V |
-| ff_hot | VCTL = VDD | 0.000 dB | 0.200 us | -7.104 dBm | 0.191 us | 0.6378 V |
+| tt | VCTL = 0 | 0.000 dB | 0.230 us | -27.536 dBm | 0.293 us | 1.7584 V |
+| tt | VCTL = VDD | 0.000 dB | 0.309 us | -5.779 dBm | 0.292 us | 0.7020 V |
+| ss_cold | VCTL = 0 | 0.000 dB | 0.400 us | -25.504 dBm | 0.482 us | 1.5984 V |
+| ss_cold | VCTL = VDD | 0.011 dB | 0.509 us | -6.567 dBm | 0.481 us | 0.7558 V |
+| ss_hot | VCTL = 0 | 0.000 dB | 0.320 us | -24.910 dBm | 0.360 us | 1.5872 V |
+| ss_hot | VCTL = VDD | 0.000 dB | 0.400 us | -6.592 dBm | 0.359 us | 0.7123 V |
+| ff_hot | VCTL = 0 | 0.000 dB | 0.160 us | -28.809 dBm | 0.202 us | 1.9133 V |
+| ff_hot | VCTL = VDD | 0.000 dB | 0.220 us | -7.105 dBm | 0.201 us | 0.6378 V |
 
 An overshoot of 0.000 dB means that no window stands above the settled output: at both ends the
 output rises from its EN-low level (-39.2 to -39.9 dBm, 29 to 30 dB under the input, over the
-corners) to its settled one from below. The wake_overshoot row (1 dB) holds at every corner. The
+corners) to its settled one from below; the one window over it, 0.011 dB at ss_cold with VCTL =
+VDD, is the window just after the output's steep rise (the window from 580 ns), as VG lands on its
+value. The wake_overshoot row (1 dB) holds at every corner. The
 planted fault that moves VG's power-down level back to VSS (MCG an NMOS with LIVEB as its gate,
 applied to a copy) fails it at every corner, at VCTL = 0 through maximum gain behind the pad:
 21.72 dB at tt, 18.95 at ss_cold, 18.22 at ss_hot and 21.53 at ff_hot (`signoff sim` of the wake

@@ -540,6 +540,25 @@ unless an entry says the extracted core.
     voltage per unit of available power over VCTL (a threshold scaled by the tracker's VG), and
     taking the pad fully in or out by VCTL with no partial range (a sharper edge, against X4).
 
+67. **At -40 C and 1.98 V the macro stayed at minimum gain** (found after the level sense landed;
+    the live bench on commit 8ada982: S21 at maximum gain -1.11 dB at tt, -0.13 dB at ss, -2.55 dB
+    at ff, all at -40 C and 1.98 V, and LIVE under 0.9 of the supply in 12 of 20 mismatch samples at
+    tt, 27 C, 1.98 V). Cause: the tracker's bias-live detector set LIVE by MLN (0.5/4 on VBN) against MLP
+    (0.42/20, gate at VSS). MLP's pull-up grows with the supply and the long nfet's sink falls at
+    cold, so with the bias running MLP won, LIVE stayed low and MCG held VG at VDD. The locked
+    corners never pair -40 C with 1.98 V, and the crossings had been run before the detector
+    existed. Fix (commit f161ca2): MLN (2.5/4 on VBN, half the comparator's tail MTA) against MLP
+    (1.5/8 on VBP, three copies of MPS), a ratio of bias currents of 2.8 to 3.9 over supply,
+    temperature and corners; MLD (0.42/8, gate on VBN) holds LIVEB high while VBN is low; CLB
+    (0.2 pF) delays LIVE by 50 to 70 ns. The live bench now runs in CI at every crossing of 1.62,
+    1.8, 1.98 V and -40, 27, 105 C at each corner, and over 20 mismatch samples at 1.98 V.
+    A first mend was not kept: a 5/1 copy of the VBN diode against a 115 kohm poly pull-up held
+    LIVE at every crossing but raised it at 21 to 43 % of the bias's current, before the release
+    comparator had pulled GS down, so MSE let MS drag VG toward VREP as the macro woke at VCTL = 0:
+    wake_overshoot 19.98 dB at ff_hot and 3.78 dB at tt (`signoff sim` of the wake bench on the
+    working tree, 2026-12-24). The replica without CLB still let VG dip 0.23 V at ff_hot
+    (scratch transient of the wake, no tone); CLB removed the dip.
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
