@@ -2,7 +2,7 @@
 
 The locked corners pair slow devices with the low supply and high resistors, and fast devices
 with the high supply and low resistors. The specification's ranges allow the other pairings too,
-so each block's shortest bench was run once, outside CI, at each of them. The corners are in
+so the benches were run, outside CI, at each of them. The corners are in
 crossings/crossings.toml, which includes signoff/placid_gain.toml and adds only corners, so the
 same benches, cells and locked rows are judged there:
 
@@ -17,97 +17,105 @@ same benches, cells and locked rows are judged there:
 | ff_cold_highrc | ff | 1.98 V | -40 C | high |
 
 Each figure below comes from `signoff sim crossings/crossings.toml BENCH --corner CORNER`, run on
-2026-12-23 on commit 81a7c11, with the drawn core extracted and the other blocks from their
-schematics. The benches are sp for the gain stages (with its ten mismatch samples), tracker for the
-gate-drive tracker, startup for the bias and stab for the supply bypass.
+2026-12-24 on commit f161ca2 (the tracker's mended bias-live detector), each bench in a clone of
+its own, with the drawn core extracted and the other blocks from their schematics: sp (with its ten
+mismatch samples), noise, tracker, startup, stab, twotone, func, wake, live and sense, at every
+crossing. The sp, noise and stab figures are the worst of the four forced-sign cases of MF1's and
+MF2's Vds.
 
-| corner | S21 max (dB) | range (dB) | S11 worst (dB) | VG headroom (V) | VREP offset (mV) | reference (uA) | spread (%) | EN-low current (uA) | K min | abs(Delta) max | supply peak (ohm) |
+## Gain, match, noise, tracker, bias and stability
+
+| corner | S21 max (dB) | range (dB) | S11 worst, ends / all 33 points (dB) | NF max (dB) | VG headroom (V) | VREP offset (mV) | reference (uA) | spread (%) | EN-low current (uA) | K min | abs(Delta) max | supply peak (ohm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 24.13 | 41.32 | -12.66 / -10.52 | 3.04 | 0.0261 | 0.71 | 58.8 | 0.0 | 0.0005 | 1.88 | 0.9778 | 10.02 |
+| ff_cold_hv | 21.97 | 41.45 | -14.66 / -13.22 | 3.03 | 0.0448 | 0.83 | 84.4 | 0.0 | 0.0023 | 3.69 | 0.9910 | 11.21 |
+| ff_cold_highrc | 22.20 | 40.28 | -11.69 / -11.66 | 3.00 | 0.0363 | 0.73 | 61.3 | 0.0 | 0.0017 | 3.01 | 0.9833 | 9.84 |
+| ff_hot_lv | 20.05 | 38.11 | -12.28 / -12.28 | 4.97 | 0.0486 | 0.61 | 95.8 | 0.0 | 0.1836 | 3.73 | 0.9869 | 10.71 |
+| ss_cold_lowrc | 22.79 | 37.74 | -16.28 / -13.42 | 3.25 | 0.0208 | 0.34 | 66.8 | 0.0 | 0.0003 | 2.42 | 0.9874 | 11.08 |
+| ss_hot_lowrc | 21.81 | 36.11 | -13.05 / -12.75 | 5.02 | 0.0323 | 0.35 | 91.3 | 0.0 | 0.0144 | 2.46 | 0.9859 | 10.82 |
+| ff_hot_highrc | 20.59 | 38.50 | -9.07 / -9.00 | 4.88 | 0.0484 | 0.96 | 77.8 | 0.0 | 0.3608 | 2.83 | 0.9759 | 10.50 |
+
+Every locked row that the sp, noise, tracker, startup and stab benches print is met at every
+crossing, and the project's s11_control and idd_off rows too. The 1.98 V, -40 C pairings, where the
+old bias-live detector held the macro at minimum gain, give 21.97 to 24.13 dB of S21 at maximum
+gain and a noise figure of 3.00 to 3.04 dB. Figures thinner than at the locked corners:
+
+- S11 at ff_hot_highrc: -9.07 dB at the ends of control and -9.00 dB over the 33 points. The -8 dB
+  row holds by 1.0 dB; the -10 dB stretch row is missed there. High poly with fast devices puts Rf1
+  at maximum gain furthest above the law's optimum.
+- K at ss_cold_hv: 1.88, against 1.89 or more at the locked corners; slow cold devices at 1.98 V
+  give the highest maximum gain (24.1 dB). The row's limit is 1.0.
+- Mismatch (ten fixed-seed samples at each crossing): every sample meets s21_max_mismatch and
+  s11_mismatch at six crossings (worst S21 20.00 dB at ff_hot_lv, worst S11 -9.05 dB at
+  ff_hot_highrc). At ss_cold_hv sample 10 did not simulate: its operating point at VCTL = 28/32 in
+  the forced case with both Vds below zero failed to converge (gmin and source stepping, then the
+  transient operating point), so signoff counts both mismatch rows there as not measured; samples 1
+  to 9 ran. The same deck run by hand outside signoff, without its compatibility settings,
+  converges; this is listed as not measured, not as met.
+
+## Linearity, strong signals, function and wake-up
+
+| corner | IIP3 max gain, IM3 slope (dBm, dB/dB) | IIP3 min gain, IM3 slope (dBm, dB/dB) | rise (dB) | P1dB min gain (dBm) | output's smallest rise (dB) | gain of -40 dBm, VCTL = VDD (dB) | range (dB) | VG settled after EN (us) | wake overshoot (dB) | within 1 dB after EN (us) | LIVE after EN (us) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | 24.47 | 24.15 | -14.37 | 0.0242 | 1.24 | 58.8 | 0.0 | 0.000 | 1.90 | 0.9918 | 10.11 |
-| ff_hot_lv | 20.80 | 22.20 | -13.72 | 0.0456 | 0.98 | 95.9 | 0.0 | 0.020 | 3.58 | 0.9954 | 10.80 |
-| ff_cold_hv | 22.34 | 24.44 | -14.40 | 0.0413 | 1.36 | 84.5 | 0.0 | 0.000 | 3.54 | 0.9962 | 11.28 |
-| ss_cold_lowrc | 23.21 | 21.27 | -14.88 | 0.0196 | 0.78 | 66.9 | 0.0 | 0.000 | 2.20 | 0.9954 | 11.15 |
-| ss_hot_lowrc | 22.61 | 20.79 | -15.99 | 0.0305 | 0.96 | 91.3 | 0.0 | 0.004 | 2.35 | 0.9949 | 10.91 |
-| ff_hot_highrc | 21.33 | 21.87 | -9.61 | 0.0449 | 1.42 | 77.9 | 0.0 | 0.029 | 2.83 | 0.9911 | 10.69 |
-| ff_cold_highrc | 22.53 | 22.92 | -13.16 | 0.0335 | 1.20 | 61.3 | 0.0 | 0.000 | 2.99 | 0.9923 | 9.93 |
+| ss_cold_hv | -17.08, 2.84 | 6.50, 2.54 | 23.59 | -0.75 | 1.56 | 24.11 | 41.30 | 0.261 | 0.006 | 0.390 | 0.378 |
+| ff_cold_hv | -11.28, 3.07 | 9.40, 2.50 | 20.68 | 0.00 | 1.79 | 21.99 | 41.46 | 0.200 | 0.000 | 0.249 | 0.238 |
+| ff_cold_highrc | -14.47, 2.97 | 7.53, 2.62 | 22.01 | -0.12 | 1.62 | 22.21 | 40.29 | 0.243 | 0.002 | 0.359 | 0.346 |
+| ff_hot_lv | -9.20, 3.11 | 10.96, 2.54 | 20.16 | 0.00 | 1.85 | 20.32 | 38.37 | 0.219 | 0.000 | 0.260 | 0.240 |
+| ss_cold_lowrc | -14.94, 2.92 | refused (slopes 2.42, 2.40) | - | 0.00 | 1.65 | 22.78 | 37.73 | 0.272 | 0.000 | 0.390 | 0.364 |
+| ss_hot_lowrc | -10.17, 3.36 | refused (slopes 2.41, 2.37) | - | 0.00 | 1.78 | 22.10 | 36.40 | 0.290 | 0.000 | 0.309 | 0.274 |
+| ff_hot_highrc | refused (slopes 3.62, 3.59) | 10.49, 2.73 | - | 0.00 | 1.80 | 20.91 | 38.82 | 0.216 | 0.000 | 0.309 | 0.289 |
 
-At 1.98 V and -40 C the macro as it stands stays at minimum gain, because the tracker's bias-live
-detector holds VG at VDD; the crossing tables predate that detector. On the circuit of commit
-81a7c11 the mismatch rows held too (worst sample: S21 20.57 dB at ff_hot_lv, S11 -9.58 dB at
-ff_hot_highrc), and two figures were thinner than at the locked corners:
+The IIP3 columns give each end's IM3 slope beside it. The minimum-gain output rises up to 0 dBm at
+every crossing, P1dB at minimum gain is -0.75 dBm or more, and the tone's gain, range, start-up and
+wake rows hold (wake overshoot 0.006 dB at most; LIVE 0.24 to 0.38 us after EN). Three two-tone
+runs were refused by the bench's slope window of [2.5, 3.5] dB/dB, so signoff counts that run's rows
+(iip3_rise, min_gain_output_rises, p1db_min) as not measured there; the table prints the figures
+that the bench wrote before it refused:
 
-- S11 at maximum gain, ff_hot_highrc: -9.61 dB (-9.58 dB in the worst sample). The -8 dB row holds
-  by 1.6 dB; the -10 dB stretch row is missed there. High poly with fast devices puts Rf1 at
-  maximum gain furthest above the law's optimum (a from gm is 0.64, the drawn ratio 0.556). It is
-  a stretch row, so no case is added to the configuration.
-- K at ss_cold_hv: 1.90, against 2.03 or more at the locked corners; slow cold devices at 1.98 V
-  give the highest maximum gain of all (24.5 dB). The row's limit is 1.0.
+- ss_cold_lowrc and ss_hot_lowrc, minimum gain: IM3 slopes 2.37 to 2.42 dB/dB at -20 and -10 dBm
+  a tone. Both tones stand over the level sense's trip there, as at the locked corners, where the
+  slopes stay inside the window and the sense costs the minimum-gain IIP3 1.1 to 2.4 dB
+  (*placid-gain design notes*, *Linearity*); what bends the slope at slow devices with low
+  resistors has not been traced.
+- ff_hot_highrc, maximum gain: IM3 slopes 3.59 and 3.62 dB/dB at -40 and -30 dBm a tone, as in the
+  crossing runs before the level sense (3.57 dB/dB).
 
-The crossings run no noise, twotone, func or power bench. No crossing missed a row, so none was
-kept as a row of the project's configuration.
+The twotone bench's per-level IIP3 at k/8 of the supply is in its logs, not tabled here.
 
-## The input attenuator, the tracker's power-down and the forced cases at the crossings
+## The level sense
 
-The input attenuator and the tracker's EN switch were added after the table above, and the sp
-bench now takes the worst of four forced-sign cases. Their benches were run again at every
-crossing, once, outside CI: twotone (the attenuator's bench: the minimum-gain sweep to 0 dBm and
-the IIP3 at both ends), tracker and startup on 2026-12-23 on commit 72ea5e9, and sp on commit
-e457d00 (the calibrated forcing), each `signoff sim crossings/crossings.toml BENCH --corner CORNER`
-in a separate worktree, with the drawn core extracted and the other blocks from their schematics.
-The attenuator's first control stage had 27.5 kohm of degeneration at 72ea5e9 and 12 kohm at
-e457d00; that moves only where the pad engages and MAP's leak at maximum gain, not the ends of the
-minimum-gain sweep.
-
-| corner | IIP3 max / min gain (dBm) | rise (dB) | P1dB min gain (dBm) | output's smallest rise (dB) | VG headroom (V) | EN-low current (uA) | S21 max (dB) | range (dB) | S11 at the ends / over the range (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | -17.08 / 9.07 | 26.14 | -0.58 | 1.56 | 0.0259 | 0.0002 | 24.10 | 41.32 | -12.62 / -11.61 |
-| ff_hot_lv | -8.85 / 12.54 | 21.39 | 0 or above | 1.85 | 0.0484 | 0.0199 | 20.06 | 38.06 | -12.30 / -12.30 |
-| ff_cold_hv | -11.35 / 12.40 | 23.75 | 0 or above | 1.79 | 0.0446 | 0.0002 | 21.97 | 41.45 | -14.78 / -13.37 |
-| ss_cold_lowrc | -14.94 / 8.19 | 23.14 | 0 or above | 1.64 | 0.0206 | 0.0001 | 22.77 | 37.70 | -16.35 / -13.59 |
-| ss_hot_lowrc | -10.09 / 9.41 | 19.50 | 0 or above | 1.78 | 0.0321 | 0.0042 | 21.81 | 36.06 | -13.04 / -12.73 |
-| ff_hot_highrc | refused / 11.46 | refused | 0 or above | 1.80 | 0.0482 | 0.0289 | 20.60 | 38.50 | -9.07 / -8.99 |
-| ff_cold_highrc | -14.48 / 9.64 | 24.11 | 0 or above | 1.62 | 0.0361 | 0.0002 | 22.19 | 40.28 | -11.72 / -11.68 |
-
-The minimum-gain output rises up to 0 dBm at every crossing, and every power-down, ceiling and
-start-up row holds, and the project's s11_control row too. The first sp run at ss_cold_hv, with
-fixed forcing currents, was refused by its forced-side check at VCTL = 27/32 (*Design failures*,
-entry 43); with the calibrated forcing it runs, and the table gives that run. One bench refused a
-figure, which is listed here, not waived:
-
-- twotone at ff_hot_highrc: the maximum-gain IM3 slope is 3.57 dB/dB, outside the bench's
-  [2.5, 3.5], so no maximum-gain IIP3 and no rise is printed there; the minimum-gain end measures
-  cleanly (slope 2.88, IIP3 11.46 dBm).
-
-S11 at ff_hot_highrc is -9.07 dB with the attenuator and the forced cases (-9.61 dB unforced and
-without the attenuator before), which holds the -8 dB row and misses the -10 dB stretch row, as
-before. No crossing was added as a row of the project's configuration.
-
-## The level sense at the crossings
-
-The level sense engages the pad by the input's level at any VCTL. Its bench was run once at every
-crossing, outside CI: `signoff sim crossings/crossings.toml sense --corner CORNER` on 2026-12-23 on
-the circuit of commit e9ef241 (the sense with its preamplifier), with the drawn core extracted and
-the other blocks from their schematics. Levels are available power at the board's source, one
-1 GHz tone, trips in 0.5 dB steps with the pad out, releases in 1 dB steps with the pad in:
+Levels are available power at the board's source, one 1 GHz tone, trips in 0.5 dB steps with the
+pad out, releases in 1 dB steps with the pad in:
 
 | corner | trip at VDD / VDD/2 / above the edge (dBm) | release at VDD / above the edge (dBm) | hysteresis, smaller (dB) | engage, longest (ns) | hold (us) | two-tone transitions | current (mA) |
 |---|---|---|---|---|---|---|---|
-| ss_cold_hv | -18.5 / -18.5 / -18.5 | -32 / -32 | 13.5 | 13.5 | 1.71 | 1 | 0.63 |
+| ss_cold_hv | -20.5 / -18.5 / -18.5 | -32 / -32 | 11.5 | 53.2 | 1.71 | 1 | 0.63 |
+| ff_cold_hv | -19.0 / -17.0 / -17.5 | -26 / -26 | 7.0 | 48.7 | 0.94 | 1 | 0.94 |
+| ff_cold_highrc | -21.0 / -19.5 / -19.5 | -31 / -31 | 10.0 | 46.8 | 1.59 | 1 | 0.70 |
 | ff_hot_lv | -18.5 / -16.5 / -16.5 | -25 / -25 | 6.5 | 40.8 | 0.94 | 1 | 1.00 |
-| ff_cold_hv | -17.5 / -17.5 / -17.5 | -26 / -26 | 8.5 | 27.7 | 0.94 | 1 | 0.94 |
 | ss_cold_lowrc | -17.5 / -16.0 / -15.5 | -25 / -25 | 7.5 | 55.4 | 0.99 | 1 | 0.68 |
 | ss_hot_lowrc | -17.5 / -16.0 / -16.0 | -26 / -26 | 8.5 | 17.6 | 1.16 | 1 | 0.91 |
-| ff_hot_highrc | -20.0 / -19.5 / -19.5 | -30 / -30 | 10.0 | 52.1 | 1.79 | 1 | 0.85 |
-| ff_cold_highrc | -19.5 / -19.5 / -19.5 | -31 / -31 | 11.5 | 22.2 | 1.59 | 1 | 0.70 |
+| ff_hot_highrc | -21.0 / -19.0 / -19.5 | -30 / -30 | 9.0 | 53.0 | 1.79 | 1 | 0.85 |
 
 At every crossing nothing trips at -22 dBm, the release stands 6.5 dB or more under the trip, the
 pad engages within 56 ns, and two tones 10 MHz apart at -18 and -24 dBm each make one pad
-transition. One row is missed, and listed here rather than kept as a row of the project's
-configuration:
+transition. The trip misses its project rows at four crossings, listed here and in signoff/pending:
 
-- sense_trip_high at ss_cold_lowrc: -15.5 dBm above the pad's edge against the aim of -16 dBm (the
-  trip within 2 dB of -18 dBm). Low resistors and capacitors with slow devices lower the tap's ratio
-  and the preamplifier's gain (*Design failures*, entry 62). The trip still sits under the level at
-  which the output stops rising (about -13 dBm at ss_cold), so the map's rows are not at risk there.
+- sense_trip_low (-20 dBm) at VCTL = VDD: -20.5 dBm at ss_cold_hv, -21.0 dBm at ff_cold_highrc and
+  at ff_hot_highrc. At maximum gain the core's input match is best, so RFIN carries the most
+  voltage per unit of available power and the sense trips lowest (design review Y2: the trip moves
+  1 to 2 dB with VCTL). At the two 1.98 V, -40 C pairings the old detector had held the macro at
+  minimum gain, so the crossing runs before it did not see this.
+- sense_trip_high (-16 dBm) at ss_cold_lowrc: -15.5 dBm above the pad's edge. Low resistors and
+  capacitors with slow devices lower the tap's ratio and the preamplifier's gain (*Design
+  failures*, entry 62). The trip still sits under the level at which the output stops rising (about
+  -13 dBm at ss_cold).
 
 The hold is shortest at the fast corners with high supply or low resistors (0.94 us).
+
+## The bias-live detector
+
+The live bench (S21 at maximum gain and LIVE with the bias running, at 1.62, 1.8 and 1.98 V and
+-40, 27 and 105 C each, and LIVEB over 20 fixed-seed mismatch samples at 1.98 V, -40 and 27 C) was
+run at every crossing too: S21 20.10 dB or more, LIVE at the supply everywhere, LIVEB 0.026 of the
+supply or less in every sample.

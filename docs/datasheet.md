@@ -131,13 +131,16 @@ The locked corners span VDD 1.62 to 1.98 V and -40 to 105 C.
 <!-- end conditions -->
 
 The pairings that the locked corners leave out (slow devices at 1.98 V, fast devices at 1.62 V,
-and the resistor and capacitor corners crossed with both) were run once with the sp, tracker,
-startup and stab benches, on commit 81a7c11 (2026-12-23): before the tracker's degeneration
-went to 99 kohm and before the extra gate contacts of M1 and M2, and not repeated since. At 1.98 V
-and -40 C the macro as it stands stays at minimum gain, because the tracker's bias-live detector
-holds VG at VDD; the crossing tables predate that detector. The -10 dB S11 stretch row was missed
-at ff_hot with high resistors and capacitors, -9.61 dB (*Crossings*). No noise, twotone, func or
-power bench was run at those pairings.
+and the resistor and capacitor corners crossed with both) were run with the sp, noise, tracker,
+startup, stab, twotone, func, wake, live and sense benches on commit f161ca2 (2026-12-24,
+*Crossings*). Every locked row those benches print is met at every pairing: at 1.98 V and -40 C
+S21 at maximum gain is 21.97 to 24.13 dB and the noise figure 3.00 to 3.04 dB. Not met or not
+measured there: the -10 dB S11 stretch row at ff_hot with high resistors and capacitors (-9.07 dB);
+one of ten mismatch samples of the sp bench at ss_cold_hv, whose operating point did not converge;
+three two-tone runs refused by their IM3 slope (minimum gain at slow devices with low resistors and
+capacitors, maximum gain at ff_hot with high ones); and the level sense's trip, which falls to -20.5
+to -21.0 dBm at VCTL = VDD at three pairings and rises to -15.5 dBm above the pad's edge at one,
+outside the project's -20 to -16 dBm. No power bench was run at those pairings.
 
 ## Results against the specification
 

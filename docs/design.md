@@ -288,7 +288,9 @@ the worse IM3 side, at VCTL = k/8 of the supply. At each point the deck reads th
 (one AC point at 1 GHz) and sets the higher level so that the output carries -20 dBm per tone, and
 a second 10 dB lower for the slopes. The higher level is capped at -27 dBm per tone, so that two
 tones, whose peaks stand 6 dB over one tone's, stay under the level sense's -18 dBm trip
-(-27 + 6 = -21 dBm: 3 dB under the -18 dBm aim, 1 dB under the lowest trip met, -20 dBm at the crossing ff_hot_highrc), wherever the input attenuator is
+(-27 + 6 = -21 dBm: 3 dB under the -18 dBm aim and 1.5 dB under the lowest trip at the locked
+corners, -19.5 dBm at tt; level with the lowest trip at the crossings, -21.0 dBm at VCTL = VDD at
+ff_cold_highrc and ff_hot_highrc, run of f161ca2), wherever the input attenuator is
 not fully in (N1 at 0.85 of the supply or above and N2 at 0.15 or below), and at -10 dBm where
 it is. No point is refused for its slope. From the sign-off run of commit 257c001 (2026-12-23,
 extracted core, 10 ps steps), IIP3 at the higher / lower level and the IM3 slope (990 MHz side);
@@ -527,8 +529,10 @@ apart at -18 and -24 dBm each for 1 us:
 
 The engage time runs from the start of the tripping level, the slowest case, since that level
 barely exceeds the threshold; from 100 ns of -10 dBm the pad is in after 4.4 to 10.5 ns. Every row
-of the sense holds at every corner; at the crossings the trip spreads to -20 to -15.5 dBm, half a
-dB over the aim's upper edge at ss_cold_lowrc (*Crossings*, *The level sense at the crossings*).
+of the sense holds at every corner; at the crossings (run of f161ca2) the trip spreads to -21.0 to
+-15.5 dBm: 1 dB under the aim's lower edge at VCTL = VDD at ff_cold_highrc and ff_hot_highrc (0.5 dB
+at ss_cold_hv), and half a dB over its upper edge at ss_cold_lowrc (*Crossings*, *The level
+sense*).
 The sense draws 0.51 to 1.16 mA, 1.44 mW at tt.
 
 Ten fixed-seed mismatch samples at tt (`signoff sim` of the sense bench with a scratch
