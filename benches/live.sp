@@ -1,7 +1,8 @@
 placid_gain live: the tracker's bias-live detector and the maximum gain it frees, whole macro at DC and 1 GHz
 * The whole macro on the datasheet's board, EN high, VCTL = vdd. The operating point is the DC
-* solution with the bias steered to its running state (the board's nodeset); the detector has no
-* memory (LIVEB is a ratioed node and MLI1/MLI2 an inverter), so the DC solution is where it rests.
+* solution with the bias steered to its running state (the board's nodeset); at DC the detector is
+* a ratio of two bias currents into LIVEB and an inverter, with no latch (CLB only delays LIVE), so
+* the DC solution is where it rests.
 * Printed: LIVE as a fraction of the on-chip supply, VG less VREP (zero once MCG lets go and MS and
 * MD hold VG at the replica), the bias's VBN, and S21 at 1 GHz, port to port.
 .include ../spice/placid_gain.spice

@@ -38,6 +38,31 @@ def record(path, case, vg_drift=0.0):
     write_raw(path, [{"name": "Transient Analysis", "variables": variables, "rows": np.column_stack([time] + columns)}])
 
 
+def pulse_record(path, over_db=0.0, live_fall_ns=5.0, before_db=0.0):
+    """1.8 us at VCTL = 0: EN rises at 50 ns, falls at 700 ns and rises again at 706 ns; LIVE is
+    high from 300 ns, falls live_fall_ns after EN and rises again at 1000 ns; the output sits at
+    OVER's settled level, before_db off it before the pulse, over_db above it from 750 to 800 ns
+    and dips 10 dB from 710 to 740 ns."""
+    time = np.arange(0, 1.8e-6 + 1e-13, 20e-12)
+    settled = OVER["settled"]
+    level = np.full_like(time, settled - 12.0)
+    level[time >= 300e-9 - 1e-15] = settled + before_db
+    level[time >= 700e-9 - 1e-15] = settled
+    level[(time >= 710e-9 - 1e-15) & (time < 740e-9 - 1e-15)] = settled - 10.0
+    level[(time >= 750e-9 - 1e-15) & (time < 800e-9 - 1e-15)] = settled + over_db
+    out = np.sqrt(2 * 50 * 1e-3 * 10 ** (level / 10)) * np.cos(2 * np.pi * 1e9 * time)
+    en = SUPPLY * (np.clip((time - 50e-9) / 1e-9, 0, 1) - np.clip((time - 700e-9) / 1e-9, 0, 1)
+                   + np.clip((time - 706e-9) / 1e-9, 0, 1))
+    live_fall = 700e-9 + live_fall_ns * 1e-9
+    live = SUPPLY * (np.clip((time - 300e-9) / 1e-9, 0, 1) - np.clip((time - live_fall) / 1e-9, 0, 1)
+                     + np.clip((time - 1000e-9) / 1e-9, 0, 1))
+    flat = np.ones_like(time)
+    columns = [out + VSS_V, VSS_V * flat, SUPPLY * flat, en, live + VSS_V, OVER["vg"] * flat + VSS_V,
+               1.79 * flat + VSS_V, 0.004 * flat + VSS_V, 0.0004 * flat + VSS_V]
+    variables = [("time", "time")] + [(name, "voltage") for name in NAMES]
+    write_raw(path, [{"name": "Transient Analysis", "variables": variables, "rows": np.column_stack([time] + columns)}])
+
+
 def run_post(folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env=env, timeout=120)
@@ -52,6 +77,7 @@ def figures(stdout):
 def test_the_worst_end_in_either_order(tmp_path, first, second):
     record(tmp_path / "wake_0.raw", first)
     record(tmp_path / "wake_1.raw", second)
+    pulse_record(tmp_path / "wake_2.raw")
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
@@ -97,3 +123,35 @@ def test_truncated_record_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 2
     assert "wake_overshoot_db" not in result.stdout
+
+
+@pytest.mark.parametrize("over_db, expected", [(0.0, 0.0), (8.0, 8.0)])
+def test_pulse_overshoot_and_live(tmp_path, over_db, expected):
+    record(tmp_path / "wake_0.raw", OVER)
+    record(tmp_path / "wake_1.raw", UNDER)
+    pulse_record(tmp_path / "wake_2.raw", over_db=over_db, live_fall_ns=5.0)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["wake_pulse_settled_dbm"] == pytest.approx(OVER["settled"], abs=0.01)
+    assert values["wake_pulse_overshoot_db"] == pytest.approx(expected, abs=0.02)
+    assert values["wake_pulse_live_fall_ns"] == pytest.approx(5.0, abs=0.1)
+
+
+def test_pulse_state_not_regained_fails(tmp_path):
+    record(tmp_path / "wake_0.raw", OVER)
+    record(tmp_path / "wake_1.raw", UNDER)
+    pulse_record(tmp_path / "wake_2.raw", before_db=0.5)
+    result = run_post(tmp_path)
+    assert result.returncode == 2
+    assert "before the pulse" in result.stderr
+    assert "wake_pulse_overshoot_db" not in result.stdout
+
+
+def test_missing_pulse_record_fails(tmp_path):
+    record(tmp_path / "wake_0.raw", OVER)
+    record(tmp_path / "wake_1.raw", UNDER)
+    result = run_post(tmp_path)
+    assert result.returncode == 2
+    assert "wake_2.raw" in result.stderr
+    assert "wake_pulse_overshoot_db" not in result.stdout

@@ -157,13 +157,15 @@ C {lab_pin.sym} 420 570 0 1 {name=l85 lab=MDS}
 C {lab_pin.sym} 380 600 0 0 {name=l86 lab=LIVE}
 C {lab_pin.sym} 420 630 0 1 {name=l87 lab=VREP}
 C {lab_pin.sym} 420 600 0 1 {name=l88 lab=VREP}
-T {MLN, MLP, MLD, CLB, MLI1, MLI2: LIVE rises once MLN, a half copy of the release comparator's tail MTA
+T {MLN, MLP, MLD, MLR, CLB, MLI1, MLI2: LIVE rises once MLN, a half copy of the release comparator's tail MTA
 (2.5/4 from VBN, 3.2 to 5.6 uA running), outweighs MLP, three copies of MPS (1.5/8 from VBP, 0.9 to 1.7 uA):
 a ratio of bias currents, 2.8 to 3.9 over supply, temperature and corners, so LIVE follows the bias, not VDD
-or T. VBN lags VBP as the bias starts and the long tails come on last; CLB (0.2 pF) then makes MLN's net
-current slew LIVEB for a further 40 to 70 ns, so LIVE rises after the comparator (MTA and MTB against one MPS,
-11 to 1) has pulled GS down and MS cannot drag VG toward VREP. MLD (0.42/8, gate on VBN) holds LIVEB at VDD
-while VBN is low (EN low, or a bias that has not started) and gives way to under 0.33 uA once VBN is up} 700 380 0 0 0.2 0.2 {}
+or T. VBN lags VBP as the bias starts and the long tails come on last; CLB (0.2 pF, to VDD so that LIVEB
+rides up with a supply ramp) then makes MLN's net current slew LIVEB for a further 50 to 70 ns, so LIVE rises
+after the comparator (MTA and MTB against one MPS, 11 to 1) has pulled GS down and MS cannot drag VG toward
+VREP. MLR (1/0.15, gate EN) resets LIVEB to VDD within 10 ns of EN falling, so a short EN-low pulse cannot
+leave MSE closed while MCS lifts GS. MLD (0.42/8, gate on VBN) holds LIVEB at VDD while VBN is low with EN
+high (a bias that has not started) and gives way to under 0.33 uA once VBN is up} 700 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MLN L=4 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l89 lab=LIVEB}
 C {lab_pin.sym} 780 600 0 0 {name=l90 lab=VBN}
@@ -191,4 +193,9 @@ C {lab_pin.sym} 1020 930 0 1 {name=l107 lab=LIVEB}
 C {lab_pin.sym} 1020 900 0 1 {name=l108 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CLB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 1 {name=l109 lab=LIVEB}
-C {lab_pin.sym} 1200 930 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 1200 930 0 1 {name=l110 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 900 0 0 {name=MLR L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 870 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 1380 900 0 0 {name=l112 lab=EN}
+C {lab_pin.sym} 1420 930 0 1 {name=l113 lab=LIVEB}
+C {lab_pin.sym} 1420 900 0 1 {name=l114 lab=VDD}

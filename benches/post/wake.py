@@ -5,9 +5,10 @@ import numpy as np
 from placid_meas.bench import figure, run_dir
 from placid_meas.cli import main
 from placid_meas.control import pad_state
+from placid_meas.errors import MeasureError
 from placid_meas.raw import read_plot
 from placid_meas.settle import crossing_time, window_settle
-from placid_meas.wake import WINDOW_S, wake, window_powers
+from placid_meas.wake import WINDOW_S, mean_dbm, wake, window_powers
 
 F0 = 1e9
 PERIOD = 1 / F0
@@ -71,12 +72,57 @@ def report_end(end, record):
     return result
 
 
+# the EN-low pulse on the running macro at VCTL = 0 V: its record, and the window before the pulse
+# against which the output must also agree (the same state)
+PULSE = "wake_2.raw"
+BEFORE_S = 100e-9
+
+
+def report_pulse(record):
+    """The output around a short EN-low pulse: the largest 10 ns window from the pulse on against
+    the settled output (the last 100 ns, checked against 100 ns from 200 ns before the end, and
+    against the 100 ns before the pulse), and how long after EN falls LIVE falls through half
+    the supply."""
+    time = record["time"]
+    half = 0.5 * record["supply"]
+    t_enable = crossing_time(time, record["en"], half, rising=True)
+    t_fall = crossing_time(time, record["en"], half, rising=False, after=t_enable)
+    t_back = crossing_time(time, record["en"], half, rising=True, after=t_fall)
+    starts, powers = window_powers(time, record["out"], F0, WINDOW_S)
+    print(f"wake pulse: EN falls through half the supply at {1e9 * t_fall:.2f} ns and rises at "
+          f"{1e9 * t_back:.2f} ns; 1 GHz output (dBm) in {1e9 * WINDOW_S:g} ns windows from their start (ns)")
+    for start, power in zip(starts, powers):
+        print(f"wake pulse: {1e9 * start:6.0f} {power:8.3f}")
+    late_from = starts[-LATE - APART]
+    late_to = starts[-1] + WINDOW_S
+    for name, label, tolerance in NODES:
+        window_settle(time, record[name], late_from, late_to, PERIOD).require(f"{label} after the pulse", tolerance)
+    settled = mean_dbm(powers[-LATE:])
+    earlier = mean_dbm(powers[-LATE - APART:-APART])
+    before = mean_dbm(powers[(starts >= t_fall - BEFORE_S - WINDOW_S) & (starts + WINDOW_S <= t_fall)])
+    for label, level in (("200 ns before the end", earlier), ("before the pulse", before)):
+        if not abs(level - settled) <= AGREE_DB:
+            raise MeasureError(f"pulse: the output {label}, {level:.3f} dBm, is not the settled "
+                               f"{settled:.3f} dBm within {AGREE_DB} dB")
+    after = powers[starts + WINDOW_S > t_fall]
+    overshoot = max(0.0, float(np.max(after)) - settled)
+    figure("wake_pulse_settled_dbm", settled, digits=3)
+    figure("wake_pulse_overshoot_db", overshoot, digits=3)
+    try:
+        live_low = crossing_time(time, record["live"], half, rising=False, after=t_fall)
+    except MeasureError:
+        print("wake pulse: LIVE does not fall through half the supply after EN falls")
+        return
+    figure("wake_pulse_live_fall_ns", 1e9 * (live_low - t_fall), digits=3)
+
+
 @main
 def report():
     folder = run_dir()
     results = {end: report_end(end, read_end(folder / name)) for end, name in ENDS.items()}
     figure("wake_overshoot_db", max(result.overshoot_db for result in results.values()), digits=3)
     figure("wake_settle_us", 1e6 * max(result.settle for result in results.values()), digits=4)
+    report_pulse(read_end(folder / PULSE))
 
 
 if __name__ == "__main__":
