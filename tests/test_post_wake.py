@@ -107,12 +107,17 @@ def test_a_node_still_moving_fails(tmp_path):
     assert "wake_overshoot_db" not in result.stdout
 
 
-def test_missing_end_fails(tmp_path):
-    record(tmp_path / "wake_0.raw", OVER)
+@pytest.mark.parametrize("written, missing, withheld", [
+    (("wake_0.raw",), "wake_1.raw", "wake_overshoot_db"),
+    (("wake_0.raw", "wake_1.raw"), "wake_2.raw", "wake_pulse_overshoot_db"),
+])
+def test_missing_record_fails(tmp_path, written, missing, withheld):
+    for name, case in zip(written, (OVER, UNDER)):
+        record(tmp_path / name, case)
     result = run_post(tmp_path)
     assert result.returncode == 2
-    assert "wake_1.raw" in result.stderr
-    assert "wake_overshoot_db" not in result.stdout
+    assert missing in result.stderr
+    assert withheld not in result.stdout
 
 
 def test_truncated_record_fails(tmp_path):
@@ -125,12 +130,17 @@ def test_truncated_record_fails(tmp_path):
     assert "wake_overshoot_db" not in result.stdout
 
 
+def post_with_pulse(folder, **pulse):
+    """Both ends' records (VCTL = 0 over, VCTL = VDD under), the pulse record, and the post's run"""
+    record(folder / "wake_0.raw", OVER)
+    record(folder / "wake_1.raw", UNDER)
+    pulse_record(folder / "wake_2.raw", **pulse)
+    return run_post(folder)
+
+
 @pytest.mark.parametrize("over_db, expected", [(0.0, 0.0), (8.0, 8.0)])
 def test_pulse_overshoot_and_live(tmp_path, over_db, expected):
-    record(tmp_path / "wake_0.raw", OVER)
-    record(tmp_path / "wake_1.raw", UNDER)
-    pulse_record(tmp_path / "wake_2.raw", over_db=over_db, live_fall_ns=5.0)
-    result = run_post(tmp_path)
+    result = post_with_pulse(tmp_path, over_db=over_db, live_fall_ns=5.0)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["wake_pulse_settled_dbm"] == pytest.approx(OVER["settled"], abs=0.01)
@@ -139,19 +149,7 @@ def test_pulse_overshoot_and_live(tmp_path, over_db, expected):
 
 
 def test_pulse_state_not_regained_fails(tmp_path):
-    record(tmp_path / "wake_0.raw", OVER)
-    record(tmp_path / "wake_1.raw", UNDER)
-    pulse_record(tmp_path / "wake_2.raw", before_db=0.5)
-    result = run_post(tmp_path)
+    result = post_with_pulse(tmp_path, before_db=0.5)
     assert result.returncode == 2
     assert "before the pulse" in result.stderr
-    assert "wake_pulse_overshoot_db" not in result.stdout
-
-
-def test_missing_pulse_record_fails(tmp_path):
-    record(tmp_path / "wake_0.raw", OVER)
-    record(tmp_path / "wake_1.raw", UNDER)
-    result = run_post(tmp_path)
-    assert result.returncode == 2
-    assert "wake_2.raw" in result.stderr
     assert "wake_pulse_overshoot_db" not in result.stdout

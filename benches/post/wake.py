@@ -36,39 +36,45 @@ def read_end(path):
     return record
 
 
+def print_windows(tag, event, starts, powers):
+    """The window trace, before any check can refuse it"""
+    print(f"wake {tag}: {event}; 1 GHz output (dBm) in {1e9 * WINDOW_S:g} ns windows from their start (ns)")
+    for start, power in zip(starts, powers):
+        print(f"wake {tag}: {1e9 * start:6.0f} {power:8.3f}")
+
+
+def settled_nodes(record, starts, where):
+    """Every slow node settled over the late windows: their means by name"""
+    late_from = starts[-LATE - APART]
+    late_to = starts[-1] + WINDOW_S
+    means = {}
+    for name, label, tolerance in NODES:
+        reading = window_settle(record["time"], record[name], late_from, late_to, PERIOD)
+        reading.require(f"{label} {where}", tolerance)
+        means[name] = reading.mean
+    return means
+
+
 def report_end(end, record):
     time = record["time"]
     t_enable = crossing_time(time, record["en"], 0.5 * record["supply"], rising=True)
     starts, powers = window_powers(time, record["out"], F0, WINDOW_S)
-
-    # the window trace, before any check can refuse it
-    print(f"wake {end}: EN rises through half the supply at {1e9 * t_enable:.2f} ns; "
-          f"1 GHz output (dBm) in {1e9 * WINDOW_S:g} ns windows from their start (ns)")
-    for start, power in zip(starts, powers):
-        print(f"wake {end}: {1e9 * start:6.0f} {power:8.3f}")
-
-    # every slow node settled over the late windows
-    late_from = starts[-LATE - APART]
-    late_to = starts[-1] + WINDOW_S
-    settled_nodes = {}
-    for name, label, tolerance in NODES:
-        reading = window_settle(time, record[name], late_from, late_to, PERIOD)
-        reading.require(f"{label} at {end}", tolerance)
-        settled_nodes[name] = reading.mean
+    print_windows(end, f"EN rises through half the supply at {1e9 * t_enable:.2f} ns", starts, powers)
+    nodes = settled_nodes(record, starts, f"at {end}")
 
     result = wake(starts, powers, t_enable, WINDOW_S, LATE, APART, BAND_DB, AGREE_DB)
-    pad = pad_state(settled_nodes["xdut.n1"], settled_nodes["xdut.n2"], record["supply"])
+    pad = pad_state(nodes["xdut.n1"], nodes["xdut.n2"], record["supply"])
     print(f"wake {end}: settled {result.settled_dbm:.3f} dBm (from {1e9 * starts[-LATE]:g} ns), "
-          f"{result.earlier_dbm:.3f} dBm from {1e9 * late_from:g} ns; largest window from "
-          f"{1e9 * result.peak_start:g} ns; pad {pad}, timer {settled_nodes['xdut.xls.tmr']:.4f} V")
+          f"{result.earlier_dbm:.3f} dBm from {1e9 * starts[-LATE - APART]:g} ns; largest window from "
+          f"{1e9 * result.peak_start:g} ns; pad {pad}, timer {nodes['xdut.xls.tmr']:.4f} V")
     live = crossing_time(time, record["live"], 0.5 * record["supply"], rising=True, after=t_enable)
     figure(f"wake_settled_{end}_dbm", result.settled_dbm, digits=3)
     figure(f"wake_overshoot_{end}_db", result.overshoot_db, digits=3)
     figure(f"wake_settle_{end}_us", 1e6 * result.settle, digits=4)
     figure(f"wake_live_{end}_us", 1e6 * (live - t_enable), digits=4)
-    figure(f"wake_vg_{end}_v", settled_nodes["xdut.vg"], digits=4)
-    figure(f"wake_n1_{end}_v", settled_nodes["xdut.n1"], digits=4)
-    figure(f"wake_n2_{end}_v", settled_nodes["xdut.n2"], digits=4)
+    figure(f"wake_vg_{end}_v", nodes["xdut.vg"], digits=4)
+    figure(f"wake_n1_{end}_v", nodes["xdut.n1"], digits=4)
+    figure(f"wake_n2_{end}_v", nodes["xdut.n2"], digits=4)
     return result
 
 
@@ -89,14 +95,9 @@ def report_pulse(record):
     t_fall = crossing_time(time, record["en"], half, rising=False, after=t_enable)
     t_back = crossing_time(time, record["en"], half, rising=True, after=t_fall)
     starts, powers = window_powers(time, record["out"], F0, WINDOW_S)
-    print(f"wake pulse: EN falls through half the supply at {1e9 * t_fall:.2f} ns and rises at "
-          f"{1e9 * t_back:.2f} ns; 1 GHz output (dBm) in {1e9 * WINDOW_S:g} ns windows from their start (ns)")
-    for start, power in zip(starts, powers):
-        print(f"wake pulse: {1e9 * start:6.0f} {power:8.3f}")
-    late_from = starts[-LATE - APART]
-    late_to = starts[-1] + WINDOW_S
-    for name, label, tolerance in NODES:
-        window_settle(time, record[name], late_from, late_to, PERIOD).require(f"{label} after the pulse", tolerance)
+    print_windows("pulse", f"EN falls through half the supply at {1e9 * t_fall:.2f} ns and rises at "
+                  f"{1e9 * t_back:.2f} ns", starts, powers)
+    settled_nodes(record, starts, "after the pulse")
     settled = mean_dbm(powers[-LATE:])
     earlier = mean_dbm(powers[-LATE - APART:-APART])
     before = mean_dbm(powers[(starts >= t_fall - BEFORE_S - WINDOW_S) & (starts + WINDOW_S <= t_fall)])
