@@ -63,7 +63,7 @@ long small-signal and two-tone records run on it. The datasheet is docs/datashee
 ## Results
 
 Every locked row at each corner, from `signoff run signoff/placid_gain.toml` (signoff 1.6c) of
-2026-12-24 on commit f161ca2, the sign-off run from which the datasheet, the design notes' wake
+2026-12-24 on commit 1c49498, the sign-off run from which the datasheet, the design notes' wake
 table and the review rows of that run were made (the model cards, long records and full maps stay
 those of the run of commit 257c001, which they name). Verdict OPEN: every row is met at every corner, and what is open is one planted fault that no longer
 catches anything (below, and *What is open*). Every row was simulated with the drawn core extracted
@@ -82,22 +82,22 @@ locked limits and with the project's own rows of signoff/placid_gain.toml.
 |---|---|---|---|---|---|---|---|
 | s21_max | min 10 dB | 22.7 | 22.75 | 21.36 | 20.82 | core extracted | met |
 | gain_range | min 12 dB | 40.15 | 38.06 | 36.13 | 39.57 | core extracted | met |
-| s11 | max -8 dB | -13.16 | -11.74 | -8.775 | -12.63 | core extracted | met |
-| nf_max | max 6 dB | 3.898 | 3.247 | 5.112 | 4.799 | core extracted | met |
-| iip3_rise | min 6 dB | 22.07 | 22.91 | 19.88 | 21.69 | core extracted | met |
+| s11 | max -8 dB | -13.16 | -11.74 | -8.777 | -12.63 | core extracted | met |
+| nf_max | max 6 dB | 3.898 | 3.248 | 5.113 | 4.799 | core extracted | met |
+| iip3_rise | min 6 dB | 22.07 | 22.91 | 19.89 | 21.69 | core extracted | met |
 | power | max 35 mW | 30.86 | - | - | - | core extracted | met |
-| s11_stretch | max -10 dB | -13.16 | -11.74 | -8.775 (missed) | -12.63 | core extracted | stretch, missed |
-| nf_slope_stretch | max 1.0 dB/dB | 0.7831 | 0.8345 | 0.8564 | 0.9652 | core extracted | stretch, met |
-| stability_k | min 1.0  | 2.496 | 2.006 | 1.889 | 3.517 | core extracted | met |
+| s11_stretch | max -10 dB | -13.16 | -11.74 | -8.777 (missed) | -12.63 | core extracted | stretch, missed |
+| nf_slope_stretch | max 1.0 dB/dB | 0.7831 | 0.8344 | 0.8564 | 0.9652 | core extracted | stretch, met |
+| stability_k | min 1.0  | 2.502 | 2.008 | 1.891 | 3.527 | core extracted | met |
 | stability_delta | max 1.0  | 0.9845 | 0.9766 | 0.9741 | 0.9841 | core extracted | met |
 | startup_alive | min 10 uA | 76.09 | 49.6 | 67.07 | 108.3 | core extracted | met |
 | startup_agree | max 2 % | 0 | 0 | 0 | 0 | core extracted | met |
 | tracker_ceiling | max 0.1 V | 0.0361 | 0.018 | 0.028 | 0.059 | core extracted | met |
 | function_typical | min 10 dB | 22.82 | - | - | - | core extracted | met |
 | function_range | min 12 dB | 40.26 | 38.03 | 36.47 | 39.84 | core extracted | met |
-| s21_max_mismatch (10 samples) | min 10 dB | 22.64 | - | - | - | core extracted | met |
-| s11_mismatch (10 samples) | max -8 dB | -13.13 | - | - | - | core extracted | met |
-| model_agreement | max 1.0 dB | 0.454 | 0.354 | 0.289 | 0.325 | model vs core extracted | met |
+| s21_max_mismatch (10 samples) | min 10 dB | 22.51 | - | - | - | core extracted | met |
+| s11_mismatch (10 samples) | max -8 dB | -13.02 | - | - | - | core extracted | met |
+| model_agreement | max 1.0 dB | 0.453 | 0.355 | 0.29 | 0.325 | model vs core extracted | met |
 
 A dash is a corner that the row does not name (power and function_typical are typical-only, the
 mismatch rows run 10 fixed-seed samples at tt). The IIP3 rise is 1.1 to 2.4 dB lower than before
@@ -107,12 +107,13 @@ against 8.87 dBm; `tools/iip3_contributors.py` on this run's twotone bench). The
 includes the sense's 0.8 mA at tt. The project's own rows, which the specification does not hold
 but a user of the macro needs (power-down at any control voltage, the match over the whole control
 range, strong signals at minimum gain and over the whole control range, the level sense, the
-wake-up and the tracker's bias-live detector over supply and temperature), from the same run:
+wake-up, a short EN-low pulse on the running macro and the tracker's bias-live detector over supply
+and temperature), from the same run:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | result |
 |---|---|---|---|---|---|---|---|
-| idd_off | max 1 uA | 0.002802 | 0.000254 | 0.01377 | 0.3555 | core extracted | met |
-| s11_control | max -8 dB | -12.1 | -10.55 | -8.241 | -12.63 | core extracted | met |
+| idd_off | max 1 uA | 0.004599 | 0.000256 | 0.01485 | 0.3577 | core extracted | met |
+| s11_control | max -8 dB | -12.1 | -10.55 | -8.242 | -12.63 | core extracted | met |
 | min_gain_output_rises | min 0 dB | 1.743 | 1.425 | 1.677 | 1.884 | core extracted | met |
 | p1db_min | min -10 dBm | 0 | -1.92 | 0 | 0 | core extracted | met |
 | map_out_sag | max 1 dB | 0 | 0 | 0 | 0 | core extracted | met |
@@ -120,12 +121,13 @@ wake-up and the tracker's bias-live detector over supply and temperature), from 
 | sense_trip_high | max -16 dBm | -18 | -17 | -17.5 | -17 | core extracted | met |
 | sense_trip_low | min -20 dBm | -19.5 | -19 | -19 | -19 | core extracted | met |
 | sense_hysteresis | min 5 dB | 8.5 | 10 | 11 | 7 | core extracted | met |
-| sense_engage | max 100 ns | 35.9 | 35.6 | 54.4 | 45.1 | core extracted | met |
+| sense_engage | max 100 ns | 35.9 | 35.6 | 54.4 | 45.2 | core extracted | met |
 | sense_two_tones | max 1  | 1 | 1 | 1 | 1 | core extracted | met |
-| wake_overshoot | max 1 dB | 0 | 0.011 | 0 | 0 | core extracted | met |
+| wake_overshoot | max 1 dB | 0.001 | 0.011 | 0 | 0 | core extracted | met |
 | live_s21_max (worst over temp -40 to 105, vdd 1.62 to 1.98) | min 10 dB | 21.66 | 21.68 | 21.68 | 20.36 | core extracted | met |
 | live_high (worst over temp -40 to 105, vdd 1.62 to 1.98) | min 0.9  | 1 | 1 | 1 | 1 | core extracted | met |
-| live_margin_mismatch (20 samples) (worst over temp -40 to 27, vdd 1.98) | max 0.25  | 0.02404 | - | - | - | core extracted | met |
+| live_margin_mismatch (20 samples) (worst over temp -40 to 27, vdd 1.98) | max 0.25  | 0.02408 | - | - | - | core extracted | met |
+| en_pulse_overshoot | max 1 dB | 0 | 0 | 0 | 0 | core extracted | met |
 
 A p1db_min of 0 dBm is a lower bound: the sweep stops at 0 dBm without compressing 1 dB there.
 The live rows run the whole macro at DC and 1 GHz at every crossing of 1.62, 1.8 and 1.98 V with
@@ -222,9 +224,9 @@ corner and card; a failed run still writes its record, states why, and the targe
 
 ## What is open
 
-`signoff/pending` holds six rows: the planted fault tracker_en_switch, which the wake at minimum
+`signoff/pending` holds seven rows: the planted fault tracker_en_switch, which the wake at minimum
 gain made harmless (above), two sags that the full large-signal map finds between the CI map
-bench's points, and three findings at the crossings (below). Every locked row and every project
+bench's points, and four findings at the crossings (below). Every locked row and every project
 row is met at every locked corner, and no
 part of the specification is left unbuilt. There is no logic in this macro: EN drives transistor
 switches in bias_cgm, the tracker, the attenuator and the level sense, so there is no RTL, no
@@ -249,12 +251,13 @@ OpenROAD flow and no logic fault. What the figures leave open:
   the corners (5 mV steps across the edge, sp bench). A level loop must treat the step as a range
   change until the pad is segmented; the level sense engages the pad by the input's level anyway,
   from about -18 dBm, at any VCTL.
-- At the crossings of docs/crossings.md (benches run outside CI on commit f161ca2) three things
-  are not met or not measured, each a row of signoff/pending: the level sense trips at -20.5 to
-  -21.0 dBm at VCTL = VDD at three crossings (against -20 dBm) and at -15.5 dBm above the pad's edge
-  at one (against -16 dBm); the twotone bench refuses three crossings by its IM3 slope window, so
-  their IIP3 rise is not measured; and one of ten mismatch samples of the sp bench at ss_cold_hv
-  does not converge. Every locked row those benches print is met at every crossing. At the locked
+- At the crossings of docs/crossings.md (benches run outside CI on commits f161ca2 and 1c49498)
+  four things are not met or not measured, each a row of signoff/pending: the level sense trips at
+  -20.5 to -21.0 dBm at VCTL = VDD at three crossings (against -20 dBm) and at -15.5 dBm above the
+  pad's edge at one (against -16 dBm); after a 6 ns EN-low pulse the output stands 1.70 and 1.80 dB
+  over its settled level at ss_cold_hv and ff_cold_highrc (against 1 dB), while the bias restarts;
+  the twotone bench refuses three crossings by its IM3 slope window, so their IIP3 rise is not
+  measured; and one of ten mismatch samples of the sp bench at ss_cold_hv does not converge. Every locked row those benches print is met at every crossing. At the locked
   corners the sense trips at -19.5 to -17.0 dBm and holds for 1.0 to 2.0 us (0.94 us at the
   fastest crossing). Mismatch of the sense is not in CI: ten fixed-seed samples at tt (scratch
   configuration, design notes) trip at -20.0 to -16.5 dBm and all release.

@@ -17,10 +17,12 @@ same benches, cells and locked rows are judged there:
 | ff_cold_highrc | ff | 1.98 V | -40 C | high |
 
 Each figure below comes from `signoff sim crossings/crossings.toml BENCH --corner CORNER`, run on
-2026-12-24 on commit f161ca2 (the tracker's mended bias-live detector), each bench in a clone of
-its own, with the drawn core extracted and the other blocks from their schematics: sp (with its ten
-mismatch samples), noise, tracker, startup, stab, twotone, func, wake, live and sense, at every
-crossing. The sp, noise and stab figures are the worst of the four forced-sign cases of MF1's and
+2026-12-24, each bench in a clone of its own, with the drawn core extracted and the other blocks
+from their schematics, at every crossing: sp (with its ten mismatch samples), noise, tracker, stab,
+twotone and sense on commit f161ca2 (the tracker's mended bias-live detector), and startup, func,
+wake (with its EN-low pulse) and live on commit 1c49498, which adds MLR and returns CLB to VDD:
+MLR is off with EN high and CLB is a capacitor, so the two commits share every DC and small-signal
+figure. The sp, noise and stab figures are the worst of the four forced-sign cases of MF1's and
 MF2's Vds.
 
 ## Gain, match, noise, tracker, bias and stability
@@ -28,12 +30,12 @@ MF2's Vds.
 | corner | S21 max (dB) | range (dB) | S11 worst, ends / all 33 points (dB) | NF max (dB) | VG headroom (V) | VREP offset (mV) | reference (uA) | spread (%) | EN-low current (uA) | K min | abs(Delta) max | supply peak (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ss_cold_hv | 24.13 | 41.32 | -12.66 / -10.52 | 3.04 | 0.0261 | 0.71 | 58.8 | 0.0 | 0.0005 | 1.88 | 0.9778 | 10.02 |
-| ff_cold_hv | 21.97 | 41.45 | -14.66 / -13.22 | 3.03 | 0.0448 | 0.83 | 84.4 | 0.0 | 0.0023 | 3.69 | 0.9910 | 11.21 |
-| ff_cold_highrc | 22.20 | 40.28 | -11.69 / -11.66 | 3.00 | 0.0363 | 0.73 | 61.3 | 0.0 | 0.0017 | 3.01 | 0.9833 | 9.84 |
-| ff_hot_lv | 20.05 | 38.11 | -12.28 / -12.28 | 4.97 | 0.0486 | 0.61 | 95.8 | 0.0 | 0.1836 | 3.73 | 0.9869 | 10.71 |
+| ff_cold_hv | 21.97 | 41.45 | -14.66 / -13.22 | 3.03 | 0.0448 | 0.83 | 84.4 | 0.0 | 0.0068 | 3.69 | 0.9910 | 11.21 |
+| ff_cold_highrc | 22.20 | 40.28 | -11.69 / -11.66 | 3.00 | 0.0363 | 0.73 | 61.3 | 0.0 | 0.0042 | 3.01 | 0.9833 | 9.84 |
+| ff_hot_lv | 20.05 | 38.11 | -12.28 / -12.28 | 4.97 | 0.0486 | 0.61 | 95.8 | 0.0 | 0.1854 | 3.73 | 0.9869 | 10.71 |
 | ss_cold_lowrc | 22.79 | 37.74 | -16.28 / -13.42 | 3.25 | 0.0208 | 0.34 | 66.8 | 0.0 | 0.0003 | 2.42 | 0.9874 | 11.08 |
-| ss_hot_lowrc | 21.81 | 36.11 | -13.05 / -12.75 | 5.02 | 0.0323 | 0.35 | 91.3 | 0.0 | 0.0144 | 2.46 | 0.9859 | 10.82 |
-| ff_hot_highrc | 20.59 | 38.50 | -9.07 / -9.00 | 4.88 | 0.0484 | 0.96 | 77.8 | 0.0 | 0.3608 | 2.83 | 0.9759 | 10.50 |
+| ss_hot_lowrc | 21.81 | 36.11 | -13.05 / -12.75 | 5.02 | 0.0323 | 0.35 | 91.3 | 0.0 | 0.0154 | 2.46 | 0.9859 | 10.82 |
+| ff_hot_highrc | 20.59 | 38.50 | -9.07 / -9.00 | 4.88 | 0.0484 | 0.96 | 77.8 | 0.0 | 0.3654 | 2.83 | 0.9759 | 10.50 |
 
 Every locked row that the sp, noise, tracker, startup and stab benches print is met at every
 crossing, and the project's s11_control and idd_off rows too. The 1.98 V, -40 C pairings, where the
@@ -55,19 +57,27 @@ gain and a noise figure of 3.00 to 3.04 dB. Figures thinner than at the locked c
 
 ## Linearity, strong signals, function and wake-up
 
-| corner | IIP3 max gain, IM3 slope (dBm, dB/dB) | IIP3 min gain, IM3 slope (dBm, dB/dB) | rise (dB) | P1dB min gain (dBm) | output's smallest rise (dB) | gain of -40 dBm, VCTL = VDD (dB) | range (dB) | VG settled after EN (us) | wake overshoot (dB) | within 1 dB after EN (us) | LIVE after EN (us) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | -17.08, 2.84 | 6.50, 2.54 | 23.59 | -0.75 | 1.56 | 24.11 | 41.30 | 0.261 | 0.006 | 0.390 | 0.378 |
-| ff_cold_hv | -11.28, 3.07 | 9.40, 2.50 | 20.68 | 0.00 | 1.79 | 21.99 | 41.46 | 0.200 | 0.000 | 0.249 | 0.238 |
-| ff_cold_highrc | -14.47, 2.97 | 7.53, 2.62 | 22.01 | -0.12 | 1.62 | 22.21 | 40.29 | 0.243 | 0.002 | 0.359 | 0.346 |
-| ff_hot_lv | -9.20, 3.11 | 10.96, 2.54 | 20.16 | 0.00 | 1.85 | 20.32 | 38.37 | 0.219 | 0.000 | 0.260 | 0.240 |
-| ss_cold_lowrc | -14.94, 2.92 | refused (slopes 2.42, 2.40) | - | 0.00 | 1.65 | 22.78 | 37.73 | 0.272 | 0.000 | 0.390 | 0.364 |
-| ss_hot_lowrc | -10.17, 3.36 | refused (slopes 2.41, 2.37) | - | 0.00 | 1.78 | 22.10 | 36.40 | 0.290 | 0.000 | 0.309 | 0.274 |
-| ff_hot_highrc | refused (slopes 3.62, 3.59) | 10.49, 2.73 | - | 0.00 | 1.80 | 20.91 | 38.82 | 0.216 | 0.000 | 0.309 | 0.289 |
+| corner | IIP3 max gain, IM3 slope (dBm, dB/dB) | IIP3 min gain, IM3 slope (dBm, dB/dB) | rise (dB) | P1dB min gain (dBm) | output's smallest rise (dB) | gain of -40 dBm, VCTL = VDD (dB) | range (dB) | VG settled after EN (us) | wake overshoot (dB) | within 1 dB after EN (us) | LIVE after EN (us) | over after a 6 ns EN-low pulse (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | -17.08, 2.84 | 6.50, 2.54 | 23.59 | -0.75 | 1.56 | 24.11 | 41.30 | 0.360 | 0.006 | 0.390 | 0.378 | 1.698 |
+| ff_cold_hv | -11.28, 3.07 | 9.40, 2.50 | 20.68 | 0.00 | 1.79 | 21.99 | 41.46 | 0.224 | 0.000 | 0.249 | 0.238 | 0.000 |
+| ff_cold_highrc | -14.47, 2.97 | 7.53, 2.62 | 22.01 | -0.12 | 1.62 | 22.21 | 40.29 | 0.335 | 0.002 | 0.359 | 0.346 | 1.802 |
+| ff_hot_lv | -9.20, 3.11 | 10.96, 2.54 | 20.16 | 0.00 | 1.85 | 20.32 | 38.37 | 0.218 | 0.000 | 0.260 | 0.240 | 0.000 |
+| ss_cold_lowrc | -14.94, 2.92 | refused (slopes 2.42, 2.40) | - | 0.00 | 1.65 | 22.78 | 37.73 | 0.284 | 0.002 | 0.390 | 0.364 | 0.000 |
+| ss_hot_lowrc | -10.17, 3.36 | refused (slopes 2.41, 2.37) | - | 0.00 | 1.78 | 22.10 | 36.40 | 0.288 | 0.000 | 0.309 | 0.273 | 0.000 |
+| ff_hot_highrc | refused (slopes 3.62, 3.59) | 10.49, 2.73 | - | 0.00 | 1.80 | 20.91 | 38.82 | 0.275 | 0.000 | 0.309 | 0.289 | 0.824 |
 
 The IIP3 columns give each end's IM3 slope beside it. The minimum-gain output rises up to 0 dBm at
 every crossing, P1dB at minimum gain is -0.75 dBm or more, and the tone's gain, range, start-up and
-wake rows hold (wake overshoot 0.006 dB at most; LIVE 0.24 to 0.38 us after EN). Three two-tone
+wake rows hold (wake overshoot 0.006 dB at most; LIVE 0.24 to 0.38 us after EN). The project's row
+en_pulse_overshoot (1 dB) is missed at two crossings, listed in signoff/pending: after the 6 ns
+EN-low pulse the output stands 1.70 dB (ss_cold_hv) and 1.80 dB (ff_cold_highrc) over its settled
+level for a few tens of ns (0.82 dB at ff_hot_highrc, 0 elsewhere). LIVE falls 1.4 to 3.0 ns after
+EN and VG stays at VDD meanwhile; a scratch transient at ss_cold_hv (the bench's pulse record with
+the bias nodes saved) shows the bias restarting with VBN still at 0.29 V on its bypass and VBP
+undershooting to 0.457 V against 0.496 V settled for about 100 ns, so the core's current sources run
+high while the gain is at its minimum. The bias's restart after a short EN-low pulse, not the
+detector, sets this; no change has been tried for it yet. Three two-tone
 runs were refused by the bench's slope window of [2.5, 3.5] dB/dB, so signoff counts that run's rows
 (iip3_rise, min_gain_output_rises, p1db_min) as not measured there; the table prints the figures
 that the bench wrote before it refused:

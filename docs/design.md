@@ -71,7 +71,7 @@ macro wakes at minimum gain (*Power-up*):
 |---|---|---|
 | MCG | pfet 1/0.5 um, gate LIVE | VG to VDD until the bias is live; small, so that VG settles from the tracker once it is released |
 | MSE, MDE | lvt 10/0.15 um, gate LIVE, in MS's well | in series with MS and with MD's source: with VG at VDD, MS would tie VG to VREP and MD would draw about 20 uA from VG into the replica; under 200 ohm, so MD's few uA move VG by under 1 mV |
-| MLN, MLP, MLD, CLB, MLI1, MLI2 | nfet 2.5/4 um on VBN against pfet 1.5/8 um on VBP; pfet 0.42/8 um on VBN; 0.2 pF; an inverter | LIVE rises once a half copy of the release comparator's tail MTA outweighs three copies of MPS: a ratio of bias currents, 2.8 to 3.9 with the bias running over 1.62 to 1.98 V, -40 to 105 C and tt, ss, ff (3.2 to 5.6 uA against 0.9 to 1.7 uA), so LIVE follows the bias, not VDD or T; VBN lags VBP at start-up and CLB adds 50 to 70 ns (tt, ff_hot), so GS has fallen before MSE closes and MS cannot drag VG toward VREP; MLD holds LIVEB at VDD while VBN is low (EN low, or a bias that has not started) and passes under 0.33 uA once VBN is up |
+| MLN, MLP, MLD, MLR, CLB, MLI1, MLI2 | nfet 2.5/4 um on VBN against pfet 1.5/8 um on VBP; pfet 0.42/8 um on VBN; pfet 1/0.15 um, gate EN; 0.2 pF to VDD; an inverter | LIVE rises once a half copy of the release comparator's tail MTA outweighs three copies of MPS: a ratio of bias currents, 2.8 to 3.9 with the bias running over 1.62 to 1.98 V, -40 to 105 C and tt, ss, ff (3.2 to 5.6 uA against 0.9 to 1.7 uA), so LIVE follows the bias, not VDD or T; VBN lags VBP at start-up and CLB adds 50 to 70 ns (tt, ff_hot), so GS has fallen before MSE closes and MS cannot drag VG toward VREP; CLB returns to VDD so that LIVEB rides up with a ramping supply; MLR resets LIVEB when EN falls (LIVE low 1.3 to 8.6 ns after EN), so a short EN-low pulse cannot leave MSE closed while the bias restarts; MLD holds LIVEB at VDD while VBN is low with EN high (a bias that has not started) and passes under 0.33 uA once VBN is up |
 | MCS | pfet 1/0.5 um, gate EN | GS to VDD while EN is low, a defined state behind the open MSE |
 
 GS is pulled to VDD, not VSS, because with the bias off VREF rises to VDD and turns MB and MBS
@@ -127,11 +127,11 @@ the last 100 ns, checked against 100 ns from 1.2 us (0.05 dB) with VG, N1, N2 an
 timer settled over the last 300 ns; the overshoot is the largest window against it, the settling
 time runs from EN until the output stays within 1 dB. At -10 dBm the sense keeps the pad in at
 both ends, so VCTL = VDD settles at the core's maximum gain behind the pad. From the sign-off run
-of commit f161ca2 (2026-12-24), every corner:
+of commit 1c49498 (2026-12-24), every corner:
 
 | corner | end | overshoot | settling from EN | settled output | LIVE after EN | VG settled |
 |---|---|---|---|---|---|---|
-| tt | VCTL = 0 | 0.000 dB | 0.230 us | -27.536 dBm | 0.293 us | 1.7584 V |
+| tt | VCTL = 0 | 0.001 dB | 0.230 us | -27.536 dBm | 0.293 us | 1.7584 V |
 | tt | VCTL = VDD | 0.000 dB | 0.309 us | -5.779 dBm | 0.292 us | 0.7020 V |
 | ss_cold | VCTL = 0 | 0.000 dB | 0.400 us | -25.504 dBm | 0.482 us | 1.5984 V |
 | ss_cold | VCTL = VDD | 0.011 dB | 0.509 us | -6.567 dBm | 0.481 us | 0.7558 V |
@@ -142,9 +142,13 @@ of commit f161ca2 (2026-12-24), every corner:
 
 An overshoot of 0.000 dB means that no window stands above the settled output: at both ends the
 output rises from its EN-low level (-39.2 to -39.9 dBm, 29 to 30 dB under the input, over the
-corners) to its settled one from below; the one window over it, 0.011 dB at ss_cold with VCTL =
+corners) to its settled one from below; the largest window over it, 0.011 dB at ss_cold with VCTL =
 VDD, is the window just after the output's steep rise (the window from 580 ns), as VG lands on its
-value. The wake_overshoot row (1 dB) holds at every corner. The
+value. The wake_overshoot row (1 dB) holds at every corner. The same bench then drops EN for 6 ns at
+700 ns on the running macro at VCTL = 0: MLR resets LIVEB, LIVE falls 1.3 to 3.6 ns after EN, MCG
+holds VG at VDD while the bias restarts, and no window after the pulse stands over the settled
+output at any corner (row en_pulse_overshoot, 0.000 dB; at two cold, 1.98 V crossings the bias's
+restart lifts it 1.7 to 1.8 dB, *Crossings*). The
 planted fault that moves VG's power-down level back to VSS (MCG an NMOS with LIVEB as its gate,
 applied to a copy) fails it at every corner, at VCTL = 0 through maximum gain behind the pad:
 21.72 dB at tt, 18.95 at ss_cold, 18.22 at ss_hot and 21.53 at ff_hot (`signoff sim` of the wake

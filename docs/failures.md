@@ -557,7 +557,17 @@ unless an entry says the extracted core.
     comparator had pulled GS down, so MSE let MS drag VG toward VREP as the macro woke at VCTL = 0:
     wake_overshoot 19.98 dB at ff_hot and 3.78 dB at tt (`signoff sim` of the wake bench on the
     working tree, 2026-12-24). The replica without CLB still let VG dip 0.23 V at ff_hot
-    (scratch transient of the wake, no tone); CLB removed the dip.
+    (scratch transient of the wake, no tone); CLB removed the dip. A review of f161ca2 by runs
+    outside its design then broke CLB, which went to VSS: a short EN-low pulse left LIVE high for
+    86 ns (ff_hot) to 261 ns (ss_cold), since only MLD recharged CLB, so MSE stayed closed while
+    MCS lifted GS and MS pulled VG toward VREP, and the restarting bias found it there (18 to
+    21 dB over the settled output at VCTL = 0 for pulses of 3 to 20 ns); and on a 10 us supply
+    ramp with EN tied to VDD, CLB held LIVEB at VSS, so LIVE rose with the supply before the bias
+    ran (9.6 dB over at ff_hot, 13.6 dB at ss_cold with a -10 dBm tone, against 0.98 and 8.05 dB
+    before). Fix (commit 1c49498): MLR (1/0.15, gate EN) resets LIVEB when EN falls (LIVE low 1.3
+    to 8.6 ns after EN; pulses of 3 to 200 ns read 0 dB at ff_hot and ss_cold) and CLB returns to
+    VDD (the 10 us ramp reads 0.98 dB at ff_hot again). The wake bench now drops EN for 6 ns on the
+    running macro, under the row en_pulse_overshoot.
 
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now

@@ -44,7 +44,7 @@ W3 give the run of 257c001.
 | W5 | the drawn coupling figure covered one pair of nets | for the drawing of the whole macro (the next step): S12 at both ends and the coupling sums are not printed yet | open, with the drawing of the whole macro |
 | W6 | stated area and run names | for the drawing of the whole macro (the next step): the macro's area is not stated yet (0.045 mm2 is the core alone, as the datasheet says); one run is named in the README, the design notes, the datasheet and this table | run names: the sign-off run of e457d00 in the README, the design notes, the datasheet and this table; area: open, with the drawing of the whole macro |
 | X1 | above the pad's edge a strong input overloads the core, stage 2's null makes the output fall as the input rises, and a level loop would settle on an overloaded core | map: one 1 GHz tone, -40 to 0 dBm, at VCTL = k/4 and just above the edge, every corner, with the settling check (rows map_out_sag, at most 1 dB, and map_vctl_rise, at least 0 dB); sense: trip and release; `make map-full` (k/8 and around the edge, 2 dB steps; docs/records/map_CORNER.md); before the sense, *Design failures*, entry 46 | rows map_out_sag 0 dB and map_vctl_rise +0.147 (tt), +0.421 (ss_cold), +0.269 (ss_hot), +0.072 dB (ff_hot), every level settled; at 0 dBm in the output climbs from -18.2 dBm at VCTL = 0 to +0.9 dBm at VDD at tt (+0.1 dBm at VDD, -27.9 dBm at 0.76 V before); the pad engages at -20 to -15 dBm in at every VCTL above the edge; before the sense the same bench read a sag of 18.4 dB (tt) and a fall of 10.2 dB with VCTL (entry 46): met on the CI bench; the full map (2 dB steps, k/8 and four points around the edge, every corner) finds the output falling 9.4 to 9.9 dB with VCTL at -18 dBm (ss_cold, ss_hot, ff_hot) and sagging 2.19 (tt) and 2.76 dB (ss_hot) just below the edge, both in signoff/pending (entry 66) |
-| X2 | at wake-up with VCTL = 0 the core passes through maximum gain behind the engaged pad | wake: EN rising at VCTL = 0 and VDD with a -10 dBm tone, largest 10 ns window against the settled output (row wake_overshoot, at most 1 dB) and settling time, every corner; fault vg_power_down_vss | 0.011 dB or less at both ends at every corner (20 dB over before; run of f161ca2); settled 0.16 (ff_hot) to 0.40 us (ss_cold) after EN at VCTL = 0, 0.31 us at tt at VCTL = VDD; the fault (VG held at VSS) gives 21.7 dB at tt and is caught (18.2 to 21.7 dB at the four corners in the run of 738214e): met |
+| X2 | at wake-up with VCTL = 0 the core passes through maximum gain behind the engaged pad | wake: EN rising at VCTL = 0 and VDD with a -10 dBm tone, largest 10 ns window against the settled output (row wake_overshoot, at most 1 dB) and settling time, every corner; fault vg_power_down_vss | 0.011 dB or less at both ends at every corner (20 dB over before; run of 1c49498); settled 0.16 (ff_hot) to 0.40 us (ss_cold) after EN at VCTL = 0, 0.31 us at tt at VCTL = VDD; the fault (VG held at VSS) gives 21.7 dB at tt and is caught (18.2 to 21.7 dB at the four corners in the run of 738214e): met |
 | X3 | IIP3 falls between the ends, and the kit's model is not analytic at Vds = 0 | twotone: per-level IIP3 at VCTL = k/8 at every corner, at -20 dBm per tone out (input capped at -27 dBm per tone with the pad out, -10 dBm with it in), with both IM3 slopes; datasheet Figure 7 beside the model's swept record and their difference; `make triode-check` (lone device's IM3 slope at Vds = 0 and 0.1 V) | printed at every corner with both slopes; lowest at k = 6: -22.5 (tt), -25.4 (ss_cold), -21.4 (ss_hot), -18.3 dBm (ff_hot), 8 to 10 dB under the maximum-gain figure; IM3 slopes 2.0 to 2.5 with the pad out (3.2 at ss_cold's maximum gain, where the cubic dominates), 2.5 to 2.8 with it fully in, and under 1.5 where the point sits on the pad's edge (k = 3 at tt and ss_hot, k = 2 at ff_hot) or at maximum gain at ss_hot and ff_hot (k = 8; k = 7 at ff_hot), where -20 dBm a tone at the output nears the output's limit; the model's swept record stands several dB above the transistors between the ends, printed beside them in Figure 7 of the datasheet; lone device 2.12 dB/dB at Vds = 0 against 3.09 at 0.1 V (make triode-check, commit e44b7c3): shown, no row |
 | X4 | the pad's 17 dB arrive in one step of about 30 mV | sp: steepest S21 slope at 5 mV steps across the pad's edge, every corner; the datasheet states it and what a level loop must do | steepest S21 slope at 5 mV steps 472.2 dB/V at tt (0.7375 V), 593.2 at ss_cold, 497.0 at ss_hot, 482.2 at ff_hot; the datasheet states it and tells a level loop to treat the step as a range change; the level sense engages the pad by level at any VCTL: stated, not spread |
 | Y1 | a trip near -15 dBm sits above the level where the output stops rising at ss_cold | sense: trip at VDD, mid-range and above the edge, every corner (rows sense_trip_high, at most -16 dBm, and sense_trip_low, at least -20 dBm); map: map_out_sag at every corner | trip -19.5 to -17.0 dBm over the corners and points (aim -18 within 2 dB); sag within a pad state 0 dB at every corner, ss_cold included: met |
@@ -53,10 +53,10 @@ W3 give the run of 257c001.
 | Y4 | a fast detector with level hysteresis follows a two-tone envelope, and the control stages are too slow to engage within 100 ns | sense: two tones 10 MHz apart at -18 and -24 dBm each for 1 us (row sense_two_tones, at most 1 transition); engage time (row sense_engage, at most 100 ns); the sense drives N1 and N2 directly | one transition at every corner; engaged within 35.6 to 54.4 ns of the tripping level's start (4.4 to 10.5 ns from -10 dBm); hold 1.01 (ff_hot) to 2.00 us (ss_hot): met |
 | Y5 | a full map with trip and release sweeps cannot run in CI | CI holds the map bench (six VCTL points, seven levels) and the sense bench (staircases and one hold run); `make map-full` writes docs/records/map_CORNER.md and .csv; CI's time on 8 cores | CI 23.8 minutes on 8 cores (`.ci/run`, fresh clone of 257c001) and 28.9 minutes on the next (2a3cc67), over the 20 minutes asked (35 minutes before its fix, *Design failures*, entry 65); the full maps in docs/records/map_CORNER.md at all four corners, complete and settled: CI time missed, maps recorded |
 | Z1 | EN low with N1 at VDD and N2 at VSS runs 200 kohm of the control stages' loads from VDD to VSS | startup: idd_off at both ends of control, every corner | each load has its own supply switch (MEN1, MEN2), MC1's source opens with EN low (MCE): idd_off 0.36 uA or less (7.23 uA at tt in the reviewer's run): met |
-| Z2 | wake at VCTL = VDD with a -10 dBm tone: the control releases the pad before the sense is alive | wake at VCTL = VDD, every corner | the sense is held tripped while EN is low and releases only after its hold; wake_overshoot 0.011 dB or less at VCTL = VDD at every corner (run of f161ca2): met |
-| Z3 | wake at VCTL = 0: MS pulls VG down from VDD before the bias is live | wake at VCTL = 0, every corner; fault tracker_ms_switch | MS and MD reach VG through MSE and MDE, closed by LIVE; 0.000 dB at VCTL = 0 at every corner (run of f161ca2): met |
+| Z2 | wake at VCTL = VDD with a -10 dBm tone: the control releases the pad before the sense is alive | wake at VCTL = VDD, every corner | the sense is held tripped while EN is low and releases only after its hold; wake_overshoot 0.011 dB or less at VCTL = VDD at every corner (run of 1c49498): met |
+| Z3 | wake at VCTL = 0: MS pulls VG down from VDD before the bias is live | wake at VCTL = 0, every corner; fault tracker_ms_switch | MS and MD reach VG through MSE and MDE, closed by LIVE; 0.001 dB or less at VCTL = 0 at every corner (run of 1c49498): met |
 | Z4 | a threshold that is a fraction of VDD behind a preamplifier whose gain does not follow VDD spreads the trip over 7.3 dB | sense: trip at VDD, mid-range and the edge, every corner; the crossings | the threshold is the first pair's input offset, a fraction of VREP; trip -19.5 to -17.0 dBm over the corners, -20 to -15.5 dBm over the crossings: met at the corners, one crossing 0.5 dB outside the aim |
 | Z5 | 7 dB of hysteresis in RFIN's amplitude gives 4.79 dB in available power at ff_hot | sense: sense_hysteresis at VDD and the edge, every corner | thresholds at 15.4 % and 8.0 % of VREP; 7.0 dB at ff_hot, 8.5 to 11.0 dB elsewhere: met |
 | Z6 | a common-source preamplifier's Miller capacitance costs 0.12 to 0.16 dB of S11 | `make sense-cost` (sp and noise with and without the sense) | S21 and NF move under 0.01 dB, S11 0.01 to 0.03 dB to the better side at tt and ss_hot (commit e9ef241): met |
 | Z7 | a release found by probes of the hold time takes hours in CI | the sense bench's run time; CI's time | the release read on a falling staircase with the pad held in, the hold from one run; the sense bench takes 3.3 to 3.7 minutes a corner on one core (run of 738214e) |
-| L1 | at -40 C, 1.98 V the bias-live detector held VG at VDD | live: live_s21_max, live_high over the supply and temperature ranges, every corner; live_margin_mismatch | S21 20.36 dB or more; LIVEB at most 0.024 VDD (run f161ca2): met |
+| L1 | at -40 C, 1.98 V the bias-live detector held VG at VDD | live: live_s21_max, live_high over the supply and temperature ranges, every corner; live_margin_mismatch | S21 20.36 dB or more; LIVEB at most 0.024 VDD (run 1c49498): met |
