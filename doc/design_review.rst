@@ -228,3 +228,23 @@ findings, with the fix now in the design.
      - medium
      - the release is read from the comparator's output on a falling staircase with the pad held in, the hold from one run whose step grows once the tone stops; the full map and ramps are make targets
      - CI time; the sense bench's run time
+
+The bias-live detector's mend (a ratio of two bias currents, delayed by a capacitor) was reviewed by
+runs outside its design before it landed: wake at mid control, EN falling, short EN-low pulses,
+supply ramps with EN tied to VDD, a bias that has not started, and mismatch at 1.98 V and -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - CLB to VSS kept LIVE high through 3 to 20 ns EN-low pulses (18 to 21 dB over), raised it early on ramps
+     - high
+     - MLR resets LIVEB on EN low; CLB to VDD
+     - wake bench's EN pulse, row en_pulse_overshoot
+
