@@ -457,6 +457,24 @@ def write_wake(folder, corner):
                    0.0004 * flat]
         write_raw(folder / raw, [{"name": "Transient Analysis", "variables": [("time", "time")] + [(n, "voltage") for n in names],
                                   "rows": np.column_stack([time] + columns)}])
+    # the EN-low pulse at VCTL = 0: EN low from 700 to 706 ns, LIVE low from 703 to 1000 ns, the
+    # output 10 dB down from 710 to 740 ns and at its settled level otherwise once awake
+    time = np.arange(0, 1.8e-6 + 1e-13, 50e-12)
+    level = np.zeros_like(time)
+    for start, dbm in WAKE[corner]["vctl0"]:
+        level[time >= start - 1e-15] = dbm
+    level[(time >= 710e-9) & (time < 740e-9)] -= 10.0
+    out = np.sqrt(2 * 50 * 1e-3 * 10 ** (level / 10)) * np.cos(2 * np.pi * 1e9 * time)
+    flat = np.ones_like(time)
+
+    def step(at):
+        return np.clip((time - at) / 1e-9, 0, 1)
+
+    columns = [out, 0 * flat, vdd * flat, vdd * (step(50e-9) - step(700e-9) + step(706e-9)),
+               vdd * (step(300e-9) - step(703e-9) + step(1000e-9)), WAKE_VG["vctl0"] * flat, 0.99 * vdd * flat,
+               0.004 * flat, 0.0004 * flat]
+    write_raw(folder / "wake_2.raw", [{"name": "Transient Analysis", "variables": [("time", "time")] + [(n, "voltage") for n in names],
+                                       "rows": np.column_stack([time] + columns)}])
     (folder / "run.sp").write_text("placid_gain wake (hand-made)\n.param pin=-10 ctl=0\n.param amp={2*sqrt(2*50*1e-3*pow(10, pin/10))}\n")
     run_post("wake", folder)
 
