@@ -569,6 +569,13 @@ unless an entry says the extracted core.
     VDD (the 10 us ramp reads 0.98 dB at ff_hot again). The wake bench now drops EN for 6 ns on the
     running macro, under the row en_pulse_overshoot.
 
+68. **CI's test command failed on a fresh clone of commit 68bcce6** (`.ci/run`, 2026-12-24, after
+    215 s: 457 passed, 36 errors). Cause: the wake post now reads a third record, the EN-low pulse,
+    and the datasheet test builds its hand-made run through the real post scripts, with two wake
+    records only; its module fixture failed, and every test that uses it with it. The post's own
+    tests had been run, the whole `make test` had not. Fix (commit 91bacad): the fake run writes
+    the pulse record too; `make test` passes (493).
+
 The bias generator met three more on its way, each fixed before it landed. The core mirror first
 fed VBP directly and had no headroom at ss_cold, so an output branch with no source resistor now
 drives VBP. The core was first at L = 0.5 um and tracked gm x R to only 7%, so it is now at 2 um
