@@ -133,7 +133,8 @@ The locked corners span VDD 1.62 to 1.98 V and -40 to 105 C.
 The pairings that the locked corners leave out (slow devices at 1.98 V, fast devices at 1.62 V,
 and the resistor and capacitor corners crossed with both) were run with the sp, noise, tracker,
 stab, twotone and sense benches on commit f161ca2 and the startup, func, wake and live benches on
-commit 1c49498 (2026-12-24, *Crossings*; the two commits share every DC and small-signal figure).
+commit 1c49498 (2026-12-24, *Crossings*; their sign-off runs agree within 0.002 dB in S21, S11 and
+NF).
 Every locked row those benches print is met at every pairing: at 1.98 V and -40 C S21 at maximum
 gain is 21.97 to 24.13 dB and the noise figure 3.00 to 3.04 dB. Not met or not measured there: the
 -10 dB S11 stretch row at ff_hot with high resistors and capacitors (-9.07 dB); one of ten mismatch
