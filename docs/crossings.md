@@ -22,7 +22,7 @@ from their schematics, at every crossing: sp (with its ten mismatch samples), no
 twotone and sense on commit f161ca2 (the tracker's mended bias-live detector), and startup, func,
 wake (with its EN-low pulse) and live on commit 1c49498, which adds MLR and returns CLB to VDD:
 MLR is off with EN high and CLB is a capacitor: the two commits' sign-off runs agree within
-0.002 dB in S21, S11 and NF and within 0.006 in K at the locked corners. The sp, noise and stab figures are the worst of the four forced-sign cases of MF1's and
+0.002 dB in S21, S11 and NF and within 0.01 in K at the locked corners. The sp, noise and stab figures are the worst of the four forced-sign cases of MF1's and
 MF2's Vds.
 
 ## Gain, match, noise, tracker, bias and stability
