@@ -1227,6 +1227,13 @@ def netlist_sentence(run):
     return sentence
 
 
+def worst_printed_figure(run, bench, name, pick=max):
+    """A bench's printed figure at the corner that pick chooses over the run's corners: (value, corner)"""
+    values = {corner: run.printed_figure(bench, corner, name) for corner in run.bench_corners(bench)}
+    corner = pick(values, key=values.get)
+    return values[corner], corner
+
+
 def summary_block(run):
     """Key figures for the general description: the rows' worst and typical values, and printed figures."""
     judged = {row["name"]: results_table.judge(row, run.figures, run.corners) for row in run.limits["spec"]}
@@ -1239,9 +1246,7 @@ def summary_block(run):
         return low, high, values.get("tt"), judged[name].unit
 
     def worst_printed(bench, name, pick=max):
-        values = {corner: run.printed_figure(bench, corner, name) for corner in run.bench_corners(bench)}
-        corner = pick(values, key=values.get)
-        return values[corner], corner
+        return worst_printed_figure(run, bench, name, pick)
 
     s21_lo, s21_hi, s21_tt, unit = spread("s21_max")
     rng_lo, _, rng_tt, _ = spread("gain_range")
@@ -1762,9 +1767,7 @@ def startup_block(run):
     step = values["vg_step_settle_us"]
     worst = max(on, key=on.get)
     worst_step = max(step, key=step.get)
-    wakes = {corner: run.printed_figure("wake", corner, "wake_settle_us") for corner in run.bench_corners("wake")}
-    wake_corner = max(wakes, key=wakes.get)
-    wake = wakes[wake_corner]
+    wake, wake_corner = worst_printed_figure(run, "wake", "wake_settle_us")
     return (source_line(run, "the func and wake benches' printed figures")
             + text
             + f"\n\nThe start-up time is {on[worst]:.2f} us from EN with EN rising with the supply ramp, set by "
