@@ -938,6 +938,6 @@ dependence; and the discontinuity of MF, MAS and MAP at Vds = 0.
 | supply power at tt | <= 30 mW (plan; 35 mW in the specification) | 30.9 mW with the level sense's 1.44 mW: over the plan's budget by 0.9 mW, inside the specification's limit |
 | tracker current | <= 1.2 mA at ff_hot | 1.08 mA (tracker design runs) |
 | stability | K >= 1.2 where abs(S21) > -10 dB | K >= 1.89 from 10 MHz to 10 GHz at every corner |
-| VG settling from EN | as short as the tracker allows | 0.36 us at ss_cold (LIVE releases VG; the pad is released by the sense's timer 1.4 to 2.8 us after EN, *Power-up*) |
+| VG settling from EN | as short as the tracker allows | 0.42 us at ss_cold in the sign-off run of 1c49498 (0.36 us in the run of 257c001, before the detector's CLB delayed LIVE; LIVE releases VG; the pad is released by the sense's timer 1.4 to 2.8 us after EN, *Power-up*) |
 | control slope, span at tt | <= 30 dB/V, >= 0.6 V | steepest 179.7 dB/V on the 33-point law, in the attenuator's step (472 dB/V at 5 mV steps across the edge); span 0.648 V: slope missed in the step, span met |
 | core area (vga_core) | <= 0.05 mm2 | 0.045 mm2 (45,292 um2) |
