@@ -150,9 +150,9 @@ holds VG at VDD while the bias restarts, and no window after the pulse stands ov
 output at any corner (row en_pulse_overshoot, 0.000 dB; at two cold, 1.98 V crossings the bias's
 restart lifts it 1.7 to 1.8 dB, *Crossings*). Between the ends, scratch copies of the wake run at
 VCTL = 0.45 V and 0.9 V (`signoff sim` of a scratch configuration on the circuit of 1c49498, not in
-CI) read at most 0.13 dB over the settled output at ss_cold, ff_hot, ss_cold_hv and ff_cold_hv, in
-each case the last window, where VG is still creeping down by 1 to 5 mV at 1.5 us, not a peak; GS
-stood at 0.36 to 0.69 V when LIVE rose. The
+CI) read at most 0.13 dB over the settled output at ss_cold, ff_hot, ss_cold_hv and ff_cold_hv. The
+largest, 0.13 dB at ss_cold and 0.9 V, is the last window, where VG is still creeping down (0.8 to
+4.5 mV under its settled mean at 1.5 us), not a peak; GS stood at 0.36 to 0.69 V when LIVE rose. The
 planted fault that moves VG's power-down level back to VSS (MCG an NMOS with LIVEB as its gate,
 applied to a copy) fails it at every corner, at VCTL = 0 through maximum gain behind the pad:
 21.72 dB at tt, 18.95 at ss_cold, 18.22 at ss_hot and 21.53 at ff_hot (`signoff sim` of the wake
