@@ -66,9 +66,9 @@ Every locked row at each corner, from `signoff run signoff/placid_gain.toml` (si
 2026-12-24 on commit 1c49498, the sign-off run from which the datasheet, the design notes' wake
 table and the review rows were made (the model cards, long records and full maps stay those of the
 run of commit 257c001, which they name). The last run, by `.ci/run` on a fresh clone of commit
-91bacad (the same circuits and benches; its commits after 1c49498 touch the wake post's code
-layout, the tests and the documents), ended SIGNOFF OPEN with a values.csv identical, row by row,
-to that of 1c49498. Verdict OPEN: every row is met at every corner, and what is open in the
+0a4df53 (the same circuits and benches; its commits after 1c49498 touch the wake post's and the
+datasheet script's code layout, the tests and the documents), ended SIGNOFF OPEN in 25.3 minutes
+with a values.csv identical, row by row, to that of 1c49498. Verdict OPEN: every row is met at every corner, and what is open in the
 sign-off is one planted fault that no longer catches anything (below, and *What is open*). Every row was simulated with the drawn core extracted
 (Magic, capacitance only, each device's fingers merged by `make extracted`) and the input
 attenuator, level sense, tracker, bias and bypass from their schematics; signoff marks such a run
@@ -246,8 +246,8 @@ OpenROAD flow and no logic fault. What the figures leave open:
 - CI took 23.8 minutes on 8 cores (`.ci/run` on a fresh clone of commit 257c001; the sign-off's
   benches 12.8 minutes, the faults 7.1), 28.9 minutes on 2a3cc67 (benches 15.4, faults 9.8) and
   24.5 minutes on cd8ff7f (benches 12.5, faults 8.3), against the 20 minutes asked (*Design
-  failures*, entry 65); the last run, on a fresh clone of 91bacad with the live bench and the
-  wake's EN pulse added, took 25.3 minutes (benches 13.3, faults 8.3). It was 35 minutes before
+  failures*, entry 65); the runs with the live bench and the wake's EN pulse added, on fresh
+  clones of 91bacad and 0a4df53, took 25.3 minutes each (benches 13.3 to 14.1, faults 7.7 to 8.3). It was 35 minutes before
   the fault runs moved to tt and the map and two-tone records to coarser steps.
 - The -10 dB stretch row of S11 is missed at ss_hot (-8.78 dB, the worst of the four forced
   cases); the binding -8 dB row holds there with 0.78 dB to spare (*Design failures*, entry 39).
